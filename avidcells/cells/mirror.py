@@ -1,0 +1,251 @@
+"""Primitive `mirror`: a ratioed 1:N current mirror of one device type.
+
+Row, left to right: dummy | N//2 outputs | reference | the other outputs | dummy, all
+unit devices of one size in one orientation, so every active unit sees the same
+neighbours and the reference sits at the centroid of the outputs.  Inside the row
+the straps run:
+
+  ring (top side, rail) ........................................
+  gate bus (metal 1, on the units' gate pads; dummies strap up to the ring)
+  unit row
+  IREF bus (metal 2)  <- reference drains; a metal-2 strap takes it up to the gate bus
+  OUT bus  (metal 2)  <- output drains
+  ring (bottom side, rail) <- sources and dummies, by their own metal-1 columns
+
+An NMOS mirror sits in a p-tap ring (rail VSS, the substrate); a PMOS mirror in an
+n-tap ring inside one n-well (rail VDD, the well).  Both are covered by hvi.
+
+The same parameters write the xschem symbol and schematic that LVS compares with, so
+layout and schematic cannot drift apart.
+"""
+
+from __future__ import annotations
+
+import numbers
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..devices import Mos, mos
+from ..errors import ParameterError, ToolError
+from ..kit import Kit
+from ..layout import Canvas, DeviceGeometry, import_cell, read_device_geometry, snap, write_gds
+from ..magic import generate_devices
+from .guard_ring import GuardRing, guard_ring
+
+MAX_RATIO = 16
+RAIL = {"nfet": "VSS", "pfet": "VDD"}
+RING = {"nfet": "ptap", "pfet": "ntap"}
+
+
+@dataclass(frozen=True)
+class MirrorParams:
+    """A checked mirror: build one with `mirror_params`."""
+
+    name: str
+    kind: str
+    unit: Mos
+    n: int
+
+    @property
+    def rail(self) -> str:
+        return RAIL[self.kind]
+
+    @property
+    def pins(self) -> tuple[str, str, str]:
+        return ("IREF", "OUT", self.rail)
+
+    @property
+    def roles(self) -> tuple[str, ...]:
+        left = self.n // 2
+        return ("dummy",) + ("out",) * left + ("ref",) + ("out",) * (self.n - left) + ("dummy",)
+
+
+def mirror_params(kit: Kit, name: str, kind: str, w, l, nf=1, n=4) -> MirrorParams:
+    """Check every parameter at the edge: raises ParameterError or KitError naming it."""
+    if not isinstance(name, str) or not name.isidentifier():
+        raise ParameterError(f"mirror name must be an identifier, got {name!r}")
+    if kind not in RAIL:
+        raise ParameterError(f"mirror kind must be one of {tuple(RAIL)}, got {kind!r}")
+    if isinstance(n, bool) or not isinstance(n, numbers.Integral) or not 1 <= n <= MAX_RATIO:
+        raise ParameterError(f"mirror ratio n must be an integer from 1 to {MAX_RATIO}, got {n!r}")
+    return MirrorParams(name, kind, mos(kit, kind, w, l, nf=nf), int(n))
+
+
+@dataclass(frozen=True)
+class MirrorLayout:
+    params: MirrorParams
+    gds: Path
+    top: str
+    ring: GuardRing
+    unit_x: tuple[float, ...]     # origin of each unit in the row, in `roles` order
+
+
+def _drain_columns(g: DeviceGeometry) -> list[kdb.DBox]:
+    # The generator puts the drain on column 0 and alternates from there.
+    return [c for i, c in enumerate(g.columns) if i % 2 == 0]
+
+
+def _source_columns(g: DeviceGeometry) -> list[kdb.DBox]:
+    return [c for i, c in enumerate(g.columns) if i % 2 == 1]
+
+
+def draw_mirror(kit: Kit, p: MirrorParams, device_gds: Path) -> tuple[kdb.Layout, GuardRing, list[float]]:
+    """The mirror as a klayout.db layout (top cell p.name, one child cell: the unit)."""
+    r = kit.rules
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(p.name)
+    unit = import_cell(ly, device_gds, p.unit.name)
+    g = read_device_geometry(kit, unit)
+    c = Canvas(kit, ly, top)
+
+    pitch = snap(g.diff.width() + r.diff_row_gap, r.grid)
+    xs = [i * pitch for i in range(len(p.roles))]
+    for x in xs:
+        c.place(unit, x, 0.0)
+
+    # Implants and markers drawn per unit leave gaps narrower than their spacing
+    # rules between units; one box over the row closes them.
+    dev = kit.device(p.kind)
+    for layer in (dev.implant, "hvntm"):
+        if layer in g.layers:
+            b = g.layers[layer]
+            c.box(layer, xs[0] + b.left, b.bottom, xs[-1] + b.right, b.top)
+
+    hb = r.via + 2 * r.via_enclosure_end          # height of a bus that takes a via
+    active = [i for i, role in enumerate(p.roles) if role != "dummy"]
+    first, last = active[0], active[-1]
+
+    # Gate bus over the active units' gate pads, wide enough for the diode via.
+    gy1 = g.gate_bus_y[0]
+    gy2 = gy1 + hb
+    gx1 = xs[first] + min(g.columns[0].left, g.gate_pads[0].left)
+    gx2 = xs[last] + max(g.columns[-1].right, g.gate_pads[-1].right)
+    for i in (0, -1):
+        dummy_pads = g.gate_pads if i == 0 else g.gate_pads
+        gap = (gx1 - (xs[0] + dummy_pads[-1].right)) if i == 0 else ((xs[-1] + dummy_pads[0].left) - gx2)
+        if gap < r.met1_space:
+            raise ToolError(f"{p.name}: gate bus {gap:.3f} um from a dummy's gate pad")
+    c.box("met1", gx1, gy1, gx2, gy2)
+
+    # Buses below the row.
+    low = min(g.diff.bottom, g.poly.bottom, min(col.bottom for col in g.columns))
+    y_iref = low - r.met2_space - hb / 2
+    y_out = y_iref - hb - 2 * r.met2_space
+    row_x1, row_x2 = xs[0] + g.bbox.left, xs[-1] + g.bbox.right
+    iref_bus = c.box("met2", row_x1, y_iref - hb / 2, row_x2, y_iref + hb / 2)
+    out_bus = c.box("met2", row_x1, y_out - hb / 2, row_x2, y_out + hb / 2)
+
+    # Ring: clear of the lowest via pad and the gate bus by two metal spacings, and of
+    # every device layer (implants, hvntm) by the tap implant's own enclosure.
+    margin = 2 * r.met1_space
+    inner = kdb.DBox(
+        row_x1 - r.tap_implant_enclosure - r.implant_space,
+        y_out - hb / 2 - margin,
+        row_x2 + r.tap_implant_enclosure + r.implant_space,
+        max(gy2 + margin, g.bbox.top + r.tap_implant_enclosure + r.implant_space),
+    )
+    inner = kdb.DBox(snap(inner.left, r.grid), snap(inner.bottom, r.grid), snap(inner.right, r.grid), snap(inner.top, r.grid))
+    ring = guard_ring(c, RING[p.kind], inner)
+
+    for x, role in zip(xs, p.roles):
+        for i, col in enumerate(g.columns):
+            drain = i % 2 == 0
+            if role == "dummy" or not drain:
+                # to the rail: straight down into the ring's bottom metal
+                c.box("met1", x + col.left, ring.outer.bottom, x + col.right, col.bottom + r.met1_width)
+            else:
+                y_bus = y_iref if role == "ref" else y_out
+                c.box("met1", x + col.left, y_bus, x + col.right, col.bottom + r.met1_width)
+                c.via_pad(x + col.center().x, y_bus)
+        if role == "dummy":
+            for pad in g.gate_pads:
+                c.box("met1", x + pad.left, pad.bottom, x + pad.right, ring.inner.top + r.met1_width)
+
+    # Diode connection: the reference's first drain column up to the gate bus in metal 2.
+    ref_x = xs[p.roles.index("ref")] + _drain_columns(g)[0].center().x
+    y_gate = (gy1 + gy2) / 2
+    c.via_pad(ref_x, y_gate)
+    half = r.via / 2 + r.via_enclosure
+    c.box("met2", ref_x - half, y_iref, ref_x + half, y_gate)
+
+    # Ports.  A short pin box at the left end of each bus and on the ring's bottom side.
+    pin_len = 2 * hb
+    c.pin("met2", "IREF", kdb.DBox(iref_bus.left, iref_bus.bottom, iref_bus.left + pin_len, iref_bus.top))
+    c.pin("met2", "OUT", kdb.DBox(out_bus.left, out_bus.bottom, out_bus.left + pin_len, out_bus.top))
+    bottom = ring.side("bottom")
+    c.pin("met1", p.rail, kdb.DBox(bottom.center().x - pin_len / 2, bottom.bottom, bottom.center().x + pin_len / 2, bottom.top))
+    c.dbox("boundary", ring.extent)
+    return ly, ring, xs
+
+
+def build_mirror(kit: Kit, p: MirrorParams, outdir: Path, cache: Path) -> MirrorLayout:
+    """Generate the unit device (cached), draw the mirror, write <outdir>/<name>.gds."""
+    dev_gds = generate_devices(kit, [p.unit], cache)[p.unit]
+    ly, ring, xs = draw_mirror(kit, p, dev_gds)
+    gds = outdir / f"{p.name}.gds"
+    write_gds(ly, gds)
+    return MirrorLayout(p, gds, p.name, ring, tuple(xs))
+
+
+# --- schematic side -----------------------------------------------------------------
+
+_SCH_HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+
+def _device_line(p: MirrorParams, name: str, x: int, y: int, mult: int) -> str:
+    model = "nfet_g5v0d10v5" if p.kind == "nfet" else "pfet_g5v0d10v5"
+    u = p.unit
+    return (f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nL={u.l:g}\nW={u.w * u.nf:g}\nnf={u.nf}\n"
+            f"mult={mult * u.m}\nad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
+            f"as=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
+            f"nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel={model}\nspiceprefix=X\n}}\n")
+
+
+def _label(x: int, y: int, net: str, k: int, rot: int = 0) -> str:
+    return f"C {{lab_pin.sym}} {x} {y} {rot} 0 {{name=l{k} sig_type=std_logic lab={net}}}\n"
+
+
+def mirror_schematic(p: MirrorParams) -> str:
+    """xschem schematic: reference, N outputs (mult=N) and both dummies on the rail."""
+    # Pin offsets of the kit's g5v0d10v5 symbols: gate left, bulk right, and the drain
+    # on top for the NMOS but at the bottom for the PMOS.
+    d_y, s_y = (-30, 30) if p.kind == "nfet" else (30, -30)
+    rows = [("M1", 1, {"D": "IREF", "G": "IREF", "S": p.rail}),
+            ("M2", p.n, {"D": "OUT", "G": "IREF", "S": p.rail}),
+            ("M3", 2, {"D": p.rail, "G": p.rail, "S": p.rail})]
+    text = _SCH_HEADER
+    k = 0
+    for i, (name, mult, nets) in enumerate(rows):
+        x, y = 200 * i, 0
+        text += _device_line(p, name, x, y, mult)
+        for pin, (dx, dy) in (("D", (20, d_y)), ("G", (-20, 0)), ("S", (20, s_y)), ("B", (20, 0))):
+            net = p.rail if pin == "B" else nets[pin]
+            text += _label(x + dx, y + dy, net, k, rot=2 if pin == "G" else 0)
+            k += 1
+    for j, pin in enumerate(p.pins):
+        text += f"C {{iopin.sym}} {-200} {-60 + 40 * j} 0 0 {{name=p{j + 1} lab={pin}}}\n"
+    return text
+
+
+def mirror_symbol(p: MirrorParams) -> str:
+    """xschem symbol: IREF left, OUT right, the rail at the bottom (NMOS) or top (PMOS)."""
+    rail_y = 60 if p.kind == "nfet" else -60
+    lines = [
+        "v {xschem version=3.4.5 file_version=1.2}",
+        "G {}",
+        "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}",
+        "V {}", "S {}", "E {}",
+        "L 4 -60 0 -40 0 {}", "L 4 40 0 60 0 {}", f"L 4 0 {rail_y // 2} 0 {rail_y} {{}}",
+        "B 4 -40 -30 40 30 {}",
+        "B 5 -62.5 -2.5 -57.5 2.5 {name=IREF dir=inout}",
+        "B 5 57.5 -2.5 62.5 2.5 {name=OUT dir=inout}",
+        f"B 5 -2.5 {rail_y - 2.5} 2.5 {rail_y + 2.5} {{name={p.rail} dir=inout}}",
+        "T {@symname} -35 -50 0 0 0.25 0.25 {}",
+        "T {@name} -35 35 0 0 0.25 0.25 {}",
+        f"T {{1:{p.n}  {p.kind}  W={p.unit.w * p.unit.nf:g} L={p.unit.l:g}}} -35 -8 0 0 0.15 0.15 {{}}",
+        "T {IREF} -55 -15 0 0 0.15 0.15 {}", "T {OUT} 35 -15 0 0 0.15 0.15 {}",
+    ]
+    return "\n".join(lines) + "\n"
