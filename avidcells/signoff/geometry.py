@@ -1,0 +1,203 @@
+"""Geometry check of a mirror, read from its layout alone.
+
+netgen merges parallel devices and dummies, so LVS cannot tell how many unit devices
+there are or whether the dummies sit at the row ends.  This check reads the GDS: it
+traces connectivity (poly, diffusion and tap through contacts up to metal 2) with
+klayout.db, finds each unit device (a diffusion crossed by poly) and asks, for each,
+where its gate and source/drain go.  It also checks the guard ring: one closed tap
+ring of the right type around every device, and for PMOS one n-well holding it all.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..errors import ToolError
+from ..kit import Kit
+
+RAIL = {"nfet": "VSS", "pfet": "VDD"}
+
+
+@dataclass
+class Unit:
+    x: float
+    width: float          # channel width (um), summed over fingers
+    length: float         # channel length (um)
+    fingers: int
+    gate: str             # net name: IREF / OUT / rail / '?<id>'
+    terminals: tuple[str, ...]   # nets of its source/drain pieces, left to right
+
+    @property
+    def role(self) -> str:
+        nets = set(self.terminals)
+        if {self.gate} | nets == {"RAIL"}:
+            return "dummy"
+        if self.gate == "IREF" and "IREF" in nets:
+            return "ref"
+        if self.gate == "IREF" and "OUT" in nets:
+            return "out"
+        return "unknown"
+
+
+@dataclass
+class GeometryReport:
+    cell: str
+    kind: str
+    n_expected: int
+    units: list[Unit] = field(default_factory=list)
+    ring_closed: bool = False
+    problems: list[str] = field(default_factory=list)
+
+    @property
+    def passed(self) -> bool:
+        return not self.problems
+
+    def summary(self) -> str:
+        roles = "".join({"dummy": "D", "ref": "R", "out": "O"}.get(u.role, "?") for u in self.units)
+        verdict = "PASS" if self.passed else "FAIL: " + "; ".join(self.problems)
+        return f"geometry {self.cell}: row {roles}, ring {'closed' if self.ring_closed else 'OPEN'} -- {verdict}"
+
+
+def _region(ly: kdb.Layout, top: kdb.Cell, kit: Kit, name: str) -> kdb.Region:
+    idx = ly.find_layer(*kit.layer(name).drawing)
+    if idx is None:
+        return kdb.Region()
+    return kdb.Region(top.begin_shapes_rec(idx)).merged()
+
+
+def _label_points(ly: kdb.Layout, top: kdb.Cell, kit: Kit) -> dict[str, tuple[str, kdb.Point]]:
+    """Pin texts on the pin purposes of li1/met1/met2: name -> (layer name, point)."""
+    found = {}
+    for name in ("met1", "met2", "li1"):
+        layer = kit.layer(name)
+        idx = ly.find_layer(layer.layer, layer.pin) if layer.pin is not None else None
+        if idx is None:
+            continue
+        it = top.begin_shapes_rec(idx)
+        while not it.at_end():
+            sh = it.shape()
+            if sh.is_text():
+                t = sh.text.transformed(it.trans())
+                found[t.string] = (name, kdb.Point(t.x, t.y))
+            it.next()
+    return found
+
+
+def check_mirror_geometry(kit: Kit, gds: Path, top_name: str, kind: str, n: int) -> GeometryReport:
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(top_name)
+    if top is None:
+        raise ToolError(f"{gds} has no cell {top_name}")
+    rep = GeometryReport(top_name, kind, n)
+    dev = kit.device(kind)
+    dbu = ly.dbu
+
+    diff = _region(ly, top, kit, "diff")
+    tap = _region(ly, top, kit, "tap")
+    poly = _region(ly, top, kit, "poly")
+    tap_implant = _region(ly, top, kit, dev.tap_implant)
+    hvi = _region(ly, top, kit, "hvi")
+
+    # --- guard ring: a tap polygon with a hole that holds every diffusion
+    ring = None
+    for p in tap.each():
+        if p.holes() == 0:
+            continue
+        hole = kdb.Region(kdb.Polygon(list(p.each_point_hole(0))))
+        if (diff - hole).is_empty():
+            ring = p
+            break
+    rep.ring_closed = ring is not None
+    if ring is None:
+        rep.problems.append("no closed tap ring around the devices")
+    else:
+        ring_r = kdb.Region(ring)
+        if not (ring_r - tap_implant).is_empty():
+            rep.problems.append(f"ring tap is not all under {dev.tap_implant} (wrong tap type)")
+        if dev.well is not None:
+            wells = _region(ly, top, kit, dev.well)
+            holders = [w for w in wells.each() if (ring_r + diff - kdb.Region(w)).is_empty()]
+            if not holders:
+                rep.problems.append(f"no single {dev.well} holds the ring and the devices")
+        if not (ring_r + diff - hvi).is_empty():
+            rep.problems.append("hvi does not cover the ring and devices (5 V rules)")
+
+    # --- connectivity, to find each unit's nets
+    it = kdb.RecursiveShapeIterator(ly, top, [])
+    l2n = kdb.LayoutToNetlist(it)
+    lay = {name: l2n.make_polygon_layer(ly.layer(*kit.layer(name).drawing), name)
+           for name in ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2")}
+    sd = lay["diff"] - lay["poly"]
+    l2n.register(sd, "sd")
+    chain = [("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li1"), ("li1", "mcon"),
+             ("mcon", "met1"), ("met1", "via"), ("via", "met2")]
+    layers = dict(lay, sd=sd)
+    for a in layers.values():
+        l2n.connect(a)
+    for a, b in chain:
+        l2n.connect(layers[a], layers[b])
+    l2n.extract_netlist()
+
+    def net_at(layer: str, pt: kdb.Point):
+        net = l2n.probe_net(layers[layer], kdb.DPoint(pt.x * dbu, pt.y * dbu))
+        return None if net is None else net.cluster_id
+
+    names: dict[int, str] = {}
+    rail = RAIL[kind]
+    for label, (layer, pt) in _label_points(ly, top, kit).items():
+        cid = net_at(layer, pt)
+        if cid is not None:
+            names[cid] = "RAIL" if label == rail else label
+    if ring is not None:
+        # a trapezoid's centre lies inside it, so it is a safe probe point on the ring
+        piece = next(kdb.Region(ring).decompose_trapezoids_to_region().each())
+        rid = net_at("tap", piece.bbox().center())
+        if rid is not None and names.get(rid, "RAIL") != "RAIL":
+            rep.problems.append(f"ring is on net {names[rid]}, not the rail")
+        if rid is not None:
+            names.setdefault(rid, "RAIL")
+
+    def name_of(cid) -> str:
+        return "?" if cid is None else names.get(cid, f"?{cid}")
+
+    # --- unit devices: each diffusion polygon crossed by poly
+    gates_all = diff & poly
+    for d in sorted(diff.each(), key=lambda p: p.bbox().left):
+        dr = kdb.Region(d)
+        gates = gates_all & dr
+        if gates.is_empty():
+            continue
+        gate_polys = sorted(gates.each(), key=lambda p: p.bbox().left)
+        gnets = {name_of(net_at("poly", g.bbox().center())) for g in gate_polys}
+        pieces = sorted((dr - poly).each(), key=lambda p: p.bbox().left)
+        terms = tuple(name_of(net_at("sd", p.bbox().center())) for p in pieces)
+        g0 = gate_polys[0].bbox()
+        rep.units.append(Unit(
+            x=d.bbox().left * dbu,
+            width=sum(g.bbox().height() for g in gate_polys) * dbu,
+            length=g0.width() * dbu,
+            fingers=len(gate_polys),
+            gate=gnets.pop() if len(gnets) == 1 else "split",
+            terminals=terms,
+        ))
+
+    roles = [u.role for u in rep.units]
+    if not rep.units:
+        rep.problems.append("no unit devices found")
+        return rep
+    if roles.count("dummy") != 2 or roles[0] != "dummy" or roles[-1] != "dummy":
+        rep.problems.append(f"expected one dummy at each row end, row is {roles}")
+    if roles.count("ref") != 1:
+        rep.problems.append(f"expected 1 diode-connected reference unit, found {roles.count('ref')}")
+    if roles.count("out") != n:
+        rep.problems.append(f"expected {n} output units, found {roles.count('out')}")
+    if "unknown" in roles:
+        rep.problems.append(f"units with unexpected connections: {[i for i, r in enumerate(roles) if r == 'unknown']}")
+    sizes = {(round(u.width, 3), round(u.length, 3), u.fingers) for u in rep.units}
+    if len(sizes) != 1:
+        rep.problems.append(f"unit devices differ in size: {sorted(sizes)}")
+    return rep

@@ -1,0 +1,91 @@
+# Primitive `mirror`: ratioed 1:N current mirror, NMOS and PMOS.
+# Figures arrive from the benches in SI units; limits are in each row's unit.
+# The brief sets no figure for the primitives: these rows are the library's own
+# (issue 2), sized for by avidcells/hand/mirror.py.
+cell: mirror
+source: issue 2; the brief gives no figures for primitives
+
+conditions:
+  supply: 3.3            # V
+  iref: 2.5e-7           # A, into (NMOS) or out of (PMOS) the reference
+  vout: 1.65             # V, output held at mid-supply
+  corners: [tt, ss, ff, sf, fs]
+  temps: [-40, 27, 100]
+  short: [[tt, 27], [ss, -40], [ff, 100]]     # CI's short form
+  # Post-layout: each process corner with Magic's matching extraction style.  The
+  # cross corners sf/fs skew the devices, not the interconnect: nominal RC.
+  rc:
+    tt: ngspice()
+    ss: ngspice(hrhc)
+    ff: ngspice(lrlc)
+    sf: ngspice()
+    fs: ngspice()
+  monte_carlo: {corner: tt, temp: 27, runs: 40, seed_base: 1000}
+  sets:
+    typical: {corners: [tt], temps: [27]}
+    corners: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100]}
+    monte_carlo: {corners: [tt], temps: [27]}
+
+# Unit device of each default cell, from the hand analysis (size_mirror with the
+# limits below: sigma 2 %, compliance 0.5 V).  A test holds these against the code.
+variants:
+  mirror_nmos:
+    kind: nfet
+    n: 4
+    nf: 1
+    w: 2.6
+    l: 22.0
+    why_l: "L >= 21.7 um puts the Pelgrom sigma of the 1:4 ratio at 1.0% (half the 2% limit; A_VT 8.2 mV um); rounded up to 22 um"
+    why_w: "W = 2.51 um gives Vov = 250 mV at 250 nA (half the 0.5 V compliance limit; KP 70.0 uA/V2); rounded up to 2.6 um"
+  mirror_pmos:
+    kind: pfet
+    n: 4
+    nf: 1
+    w: 6.0
+    l: 20.0
+    why_l: "L >= 19.7 um puts the Pelgrom sigma of the 1:4 ratio at 1.0% (half the 2% limit; A_VT 12.0 mV um); rounded up to 20 um"
+    why_w: "W = 5.93 um gives Vov = 250 mV at 250 nA (half the 0.5 V compliance limit; KP 27.0 uA/V2); rounded up to 6 um"
+
+rows:
+  - id: ratio_error_typ
+    title: systematic ratio error, tt 27 C
+    figure: ratio_error
+    abs: true
+    max: 2.0
+    unit: "%"
+    kind: binding
+    where: typical
+  - id: ratio_error_corners
+    title: systematic ratio error over corners and temperature
+    figure: ratio_error
+    abs: true
+    max: 5.0
+    unit: "%"
+    kind: binding
+    where: corners
+  - id: mismatch_sigma
+    title: mismatch sigma of the ratio, 40 fixed-seed runs
+    figure: mc_ratio_sigma
+    max: 2.0
+    unit: "%"
+    kind: binding
+    where: monte_carlo
+  - id: compliance
+    title: compliance (output 2 % under its saturation line), distance from the rail
+    figure: compliance
+    max: 0.5
+    unit: V
+    kind: binding
+    where: corners
+  - id: iout
+    title: output current at 1.65 V
+    figure: iout
+    unit: uA
+    kind: report
+    where: corners
+  - id: rout
+    title: output resistance at 1.65 V
+    figure: rout_ac
+    unit: Mohm
+    kind: report
+    where: corners
