@@ -1,0 +1,16 @@
+"""Sign-off of a cell: DRC with KLayout and Magic, LVS with Magic + netgen, RC extraction.
+
+Each function works inside a run folder it is given and keeps its tool's files in a
+sub-folder of it, so LVS extraction, RC extraction and DRC of one cell never read each
+other's .ext files.  Give each worker its own run folder.
+"""
+
+from .drc import DrcReport, klayout_drc, magic_drc
+from .extract import extract_rc, style_code
+from .lvs import LvsReport, extract_lvs, netgen_lvs, xschem_netlist
+from .verdict import SignoffError
+
+__all__ = [
+    "DrcReport", "LvsReport", "SignoffError", "extract_lvs", "extract_rc", "klayout_drc",
+    "magic_drc", "netgen_lvs", "style_code", "xschem_netlist",
+]
