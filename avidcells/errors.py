@@ -15,3 +15,7 @@ class ParameterError(AvidError, ValueError):
 
 class ToolError(AvidError):
     """An EDA tool is missing, or it ran and failed (including failures it hides behind exit 0)."""
+
+
+class SignoffError(AvidError):
+    """A layout ran through a sign-off tool cleanly but did not pass it (DRC errors, LVS mismatch)."""

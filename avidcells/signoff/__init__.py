@@ -8,7 +8,7 @@ other's .ext files.  Give each worker its own run folder.
 from .drc import DrcReport, klayout_drc, magic_drc
 from .extract import extract_rc, style_code
 from .lvs import LvsReport, extract_lvs, netgen_lvs, xschem_netlist
-from .verdict import SignoffError
+from ..errors import SignoffError
 
 __all__ = [
     "DrcReport", "LvsReport", "SignoffError", "extract_lvs", "extract_rc", "klayout_drc",

@@ -18,7 +18,7 @@ from ..kit import Kit
 from ..magic import run_magic
 from ..tools import run
 from .files import cell_name, fresh_dir, input_file
-from .verdict import SignoffError
+from ..errors import SignoffError
 
 # The deck's rule groups are all off by default; without them it checks nothing and
 # still writes a report.  seal and floating_met are chip-level checks.

@@ -19,7 +19,7 @@ from ..kit import Kit
 from ..magic import run_magic
 from ..tools import run
 from .files import cell_name, fresh_dir, input_file
-from .verdict import SignoffError
+from ..errors import SignoffError
 
 _MARK = "AVID-LVS"
 NO_PIN = "(no matching pin)"
@@ -76,8 +76,11 @@ def extract_lvs(kit: Kit, gds: Path, top: str, workdir: Path) -> Path:
     return out
 
 
-def xschem_netlist(kit: Kit, sch: Path, workdir: Path) -> Path:
-    """The LVS netlist of schematic `sch` (top level wrapped in a .subckt); workdir/xschem/<name>.spice.
+def xschem_netlist(kit: Kit, sch: Path, workdir: Path, lvs: bool = True) -> Path:
+    """The netlist of schematic `sch` (top level wrapped in a .subckt); workdir/xschem/<name>.spice.
+
+    `lvs` selects the symbols' LVS format (sizes only); without it xschem writes the
+    simulation netlist, with the kit symbols' area and perimeter formulas.
 
     xschem runs with HOME set to an empty folder of the run (it writes ~/.xschem) and
     with the schematic's folder on its symbol path for hierarchical symbols.  Raises
@@ -89,10 +92,10 @@ def xschem_netlist(kit: Kit, sch: Path, workdir: Path) -> Path:
     if any(c in str(sch.parent) for c in "{}\\"):
         raise ParameterError(f"schematic folder {sch.parent} cannot be put on xschem's Tcl path")
     workdir = Path(workdir).resolve()
-    out_dir = fresh_dir(workdir / "xschem")
-    home = fresh_dir(workdir / "xschem_home")
+    out_dir = fresh_dir(workdir / ("xschem" if lvs else "xschem_sim"))
+    home = fresh_dir(workdir / ("xschem_home" if lvs else "xschem_sim_home"))
     out = out_dir / f"{sch.stem}.spice"
-    tcl = ("set bespice_listen_port {}; set lvs_netlist 1; set top_is_subckt 1; "
+    tcl = (f"set bespice_listen_port {{}}; set lvs_netlist {int(lvs)}; set top_is_subckt 1; "
            f"append XSCHEM_LIBRARY_PATH {{:{sch.parent}}}")
     env = {"HOME": str(home), "PDK_ROOT": str(kit.root.parent), "PDK": kit.name}
     r = run(["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(kit.path("xschemrc")),
