@@ -1,0 +1,257 @@
+"""Test benches of the ratioed 1:N current mirror (NMOS and PMOS), and the figures they give.
+
+The benches are the ngspice decks in benches/mirror/ (op.spice, sweep.spice, mc.spice);
+this module only fills their setup, runs them (in parallel, at most `jobs` at a time)
+and turns the numbers they print into `Figure`s.  All arithmetic on the simulated
+waveforms happens inside the decks, so a designer running a deck by hand sees the same
+numbers; Python only takes the mean and standard deviation of the Monte Carlo samples.
+
+The device under test is any netlist holding `.subckt <cell>` with pins named IREF, OUT
+and the rail (VSS for an NMOS mirror, VDD for a PMOS one) in any order, plus optional
+substrate pins (Magic's VSUBS) that go to ground.
+"""
+
+from __future__ import annotations
+
+import logging
+import math
+import numbers
+import os
+import statistics
+from collections.abc import Sequence
+from concurrent.futures import Future, ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..errors import ParameterError, ToolError
+from ..kit import Kit
+from .ngspice import DeckRun, Setup, analysis_temps, merge_records, run_deck, subckt_pins, wrapper_subckt
+
+log = logging.getLogger(__name__)
+
+BENCH_DIR = Path(__file__).resolve().parent.parent.parent / "benches" / "mirror"
+BENCHES = ("op", "sweep", "mc")
+WRAPPER = "bench_dut"
+PORTS = ("IREF", "OUT", "RAIL")
+RAIL_PIN = {"nfet": "VSS", "pfet": "VDD"}
+# The sweep must resolve the knee of a characteristic whose compliance is a few hundred mV.
+MAX_VSTEP = 0.01
+# ngspice echoes numbers with 6 significant digits, and `setseed $&seed` goes through the
+# same formatting: a larger seed would be silently rounded to another one.
+MAX_SEED = 999_999
+
+UNITS = {
+    "iout": "A", "ratio": "A/A", "ratio_error": "fraction", "vgs": "V", "rout_ac": "ohm",
+    "gm_id": "1/V", "ratio_sweep": "A/A", "ratio_error_sweep": "fraction", "rout_sweep": "ohm",
+    "compliance": "V", "mc_sample": "A/A", "mc_ratio_mean": "fraction", "mc_ratio_sigma": "fraction",
+}
+# Deck result name -> figure name, per bench.
+OP_FIGURES = {"iout": "iout", "ratio": "ratio", "ratio_error": "ratio_error", "vgs": "vgs",
+              "rout_ac": "rout_ac", "gm_id": "gm_id"}
+SWEEP_FIGURES = {"ratio": "ratio_sweep", "ratio_error": "ratio_error_sweep", "rout": "rout_sweep",
+                 "compliance": "compliance"}
+
+
+@dataclass(frozen=True)
+class Figure:
+    """One measured value in SI units (fractions for ratio errors and sigmas).
+
+    corner is the kit's corner name the run used (for the Monte Carlo, its corner
+    without the _mm suffix); seed is set only on Monte Carlo samples.
+    """
+
+    name: str
+    value: float
+    unit: str
+    corner: str
+    temp: float
+    seed: int | None = None
+
+
+@dataclass(frozen=True)
+class _Task:
+    bench: str
+    corner: str
+    mismatch: bool
+    temps: tuple[float, ...]
+
+    @property
+    def folder(self) -> str:
+        return f"{self.bench}_{self.corner}{'_mm' if self.mismatch else ''}"
+
+
+def _positive(name: str, value: object) -> float:
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(float(value)) \
+            or float(value) <= 0:
+        raise ParameterError(f"{name} must be a positive number, got {value!r}")
+    return float(value)
+
+
+def _integer(name: str, value: object, lowest: int) -> int:
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or int(value) < lowest:
+        raise ParameterError(f"{name} must be an integer >= {lowest}, got {value!r}")
+    return int(value)
+
+
+def available_cores() -> int:
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:          # not on Linux
+        return os.cpu_count() or 1
+
+
+def _figures(task: _Task, result: DeckRun, n: int, seed_base: int, mc_runs: int) -> list[Figure]:
+    where = f"{result.deck} in {result.run_dir}"
+    simulated = analysis_temps(result.output)
+    # The loop over temperatures is only trusted if ngspice says it simulated each one
+    # (mc_source, for one, silently resets the temperature to the default).
+    for t in task.temps:
+        if not any(math.isclose(s, t, abs_tol=1e-6) for s in simulated):
+            raise ToolError(f"{where}: ngspice never simulated at {t} C (it did at {sorted(set(simulated))})")
+    if task.bench in ("op", "sweep"):
+        names = OP_FIGURES if task.bench == "op" else SWEEP_FIGURES
+        merged = merge_records(result.records, ("temp",))
+        extra = [k[0] for k in merged if not any(math.isclose(k[0], t, abs_tol=1e-6) for t in task.temps)]
+        if extra:
+            raise ToolError(f"{where}: results for temperatures not asked for: {extra}")
+        figures: list[Figure] = []
+        for t in task.temps:
+            rec = next((v for k, v in merged.items() if math.isclose(k[0], t, abs_tol=1e-6)), None)
+            missing = [k for k in names if rec is None or k not in rec]
+            if missing:
+                raise ToolError(f"{where}: no {', '.join(missing)} at {t} C")
+            figures += [Figure(fig, rec[key], UNITS[fig], task.corner, t) for key, fig in names.items()]
+        return figures
+    # Monte Carlo: one record per sample, seeds seed_base + k.
+    t = task.temps[0]
+    samples = [r for r in result.records if "seed" in r]
+    seeds = [int(r["seed"]) for r in samples]
+    want = [seed_base + k for k in range(mc_runs)]
+    if seeds != want or any("ratio" not in r for r in samples):
+        raise ToolError(f"{where}: expected ratio for seeds {want[0]}..{want[-1]}, got seeds {seeds}")
+    ratios = [r["ratio"] for r in samples]
+    figures = [Figure("mc_sample", r, UNITS["mc_sample"], task.corner, t, seed=s) for s, r in zip(seeds, ratios)]
+    figures.append(Figure("mc_ratio_mean", statistics.fmean(ratios) / n, UNITS["mc_ratio_mean"], task.corner, t))
+    if len(ratios) >= 2:
+        figures.append(Figure("mc_ratio_sigma", statistics.stdev(ratios) / n, UNITS["mc_ratio_sigma"], task.corner, t))
+    return figures
+
+
+def run_mirror_benches(kit: Kit, dut: Path, cell: str, n: int, kind: str, corners: Sequence[str],
+                       temps: Sequence[float], workdir: Path, vdd: float = 3.3, iref: float = 250e-9,
+                       vout: float = 1.65, mc_runs: int = 40, seed_base: int = 1000, jobs: int = 1, *,
+                       vstep: float = 0.005, compliance_drop: float = 0.02, mc_corner: str = "tt",
+                       mc_temp: float = 27.0, benches: Sequence[str] = BENCHES,
+                       ground_pins: Sequence[str] = ("VSUBS",), bench_dir: Path = BENCH_DIR) -> list[Figure]:
+    """Run the mirror benches on `cell` (from netlist `dut`) and return its figures.
+
+    n:        nominal ratio Iout/Iref.  kind: "nfet" (sinks current; rail VSS = 0 V) or
+              "pfet" (sources current; rail VDD = vdd).
+    corners:  kit corners for op and sweep, each at every temperature in `temps` (C),
+              one ngspice process per (bench, corner) looping over the temperatures.
+    Monte Carlo: `mc_runs` mismatch samples (0: none) at mc_corner's _mm section and
+              mc_temp, seeds seed_base + k, in one process.
+    jobs:     ngspice processes at once (at most the cores this process may use).
+    benches:  which of "op", "sweep", "mc" to run.
+    ground_pins: cell pins, if present, tied to the global ground (substrate).
+    Each run has its own folder workdir/<cell>/<bench>_<corner>[_mm] with setup, deck,
+    .spiceinit and log.
+
+    Figures (SI units; fractions for errors): per corner and temperature iout, ratio,
+    ratio_error (Iout/(n Iref) - 1, signed), vgs (magnitude), rout_ac, gm_id (reference
+    device) from op; ratio_sweep, ratio_error_sweep, rout_sweep, compliance (distance
+    from the rail) from sweep; and mc_sample (ratio, with its seed), mc_ratio_mean and
+    mc_ratio_sigma (mean and sample standard deviation of the ratio, as fractions of n).
+    """
+    device = kit.device(kind)
+    n = _integer("n", n, 1)
+    vdd = _positive("vdd", vdd)
+    if vdd > kit.supply_max:
+        raise ParameterError(f"vdd={vdd} V exceeds the {kit.name} devices' {kit.supply_max} V")
+    iref = _positive("iref", iref)
+    vout = _positive("vout", vout)
+    if vout >= vdd:
+        raise ParameterError(f"vout={vout} V must lie between the rails (0 and vdd={vdd} V)")
+    vstep = _positive("vstep", vstep)
+    if vstep > MAX_VSTEP:
+        raise ParameterError(f"vstep={vstep} V is coarser than {MAX_VSTEP} V")
+    compliance_drop = _positive("compliance_drop", compliance_drop)
+    mc_runs = _integer("mc_runs", mc_runs, 0)
+    seed_base = _integer("seed_base", seed_base, 1)
+    if seed_base + max(mc_runs, 1) - 1 > MAX_SEED:
+        raise ParameterError(f"seeds up to {seed_base + mc_runs - 1} exceed {MAX_SEED} (ngspice prints 6 digits)")
+    jobs = _integer("jobs", jobs, 1)
+    if jobs > available_cores():
+        raise ParameterError(f"jobs={jobs} is more than the {available_cores()} cores available")
+    unknown = [b for b in benches if b not in BENCHES]
+    if unknown or not benches:
+        raise ParameterError(f"benches must be among {', '.join(BENCHES)}, got {list(benches)}")
+    temps_t = tuple(float(t) for t in temps)
+    if not temps_t or any(not math.isfinite(t) for t in temps_t) or len(set(temps_t)) != len(temps_t):
+        raise ParameterError(f"temps must be distinct finite temperatures in C, got {list(temps)}")
+    corners_t = tuple(corners)
+    for c in corners_t + ((mc_corner,) if "mc" in benches and mc_runs else ()):
+        kit.spice_lib(c)            # an unknown corner fails here, before any run
+    dut = Path(dut).resolve()
+
+    pins = subckt_pins(dut, cell)
+    connect = {"IREF": "IREF", "OUT": "OUT", RAIL_PIN[device.kind]: "RAIL"}
+    connect.update({g: "0" for g in ground_pins})
+    wrapper = wrapper_subckt(WRAPPER, PORTS, cell, pins, connect)
+    params = {"vdd": vdd, "iref": iref, "vout": vout, "n": n, "polarity": device.polarity,
+              "vstep": vstep, "compliance_drop": compliance_drop, "mc_runs": mc_runs, "seed_base": seed_base}
+
+    tasks = [_Task(b, c, False, temps_t) for c in corners_t for b in ("op", "sweep") if b in benches]
+    if "mc" in benches and mc_runs > 0:
+        tasks.append(_Task("mc", mc_corner, True, (float(mc_temp),)))
+    spinit = kit.path("spinit")
+
+    def one(task: _Task) -> list[Figure]:
+        lib, section = kit.spice_lib(task.corner, mismatch=task.mismatch)
+        setup = Setup(lib=lib, section=section, includes=(dut,), subckts=(wrapper,), params=params,
+                      temps=task.temps, comment=f"{task.bench} bench, cell {cell} from {dut}, {kind}, 1:{n}")
+        result = run_deck(bench_dir / f"{task.bench}.spice", Path(workdir) / cell / task.folder, setup, spinit)
+        log.info("%s %s: %.1f s", cell, task.folder, result.seconds)
+        return _figures(task, result, n, seed_base, mc_runs)
+
+    figures: list[Figure] = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures: list[Future[list[Figure]]] = [pool.submit(one, t) for t in tasks]
+        try:
+            for f in futures:
+                figures += f.result()
+        except BaseException:
+            for f in futures:
+                f.cancel()
+            raise
+    return figures
+
+
+def _main() -> None:
+    import argparse
+
+    from ..kit import load_kit
+
+    ap = argparse.ArgumentParser(description="Run the mirror benches on one netlist and print its figures.")
+    ap.add_argument("dut", type=Path)
+    ap.add_argument("cell")
+    ap.add_argument("--n", type=int, required=True)
+    ap.add_argument("--kind", choices=sorted(RAIL_PIN), required=True)
+    ap.add_argument("--corners", nargs="+")
+    ap.add_argument("--temps", nargs="+", type=float, required=True)
+    ap.add_argument("--workdir", type=Path, required=True)
+    ap.add_argument("--mc-runs", type=int, default=40)
+    ap.add_argument("--seed-base", type=int, default=1000)
+    ap.add_argument("--jobs", type=int, default=1)
+    a = ap.parse_args()
+    kit = load_kit()
+    logging.basicConfig(level=logging.INFO, format="%(message)s")
+    figs = run_mirror_benches(kit, a.dut, a.cell, a.n, a.kind, a.corners or list(kit.corners), a.temps,
+                              a.workdir, mc_runs=a.mc_runs, seed_base=a.seed_base, jobs=a.jobs)
+    for f in figs:
+        if f.name != "mc_sample":
+            print(f"{f.corner:3s} {f.temp:6g} {f.name:18s} {f.value:.6g} {f.unit}")
+
+
+if __name__ == "__main__":
+    _main()
