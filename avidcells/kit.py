@@ -169,7 +169,8 @@ def _sky130a(root: Path) -> Kit:
         "hvntm": Layer("hvntm", 125, 20),
         "boundary": Layer("boundary", 235, 4),
     }
-    common = dict(wmin=0.42, lmin=0.50, wmax=100.0, lmax=100.0)
+    # The models' bins end at L = 20.2 um: a longer device draws but cannot be simulated.
+    common = dict(wmin=0.42, lmin=0.50, wmax=100.0, lmax=20.0)
     devices = {
         "nfet": MosDevice("nfet", "sky130_fd_pr__nfet_g5v0d10v5", kp=70.0, vth=0.77,
                           lambda_l=0.09, a_vt=8.2, diff="diff", implant="nsdm",

@@ -195,14 +195,19 @@ class Figure:
     corner: str
     temp: float
     rc: str = ""         # extraction style of a post-layout figure
+    seed: int | None = None   # Monte Carlo samples only
 
     def to_dict(self) -> dict:
-        return {"figure": self.figure, "value": self.value, "view": self.view,
-                "corner": self.corner, "temp": self.temp, "rc": self.rc}
+        d = {"figure": self.figure, "value": self.value, "view": self.view,
+             "corner": self.corner, "temp": self.temp, "rc": self.rc}
+        if self.seed is not None:
+            d["seed"] = self.seed
+        return d
 
     @staticmethod
     def from_dict(d: dict) -> "Figure":
-        return Figure(d["figure"], float(d["value"]), d["view"], d["corner"], float(d["temp"]), d.get("rc", ""))
+        return Figure(d["figure"], float(d["value"]), d["view"], d["corner"], float(d["temp"]),
+                      d.get("rc", ""), d.get("seed"))
 
 
 def selects(cond: dict, f: Figure) -> bool:

@@ -33,10 +33,10 @@ variants:
     kind: nfet
     n: 4
     nf: 1
-    w: 2.6
-    l: 22.0
-    why_l: "L >= 21.7 um puts the Pelgrom sigma of the 1:4 ratio at 1.0% (half the 2% limit; A_VT 8.2 mV um); rounded up to 22 um"
-    why_w: "W = 2.51 um gives Vov = 250 mV at 250 nA (half the 0.5 V compliance limit; KP 70.0 uA/V2); rounded up to 2.6 um"
+    w: 2.3
+    l: 20.0
+    why_l: "L >= 21.7 um puts the Pelgrom sigma of the 1:4 ratio at 1.0% (half the 2% limit; A_VT 8.2 mV um); the models end at L = 20 um, so L = 20 um and sigma 1.08%, still 1.8x under the limit"
+    why_w: "W = 2.29 um gives Vov = 250 mV at 250 nA (half the 0.5 V compliance limit; KP 70.0 uA/V2); rounded up to 2.3 um"
   mirror_pmos:
     kind: pfet
     n: 4

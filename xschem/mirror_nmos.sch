@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1
-L=22
-W=2.5
+L=20
+W=2.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -23,8 +23,8 @@ C {lab_pin.sym} -20 0 2 0 {name=l1 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M2
-L=22
-W=2.5
+L=20
+W=2.3
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -41,8 +41,8 @@ C {lab_pin.sym} 180 0 2 0 {name=l5 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 220 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 0 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=M3
-L=22
-W=2.5
+L=20
+W=2.3
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -16,6 +16,6 @@ B 5 57.5 -2.5 62.5 2.5 {name=OUT dir=inout}
 B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
 T {@symname} -35 -50 0 0 0.25 0.25 {}
 T {@name} -35 35 0 0 0.25 0.25 {}
-T {1:4  nfet  W=2.5 L=22} -35 -8 0 0 0.15 0.15 {}
+T {1:4  nfet  W=2.3 L=20} -35 -8 0 0 0.15 0.15 {}
 T {IREF} -55 -15 0 0 0.15 0.15 {}
 T {OUT} 35 -15 0 0 0.15 0.15 {}

@@ -91,12 +91,18 @@ def size_mirror(kit: Kit, kind: str, n: int, iref: float, vout: float, vdd: floa
     sigma_target = sigma_limit / 2
     vov_target = compliance_limit / 2
     l_need = 2 * a_vt * math.sqrt(1 + 1 / n) / (sigma_target * math.sqrt(2 * iref / kp))
-    l = max(dev.lmin, math.ceil(l_need / l_step - 1e-9) * l_step)
+    l = min(dev.lmax, max(dev.lmin, math.ceil(l_need / l_step - 1e-9) * l_step))
     w_need = l * 2 * iref / (kp * vov_target ** 2)
     w = max(dev.wmin, math.ceil(w_need / w_step - 1e-9) * w_step)
     w, l = round(w, 3), round(l, 3)
     why_l = (f"L >= {l_need:.1f} um puts the Pelgrom sigma of the 1:{n} ratio at {sigma_target:.1%} "
-             f"(half the {sigma_limit:.0%} limit; A_VT {dev.a_vt} mV um); rounded up to {l:g} um")
+             f"(half the {sigma_limit:.0%} limit; A_VT {dev.a_vt} mV um); ")
+    if l < l_need:
+        sigma_at_l = sigma_target * l_need / l
+        why_l += (f"the models end at L = {dev.lmax:g} um, so L = {l:g} um and sigma {sigma_at_l:.2%}, "
+                  f"still {sigma_limit / sigma_at_l:.1f}x under the limit")
+    else:
+        why_l += f"rounded up to {l:g} um"
     why_w = (f"W = {w_need:.2f} um gives Vov = {vov_target * 1e3:.0f} mV at {iref * 1e9:.0f} nA "
              f"(half the {compliance_limit} V compliance limit; KP {dev.kp} uA/V2); rounded up to {w:g} um")
     return MirrorSizing(kind, w, l, n, why_l, why_w, predict(kit, kind, w, l, n, iref, vout, vdd))

@@ -79,6 +79,34 @@ def check_rc_netlist(path: Path, top: str, device_cells: list[str]) -> None:
         raise ToolError(f"RC netlist {path} has no {', '.join(missing)}")
 
 
+SUBSTRATE = "VSUBS"
+
+
+def expose_substrate(path: Path, top: str) -> bool:
+    """Make Magic's substrate node a pin of the flat top cell, if it is only internal.
+
+    A cell with no substrate tap of its own (a PMOS cell in its n-well) leaves the
+    p-substrate as an internal node that only capacitors touch, which no DC analysis can
+    solve.  The substrate is the chip's, so it becomes a pin a bench ties to ground.
+    Returns whether the netlist was changed.
+    """
+    lines = path.read_text().splitlines()
+    head = next((i for i, ln in enumerate(lines)
+                 if ln.split()[:2] == [".subckt", top]), None)
+    if head is None:
+        return False
+    end = head + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    pins = " ".join(lines[head:end]).replace("+", " ").split()[2:]
+    used = any(SUBSTRATE in ln.split()[1:] for ln in lines[end:] if ln and ln[0] in "RCXrcx")
+    if SUBSTRATE in pins or not used:
+        return False
+    lines[end - 1] += f" {SUBSTRATE}"
+    path.write_text("\n".join(lines) + "\n")
+    return True
+
+
 def extract_rc(kit: Kit, gds: Path, top: str, style: str, workdir: Path) -> Path:
     """R+C netlist of cell `top` of `gds` in extraction style `style` (one of kit.pex_styles).
 
@@ -98,5 +126,6 @@ def extract_rc(kit: Kit, gds: Path, top: str, style: str, workdir: Path) -> Path
     out.unlink(missing_ok=True)
     stdout = run_magic(kit, extract_rc_tcl(gds, top, style, work, out), work, "extract_rc", outputs=[out])
     check_style_switched(stdout, style)
+    expose_substrate(out, top)
     check_rc_netlist(out, top, [d.cell for d in kit.devices.values()])
     return out

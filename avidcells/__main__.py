@@ -1,0 +1,72 @@
+"""Command line: `python -m avidcells run|report|release-check`.
+
+  run     build, sign off and simulate the default mirror cells (full or short form),
+          write results, the datasheet, and print the verdicts
+  report  print sign-off lines, stretch rows and the not-yet-met list of a results folder
+"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .errors import AvidError
+from .flow import MODES, ROOT, default_jobs, report, run_mirrors
+from .release import released
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="avidcells")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    r = sub.add_parser("run", help="build, sign off and simulate the default cells")
+    r.add_argument("--mode", choices=MODES, default="full")
+    r.add_argument("--build", type=Path, default=None)
+    r.add_argument("--cells", nargs="*", default=None)
+    r.add_argument("--jobs", type=int, default=None)
+    r.add_argument("--datasheets", type=Path, default=None, help="write datasheets (and PNGs) here")
+    p = sub.add_parser("report", help="print the verdicts of a results folder")
+    p.add_argument("--results", type=Path, default=ROOT / "build" / "short" / "results")
+    sub.add_parser("release-check", help="fail while a binding row is not met")
+    args = ap.parse_args(argv)
+
+    try:
+        if args.cmd == "run":
+            runs = run_mirrors(args.mode, args.build, args.cells, args.jobs or default_jobs(),
+                               datasheet_dir=args.datasheets, images=args.datasheets is not None)
+            build = args.build or ROOT / "build" / args.mode
+            text, missing = report(build / "results")
+            print(text)
+            if args.datasheets:
+                print((args.datasheets / "mirror.md").read_text())
+            bad = [n for n, run in runs.items() if not run.signoff_passed]
+            if bad:
+                print(f"SIGN-OFF FAILED: {', '.join(bad)}", file=sys.stderr)
+                return 1
+            return 1 if (missing and released()) else 0
+        if args.cmd == "report":
+            text, missing = report(args.results)
+            print(text)
+            signoff_failed = "FAIL " in text.split("Stretch rows")[0]
+            if signoff_failed:
+                print("SIGN-OFF FAILED in the results", file=sys.stderr)
+                return 1
+            if missing and released():
+                print("released: every binding row must be met", file=sys.stderr)
+                return 1
+            return 0
+        if args.cmd == "release-check":
+            text, missing = report(ROOT / "build" / "full" / "results")
+            print(text)
+            if missing:
+                print(f"no release: {missing} binding rows are not met", file=sys.stderr)
+                return 1
+            return 0
+    except AvidError as e:
+        print(f"avidcells: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
