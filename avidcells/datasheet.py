@@ -58,7 +58,10 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
     for v in evaluate(spec, variant, figures, has_layout):
         r = v.row
         brief = f"; brief: {r.brief}" if r.brief else ""
-        lines.append(f"**{r.id}** - {r.title}. Limit {r.limit_text()} ({r.kind}{brief}). Verdict: **{v.status}**")
+        if r.min is None and r.max is None:
+            lines.append(f"**{r.id}** - {r.title}. No limit ({r.kind}{brief}): **{v.status}**")
+        else:
+            lines.append(f"**{r.id}** - {r.title}. Limit {r.limit_text()} ({r.kind}{brief}). Verdict: **{v.status}**")
         lines.append("")
         pts: dict[tuple[str, float], dict[str, float]] = {}
         for view in v.views:

@@ -28,6 +28,7 @@ from .sim.mirror import run_mirror_benches
 from .spec import SPEC_DIR, Figure, Spec, format_not_met, format_stretch, load_all, load_spec, not_yet_met
 
 MODES = ("short", "full")
+SWEEP_STEP = 0.01   # V: the compliance is read by interpolation, well inside 10 mV
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -121,22 +122,30 @@ def signoff_cell(kit: Kit, run: CellRun, styles: list[str], jobs: int) -> None:
     run.signoff["pex"] = {"passed": True, "summary": "R+C netlists: " + ", ".join(styles)}
 
 
-def simulate_cell(kit: Kit, spec: Spec, run: CellRun, mode: str, jobs: int, views: tuple[str, ...]) -> None:
+def sim_tasks(spec: Spec, run: CellRun, mode: str, views: tuple[str, ...]) -> list[tuple]:
+    """One task per (view, corner): its benches run in one worker, one process at a time."""
     c = spec.conditions
-    mc = c["monte_carlo"]
-    p = run.params
+    tasks = []
     for view in views:
         for corner, temps in run_plan(spec, mode):
             style = c["rc"][corner]
             dut = Path(run.netlists["pre"] if view == "pre" else run.netlists[f"post:{style}"])
-            mc_runs = mc["runs"] if corner == mc["corner"] else 0
-            figs = run_mirror_benches(
-                kit, dut, p.name, p.n, p.kind, [corner], list(temps), run.folder / "sim" / view / corner,
-                vdd=c["supply"], iref=c["iref"], vout=c["vout"], mc_runs=mc_runs, seed_base=mc["seed_base"],
-                jobs=jobs, mc_corner=mc["corner"], mc_temp=mc["temp"])
-            for f in figs:
-                run.figures.append(Figure(f.name, f.value, view, f.corner, f.temp,
-                                          style if view == "post" else "", f.seed))
+            tasks.append((run, view, corner, temps, style, dut))
+    return tasks
+
+
+def run_sim_task(kit: Kit, spec: Spec, task: tuple) -> list[Figure]:
+    run, view, corner, temps, style, dut = task
+    c = spec.conditions
+    mc = c["monte_carlo"]
+    p = run.params
+    figs = run_mirror_benches(
+        kit, dut, p.name, p.n, p.kind, [corner], list(temps), run.folder / "sim" / view / corner,
+        vdd=c["supply"], iref=c["iref"], vout=c["vout"],
+        mc_runs=mc["runs"] if corner == mc["corner"] else 0, seed_base=mc["seed_base"],
+        jobs=1, mc_corner=mc["corner"], mc_temp=mc["temp"], vstep=SWEEP_STEP)
+    return [Figure(f.name, f.value, view, f.corner, f.temp, style if view == "post" else "", f.seed)
+            for f in figs]
 
 
 def results_dict(run: CellRun, mode: str, kit: Kit, image: str | None = None) -> dict:
@@ -180,8 +189,13 @@ def run_mirrors(mode: str = "short", build: Path | None = None, names: list[str]
         run = CellRun(p, build / p.name)
         run.gds = build_mirror(kit, p, run.folder / "layout", cache).gds
         signoff_cell(kit, run, styles, jobs)
-        simulate_cell(kit, spec, run, mode, jobs, ("pre", "post"))
         runs[p.name] = run
+    tasks = [t for run in runs.values() for t in sim_tasks(spec, run, mode, ("pre", "post"))]
+    # the slow post-layout sweeps first, so the pool ends together
+    tasks.sort(key=lambda t: t[1] != "post")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for task, figs in zip(tasks, pool.map(lambda t: run_sim_task(kit, spec, t), tasks)):
+            task[0].figures.extend(figs)
     results_dir = build / "results"
     results_dir.mkdir(parents=True, exist_ok=True)
     all_results = {}

@@ -131,8 +131,11 @@ def magic_drc_tcl(gds: Path, top: str) -> str:
 gds read {{{gds}}}
 if {{[cellname list exists {top}] eq "0"}} {{ error "cell {top} is not in {gds}" }}
 load {top}
+# Flat, so a generated device checked alone (no tap of its own, which the cell's
+# ring provides) neither reports out-of-context errors nor hides real ones.
+flatten {top}_avidflat
+load {top}_avidflat
 select top cell
-expand
 drc euclidean on
 drc style {MAGIC_STYLE}
 if {{[drc list style] ne "{MAGIC_STYLE}"}} {{ error "DRC style is [drc list style], not {MAGIC_STYLE}" }}
