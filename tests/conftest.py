@@ -1,0 +1,37 @@
+"""Fixtures shared by the tests: the kit, and one short-form run of the default cells.
+
+The short run is the CI run itself (build/short): the mirror tests read its layouts,
+results and bench folders, and `make test` prints its not-yet-met list afterwards.
+"""
+
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import pytest
+
+from avidcells.flow import ROOT, default_jobs, load_results, run_mirrors
+from avidcells.kit import Kit, load_kit
+from avidcells.spec import SPEC_DIR, Spec, load_spec
+
+SHORT_BUILD = ROOT / "build" / "short"
+
+
+@pytest.fixture(scope="session")
+def kit() -> Kit:
+    return load_kit()
+
+
+@pytest.fixture(scope="session")
+def mirror_spec() -> Spec:
+    return load_spec(SPEC_DIR / "mirror.yaml")
+
+
+@pytest.fixture(scope="session")
+def short_run(kit: Kit) -> dict:
+    """Build, sign off and simulate both default mirrors once (CI's short form)."""
+    runs = run_mirrors("short", SHORT_BUILD, jobs=default_jobs(), kit=kit)
+    results = load_results(SHORT_BUILD / "results")
+    assert set(results) == set(runs)
+    return {"build": SHORT_BUILD, "runs": runs, "results": results}

@@ -1,0 +1,287 @@
+"""The mirror primitive, end to end: sign-off of the default cells, the benches held
+against the spec's conditions, each figure against an independent estimate, and the
+planted faults, each caught by the check meant for it."""
+
+from __future__ import annotations
+
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from avidcells.cells.mirror import build_mirror, mirror_params, mirror_schematic, mirror_symbol
+from avidcells.errors import ParameterError
+from avidcells.flow import SWEEP_STEP, mirror_variants, run_plan
+from avidcells.hand.mirror import predict, size_mirror
+from avidcells.signoff import extract_lvs, klayout_drc, magic_drc, netgen_lvs, xschem_netlist
+from avidcells.signoff.geometry import check_mirror_geometry
+from avidcells.sim.mirror import run_mirror_benches
+from avidcells.spec import Figure, evaluate_row
+from cases import mirror_faults as faults
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("mirror_nmos", "mirror_pmos")
+
+
+def figures(short_run: dict, cell: str, name: str, view: str = "pre") -> dict[tuple[str, float], float]:
+    return {(f["corner"], f["temp"]): f["value"] for f in short_run["results"][cell]["figures"]
+            if f["figure"] == name and f["view"] == view}
+
+
+def gds_of(short_run: dict, cell: str) -> Path:
+    return Path(short_run["results"][cell]["gds"])
+
+
+# ------------------------------------------------------------ parameters and views
+
+@pytest.mark.parametrize("kw, what", [
+    ({"n": 0}, "ratio n"), ({"n": 2.5}, "ratio n"), ({"n": 17}, "ratio n"), ({"n": True}, "ratio n"),
+    ({"w": 0.3}, "w=0.3"), ({"l": 20.5}, "l=20.5"), ({"l": 0.4}, "l=0.4"), ({"w": 2.3333}, "grid"),
+    ({"nf": 0}, "nf"), ({"nf": 1.5}, "nf"), ({"kind": "nmos"}, "kind"), ({"name": "1bad"}, "name"),
+])
+def test_bad_parameters_are_named(kit, kw, what):
+    args = {"name": "mirror_x", "kind": "nfet", "w": 2.3, "l": 20.0, "nf": 1, "n": 4} | kw
+    with pytest.raises(ParameterError, match=re.escape(what)):
+        mirror_params(kit, args["name"], args["kind"], args["w"], args["l"], nf=args["nf"], n=args["n"])
+
+
+def test_spec_sizes_follow_the_hand_analysis(kit, mirror_spec):
+    c = mirror_spec.conditions
+    sigma = mirror_spec.row("mismatch_sigma").max / 100
+    compliance = mirror_spec.row("compliance").max
+    for name, v in mirror_spec.variants.items():
+        s = size_mirror(kit, v["kind"], v["n"], c["iref"], c["vout"], c["supply"], sigma, compliance)
+        assert (v["w"], v["l"]) == (s.w, s.l), name
+        assert v["why_l"] == s.why_l and v["why_w"] == s.why_w, name
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_xschem_views_are_the_generators(kit, mirror_spec, cell):
+    p = {q.name: q for q in mirror_variants(kit, mirror_spec)}[cell]
+    assert (ROOT / "xschem" / f"{cell}.sch").read_text() == mirror_schematic(p)
+    assert (ROOT / "xschem" / f"{cell}.sym").read_text() == mirror_symbol(p)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_schematic_netlists_in_batch(kit, cell, tmp_path):
+    net = xschem_netlist(kit, ROOT / "xschem" / f"{cell}.sch", tmp_path).read_text()
+    devices = [ln for ln in net.splitlines() if ln.startswith("XM")]
+    assert len(devices) == 3 and "m=4" in devices[1] and "m=2" in devices[2]
+
+
+# ------------------------------------------------------------ sign-off of the default cells
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_default_cells_sign_off(short_run, cell):
+    s = short_run["results"][cell]["signoff"]
+    for key in ("drc_klayout", "drc_magic", "lvs", "geometry", "pex"):
+        assert s[key]["passed"], f"{cell} {key}: {s[key]['summary']}"
+    assert s["drc_klayout"]["categories"] > 200
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_post_layout_netlists_carry_parasitics_of_their_style(short_run, mirror_spec, cell):
+    nets = short_run["results"][cell]["netlists"]
+    styles = {mirror_spec.conditions["rc"][c] for c, _ in run_plan(mirror_spec, "short")}
+    assert {k.split(":", 1)[1] for k in nets if k.startswith("post:")} == styles
+    caps = {}
+    for s in styles:
+        text = Path(nets[f"post:{s}"]).read_text()
+        assert re.search(r"^R\S* ", text, re.M) and re.search(r"^C\S* ", text, re.M)
+        caps[s] = sum(float(ln.split()[3].rstrip("f")) for ln in text.splitlines()
+                      if ln.startswith("C") and ln.split()[3].endswith("f"))
+    assert caps["ngspice(hrhc)"] > caps["ngspice()"] > caps["ngspice(lrlc)"]
+
+
+# ------------------------------------------------------------ benches use the spec's conditions
+
+def _setup_params(text: str) -> dict[str, str]:
+    return dict(re.findall(r"^\.param (\w+)\s*=\s*(\S+)", text, re.M))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_benches_use_the_spec_conditions(short_run, mirror_spec, cell):
+    c = mirror_spec.conditions
+    plan = dict(run_plan(mirror_spec, "short"))
+    assert plan == {corner: (float(t),) for corner, t in c["short"]}
+    n = mirror_spec.variants[cell]["n"]
+    seen = set()
+    for setup in sorted((short_run["build"] / cell / "sim").glob("*/*/*/*/setup.spice")):
+        view, corner, bench = setup.parts[-5], setup.parts[-4], setup.parent.name
+        text = setup.read_text()
+        p = _setup_params(text)
+        assert float(p["vdd"]) == c["supply"] and float(p["iref"]) == c["iref"] and float(p["vout"]) == c["vout"]
+        assert int(float(p["n"])) == n
+        assert float(p["vstep"]) == SWEEP_STEP
+        lib = re.search(r"^\.lib\s+\S+\s+(\S+)", text, re.M).group(1)
+        temps = tuple(float(t) for t in re.search(r"set temps = \(([^)]*)\)", text).group(1).split())
+        if bench.startswith("mc"):
+            mc = c["monte_carlo"]
+            assert lib == f"{mc['corner']}_mm" and temps == (float(mc["temp"]),)
+            assert int(float(p["mc_runs"])) == mc["runs"] and int(float(p["seed_base"])) == mc["seed_base"]
+        else:
+            assert lib == corner and temps == plan[corner]
+        dut = re.search(r"^\.include\s+\"?([^\"\s]+)", text, re.M).group(1)
+        if view == "post":
+            code = c["rc"][corner].replace("(", "_").replace(")", "").rstrip("_")
+            assert Path(dut).name == f"{cell}_{code}.spice", (corner, dut)
+        else:
+            assert Path(dut).parent.name == "xschem_sim"
+        seen.add((view, corner, bench.split("_")[0]))
+    expected = {(v, corner, b) for v in ("pre", "post") for corner in plan for b in ("op", "sweep")}
+    expected |= {(v, c["monte_carlo"]["corner"], "mc") for v in ("pre", "post")}
+    assert seen == expected
+
+
+# ------------------------------------------------------------ figures against independent methods
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("view", ("pre", "post"))
+def test_ratio_from_op_agrees_with_the_sweep(short_run, cell, view):
+    op, sw = figures(short_run, cell, "ratio_error", view), figures(short_run, cell, "ratio_error_sweep", view)
+    assert op.keys() == sw.keys() and op
+    for k in op:
+        assert abs(op[k] - sw[k]) < 5e-4, k
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_rout_from_ac_agrees_with_the_sweep_slope(short_run, cell):
+    ac, sw = figures(short_run, cell, "rout_ac"), figures(short_run, cell, "rout_sweep")
+    for k in ac:
+        assert abs(ac[k] / sw[k] - 1) < 0.05, k
+
+
+def _hand(kit, mirror_spec, cell):
+    v, c = mirror_spec.variants[cell], mirror_spec.conditions
+    return predict(kit, v["kind"], v["w"] * v["nf"], v["l"], v["n"], c["iref"], c["vout"], c["supply"])
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("view", ("pre", "post"))
+def test_mismatch_sigma_within_a_factor_2_of_pelgrom(kit, mirror_spec, short_run, cell, view):
+    sigma = figures(short_run, cell, "mc_ratio_sigma", view)[("tt", 27.0)]
+    hand = _hand(kit, mirror_spec, cell).sigma_ratio
+    assert 0.5 < sigma / hand < 2.0
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_compliance_within_a_factor_2_of_hand_vdsat(kit, mirror_spec, short_run, cell):
+    hand = _hand(kit, mirror_spec, cell)
+    for k, v in figures(short_run, cell, "compliance").items():
+        assert 0.5 < v / hand.vdsat < 2.0, k
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_ratio_error_has_the_sign_and_size_of_channel_length_modulation(kit, mirror_spec, short_run, cell):
+    # The output sits at a larger |Vds| than the diode, so it carries more current:
+    # positive, and within a factor 2 of lambda * (Vds_out - Vgs).
+    hand = _hand(kit, mirror_spec, cell).ratio_error
+    err = figures(short_run, cell, "ratio_error")[("tt", 27.0)]
+    assert hand > 0 and 0.5 < err / hand < 2.0
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_vgs_and_rout_near_the_hand_values(kit, mirror_spec, short_run, cell):
+    hand = _hand(kit, mirror_spec, cell)
+    assert abs(figures(short_run, cell, "vgs")[("tt", 27.0)] / hand.vgs - 1) < 0.15
+    assert 0.5 < figures(short_run, cell, "rout_ac")[("tt", 27.0)] / hand.rout < 2.0
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_post_layout_figures_track_the_schematic(short_run, cell):
+    # The mirror carries sub-uA DC currents: parasitics may move its figures only a little.
+    for name, close in (("ratio_error", lambda a, b: abs(a - b) < 2e-4),
+                        ("compliance", lambda a, b: abs(a - b) < 0.01),
+                        ("iout", lambda a, b: abs(a / b - 1) < 1e-3)):
+        pre, post = figures(short_run, cell, name, "pre"), figures(short_run, cell, name, "post")
+        assert pre.keys() == post.keys() and pre
+        for k in pre:
+            assert close(pre[k], post[k]), (name, k, pre[k], post[k])
+
+
+def test_over_corner_rows_report_the_worst_not_the_best(mirror_spec, short_run):
+    row = mirror_spec.row("compliance")
+    figs = [Figure.from_dict(f) for f in short_run["results"]["mirror_nmos"]["figures"]]
+    v = evaluate_row(row, "mirror_nmos", figs, ("pre",)).views[0]
+    assert v.worst == max(val for _, _, val in v.points)
+    assert len(v.points) == len(mirror_spec.conditions["short"])
+
+
+# ------------------------------------------------------------ planted faults
+
+def _lvs(kit, gds: Path, cell: str, sch: Path, work: Path):
+    lay = extract_lvs(kit, gds, cell, work)
+    ref = xschem_netlist(kit, sch, work)
+    return netgen_lvs(kit, lay, cell, ref, cell, work)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_fault_spacing_cut_fails_both_drcs(kit, short_run, cell, tmp_path):
+    bad = faults.spacing_cut(kit, gds_of(short_run, cell), cell, tmp_path / f"{cell}.gds")
+    k = klayout_drc(kit, bad, cell, tmp_path)
+    m = magic_drc(kit, bad, cell, tmp_path)
+    assert not k.clean and "difftap.3" in k.errors
+    assert not m.clean
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_fault_output_gate_shorted_to_drain_fails_lvs(kit, short_run, cell, tmp_path):
+    bad = faults.short_gate_to_drain(kit, gds_of(short_run, cell), cell, tmp_path / f"{cell}.gds")
+    rep = _lvs(kit, bad, cell, ROOT / "xschem" / f"{cell}.sch", tmp_path)
+    assert not rep.clean
+    good = _lvs(kit, gds_of(short_run, cell), cell, ROOT / "xschem" / f"{cell}.sch", tmp_path / "good")
+    assert good.clean, good.problems
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_fault_gate_strap_cut_open_fails_lvs(kit, mirror_spec, short_run, cell, tmp_path):
+    p = {q.name: q for q in mirror_variants(kit, mirror_spec)}[cell]
+    bad = faults.cut_gate_strap(kit, gds_of(short_run, cell), cell, tmp_path / f"{cell}.gds",
+                                ref_index=p.roles.index("ref"))
+    rep = _lvs(kit, bad, cell, ROOT / "xschem" / f"{cell}.sch", tmp_path)
+    assert not rep.clean
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_fault_output_multiplicity_doubled_fails_lvs_and_the_ratio_rows(kit, mirror_spec, short_run, cell, tmp_path):
+    v = mirror_spec.variants[cell]
+    doubled = mirror_params(kit, cell, v["kind"], v["w"], v["l"], nf=v["nf"], n=2 * v["n"])
+    gds = build_mirror(kit, doubled, tmp_path / "layout", short_run["build"] / "devices").gds
+    rep = _lvs(kit, gds, cell, ROOT / "xschem" / f"{cell}.sch", tmp_path)
+    assert not rep.clean
+    # the doubled layout, simulated against the spec's 1:n: the ratio rows must fail
+    lay = extract_lvs(kit, gds, cell, tmp_path / "sim_netlist")
+    c = mirror_spec.conditions
+    figs = run_mirror_benches(kit, lay, cell, v["n"], v["kind"], ["tt"], [27.0], tmp_path / "sim",
+                              vdd=c["supply"], iref=c["iref"], vout=c["vout"], mc_runs=0, benches=("op",))
+    got = [Figure(f.name, f.value, "pre", f.corner, f.temp) for f in figs]
+    for row_id in ("ratio_error_typ", "ratio_error_corners"):
+        verdict = evaluate_row(mirror_spec.row(row_id), cell, got, ("pre",))
+        assert verdict.measured and not verdict.met, row_id
+    err = next(f.value for f in figs if f.name == "ratio_error")
+    assert 0.9 < err < 1.1
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("fault", ("delete_guard_ring", "open_guard_ring", "remove_dummy"))
+def test_fault_geometry(kit, mirror_spec, short_run, cell, fault, tmp_path):
+    v = mirror_spec.variants[cell]
+    good = check_mirror_geometry(kit, gds_of(short_run, cell), cell, v["kind"], v["n"])
+    assert good.passed, good.problems
+    bad_gds = getattr(faults, fault)(kit, gds_of(short_run, cell), cell, tmp_path / f"{cell}.gds")
+    bad = check_mirror_geometry(kit, bad_gds, cell, v["kind"], v["n"])
+    assert not bad.passed
+    expect = "dummy" if fault == "remove_dummy" else "ring"
+    assert any(expect in p for p in bad.problems), bad.problems
+
+
+def test_geometry_counts_the_ratio(kit, mirror_spec, short_run):
+    v = mirror_spec.variants["mirror_nmos"]
+    rep = check_mirror_geometry(kit, gds_of(short_run, "mirror_nmos"), "mirror_nmos", v["kind"], v["n"] + 1)
+    assert not rep.passed and any("output units" in p for p in rep.problems)
+
+
+def test_deleted_ring_also_fails_magic_latchup_rules(kit, short_run, tmp_path):
+    bad = faults.delete_guard_ring(kit, gds_of(short_run, "mirror_pmos"), "mirror_pmos", tmp_path / "p.gds")
+    assert not magic_drc(kit, bad, "mirror_pmos", tmp_path).clean
