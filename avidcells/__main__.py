@@ -12,8 +12,15 @@ import sys
 from pathlib import Path
 
 from .errors import AvidError
-from .flow import MODES, ROOT, default_jobs, report, run_mirrors
+from .flow import MODES, ROOT, default_jobs, report, run_mirrors, signoff_failures
 from .release import released
+
+
+def gate_exit(signoff_failed: bool, missing: int, is_released: bool) -> int:
+    """A failed sign-off always fails; a binding row not met fails only once released."""
+    if signoff_failed:
+        return 1
+    return 1 if (missing and is_released) else 0
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -42,19 +49,16 @@ def main(argv: list[str] | None = None) -> int:
             bad = [n for n, run in runs.items() if not run.signoff_passed]
             if bad:
                 print(f"SIGN-OFF FAILED: {', '.join(bad)}", file=sys.stderr)
-                return 1
-            return 1 if (missing and released()) else 0
+            return gate_exit(bool(bad), missing, released())
         if args.cmd == "report":
             text, missing = report(args.results)
             print(text)
-            signoff_failed = "FAIL " in text.split("Stretch rows")[0]
-            if signoff_failed:
-                print("SIGN-OFF FAILED in the results", file=sys.stderr)
-                return 1
+            failed = signoff_failures(args.results)
+            if failed:
+                print("SIGN-OFF FAILED: " + ", ".join(failed), file=sys.stderr)
             if missing and released():
                 print("released: every binding row must be met", file=sys.stderr)
-                return 1
-            return 0
+            return gate_exit(bool(failed), missing, released())
         if args.cmd == "release-check":
             text, missing = report(ROOT / "build" / "full" / "results")
             print(text)

@@ -26,7 +26,7 @@ GENERATOR_OPTIONS = {
     "full_metal": 1,
     "diffcov": 100,
     "polycov": 100,
-    "doverlap": 0,
+    "doverlap": 1,
     "poverlap": 0,
 }
 

@@ -73,8 +73,7 @@ class CellRun:
 
     @property
     def signoff_passed(self) -> bool:
-        keys = ("drc_klayout", "drc_magic", "lvs", "geometry", "pex")
-        return all(self.signoff.get(k, {}).get("passed") for k in keys)
+        return all(self.signoff.get(k, {}).get("passed") for k in SIGNOFF_KEYS)
 
 
 def signoff_cell(kit: Kit, run: CellRun, styles: list[str], jobs: int) -> None:
@@ -209,6 +208,19 @@ def run_mirrors(mode: str = "short", build: Path | None = None, names: list[str]
         all_results[name] = d
     write_datasheet(spec, all_results, (Path(datasheet_dir) if datasheet_dir else build / "datasheets") / "mirror.md")
     return runs
+
+
+SIGNOFF_KEYS = ("drc_klayout", "drc_magic", "lvs", "geometry", "pex")
+
+
+def signoff_failures(results_dir: Path) -> list[str]:
+    """'<cell> <check>' for each sign-off step that failed or is missing in a results folder."""
+    out = []
+    for name, d in load_results(results_dir).items():
+        for key in SIGNOFF_KEYS:
+            if not d.get("signoff", {}).get(key, {}).get("passed"):
+                out.append(f"{name} {key}")
+    return out
 
 
 def report(results_dir: Path, spec_dir: Path = SPEC_DIR) -> tuple[str, int]:

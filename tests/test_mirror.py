@@ -285,3 +285,27 @@ def test_geometry_counts_the_ratio(kit, mirror_spec, short_run):
 def test_deleted_ring_also_fails_magic_latchup_rules(kit, short_run, tmp_path):
     bad = faults.delete_guard_ring(kit, gds_of(short_run, "mirror_pmos"), "mirror_pmos", tmp_path / "p.gds")
     assert not magic_drc(kit, bad, "mirror_pmos", tmp_path).clean
+
+
+# ------------------------------------------------------------ other sizes a designer may ask for
+
+@pytest.mark.parametrize("kind, w, l, nf, n", [
+    ("nfet", 1.0, 1.0, 2, 2),        # even fingers: drains on both outer columns
+    ("pfet", 1.5, 2.0, 3, 3),        # odd fingers, odd ratio
+    ("nfet", 0.42, 0.5, 1, 1),       # the kit's smallest device, 1:1
+    ("pfet", 4.0, 8.0, 4, 5),
+])
+def test_other_sizes_sign_off(kit, tmp_path, kind, w, l, nf, n):
+    name = f"mirror_{kind[0]}{nf}x{n}"
+    p = mirror_params(kit, name, kind, w, l, nf=nf, n=n)
+    gds = build_mirror(kit, p, tmp_path, tmp_path / "devices").gds
+    sch = tmp_path / f"{name}.sch"
+    sch.write_text(mirror_schematic(p))
+    (tmp_path / f"{name}.sym").write_text(mirror_symbol(p))
+    assert klayout_drc(kit, gds, name, tmp_path).clean
+    assert magic_drc(kit, gds, name, tmp_path).clean
+    rep = _lvs(kit, gds, name, sch, tmp_path)
+    assert rep.clean, rep.problems
+    geo = check_mirror_geometry(kit, gds, name, kind, n)
+    assert geo.passed, geo.problems
+    assert {(u.fingers, round(u.width, 3), round(u.length, 3)) for u in geo.units} == {(nf, round(w * nf, 3), l)}
