@@ -12,7 +12,10 @@ import sys
 from pathlib import Path
 
 from .errors import AvidError
-from .flow import MODES, ROOT, default_jobs, report, run_mirrors, signoff_failures
+from .flow import (MODES, ROOT, SIGNOFF_KEYS, default_jobs, report, run_mirrors, run_signoff,
+                   signoff_failures)
+from .kit import load_kit
+from .tools import check_tools
 from .release import released
 
 
@@ -35,6 +38,11 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("report", help="print the verdicts of a results folder")
     p.add_argument("--results", type=Path, default=ROOT / "build" / "short" / "results")
     sub.add_parser("release-check", help="fail while a binding row is not met")
+    st = sub.add_parser("signoff", help="build the default cells and run sign-off steps")
+    st.add_argument("steps", nargs="*", choices=["gds", *SIGNOFF_KEYS], default=["gds"])
+    st.add_argument("--build", type=Path, default=None)
+    st.add_argument("--jobs", type=int, default=None)
+    sub.add_parser("check", help="check the EDA tools and the process kit")
     args = ap.parse_args(argv)
 
     try:
@@ -59,6 +67,26 @@ def main(argv: list[str] | None = None) -> int:
             if missing and released():
                 print("released: every binding row must be met", file=sys.stderr)
             return gate_exit(bool(failed), missing, released())
+        if args.cmd == "check":
+            for tool, path in check_tools().items():
+                print(f"{tool:<8} {path}")
+            kit = load_kit()
+            print(f"kit      {kit.name} at {kit.root}")
+            return 0
+        if args.cmd == "signoff":
+            steps = tuple(s for s in args.steps if s != "gds")
+            runs = run_signoff(steps, "full", args.build, None, args.jobs)
+            failed = []
+            for name, run in runs.items():
+                print(f"{name:<14} gds          {run.gds}")
+                for key in steps:
+                    s = run.signoff[key]
+                    print(f"{name:<14} {key:<12} {'PASS' if s['passed'] else 'FAIL'}  {s['summary']}")
+                    if not s["passed"]:
+                        failed.append(f"{name} {key}")
+            if failed:
+                print("SIGN-OFF FAILED: " + ", ".join(failed), file=sys.stderr)
+            return gate_exit(bool(failed), 0, False)
         if args.cmd == "release-check":
             text, missing = report(ROOT / "build" / "full" / "results")
             print(text)

@@ -76,8 +76,10 @@ class CellRun:
         return all(self.signoff.get(k, {}).get("passed") for k in SIGNOFF_KEYS)
 
 
-def signoff_cell(kit: Kit, run: CellRun, styles: list[str], jobs: int) -> None:
-    """DRC, LVS, geometry and extraction of one built cell, `jobs` tool runs at a time."""
+def signoff_cell(kit: Kit, run: CellRun, styles: list[str], jobs: int,
+                 steps: tuple[str, ...] = ("drc_klayout", "drc_magic", "lvs", "geometry", "pex")) -> None:
+    """Sign-off `steps` of one built cell (DRC, LVS, geometry, extraction and the
+    pre-layout netlist with it), `jobs` tool runs at a time."""
     p, folder, gds = run.params, run.folder, run.gds
     xdir = folder / "xschem"
     xdir.mkdir(parents=True, exist_ok=True)
@@ -109,16 +111,20 @@ def signoff_cell(kit: Kit, run: CellRun, styles: list[str], jobs: int) -> None:
     def pex(style: str) -> Path:
         return extract_rc(kit, gds, p.name, style, folder / "pex" / style_code(style))
 
+    checks = {"drc_klayout": drc_k, "drc_magic": drc_m, "lvs": lvs, "geometry": geometry}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {"drc_klayout": pool.submit(drc_k), "drc_magic": pool.submit(drc_m),
-                "lvs": pool.submit(lvs), "geometry": pool.submit(geometry), "pre": pool.submit(pre_netlist)}
-        pex_futs = {s: pool.submit(pex, s) for s in styles}
-        for key in ("drc_klayout", "drc_magic", "lvs", "geometry"):
-            run.signoff[key] = futs[key].result()
-        run.netlists["pre"] = str(futs["pre"].result())
+        futs = {k: pool.submit(f) for k, f in checks.items() if k in steps}
+        pre = pool.submit(pre_netlist) if "pex" in steps else None
+        pex_futs = {s: pool.submit(pex, s) for s in styles} if "pex" in steps else {}
+        for key, f in futs.items():
+            run.signoff[key] = f.result()
+        if pre is not None:
+            run.netlists["pre"] = str(pre.result())
         for s, f in pex_futs.items():
             run.netlists[f"post:{s}"] = str(f.result())
-    run.signoff["pex"] = {"passed": True, "summary": "R+C netlists: " + ", ".join(styles)}
+    if "pex" in steps:
+        # extract_rc raises unless the style switched and the netlist holds R, C and devices
+        run.signoff["pex"] = {"passed": True, "summary": "R+C netlists: " + ", ".join(styles)}
 
 
 def sim_tasks(spec: Spec, run: CellRun, mode: str, views: tuple[str, ...]) -> list[tuple]:
@@ -171,6 +177,32 @@ def figures_by_variant(results: dict[str, dict]) -> dict[str, tuple[list[Figure]
             for name, d in results.items()}
 
 
+def build_cells(kit: Kit, spec: Spec, build: Path, names: list[str] | None) -> dict[str, CellRun]:
+    """Generate the unit devices (one Magic run for all) and draw each mirror's GDS."""
+    params = mirror_variants(kit, spec, names)
+    cache = build / "devices"
+    generate_devices(kit, [p.unit for p in params], cache)
+    runs = {}
+    for p in params:
+        run = CellRun(p, build / p.name)
+        run.gds = build_mirror(kit, p, run.folder / "layout", cache).gds
+        runs[p.name] = run
+    return runs
+
+
+def run_signoff(steps: tuple[str, ...], mode: str = "full", build: Path | None = None,
+                names: list[str] | None = None, jobs: int | None = None) -> dict[str, CellRun]:
+    """The make targets gds, drc, lvs, geometry and pex: build the cells and run `steps`."""
+    kit = load_kit()
+    spec = load_spec(SPEC_DIR / "mirror.yaml")
+    build = Path(build or ROOT / "build" / mode).resolve()
+    runs = build_cells(kit, spec, build, names)
+    styles = sorted({spec.conditions["rc"][corner] for corner, _ in run_plan(spec, mode)})
+    for run in runs.values():
+        signoff_cell(kit, run, styles, jobs or default_jobs(), steps)
+    return runs
+
+
 def run_mirrors(mode: str = "short", build: Path | None = None, names: list[str] | None = None,
                 jobs: int | None = None, kit: Kit | None = None, spec_path: Path | None = None,
                 datasheet_dir: Path | None = None, images: bool = False) -> dict[str, CellRun]:
@@ -179,16 +211,10 @@ def run_mirrors(mode: str = "short", build: Path | None = None, names: list[str]
     jobs = jobs or default_jobs()
     spec = load_spec(spec_path or SPEC_DIR / "mirror.yaml")
     build = Path(build or ROOT / "build" / mode).resolve()
-    params = mirror_variants(kit, spec, names)
-    cache = build / "devices"
-    generate_devices(kit, [p.unit for p in params], cache)   # one Magic run for all units
     styles = sorted({spec.conditions["rc"][corner] for corner, _ in run_plan(spec, mode)})
-    runs: dict[str, CellRun] = {}
-    for p in params:
-        run = CellRun(p, build / p.name)
-        run.gds = build_mirror(kit, p, run.folder / "layout", cache).gds
+    runs = build_cells(kit, spec, build, names)
+    for run in runs.values():
         signoff_cell(kit, run, styles, jobs)
-        runs[p.name] = run
     tasks = [t for run in runs.values() for t in sim_tasks(spec, run, mode, ("pre", "post"))]
     # the slow post-layout sweeps first, so the pool ends together
     tasks.sort(key=lambda t: t[1] != "post")

@@ -1,0 +1,73 @@
+# avid-cells flow.  Two commands do everything on a fresh machine (the EDA tools and
+# $PDK_ROOT aside, which the machine provides):
+#   make        build and sign off the default cells, simulate every corner pre- and
+#               post-layout, write datasheets/ and print them
+#   make test   the tests (CI's short form inside them), then the not-yet-met list
+# Each sign-off step is a target of its own and fails on a miss: gds drc lvs geometry pex.
+
+SHELL  := /bin/bash
+VENV   ?= .venv
+PY     := $(VENV)/bin/python
+JOBS   ?= $(shell nproc)
+BUILD  ?= build
+PYTEST ?= -q
+
+.PHONY: all venv check gds drc lvs geometry pex sim sim-short datasheet test report \
+        release release-check characterize clean
+
+all: datasheet
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.installed
+
+check: venv
+	$(PY) -m avidcells check
+
+gds: check
+	$(PY) -m avidcells signoff gds --build $(BUILD)/full --jobs $(JOBS)
+
+drc: check
+	$(PY) -m avidcells signoff drc_klayout drc_magic --build $(BUILD)/full --jobs $(JOBS)
+
+lvs: check
+	$(PY) -m avidcells signoff lvs --build $(BUILD)/full --jobs $(JOBS)
+
+geometry: check
+	$(PY) -m avidcells signoff geometry --build $(BUILD)/full --jobs $(JOBS)
+
+pex: check
+	$(PY) -m avidcells signoff pex --build $(BUILD)/full --jobs $(JOBS)
+
+# every corner and temperature, pre- and post-layout, and the datasheets (committed)
+datasheet sim: check
+	$(PY) -m avidcells run --mode full --build $(BUILD)/full --jobs $(JOBS) --datasheets datasheets
+
+sim-short: check
+	$(PY) -m avidcells run --mode short --build $(BUILD)/short --jobs $(JOBS)
+
+# the not-yet-met list is printed whether or not the tests pass
+test: check
+	@status=0; \
+	AVID_JOBS=$(JOBS) $(PY) -m pytest $(PYTEST) tests || status=$$?; \
+	$(PY) -m avidcells report --results $(BUILD)/short/results || [ $$status -ne 0 ] || status=$$?; \
+	exit $$status
+
+report: venv
+	$(PY) -m avidcells report --results $(BUILD)/short/results
+
+# a release is cut only from a full run whose not-yet-met list is empty
+release-check: venv
+	$(PY) -m avidcells release-check
+
+release: release-check
+	printf '# Set by make release once the not-yet-met list was empty.\nreleased: true\n' > release.yaml
+
+characterize: check
+	$(PY) -m avidcells.sim.characterize --workdir $(BUILD)/characterize
+
+clean:
+	rm -rf $(BUILD)
