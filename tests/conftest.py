@@ -6,8 +6,6 @@ results and bench folders, and `make test` prints its not-yet-met list afterward
 
 from __future__ import annotations
 
-import json
-from pathlib import Path
 
 import pytest
 

@@ -9,7 +9,7 @@ import klayout.db as kdb
 import pytest
 
 from avidcells.devices import Mos, mos
-from avidcells.errors import ParameterError, ToolError
+from avidcells.errors import ToolError
 from avidcells.layout import read_device_geometry
 from avidcells.magic import generate_devices, run_magic
 

@@ -5,7 +5,6 @@ planted faults, each caught by the check meant for it."""
 from __future__ import annotations
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest

@@ -15,6 +15,7 @@ import pytest
 
 from avidcells.errors import KitError, ParameterError, ToolError
 from avidcells.kit import Kit, load_kit
+from avidcells.netlist import subckt_pins
 from avidcells.sim import ngspice
 from avidcells.sim.mirror import BENCH_DIR, Figure, run_mirror_benches
 
@@ -260,8 +261,8 @@ def test_parameters_are_checked(kit: Kit, work: Path) -> None:
 
 
 def test_pins_from_an_extracted_netlist() -> None:
-    assert ngspice.subckt_pins(CASES / "mirror_nmos_extracted.spice", "MIRROR_NMOS_EXT") == ["VSS", "OUT", "IREF", "VSUBS"]
-    assert ngspice.subckt_pins(PMOS, "mirror_pmos_ref") == ["VDD", "OUT", "IREF"]
+    assert subckt_pins(CASES / "mirror_nmos_extracted.spice", "MIRROR_NMOS_EXT") == ["VSS", "OUT", "IREF", "VSUBS"]
+    assert subckt_pins(PMOS, "mirror_pmos_ref") == ["VDD", "OUT", "IREF"]
 
 
 def test_wrapper_maps_by_name() -> None:

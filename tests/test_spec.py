@@ -10,7 +10,7 @@ import pytest
 import yaml
 
 from avidcells.errors import ParameterError
-from avidcells.flow import ROOT
+
 from avidcells.release import released
 from avidcells.spec import (SPEC_DIR, Figure, evaluate_row, format_not_met, load_all, load_spec,
                             not_yet_met)

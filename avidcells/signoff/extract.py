@@ -14,7 +14,7 @@ from ..errors import ParameterError, ToolError
 from ..kit import Kit
 from ..magic import run_magic
 from .files import cell_name, fresh_dir, input_file
-from .lvs import subckt_pins
+from ..netlist import subckt_pins
 
 # extresist's threshold for replacing a net by a resistor network; 10 is the value
 # this flow was checked with on this machine (see the LVS/PEX notes).
@@ -62,7 +62,10 @@ def check_style_switched(stdout: str, style: str) -> None:
 
 def check_rc_netlist(path: Path, top: str, device_cells: list[str]) -> None:
     """ToolError unless the netlist has the top .subckt with pins, R and C elements and devices."""
-    pins = subckt_pins(path, top)
+    try:
+        pins = subckt_pins(path, top)
+    except ParameterError:
+        pins = []
     if not pins:
         raise ToolError(f"{path} has no .subckt {top} with pins")
     lines = [ln.split() for ln in path.read_text().splitlines() if ln.strip()]

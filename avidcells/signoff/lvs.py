@@ -9,7 +9,6 @@ text of its report is checked as well.
 from __future__ import annotations
 
 import json
-import re
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,6 +16,7 @@ from pathlib import Path
 from ..errors import ParameterError, ToolError
 from ..kit import Kit
 from ..magic import run_magic
+from ..netlist import subckt_pins
 from ..tools import run
 from .files import cell_name, fresh_dir, input_file
 from ..errors import SignoffError
@@ -24,16 +24,6 @@ from ..errors import SignoffError
 _MARK = "AVID-LVS"
 NO_PIN = "(no matching pin)"
 MATCH = "Circuits match uniquely."
-
-
-def subckt_pins(spice: Path, cell: str) -> list[str] | None:
-    """Pins on the `.subckt cell` line of a netlist (continuation lines joined); None if absent."""
-    text = re.sub(r"\n\+", " ", spice.read_text())
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [w for w in words[2:] if "=" not in w]
-    return None
 
 
 def extract_lvs_tcl(gds: Path, top: str, work: Path, out: Path) -> str:
@@ -68,9 +58,10 @@ def extract_lvs(kit: Kit, gds: Path, top: str, workdir: Path) -> Path:
     out = workdir / f"{top}.spice"
     out.unlink(missing_ok=True)
     run_magic(kit, extract_lvs_tcl(gds, top, work, out), work, "extract_lvs", outputs=[out])
-    pins = subckt_pins(out, top)
-    if pins is None:
-        raise ToolError(f"magic wrote {out} without a .subckt {top}")
+    try:
+        pins = subckt_pins(out, top)
+    except ParameterError:
+        raise ToolError(f"magic wrote {out} without a .subckt {top}") from None
     if not pins:
         raise ToolError(f".subckt {top} in {out} has no pins: draw pins as <layer>/16 shapes with a text")
     return out

@@ -25,7 +25,8 @@ from pathlib import Path
 
 from ..errors import ParameterError, ToolError
 from ..kit import Kit
-from .ngspice import DeckRun, Setup, analysis_temps, merge_records, run_deck, subckt_pins, wrapper_subckt
+from ..netlist import subckt_pins
+from .ngspice import DeckRun, Setup, analysis_temps, merge_records, run_deck, wrapper_subckt
 
 log = logging.getLogger(__name__)
 
