@@ -62,6 +62,9 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
             lines.append(f"**{r.id}** - {r.title}. No limit ({r.kind}{brief}): **{v.status}**")
         else:
             lines.append(f"**{r.id}** - {r.title}. Limit {r.limit_text()} ({r.kind}{brief}). Verdict: **{v.status}**")
+        extra = {k: v for k, v in r.conditions.items() if k not in ("corners", "temps")}
+        if extra:
+            lines[-1] += " Conditions: " + ", ".join(f"{k} {v}" for k, v in extra.items()) + "."
         lines.append("")
         pts: dict[tuple[str, float], dict[str, float]] = {}
         for view in v.views:

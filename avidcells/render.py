@@ -7,7 +7,7 @@ from pathlib import Path
 from .kit import load_kit
 
 
-def layout_png(gds: Path, top: str, png: Path, width: int = 1600) -> Path:
+def layout_png(gds: Path, top: str, png: Path, width: int = 2400) -> Path:
     import klayout.lay as lay   # only here: the rest of the library needs no view
 
     kit = load_kit()
@@ -17,9 +17,9 @@ def layout_png(gds: Path, top: str, png: Path, width: int = 1600) -> Path:
     if lyp.exists():
         view.load_layer_props(str(lyp))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = max(200, int(width * box.height() / max(box.width(), 1e-9)) + 40)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    box = box.enlarged(0.02 * box.width(), 0.02 * box.width())
+    height = max(120, int(width * box.height() / box.width()))
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), width, height)
+    view.save_image_with_options(str(png), width, height, 0, 1, 0, box, False)
     return png

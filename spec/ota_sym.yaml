@@ -23,7 +23,9 @@ conditions:
   sets:
     typical: {corners: [tt], temps: [27]}
     corners: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100]}
-    monte_carlo: {corners: [tt], temps: [27]}
+    cmrr_typical: {corners: [tt], temps: [27], frequency: 50}
+    monte_carlo: {corners: [tt], temps: [27], frequency: 50}
+    buffer: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100], connection: buffer, load: 1.0e-11}
 
 variants:
   ota_sym: {compensated: true}
@@ -62,7 +64,7 @@ rows:
     min: 20
     unit: dB
     kind: binding
-    where: typical
+    where: cmrr_typical
     brief: ">= twin + 20 dB at typical"
     brief_value: 20
   - id: cmrr_median_mc
@@ -80,7 +82,7 @@ rows:
     min: 10
     unit: kHz
     kind: binding
-    where: corners
+    where: buffer
     brief: ">= 10 kHz"
     brief_value: 10
   - id: phase_margin_buffer
@@ -89,7 +91,7 @@ rows:
     min: 60
     unit: deg
     kind: binding
-    where: corners
+    where: buffer
     brief: ">= 60 deg"
     brief_value: 60
   - id: input_noise

@@ -101,6 +101,12 @@ def test_the_brief_ota_table_is_whole():
     assert c["supply"] == 3.3 and c["load_buffer"] == 10e-12 and c["cmrr_frequency"] == 50
     assert c["corners"] == ["tt", "ss", "ff", "sf", "fs"] and c["temps"] == [-40, 27, 100]
     assert c["monte_carlo"]["runs"] == 40
+    for rid in ("ugf_buffer", "phase_margin_buffer"):
+        cond = ota.row(rid).conditions
+        assert cond["connection"] == "buffer" and cond["load"] == 10e-12
+        assert cond["corners"] == c["corners"] and cond["temps"] == c["temps"]
+    assert ota.row("cmrr_50hz_margin").conditions["frequency"] == 50
+    assert ota.row("cmrr_median_mc").conditions["frequency"] == 50
     for r in ota.rows:
         assert r.brief, r.id
 

@@ -30,7 +30,7 @@ import klayout.db as kdb
 from ..devices import Mos, mos
 from ..errors import ParameterError, ToolError
 from ..kit import Kit
-from ..layout import Canvas, DeviceGeometry, import_cell, read_device_geometry, snap, write_gds
+from ..layout import Canvas, import_cell, read_device_geometry, snap, write_gds
 from ..magic import generate_devices
 from .guard_ring import GuardRing, guard_ring
 
@@ -82,13 +82,9 @@ class MirrorLayout:
     unit_x: tuple[float, ...]     # origin of each unit in the row, in `roles` order
 
 
-def _drain_columns(g: DeviceGeometry) -> list[kdb.DBox]:
+def is_drain(column: int) -> bool:
     # The generator puts the drain on column 0 and alternates from there.
-    return [c for i, c in enumerate(g.columns) if i % 2 == 0]
-
-
-def _source_columns(g: DeviceGeometry) -> list[kdb.DBox]:
-    return [c for i, c in enumerate(g.columns) if i % 2 == 1]
+    return column % 2 == 0
 
 
 def draw_mirror(kit: Kit, p: MirrorParams, device_gds: Path) -> tuple[kdb.Layout, GuardRing, list[float]]:
@@ -123,11 +119,10 @@ def draw_mirror(kit: Kit, p: MirrorParams, device_gds: Path) -> tuple[kdb.Layout
     gy2 = gy1 + hb
     gx1 = xs[first] + min(g.columns[0].left, g.gate_pads[0].left)
     gx2 = xs[last] + max(g.columns[-1].right, g.gate_pads[-1].right)
-    for i in (0, -1):
-        dummy_pads = g.gate_pads if i == 0 else g.gate_pads
-        gap = (gx1 - (xs[0] + dummy_pads[-1].right)) if i == 0 else ((xs[-1] + dummy_pads[0].left) - gx2)
-        if gap < r.met1_space:
-            raise ToolError(f"{p.name}: gate bus {gap:.3f} um from a dummy's gate pad")
+    # The dummies' gate pads sit on the bus's line but go to the rail: keep them apart.
+    gap = min(gx1 - (xs[0] + g.gate_pads[-1].right), (xs[-1] + g.gate_pads[0].left) - gx2)
+    if gap < r.met1_space:
+        raise ToolError(f"{p.name}: gate bus {gap:.3f} um from a dummy's gate pad")
     c.box("met1", gx1, gy1, gx2, gy2)
 
     # Buses below the row.
@@ -152,8 +147,7 @@ def draw_mirror(kit: Kit, p: MirrorParams, device_gds: Path) -> tuple[kdb.Layout
 
     for x, role in zip(xs, p.roles):
         for i, col in enumerate(g.columns):
-            drain = i % 2 == 0
-            if role == "dummy" or not drain:
+            if role == "dummy" or not is_drain(i):
                 # to the rail: straight down into the ring's bottom metal
                 c.box("met1", x + col.left, ring.outer.bottom, x + col.right, col.bottom + r.met1_width)
             else:
@@ -165,7 +159,7 @@ def draw_mirror(kit: Kit, p: MirrorParams, device_gds: Path) -> tuple[kdb.Layout
                 c.box("met1", x + pad.left, pad.bottom, x + pad.right, ring.inner.top + r.met1_width)
 
     # Diode connection: the reference's first drain column up to the gate bus in metal 2.
-    ref_x = xs[p.roles.index("ref")] + _drain_columns(g)[0].center().x
+    ref_x = xs[p.roles.index("ref")] + g.columns[0].center().x
     y_gate = (gy1 + gy2) / 2
     c.via_pad(ref_x, y_gate)
     half = r.via / 2 + r.via_enclosure

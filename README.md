@@ -60,7 +60,7 @@ sign-off -> figures -> spec verdicts.
 | `spec/<cell>.yaml` | one table per cell: rows, conditions, corners, corner-RC pairs, sizes and why |
 | `xschem/<cell>.sch, .sym` | schematic and symbol of each default cell (written by the generator; a test holds them equal) |
 | `datasheets/<cell>.md` | written by `make` from a full run |
-| `tests/` | pytest; `tests/cases/` inputs the project writes, `tests/fixtures/` files from elsewhere |
+| `tests/` | pytest; `tests/cases/` holds inputs the project writes (files taken from elsewhere would go in `tests/fixtures/`; none yet) |
 
 GDS, extraction output and waveforms are built under `build/` and never committed.
 

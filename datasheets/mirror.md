@@ -1,0 +1,255 @@
+# mirror
+
+Written by `make` from the run's results; the specification is spec/mirror.yaml (issue 2; the brief gives no figures for primitives).
+
+## mirror_nmos
+
+Unit device: kind = nfet, w = 2.3, l = 20.0, nf = 1, n = 4 (w and l in um; n outputs per reference)
+- L >= 21.7 um puts the Pelgrom sigma of the 1:4 ratio at 1.0% (half the 2% limit; A_VT 8.2 mV um); the models end at L = 20 um, so L = 20 um and sigma 1.08%, still 1.8x under the limit
+- W = 2.29 um gives Vov = 250 mV at 250 nA (half the 0.5 V compliance limit; KP 70.0 uA/V2); rounded up to 2.3 um
+
+![mirror_nmos layout](mirror_nmos.png)
+
+### Sign-off
+
+| check | result | detail |
+|---|---|---|
+| KLayout DRC (sky130A_mr.drc: feol, beol, offgrid) | PASS | klayout DRC (sky130A_mr.drc) of mirror_nmos: clean, 236 rule categories checked |
+| Magic DRC (drc(full)) | PASS | magic DRC (drc(full)) of mirror_nmos: clean |
+| LVS (netgen, kit setup) | PASS | LVS mirror_nmos (layout) vs mirror_nmos (schematic): clean, 3 devices, 3 nets |
+| geometry (ring, dummies, unit count) | PASS | geometry mirror_nmos: row DOOROOD, ring closed -- PASS |
+| R+C extraction (Magic) | PASS | R+C netlists: ngspice(), ngspice(hrhc), ngspice(lrlc) |
+
+### Figures
+
+Conditions: supply 3.3 V, Iref 250 nA, output at 1.65 V; run: full.
+
+**ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding). Verdict: **met**
+
+| corner | temp (C) | pre (%) | post (%) | RC style |
+|---|---|---|---|---|
+| tt | 27 | 0.3588 | 0.3568 | ngspice() |
+
+Worst case: pre 0.3588, post 0.3568 %.
+
+**ratio_error_corners** - systematic ratio error over corners and temperature. Limit |x| <= 5 % (binding). Verdict: **met**
+
+| corner | temp (C) | pre (%) | post (%) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 0.3414 | 0.3389 | ngspice() |
+| tt | 27 | 0.3588 | 0.3568 | ngspice() |
+| tt | 100 | 0.3989 | 0.3972 | ngspice() |
+| ss | -40 | 0.324 | 0.3211 | ngspice(hrhc) |
+| ss | 27 | 0.3406 | 0.3383 | ngspice(hrhc) |
+| ss | 100 | 0.3784 | 0.3765 | ngspice(hrhc) |
+| ff | -40 | 0.3593 | 0.3575 | ngspice(lrlc) |
+| ff | 27 | 0.3775 | 0.3761 | ngspice(lrlc) |
+| ff | 100 | 0.4202 | 0.419 | ngspice(lrlc) |
+| sf | -40 | 0.3763 | 0.3737 | ngspice() |
+| sf | 27 | 0.3957 | 0.3936 | ngspice() |
+| sf | 100 | 0.4413 | 0.4396 | ngspice() |
+| fs | -40 | 0.3084 | 0.3059 | ngspice() |
+| fs | 27 | 0.3244 | 0.3223 | ngspice() |
+| fs | 100 | 0.3601 | 0.3584 | ngspice() |
+
+Worst case: pre 0.4413, post 0.4396 %.
+
+**mismatch_sigma** - mismatch sigma of the ratio, 40 fixed-seed runs. Limit <= 2 % (binding). Verdict: **met**
+
+| corner | temp (C) | pre (%) | post (%) | RC style |
+|---|---|---|---|---|
+| tt | 27 | 1.143 | 1.127 | ngspice() |
+
+Worst case: pre 1.143, post 1.127 %.
+
+**compliance** - compliance (output 2 % under its saturation line), distance from the rail. Limit <= 0.5 V (binding). Verdict: **met**
+
+| corner | temp (C) | pre (V) | post (V) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 0.2925 | 0.2925 | ngspice() |
+| tt | 27 | 0.3202 | 0.3202 | ngspice() |
+| tt | 100 | 0.3513 | 0.3514 | ngspice() |
+| ss | -40 | 0.2936 | 0.2937 | ngspice(hrhc) |
+| ss | 27 | 0.3217 | 0.3217 | ngspice(hrhc) |
+| ss | 100 | 0.3532 | 0.3533 | ngspice(hrhc) |
+| ff | -40 | 0.2914 | 0.2914 | ngspice(lrlc) |
+| ff | 27 | 0.3188 | 0.3189 | ngspice(lrlc) |
+| ff | 100 | 0.3495 | 0.3496 | ngspice(lrlc) |
+| sf | -40 | 0.2925 | 0.2925 | ngspice() |
+| sf | 27 | 0.32 | 0.3201 | ngspice() |
+| sf | 100 | 0.3509 | 0.351 | ngspice() |
+| fs | -40 | 0.2925 | 0.2925 | ngspice() |
+| fs | 27 | 0.3204 | 0.3204 | ngspice() |
+| fs | 100 | 0.3518 | 0.3518 | ngspice() |
+
+Worst case: pre 0.3532, post 0.3533 V.
+
+**iout** - output current at 1.65 V. No limit (report): **reported**
+
+| corner | temp (C) | pre (uA) | post (uA) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 1.003 | 1.003 | ngspice() |
+| tt | 27 | 1.004 | 1.004 | ngspice() |
+| tt | 100 | 1.004 | 1.004 | ngspice() |
+| ss | -40 | 1.003 | 1.003 | ngspice(hrhc) |
+| ss | 27 | 1.003 | 1.003 | ngspice(hrhc) |
+| ss | 100 | 1.004 | 1.004 | ngspice(hrhc) |
+| ff | -40 | 1.004 | 1.004 | ngspice(lrlc) |
+| ff | 27 | 1.004 | 1.004 | ngspice(lrlc) |
+| ff | 100 | 1.004 | 1.004 | ngspice(lrlc) |
+| sf | -40 | 1.004 | 1.004 | ngspice() |
+| sf | 27 | 1.004 | 1.004 | ngspice() |
+| sf | 100 | 1.004 | 1.004 | ngspice() |
+| fs | -40 | 1.003 | 1.003 | ngspice() |
+| fs | 27 | 1.003 | 1.003 | ngspice() |
+| fs | 100 | 1.004 | 1.004 | ngspice() |
+
+Worst case: pre 1.004, post 1.004 uA.
+
+**rout** - output resistance at 1.65 V. No limit (report): **reported**
+
+| corner | temp (C) | pre (Mohm) | post (Mohm) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 211.3 | 211.3 | ngspice() |
+| tt | 27 | 230.2 | 230.2 | ngspice() |
+| tt | 100 | 242.1 | 242.2 | ngspice() |
+| ss | -40 | 212.1 | 212.2 | ngspice(hrhc) |
+| ss | 27 | 231 | 231 | ngspice(hrhc) |
+| ss | 100 | 242.8 | 242.9 | ngspice(hrhc) |
+| ff | -40 | 210.4 | 210.4 | ngspice(lrlc) |
+| ff | 27 | 229.4 | 229.4 | ngspice(lrlc) |
+| ff | 100 | 241.5 | 241.5 | ngspice(lrlc) |
+| sf | -40 | 211.2 | 211.2 | ngspice() |
+| sf | 27 | 230 | 230 | ngspice() |
+| sf | 100 | 241.8 | 241.9 | ngspice() |
+| fs | -40 | 211.3 | 211.4 | ngspice() |
+| fs | 27 | 230.4 | 230.4 | ngspice() |
+| fs | 100 | 242.5 | 242.5 | ngspice() |
+
+Worst case: pre 242.8, post 242.9 Mohm.
+
+## mirror_pmos
+
+Unit device: kind = pfet, w = 6.0, l = 20.0, nf = 1, n = 4 (w and l in um; n outputs per reference)
+- L >= 19.7 um puts the Pelgrom sigma of the 1:4 ratio at 1.0% (half the 2% limit; A_VT 12.0 mV um); rounded up to 20 um
+- W = 5.93 um gives Vov = 250 mV at 250 nA (half the 0.5 V compliance limit; KP 27.0 uA/V2); rounded up to 6 um
+
+![mirror_pmos layout](mirror_pmos.png)
+
+### Sign-off
+
+| check | result | detail |
+|---|---|---|
+| KLayout DRC (sky130A_mr.drc: feol, beol, offgrid) | PASS | klayout DRC (sky130A_mr.drc) of mirror_pmos: clean, 236 rule categories checked |
+| Magic DRC (drc(full)) | PASS | magic DRC (drc(full)) of mirror_pmos: clean |
+| LVS (netgen, kit setup) | PASS | LVS mirror_pmos (layout) vs mirror_pmos (schematic): clean, 3 devices, 3 nets |
+| geometry (ring, dummies, unit count) | PASS | geometry mirror_pmos: row DOOROOD, ring closed -- PASS |
+| R+C extraction (Magic) | PASS | R+C netlists: ngspice(), ngspice(hrhc), ngspice(lrlc) |
+
+### Figures
+
+Conditions: supply 3.3 V, Iref 250 nA, output at 1.65 V; run: full.
+
+**ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding). Verdict: **met**
+
+| corner | temp (C) | pre (%) | post (%) | RC style |
+|---|---|---|---|---|
+| tt | 27 | 0.952 | 0.9504 | ngspice() |
+
+Worst case: pre 0.952, post 0.9504 %.
+
+**ratio_error_corners** - systematic ratio error over corners and temperature. Limit |x| <= 5 % (binding). Verdict: **met**
+
+| corner | temp (C) | pre (%) | post (%) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 0.8841 | 0.8822 | ngspice() |
+| tt | 27 | 0.952 | 0.9504 | ngspice() |
+| tt | 100 | 1.02 | 1.018 | ngspice() |
+| ss | -40 | 0.7665 | 0.7639 | ngspice(hrhc) |
+| ss | 27 | 0.8495 | 0.8472 | ngspice(hrhc) |
+| ss | 100 | 0.928 | 0.9259 | ngspice(hrhc) |
+| ff | -40 | 1.004 | 1.002 | ngspice(lrlc) |
+| ff | 27 | 1.056 | 1.055 | ngspice(lrlc) |
+| ff | 100 | 1.114 | 1.112 | ngspice(lrlc) |
+| sf | -40 | 0.6598 | 0.658 | ngspice() |
+| sf | 27 | 0.7585 | 0.7569 | ngspice() |
+| sf | 100 | 0.8481 | 0.8467 | ngspice() |
+| fs | -40 | 1.114 | 1.112 | ngspice() |
+| fs | 27 | 1.151 | 1.149 | ngspice() |
+| fs | 100 | 1.196 | 1.195 | ngspice() |
+
+Worst case: pre 1.196, post 1.195 %.
+
+**mismatch_sigma** - mismatch sigma of the ratio, 40 fixed-seed runs. Limit <= 2 % (binding). Verdict: **met**
+
+| corner | temp (C) | pre (%) | post (%) | RC style |
+|---|---|---|---|---|
+| tt | 27 | 1.188 | 1.234 | ngspice() |
+
+Worst case: pre 1.188, post 1.234 %.
+
+**compliance** - compliance (output 2 % under its saturation line), distance from the rail. Limit <= 0.5 V (binding). Verdict: **met**
+
+| corner | temp (C) | pre (V) | post (V) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 0.2022 | 0.2022 | ngspice() |
+| tt | 27 | 0.2289 | 0.229 | ngspice() |
+| tt | 100 | 0.2561 | 0.2561 | ngspice() |
+| ss | -40 | 0.2035 | 0.2035 | ngspice(hrhc) |
+| ss | 27 | 0.2303 | 0.2303 | ngspice(hrhc) |
+| ss | 100 | 0.2577 | 0.2577 | ngspice(hrhc) |
+| ff | -40 | 0.2008 | 0.2009 | ngspice(lrlc) |
+| ff | 27 | 0.2276 | 0.2276 | ngspice(lrlc) |
+| ff | 100 | 0.2544 | 0.2544 | ngspice(lrlc) |
+| sf | -40 | 0.2037 | 0.2037 | ngspice() |
+| sf | 27 | 0.2305 | 0.2306 | ngspice() |
+| sf | 100 | 0.2579 | 0.2579 | ngspice() |
+| fs | -40 | 0.2006 | 0.2006 | ngspice() |
+| fs | 27 | 0.2274 | 0.2274 | ngspice() |
+| fs | 100 | 0.2541 | 0.2541 | ngspice() |
+
+Worst case: pre 0.2579, post 0.2579 V.
+
+**iout** - output current at 1.65 V. No limit (report): **reported**
+
+| corner | temp (C) | pre (uA) | post (uA) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 1.009 | 1.009 | ngspice() |
+| tt | 27 | 1.01 | 1.01 | ngspice() |
+| tt | 100 | 1.01 | 1.01 | ngspice() |
+| ss | -40 | 1.008 | 1.008 | ngspice(hrhc) |
+| ss | 27 | 1.008 | 1.008 | ngspice(hrhc) |
+| ss | 100 | 1.009 | 1.009 | ngspice(hrhc) |
+| ff | -40 | 1.01 | 1.01 | ngspice(lrlc) |
+| ff | 27 | 1.011 | 1.011 | ngspice(lrlc) |
+| ff | 100 | 1.011 | 1.011 | ngspice(lrlc) |
+| sf | -40 | 1.007 | 1.007 | ngspice() |
+| sf | 27 | 1.008 | 1.008 | ngspice() |
+| sf | 100 | 1.008 | 1.008 | ngspice() |
+| fs | -40 | 1.011 | 1.011 | ngspice() |
+| fs | 27 | 1.012 | 1.011 | ngspice() |
+| fs | 100 | 1.012 | 1.012 | ngspice() |
+
+Worst case: pre 1.012, post 1.012 uA.
+
+**rout** - output resistance at 1.65 V. No limit (report): **reported**
+
+| corner | temp (C) | pre (Mohm) | post (Mohm) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 37.72 | 37.73 | ngspice() |
+| tt | 27 | 44.42 | 44.42 | ngspice() |
+| tt | 100 | 51.04 | 51.05 | ngspice() |
+| ss | -40 | 38.09 | 38.1 | ngspice(hrhc) |
+| ss | 27 | 44.85 | 44.85 | ngspice(hrhc) |
+| ss | 100 | 51.52 | 51.53 | ngspice(hrhc) |
+| ff | -40 | 37.36 | 37.36 | ngspice(lrlc) |
+| ff | 27 | 44 | 44 | ngspice(lrlc) |
+| ff | 100 | 50.56 | 50.56 | ngspice(lrlc) |
+| sf | -40 | 38.17 | 38.17 | ngspice() |
+| sf | 27 | 44.92 | 44.93 | ngspice() |
+| sf | 100 | 51.6 | 51.61 | ngspice() |
+| fs | -40 | 37.28 | 37.28 | ngspice() |
+| fs | 27 | 43.91 | 43.92 | ngspice() |
+| fs | 100 | 50.47 | 50.47 | ngspice() |
+
+Worst case: pre 51.6, post 51.61 Mohm.
