@@ -88,7 +88,7 @@ class Row:
             return f"{a}<= {self.max:g} {self.unit}"
         if self.min is not None:
             return f"{a}>= {self.min:g} {self.unit}"
-        return "(reported)"
+        return "(no limit)"
 
 
 @dataclass(frozen=True)

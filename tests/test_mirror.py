@@ -159,16 +159,20 @@ def _hand(kit, mirror_spec, cell):
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("view", ("pre", "post"))
 def test_mismatch_sigma_within_a_factor_2_of_pelgrom(kit, mirror_spec, short_run, cell, view):
+    # 40 samples estimate sigma within about 11 % (one standard error): a band of 1.5
+    # either way holds the estimate yet fails a sigma reported at half or twice its value.
     sigma = figures(short_run, cell, "mc_ratio_sigma", view)[("tt", 27.0)]
     hand = _hand(kit, mirror_spec, cell).sigma_ratio
-    assert 0.5 < sigma / hand < 2.0
+    assert 1 / 1.5 < sigma / hand < 1.5
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_compliance_within_a_factor_2_of_hand_vdsat(kit, mirror_spec, short_run, cell):
+def test_compliance_near_the_hand_vdsat(kit, mirror_spec, short_run, cell):
+    # Vdsat moves with temperature and corner (0.8 to 1.4 x the tt 27 C hand value here);
+    # a compliance read off the wrong rail, or at half or twice its value, falls outside.
     hand = _hand(kit, mirror_spec, cell)
     for k, v in figures(short_run, cell, "compliance").items():
-        assert 0.5 < v / hand.vdsat < 2.0, k
+        assert 0.7 < v / hand.vdsat < 1.6, k
 
 
 @pytest.mark.parametrize("cell", CELLS)
