@@ -24,7 +24,7 @@ from .kit import Kit, load_kit
 from .magic import generate_devices
 from .signoff import extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs, style_code, xschem_netlist
 from .signoff.geometry import check_mirror_geometry
-from .sim.mirror import run_mirror_benches
+from .sim.mirror import available_cores, run_mirror_benches
 from .spec import SPEC_DIR, Figure, Spec, format_not_met, format_stretch, load_all, load_spec, not_yet_met
 
 MODES = ("short", "full")
@@ -33,7 +33,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def default_jobs() -> int:
-    return max(1, min(len(os.sched_getaffinity(0)), int(os.environ.get("AVID_JOBS", "64"))))
+    """The cores this process may use, or fewer when AVID_JOBS says so."""
+    return max(1, min(available_cores(), int(os.environ.get("AVID_JOBS", str(available_cores())))))
 
 
 def mirror_variants(kit: Kit, spec: Spec, names: list[str] | None = None) -> list[MirrorParams]:

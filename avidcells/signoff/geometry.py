@@ -15,10 +15,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..cells.mirror import RAIL
 from ..errors import ToolError
 from ..kit import Kit
 
-RAIL = {"nfet": "VSS", "pfet": "VDD"}
 
 
 @dataclass

@@ -25,6 +25,7 @@ from pathlib import Path
 
 from ..errors import ParameterError, ToolError
 from ..kit import Kit
+from ..cells.mirror import RAIL
 from ..netlist import subckt_pins
 from .ngspice import DeckRun, Setup, analysis_temps, merge_records, run_deck, wrapper_subckt
 
@@ -34,7 +35,6 @@ BENCH_DIR = Path(__file__).resolve().parent.parent.parent / "benches" / "mirror"
 BENCHES = ("op", "sweep", "mc")
 WRAPPER = "bench_dut"
 PORTS = ("IREF", "OUT", "RAIL")
-RAIL_PIN = {"nfet": "VSS", "pfet": "VDD"}
 # The sweep must resolve the knee of a characteristic whose compliance is a few hundred mV.
 MAX_VSTEP = 0.01
 # ngspice echoes numbers with 6 significant digits, and `setseed $&seed` goes through the
@@ -196,7 +196,7 @@ def run_mirror_benches(kit: Kit, dut: Path, cell: str, n: int, kind: str, corner
     dut = Path(dut).resolve()
 
     pins = subckt_pins(dut, cell)
-    connect = {"IREF": "IREF", "OUT": "OUT", RAIL_PIN[device.kind]: "RAIL"}
+    connect = {"IREF": "IREF", "OUT": "OUT", RAIL[device.kind]: "RAIL"}
     connect.update({g: "0" for g in ground_pins})
     wrapper = wrapper_subckt(WRAPPER, PORTS, cell, pins, connect)
     params = {"vdd": vdd, "iref": iref, "vout": vout, "n": n, "polarity": device.polarity,
@@ -237,7 +237,7 @@ def _main() -> None:
     ap.add_argument("dut", type=Path)
     ap.add_argument("cell")
     ap.add_argument("--n", type=int, required=True)
-    ap.add_argument("--kind", choices=sorted(RAIL_PIN), required=True)
+    ap.add_argument("--kind", choices=sorted(RAIL), required=True)
     ap.add_argument("--corners", nargs="+")
     ap.add_argument("--temps", nargs="+", type=float, required=True)
     ap.add_argument("--workdir", type=Path, required=True)
