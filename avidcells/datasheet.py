@@ -74,8 +74,8 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
             lines += ["(not measured)", ""]
             continue
         lines += [f"| corner | temp (C) | pre ({r.unit}) | post ({r.unit}) | RC style |", "|---|---|---|---|---|"]
-        for (corner, temp), vals in sorted(pts.items(), key=lambda kv: (spec.conditions.get("corners", []).index(kv[0][0])
-                                                                       if kv[0][0] in spec.conditions.get("corners", []) else 99, kv[0][1])):
+        order = {c: i for i, c in enumerate(spec.conditions.get("corners", []))}
+        for (corner, temp), vals in sorted(pts.items(), key=lambda kv: (order.get(kv[0][0], len(order)), kv[0][1])):
             lines.append(f"| {corner} | {temp:g} | {_fmt(vals.get('pre'))} | {_fmt(vals.get('post'))} | {rc.get(corner, '')} |")
         worst = ", ".join(f"{x.view} {_fmt(x.worst)}" for x in v.views if x.measured)
         lines += ["", f"Worst case: {worst} {r.unit}.", ""]

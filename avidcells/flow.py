@@ -28,7 +28,6 @@ from .sim.mirror import available_cores, run_mirror_benches
 from .spec import SPEC_DIR, Figure, Spec, format_not_met, format_stretch, load_all, load_spec, not_yet_met
 
 MODES = ("short", "full")
-SWEEP_STEP = 0.01   # V: the compliance is read by interpolation, well inside 10 mV
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -149,7 +148,8 @@ def run_sim_task(kit: Kit, spec: Spec, task: tuple) -> list[Figure]:
         kit, dut, p.name, p.n, p.kind, [corner], list(temps), run.folder / "sim" / view / corner,
         vdd=c["supply"], iref=c["iref"], vout=c["vout"],
         mc_runs=mc["runs"] if corner == mc["corner"] else 0, seed_base=mc["seed_base"],
-        jobs=1, mc_corner=mc["corner"], mc_temp=mc["temp"], vstep=SWEEP_STEP)
+        jobs=1, mc_corner=mc["corner"], mc_temp=mc["temp"], vstep=c["sweep_step"],
+        compliance_drop=c["compliance_drop"])
     return [Figure(f.name, f.value, view, f.corner, f.temp, style if view == "post" else "", f.seed)
             for f in figs]
 

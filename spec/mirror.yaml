@@ -9,6 +9,8 @@ conditions:
   supply: 3.3            # V
   iref: 2.5e-7           # A, into (NMOS) or out of (PMOS) the reference
   vout: 1.65             # V, output held at mid-supply
+  compliance_drop: 0.02  # compliance: where Iout falls this fraction under its saturation line
+  sweep_step: 0.01       # V, output sweep; the compliance is interpolated well inside it
   corners: [tt, ss, ff, sf, fs]
   temps: [-40, 27, 100]
   short: [[tt, 27], [ss, -40], [ff, 100]]     # CI's short form

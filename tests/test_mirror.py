@@ -11,7 +11,7 @@ import pytest
 
 from avidcells.cells.mirror import build_mirror, mirror_params, mirror_schematic, mirror_symbol
 from avidcells.errors import ParameterError
-from avidcells.flow import SWEEP_STEP, mirror_variants, run_plan
+from avidcells.flow import mirror_variants, run_plan
 from avidcells.hand.mirror import predict, size_mirror
 from avidcells.signoff import extract_lvs, klayout_drc, magic_drc, netgen_lvs, xschem_netlist
 from avidcells.signoff.geometry import check_mirror_geometry
@@ -50,7 +50,8 @@ def test_spec_sizes_follow_the_hand_analysis(kit, mirror_spec):
     sigma = mirror_spec.row("mismatch_sigma").max / 100
     compliance = mirror_spec.row("compliance").max
     for name, v in mirror_spec.variants.items():
-        s = size_mirror(kit, v["kind"], v["n"], c["iref"], c["vout"], c["supply"], sigma, compliance)
+        s = size_mirror(kit, v["kind"], v["n"], c["iref"], c["vout"], c["supply"], sigma, compliance,
+                        c["compliance_drop"])
         assert (v["w"], v["l"]) == (s.w, s.l), name
         assert v["why_l"] == s.why_l and v["why_w"] == s.why_w, name
 
@@ -112,7 +113,8 @@ def test_benches_use_the_spec_conditions(short_run, mirror_spec, cell):
         p = _setup_params(text)
         assert float(p["vdd"]) == c["supply"] and float(p["iref"]) == c["iref"] and float(p["vout"]) == c["vout"]
         assert int(float(p["n"])) == n
-        assert float(p["vstep"]) == SWEEP_STEP
+        assert float(p["vstep"]) == c["sweep_step"]
+        assert float(p["compliance_drop"]) == c["compliance_drop"]
         lib = re.search(r"^\.lib\s+\S+\s+(\S+)", text, re.M).group(1)
         temps = tuple(float(t) for t in re.search(r"set temps = \(([^)]*)\)", text).group(1).split())
         if bench.startswith("mc"):
@@ -153,7 +155,8 @@ def test_rout_from_ac_agrees_with_the_sweep_slope(short_run, cell):
 
 def _hand(kit, mirror_spec, cell):
     v, c = mirror_spec.variants[cell], mirror_spec.conditions
-    return predict(kit, v["kind"], v["w"] * v["nf"], v["l"], v["n"], c["iref"], c["vout"], c["supply"])
+    return predict(kit, v["kind"], v["w"] * v["nf"], v["l"], v["n"], c["iref"], c["vout"], c["supply"],
+                   c["compliance_drop"])
 
 
 @pytest.mark.parametrize("cell", CELLS)

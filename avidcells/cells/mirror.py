@@ -32,7 +32,7 @@ from ..errors import ParameterError, ToolError
 from ..kit import Kit
 from ..layout import Canvas, import_cell, read_device_geometry, snap, write_gds
 from ..magic import generate_devices
-from .guard_ring import GuardRing, guard_ring
+from .guard_ring import guard_ring
 
 MAX_RATIO = 16
 RAIL = {"nfet": "VSS", "pfet": "VDD"}
@@ -78,8 +78,6 @@ class MirrorLayout:
     params: MirrorParams
     gds: Path
     top: str
-    ring: GuardRing
-    unit_x: tuple[float, ...]     # origin of each unit in the row, in `roles` order
 
 
 def is_drain(column: int) -> bool:
@@ -87,7 +85,7 @@ def is_drain(column: int) -> bool:
     return column % 2 == 0
 
 
-def draw_mirror(kit: Kit, p: MirrorParams, device_gds: Path) -> tuple[kdb.Layout, GuardRing, list[float]]:
+def draw_mirror(kit: Kit, p: MirrorParams, device_gds: Path) -> kdb.Layout:
     """The mirror as a klayout.db layout (top cell p.name, one child cell: the unit)."""
     r = kit.rules
     ly = kdb.Layout()
@@ -172,16 +170,15 @@ def draw_mirror(kit: Kit, p: MirrorParams, device_gds: Path) -> tuple[kdb.Layout
     bottom = ring.side("bottom")
     c.pin("met1", p.rail, kdb.DBox(bottom.center().x - pin_len / 2, bottom.bottom, bottom.center().x + pin_len / 2, bottom.top))
     c.dbox("boundary", ring.extent)
-    return ly, ring, xs
+    return ly
 
 
 def build_mirror(kit: Kit, p: MirrorParams, outdir: Path, cache: Path) -> MirrorLayout:
     """Generate the unit device (cached), draw the mirror, write <outdir>/<name>.gds."""
     dev_gds = generate_devices(kit, [p.unit], cache)[p.unit]
-    ly, ring, xs = draw_mirror(kit, p, dev_gds)
     gds = outdir / f"{p.name}.gds"
-    write_gds(ly, gds)
-    return MirrorLayout(p, gds, p.name, ring, tuple(xs))
+    write_gds(draw_mirror(kit, p, dev_gds), gds)
+    return MirrorLayout(p, gds, p.name)
 
 
 # --- schematic side -----------------------------------------------------------------

@@ -16,9 +16,6 @@ from dataclasses import dataclass
 from ..kit import Kit
 
 THERMAL_VOLTAGE_27C = 0.02585
-# Square law: Id/Isat = 1 - (1 - Vds/Vov)^2, so Id is 2 % under saturation at
-# Vds = (1 - sqrt(0.02)) Vov: the compliance the sweep bench reads.
-COMPLIANCE_DROP = 0.02
 
 
 @dataclass(frozen=True)
@@ -37,12 +34,12 @@ class MirrorHand:
     sigma_ratio: float    # fraction of N
     ratio_error: float    # fraction, systematic, from Vds difference
     vdsat: float          # V
-    compliance: float     # V from the rail, at a 2 % drop
+    compliance: float     # V from the rail, where Id is compliance_drop under saturation
     rout: float           # ohm, output
 
 
 def predict(kit: Kit, kind: str, w_total: float, l: float, n: int, iref: float,
-            vout: float, vdd: float) -> MirrorHand:
+            vout: float, vdd: float, compliance_drop: float) -> MirrorHand:
     dev = kit.device(kind)
     kp = dev.kp * 1e-6
     vov_strong = math.sqrt(2 * iref / (kp * w_total / l))
@@ -60,7 +57,8 @@ def predict(kit: Kit, kind: str, w_total: float, l: float, n: int, iref: float,
         sigma_ratio=gm_id * sigma_vth * math.sqrt(1 + 1 / n),
         ratio_error=lam * (vds_out - vgs),
         vdsat=vdsat,
-        compliance=(1 - math.sqrt(COMPLIANCE_DROP)) * vdsat,
+        # square law: Id/Isat = 1 - (1 - Vds/Vov)^2 falls short by the drop at this Vds
+        compliance=(1 - math.sqrt(compliance_drop)) * vdsat,
         rout=1 / (lam * n * iref),
     )
 
@@ -77,7 +75,7 @@ class MirrorSizing:
 
 
 def size_mirror(kit: Kit, kind: str, n: int, iref: float, vout: float, vdd: float,
-                sigma_limit: float, compliance_limit: float,
+                sigma_limit: float, compliance_limit: float, compliance_drop: float,
                 l_step: float = 0.5, w_step: float = 0.1) -> MirrorSizing:
     """Size the unit device for half of each limit.
 
@@ -105,4 +103,4 @@ def size_mirror(kit: Kit, kind: str, n: int, iref: float, vout: float, vdd: floa
         why_l += f"rounded up to {l:g} um"
     why_w = (f"W = {w_need:.2f} um gives Vov = {vov_target * 1e3:.0f} mV at {iref * 1e9:.0f} nA "
              f"(half the {compliance_limit} V compliance limit; KP {dev.kp} uA/V2); rounded up to {w:g} um")
-    return MirrorSizing(kind, w, l, n, why_l, why_w, predict(kit, kind, w, l, n, iref, vout, vdd))
+    return MirrorSizing(kind, w, l, n, why_l, why_w, predict(kit, kind, w, l, n, iref, vout, vdd, compliance_drop))

@@ -13,12 +13,11 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..errors import ToolError
+from ..errors import SignoffError, ToolError
 from ..kit import Kit
 from ..magic import run_magic
 from ..tools import run
 from .files import cell_name, fresh_dir, input_file
-from ..errors import SignoffError
 
 # The deck's rule groups are all off by default; without them it checks nothing and
 # still writes a report.  seal and floating_met are chip-level checks.

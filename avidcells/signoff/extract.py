@@ -13,8 +13,8 @@ from pathlib import Path
 from ..errors import ParameterError, ToolError
 from ..kit import Kit
 from ..magic import run_magic
-from .files import cell_name, fresh_dir, input_file
 from ..netlist import subckt_pins
+from .files import cell_name, fresh_dir, input_file
 
 # extresist's threshold for replacing a net by a resistor network; 10 is the value
 # this flow was checked with on this machine (see the LVS/PEX notes).

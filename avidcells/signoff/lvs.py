@@ -13,13 +13,12 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..errors import ParameterError, ToolError
+from ..errors import ParameterError, SignoffError, ToolError
 from ..kit import Kit
 from ..magic import run_magic
 from ..netlist import subckt_pins
 from ..tools import run
 from .files import cell_name, fresh_dir, input_file
-from ..errors import SignoffError
 
 _MARK = "AVID-LVS"
 NO_PIN = "(no matching pin)"
