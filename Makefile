@@ -1,9 +1,10 @@
 # avid-cells flow.  Two commands do everything on a fresh machine (the EDA tools and
 # $PDK_ROOT aside, which the machine provides):
 #   make        build and sign off the default cells, simulate every corner pre- and
-#               post-layout, write datasheets/ and print them
+#               post-layout, write datasheets/ and print the verdicts
 #   make test   the tests (CI's short form inside them), then the not-yet-met list
 # Each sign-off step is a target of its own and fails on a miss: gds drc lvs geometry pex.
+# A designer's own cell: .venv/bin/python -m avidcells run CELL --PARAM VALUE ... (see README).
 
 SHELL  := /bin/bash
 VENV   ?= .venv
@@ -44,10 +45,10 @@ pex: check
 
 # every corner and temperature, pre- and post-layout, and the datasheets (committed)
 datasheet sim: check
-	$(PY) -m avidcells run --mode full --build $(BUILD)/full --jobs $(JOBS) --datasheets datasheets
+	$(PY) -m avidcells run --mode full --out $(BUILD)/full --jobs $(JOBS) --datasheets datasheets
 
 sim-short: check
-	$(PY) -m avidcells run --mode short --build $(BUILD)/short --jobs $(JOBS)
+	$(PY) -m avidcells run --mode short --out $(BUILD)/short --jobs $(JOBS)
 
 # the not-yet-met list is printed whether or not the tests pass
 test: check

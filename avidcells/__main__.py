@@ -1,8 +1,19 @@
-"""Command line: `python -m avidcells run|report|release-check`.
+"""Command line: `python -m avidcells COMMAND ...`; `python -m avidcells run CELL --help` lists a cell's flags.
 
-  run     build, sign off and simulate the default mirror cells (full or short form),
-          write results, the datasheet, and print the verdicts
-  report  print sign-off lines, stretch rows and the not-yet-met list of a results folder
+  run [CELL --PARAM VALUE ...] [--variants FILE] [--mode short|full] [--out DIR]
+          build, sign off and simulate: the default cells (no CELL), one cell at the
+          designer's sizes and conditions, or the variants of a small YAML file; write
+          GDS, netlists, results and datasheets into the run's folder; end with one
+          verdict line per cell
+  report  print the verdicts of a results folder
+  signoff build the default cells and run sign-off steps (the make targets)
+  check   the EDA tools and the process kit
+  release-check  fail while a binding row of the default cells is not met
+
+Exit codes: 0 verdicts met; 1 a sign-off step failed, a step could not run, a
+designer's binding row was missed (or, once released, any binding row); 2 bad input
+(a spec or variants file, a parameter, an unknown cell or kit, a missing tool), with
+one line naming it and nothing written.
 """
 
 from __future__ import annotations
@@ -11,12 +22,23 @@ import argparse
 import sys
 from pathlib import Path
 
-from .errors import AvidError
-from .flow import (MODES, ROOT, SIGNOFF_KEYS, default_jobs, report, run_mirrors, run_signoff,
-                   signoff_failures)
+from .cells import CELLS, get_cell
+from .cells.base import Cell
+from .errors import AvidError, KitError, MissingToolError, ParameterError
+from .flow import MODES, ROOT, SIGNOFF_KEYS, default_jobs, load_results, run_variants
 from .kit import load_kit
-from .tools import check_tools
 from .release import released
+from .report import report
+from .tools import check_tools
+from .variants import command_line_variant, default_variants, file_variants
+
+
+class _Parser(argparse.ArgumentParser):
+    """argparse, but a usage error is one line and exit 2."""
+
+    def error(self, message: str):
+        sys.stderr.write(f"{self.prog}: {message} (see {self.prog} --help)\n")
+        sys.exit(2)
 
 
 def gate_exit(signoff_failed: bool, missing: int, is_released: bool) -> int:
@@ -26,47 +48,129 @@ def gate_exit(signoff_failed: bool, missing: int, is_released: bool) -> int:
     return 1 if (missing and is_released) else 0
 
 
+def _flag(name: str) -> list[str]:
+    dashed = name.replace("_", "-")
+    return [f"--{name}"] + ([f"--{dashed}"] if dashed != name else [])
+
+
+def run_parser(cell: Cell | None = None) -> _Parser:
+    ap = _Parser(prog="avidcells run", description=(
+        "Build, sign off and simulate cells.  Without CELL: the default cells of spec/ "
+        "(what make does).  With CELL: one variant at the sizes given by its flags, judged "
+        "against the cell's table.  With --variants: the variants of a YAML file."))
+    ap.add_argument("cell", nargs="?", help=f"a registered cell: {', '.join(CELLS)}")
+    ap.add_argument("--variants", type=Path, help="a YAML file of variants (see avidcells/variants.py)")
+    ap.add_argument("--name", help="name of the variant (default: one that encodes its size)")
+    ap.add_argument("--spec", type=Path, help="the table to judge against (default: spec/<cell>.yaml)")
+    ap.add_argument("--mode", choices=MODES, default="full",
+                    help="full: every corner at every temperature; short: CI's short list (default full)")
+    ap.add_argument("--out", "--build", dest="out", type=Path,
+                    help="the run's folder (default build/<mode> for the default cells, "
+                         "build/designs/<variant or file> for a designer's)")
+    ap.add_argument("--datasheets", type=Path, help="write datasheets and pictures here (default <out>/datasheets)")
+    ap.add_argument("--jobs", type=int, default=None, help="tool runs at once (default: the cores)")
+    if cell is not None:
+        g = ap.add_argument_group(f"{cell.name} parameters")
+        for p in cell.params:
+            req = "required" if p.required else f"default {p.default}"
+            choices = f"; one of {', '.join(p.choices)}" if p.choices else ""
+            g.add_argument(*_flag(p.name), dest=f"param__{p.name}", metavar=p.type.__name__.upper(),
+                           help=f"{p.help} ({req}{choices})")
+        g = ap.add_argument_group(f"{cell.name} conditions (default: the table's)")
+        for p in cell.conditions:
+            g.add_argument(*_flag(p.name), dest=f"cond__{p.name}", metavar="VALUE", help=p.help)
+    return ap
+
+
+def cmd_run(argv: list[str]) -> int:
+    first = run_parser()
+    pre, _ = first.parse_known_args([a for a in argv if a not in ("-h", "--help")])
+    cell = get_cell(pre.cell) if pre.cell else None
+    args = run_parser(cell).parse_args(argv)
+    if args.jobs is not None and args.jobs < 1:
+        raise ParameterError(f"--jobs must be at least 1, got {args.jobs}")
+    kit = load_kit()
+    if cell is not None and args.variants:
+        raise ParameterError("give either CELL with its flags or --variants FILE, not both")
+    if cell is not None:
+        params = {p.name: getattr(args, f"param__{p.name}") for p in cell.params}
+        conds = {p.name: getattr(args, f"cond__{p.name}") for p in cell.conditions
+                 if getattr(args, f"cond__{p.name}") is not None}
+        variants = [command_line_variant(kit, cell.name, params, conds, args.name, args.spec)]
+        out = args.out or ROOT / "build" / "designs" / variants[0].name
+    elif args.variants:
+        if args.name or args.spec:
+            raise ParameterError("--name and --spec go with CELL; a variants file names its own")
+        variants = file_variants(kit, args.variants)
+        out = args.out or ROOT / "build" / "designs" / args.variants.stem
+    else:
+        if args.name or args.spec:
+            raise ParameterError("--name and --spec go with CELL")
+        variants = default_variants(kit)
+        out = args.out or ROOT / "build" / args.mode
+    out = Path(out).resolve()
+    datasheets = Path(args.datasheets).resolve() if args.datasheets else out / "datasheets"
+    committed = (ROOT / "datasheets").resolve()
+    if any(v.designer for v in variants) and (datasheets == committed or out == committed):
+        raise ParameterError(f"a designer's run never writes into the committed {committed}: choose another --out")
+    # Before the first folder is made: a tool found missing mid-run leaves it half-written.
+    check_tools()
+    run_variants(variants, args.mode, out, args.jobs or default_jobs(), kit, datasheets)
+    rep = report(load_results(out / "results"))
+    print("")
+    print(rep.text)
+    print(f"\nresults: {out / 'results'}; datasheets: {datasheets}; GDS: {out}/<variant>/layout/")
+    return rep.exit_code(released())
+
+
+def cmd_report(results: Path) -> int:
+    rep = report(load_results(results))
+    print(rep.text)
+    if rep.not_met and released():
+        print("released: every binding row must be met", file=sys.stderr)
+    return rep.exit_code(released())
+
+
+def cmd_signoff(steps: list[str], build: Path | None, jobs: int | None) -> int:
+    kit = load_kit()
+    variants = default_variants(kit)
+    keys = tuple(s for s in steps if s != "gds")
+    out = Path(build or ROOT / "build" / "full").resolve()
+    runs = run_variants(variants, "full", out, jobs or default_jobs(), kit, steps=keys, simulate=False)
+    failed = []
+    for name, run in runs.items():
+        print(f"{name:<18} gds          {run.gds}")
+        for key in keys:
+            s = run.signoff.get(key, {"passed": False, "summary": "not run"})
+            print(f"{name:<18} {key:<12} {'PASS' if s['passed'] else 'FAIL'}  {s['summary']}")
+            if not s["passed"]:
+                failed.append(f"{name} {key}")
+        failed += [f"{name} {e}" for e in run.errors]
+    if failed:
+        print("SIGN-OFF FAILED: " + ", ".join(failed), file=sys.stderr)
+    return 1 if failed else 0
+
+
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="avidcells")
+    argv = list(sys.argv[1:] if argv is None else argv)
+    ap = _Parser(prog="avidcells", description=__doc__.split("\n\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
-    r = sub.add_parser("run", help="build, sign off and simulate the default cells")
-    r.add_argument("--mode", choices=MODES, default="full")
-    r.add_argument("--build", type=Path, default=None)
-    r.add_argument("--cells", nargs="*", default=None)
-    r.add_argument("--jobs", type=int, default=None)
-    r.add_argument("--datasheets", type=Path, default=None, help="write datasheets (and PNGs) here")
+    sub.add_parser("run", help="build, sign off and simulate cells (run CELL --help for a cell's flags)",
+                   add_help=False)
     p = sub.add_parser("report", help="print the verdicts of a results folder")
     p.add_argument("--results", type=Path, default=ROOT / "build" / "short" / "results")
-    sub.add_parser("release-check", help="fail while a binding row is not met")
+    sub.add_parser("release-check", help="fail while a binding row of the default cells is not met")
     st = sub.add_parser("signoff", help="build the default cells and run sign-off steps")
     st.add_argument("steps", nargs="*", choices=["gds", *SIGNOFF_KEYS], default=["gds"])
     st.add_argument("--build", type=Path, default=None)
     st.add_argument("--jobs", type=int, default=None)
     sub.add_parser("check", help="check the EDA tools and the process kit")
-    args = ap.parse_args(argv)
-
     try:
-        if args.cmd == "run":
-            runs = run_mirrors(args.mode, args.build, args.cells, args.jobs or default_jobs(),
-                               datasheet_dir=args.datasheets, images=args.datasheets is not None)
-            build = args.build or ROOT / "build" / args.mode
-            text, missing = report(build / "results")
-            print(text)
-            if args.datasheets:
-                print((args.datasheets / "mirror.md").read_text())
-            bad = [n for n, run in runs.items() if not run.signoff_passed]
-            if bad:
-                print(f"SIGN-OFF FAILED: {', '.join(bad)}", file=sys.stderr)
-            return gate_exit(bool(bad), missing, released())
+        if argv and argv[0] == "run":
+            return cmd_run(argv[1:])
+        args = ap.parse_args(argv)
         if args.cmd == "report":
-            text, missing = report(args.results)
-            print(text)
-            failed = signoff_failures(args.results)
-            if failed:
-                print("SIGN-OFF FAILED: " + ", ".join(failed), file=sys.stderr)
-            if missing and released():
-                print("released: every binding row must be met", file=sys.stderr)
-            return gate_exit(bool(failed), missing, released())
+            return cmd_report(args.results)
         if args.cmd == "check":
             for tool, path in check_tools().items():
                 print(f"{tool:<8} {path}")
@@ -74,29 +178,20 @@ def main(argv: list[str] | None = None) -> int:
             print(f"kit      {kit.name} at {kit.root}")
             return 0
         if args.cmd == "signoff":
-            steps = tuple(s for s in args.steps if s != "gds")
-            runs = run_signoff(steps, "full", args.build, None, args.jobs)
-            failed = []
-            for name, run in runs.items():
-                print(f"{name:<14} gds          {run.gds}")
-                for key in steps:
-                    s = run.signoff[key]
-                    print(f"{name:<14} {key:<12} {'PASS' if s['passed'] else 'FAIL'}  {s['summary']}")
-                    if not s["passed"]:
-                        failed.append(f"{name} {key}")
-            if failed:
-                print("SIGN-OFF FAILED: " + ", ".join(failed), file=sys.stderr)
-            return gate_exit(bool(failed), 0, False)
+            return cmd_signoff(args.steps, args.build, args.jobs)
         if args.cmd == "release-check":
-            text, missing = report(ROOT / "build" / "full" / "results")
-            print(text)
-            if missing:
-                print(f"no release: {missing} binding rows are not met", file=sys.stderr)
+            rep = report(load_results(ROOT / "build" / "full" / "results"))
+            print(rep.text)
+            if rep.not_met or rep.signoff_failed or rep.errors:
+                print(f"no release: {rep.not_met} binding rows are not met", file=sys.stderr)
                 return 1
             return 0
-    except AvidError as e:
+    except (ParameterError, KitError, MissingToolError) as e:
         print(f"avidcells: {e}", file=sys.stderr)
         return 2
+    except AvidError as e:
+        print(f"avidcells: {e}", file=sys.stderr)
+        return 1
     return 0
 
 

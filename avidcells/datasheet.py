@@ -1,15 +1,23 @@
-"""Datasheets: one markdown page per cell, written from a run's results.
+"""Datasheets: one markdown page per cell type, written from a run's results alone.
 
-Each spec row is shown per corner and temperature, pre- and post-layout (with the
-extraction style of the post-layout figure), beside its limit, the brief's figure
-where there is one, and its verdict.  Sign-off results head the page.
+The page states its provenance (date, commit, tool versions, kit), then for each variant
+its parameters, hand analysis, layout picture and sign-off, and each spec row per corner
+and temperature, pre- and post-layout (with the extraction style of the post-layout
+figure), beside its limit, the brief's figure where there is one, and its verdict.
 """
 
 from __future__ import annotations
 
 from pathlib import Path
 
+from .kit import Kit
 from .spec import Figure, Spec, evaluate
+
+SIGNOFF_TITLES = (("drc_klayout", "KLayout DRC (sky130A_mr.drc: feol, beol, offgrid)"),
+                  ("drc_magic", "Magic DRC (drc(full))"),
+                  ("lvs", "LVS (netgen, kit setup)"),
+                  ("geometry", "geometry (ring, dummies, unit count)"),
+                  ("pex", "R+C extraction (Magic)"))
 
 
 def _fmt(v: float | None) -> str:
@@ -20,11 +28,7 @@ def _fmt(v: float | None) -> str:
 
 def signoff_lines(signoff: dict) -> list[str]:
     out = ["| check | result | detail |", "|---|---|---|"]
-    for key, title in (("drc_klayout", "KLayout DRC (sky130A_mr.drc: feol, beol, offgrid)"),
-                       ("drc_magic", "Magic DRC (drc(full))"),
-                       ("lvs", "LVS (netgen, kit setup)"),
-                       ("geometry", "geometry (ring, dummies, unit count)"),
-                       ("pex", "R+C extraction (Magic)")):
+    for key, title in SIGNOFF_TITLES:
         s = signoff.get(key)
         if s is None:
             out.append(f"| {title} | not run | |")
@@ -33,27 +37,36 @@ def signoff_lines(signoff: dict) -> list[str]:
     return out
 
 
+def _conditions_text(spec: Spec, result: dict) -> str:
+    c = {**spec.conditions, **result.get("conditions", {})}
+    parts = [f"supply {c.get('supply')} V"]
+    if "iref" in c:
+        parts.append(f"Iref {c['iref'] * 1e9:g} nA")
+    if "vout" in c:
+        parts.append(f"output at {c['vout']} V")
+    return ", ".join(parts)
+
+
 def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
     figures = [Figure.from_dict(d) for d in result.get("figures", [])]
     has_layout = bool(result.get("signoff"))
-    params = spec.variants.get(variant, {})
     lines = [f"## {variant}", ""]
+    if result.get("title"):
+        lines += [f"{result['title']}.", ""]
+    params = result.get("params", {})
     if params:
-        lines.append("Unit device: " + ", ".join(f"{k} = {params[k]}" for k in ("kind", "w", "l", "nf", "n") if k in params)
-                     + " (w and l in um; n outputs per reference)")
-        for k in ("why_l", "why_w"):
-            if k in params:
-                lines.append(f"- {params[k]}")
-        lines.append("")
+        lines.append("Parameters: " + ", ".join(f"{k} = {v}" for k, v in params.items())
+                     + f" (lengths in um); asked for in {result.get('origin', '?')}.")
+    for note in result.get("notes", []):
+        lines.append(f"- {note}")
+    lines.append("")
     if result.get("image"):
         lines += [f"![{variant} layout]({result['image']})", ""]
     if has_layout:
         lines += ["### Sign-off", ""] + signoff_lines(result["signoff"]) + [""]
-    lines += ["### Figures", "",
-              f"Conditions: supply {spec.conditions.get('supply')} V"
-              + (f", Iref {spec.conditions['iref'] * 1e9:g} nA" if "iref" in spec.conditions else "")
-              + (f", output at {spec.conditions['vout']} V" if "vout" in spec.conditions else "")
-              + f"; run: {result.get('mode', '?')}.", ""]
+    if result.get("errors"):
+        lines += ["### Steps that could not run", ""] + [f"- {e}" for e in result["errors"]] + [""]
+    lines += ["### Figures", "", f"Conditions: {_conditions_text(spec, result)}; run: {result.get('mode', '?')}.", ""]
     rc = spec.conditions.get("rc", {})
     for v in evaluate(spec, variant, figures, has_layout):
         r = v.row
@@ -62,9 +75,9 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
             lines.append(f"**{r.id}** - {r.title}. No limit ({r.kind}{brief}): **{v.status}**")
         else:
             lines.append(f"**{r.id}** - {r.title}. Limit {r.limit_text()} ({r.kind}{brief}). Verdict: **{v.status}**")
-        extra = {k: v for k, v in r.conditions.items() if k not in ("corners", "temps")}
+        extra = {k: x for k, x in r.conditions.items() if k not in ("corners", "temps")}
         if extra:
-            lines[-1] += " Conditions: " + ", ".join(f"{k} {v}" for k, v in extra.items()) + "."
+            lines[-1] += " Conditions: " + ", ".join(f"{k} {x}" for k, x in extra.items()) + "."
         lines.append("")
         pts: dict[tuple[str, float], dict[str, float]] = {}
         for view in v.views:
@@ -82,11 +95,19 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
     return lines
 
 
-def write_datasheet(spec: Spec, results: dict[str, dict], path: Path) -> Path:
+def write_datasheet(kit: Kit, spec: Spec, results: dict[str, dict], path: Path, only_given: bool = False) -> Path:
+    """The page of one cell type.  `only_given`: the variants in `results` only (a
+    designer's run); otherwise every variant the table lists, built or not."""
+    from .provenance import provenance, provenance_lines
+
+    prov = provenance(kit, Path(__file__).resolve().parent.parent)
     lines = [f"# {spec.cell}", "",
-             f"Written by `make` from the run's results; the specification is {spec.path.parent.name}/{spec.path.name} "
+             f"Written by avidcells from a run's results; the specification is {spec.path.parent.name}/{spec.path.name} "
              f"({spec.source}).", ""]
-    for variant in spec.variants or {spec.cell: {}}:
+    lines += provenance_lines(prov) + [""]
+    names = list(results) if only_given else list(spec.variants or {spec.cell: {}})
+    names += [n for n in results if n not in names]
+    for variant in names:
         if variant in results:
             lines += cell_section(spec, variant, results[variant])
         else:
@@ -94,3 +115,29 @@ def write_datasheet(spec: Spec, results: dict[str, dict], path: Path) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines).rstrip() + "\n")
     return path
+
+
+def read_tables(text: str) -> dict[str, dict[str, dict[tuple[str, float], dict[str, float]]]]:
+    """The figures a datasheet prints, read back: variant -> row id -> (corner, temp) ->
+    {"pre": value, "post": value} in the row's unit.  Tests hold a page against the
+    results it was written from, and a later run against a committed page."""
+    out: dict = {}
+    variant = row = None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            variant, row = line[3:].strip(), None
+            out[variant] = {}
+        elif line.startswith("**") and variant is not None:
+            row = line[2:].split("**", 1)[0]
+            out[variant][row] = {}
+        elif line.startswith("| ") and row is not None:
+            cells = [c.strip() for c in line.strip("|").split("|")]
+            if len(cells) != 5 or cells[0] in ("corner",) or cells[0].startswith("---"):
+                continue
+            try:
+                key = (cells[0], float(cells[1]))
+            except ValueError:
+                continue
+            vals = {view: float(v) for view, v in (("pre", cells[2]), ("post", cells[3])) if v != "-"}
+            out[variant][row][key] = vals
+    return out

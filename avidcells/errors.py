@@ -17,5 +17,9 @@ class ToolError(AvidError):
     """An EDA tool is missing, or it ran and failed (including failures it hides behind exit 0)."""
 
 
+class MissingToolError(ToolError):
+    """An EDA tool the run needs is not on PATH: bad set-up, found before anything runs."""
+
+
 class SignoffError(AvidError):
     """A layout ran through a sign-off tool cleanly but did not pass it (DRC errors, LVS mismatch)."""

@@ -1,34 +1,42 @@
-"""The flow from the specification's parameters to verdicts, for the mirror cells:
+"""The flow from variants to verdicts, for any registered cell:
 
-  spec variants -> devices (Magic) -> mirror layout (klayout.db) -> GDS
-  -> DRC (KLayout + Magic), LVS (Magic + xschem + netgen), geometry, R+C extraction
-  -> benches pre- and post-layout (ngspice) -> figures -> spec verdicts, datasheet.
+  variants -> devices (Magic, one run for all) -> layouts (klayout.db) -> GDS
+  -> DRC (KLayout + Magic), LVS (Magic + xschem + netgen), geometry (the cell's own),
+     R+C extraction per corner style
+  -> benches pre- and post-layout (ngspice) -> figures -> results, datasheets, verdicts.
 
-Runs come in two forms: `full` (every corner at every temperature) and `short` (CI:
-the spec's short list).  Each step works in a folder of its own under the build folder;
-tool runs share at most `jobs` cores.
+The flow reaches a cell only through its interface (cells/base.py) and never names
+one.  Runs come in two forms: `full` (every corner at every temperature) and `short`
+(CI: the spec's short list).  Each step works in a folder of its own under the run's
+folder; tool runs share at most `jobs` cores, and each finished step prints a
+progress line.
 """
 
 from __future__ import annotations
 
 import json
 import os
+import threading
+import time
+from collections.abc import Callable
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .cells.mirror import MirrorParams, build_mirror, mirror_params, mirror_schematic, mirror_symbol
+from .cells.base import Variant
 from .datasheet import write_datasheet
-from .errors import ParameterError
+from .errors import AvidError, ParameterError
 from .kit import Kit, load_kit
+from .layout import write_gds
 from .magic import generate_devices
 from .signoff import extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs, style_code, xschem_netlist
-from .signoff.geometry import check_mirror_geometry
-from .sim.mirror import available_cores, run_mirror_benches
-from .spec import SPEC_DIR, Figure, Spec, format_not_met, format_stretch, load_all, load_spec, not_yet_met
+from .spec import Figure, Spec
+from .tools import available_cores
 
 MODES = ("short", "full")
 ROOT = Path(__file__).resolve().parent.parent
+CHECKS = ("drc_klayout", "drc_magic", "lvs", "geometry")
+SIGNOFF_KEYS = CHECKS + ("pex",)
 
 
 def default_jobs() -> int:
@@ -36,23 +44,10 @@ def default_jobs() -> int:
     return max(1, min(available_cores(), int(os.environ.get("AVID_JOBS", str(available_cores())))))
 
 
-def mirror_variants(kit: Kit, spec: Spec, names: list[str] | None = None) -> list[MirrorParams]:
-    out = []
-    for name, v in spec.variants.items():
-        if names and name not in names:
-            continue
-        out.append(mirror_params(kit, name, v["kind"], v["w"], v["l"], nf=v.get("nf", 1), n=v["n"]))
-    if names:
-        unknown = set(names) - {p.name for p in out}
-        if unknown:
-            raise ParameterError(f"no mirror variant named {sorted(unknown)} in {spec.path}")
-    return out
-
-
 def run_plan(spec: Spec, mode: str) -> list[tuple[str, tuple[float, ...]]]:
     """(corner, temperatures) pairs a run covers, in the spec's corner order."""
     if mode not in MODES:
-        raise ParameterError(f"mode must be one of {MODES}, got {mode!r}")
+        raise ParameterError(f"mode must be one of {', '.join(MODES)}, got {mode!r}")
     c = spec.conditions
     if mode == "full":
         return [(corner, tuple(float(t) for t in c["temps"])) for corner in c["corners"]]
@@ -62,203 +57,327 @@ def run_plan(spec: Spec, mode: str) -> list[tuple[str, tuple[float, ...]]]:
     return [(corner, tuple(ts)) for corner, ts in plan.items()]
 
 
+def rc_styles(spec: Spec, mode: str) -> list[str]:
+    """The extraction styles the run's corners pair with."""
+    return sorted({spec.conditions["rc"][corner] for corner, _ in run_plan(spec, mode)})
+
+
+class Progress:
+    """One line per finished step: [k/N] cell step status seconds."""
+
+    def __init__(self, total: int, out: Callable[[str], None] = print, names: list[str] = ()):
+        self.total, self.count, self.out = total, 0, out
+        self.width = max([len(n) for n in names] + [12])
+        self.lock = threading.Lock()
+        self.start = time.monotonic()
+
+    def done(self, cell: str, step: str, seconds: float, status: str = "done") -> None:
+        with self.lock:
+            self.count += 1
+            width = len(str(self.total))
+            self.out(f"[{self.count:>{width}}/{self.total}] {cell:<{self.width}} {step:<24} {status:<8} "
+                     f"{seconds:6.1f} s   (run {time.monotonic() - self.start:5.0f} s)")
+
+
+def timed(progress: Progress, cell: str, step: str, fn: Callable, *args):
+    """Run fn(*args), print its progress line, and return (result, error text or None).
+
+    An error of the library (a tool that failed, a bad input) is the step's verdict, not
+    the run's end: the run goes on with the other steps and cells."""
+    t0 = time.monotonic()
+    try:
+        result = fn(*args)
+    except AvidError as e:
+        progress.done(cell, step, time.monotonic() - t0, "FAILED")
+        return None, f"{step}: {str(e).splitlines()[0]}"
+    progress.done(cell, step, time.monotonic() - t0)
+    return result, None
+
+
 @dataclass
 class CellRun:
-    params: MirrorParams
+    variant: Variant
     folder: Path
     gds: Path | None = None
+    sch: Path | None = None
     signoff: dict = field(default_factory=dict)
     netlists: dict = field(default_factory=dict)   # "pre" -> path; "post:<style>" -> path
     figures: list[Figure] = field(default_factory=list)
+    errors: list[str] = field(default_factory=list)
+
+    @property
+    def name(self) -> str:
+        return self.variant.name
 
     @property
     def signoff_passed(self) -> bool:
         return all(self.signoff.get(k, {}).get("passed") for k in SIGNOFF_KEYS)
 
 
-def signoff_cell(kit: Kit, run: CellRun, styles: list[str], jobs: int,
-                 steps: tuple[str, ...] = ("drc_klayout", "drc_magic", "lvs", "geometry", "pex")) -> None:
-    """Sign-off `steps` of one built cell (DRC, LVS, geometry, extraction and the
-    pre-layout netlist with it), `jobs` tool runs at a time."""
-    p, folder, gds = run.params, run.folder, run.gds
-    xdir = folder / "xschem"
-    xdir.mkdir(parents=True, exist_ok=True)
-    sch = xdir / f"{p.name}.sch"
-    sch.write_text(mirror_schematic(p))
-    (xdir / f"{p.name}.sym").write_text(mirror_symbol(p))
+# --- building ----------------------------------------------------------------------
+
+def build_cells(kit: Kit, variants: list[Variant], build: Path, progress: Progress) -> dict[str, CellRun]:
+    """The unit devices of every variant (one Magic run), then each layout's GDS and
+    xschem views.  A variant whose layout fails keeps its error and is not signed off."""
+    t0 = time.monotonic()
+    units = [u for v in variants for u in v.cell.devices(v.params)]
+    device_gds = generate_devices(kit, units, build / "devices")
+    progress.done("all", f"devices ({len(set(units))})", time.monotonic() - t0)
+    runs = {}
+    for v in variants:
+        run = CellRun(v, build / v.name)
+        runs[v.name] = run
+
+        def draw(v=v, run=run) -> Path:
+            gds = run.folder / "layout" / f"{v.name}.gds"
+            write_gds(v.cell.layout(kit, v.params, device_gds), gds)
+            xdir = run.folder / "xschem"
+            xdir.mkdir(parents=True, exist_ok=True)
+            (xdir / f"{v.name}.sch").write_text(v.cell.schematic(v.params))
+            (xdir / f"{v.name}.sym").write_text(v.cell.symbol(v.params))
+            run.sch = xdir / f"{v.name}.sch"
+            return gds
+
+        run.gds, err = timed(progress, v.name, "layout", draw)
+        if err:
+            run.errors.append(err)
+    return runs
+
+
+# --- sign-off ----------------------------------------------------------------------
+
+def _check_steps(kit: Kit, run: CellRun) -> dict[str, Callable[[], dict]]:
+    v, folder, gds = run.variant, run.folder, run.gds
 
     def lvs() -> dict:
-        lay = extract_lvs(kit, gds, p.name, folder / "lvs")
-        ref = xschem_netlist(kit, sch, folder / "lvs")
-        rep = netgen_lvs(kit, lay, p.name, ref, p.name, folder / "lvs")
+        lay = extract_lvs(kit, gds, v.name, folder / "lvs")
+        ref = xschem_netlist(kit, run.sch, folder / "lvs")
+        rep = netgen_lvs(kit, lay, v.name, ref, v.name, folder / "lvs")
         return {"passed": rep.clean, "summary": rep.summary(), "problems": list(rep.problems)}
 
     def drc_k() -> dict:
-        rep = klayout_drc(kit, gds, p.name, folder / "drc")
+        rep = klayout_drc(kit, gds, v.name, folder / "drc")
         return {"passed": rep.clean, "summary": rep.summary(), "categories": rep.categories, "errors": rep.errors}
 
     def drc_m() -> dict:
-        rep = magic_drc(kit, gds, p.name, folder / "drc")
+        rep = magic_drc(kit, gds, v.name, folder / "drc")
         return {"passed": rep.clean, "summary": rep.summary(), "errors": rep.errors}
 
     def geometry() -> dict:
-        rep = check_mirror_geometry(kit, gds, p.name, p.kind, p.n)
-        return {"passed": rep.passed, "summary": rep.summary(), "problems": rep.problems}
+        chk = v.cell.geometry(kit, gds, v.params)
+        return {"passed": chk.passed, "summary": chk.summary, "problems": list(chk.problems), **chk.details}
 
-    def pre_netlist() -> Path:
-        return xschem_netlist(kit, sch, folder / "sim_netlist", lvs=False)
+    return {"drc_klayout": drc_k, "drc_magic": drc_m, "lvs": lvs, "geometry": geometry}
 
-    def pex(style: str) -> Path:
-        return extract_rc(kit, gds, p.name, style, folder / "pex" / style_code(style))
 
-    checks = {"drc_klayout": drc_k, "drc_magic": drc_m, "lvs": lvs, "geometry": geometry}
+def signoff_count(runs: dict[str, CellRun], steps: tuple[str, ...], styles: dict[str, list[str]]) -> int:
+    n = 0
+    for name in runs:
+        n += sum(1 for k in CHECKS if k in steps)
+        if "pex" in steps:
+            n += 1 + len(styles[name])       # the pre-layout netlist and each style
+    return n
+
+
+def signoff_cells(kit: Kit, runs: dict[str, CellRun], styles: dict[str, list[str]], steps: tuple[str, ...],
+                  jobs: int, progress: Progress) -> None:
+    """Sign-off `steps` of every built cell, `jobs` tool runs at a time."""
+    work: list[tuple[CellRun, str, Callable]] = []
+    for run in runs.values():
+        if run.gds is None:
+            continue
+        checks = _check_steps(kit, run)
+        work += [(run, k, checks[k]) for k in CHECKS if k in steps]
+        if "pex" in steps:
+            v = run.variant
+            work.append((run, "netlist pre", lambda run=run: xschem_netlist(
+                kit, run.sch, run.folder / "sim_netlist", lvs=False)))
+            for s in styles[run.name]:
+                work.append((run, f"pex {s}", lambda run=run, s=s: extract_rc(
+                    kit, run.gds, run.name, s, run.folder / "pex" / style_code(s))))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futs = {k: pool.submit(f) for k, f in checks.items() if k in steps}
-        pre = pool.submit(pre_netlist) if "pex" in steps else None
-        pex_futs = {s: pool.submit(pex, s) for s in styles} if "pex" in steps else {}
-        for key, f in futs.items():
-            run.signoff[key] = f.result()
-        if pre is not None:
-            run.netlists["pre"] = str(pre.result())
-        for s, f in pex_futs.items():
-            run.netlists[f"post:{s}"] = str(f.result())
+        futs = [(run, key, pool.submit(timed, progress, run.name, key, fn)) for run, key, fn in work]
+        for run, key, f in futs:
+            result, err = f.result()
+            if key in CHECKS:
+                run.signoff[key] = result if err is None else {"passed": False, "summary": f"could not run: {err}"}
+            elif err is not None:
+                run.errors.append(err)
+            elif key == "netlist pre":
+                run.netlists["pre"] = str(result)
+            else:
+                run.netlists[f"post:{key.split(' ', 1)[1]}"] = str(result)
     if "pex" in steps:
-        # extract_rc raises unless the style switched and the netlist holds R, C and devices
-        run.signoff["pex"] = {"passed": True, "summary": "R+C netlists: " + ", ".join(styles)}
+        for run in runs.values():
+            got = [s for s in styles[run.name] if f"post:{s}" in run.netlists]
+            missing = [s for s in styles[run.name] if s not in got]
+            # extract_rc raises unless the style switched and the netlist holds R, C and devices
+            run.signoff["pex"] = {"passed": run.gds is not None and not missing,
+                                  "summary": ("R+C netlists: " + ", ".join(got)) if not missing
+                                  else "no R+C netlist in " + ", ".join(missing)}
 
 
-def sim_tasks(spec: Spec, run: CellRun, mode: str, views: tuple[str, ...]) -> list[tuple]:
-    """One task per (view, corner): its benches run in one worker, one process at a time."""
+# --- simulation --------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class SimTask:
+    run: CellRun
+    view: str
+    corner: str
+    temps: tuple[float, ...]
+    rc: str
+    mc_runs: int
+
+    @property
+    def label(self) -> str:
+        temps = ",".join(f"{t:g}" for t in self.temps) + " C" if self.temps else ""
+        mc = f" +MC{self.mc_runs}" if self.mc_runs else ""
+        return f"sim {self.view} {self.corner} {temps}{mc}".strip()
+
+
+def sim_tasks(run: CellRun, mode: str) -> list[SimTask]:
+    """One task per (view, corner): its benches run in one worker, one process at a
+    time; the Monte Carlo rides with its corner's task, or has one of its own."""
+    spec = run.variant.spec
     c = spec.conditions
+    mc = c["monte_carlo"]
+    plan = run_plan(spec, mode)
+    if mc["corner"] not in dict(plan):
+        plan.append((mc["corner"], ()))
     tasks = []
-    for view in views:
-        for corner, temps in run_plan(spec, mode):
-            style = c["rc"][corner]
-            dut = Path(run.netlists["pre"] if view == "pre" else run.netlists[f"post:{style}"])
-            tasks.append((run, view, corner, temps, style, dut))
+    for view in run.variant.cell.views:
+        for corner, temps in plan:
+            style = c["rc"][corner] if view == "post" else ""
+            tasks.append(SimTask(run, view, corner, temps, style, mc["runs"] if corner == mc["corner"] else 0))
     return tasks
 
 
-def run_sim_task(kit: Kit, spec: Spec, task: tuple) -> list[Figure]:
-    run, view, corner, temps, style, dut = task
-    c = spec.conditions
-    mc = c["monte_carlo"]
-    p = run.params
-    figs = run_mirror_benches(
-        kit, dut, p.name, p.n, p.kind, [corner], list(temps), run.folder / "sim" / view / corner,
-        vdd=c["supply"], iref=c["iref"], vout=c["vout"],
-        mc_runs=mc["runs"] if corner == mc["corner"] else 0, seed_base=mc["seed_base"],
-        jobs=1, mc_corner=mc["corner"], mc_temp=mc["temp"], vstep=c["sweep_step"],
-        compliance_drop=c["compliance_drop"])
-    return [Figure(f.name, f.value, view, f.corner, f.temp, style if view == "post" else "", f.seed)
-            for f in figs]
+def _dut(task: SimTask) -> Path:
+    key = "pre" if task.view == "pre" else f"post:{task.rc}"
+    if key not in task.run.netlists:
+        raise ParameterError(f"no {key} netlist (its extraction failed)")
+    return Path(task.run.netlists[key])
 
 
-def results_dict(run: CellRun, mode: str, kit: Kit, image: str | None = None) -> dict:
-    p = run.params
-    d = {"cell": p.name, "spec": "mirror", "mode": mode, "kit": kit.name,
-         "params": {"kind": p.kind, "w": p.unit.w, "l": p.unit.l, "nf": p.unit.nf, "n": p.n},
-         "gds": str(run.gds) if run.gds else None, "signoff": run.signoff,
-         "netlists": run.netlists, "figures": [f.to_dict() for f in run.figures]}
-    if image:
-        d["image"] = image
-    return d
+def simulate_cells(kit: Kit, runs: dict[str, CellRun], mode: str, jobs: int, progress: Progress,
+                   tasks: list[SimTask]) -> None:
+    # the slow post-layout tasks first, so the pool ends together
+    tasks = sorted(tasks, key=lambda t: t.view != "post")
+
+    def one(task: SimTask) -> list[Figure]:
+        v = task.run.variant
+        return v.cell.simulate(kit, v.params, v.spec.conditions, _dut(task), task.view, task.corner,
+                               task.temps, task.rc, task.run.folder / "sim" / task.view / task.corner,
+                               task.mc_runs)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = [(t, pool.submit(timed, progress, t.run.name, t.label, one, t)) for t in tasks]
+        for t, f in futs:
+            figs, err = f.result()
+            if err:
+                t.run.errors.append(err)
+            else:
+                t.run.figures.extend(figs)
+
+
+# --- results -----------------------------------------------------------------------
+
+def results_dict(run: CellRun, mode: str, kit: Kit, image: str | None) -> dict:
+    v = run.variant
+    return {
+        "cell": v.name, "type": v.cell.name, "title": v.cell.title(v.params), "designer": v.designer,
+        "origin": v.origin, "spec": str(v.spec.path.resolve()), "mode": mode, "kit": kit.name,
+        "params": v.values,
+        "conditions": {p.name: v.spec.conditions[p.name] for p in v.cell.conditions},
+        "notes": list(v.notes) + v.cell.notes(kit, v.params, v.spec.conditions),
+        "gds": str(run.gds) if run.gds else None, "image": image,
+        "signoff": run.signoff, "errors": run.errors, "netlists": run.netlists,
+        "figures": [f.to_dict() for f in run.figures],
+    }
 
 
 def load_results(folder: Path) -> dict[str, dict]:
+    """Every result of a run folder, by variant; ParameterError when there is none."""
+    folder = Path(folder)
+    files = sorted(folder.glob("*.json")) if folder.is_dir() else []
+    if not files:
+        raise ParameterError(f"no results in {folder}: run `python -m avidcells run` (or make) first")
     out = {}
-    for f in sorted(Path(folder).glob("*.json")):
-        d = json.loads(f.read_text())
-        out[d["cell"]] = d
+    for f in files:
+        try:
+            d = json.loads(f.read_text())
+            out[d["cell"]] = d
+        except (ValueError, KeyError, TypeError):
+            raise ParameterError(f"{f}: not a results file of this library") from None
     return out
 
 
-def figures_by_variant(results: dict[str, dict]) -> dict[str, tuple[list[Figure], bool]]:
-    return {name: ([Figure.from_dict(x) for x in d.get("figures", [])], bool(d.get("signoff")))
-            for name, d in results.items()}
+def write_results(kit: Kit, runs: dict[str, CellRun], mode: str, build: Path, datasheet_dir: Path,
+                  progress: Progress) -> dict[str, dict]:
+    """results/<variant>.json, a picture of each layout, and one datasheet per cell type."""
+    from .render import layout_png   # matplotlib and klayout.lay only where pictures are made
 
-
-def build_cells(kit: Kit, spec: Spec, build: Path, names: list[str] | None) -> dict[str, CellRun]:
-    """Generate the unit devices (one Magic run for all) and draw each mirror's GDS."""
-    params = mirror_variants(kit, spec, names)
-    cache = build / "devices"
-    generate_devices(kit, [p.unit for p in params], cache)
-    runs = {}
-    for p in params:
-        run = CellRun(p, build / p.name)
-        run.gds = build_mirror(kit, p, run.folder / "layout", cache).gds
-        runs[p.name] = run
-    return runs
-
-
-def run_signoff(steps: tuple[str, ...], mode: str = "full", build: Path | None = None,
-                names: list[str] | None = None, jobs: int | None = None) -> dict[str, CellRun]:
-    """The make targets gds, drc, lvs, geometry and pex: build the cells and run `steps`."""
-    kit = load_kit()
-    spec = load_spec(SPEC_DIR / "mirror.yaml")
-    build = Path(build or ROOT / "build" / mode).resolve()
-    runs = build_cells(kit, spec, build, names)
-    styles = sorted({spec.conditions["rc"][corner] for corner, _ in run_plan(spec, mode)})
-    for run in runs.values():
-        signoff_cell(kit, run, styles, jobs or default_jobs(), steps)
-    return runs
-
-
-def run_mirrors(mode: str = "short", build: Path | None = None, names: list[str] | None = None,
-                jobs: int | None = None, kit: Kit | None = None, spec_path: Path | None = None,
-                datasheet_dir: Path | None = None, images: bool = False) -> dict[str, CellRun]:
-    """Build, sign off and simulate the mirror variants; write results and a datasheet."""
-    kit = kit or load_kit()
-    jobs = jobs or default_jobs()
-    spec = load_spec(spec_path or SPEC_DIR / "mirror.yaml")
-    build = Path(build or ROOT / "build" / mode).resolve()
-    styles = sorted({spec.conditions["rc"][corner] for corner, _ in run_plan(spec, mode)})
-    runs = build_cells(kit, spec, build, names)
-    for run in runs.values():
-        signoff_cell(kit, run, styles, jobs)
-    tasks = [t for run in runs.values() for t in sim_tasks(spec, run, mode, ("pre", "post"))]
-    # the slow post-layout sweeps first, so the pool ends together
-    tasks.sort(key=lambda t: t[1] != "post")
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for task, figs in zip(tasks, pool.map(lambda t: run_sim_task(kit, spec, t), tasks)):
-            task[0].figures.extend(figs)
     results_dir = build / "results"
     results_dir.mkdir(parents=True, exist_ok=True)
-    all_results = {}
+    out = {}
     for name, run in runs.items():
+        v = run.variant
         image = None
-        if images and datasheet_dir is not None:
-            from .render import layout_png
-            image = layout_png(run.gds, name, Path(datasheet_dir) / f"{name}.png").name
+        if run.gds is not None:
+            def picture(run=run, v=v) -> str:
+                marks = [(m.x, m.y, m.text) for m in v.cell.marks(kit, run.gds, v.params)]
+                return layout_png(kit, run.gds, v.name, datasheet_dir / f"{v.name}.png",
+                                  v.cell.title(v.params), marks).name
+            image, err = timed(progress, name, "picture", picture)
+            if err:
+                run.errors.append(err)
         d = results_dict(run, mode, kit, image)
         (results_dir / f"{name}.json").write_text(json.dumps(d, indent=1) + "\n")
-        all_results[name] = d
-    write_datasheet(spec, all_results, (Path(datasheet_dir) if datasheet_dir else build / "datasheets") / "mirror.md")
-    return runs
-
-
-SIGNOFF_KEYS = ("drc_klayout", "drc_magic", "lvs", "geometry", "pex")
-
-
-def signoff_failures(results_dir: Path) -> list[str]:
-    """'<cell> <check>' for each sign-off step that failed or is missing in a results folder."""
-    out = []
-    for name, d in load_results(results_dir).items():
-        for key in SIGNOFF_KEYS:
-            if not d.get("signoff", {}).get(key, {}).get("passed"):
-                out.append(f"{name} {key}")
+        out[name] = d
+    t0 = time.monotonic()
+    by_type: dict[str, list[str]] = {}
+    for name, run in runs.items():
+        by_type.setdefault(run.variant.cell.name, []).append(name)
+    for cell_name, names in by_type.items():
+        spec = runs[names[0]].variant.spec
+        designer = all(runs[n].variant.designer for n in names)
+        write_datasheet(kit, spec, {n: out[n] for n in names}, datasheet_dir / f"{cell_name}.md",
+                        only_given=designer)
+    progress.done("all", f"datasheets ({len(by_type)})", time.monotonic() - t0)
     return out
 
 
-def report(results_dir: Path, spec_dir: Path = SPEC_DIR) -> tuple[str, int]:
-    """Sign-off lines, the not-yet-met list and the stretch rows; and how many binding
-    rows are not met."""
-    results = load_results(results_dir)
-    specs = load_all(spec_dir)
-    lines = []
-    for name, d in results.items():
-        for key, s in d.get("signoff", {}).items():
-            lines.append(f"{name:<14} {key:<12} {'PASS' if s.get('passed') else 'FAIL'}  {s.get('summary', '')}")
-    items = not_yet_met(specs, figures_by_variant(results))
-    lines += ["", format_stretch(specs, figures_by_variant(results)), "", format_not_met(items)]
-    return "\n".join(lines), len(items)
+# --- the whole run -----------------------------------------------------------------
+
+def run_variants(variants: list[Variant], mode: str = "short", build: Path | None = None,
+                 jobs: int | None = None, kit: Kit | None = None, datasheet_dir: Path | None = None,
+                 steps: tuple[str, ...] = SIGNOFF_KEYS, simulate: bool = True,
+                 out: Callable[[str], None] = print) -> dict[str, CellRun]:
+    """Build, sign off and (with `simulate`) simulate `variants`; write their results,
+    pictures and datasheets (into `datasheet_dir`, default <build>/datasheets)."""
+    if mode not in MODES:
+        raise ParameterError(f"mode must be one of {', '.join(MODES)}, got {mode!r}")
+    kit = kit or load_kit()
+    jobs = jobs or default_jobs()
+    build = Path(build or ROOT / "build" / mode).resolve()
+    datasheet_dir = Path(datasheet_dir or build / "datasheets").resolve()
+    styles = {v.name: rc_styles(v.spec, mode) for v in variants}
+    # Each variant's own count first, so the total is known before the first line.
+    stub = {v.name: CellRun(v, build / v.name) for v in variants}
+    total = 1 + len(variants) + signoff_count(stub, steps, styles)
+    if simulate:
+        total += sum(len(sim_tasks(r, mode)) for r in stub.values()) + len(variants) + 1
+    progress = Progress(total, out, [v.name for v in variants])
+    out(f"avidcells: {len(variants)} cell(s), {mode} run, {jobs} job(s), {total} steps, in {build}")
+    runs = build_cells(kit, variants, build, progress)
+    signoff_cells(kit, runs, styles, steps, jobs, progress)
+    if simulate:
+        tasks = [t for run in runs.values() if run.gds is not None for t in sim_tasks(run, mode)]
+        # a cell that could not be drawn has no tasks; count them done so the total holds
+        for run in runs.values():
+            if run.gds is None:
+                for t in sim_tasks(run, mode):
+                    progress.done(run.name, t.label, 0.0, "skipped")
+        simulate_cells(kit, runs, mode, jobs, progress, tasks)
+        write_results(kit, runs, mode, build, datasheet_dir, progress)
+    return runs

@@ -15,7 +15,7 @@ list, which CI prints.
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import yaml
@@ -107,80 +107,239 @@ class Spec:
                 return r
         raise ParameterError(f"spec {self.cell} has no row '{row_id}'")
 
-
-def _num(v, what: str) -> float | None:
-    if v is None:
-        return None
-    if isinstance(v, bool) or not isinstance(v, (int, float)):
-        raise ParameterError(f"{what} must be a number, got {v!r}")
-    return float(v)
+    def with_conditions(self, overrides: dict) -> "Spec":
+        """This table under a run's own conditions (a designer's reference current, say)."""
+        return replace(self, conditions={**self.conditions, **overrides}) if overrides else self
 
 
-def _check_revision(r: Row) -> None:
+def shown(path: Path) -> str:
+    """A path as a designer reads it: relative to the working folder when inside it."""
+    p = Path(path)
+    try:
+        return str(p.resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(p)
+
+
+class _Loader(yaml.SafeLoader):
+    """safe_load, but a key given twice in one mapping is an error: PyYAML keeps the
+    last silently, and a variant or a limit would be dropped without a word."""
+
+    def construct_mapping(self, node, deep=False):
+        seen = set()
+        for key_node, _ in node.value:
+            if key_node.tag == "tag:yaml.org,2002:merge":
+                continue   # `<<` overrides on purpose
+            key = self.construct_object(key_node, deep=deep)
+            try:
+                twice = key in seen
+            except TypeError:
+                continue   # unhashable: the base class names it
+            if twice:
+                raise yaml.constructor.ConstructorError(
+                    None, None, f"key {key!r} is given twice", key_node.start_mark)
+            seen.add(key)
+        return super().construct_mapping(node, deep)
+
+
+class _Reader:
+    """Reads one YAML file and names the file and the key in every error it raises."""
+
+    def __init__(self, path: Path):
+        self.path = Path(path)
+
+    def fail(self, key: str, what: str) -> ParameterError:
+        return ParameterError(f"{shown(self.path)}: {key}: {what}" if key else f"{shown(self.path)}: {what}")
+
+    def load(self) -> dict:
+        try:
+            text = self.path.read_text()
+        except OSError as e:
+            raise ParameterError(f"{shown(self.path)}: cannot be read ({e.strerror or e})") from None
+        except UnicodeDecodeError as e:
+            raise ParameterError(f"{shown(self.path)}: does not parse as YAML: not UTF-8 text "
+                                 f"(byte {e.start})") from None
+        try:
+            data = yaml.load(text, Loader=_Loader)
+        except yaml.YAMLError as e:
+            mark = getattr(e, "problem_mark", None)
+            where = f" at line {mark.line + 1}, column {mark.column + 1}" if mark is not None else ""
+            problem = getattr(e, "problem", None) or str(e).splitlines()[0]
+            raise ParameterError(f"{shown(self.path)}: does not parse as YAML: {problem}{where}") from None
+        if not isinstance(data, dict):
+            raise self.fail("", f"must be a mapping of keys, got {type(data).__name__}")
+        return data
+
+    def need(self, d: dict, key: str, where: str):
+        if not isinstance(d, dict) or key not in d or d[key] is None:
+            raise self.fail(f"{where}.{key}" if where else key, "missing")
+        return d[key]
+
+    def mapping(self, v, key: str) -> dict:
+        if not isinstance(v, dict):
+            raise self.fail(key, f"must be a mapping, got {v!r}")
+        return v
+
+    def seq(self, v, key: str, nonempty: bool = True) -> list:
+        if not isinstance(v, list) or (nonempty and not v):
+            raise self.fail(key, f"must be a {'non-empty ' if nonempty else ''}list, got {v!r}")
+        return v
+
+    def number(self, v, key: str) -> float | None:
+        if v is None:
+            return None
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise self.fail(key, f"must be a number, got {v!r}")
+        return float(v)
+
+    def integer(self, v, key: str, lowest: int) -> int:
+        if isinstance(v, bool) or not isinstance(v, int) or v < lowest:
+            raise self.fail(key, f"must be an integer >= {lowest}, got {v!r}")
+        return v
+
+    def word(self, v, key: str) -> str:
+        if not isinstance(v, str) or not v:
+            raise self.fail(key, f"must be a word, got {v!r}")
+        return v
+
+
+def _check_revision(r: Row, fail) -> None:
     if r.brief_value is None:
         return
     limit = r.max if r.max is not None else r.min
     if limit is None:
-        raise ParameterError(f"row {r.id}: a brief figure needs a limit")
+        raise fail("a brief figure needs a limit")
     if math.isclose(limit, r.brief_value, rel_tol=1e-12, abs_tol=1e-12):
         return
     if not r.revision:
-        raise ParameterError(f"row {r.id}: limit {limit:g} differs from the brief's {r.brief_value:g} "
-                             "without a written revision")
+        raise fail(f"limit {limit:g} differs from the brief's {r.brief_value:g} without a written revision")
     if r.unit in LOG_UNITS:
         if abs(limit - r.brief_value) > LOG_UNITS[r.unit] + 1e-12:
-            raise ParameterError(f"row {r.id}: revision moves the limit by more than {LOG_UNITS[r.unit]} {r.unit}")
+            raise fail(f"revision moves the limit by more than {LOG_UNITS[r.unit]} {r.unit}")
     else:
         ratio = limit / r.brief_value if r.brief_value else math.inf
         if not 1 / MAX_REVISION_FACTOR - 1e-12 <= ratio <= MAX_REVISION_FACTOR + 1e-12:
-            raise ParameterError(f"row {r.id}: revision moves the limit by more than a factor of {MAX_REVISION_FACTOR:g}")
+            raise fail(f"revision moves the limit by more than a factor of {MAX_REVISION_FACTOR:g}")
 
 
-def load_spec(path: Path) -> Spec:
-    data = yaml.safe_load(Path(path).read_text())
-    if not isinstance(data, dict) or "cell" not in data or "rows" not in data:
-        raise ParameterError(f"{path}: a spec needs 'cell' and 'rows'")
-    conditions = data.get("conditions", {})
+def _corner_list(rd: _Reader, v, key: str, corners: tuple[str, ...] | None, kit_name: str) -> list[str]:
+    out = []
+    for i, c in enumerate(rd.seq(v, key)):
+        out.append(_corner(rd, c, f"{key}[{i}]", corners, kit_name))
+    return out
+
+
+def _corner(rd: _Reader, c, key: str, corners: tuple[str, ...] | None, kit_name: str) -> str:
+    rd.word(c, key)
+    if corners is not None and c not in corners:
+        raise rd.fail(key, f"unknown corner {c!r} (kit {kit_name} has {', '.join(corners)})")
+    return c
+
+
+def _temp_list(rd: _Reader, v, key: str) -> list[float]:
+    return [rd.number(t, f"{key}[{i}]") for i, t in enumerate(rd.seq(v, key))]
+
+
+def check_conditions(rd: _Reader, cond: dict, kit=None) -> None:
+    """The conditions every table shares: corners, temperatures, the short form, the
+    corner-RC pairs, the Monte Carlo point and the named condition sets.  With a kit,
+    corners and extraction styles must be the kit's."""
+    kc = tuple(kit.corners) if kit is not None else None
+    kn = kit.name if kit is not None else "?"
+    corners = _corner_list(rd, rd.need(cond, "corners", "conditions"), "conditions.corners", kc, kn)
+    _temp_list(rd, rd.need(cond, "temps", "conditions"), "conditions.temps")
+    rd.number(rd.need(cond, "supply", "conditions"), "conditions.supply")
+    for i, pair in enumerate(rd.seq(rd.need(cond, "short", "conditions"), "conditions.short")):
+        key = f"conditions.short[{i}]"
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise rd.fail(key, f"must be a [corner, temperature] pair, got {pair!r}")
+        c = _corner(rd, pair[0], f"{key}[0]", kc, kn)
+        if c not in corners:
+            raise rd.fail(f"{key}[0]", f"corner {c!r} is not in conditions.corners")
+        rd.number(pair[1], f"{key}[1]")
+    rc = rd.mapping(rd.need(cond, "rc", "conditions"), "conditions.rc")
+    for c in corners:
+        if c not in rc:
+            raise rd.fail(f"conditions.rc.{c}", "missing: every corner needs its extraction style")
+    for c, style in rc.items():
+        _corner(rd, c, f"conditions.rc.{c}", kc, kn)
+        rd.word(style, f"conditions.rc.{c}")
+        if kit is not None and style not in kit.pex_styles:
+            raise rd.fail(f"conditions.rc.{c}",
+                          f"unknown extraction style {style!r} (kit {kn} has {', '.join(kit.pex_styles)})")
+    mc = rd.mapping(rd.need(cond, "monte_carlo", "conditions"), "conditions.monte_carlo")
+    _corner(rd, rd.need(mc, "corner", "conditions.monte_carlo"), "conditions.monte_carlo.corner", kc, kn)
+    rd.number(rd.need(mc, "temp", "conditions.monte_carlo"), "conditions.monte_carlo.temp")
+    rd.integer(rd.need(mc, "runs", "conditions.monte_carlo"), "conditions.monte_carlo.runs", 2)
+    rd.integer(rd.need(mc, "seed_base", "conditions.monte_carlo"), "conditions.monte_carlo.seed_base", 1)
+    sets = rd.mapping(rd.need(cond, "sets", "conditions"), "conditions.sets")
+    for name, st in sets.items():
+        key = f"conditions.sets.{name}"
+        rd.mapping(st, key)
+        if "corners" in st:
+            _corner_list(rd, st["corners"], f"{key}.corners", kc, kn)
+        if "temps" in st:
+            _temp_list(rd, st["temps"], f"{key}.temps")
+
+
+def load_spec(path: Path, kit=None) -> Spec:
+    """The table in `path`, every key checked; with `kit`, its corners and extraction
+    styles too.  Raises ParameterError naming the file, the key and what is wrong."""
+    rd = _Reader(path)
+    data = rd.load()
+    cell = rd.word(rd.need(data, "cell", ""), "cell")
+    conditions = rd.mapping(rd.need(data, "conditions", ""), "conditions")
+    check_conditions(rd, conditions, kit)
+    sets = conditions["sets"]
     rows = []
     seen = set()
-    for raw in data["rows"]:
-        rid = raw.get("id")
-        if not rid or rid in seen:
-            raise ParameterError(f"{path}: row id {rid!r} missing or repeated")
+    for i, raw in enumerate(rd.seq(rd.need(data, "rows", ""), "rows")):
+        where = f"rows[{i}]"
+        rd.mapping(raw, where)
+        rid = rd.word(rd.need(raw, "id", where), f"{where}.id")
+        if rid in seen:
+            raise rd.fail(f"{where}.id", f"row id {rid!r} is repeated")
         seen.add(rid)
+        where = f"rows.{rid}"
         kind = raw.get("kind")
         if kind not in KINDS:
-            raise ParameterError(f"{path}: row {rid}: kind must be one of {KINDS}, got {kind!r}")
+            raise rd.fail(f"{where}.kind", f"must be one of {', '.join(KINDS)}, got {kind!r}")
         unit = raw.get("unit")
-        if unit not in UNITS:
-            raise ParameterError(f"{path}: row {rid}: unknown unit {unit!r}")
-        lo, hi = _num(raw.get("min"), f"{rid}.min"), _num(raw.get("max"), f"{rid}.max")
+        if not isinstance(unit, str) or unit not in UNITS:
+            raise rd.fail(f"{where}.unit", f"unknown unit {unit!r} (known: {', '.join(UNITS)})")
+        lo, hi = rd.number(raw.get("min"), f"{where}.min"), rd.number(raw.get("max"), f"{where}.max")
         if kind == "binding" and lo is None and hi is None:
-            raise ParameterError(f"{path}: row {rid}: a binding row needs a min or a max")
+            raise rd.fail(where, "a binding row needs a min or a max")
         if lo is not None and hi is not None and lo > hi:
-            raise ParameterError(f"{path}: row {rid}: min {lo} > max {hi}")
-        where = raw.get("where", "typical")
-        if where not in conditions.get("sets", {}):
-            raise ParameterError(f"{path}: row {rid}: condition set {where!r} is not defined under conditions.sets")
-        row = Row(
-            id=rid, title=raw.get("title", rid), figure=raw["figure"], unit=unit, kind=kind,
-            min=lo, max=hi, use_abs=bool(raw.get("abs", False)), where=where,
-            conditions=conditions["sets"][where], brief=raw.get("brief"),
-            brief_value=_num(raw.get("brief_value"), f"{rid}.brief_value"),
-            revision=raw.get("revision"), views=tuple(raw.get("views", VIEWS)),
-        )
-        for v in row.views:
+            raise rd.fail(where, f"min {lo:g} > max {hi:g}")
+        set_name = raw.get("where", "typical")
+        if not isinstance(set_name, str) or set_name not in sets:
+            raise rd.fail(f"{where}.where", f"condition set {set_name!r} is not defined under conditions.sets")
+        views = raw.get("views", list(VIEWS))
+        for v in rd.seq(views, f"{where}.views"):
             if v not in VIEWS:
-                raise ParameterError(f"{path}: row {rid}: unknown view {v!r}")
-        _check_revision(row)
+                raise rd.fail(f"{where}.views", f"unknown view {v!r} (known: {', '.join(VIEWS)})")
+        row = Row(
+            id=rid, title=str(raw.get("title", rid)),
+            figure=rd.word(rd.need(raw, "figure", where), f"{where}.figure"),
+            unit=unit, kind=kind, min=lo, max=hi, use_abs=bool(raw.get("abs", False)), where=set_name,
+            conditions=sets[set_name], brief=raw.get("brief"),
+            brief_value=rd.number(raw.get("brief_value"), f"{where}.brief_value"),
+            revision=raw.get("revision"), views=tuple(views),
+        )
+        _check_revision(row, lambda what, w=where: rd.fail(w, what))
         rows.append(row)
-    return Spec(cell=data["cell"], path=Path(path), source=data.get("source", ""),
-                conditions=conditions, variants=data.get("variants", {}) or {},
-                rows=tuple(rows), notes=data.get("notes", {}) or {})
+    variants = data.get("variants") or {}
+    rd.mapping(variants, "variants")
+    for name, v in variants.items():
+        rd.mapping(v, f"variants.{name}")
+    notes = data.get("notes") or {}
+    return Spec(cell=cell, path=Path(path), source=str(data.get("source", "")),
+                conditions=conditions, variants=variants, rows=tuple(rows), notes=notes)
 
 
-def load_all(spec_dir: Path = SPEC_DIR) -> list[Spec]:
-    return [load_spec(p) for p in sorted(Path(spec_dir).glob("*.yaml"))]
+def load_all(spec_dir: Path = SPEC_DIR, kit=None) -> list[Spec]:
+    return [load_spec(p, kit) for p in sorted(Path(spec_dir).glob("*.yaml"))]
 
 
 # --- figures and verdicts -----------------------------------------------------------

@@ -12,20 +12,28 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import ToolError
+from .errors import MissingToolError, ToolError
 
 TOOLS = ("magic", "netgen", "ngspice", "xschem", "klayout")
+
+
+def available_cores() -> int:
+    """The cores this process may use (its CPU affinity, not the machine's count)."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:          # not on Linux
+        return os.cpu_count() or 1
 
 
 def which(tool: str) -> str:
     path = shutil.which(tool)
     if path is None:
-        raise ToolError(f"{tool} is not on PATH: install it or add its folder to PATH")
+        raise MissingToolError(f"{tool} is not on PATH: install it or add its folder to PATH")
     return path
 
 
 def check_tools(tools: tuple[str, ...] = TOOLS) -> dict[str, str]:
-    """Path of each tool; one ToolError naming every missing tool."""
+    """Path of each tool; one MissingToolError naming every missing tool."""
     missing, found = [], {}
     for t in tools:
         p = shutil.which(t)
@@ -34,7 +42,7 @@ def check_tools(tools: tuple[str, ...] = TOOLS) -> dict[str, str]:
         else:
             found[t] = p
     if missing:
-        raise ToolError("missing EDA tools: " + ", ".join(missing))
+        raise MissingToolError("missing EDA tools: " + ", ".join(missing) + " (not on PATH)")
     return found
 
 

@@ -1,6 +1,6 @@
 """Fixtures shared by the tests: the kit, and one short-form run of the default cells.
 
-The short run is the CI run itself (build/short): the mirror tests read its layouts,
+The short run is the CI run itself (build/short): the cell tests read its layouts,
 results and bench folders, and `make test` prints its not-yet-met list afterwards.
 """
 
@@ -9,9 +9,10 @@ from __future__ import annotations
 
 import pytest
 
-from avidcells.flow import ROOT, default_jobs, load_results, run_mirrors
+from avidcells.flow import ROOT, default_jobs, load_results, run_variants
 from avidcells.kit import Kit, load_kit
 from avidcells.spec import SPEC_DIR, Spec, load_spec
+from avidcells.variants import default_variants
 
 SHORT_BUILD = ROOT / "build" / "short"
 
@@ -28,8 +29,8 @@ def mirror_spec() -> Spec:
 
 @pytest.fixture(scope="session")
 def short_run(kit: Kit) -> dict:
-    """Build, sign off and simulate both default mirrors once (CI's short form)."""
-    runs = run_mirrors("short", SHORT_BUILD, jobs=default_jobs(), kit=kit)
+    """Build, sign off and simulate the default cells once (CI's short form)."""
+    runs = run_variants(default_variants(kit), "short", SHORT_BUILD, jobs=default_jobs(), kit=kit)
     results = load_results(SHORT_BUILD / "results")
     assert set(results) == set(runs)
     return {"build": SHORT_BUILD, "runs": runs, "results": results}

@@ -9,14 +9,15 @@ from pathlib import Path
 
 import pytest
 
-from avidcells.cells.mirror import build_mirror, mirror_params, mirror_schematic, mirror_symbol
+from avidcells.cells.mirror import (RAIL, build_mirror, check_mirror_geometry, mirror_params, mirror_schematic,
+                                    mirror_symbol)
 from avidcells.errors import ParameterError
-from avidcells.flow import mirror_variants, run_plan
+from avidcells.flow import run_plan
 from avidcells.hand.mirror import predict, size_mirror
 from avidcells.signoff import extract_lvs, klayout_drc, magic_drc, netgen_lvs, xschem_netlist
-from avidcells.signoff.geometry import check_mirror_geometry
 from avidcells.sim.mirror import run_mirror_benches
-from avidcells.spec import Figure, evaluate_row
+from avidcells.spec import evaluate_row
+from avidcells.variants import default_variants
 from cases import mirror_faults as faults
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,8 +58,8 @@ def test_spec_sizes_follow_the_hand_analysis(kit, mirror_spec):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_committed_xschem_views_are_the_generators(kit, mirror_spec, cell):
-    p = {q.name: q for q in mirror_variants(kit, mirror_spec)}[cell]
+def test_committed_xschem_views_are_the_generators(kit, cell):
+    p = {v.name: v.params for v in default_variants(kit)}[cell]
     assert (ROOT / "xschem" / f"{cell}.sch").read_text() == mirror_schematic(p)
     assert (ROOT / "xschem" / f"{cell}.sym").read_text() == mirror_symbol(p)
 
@@ -208,6 +209,7 @@ def test_post_layout_figures_track_the_schematic(short_run, cell):
 
 def test_over_corner_rows_report_the_worst_not_the_best(mirror_spec, short_run):
     row = mirror_spec.row("compliance")
+    from avidcells.spec import Figure
     figs = [Figure.from_dict(f) for f in short_run["results"]["mirror_nmos"]["figures"]]
     v = evaluate_row(row, "mirror_nmos", figs, ("pre",)).views[0]
     assert v.worst == max(val for _, _, val in v.points)
@@ -241,8 +243,8 @@ def test_fault_output_gate_shorted_to_drain_fails_lvs(kit, short_run, cell, tmp_
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_fault_gate_strap_cut_open_fails_lvs(kit, mirror_spec, short_run, cell, tmp_path):
-    p = {q.name: q for q in mirror_variants(kit, mirror_spec)}[cell]
+def test_fault_gate_strap_cut_open_fails_lvs(kit, short_run, cell, tmp_path):
+    p = {v.name: v.params for v in default_variants(kit)}[cell]
     bad = faults.cut_gate_strap(kit, gds_of(short_run, cell), cell, tmp_path / f"{cell}.gds",
                                 ref_index=p.roles.index("ref"))
     rep = _lvs(kit, bad, cell, ROOT / "xschem" / f"{cell}.sch", tmp_path)
@@ -260,12 +262,12 @@ def test_fault_output_multiplicity_doubled_fails_lvs_and_the_ratio_rows(kit, mir
     lay = extract_lvs(kit, gds, cell, tmp_path / "sim_netlist")
     c = mirror_spec.conditions
     figs = run_mirror_benches(kit, lay, cell, v["n"], v["kind"], ["tt"], [27.0], tmp_path / "sim",
-                              vdd=c["supply"], iref=c["iref"], vout=c["vout"], mc_runs=0, benches=("op",))
-    got = [Figure(f.name, f.value, "pre", f.corner, f.temp) for f in figs]
+                              rail=RAIL[v["kind"]], vdd=c["supply"], iref=c["iref"], vout=c["vout"], mc_runs=0,
+                              benches=("op",))
     for row_id in ("ratio_error_typ", "ratio_error_corners"):
-        verdict = evaluate_row(mirror_spec.row(row_id), cell, got, ("pre",))
+        verdict = evaluate_row(mirror_spec.row(row_id), cell, figs, ("pre",))
         assert verdict.measured and not verdict.met, row_id
-    err = next(f.value for f in figs if f.name == "ratio_error")
+    err = next(f.value for f in figs if f.figure == "ratio_error")
     assert 0.9 < err < 1.1
 
 

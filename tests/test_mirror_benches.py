@@ -13,11 +13,13 @@ from pathlib import Path
 
 import pytest
 
+from avidcells.cells.mirror import RAIL
 from avidcells.errors import KitError, ParameterError, ToolError
 from avidcells.kit import Kit, load_kit
 from avidcells.netlist import subckt_pins
 from avidcells.sim import ngspice
-from avidcells.sim.mirror import BENCH_DIR, Figure, run_mirror_benches
+from avidcells.sim.mirror import BENCH_DIR, run_mirror_benches
+from avidcells.spec import Figure
 
 CASES = Path(__file__).resolve().parent / "cases"
 NMOS = CASES / "mirror_nmos_ref.spice"
@@ -33,18 +35,24 @@ TEMPS = (-40.0, 27.0, 100.0)
 # helpers
 
 
+def benches(*args, **kw) -> list[Figure]:
+    """run_mirror_benches with the mirror cell's rail for the device kind (args[4])."""
+    kw.setdefault("rail", RAIL[args[4]])
+    return run_mirror_benches(*args, **kw)
+
+
 def ngspice_bench(name: str) -> Path:
     return BENCH_DIR / f"{name}.spice"
 
 
 def one(figs: list[Figure], name: str, corner: str = "tt", temp: float = 27.0) -> float:
-    hits = [f.value for f in figs if f.name == name and f.corner == corner and math.isclose(f.temp, temp)]
+    hits = [f.value for f in figs if f.figure == name and f.corner == corner and math.isclose(f.temp, temp)]
     assert len(hits) == 1, f"{name} at {corner} {temp} C: {hits}"
     return hits[0]
 
 
 def samples(figs: list[Figure]) -> dict[int, float]:
-    return {f.seed: f.value for f in figs if f.name == "mc_sample"}
+    return {f.seed: f.value for f in figs if f.figure == "mc_sample"}
 
 
 def unit_size(netlist: Path) -> tuple[float, float]:
@@ -79,14 +87,14 @@ def work(tmp_path_factory: pytest.TempPathFactory) -> Path:
 @pytest.fixture(scope="module")
 def nmos(kit: Kit, work: Path) -> list[Figure]:
     """NMOS reference: op and sweep at tt over three temperatures, 40-run Monte Carlo."""
-    return run_mirror_benches(kit, NMOS, "mirror_nmos_ref", N, "nfet", ["tt"], TEMPS, work / "nmos",
+    return benches(kit, NMOS, "mirror_nmos_ref", N, "nfet", ["tt"], TEMPS, work / "nmos",
                               mc_runs=MC_RUNS, seed_base=SEED_BASE, jobs=JOBS)
 
 
 @pytest.fixture(scope="module")
 def pmos(kit: Kit, work: Path) -> list[Figure]:
     """PMOS reference (pins in the order VDD OUT IREF): tt 27 C, 40-run Monte Carlo."""
-    return run_mirror_benches(kit, PMOS, "mirror_pmos_ref", N, "pfet", ["tt"], [27.0], work / "pmos",
+    return benches(kit, PMOS, "mirror_pmos_ref", N, "pfet", ["tt"], [27.0], work / "pmos",
                               mc_runs=MC_RUNS, seed_base=SEED_BASE, jobs=JOBS)
 
 
@@ -133,7 +141,7 @@ def test_temperature_loop_changes_vgs(nmos: list[Figure]) -> None:
 
 def test_temperature_loop_matches_a_fresh_process(kit: Kit, work: Path, nmos: list[Figure]) -> None:
     """`option temp` inside the loop gives what a process simulating only that temperature gives."""
-    alone = run_mirror_benches(kit, NMOS, "mirror_nmos_ref", N, "nfet", ["tt"], [100.0], work / "alone",
+    alone = benches(kit, NMOS, "mirror_nmos_ref", N, "nfet", ["tt"], [100.0], work / "alone",
                                benches=("op",), jobs=1)
     for name in ("vgs", "iout", "rout_ac"):
         assert one(alone, name, temp=100.0) == pytest.approx(one(nmos, name, temp=100.0), rel=1e-5)
@@ -144,14 +152,14 @@ def test_temperature_loop_matches_a_fresh_process(kit: Kit, work: Path, nmos: li
 
 
 def test_doubled_multiplicity_shows_as_ratio_error(kit: Kit, work: Path) -> None:
-    figs = run_mirror_benches(kit, CASES / "mirror_nmos_x8.spice", "mirror_nmos_x8", N, "nfet", ["tt"], [27.0],
+    figs = benches(kit, CASES / "mirror_nmos_x8.spice", "mirror_nmos_x8", N, "nfet", ["tt"], [27.0],
                               work / "x8", benches=("op",), jobs=1)
     assert one(figs, "ratio_error") == pytest.approx(1.0, abs=0.05)
 
 
 def test_extracted_style_netlist(kit: Kit, work: Path, nmos: list[Figure]) -> None:
     """Pins on a continuation line in another order, VSUBS, '.', '#', '/' names, R and C."""
-    figs = run_mirror_benches(kit, CASES / "mirror_nmos_extracted.spice", "mirror_nmos_ext", N, "nfet", ["tt"],
+    figs = benches(kit, CASES / "mirror_nmos_extracted.spice", "mirror_nmos_ext", N, "nfet", ["tt"],
                               [27.0], work / "ext", benches=("op",), jobs=1)
     # Same devices as the reference; the few-hundred-ohm resistances move the ratio little.
     assert one(figs, "ratio_error") == pytest.approx(one(nmos, "ratio_error"), abs=0.002)
@@ -166,7 +174,7 @@ def test_mc_is_reproducible_by_seed(kit: Kit, work: Path, nmos: list[Figure]) ->
     full = samples(nmos)
     assert sorted(full) == list(range(SEED_BASE, SEED_BASE + MC_RUNS))
     assert len(set(full.values())) > MC_RUNS // 2, "the samples do not vary"
-    shifted = run_mirror_benches(kit, NMOS, "mirror_nmos_ref", N, "nfet", [], [27.0], work / "mc_shift",
+    shifted = benches(kit, NMOS, "mirror_nmos_ref", N, "nfet", [], [27.0], work / "mc_shift",
                                  mc_runs=3, seed_base=SEED_BASE + 7, benches=("mc",), jobs=1)
     again = samples(shifted)
     assert sorted(again) == [SEED_BASE + 7, SEED_BASE + 8, SEED_BASE + 9]
@@ -191,7 +199,7 @@ def test_mc_sigma_matches_pelgrom(which: str, kind: str, netlist: Path, kit: Kit
 def test_cross_corner_labels_are_reversed_for_nfet(kit: Kit, work: Path, nmos: list[Figure]) -> None:
     """For nfet_g5v0d10v5 the kit's "sf" section holds a FAST nfet and "fs" a slow one
     (its header says the opposite): the lower Vgs at the same current is the faster device."""
-    figs = run_mirror_benches(kit, NMOS, "mirror_nmos_ref", N, "nfet", ["sf", "fs"], [27.0], work / "cross",
+    figs = benches(kit, NMOS, "mirror_nmos_ref", N, "nfet", ["sf", "fs"], [27.0], work / "cross",
                               benches=("op",), jobs=JOBS)
     assert one(figs, "vgs", "sf") < one(nmos, "vgs") < one(figs, "vgs", "fs")
 
@@ -202,7 +210,7 @@ def test_cross_corner_labels_are_reversed_for_nfet(kit: Kit, work: Path, nmos: l
 
 def test_missing_dut_is_a_clear_error(kit: Kit, work: Path) -> None:
     with pytest.raises(ParameterError, match="does not exist"):
-        run_mirror_benches(kit, CASES / "no_such_mirror.spice", "mirror", N, "nfet", ["tt"], [27.0], work / "none")
+        benches(kit, CASES / "no_such_mirror.spice", "mirror", N, "nfet", ["tt"], [27.0], work / "none")
 
 
 def test_deck_with_a_missing_include_raises_tool_error(kit: Kit, work: Path) -> None:
@@ -215,9 +223,9 @@ def test_deck_with_a_missing_include_raises_tool_error(kit: Kit, work: Path) -> 
 
 def test_wrong_cell_or_pins_is_a_clear_error(kit: Kit, work: Path) -> None:
     with pytest.raises(ParameterError, match="subcircuits found: mirror_nmos_ref"):
-        run_mirror_benches(kit, NMOS, "mirror_x", N, "nfet", ["tt"], [27.0], work / "wrong")
+        benches(kit, NMOS, "mirror_x", N, "nfet", ["tt"], [27.0], work / "wrong")
     with pytest.raises(ParameterError, match="VSS"):     # a PMOS bench wants VDD, the netlist has VSS
-        run_mirror_benches(kit, NMOS, "mirror_nmos_ref", N, "pfet", ["tt"], [27.0], work / "wrong")
+        benches(kit, NMOS, "mirror_nmos_ref", N, "pfet", ["tt"], [27.0], work / "wrong")
 
 
 def test_undefined_subcircuit_in_dut_raises_tool_error(kit: Kit, work: Path, tmp_path: Path) -> None:
@@ -225,7 +233,7 @@ def test_undefined_subcircuit_in_dut_raises_tool_error(kit: Kit, work: Path, tmp
     broken.write_text(NMOS.read_text().replace("XO4  OUT  IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=20",
                                                "XO4  OUT  IREF VSS VSS unit_not_defined"))
     with pytest.raises(ToolError, match="(?i)unknown subckt"):
-        run_mirror_benches(kit, broken, "mirror_nmos_ref", N, "nfet", ["tt"], [27.0], work / "broken",
+        benches(kit, broken, "mirror_nmos_ref", N, "nfet", ["tt"], [27.0], work / "broken",
                            benches=("op",))
 
 
@@ -234,26 +242,26 @@ def test_length_outside_the_model_bins_raises_tool_error(kit: Kit, work: Path, t
     long = tmp_path / "long.spice"
     long.write_text(NMOS.read_text().replace("L=20", "L=22"))
     with pytest.raises(ToolError, match="valid modelname"):
-        run_mirror_benches(kit, long, "mirror_nmos_ref", N, "nfet", ["tt"], [27.0], work / "long", benches=("op",))
+        benches(kit, long, "mirror_nmos_ref", N, "nfet", ["tt"], [27.0], work / "long", benches=("op",))
 
 
 def test_failed_measurement_raises_tool_error(kit: Kit, work: Path) -> None:
     """A compliance criterion the current can never reach (500 % under the line): meas fails."""
     with pytest.raises(ToolError, match="(?i)meas"):
-        run_mirror_benches(kit, NMOS, "mirror_nmos_ref", N, "nfet", ["tt"], [27.0], work / "meas",
+        benches(kit, NMOS, "mirror_nmos_ref", N, "nfet", ["tt"], [27.0], work / "meas",
                            benches=("sweep",), compliance_drop=5.0)
 
 
 def test_parameters_are_checked(kit: Kit, work: Path) -> None:
     args = (kit, NMOS, "mirror_nmos_ref", N, "nfet", ["tt"], [27.0], work / "params")
     with pytest.raises(ParameterError, match="jobs"):
-        run_mirror_benches(*args, jobs=10_000)
+        benches(*args, jobs=10_000)
     with pytest.raises(ParameterError, match="seeds"):
-        run_mirror_benches(*args, seed_base=999_990, mc_runs=40)
+        benches(*args, seed_base=999_990, mc_runs=40)
     with pytest.raises(ParameterError, match="vout"):
-        run_mirror_benches(*args, vout=3.3)
+        benches(*args, vout=3.3)
     with pytest.raises(KitError, match="corner"):
-        run_mirror_benches(kit, NMOS, "mirror_nmos_ref", N, "nfet", ["typical"], [27.0], work / "params")
+        benches(kit, NMOS, "mirror_nmos_ref", N, "nfet", ["typical"], [27.0], work / "params")
 
 
 # ---------------------------------------------------------------------------------------

@@ -118,8 +118,16 @@ def test_corner_rc_pairs_are_the_projects(mirror_spec):
         assert set(rc) == set(spec.conditions["corners"])
 
 
+# The smallest conditions block a table may have.
+BASE_CONDITIONS = {
+    "supply": 3.3, "corners": ["tt"], "temps": [27], "short": [["tt", 27]], "rc": {"tt": "ngspice()"},
+    "monte_carlo": {"corner": "tt", "temp": 27, "runs": 40, "seed_base": 1},
+    "sets": {"typical": {"corners": ["tt"], "temps": [27]}},
+}
+
+
 def _spec_with(tmp_path: Path, **row) -> Path:
-    base = {"cell": "t", "conditions": {"sets": {"typical": {"corners": ["tt"], "temps": [27]}}},
+    base = {"cell": "t", "conditions": BASE_CONDITIONS,
             "rows": [{"id": "r", "figure": "f", "unit": "uA", "kind": "binding", "where": "typical", **row}]}
     p = tmp_path / "t.yaml"
     p.write_text(yaml.safe_dump(base))

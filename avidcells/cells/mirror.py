@@ -16,7 +16,8 @@ An NMOS mirror sits in a p-tap ring (rail VSS, the substrate); a PMOS mirror in 
 n-tap ring inside one n-well (rail VDD, the well).  Both are covered by hvi.
 
 The same parameters write the xschem symbol and schematic that LVS compares with, so
-layout and schematic cannot drift apart.
+layout and schematic cannot drift apart.  `CELL` is the mirror as the flow sees it
+(cells/base.py): parameters kind, w, l, nf, n; conditions supply, iref, vout.
 """
 
 from __future__ import annotations
@@ -29,9 +30,14 @@ import klayout.db as kdb
 
 from ..devices import Mos, mos
 from ..errors import ParameterError, ToolError
+from ..hand.mirror import predict
 from ..kit import Kit
 from ..layout import Canvas, import_cell, read_device_geometry, snap, write_gds
 from ..magic import generate_devices
+from ..signoff.geometry import LayoutGeometry, Unit, read_geometry
+from ..sim.mirror import run_mirror_benches
+from ..spec import Figure
+from .base import Cell, Check, Mark, Param
 from .guard_ring import guard_ring
 
 MAX_RATIO = 16
@@ -240,3 +246,149 @@ def mirror_symbol(p: MirrorParams) -> str:
         "T {IREF} -55 -15 0 0 0.15 0.15 {}", "T {OUT} 35 -15 0 0 0.15 0.15 {}",
     ]
     return "\n".join(lines) + "\n"
+
+
+# --- geometry: what the layout must show ----------------------------------------------
+
+ROLE_CODE = {"dummy": "D", "ref": "R", "out": "O"}
+
+
+def unit_role(u: Unit, rail: str) -> str:
+    nets = set(u.terminals)
+    if {u.gate} | nets == {rail}:
+        return "dummy"
+    if u.gate == "IREF" and "IREF" in nets:
+        return "ref"
+    if u.gate == "IREF" and "OUT" in nets:
+        return "out"
+    return "unknown"
+
+
+@dataclass
+class GeometryReport:
+    """The mirror's geometry check: the layout read alone, against 1:n with two dummies."""
+
+    cell: str
+    layout: LayoutGeometry
+    roles: list[str]
+    problems: list[str]
+
+    @property
+    def units(self) -> list[Unit]:
+        return self.layout.units
+
+    @property
+    def passed(self) -> bool:
+        return not self.problems
+
+    def summary(self) -> str:
+        row = "".join(ROLE_CODE.get(r, "?") for r in self.roles)
+        verdict = "PASS" if self.passed else "FAIL: " + "; ".join(self.problems)
+        return f"geometry {self.cell}: row {row}, ring {'closed' if self.layout.ring_closed else 'OPEN'} -- {verdict}"
+
+
+def check_mirror_geometry(kit: Kit, gds: Path, top: str, kind: str, n: int) -> GeometryReport:
+    """Read the layout and hold it against a 1:n mirror of `kind`: one closed ring on the
+    rail, one dummy at each row end, one reference, n outputs, all units of one size."""
+    rail = RAIL[kind]
+    geo = read_geometry(kit, gds, top, kind, rail)
+    roles = [unit_role(u, rail) for u in geo.units]
+    problems = list(geo.problems)
+    if not geo.units:
+        problems.append("no unit devices found")
+        return GeometryReport(top, geo, roles, problems)
+    if roles.count("dummy") != 2 or roles[0] != "dummy" or roles[-1] != "dummy":
+        problems.append(f"expected one dummy at each row end, row is {roles}")
+    if roles.count("ref") != 1:
+        problems.append(f"expected 1 diode-connected reference unit, found {roles.count('ref')}")
+    if roles.count("out") != n:
+        problems.append(f"expected {n} output units, found {roles.count('out')}")
+    if "unknown" in roles:
+        problems.append(f"units with unexpected connections: {[i for i, r in enumerate(roles) if r == 'unknown']}")
+    sizes = {(round(u.width, 3), round(u.length, 3), u.fingers) for u in geo.units}
+    if len(sizes) != 1:
+        problems.append(f"unit devices differ in size: {sorted(sizes)}")
+    return GeometryReport(top, geo, roles, problems)
+
+
+# --- the mirror as the flow sees it ---------------------------------------------------
+
+def _code(v: float) -> str:
+    return f"{v:g}".replace(".", "p")
+
+
+class Mirror(Cell):
+    name = "mirror"
+    params = (
+        Param("kind", str, "device type", choices=tuple(RAIL)),
+        Param("w", float, "width of one finger of the unit device (um)"),
+        Param("l", float, "channel length (um)"),
+        Param("nf", int, "fingers per unit device", default=1),
+        Param("n", int, f"output units per reference unit, the ratio 1:n (1..{MAX_RATIO})"),
+    )
+    conditions = (
+        Param("supply", float, "supply voltage (V)", positive=True),
+        Param("iref", float, "reference current (A)", positive=True),
+        Param("vout", float, "output voltage the figures are taken at (V)", positive=True),
+        Param("compliance_drop", float, "fraction under the saturation line that sets the compliance",
+              positive=True),
+        Param("sweep_step", float, "output sweep step (V)", positive=True),
+    )
+
+    def check(self, kit: Kit, name: str, values: dict) -> MirrorParams:
+        return mirror_params(kit, name, values["kind"], values["w"], values["l"], nf=values["nf"], n=values["n"])
+
+    def default_name(self, values: dict) -> str:
+        return (f"mirror_{values['kind'][0]}_w{_code(values['w'])}_l{_code(values['l'])}"
+                f"_nf{values['nf']}_x{values['n']}")
+
+    def title(self, p: MirrorParams) -> str:
+        u = p.unit
+        return f"{p.name}: 1:{p.n} {p.kind} mirror, unit W {u.w * u.nf:g} um (nf {u.nf}) L {u.l:g} um"
+
+    def devices(self, p: MirrorParams) -> list[Mos]:
+        return [p.unit]
+
+    def layout(self, kit: Kit, p: MirrorParams, device_gds: dict[Mos, Path]) -> kdb.Layout:
+        return draw_mirror(kit, p, device_gds[p.unit])
+
+    def schematic(self, p: MirrorParams) -> str:
+        return mirror_schematic(p)
+
+    def symbol(self, p: MirrorParams) -> str:
+        return mirror_symbol(p)
+
+    def geometry(self, kit: Kit, gds: Path, p: MirrorParams) -> Check:
+        rep = check_mirror_geometry(kit, gds, p.name, p.kind, p.n)
+        return Check(rep.passed, rep.summary(), tuple(rep.problems),
+                     {"row": [ROLE_CODE.get(r, "?") for r in rep.roles]})
+
+    def marks(self, kit: Kit, gds: Path, p: MirrorParams) -> list[Mark]:
+        # Read from the layout, so the picture shows what was drawn, not what was meant.
+        rep = check_mirror_geometry(kit, gds, p.name, p.kind, p.n)
+        return [Mark(u.center[0], u.center[1], role) for u, role in zip(rep.units, rep.roles)]
+
+    def notes(self, kit: Kit, p: MirrorParams, conditions: dict) -> list[str]:
+        c = conditions
+        h = predict(kit, p.kind, p.unit.total_width, p.unit.l, p.n, c["iref"], c["vout"], c["supply"],
+                    c["compliance_drop"])
+        return [f"Hand analysis (square law, Pelgrom; tt 27 C): Vov {h.vov * 1e3:.0f} mV, "
+                f"Vgs {h.vgs:.3f} V, gm/Id {h.gm_id:.1f} /V, mismatch sigma of the ratio {h.sigma_ratio:.2%}, "
+                f"ratio error {h.ratio_error:+.2%}, compliance {h.compliance:.3f} V, "
+                f"rout {h.rout / 1e6:.0f} Mohm."]
+
+    def simulate(self, kit: Kit, p: MirrorParams, conditions: dict, dut: Path, view: str, corner: str,
+                 temps: tuple[float, ...], rc: str, workdir: Path, mc_runs: int) -> list[Figure]:
+        c = conditions
+        mc = c["monte_carlo"]
+        # A task of the Monte Carlo alone (its corner not in the plan) has no temperatures.
+        corners = [corner] if temps else []
+        temps = temps or (float(mc["temp"]),)
+        return run_mirror_benches(
+            kit, dut, p.name, p.n, p.kind, corners, list(temps), workdir, rail=p.rail, view=view, rc=rc,
+            vdd=c["supply"], iref=c["iref"], vout=c["vout"], mc_runs=mc_runs, seed_base=mc["seed_base"],
+            jobs=1, mc_corner=mc["corner"], mc_temp=mc["temp"], vstep=c["sweep_step"],
+            compliance_drop=c["compliance_drop"])
+
+
+CELL = Mirror()

@@ -1,11 +1,15 @@
-"""Geometry check of a mirror, read from its layout alone.
+"""Geometry read from a layout alone: unit devices, their nets, and the guard ring.
 
 netgen merges parallel devices and dummies, so LVS cannot tell how many unit devices
-there are or whether the dummies sit at the row ends.  This check reads the GDS: it
+there are or whether the dummies sit at the row ends.  This reader takes the GDS: it
 traces connectivity (poly, diffusion and tap through contacts up to metal 2) with
 klayout.db, finds each unit device (a diffusion crossed by poly) and asks, for each,
-where its gate and source/drain go.  It also checks the guard ring: one closed tap
-ring of the right type around every device, and for PMOS one n-well holding it all.
+where its gate and source/drain go, by the pin labels.  It also checks the guard ring:
+one closed tap ring of the right type around every device, on the rail, and for PMOS
+one n-well holding it all, all under hvi.
+
+What a cell expects of its units (roles, counts, sizes) is the cell's own check; this
+module only reads.
 """
 
 from __future__ import annotations
@@ -15,7 +19,6 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..cells.mirror import RAIL
 from ..errors import ToolError
 from ..kit import Kit
 
@@ -23,42 +26,25 @@ from ..kit import Kit
 
 @dataclass
 class Unit:
-    x: float
+    """One unit device as drawn: a diffusion crossed by poly."""
+
+    x: float              # left edge of its diffusion (um)
+    center: tuple[float, float]
     width: float          # channel width (um), summed over fingers
     length: float         # channel length (um)
     fingers: int
-    gate: str             # net name: IREF / OUT / rail / '?<id>'
+    gate: str             # net name (a pin label, the rail, '?<id>' unnamed, 'split')
     terminals: tuple[str, ...]   # nets of its source/drain pieces, left to right
-
-    @property
-    def role(self) -> str:
-        nets = set(self.terminals)
-        if {self.gate} | nets == {"RAIL"}:
-            return "dummy"
-        if self.gate == "IREF" and "IREF" in nets:
-            return "ref"
-        if self.gate == "IREF" and "OUT" in nets:
-            return "out"
-        return "unknown"
 
 
 @dataclass
-class GeometryReport:
-    cell: str
-    kind: str
-    n_expected: int
+class LayoutGeometry:
+    """What the layout holds: its units left to right, and the ring's problems, if any."""
+
+    top: str
     units: list[Unit] = field(default_factory=list)
     ring_closed: bool = False
     problems: list[str] = field(default_factory=list)
-
-    @property
-    def passed(self) -> bool:
-        return not self.problems
-
-    def summary(self) -> str:
-        roles = "".join({"dummy": "D", "ref": "R", "out": "O"}.get(u.role, "?") for u in self.units)
-        verdict = "PASS" if self.passed else "FAIL: " + "; ".join(self.problems)
-        return f"geometry {self.cell}: row {roles}, ring {'closed' if self.ring_closed else 'OPEN'} -- {verdict}"
 
 
 def _region(ly: kdb.Layout, top: kdb.Cell, kit: Kit, name: str) -> kdb.Region:
@@ -86,13 +72,15 @@ def _label_points(ly: kdb.Layout, top: kdb.Cell, kit: Kit) -> dict[str, tuple[st
     return found
 
 
-def check_mirror_geometry(kit: Kit, gds: Path, top_name: str, kind: str, n: int) -> GeometryReport:
+def read_geometry(kit: Kit, gds: Path, top_name: str, kind: str, rail: str) -> LayoutGeometry:
+    """Units and ring of cell `top_name` of `gds`, a cell of `kind` devices whose ring is
+    on net `rail`.  Nets are named by the pin labels; the ring's net is the rail."""
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.cell(top_name)
     if top is None:
         raise ToolError(f"{gds} has no cell {top_name}")
-    rep = GeometryReport(top_name, kind, n)
+    rep = LayoutGeometry(top_name)
     dev = kit.device(kind)
     dbu = ly.dbu
 
@@ -147,19 +135,18 @@ def check_mirror_geometry(kit: Kit, gds: Path, top_name: str, kind: str, n: int)
         return None if net is None else net.cluster_id
 
     names: dict[int, str] = {}
-    rail = RAIL[kind]
     for label, (layer, pt) in _label_points(ly, top, kit).items():
         cid = net_at(layer, pt)
         if cid is not None:
-            names[cid] = "RAIL" if label == rail else label
+            names[cid] = label
     if ring is not None:
         # a trapezoid's centre lies inside it, so it is a safe probe point on the ring
         piece = next(kdb.Region(ring).decompose_trapezoids_to_region().each())
         rid = net_at("tap", piece.bbox().center())
-        if rid is not None and names.get(rid, "RAIL") != "RAIL":
-            rep.problems.append(f"ring is on net {names[rid]}, not the rail")
+        if rid is not None and names.get(rid, rail) != rail:
+            rep.problems.append(f"ring is on net {names[rid]}, not the rail {rail}")
         if rid is not None:
-            names.setdefault(rid, "RAIL")
+            names.setdefault(rid, rail)
 
     def name_of(cid) -> str:
         return "?" if cid is None else names.get(cid, f"?{cid}")
@@ -176,8 +163,10 @@ def check_mirror_geometry(kit: Kit, gds: Path, top_name: str, kind: str, n: int)
         pieces = sorted((dr - poly).each(), key=lambda p: p.bbox().left)
         terms = tuple(name_of(net_at("sd", p.bbox().center())) for p in pieces)
         g0 = gate_polys[0].bbox()
+        c = d.bbox().center()
         rep.units.append(Unit(
             x=d.bbox().left * dbu,
+            center=(c.x * dbu, c.y * dbu),
             width=sum(g.bbox().height() for g in gate_polys) * dbu,
             length=g0.width() * dbu,
             fingers=len(gate_polys),
@@ -185,19 +174,4 @@ def check_mirror_geometry(kit: Kit, gds: Path, top_name: str, kind: str, n: int)
             terminals=terms,
         ))
 
-    roles = [u.role for u in rep.units]
-    if not rep.units:
-        rep.problems.append("no unit devices found")
-        return rep
-    if roles.count("dummy") != 2 or roles[0] != "dummy" or roles[-1] != "dummy":
-        rep.problems.append(f"expected one dummy at each row end, row is {roles}")
-    if roles.count("ref") != 1:
-        rep.problems.append(f"expected 1 diode-connected reference unit, found {roles.count('ref')}")
-    if roles.count("out") != n:
-        rep.problems.append(f"expected {n} output units, found {roles.count('out')}")
-    if "unknown" in roles:
-        rep.problems.append(f"units with unexpected connections: {[i for i, r in enumerate(roles) if r == 'unknown']}")
-    sizes = {(round(u.width, 3), round(u.length, 3), u.fingers) for u in rep.units}
-    if len(sizes) != 1:
-        rep.problems.append(f"unit devices differ in size: {sorted(sizes)}")
     return rep

@@ -7,8 +7,8 @@ waveforms happens inside the decks, so a designer running a deck by hand sees th
 numbers; Python only takes the mean and standard deviation of the Monte Carlo samples.
 
 The device under test is any netlist holding `.subckt <cell>` with pins named IREF, OUT
-and the rail (VSS for an NMOS mirror, VDD for a PMOS one) in any order, plus optional
-substrate pins (Magic's VSUBS) that go to ground.
+and the rail (the caller names it: the mirror cell's VSS or VDD) in any order, plus
+optional substrate pins (Magic's VSUBS) that go to ground.
 """
 
 from __future__ import annotations
@@ -25,8 +25,9 @@ from pathlib import Path
 
 from ..errors import ParameterError, ToolError
 from ..kit import Kit
-from ..cells.mirror import RAIL
 from ..netlist import subckt_pins
+from ..spec import Figure
+from ..tools import available_cores
 from .ngspice import DeckRun, Setup, analysis_temps, merge_records, run_deck, wrapper_subckt
 
 log = logging.getLogger(__name__)
@@ -41,32 +42,11 @@ MAX_VSTEP = 0.01
 # same formatting: a larger seed would be silently rounded to another one.
 MAX_SEED = 999_999
 
-UNITS = {
-    "iout": "A", "ratio": "A/A", "ratio_error": "fraction", "vgs": "V", "rout_ac": "ohm",
-    "gm_id": "1/V", "ratio_sweep": "A/A", "ratio_error_sweep": "fraction", "rout_sweep": "ohm",
-    "compliance": "V", "mc_sample": "A/A", "mc_ratio_mean": "fraction", "mc_ratio_sigma": "fraction",
-}
 # Deck result name -> figure name, per bench.
 OP_FIGURES = {"iout": "iout", "ratio": "ratio", "ratio_error": "ratio_error", "vgs": "vgs",
               "rout_ac": "rout_ac", "gm_id": "gm_id"}
 SWEEP_FIGURES = {"ratio": "ratio_sweep", "ratio_error": "ratio_error_sweep", "rout": "rout_sweep",
                  "compliance": "compliance"}
-
-
-@dataclass(frozen=True)
-class Figure:
-    """One measured value in SI units (fractions for ratio errors and sigmas).
-
-    corner is the kit's corner name the run used (for the Monte Carlo, its corner
-    without the _mm suffix); seed is set only on Monte Carlo samples.
-    """
-
-    name: str
-    value: float
-    unit: str
-    corner: str
-    temp: float
-    seed: int | None = None
 
 
 @dataclass(frozen=True)
@@ -94,14 +74,8 @@ def _integer(name: str, value: object, lowest: int) -> int:
     return int(value)
 
 
-def available_cores() -> int:
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:          # not on Linux
-        return os.cpu_count() or 1
-
-
-def _figures(task: _Task, result: DeckRun, n: int, seed_base: int, mc_runs: int) -> list[Figure]:
+def _figures(task: _Task, result: DeckRun, n: int, seed_base: int, mc_runs: int, view: str,
+             rc: str) -> list[Figure]:
     where = f"{result.deck} in {result.run_dir}"
     simulated = analysis_temps(result.output)
     # The loop over temperatures is only trusted if ngspice says it simulated each one
@@ -121,7 +95,7 @@ def _figures(task: _Task, result: DeckRun, n: int, seed_base: int, mc_runs: int)
             missing = [k for k in names if rec is None or k not in rec]
             if missing:
                 raise ToolError(f"{where}: no {', '.join(missing)} at {t} C")
-            figures += [Figure(fig, rec[key], UNITS[fig], task.corner, t) for key, fig in names.items()]
+            figures += [Figure(fig, rec[key], view, task.corner, t, rc) for key, fig in names.items()]
         return figures
     # Monte Carlo: one record per sample, seeds seed_base + k.
     t = task.temps[0]
@@ -131,23 +105,26 @@ def _figures(task: _Task, result: DeckRun, n: int, seed_base: int, mc_runs: int)
     if seeds != want or any("ratio" not in r for r in samples):
         raise ToolError(f"{where}: expected ratio for seeds {want[0]}..{want[-1]}, got seeds {seeds}")
     ratios = [r["ratio"] for r in samples]
-    figures = [Figure("mc_sample", r, UNITS["mc_sample"], task.corner, t, seed=s) for s, r in zip(seeds, ratios)]
-    figures.append(Figure("mc_ratio_mean", statistics.fmean(ratios) / n, UNITS["mc_ratio_mean"], task.corner, t))
+    figures = [Figure("mc_sample", r, view, task.corner, t, rc, seed=s) for s, r in zip(seeds, ratios)]
+    figures.append(Figure("mc_ratio_mean", statistics.fmean(ratios) / n, view, task.corner, t, rc))
     if len(ratios) >= 2:
-        figures.append(Figure("mc_ratio_sigma", statistics.stdev(ratios) / n, UNITS["mc_ratio_sigma"], task.corner, t))
+        figures.append(Figure("mc_ratio_sigma", statistics.stdev(ratios) / n, view, task.corner, t, rc))
     return figures
 
 
 def run_mirror_benches(kit: Kit, dut: Path, cell: str, n: int, kind: str, corners: Sequence[str],
-                       temps: Sequence[float], workdir: Path, vdd: float = 3.3, iref: float = 250e-9,
-                       vout: float = 1.65, mc_runs: int = 40, seed_base: int = 1000, jobs: int = 1, *,
+                       temps: Sequence[float], workdir: Path, *, rail: str, view: str = "pre", rc: str = "",
+                       vdd: float = 3.3, iref: float = 250e-9,
+                       vout: float = 1.65, mc_runs: int = 40, seed_base: int = 1000, jobs: int = 1,
                        vstep: float = 0.005, compliance_drop: float = 0.02, mc_corner: str = "tt",
                        mc_temp: float = 27.0, benches: Sequence[str] = BENCHES,
                        ground_pins: Sequence[str] = ("VSUBS",), bench_dir: Path = BENCH_DIR) -> list[Figure]:
     """Run the mirror benches on `cell` (from netlist `dut`) and return its figures.
 
-    n:        nominal ratio Iout/Iref.  kind: "nfet" (sinks current; rail VSS = 0 V) or
-              "pfet" (sources current; rail VDD = vdd).
+    n:        nominal ratio Iout/Iref.  kind: "nfet" (sinks current; the rail is 0 V) or
+              "pfet" (sources current; the rail is vdd).
+    rail:     the cell's pin that is its rail (VSS or VDD).
+    view, rc: stamped on each figure: the netlist's view (pre/post) and extraction style.
     corners:  kit corners for op and sweep, each at every temperature in `temps` (C),
               one ngspice process per (bench, corner) looping over the temperatures.
     Monte Carlo: `mc_runs` mismatch samples (0: none) at mc_corner's _mm section and
@@ -158,7 +135,7 @@ def run_mirror_benches(kit: Kit, dut: Path, cell: str, n: int, kind: str, corner
     Each run has its own folder workdir/<cell>/<bench>_<corner>[_mm] with setup, deck,
     .spiceinit and log.
 
-    Figures (SI units; fractions for errors): per corner and temperature iout, ratio,
+    Figures (spec.Figure, SI units; fractions for errors): per corner and temperature iout, ratio,
     ratio_error (Iout/(n Iref) - 1, signed), vgs (magnitude), rout_ac, gm_id (reference
     device) from op; ratio_sweep, ratio_error_sweep, rout_sweep, compliance (distance
     from the rail) from sweep; and mc_sample (ratio, with its seed), mc_ratio_mean and
@@ -196,7 +173,7 @@ def run_mirror_benches(kit: Kit, dut: Path, cell: str, n: int, kind: str, corner
     dut = Path(dut).resolve()
 
     pins = subckt_pins(dut, cell)
-    connect = {"IREF": "IREF", "OUT": "OUT", RAIL[device.kind]: "RAIL"}
+    connect = {"IREF": "IREF", "OUT": "OUT", rail: "RAIL"}
     connect.update({g: "0" for g in ground_pins})
     wrapper = wrapper_subckt(WRAPPER, PORTS, cell, pins, connect)
     params = {"vdd": vdd, "iref": iref, "vout": vout, "n": n, "polarity": device.polarity,
@@ -213,7 +190,7 @@ def run_mirror_benches(kit: Kit, dut: Path, cell: str, n: int, kind: str, corner
                       temps=task.temps, comment=f"{task.bench} bench, cell {cell} from {dut}, {kind}, 1:{n}")
         result = run_deck(bench_dir / f"{task.bench}.spice", Path(workdir) / cell / task.folder, setup, spinit)
         log.info("%s %s: %.1f s", cell, task.folder, result.seconds)
-        return _figures(task, result, n, seed_base, mc_runs)
+        return _figures(task, result, n, seed_base, mc_runs, view, rc)
 
     figures: list[Figure] = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -226,33 +203,3 @@ def run_mirror_benches(kit: Kit, dut: Path, cell: str, n: int, kind: str, corner
                 f.cancel()
             raise
     return figures
-
-
-def _main() -> None:
-    import argparse
-
-    from ..kit import load_kit
-
-    ap = argparse.ArgumentParser(description="Run the mirror benches on one netlist and print its figures.")
-    ap.add_argument("dut", type=Path)
-    ap.add_argument("cell")
-    ap.add_argument("--n", type=int, required=True)
-    ap.add_argument("--kind", choices=sorted(RAIL), required=True)
-    ap.add_argument("--corners", nargs="+")
-    ap.add_argument("--temps", nargs="+", type=float, required=True)
-    ap.add_argument("--workdir", type=Path, required=True)
-    ap.add_argument("--mc-runs", type=int, default=40)
-    ap.add_argument("--seed-base", type=int, default=1000)
-    ap.add_argument("--jobs", type=int, default=1)
-    a = ap.parse_args()
-    kit = load_kit()
-    logging.basicConfig(level=logging.INFO, format="%(message)s")
-    figs = run_mirror_benches(kit, a.dut, a.cell, a.n, a.kind, a.corners or list(kit.corners), a.temps,
-                              a.workdir, mc_runs=a.mc_runs, seed_base=a.seed_base, jobs=a.jobs)
-    for f in figs:
-        if f.name != "mc_sample":
-            print(f"{f.corner:3s} {f.temp:6g} {f.name:18s} {f.value:.6g} {f.unit}")
-
-
-if __name__ == "__main__":
-    _main()

@@ -1,0 +1,191 @@
+"""The one interface every cell gives the flow.
+
+A cell is one module that defines a subclass of `Cell` and one instance of it; the
+registry (cells/__init__.py) lists those instances.  Everything downstream (sign-off,
+simulation, results, datasheets, the report, the not-yet-met list, the command line)
+reaches a cell only through these methods and never names one.
+
+What a cell gives, all from the same checked parameters:
+  params / conditions   the parameters a variant takes, and the bench conditions a
+                        designer may override for a run (both become command-line flags)
+  check                 a variant's values checked at the edge -> the cell's parameters
+  devices, layout       the unit devices Magic generates, and the klayout.db layout
+  schematic, symbol     the xschem views LVS compares with
+  geometry              the cell's own layout check (rings, dummies, unit counts)
+  simulate              its benches on one netlist at one corner -> figures
+  title, marks, notes   words and pictures for the datasheet
+"""
+
+from __future__ import annotations
+
+import math
+import numbers
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Any
+
+import klayout.db as kdb
+
+from ..devices import Mos
+from ..errors import ParameterError
+from ..kit import Kit
+from ..spec import Figure, Spec
+
+
+@dataclass(frozen=True)
+class Param:
+    """One named value of a variant or a run, with its type and, if optional, its default."""
+
+    name: str
+    type: type                     # float, int or str
+    help: str
+    default: Any = None            # None: required
+    choices: tuple[str, ...] = ()
+    positive: bool = False         # a number that must be > 0 (a current, a supply)
+
+    @property
+    def required(self) -> bool:
+        return self.default is None
+
+    def parse(self, raw: Any, where: str) -> Any:
+        """`raw` (a YAML value or a command-line string) as this parameter's type.
+
+        Raises ParameterError naming `where` and the parameter."""
+        what = f"{where}: {self.name}"
+        if isinstance(raw, str) and self.type is not str:
+            try:
+                raw = int(raw) if self.type is int else float(raw)
+            except ValueError:
+                raise ParameterError(f"{what} must be {_type_word(self.type)}, got {raw!r}") from None
+        if self.type is str:
+            if not isinstance(raw, str):
+                raise ParameterError(f"{what} must be a word, got {raw!r}")
+            if self.choices and raw not in self.choices:
+                raise ParameterError(f"{what} must be one of {', '.join(self.choices)}, got {raw!r}")
+            return raw
+        if isinstance(raw, bool) or not isinstance(raw, numbers.Real):
+            raise ParameterError(f"{what} must be {_type_word(self.type)}, got {raw!r}")
+        if self.type is int:
+            if isinstance(raw, float) and not raw.is_integer():
+                raise ParameterError(f"{what} must be an integer, got {raw!r}")
+            return int(raw)
+        value = float(raw)
+        if not math.isfinite(value):
+            raise ParameterError(f"{what} must be finite, got {raw!r}")
+        if self.positive and value <= 0:
+            raise ParameterError(f"{what} must be positive, got {raw!r}")
+        return value
+
+
+def _type_word(t: type) -> str:
+    return {int: "an integer", float: "a number", str: "a word"}[t]
+
+
+@dataclass(frozen=True)
+class Check:
+    """The verdict of a cell's own layout check."""
+
+    passed: bool
+    summary: str
+    problems: tuple[str, ...] = ()
+    details: dict = field(default_factory=dict)
+
+
+@dataclass(frozen=True)
+class Mark:
+    """A point of a layout to name in its picture (a unit's role, say), in um."""
+
+    x: float
+    y: float
+    text: str
+
+
+class Cell:
+    """Base of every cell; a subclass overrides what its cell does."""
+
+    name: str = ""                              # registry key; its table is spec/<name>.yaml
+    params: tuple[Param, ...] = ()              # a variant's parameters
+    conditions: tuple[Param, ...] = ()          # spec conditions a run may override
+    views: tuple[str, ...] = ("pre", "post")    # netlists its benches run on
+
+    # --- parameters ---------------------------------------------------------------
+    def spec_path(self, spec_dir: Path) -> Path:
+        return Path(spec_dir) / f"{self.name}.yaml"
+
+    def values(self, given: dict, where: str) -> dict:
+        """The variant's values, each parsed and defaulted; unknown names are errors."""
+        known = {p.name: p for p in self.params}
+        unknown = [k for k in given if k not in known]
+        if unknown:
+            raise ParameterError(f"{where}: unknown parameter {', '.join(map(repr, unknown))} "
+                                 f"(cell {self.name} takes {', '.join(known)})")
+        out = {}
+        for p in self.params:
+            if p.name in given and given[p.name] is not None:
+                out[p.name] = p.parse(given[p.name], where)
+            elif p.required:
+                raise ParameterError(f"{where}: {p.name} is missing ({p.help})")
+            else:
+                out[p.name] = p.default
+        return out
+
+    def check(self, kit: Kit, name: str, values: dict) -> Any:
+        """The cell's checked parameters for variant `name`; ParameterError names what is wrong."""
+        raise NotImplementedError
+
+    def default_name(self, values: dict) -> str:
+        """A variant name that encodes its size, for a variant the designer did not name."""
+        raise NotImplementedError
+
+    def required_conditions(self) -> tuple[str, ...]:
+        """Keys the spec's conditions must hold for this cell's benches."""
+        return tuple(p.name for p in self.conditions)
+
+    # --- views --------------------------------------------------------------------
+    def title(self, p: Any) -> str:
+        raise NotImplementedError
+
+    def devices(self, p: Any) -> list[Mos]:
+        raise NotImplementedError
+
+    def layout(self, kit: Kit, p: Any, device_gds: dict[Mos, Path]) -> kdb.Layout:
+        """The layout, top cell named after the variant."""
+        raise NotImplementedError
+
+    def schematic(self, p: Any) -> str:
+        raise NotImplementedError
+
+    def symbol(self, p: Any) -> str:
+        raise NotImplementedError
+
+    # --- checks and benches -------------------------------------------------------
+    def geometry(self, kit: Kit, gds: Path, p: Any) -> Check:
+        raise NotImplementedError
+
+    def marks(self, kit: Kit, gds: Path, p: Any) -> list[Mark]:
+        return []
+
+    def notes(self, kit: Kit, p: Any, conditions: dict) -> list[str]:
+        """Lines of hand analysis for the datasheet."""
+        return []
+
+    def simulate(self, kit: Kit, p: Any, conditions: dict, dut: Path, view: str, corner: str,
+                 temps: tuple[float, ...], rc: str, workdir: Path, mc_runs: int) -> list[Figure]:
+        """Every bench of the cell on netlist `dut` at `corner` and each of `temps`, plus
+        `mc_runs` mismatch samples at the spec's Monte Carlo point when asked; figures
+        in SI units, stamped with `view` and the extraction style `rc`."""
+        raise NotImplementedError
+
+
+@dataclass(frozen=True)
+class Variant:
+    """One cell at one set of parameters, judged against one table under its conditions."""
+
+    cell: Cell
+    name: str
+    params: Any                     # what cell.check returned
+    values: dict                    # the parameters as given, parsed
+    spec: Spec                      # its table, conditions with the run's overrides applied
+    origin: str                     # where it was asked for: a spec, a file, the command line
+    designer: bool                  # asked for by the designer (misses fail the run)
+    notes: tuple[str, ...] = ()     # the spec's reasons for its sizes

@@ -1,0 +1,114 @@
+"""The verdicts of a run folder, read from its results alone.
+
+For each cell: its sign-off lines, then at the end one verdict line that holds every
+sign-off step and every binding row, met or missed, with value and limit.  For the
+default cells the brief's one list of binding rows not yet met (every table, built or
+not) and the stretch rows are printed too.
+
+The exit code follows the verdicts: a failed sign-off step or a step that could not
+run always fails; a binding row a designer's cell misses fails; a default cell's row
+not yet met fails only once the project has cut its first release.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import ParameterError
+from .spec import (SPEC_DIR, Figure, RowVerdict, Spec, evaluate, format_not_met, format_stretch,
+                   load_all, load_spec, not_yet_met)
+
+SIGNOFF_KEYS = ("drc_klayout", "drc_magic", "lvs", "geometry", "pex")
+
+
+@dataclass
+class Report:
+    lines: list[str] = field(default_factory=list)
+    signoff_failed: list[str] = field(default_factory=list)     # "<cell> <step>"
+    errors: list[str] = field(default_factory=list)             # "<cell> <step>: <why>"
+    designer_missed: list[str] = field(default_factory=list)    # "<cell> <row>"
+    not_met: int = 0                                            # the default cells' list
+
+    @property
+    def text(self) -> str:
+        return "\n".join(self.lines)
+
+    def exit_code(self, released: bool) -> int:
+        if self.signoff_failed or self.errors or self.designer_missed:
+            return 1
+        return 1 if (self.not_met and released) else 0
+
+
+def _values(v: RowVerdict) -> str:
+    shown = [f"{x.view} {x.worst:#.4g}" for x in v.views if x.measured]
+    return (", ".join(shown) + f" {v.row.unit}") if shown else "not measured"
+
+
+def verdict_line(name: str, result: dict, verdicts: list[RowVerdict]) -> tuple[str, bool]:
+    """One line: the cell's verdict, every sign-off step and every binding row."""
+    signoff = result.get("signoff", {})
+    steps = [f"{k} {'PASS' if signoff.get(k, {}).get('passed') else ('FAIL' if k in signoff else 'not run')}"
+             for k in SIGNOFF_KEYS]
+    rows = []
+    ok = all(signoff.get(k, {}).get("passed") for k in SIGNOFF_KEYS) and not result.get("errors")
+    for v in verdicts:
+        if v.row.kind != "binding":
+            continue
+        word = "met" if v.met else ("MISSED" if v.measured else "NOT MEASURED")
+        ok = ok and v.met
+        rows.append(f"{v.row.id} {word} {_values(v)} (limit {v.row.limit_text()})")
+    errors = f" | could not run: {len(result['errors'])} step(s)" if result.get("errors") else ""
+    text = (f"VERDICT {name}: {'PASS' if ok else 'FAIL'} | sign-off: {', '.join(steps)} | "
+            f"binding rows: {'; '.join(rows) or 'none'}{errors}")
+    return text, ok
+
+
+def _spec_of(result: dict, cache: dict[str, Spec]) -> Spec:
+    path = result.get("spec")
+    if not path:
+        raise ParameterError(f"result of {result.get('cell')} names no spec file")
+    if path not in cache:
+        cache[path] = load_spec(Path(path))
+    return cache[path]
+
+
+def report(results: dict[str, dict], spec_dir: Path = SPEC_DIR) -> Report:
+    rep = Report()
+    specs: dict[str, Spec] = {}
+    verdicts: dict[str, list[RowVerdict]] = {}
+    width = max([len(n) for n in results] + [12])
+    for name, d in results.items():
+        spec = _spec_of(d, specs)
+        figures = [Figure.from_dict(x) for x in d.get("figures", [])]
+        verdicts[name] = evaluate(spec, name, figures, bool(d.get("signoff")))
+        for key in SIGNOFF_KEYS:
+            s = d.get("signoff", {}).get(key)
+            if s is not None:
+                rep.lines.append(f"{name:<{width}} {key:<12} {'PASS' if s.get('passed') else 'FAIL'}  {s.get('summary', '')}")
+            if not (s or {}).get("passed"):
+                rep.signoff_failed.append(f"{name} {key}")
+        rep.errors += [f"{name} {e}" for e in d.get("errors", [])]
+        if d.get("designer"):
+            rep.designer_missed += [f"{name} {v.row.id}" for v in verdicts[name]
+                                    if v.row.kind == "binding" and not v.met]
+    for e in rep.errors:
+        rep.lines.append(f"COULD NOT RUN: {e}")
+    default = {n: d for n, d in results.items() if not d.get("designer")}
+    if default:
+        tables = load_all(spec_dir)
+        figs = {n: ([Figure.from_dict(x) for x in d.get("figures", [])], bool(d.get("signoff")))
+                for n, d in default.items()}
+        items = not_yet_met(tables, figs)
+        rep.not_met = len(items)
+        rep.lines += ["", format_stretch(tables, figs), "", format_not_met(items)]
+    designer = [n for n, d in results.items() if d.get("designer")]
+    if designer:
+        stretch = [f"  {n:<18} {v.row.id:<26} {v.row.limit_text():<18} {_values(v)}"
+                   for n in designer for v in verdicts[n] if v.row.kind == "stretch"]
+        if stretch:
+            rep.lines += ["", "Stretch rows (measured and printed; they gate nothing):"] + stretch
+    rep.lines.append("")
+    for name, d in results.items():
+        rep.lines.append(verdict_line(name, d, verdicts[name])[0])
+    return rep
