@@ -144,6 +144,34 @@ def read_device_geometry(kit: Kit, cell: kdb.Cell) -> DeviceGeometry:
     return DeviceGeometry(kdb.DBox(cell.bbox()) * ly.dbu, diff, boxes["poly"], tuple(columns), tuple(pads), boxes)
 
 
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    layer: str
+    x: float
+    y: float
+
+
+def pin_texts(kit: Kit, layout: kdb.Layout, cell: kdb.Cell) -> list[Pin]:
+    """Pin texts of every kit layer with a pin purpose, through the hierarchy, in um
+    of the top cell."""
+    found = set()
+    for lay_ in kit.layers.values():
+        if lay_.pin is None:
+            continue
+        index = layout.find_layer(lay_.layer, lay_.pin)
+        if index is None:
+            continue
+        it = cell.begin_shapes_rec(index)
+        while not it.at_end():
+            shape = it.shape()
+            if shape.is_text():
+                p = shape.dtext.transformed(it.dtrans()).position()
+                found.add(Pin(shape.text_string, lay_.name, round(p.x, 4), round(p.y, 4)))
+            it.next()
+    return sorted(found, key=lambda p: (p.x, p.y, p.name, p.layer))
+
+
 def import_cell(target: kdb.Layout, gds: Path, name: str) -> kdb.Cell:
     """Copy the single top cell of `gds` into `target` as `name`.
 

@@ -11,12 +11,12 @@ from __future__ import annotations
 import io
 import math
 import threading
-from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
 from .errors import ToolError
 from .kit import Kit
+from .layout import pin_texts
 
 # Picture geometry, in output pixels.  1800 px shown at page width (~17 cm) scales
 # text by about 0.4, so text is drawn 2.5 times the size it should read at.
@@ -117,34 +117,6 @@ def _pack(items: list[tuple[float, float]], lo: float, hi: float) -> list[tuple[
             return [placed[i] for i in range(len(items))]
     # wider than the page even one per row: let them run off the right edge
     return [(r, max(lo, items[i][0] - items[i][1] / 2)) for r, i in enumerate(order)]
-
-
-@dataclass(frozen=True)
-class Pin:
-    name: str
-    layer: str
-    x: float
-    y: float
-
-
-def pin_texts(kit: Kit, layout, cell) -> list[Pin]:
-    """Pin texts of every kit layer with a pin purpose, through the hierarchy, in um
-    of the top cell."""
-    found = set()
-    for lay_ in kit.layers.values():
-        if lay_.pin is None:
-            continue
-        index = layout.find_layer(lay_.layer, lay_.pin)
-        if index is None:
-            continue
-        it = cell.begin_shapes_rec(index)
-        while not it.at_end():
-            shape = it.shape()
-            if shape.is_text():
-                p = shape.dtext.transformed(it.dtrans()).position()
-                found.add(Pin(shape.text_string, lay_.name, round(p.x, 4), round(p.y, 4)))
-            it.next()
-    return sorted(found, key=lambda p: (p.x, p.y, p.name, p.layer))
 
 
 def _view(kit: Kit, gds: Path, top: str):

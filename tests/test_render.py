@@ -9,7 +9,8 @@ import klayout.db as kdb
 import pytest
 
 from avidcells.errors import ToolError
-from avidcells.render import layout_png, pin_texts, strips
+from avidcells.layout import pin_texts
+from avidcells.render import layout_png, strips
 
 
 def png_size(path) -> tuple[int, int]:

@@ -21,6 +21,7 @@ import klayout.db as kdb
 
 from ..errors import ToolError
 from ..kit import Kit
+from ..layout import pin_texts
 
 
 
@@ -52,24 +53,6 @@ def _region(ly: kdb.Layout, top: kdb.Cell, kit: Kit, name: str) -> kdb.Region:
     if idx is None:
         return kdb.Region()
     return kdb.Region(top.begin_shapes_rec(idx)).merged()
-
-
-def _label_points(ly: kdb.Layout, top: kdb.Cell, kit: Kit) -> dict[str, tuple[str, kdb.Point]]:
-    """Pin texts on the pin purposes of li1/met1/met2: name -> (layer name, point)."""
-    found = {}
-    for name in ("met1", "met2", "li1"):
-        layer = kit.layer(name)
-        idx = ly.find_layer(layer.layer, layer.pin) if layer.pin is not None else None
-        if idx is None:
-            continue
-        it = top.begin_shapes_rec(idx)
-        while not it.at_end():
-            sh = it.shape()
-            if sh.is_text():
-                t = sh.text.transformed(it.trans())
-                found[t.string] = (name, kdb.Point(t.x, t.y))
-            it.next()
-    return found
 
 
 def read_geometry(kit: Kit, gds: Path, top_name: str, kind: str, rail: str) -> LayoutGeometry:
@@ -135,10 +118,12 @@ def read_geometry(kit: Kit, gds: Path, top_name: str, kind: str, rail: str) -> L
         return None if net is None else net.cluster_id
 
     names: dict[int, str] = {}
-    for label, (layer, pt) in _label_points(ly, top, kit).items():
-        cid = net_at(layer, pt)
-        if cid is not None:
-            names[cid] = label
+    for pin in pin_texts(kit, ly, top):
+        if pin.layer not in layers:
+            continue
+        net = l2n.probe_net(layers[pin.layer], kdb.DPoint(pin.x, pin.y))
+        if net is not None:
+            names[net.cluster_id] = pin.name
     if ring is not None:
         # a trapezoid's centre lies inside it, so it is a safe probe point on the ring
         piece = next(kdb.Region(ring).decompose_trapezoids_to_region().each())

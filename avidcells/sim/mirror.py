@@ -16,7 +16,6 @@ from __future__ import annotations
 import logging
 import math
 import numbers
-import os
 import statistics
 from collections.abc import Sequence
 from concurrent.futures import Future, ThreadPoolExecutor
