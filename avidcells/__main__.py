@@ -78,7 +78,8 @@ def run_parser(cell: Cell | None = None) -> _Parser:
                            help=f"{p.help} ({req}{choices})")
         g = ap.add_argument_group(f"{cell.name} conditions (default: the table's)")
         for p in cell.conditions:
-            g.add_argument(*_flag(p.name), dest=f"cond__{p.name}", metavar="VALUE", help=p.help)
+            g.add_argument(*_flag(p.name), dest=f"cond__{p.name}", metavar="VALUE",
+                           help=f"{p.help} ({p.unit})" if p.unit else p.help)
     return ap
 
 

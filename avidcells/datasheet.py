@@ -37,14 +37,19 @@ def signoff_lines(signoff: dict) -> list[str]:
     return out
 
 
-def _conditions_text(spec: Spec, result: dict) -> str:
-    c = {**spec.conditions, **result.get("conditions", {})}
-    parts = [f"supply {c.get('supply')} V"]
-    if "iref" in c:
-        parts.append(f"Iref {c['iref'] * 1e9:g} nA")
-    if "vout" in c:
-        parts.append(f"output at {c['vout']} V")
-    return ", ".join(parts)
+def si(value: float, unit: str) -> str:
+    """250 nA rather than 2.5e-07 A; a number without a unit as it is."""
+    if not unit or value == 0:
+        return f"{value:g}{' ' + unit if unit else ''}"
+    for factor, prefix in ((1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, "")):
+        if abs(value) < factor * 1000:
+            return f"{value / factor:.4g} {prefix}{unit}"
+    return f"{value:.4g} {unit}"
+
+
+def _conditions_text(result: dict) -> str:
+    units = result.get("condition_units", {})
+    return ", ".join(f"{k} {si(v, units.get(k, ''))}" for k, v in result.get("conditions", {}).items())
 
 
 def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
@@ -66,7 +71,7 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
         lines += ["### Sign-off", ""] + signoff_lines(result["signoff"]) + [""]
     if result.get("errors"):
         lines += ["### Steps that could not run", ""] + [f"- {e}" for e in result["errors"]] + [""]
-    lines += ["### Figures", "", f"Conditions: {_conditions_text(spec, result)}; run: {result.get('mode', '?')}.", ""]
+    lines += ["### Figures", "", f"Conditions: {_conditions_text(result)}; run: {result.get('mode', '?')}.", ""]
     rc = spec.conditions.get("rc", {})
     for v in evaluate(spec, variant, figures, has_layout):
         r = v.row

@@ -289,6 +289,7 @@ def results_dict(run: CellRun, mode: str, kit: Kit, image: str | None) -> dict:
         "origin": v.origin, "spec": str(v.spec.path.resolve()), "mode": mode, "kit": kit.name,
         "params": v.values,
         "conditions": {p.name: v.spec.conditions[p.name] for p in v.cell.conditions},
+        "condition_units": {p.name: p.unit for p in v.cell.conditions},
         "notes": list(v.notes) + v.cell.notes(kit, v.params, v.spec.conditions),
         "gds": str(run.gds) if run.gds else None, "image": image,
         "signoff": run.signoff, "errors": run.errors, "netlists": run.netlists,

@@ -39,7 +39,8 @@ def cell_spec(kit: Kit, cell: Cell, path: Path | None = None, spec_dir: Path = S
     rd = _Reader(path)
     for p in cell.conditions:
         if p.name not in spec.conditions or spec.conditions[p.name] is None:
-            raise rd.fail(f"conditions.{p.name}", f"missing ({p.help}; the {cell.name} benches need it)")
+            unit = f", {p.unit}" if p.unit else ""
+            raise rd.fail(f"conditions.{p.name}", f"missing ({p.help}{unit}; the {cell.name} benches need it)")
         p.parse(spec.conditions[p.name], f"{shown(path)}: conditions")
     return spec
 

@@ -110,7 +110,7 @@ SPEC_BREAKS = [     # table, key broken, its new value, key named (default: that
     ("mirror", "conditions.rc", DROP, None, "missing"),
     ("mirror", "conditions.rc.ss", DROP, None, "missing: every corner needs its extraction style"),
     ("mirror", "rows.mismatch_sigma.figure", DROP, None, "missing"),
-    ("mirror", "conditions.iref", DROP, None, "missing (reference current (A); the mirror benches need it)"),
+    ("mirror", "conditions.iref", DROP, None, "missing (reference current, A; the mirror benches need it)"),
     ("mirror", "conditions.iref", "lots", "conditions", "iref must be a number, got 'lots'"),
     ("mirror", "conditions.corners[4]", "zz", None, "unknown corner 'zz' (kit sky130A has tt, ss, ff, sf, fs)"),
     ("mirror", "conditions.short[1][0]", "zz", None, "unknown corner 'zz'"),

@@ -42,6 +42,7 @@ class Param:
     default: Any = None            # None: required
     choices: tuple[str, ...] = ()
     positive: bool = False         # a number that must be > 0 (a current, a supply)
+    unit: str = ""                 # SI unit of a number ("" for a count or a fraction)
 
     @property
     def required(self) -> bool:

@@ -251,6 +251,7 @@ def mirror_symbol(p: MirrorParams) -> str:
 # --- geometry: what the layout must show ----------------------------------------------
 
 ROLE_CODE = {"dummy": "D", "ref": "R", "out": "O"}
+ROLE_WORD = {"dummy": "dummy", "ref": "reference", "out": "output"}
 
 
 def unit_role(u: Unit, rail: str) -> str:
@@ -327,12 +328,12 @@ class Mirror(Cell):
         Param("n", int, f"output units per reference unit, the ratio 1:n (1..{MAX_RATIO})"),
     )
     conditions = (
-        Param("supply", float, "supply voltage (V)", positive=True),
-        Param("iref", float, "reference current (A)", positive=True),
-        Param("vout", float, "output voltage the figures are taken at (V)", positive=True),
+        Param("supply", float, "supply voltage", positive=True, unit="V"),
+        Param("iref", float, "reference current", positive=True, unit="A"),
+        Param("vout", float, "output voltage the figures are taken at", positive=True, unit="V"),
         Param("compliance_drop", float, "fraction under the saturation line that sets the compliance",
               positive=True),
-        Param("sweep_step", float, "output sweep step (V)", positive=True),
+        Param("sweep_step", float, "output sweep step", positive=True, unit="V"),
     )
 
     def check(self, kit: Kit, name: str, values: dict) -> MirrorParams:
@@ -366,7 +367,7 @@ class Mirror(Cell):
     def marks(self, kit: Kit, gds: Path, p: MirrorParams) -> list[Mark]:
         # Read from the layout, so the picture shows what was drawn, not what was meant.
         rep = check_mirror_geometry(kit, gds, p.name, p.kind, p.n)
-        return [Mark(u.center[0], u.center[1], role) for u, role in zip(rep.units, rep.roles)]
+        return [Mark(u.center[0], u.center[1], ROLE_WORD.get(role, role)) for u, role in zip(rep.units, rep.roles)]
 
     def notes(self, kit: Kit, p: MirrorParams, conditions: dict) -> list[str]:
         c = conditions

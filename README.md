@@ -19,14 +19,91 @@ packages of `requirements.txt`) and runs:
 
 ```sh
 make         # build and sign off the default cells, simulate every corner and
-             # temperature pre- and post-layout, write datasheets/ and print them
+             # temperature pre- and post-layout, write datasheets/, print the verdicts
 make test    # the tests, CI's short form inside them; then the not-yet-met list
 ```
 
 `.ci/run` checks the tools and the kit, installs what is missing, and runs `make test`.
-`JOBS=N` sets how many tool runs share the cores (default: `nproc`).
+`JOBS=N` sets how many tool runs share the cores (default: the cores this process may
+use).
+
+Measured on this machine (Magic 8.3.629, ngspice 45, KLayout 0.30.8):
+
+| command | 2 cores (`taskset -c 0,1`) | 8 cores |
+|---|---|---|
+| `make` (2 mirrors, 5 corners x 3 temperatures, pre + post, 40-run Monte Carlo) | 6.6 min | 2.5 min |
+| `make test` (377 tests; the short run and a designer's run inside) | 5.4 min | 3.9 min |
+| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (venv included) | 5.8 min | 4.3 min |
+| a designer's mirror, `--mode short` (the example below) | 1.3 min | 0.9 min |
+
+## A designer's own cell
+
+Any registered cell, at sizes and conditions of your choosing, without editing a file:
+
+```sh
+.venv/bin/python -m avidcells run mirror --kind nfet --w 3 --l 8 --nf 2 --n 6 --mode short --out build/my_mirror
+.venv/bin/python -m avidcells run mirror --help     # the cell's parameters and conditions
+```
+
+- Parameters of the mirror: `--kind nfet|pfet`, `--w` (um, one finger), `--l` (um),
+  `--nf` (fingers, default 1), `--n` (ratio 1:n). Conditions (default: the table's,
+  `spec/mirror.yaml`): `--supply`, `--iref` (A), `--vout`, `--compliance-drop`,
+  `--sweep-step`. `--name` names the variant (default: one that encodes its size,
+  here `mirror_n_w3_l8_nf2_x6`); `--spec FILE` judges it against another table.
+- `--mode short` runs CI's short list of corners (tt 27 C, ss -40 C, ff 100 C) and the
+  Monte Carlo; `--mode full` (the default) every corner at -40, 27 and 100 C.
+- Several variants at once, from a small YAML file (`tests/cases/cli/variants.yaml` is
+  one):
+
+  ```yaml
+  cell: mirror
+  conditions: {iref: 5.0e-7}       # optional; the cell's conditions for this run
+  variants:
+    big_n: {kind: nfet, w: 3, l: 8, nf: 2, n: 6}
+    small_p: {kind: pfet, w: 6, l: 20, n: 2}
+  ```
+  `python -m avidcells run --variants my_variants.yaml --mode short`
+
+A run prints one line per finished step (`[k/N] cell step status seconds`), then the
+sign-off lines, and ends with one verdict line per cell that holds every sign-off step
+and every binding row, met or missed, with its value and limit. For the example above:
+
+```
+VERDICT mirror_n_w3_l8_nf2_x6: FAIL | sign-off: drc_klayout PASS, drc_magic PASS, lvs PASS, geometry PASS, pex PASS | binding rows: ratio_error_typ met pre 1.000, post 0.9857 % (limit |x| <= 2 %); ratio_error_corners met pre 1.146, post 1.138 % (limit |x| <= 5 %); mismatch_sigma MISSED pre 2.005, post 1.858 % (limit <= 2 %); compliance met pre 0.2848, post 0.2848 V (limit <= 0.5 V)
+```
+
+(W x L = 48 um2 at 250 nA: the hand analysis, printed in the datasheet, predicts a
+2.6 % mismatch sigma against the 2 % limit.)
+
+Exit codes: 0 when every step and binding row is met; 1 when a sign-off step fails, a
+step could not run, or a binding row of a cell you asked for is missed; 2 for bad input
+(a spec or variants file that does not parse, lacks a key or names an unknown corner; an
+impossible size; an unknown cell, kit or tool), with one line naming the file, the key
+and what is wrong, and nothing written. `python -m avidcells report --results
+DIR/results` prints the verdicts of a finished run again.
+
+Where things land (never in the committed `datasheets/`):
+
+| what | default cells (`make`, `make test`) | a designer's run |
+|---|---|---|
+| GDS | `build/full/<cell>/layout/<cell>.gds` (`build/short/...` for the tests) | `<out>/<variant>/layout/<variant>.gds` |
+| xschem views, LVS and R+C netlists | `build/<mode>/<cell>/{xschem,lvs,pex,sim_netlist}/` | `<out>/<variant>/...` |
+| results (JSON, every figure) | `build/<mode>/results/` | `<out>/results/` |
+| datasheets and layout pictures | `datasheets/` (committed, written by `make`) | `<out>/datasheets/` |
+
+`<out>` defaults to `build/designs/<variant>` (or the variants file's name).
+
+## The process kit
+
+The kit is chosen by the environment: `PDK_ROOT` is the folder that holds the kits and
+`PDK` the kit's name (default `sky130A`, the only kit this library knows; any other name
+is refused with one line). `python -m avidcells check` prints the tools and the kit it
+found.
 
 ## Status
+
+What exists today: the mirror primitive, signed off and simulated, on one cell
+interface that the next cells plug into. The OTA is specified, not built.
 
 | cell | spec | schematic | layout | DRC (KLayout, Magic) | LVS | geometry | post-layout |
 |---|---|---|---|---|---|---|---|
@@ -34,6 +111,13 @@ make test    # the tests, CI's short form inside them; then the not-yet-met list
 | `mirror_pmos` 1:4 | [spec/mirror.yaml](spec/mirror.yaml) | [xschem](xschem/mirror_pmos.sch) | `make gds` | clean | clean | pass | rows met, [datasheet](datasheets/mirror.md) |
 | `guard_ring` | (part of each cell) | - | `avidcells/cells/guard_ring.py` | clean | - | checked in each cell | - |
 | `ota_sym` | [spec/ota_sym.yaml](spec/ota_sym.yaml) | not yet | not yet | - | - | - | every row not yet measured |
+
+Planned, in this order (the project's issues): the mirror clean at every size it
+accepts, a lighter extracted network and a cache of finished steps; the matched quad,
+the guard ring and the strap as cells of their own, with a matching report read from
+the GDS; the symmetric OTA and its uncompensated twin at schematic level, with the
+hand-analysis milestone that fixes the table; its remaining benches and plots; then its
+layout, a class-AB output buffer, a rail-to-rail variant and a 5 V option.
 
 The one list of binding rows not yet met is printed at the end of `make test` and
 `make`; stretch rows are printed with their values and gate nothing. No release is cut
@@ -49,17 +133,21 @@ sign-off -> figures -> spec verdicts.
 |---|---|
 | `avidcells/kit.py` | kit facts: layers, rule values, devices and their hand-analysis constants, paths of decks and rc files |
 | `avidcells/devices.py`, `avidcells/magic.py` | device parameters checked at the edge; Magic Tcl written and run in batch, cached by parameters |
-| `avidcells/layout.py` | klayout.db helpers; terminals of generated devices read from their geometry |
-| `avidcells/cells/` | one primitive per file: `mirror.py`, `guard_ring.py` |
+| `avidcells/layout.py` | klayout.db helpers; terminals of generated devices and pin texts read from their geometry |
+| `avidcells/cells/base.py` | the one cell interface: parameters, conditions, layout, xschem views, geometry check, benches, datasheet words and marks |
+| `avidcells/cells/` | one cell per file (`mirror.py`, `guard_ring.py`); `__init__.py` registers them, one line each |
 | `avidcells/hand/` | hand analysis per cell (`mirror.py`: square law with lambda, Pelgrom) |
-| `avidcells/signoff/` | `drc.py`, `lvs.py`, `extract.py`, `geometry.py` |
-| `avidcells/sim/` | ngspice runner, mirror benches driver, kit characterization |
-| `avidcells/spec.py` | spec tables, gates, the not-yet-met list |
-| `avidcells/flow.py` | the flow for the default cells; `python -m avidcells --help` |
+| `avidcells/signoff/` | `drc.py`, `lvs.py`, `extract.py`, `geometry.py` (units and ring read from a GDS) |
+| `avidcells/sim/` | ngspice runner, the mirror's benches driver, kit characterization |
+| `avidcells/spec.py` | spec tables (every key checked), gates, the not-yet-met list |
+| `avidcells/variants.py` | what a run builds: the default cells, a command-line variant, a variants file |
+| `avidcells/flow.py` | the flow for any registered cell, with progress lines |
+| `avidcells/report.py`, `datasheet.py`, `render.py`, `provenance.py` | verdicts and exit code; datasheet pages; layout pictures; date, commit, tool and kit versions |
+| `avidcells/__main__.py` | the command line: `python -m avidcells --help` |
 | `benches/<cell>/*.spice` | ngspice decks a designer can run by hand (see `benches/mirror/README.md`) |
-| `spec/<cell>.yaml` | one table per cell: rows, conditions, corners, corner-RC pairs, sizes and why |
+| `spec/<cell>.yaml` | one table per cell: rows, conditions, corners, corner-RC pairs, default sizes and why |
 | `xschem/<cell>.sch, .sym` | schematic and symbol of each default cell (written by the generator; a test holds them equal) |
-| `datasheets/<cell>.md` | written by `make` from a full run |
+| `datasheets/<cell>.md` | written by `make` from a full run, with a picture of each layout |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes (files taken from elsewhere would go in `tests/fixtures/`; none yet) |
 
 GDS, extraction output and waveforms are built under `build/` and never committed.
@@ -83,5 +171,5 @@ the verdicts of the last short run.
 - The g5v0d10v5 models are binned up to L = 20 um; longer devices are refused.
 - The sf/fs corner names of the kit are reversed for these devices (sf gives the fast
   NMOS); figures are labelled by the kit's corner name.
-- All Python packages named by the project are served by the package registry; nothing
-  was substituted.
+- Python packages: klayout, PyYAML, pytest and matplotlib (the layout pictures), all
+  served by the package registry; nothing was substituted.
