@@ -10,7 +10,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from .kit import Kit
+from .provenance import provenance_lines
 from .spec import Figure, Spec, evaluate
 
 SIGNOFF_TITLES = (("drc_klayout", "KLayout DRC (sky130A_mr.drc: feol, beol, offgrid)"),
@@ -100,12 +100,11 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
     return lines
 
 
-def write_datasheet(kit: Kit, spec: Spec, results: dict[str, dict], path: Path, only_given: bool = False) -> Path:
+def write_datasheet(spec: Spec, results: dict[str, dict], path: Path, only_given: bool = False) -> Path:
     """The page of one cell type.  `only_given`: the variants in `results` only (a
-    designer's run); otherwise every variant the table lists, built or not."""
-    from .provenance import provenance, provenance_lines
-
-    prov = provenance(kit, Path(__file__).resolve().parent.parent)
+    designer's run); otherwise every variant the table lists, built or not.  The
+    provenance is the run's, taken when it started (before it wrote anything)."""
+    prov = next(iter(results.values()))["provenance"]
     lines = [f"# {spec.cell}", "",
              f"Written by avidcells from a run's results; the specification is {spec.path.parent.name}/{spec.path.name} "
              f"({spec.source}).", ""]

@@ -29,6 +29,7 @@ from .errors import AvidError, ParameterError
 from .kit import Kit, load_kit
 from .layout import write_gds
 from .magic import generate_devices
+from .provenance import provenance
 from .signoff import extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs, style_code, xschem_netlist
 from .spec import Figure, Spec
 from .tools import available_cores
@@ -282,9 +283,10 @@ def simulate_cells(kit: Kit, runs: dict[str, CellRun], mode: str, jobs: int, pro
 
 # --- results -----------------------------------------------------------------------
 
-def results_dict(run: CellRun, mode: str, kit: Kit, image: str | None) -> dict:
+def results_dict(run: CellRun, mode: str, kit: Kit, image: str | None, prov: dict) -> dict:
     v = run.variant
     return {
+        "provenance": prov,
         "cell": v.name, "type": v.cell.name, "title": v.cell.title(v.params), "designer": v.designer,
         "origin": v.origin, "spec": str(v.spec.path.resolve()), "mode": mode, "kit": kit.name,
         "params": v.values,
@@ -314,7 +316,7 @@ def load_results(folder: Path) -> dict[str, dict]:
 
 
 def write_results(kit: Kit, runs: dict[str, CellRun], mode: str, build: Path, datasheet_dir: Path,
-                  progress: Progress) -> dict[str, dict]:
+                  progress: Progress, prov: dict) -> dict[str, dict]:
     """results/<variant>.json, a picture of each layout, and one datasheet per cell type."""
     from .render import layout_png   # matplotlib and klayout.lay only where pictures are made
 
@@ -332,7 +334,7 @@ def write_results(kit: Kit, runs: dict[str, CellRun], mode: str, build: Path, da
             image, err = timed(progress, name, "picture", picture)
             if err:
                 run.errors.append(err)
-        d = results_dict(run, mode, kit, image)
+        d = results_dict(run, mode, kit, image, prov)
         (results_dir / f"{name}.json").write_text(json.dumps(d, indent=1) + "\n")
         out[name] = d
     t0 = time.monotonic()
@@ -342,8 +344,7 @@ def write_results(kit: Kit, runs: dict[str, CellRun], mode: str, build: Path, da
     for cell_name, names in by_type.items():
         spec = runs[names[0]].variant.spec
         designer = all(runs[n].variant.designer for n in names)
-        write_datasheet(kit, spec, {n: out[n] for n in names}, datasheet_dir / f"{cell_name}.md",
-                        only_given=designer)
+        write_datasheet(spec, {n: out[n] for n in names}, datasheet_dir / f"{cell_name}.md", only_given=designer)
     progress.done("all", f"datasheets ({len(by_type)})", time.monotonic() - t0)
     return out
 
@@ -368,6 +369,9 @@ def run_variants(variants: list[Variant], mode: str = "short", build: Path | Non
     total = 1 + len(variants) + signoff_count(stub, steps, styles)
     if simulate:
         total += sum(len(sim_tasks(r, mode)) for r in stub.values()) + len(variants) + 1
+    # what the run is made from, before it writes anything (its own outputs would count
+    # as uncommitted changes)
+    prov = provenance(kit, ROOT)
     progress = Progress(total, out, [v.name for v in variants])
     out(f"avidcells: {len(variants)} cell(s), {mode} run, {jobs} job(s), {total} steps, in {build}")
     runs = build_cells(kit, variants, build, progress)
@@ -380,5 +384,5 @@ def run_variants(variants: list[Variant], mode: str = "short", build: Path | Non
                 for t in sim_tasks(run, mode):
                     progress.done(run.name, t.label, 0.0, "skipped")
         simulate_cells(kit, runs, mode, jobs, progress, tasks)
-        write_results(kit, runs, mode, build, datasheet_dir, progress)
+        write_results(kit, runs, mode, build, datasheet_dir, progress, prov)
     return runs

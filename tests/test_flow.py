@@ -142,6 +142,11 @@ def test_designer_run_writes_its_own_folder_only(designer_run):
     assert (out / "datasheets" / f"{DESIGNER_NAME}.png").is_file()
     page = (out / "datasheets" / "mirror.md").read_text()
     assert f"## {DESIGNER_NAME}" in page and "## mirror_nmos" not in page
+    # provenance: date, commit, every tool's version and the kit
+    for word in ("- Made: 20", "- Commit: ", "magic 8.", "netgen 1.", "ngspice ", "klayout 0.", "xschem 3.",
+                 "- Kit: sky130A"):
+        assert word in page, word
+    assert "Conditions: supply 3.3 V, iref 250 nA, vout 1.6 V" in page
     result = json.loads((out / "results" / f"{DESIGNER_NAME}.json").read_text())
     assert result["designer"] and result["params"] == {"kind": "nfet", "w": 3.0, "l": 8.0, "nf": 2, "n": 6}
     assert result["conditions"]["vout"] == 1.6
