@@ -1,12 +1,20 @@
 # mirror
 
-Written by `make` from the run's results; the specification is spec/mirror.yaml (issue 2; the brief gives no figures for primitives).
+Written by avidcells from a run's results; the specification is spec/mirror.yaml (issue 2; the brief gives no figures for primitives).
+
+- Made: 2026-12-16T21:13:17Z
+- Commit: 23efd68
+- Tools: magic 8.3.629, netgen 1.5.321, ngspice 45, klayout 0.30.8, xschem 3.4.7, klayout.db (python) 0.30.12
+- Kit: sky130A at /opt/pdk/sky130A (Magic tech 1.0.493, sky130_fd_pr afc63d29f811b65b9888b2133fd3348eefc92046)
 
 ## mirror_nmos
 
-Unit device: kind = nfet, w = 2.3, l = 20.0, nf = 1, n = 4 (w and l in um; n outputs per reference)
+mirror_nmos: 1:4 nfet mirror, unit W 2.3 um (nf 1) L 20 um.
+
+Parameters: kind = nfet, w = 2.3, l = 20.0, nf = 1, n = 4 (lengths in um); asked for in spec/mirror.yaml.
 - L >= 21.7 um puts the Pelgrom sigma of the 1:4 ratio at 1.0% (half the 2% limit; A_VT 8.2 mV um); the models end at L = 20 um, so L = 20 um and sigma 1.08%, still 1.8x under the limit
 - W = 2.29 um gives Vov = 250 mV at 250 nA (half the 0.5 V compliance limit; KP 70.0 uA/V2); rounded up to 2.3 um
+- Hand analysis (square law, Pelgrom; tt 27 C): Vov 249 mV, Vgs 1.019 V, gm/Id 8.0 /V, mismatch sigma of the ratio 1.08%, ratio error +0.28%, compliance 0.214 V, rout 222 Mohm.
 
 ![mirror_nmos layout](mirror_nmos.png)
 
@@ -22,7 +30,7 @@ Unit device: kind = nfet, w = 2.3, l = 20.0, nf = 1, n = 4 (w and l in um; n out
 
 ### Figures
 
-Conditions: supply 3.3 V, Iref 250 nA, output at 1.65 V; run: full.
+Conditions: supply 3.3 V, iref 250 nA, vout 1.65 V, compliance_drop 0.02, sweep_step 10 mV; run: full.
 
 **ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding). Verdict: **met**
 
@@ -130,9 +138,12 @@ Worst case: pre 242.8, post 242.9 Mohm.
 
 ## mirror_pmos
 
-Unit device: kind = pfet, w = 6.0, l = 20.0, nf = 1, n = 4 (w and l in um; n outputs per reference)
+mirror_pmos: 1:4 pfet mirror, unit W 6 um (nf 1) L 20 um.
+
+Parameters: kind = pfet, w = 6.0, l = 20.0, nf = 1, n = 4 (lengths in um); asked for in spec/mirror.yaml.
 - L >= 19.7 um puts the Pelgrom sigma of the 1:4 ratio at 1.0% (half the 2% limit; A_VT 12.0 mV um); rounded up to 20 um
 - W = 5.93 um gives Vov = 250 mV at 250 nA (half the 0.5 V compliance limit; KP 27.0 uA/V2); rounded up to 6 um
+- Hand analysis (square law, Pelgrom; tt 27 C): Vov 248 mV, Vgs 1.198 V, gm/Id 8.0 /V, mismatch sigma of the ratio 0.99%, ratio error +0.56%, compliance 0.213 V, rout 80 Mohm.
 
 ![mirror_pmos layout](mirror_pmos.png)
 
@@ -148,7 +159,7 @@ Unit device: kind = pfet, w = 6.0, l = 20.0, nf = 1, n = 4 (w and l in um; n out
 
 ### Figures
 
-Conditions: supply 3.3 V, Iref 250 nA, output at 1.65 V; run: full.
+Conditions: supply 3.3 V, iref 250 nA, vout 1.65 V, compliance_drop 0.02, sweep_step 10 mV; run: full.
 
 **ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding). Verdict: **met**
 
