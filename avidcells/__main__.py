@@ -25,10 +25,11 @@ from pathlib import Path
 from .cells import CELLS, get_cell
 from .cells.base import Cell
 from .errors import AvidError, KitError, MissingToolError, ParameterError
-from .flow import MODES, ROOT, SIGNOFF_KEYS, default_jobs, load_results, run_variants
+from .flow import MODES, ROOT, default_jobs, run_variants
 from .kit import load_kit
 from .release import released
-from .report import report
+from .report import load_results, report
+from .signoff import SIGNOFF_KEYS
 from .tools import check_tools
 from .variants import command_line_variant, default_variants, file_variants
 
@@ -39,13 +40,6 @@ class _Parser(argparse.ArgumentParser):
     def error(self, message: str):
         sys.stderr.write(f"{self.prog}: {message} (see {self.prog} --help)\n")
         sys.exit(2)
-
-
-def gate_exit(signoff_failed: bool, missing: int, is_released: bool) -> int:
-    """A failed sign-off always fails; a binding row not met fails only once released."""
-    if signoff_failed:
-        return 1
-    return 1 if (missing and is_released) else 0
 
 
 def _flag(name: str) -> list[str]:

@@ -11,13 +11,14 @@ from __future__ import annotations
 from pathlib import Path
 
 from .provenance import provenance_lines
+from .signoff import SIGNOFF_KEYS
 from .spec import Figure, Spec, evaluate
 
-SIGNOFF_TITLES = (("drc_klayout", "KLayout DRC (sky130A_mr.drc: feol, beol, offgrid)"),
-                  ("drc_magic", "Magic DRC (drc(full))"),
-                  ("lvs", "LVS (netgen, kit setup)"),
-                  ("geometry", "geometry (ring, dummies, unit count)"),
-                  ("pex", "R+C extraction (Magic)"))
+SIGNOFF_TITLES = {"drc_klayout": "KLayout DRC (sky130A_mr.drc: feol, beol, offgrid)",
+                  "drc_magic": "Magic DRC (drc(full))",
+                  "lvs": "LVS (netgen, kit setup)",
+                  "geometry": "geometry (ring, dummies, unit count)",
+                  "pex": "R+C extraction (Magic)"}
 
 
 def _fmt(v: float | None) -> str:
@@ -28,7 +29,8 @@ def _fmt(v: float | None) -> str:
 
 def signoff_lines(signoff: dict) -> list[str]:
     out = ["| check | result | detail |", "|---|---|---|"]
-    for key, title in SIGNOFF_TITLES:
+    for key in SIGNOFF_KEYS:
+        title = SIGNOFF_TITLES.get(key, key)
         s = signoff.get(key)
         if s is None:
             out.append(f"| {title} | not run | |")
@@ -75,7 +77,7 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
     rc = spec.conditions.get("rc", {})
     for v in evaluate(spec, variant, figures, has_layout):
         r = v.row
-        brief = f"; brief: {r.brief}" if r.brief else ""
+        brief = f"; brief: {r.brief}" if r.brief else (f"; origin: {r.origin}" if r.origin else "")
         if r.min is None and r.max is None:
             lines.append(f"**{r.id}** - {r.title}. No limit ({r.kind}{brief}): **{v.status}**")
         else:

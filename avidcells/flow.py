@@ -25,19 +25,18 @@ from pathlib import Path
 
 from .cells.base import Variant
 from .datasheet import write_datasheet
-from .errors import AvidError, ParameterError
+from .errors import AvidError, ParameterError, ToolError
 from .kit import Kit, load_kit
 from .layout import write_gds
 from .magic import generate_devices
 from .provenance import provenance
-from .signoff import extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs, style_code, xschem_netlist
+from .signoff import (CHECKS, SIGNOFF_KEYS, extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs,
+                      style_code, xschem_netlist)
 from .spec import Figure, Spec
 from .tools import available_cores
 
 MODES = ("short", "full")
 ROOT = Path(__file__).resolve().parent.parent
-CHECKS = ("drc_klayout", "drc_magic", "lvs", "geometry")
-SIGNOFF_KEYS = CHECKS + ("pex",)
 
 
 def default_jobs() -> int:
@@ -105,6 +104,7 @@ class CellRun:
     netlists: dict = field(default_factory=dict)   # "pre" -> path; "post:<style>" -> path
     figures: list[Figure] = field(default_factory=list)
     errors: list[str] = field(default_factory=list)
+    marks: tuple = ()        # what the geometry check read, for the picture
 
     @property
     def name(self) -> str:
@@ -117,17 +117,15 @@ class CellRun:
 
 # --- building ----------------------------------------------------------------------
 
-def build_cells(kit: Kit, variants: list[Variant], build: Path, progress: Progress) -> dict[str, CellRun]:
-    """The unit devices of every variant (one Magic run), then each layout's GDS and
-    xschem views.  A variant whose layout fails keeps its error and is not signed off."""
+def build_cells(kit: Kit, runs: dict[str, CellRun], build: Path, progress: Progress) -> None:
+    """The unit devices of every cell (one Magic run), then each layout's GDS and
+    xschem views.  A cell whose layout fails keeps its error and is not signed off."""
     t0 = time.monotonic()
-    units = [u for v in variants for u in v.cell.devices(v.params)]
+    units = [u for run in runs.values() for u in run.variant.cell.devices(run.variant.params)]
     device_gds = generate_devices(kit, units, build / "devices")
     progress.done("all", f"devices ({len(set(units))})", time.monotonic() - t0)
-    runs = {}
-    for v in variants:
-        run = CellRun(v, build / v.name)
-        runs[v.name] = run
+    for run in runs.values():
+        v = run.variant
 
         def draw(v=v, run=run) -> Path:
             gds = run.folder / "layout" / f"{v.name}.gds"
@@ -142,7 +140,6 @@ def build_cells(kit: Kit, variants: list[Variant], build: Path, progress: Progre
         run.gds, err = timed(progress, v.name, "layout", draw)
         if err:
             run.errors.append(err)
-    return runs
 
 
 # --- sign-off ----------------------------------------------------------------------
@@ -166,22 +163,23 @@ def _check_steps(kit: Kit, run: CellRun) -> dict[str, Callable[[], dict]]:
 
     def geometry() -> dict:
         chk = v.cell.geometry(kit, gds, v.params)
+        run.marks = chk.marks
         return {"passed": chk.passed, "summary": chk.summary, "problems": list(chk.problems), **chk.details}
 
     return {"drc_klayout": drc_k, "drc_magic": drc_m, "lvs": lvs, "geometry": geometry}
 
 
-def signoff_count(runs: dict[str, CellRun], steps: tuple[str, ...], styles: dict[str, list[str]]) -> int:
+def signoff_count(runs: dict[str, CellRun], steps: tuple[str, ...], mode: str) -> int:
     n = 0
-    for name in runs:
+    for run in runs.values():
         n += sum(1 for k in CHECKS if k in steps)
         if "pex" in steps:
-            n += 1 + len(styles[name])       # the pre-layout netlist and each style
+            n += 1 + len(rc_styles(run.variant.spec, mode))   # the pre-layout netlist and each style
     return n
 
 
-def signoff_cells(kit: Kit, runs: dict[str, CellRun], styles: dict[str, list[str]], steps: tuple[str, ...],
-                  jobs: int, progress: Progress) -> None:
+def signoff_cells(kit: Kit, runs: dict[str, CellRun], mode: str, steps: tuple[str, ...], jobs: int,
+                  progress: Progress) -> None:
     """Sign-off `steps` of every built cell, `jobs` tool runs at a time."""
     work: list[tuple[CellRun, str, Callable]] = []
     for run in runs.values():
@@ -190,10 +188,9 @@ def signoff_cells(kit: Kit, runs: dict[str, CellRun], styles: dict[str, list[str
         checks = _check_steps(kit, run)
         work += [(run, k, checks[k]) for k in CHECKS if k in steps]
         if "pex" in steps:
-            v = run.variant
             work.append((run, "netlist pre", lambda run=run: xschem_netlist(
                 kit, run.sch, run.folder / "sim_netlist", lvs=False)))
-            for s in styles[run.name]:
+            for s in rc_styles(run.variant.spec, mode):
                 work.append((run, f"pex {s}", lambda run=run, s=s: extract_rc(
                     kit, run.gds, run.name, s, run.folder / "pex" / style_code(s))))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -210,8 +207,9 @@ def signoff_cells(kit: Kit, runs: dict[str, CellRun], styles: dict[str, list[str
                 run.netlists[f"post:{key.split(' ', 1)[1]}"] = str(result)
     if "pex" in steps:
         for run in runs.values():
-            got = [s for s in styles[run.name] if f"post:{s}" in run.netlists]
-            missing = [s for s in styles[run.name] if s not in got]
+            styles = rc_styles(run.variant.spec, mode)
+            got = [s for s in styles if f"post:{s}" in run.netlists]
+            missing = [s for s in styles if s not in got]
             # extract_rc raises unless the style switched and the netlist holds R, C and devices
             run.signoff["pex"] = {"passed": run.gds is not None and not missing,
                                   "summary": ("R+C netlists: " + ", ".join(got)) if not missing
@@ -256,14 +254,17 @@ def sim_tasks(run: CellRun, mode: str) -> list[SimTask]:
 def _dut(task: SimTask) -> Path:
     key = "pre" if task.view == "pre" else f"post:{task.rc}"
     if key not in task.run.netlists:
-        raise ParameterError(f"no {key} netlist (its extraction failed)")
+        raise ToolError(f"no {key} netlist (its extraction failed)")
     return Path(task.run.netlists[key])
 
 
-def simulate_cells(kit: Kit, runs: dict[str, CellRun], mode: str, jobs: int, progress: Progress,
-                   tasks: list[SimTask]) -> None:
+def simulate_cells(kit: Kit, tasks: list[SimTask], jobs: int, progress: Progress) -> None:
+    # a cell that could not be drawn has nothing to simulate; its tasks still count
+    for t in tasks:
+        if t.run.gds is None:
+            progress.done(t.run.name, t.label, 0.0, "skipped")
     # the slow post-layout tasks first, so the pool ends together
-    tasks = sorted(tasks, key=lambda t: t.view != "post")
+    tasks = sorted((t for t in tasks if t.run.gds is not None), key=lambda t: t.view != "post")
 
     def one(task: SimTask) -> list[Figure]:
         v = task.run.variant
@@ -299,22 +300,6 @@ def results_dict(run: CellRun, mode: str, kit: Kit, image: str | None, prov: dic
     }
 
 
-def load_results(folder: Path) -> dict[str, dict]:
-    """Every result of a run folder, by variant; ParameterError when there is none."""
-    folder = Path(folder)
-    files = sorted(folder.glob("*.json")) if folder.is_dir() else []
-    if not files:
-        raise ParameterError(f"no results in {folder}: run `python -m avidcells run` (or make) first")
-    out = {}
-    for f in files:
-        try:
-            d = json.loads(f.read_text())
-            out[d["cell"]] = d
-        except (ValueError, KeyError, TypeError):
-            raise ParameterError(f"{f}: not a results file of this library") from None
-    return out
-
-
 def write_results(kit: Kit, runs: dict[str, CellRun], mode: str, build: Path, datasheet_dir: Path,
                   progress: Progress, prov: dict) -> dict[str, dict]:
     """results/<variant>.json, a picture of each layout, and one datasheet per cell type."""
@@ -322,13 +307,17 @@ def write_results(kit: Kit, runs: dict[str, CellRun], mode: str, build: Path, da
 
     results_dir = build / "results"
     results_dir.mkdir(parents=True, exist_ok=True)
+    # A results folder holds one run: a cell of an earlier run into the same folder
+    # must not stand in this run's verdicts.
+    for old in results_dir.glob("*.json"):
+        old.unlink()
     out = {}
     for name, run in runs.items():
         v = run.variant
         image = None
         if run.gds is not None:
             def picture(run=run, v=v) -> str:
-                marks = [(m.x, m.y, m.text) for m in v.cell.marks(kit, run.gds, v.params)]
+                marks = [(m.x, m.y, m.text) for m in run.marks]
                 return layout_png(kit, run.gds, v.name, datasheet_dir / f"{v.name}.png",
                                   v.cell.title(v.params), marks).name
             image, err = timed(progress, name, "picture", picture)
@@ -360,29 +349,23 @@ def run_variants(variants: list[Variant], mode: str = "short", build: Path | Non
     if mode not in MODES:
         raise ParameterError(f"mode must be one of {', '.join(MODES)}, got {mode!r}")
     kit = kit or load_kit()
-    jobs = jobs or default_jobs()
+    # never more tool runs than the cores this process may use
+    jobs = min(jobs or default_jobs(), available_cores())
     build = Path(build or ROOT / "build" / mode).resolve()
     datasheet_dir = Path(datasheet_dir or build / "datasheets").resolve()
-    styles = {v.name: rc_styles(v.spec, mode) for v in variants}
-    # Each variant's own count first, so the total is known before the first line.
-    stub = {v.name: CellRun(v, build / v.name) for v in variants}
-    total = 1 + len(variants) + signoff_count(stub, steps, styles)
-    if simulate:
-        total += sum(len(sim_tasks(r, mode)) for r in stub.values()) + len(variants) + 1
+    runs = {v.name: CellRun(v, build / v.name) for v in variants}
+    tasks = [t for run in runs.values() for t in sim_tasks(run, mode)] if simulate else []
+    # devices, layouts, sign-off, simulations, pictures and the datasheets: the total
+    # is known before the first line
+    total = 1 + len(runs) + signoff_count(runs, steps, mode) + (len(tasks) + len(runs) + 1 if simulate else 0)
     # what the run is made from, before it writes anything (its own outputs would count
     # as uncommitted changes)
     prov = provenance(kit, ROOT)
     progress = Progress(total, out, [v.name for v in variants])
     out(f"avidcells: {len(variants)} cell(s), {mode} run, {jobs} job(s), {total} steps, in {build}")
-    runs = build_cells(kit, variants, build, progress)
-    signoff_cells(kit, runs, styles, steps, jobs, progress)
+    build_cells(kit, runs, build, progress)
+    signoff_cells(kit, runs, mode, steps, jobs, progress)
     if simulate:
-        tasks = [t for run in runs.values() if run.gds is not None for t in sim_tasks(run, mode)]
-        # a cell that could not be drawn has no tasks; count them done so the total holds
-        for run in runs.values():
-            if run.gds is None:
-                for t in sim_tasks(run, mode):
-                    progress.done(run.name, t.label, 0.0, "skipped")
-        simulate_cells(kit, runs, mode, jobs, progress, tasks)
+        simulate_cells(kit, tasks, jobs, progress)
         write_results(kit, runs, mode, build, datasheet_dir, progress, prov)
     return runs

@@ -12,14 +12,14 @@ not yet met fails only once the project has cut its first release.
 
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .errors import ParameterError
-from .spec import (SPEC_DIR, Figure, RowVerdict, Spec, evaluate, format_not_met, format_stretch,
-                   load_all, load_spec, not_yet_met)
-
-SIGNOFF_KEYS = ("drc_klayout", "drc_magic", "lvs", "geometry", "pex")
+from .signoff import SIGNOFF_KEYS
+from .spec import (SPEC_DIR, STRETCH_HEAD, Figure, RowVerdict, Spec, evaluate, format_not_met,
+                   format_stretch, load_all, load_spec, not_yet_met, stretch_line)
 
 
 @dataclass
@@ -40,12 +40,7 @@ class Report:
         return 1 if (self.not_met and released) else 0
 
 
-def _values(v: RowVerdict) -> str:
-    shown = [f"{x.view} {x.worst:#.4g}" for x in v.views if x.measured]
-    return (", ".join(shown) + f" {v.row.unit}") if shown else "not measured"
-
-
-def verdict_line(name: str, result: dict, verdicts: list[RowVerdict]) -> tuple[str, bool]:
+def verdict_line(name: str, result: dict, verdicts: list[RowVerdict]) -> str:
     """One line: the cell's verdict, every sign-off step and every binding row."""
     signoff = result.get("signoff", {})
     steps = [f"{k} {'PASS' if signoff.get(k, {}).get('passed') else ('FAIL' if k in signoff else 'not run')}"
@@ -57,11 +52,27 @@ def verdict_line(name: str, result: dict, verdicts: list[RowVerdict]) -> tuple[s
             continue
         word = "met" if v.met else ("MISSED" if v.measured else "NOT MEASURED")
         ok = ok and v.met
-        rows.append(f"{v.row.id} {word} {_values(v)} (limit {v.row.limit_text()})")
+        rows.append(f"{v.row.id} {word} {v.shown()} (limit {v.row.limit_text()})")
     errors = f" | could not run: {len(result['errors'])} step(s)" if result.get("errors") else ""
     text = (f"VERDICT {name}: {'PASS' if ok else 'FAIL'} | sign-off: {', '.join(steps)} | "
             f"binding rows: {'; '.join(rows) or 'none'}{errors}")
-    return text, ok
+    return text
+
+
+def load_results(folder: Path) -> dict[str, dict]:
+    """Every result of a run folder, by variant; ParameterError when there is none."""
+    folder = Path(folder)
+    files = sorted(folder.glob("*.json")) if folder.is_dir() else []
+    if not files:
+        raise ParameterError(f"no results in {folder}: run `python -m avidcells run` (or make) first")
+    out = {}
+    for f in files:
+        try:
+            d = json.loads(f.read_text())
+            out[d["cell"]] = d
+        except (ValueError, KeyError, TypeError):
+            raise ParameterError(f"{f}: not a results file of this library") from None
+    return out
 
 
 def _spec_of(result: dict, cache: dict[str, Spec]) -> Spec:
@@ -104,11 +115,10 @@ def report(results: dict[str, dict], spec_dir: Path = SPEC_DIR) -> Report:
         rep.lines += ["", format_stretch(tables, figs), "", format_not_met(items)]
     designer = [n for n, d in results.items() if d.get("designer")]
     if designer:
-        stretch = [f"  {n:<18} {v.row.id:<26} {v.row.limit_text():<18} {_values(v)}"
-                   for n in designer for v in verdicts[n] if v.row.kind == "stretch"]
+        stretch = [stretch_line(n, v) for n in designer for v in verdicts[n] if v.row.kind == "stretch"]
         if stretch:
-            rep.lines += ["", "Stretch rows (measured and printed; they gate nothing):"] + stretch
+            rep.lines += ["", STRETCH_HEAD] + stretch
     rep.lines.append("")
     for name, d in results.items():
-        rep.lines.append(verdict_line(name, d, verdicts[name])[0])
+        rep.lines.append(verdict_line(name, d, verdicts[name]))
     return rep

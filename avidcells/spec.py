@@ -2,8 +2,9 @@
 
 One table per cell in spec/<cell>.yaml.  Each row names a figure the benches measure,
 its unit, min and/or max, whether it is binding or stretch (or a reported figure with
-no limit), the conditions it is measured under, and the brief's figure where the brief
-has one.  A limit that differs from the brief's figure carries its revision: the
+no limit), the conditions it is measured under, and where its limit comes from: the
+brief's figure, or for a limit the brief does not give, the issue that set it
+(`origin`); a limit with neither is refused.  A limit that differs from the brief's figure carries its revision: the
 reason, and a change of at most a factor of 2 (6 dB, 10 degrees).
 
 Figures arrive in SI units (fractions, V, A, ohm, ...) and are shown in the row's unit.
@@ -52,6 +53,7 @@ class Row:
     brief: str | None
     brief_value: float | None
     revision: str | None
+    origin: str | None               # where a limit the brief does not give comes from
     views: tuple[str, ...]
 
     def passes(self, value: float) -> bool:
@@ -142,7 +144,7 @@ class _Loader(yaml.SafeLoader):
         return super().construct_mapping(node, deep)
 
 
-class _Reader:
+class YamlReader:
     """Reads one YAML file and names the file and the key in every error it raises."""
 
     def __init__(self, path: Path):
@@ -222,25 +224,25 @@ def _check_revision(r: Row, fail) -> None:
             raise fail(f"revision moves the limit by more than a factor of {MAX_REVISION_FACTOR:g}")
 
 
-def _corner_list(rd: _Reader, v, key: str, corners: tuple[str, ...] | None, kit_name: str) -> list[str]:
+def _corner_list(rd: YamlReader, v, key: str, corners: tuple[str, ...] | None, kit_name: str) -> list[str]:
     out = []
     for i, c in enumerate(rd.seq(v, key)):
         out.append(_corner(rd, c, f"{key}[{i}]", corners, kit_name))
     return out
 
 
-def _corner(rd: _Reader, c, key: str, corners: tuple[str, ...] | None, kit_name: str) -> str:
+def _corner(rd: YamlReader, c, key: str, corners: tuple[str, ...] | None, kit_name: str) -> str:
     rd.word(c, key)
     if corners is not None and c not in corners:
         raise rd.fail(key, f"unknown corner {c!r} (kit {kit_name} has {', '.join(corners)})")
     return c
 
 
-def _temp_list(rd: _Reader, v, key: str) -> list[float]:
+def _temp_list(rd: YamlReader, v, key: str) -> list[float]:
     return [rd.number(t, f"{key}[{i}]") for i, t in enumerate(rd.seq(v, key))]
 
 
-def check_conditions(rd: _Reader, cond: dict, kit=None) -> None:
+def check_conditions(rd: YamlReader, cond: dict, kit=None) -> None:
     """The conditions every table shares: corners, temperatures, the short form, the
     corner-RC pairs, the Monte Carlo point and the named condition sets.  With a kit,
     corners and extraction styles must be the kit's."""
@@ -285,7 +287,7 @@ def check_conditions(rd: _Reader, cond: dict, kit=None) -> None:
 def load_spec(path: Path, kit=None) -> Spec:
     """The table in `path`, every key checked; with `kit`, its corners and extraction
     styles too.  Raises ParameterError naming the file, the key and what is wrong."""
-    rd = _Reader(path)
+    rd = YamlReader(path)
     data = rd.load()
     cell = rd.word(rd.need(data, "cell", ""), "cell")
     conditions = rd.mapping(rd.need(data, "conditions", ""), "conditions")
@@ -325,8 +327,10 @@ def load_spec(path: Path, kit=None) -> Spec:
             unit=unit, kind=kind, min=lo, max=hi, use_abs=bool(raw.get("abs", False)), where=set_name,
             conditions=sets[set_name], brief=raw.get("brief"),
             brief_value=rd.number(raw.get("brief_value"), f"{where}.brief_value"),
-            revision=raw.get("revision"), views=tuple(views),
+            revision=raw.get("revision"), views=tuple(views), origin=raw.get("origin"),
         )
+        if (lo is not None or hi is not None) and not (row.brief or row.origin):
+            raise rd.fail(where, "a limit needs its origin: the brief's figure (brief) or where it was set (origin)")
         _check_revision(row, lambda what, w=where: rd.fail(w, what))
         rows.append(row)
     variants = data.get("variants") or {}
@@ -402,6 +406,11 @@ class RowVerdict:
     def met(self) -> bool:
         return self.measured and all(v.passed for v in self.views)
 
+    def shown(self) -> str:
+        """The worst value of each measured view, in the row's unit: 'pre 1.000, post 0.9857 %'."""
+        vals = [f"{x.view} {x.worst:#.4g}" for x in self.views if x.measured]
+        return (", ".join(vals) + f" {self.row.unit}") if vals else "not measured"
+
     @property
     def status(self) -> str:
         if self.row.kind == "report":
@@ -470,14 +479,18 @@ def format_not_met(items: list[NotMet]) -> str:
     return "\n".join(lines)
 
 
+STRETCH_HEAD = "Stretch rows (measured and printed; they gate nothing):"
+
+
+def stretch_line(variant: str, v: RowVerdict) -> str:
+    return f"  {variant:<14} {v.row.id:<26} {v.row.limit_text():<18} {v.shown()}"
+
+
 def format_stretch(specs: list[Spec], results: dict[str, tuple[list[Figure], bool]]) -> str:
-    lines = ["Stretch rows (measured and printed; they gate nothing):"]
+    lines = [STRETCH_HEAD]
     for spec in specs:
         for variant in (spec.variants or {spec.cell: {}}):
             figures, has_layout = results.get(variant, ([], False))
-            for v in evaluate(spec, variant, figures, has_layout):
-                if v.row.kind != "stretch":
-                    continue
-                vals = ", ".join(f"{x.view} {x.worst:.4g}" for x in v.views if x.measured) or "not measured"
-                lines.append(f"  {variant:<14} {v.row.id:<26} {v.row.limit_text():<18} {vals}")
+            lines += [stretch_line(variant, v) for v in evaluate(spec, variant, figures, has_layout)
+                      if v.row.kind == "stretch"]
     return "\n".join(lines)

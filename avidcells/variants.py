@@ -22,7 +22,7 @@ from .cells import CELLS, get_cell
 from .cells.base import Cell, Variant
 from .errors import ParameterError
 from .kit import Kit
-from .spec import SPEC_DIR, Spec, _Reader, load_spec, shown
+from .spec import SPEC_DIR, Spec, YamlReader, load_spec, shown
 
 # Keys of a table's variant that are the reasons for its sizes, not parameters.
 NOTE_PREFIX = "why"
@@ -36,7 +36,7 @@ def cell_spec(kit: Kit, cell: Cell, path: Path | None = None, spec_dir: Path = S
     spec = load_spec(path, kit)
     if spec.cell != cell.name:
         raise ParameterError(f"{shown(path)}: cell: the table is for {spec.cell!r}, not {cell.name!r}")
-    rd = _Reader(path)
+    rd = YamlReader(path)
     for p in cell.conditions:
         if p.name not in spec.conditions or spec.conditions[p.name] is None:
             unit = f", {p.unit}" if p.unit else ""
@@ -106,7 +106,7 @@ def command_line_variant(kit: Kit, cell_name: str, params: dict, conditions: dic
 
 def file_variants(kit: Kit, path: Path, spec_dir: Path = SPEC_DIR) -> list[Variant]:
     """A designer's variants file (see the module's docstring)."""
-    rd = _Reader(Path(path))
+    rd = YamlReader(Path(path))
     data = rd.load()
     unknown = [k for k in data if k not in ("cell", "spec", "conditions", "variants")]
     if unknown:

@@ -57,6 +57,7 @@ rows:
     unit: "%"
     kind: binding
     where: typical
+    origin: "issue 2: the library's own limit; the brief gives no figure for primitives"
   - id: ratio_error_corners
     title: systematic ratio error over corners and temperature
     figure: ratio_error
@@ -65,6 +66,7 @@ rows:
     unit: "%"
     kind: binding
     where: corners
+    origin: "issue 2: the library's own limit; the brief gives no figure for primitives"
   - id: mismatch_sigma
     title: mismatch sigma of the ratio, 40 fixed-seed runs
     figure: mc_ratio_sigma
@@ -72,6 +74,7 @@ rows:
     unit: "%"
     kind: binding
     where: monte_carlo
+    origin: "issue 2: the library's own limit; the brief gives no figure for primitives"
   - id: compliance
     title: compliance (output 2 % under its saturation line), distance from the rail
     figure: compliance
@@ -79,6 +82,7 @@ rows:
     unit: V
     kind: binding
     where: corners
+    origin: "issue 2: the library's own limit; the brief gives no figure for primitives"
   - id: iout
     title: output current at 1.65 V
     figure: iout

@@ -9,7 +9,8 @@ from __future__ import annotations
 
 import pytest
 
-from avidcells.flow import ROOT, default_jobs, load_results, run_variants
+from avidcells.flow import ROOT, default_jobs, run_variants
+from avidcells.report import load_results
 from avidcells.kit import Kit, load_kit
 from avidcells.spec import SPEC_DIR, Spec, load_spec
 from avidcells.variants import default_variants

@@ -63,7 +63,7 @@ def test_every_registered_cell_gives_the_interface(kit, name):
     assert cell.name == name and cell.params and cell.views
     spec = cell_spec(kit, cell)                      # its table, with every condition its benches need
     assert spec.path == SPEC_DIR / f"{name}.yaml"
-    for v in (v for v in default_variants(kit, cells=[name])):
+    for v in default_variants(kit, cells=[name]):
         assert v.cell is cell and not v.designer
         assert cell.devices(v.params) and cell.title(v.params).startswith(v.name)
         assert "C {" in cell.schematic(v.params) and "B 5" in cell.symbol(v.params)
@@ -111,6 +111,9 @@ def _digest(folder: Path) -> dict[str, str]:
 @pytest.fixture(scope="module")
 def designer_run(tmp_path_factory):
     out = tmp_path_factory.mktemp("designer") / "run"
+    # a result left by an earlier run into the same folder must not join this run's verdicts
+    (out / "results").mkdir(parents=True)
+    (out / "results" / "mirror_stale.json").write_text(json.dumps({"cell": "mirror_stale", "designer": True}))
     before = _digest(ROOT / "datasheets")
     buf = io.StringIO()
     with contextlib.redirect_stdout(buf):
@@ -125,6 +128,7 @@ def test_designer_variant_from_one_command(designer_run):
     says 2.6 %)."""
     lines = designer_run["lines"]
     verdicts = [ln for ln in lines if ln.startswith("VERDICT ")]
+    assert not (designer_run["out"] / "results" / "mirror_stale.json").exists()
     assert verdicts == [ln for ln in lines if ln.startswith(f"VERDICT {DESIGNER_NAME}: ")] and len(verdicts) == 1
     v = verdicts[0]
     for step in ("drc_klayout", "drc_magic", "lvs", "geometry", "pex"):

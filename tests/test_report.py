@@ -57,6 +57,8 @@ def test_default_cells_misses_fail_only_once_released():
     assert "NOT-YET-MET binding rows" in rep.text and "mirror_nmos    mismatch_sigma" in rep.text
     assert rep.exit_code(released=False) == 0
     assert rep.exit_code(released=True) == 1
+    met = report({"mirror_nmos": _result("mirror_nmos", False), "mirror_pmos": _result("mirror_pmos", False)})
+    assert not any(ln.startswith("  mirror_") for ln in met.text.splitlines() if "NOT-YET" not in ln)
 
 
 def test_an_unmeasured_binding_row_is_not_met():

@@ -14,7 +14,6 @@ from avidcells.errors import ParameterError
 from avidcells.release import released
 from avidcells.spec import (SPEC_DIR, Figure, evaluate_row, format_not_met, load_all, load_spec,
                             not_yet_met)
-from avidcells.__main__ import gate_exit
 
 EPS = 1e-6
 
@@ -128,7 +127,8 @@ BASE_CONDITIONS = {
 
 def _spec_with(tmp_path: Path, **row) -> Path:
     base = {"cell": "t", "conditions": BASE_CONDITIONS,
-            "rows": [{"id": "r", "figure": "f", "unit": "uA", "kind": "binding", "where": "typical", **row}]}
+            "rows": [{"id": "r", "figure": "f", "unit": "uA", "kind": "binding", "where": "typical",
+                      "origin": "a test", **row}]}
     p = tmp_path / "t.yaml"
     p.write_text(yaml.safe_dump(base))
     return p
@@ -150,6 +150,8 @@ def _spec_with(tmp_path: Path, **row) -> Path:
     ({"max": 1, "kind": "maybe"}, False),
     ({"max": 1, "where": "nowhere"}, False),
     ({"min": 2, "max": 1}, False),
+    ({"max": 1, "origin": None}, False),                          # a limit from nowhere
+    ({"max": 1, "origin": None, "brief": "<= 1 uA", "brief_value": 1}, True),
 ])
 def test_spec_rows_are_checked_on_loading(tmp_path, row, ok):
     path = _spec_with(tmp_path, **row)
@@ -193,9 +195,5 @@ def test_release_gate(tmp_path):
     assert not released(f)
     f.write_text("released: false\n")
     assert not released(f)
-    assert gate_exit(signoff_failed=False, missing=3, is_released=False) == 0
-    assert gate_exit(signoff_failed=False, missing=3, is_released=True) == 1
-    assert gate_exit(signoff_failed=False, missing=0, is_released=True) == 0
-    assert gate_exit(signoff_failed=True, missing=0, is_released=False) == 1
     f.write_text("released: true\n")
     assert released(f)

@@ -11,9 +11,10 @@ What a cell gives, all from the same checked parameters:
   check                 a variant's values checked at the edge -> the cell's parameters
   devices, layout       the unit devices Magic generates, and the klayout.db layout
   schematic, symbol     the xschem views LVS compares with
-  geometry              the cell's own layout check (rings, dummies, unit counts)
+  geometry              the cell's own layout check (rings, dummies, unit counts), with
+                        the marks its picture names (each unit's role, read from the layout)
   simulate              its benches on one netlist at one corner -> figures
-  title, marks, notes   words and pictures for the datasheet
+  title, notes          words for the datasheet
 """
 
 from __future__ import annotations
@@ -83,22 +84,23 @@ def _type_word(t: type) -> str:
 
 
 @dataclass(frozen=True)
-class Check:
-    """The verdict of a cell's own layout check."""
-
-    passed: bool
-    summary: str
-    problems: tuple[str, ...] = ()
-    details: dict = field(default_factory=dict)
-
-
-@dataclass(frozen=True)
 class Mark:
     """A point of a layout to name in its picture (a unit's role, say), in um."""
 
     x: float
     y: float
     text: str
+
+
+@dataclass(frozen=True)
+class Check:
+    """The verdict of a cell's own layout check, and what it read for the picture."""
+
+    passed: bool
+    summary: str
+    problems: tuple[str, ...] = ()
+    details: dict = field(default_factory=dict)
+    marks: tuple[Mark, ...] = ()
 
 
 class Cell:
@@ -138,10 +140,6 @@ class Cell:
         """A variant name that encodes its size, for a variant the designer did not name."""
         raise NotImplementedError
 
-    def required_conditions(self) -> tuple[str, ...]:
-        """Keys the spec's conditions must hold for this cell's benches."""
-        return tuple(p.name for p in self.conditions)
-
     # --- views --------------------------------------------------------------------
     def title(self, p: Any) -> str:
         raise NotImplementedError
@@ -163,9 +161,6 @@ class Cell:
     def geometry(self, kit: Kit, gds: Path, p: Any) -> Check:
         raise NotImplementedError
 
-    def marks(self, kit: Kit, gds: Path, p: Any) -> list[Mark]:
-        return []
-
     def notes(self, kit: Kit, p: Any, conditions: dict) -> list[str]:
         """Lines of hand analysis for the datasheet."""
         return []
@@ -173,7 +168,8 @@ class Cell:
     def simulate(self, kit: Kit, p: Any, conditions: dict, dut: Path, view: str, corner: str,
                  temps: tuple[float, ...], rc: str, workdir: Path, mc_runs: int) -> list[Figure]:
         """Every bench of the cell on netlist `dut` at `corner` and each of `temps`, plus
-        `mc_runs` mismatch samples at the spec's Monte Carlo point when asked; figures
+        `mc_runs` mismatch samples at the spec's Monte Carlo point when asked (no
+        `temps`: the Monte Carlo alone, its corner not being in the run's plan); figures
         in SI units, stamped with `view` and the extraction style `rc`."""
         raise NotImplementedError
 

@@ -361,13 +361,10 @@ class Mirror(Cell):
 
     def geometry(self, kit: Kit, gds: Path, p: MirrorParams) -> Check:
         rep = check_mirror_geometry(kit, gds, p.name, p.kind, p.n)
+        # Marks from the layout read, so the picture shows what was drawn, not what was meant.
+        marks = tuple(Mark(u.center[0], u.center[1], ROLE_WORD.get(role, role)) for u, role in zip(rep.units, rep.roles))
         return Check(rep.passed, rep.summary(), tuple(rep.problems),
-                     {"row": [ROLE_CODE.get(r, "?") for r in rep.roles]})
-
-    def marks(self, kit: Kit, gds: Path, p: MirrorParams) -> list[Mark]:
-        # Read from the layout, so the picture shows what was drawn, not what was meant.
-        rep = check_mirror_geometry(kit, gds, p.name, p.kind, p.n)
-        return [Mark(u.center[0], u.center[1], ROLE_WORD.get(role, role)) for u, role in zip(rep.units, rep.roles)]
+                     {"row": [ROLE_CODE.get(r, "?") for r in rep.roles]}, marks)
 
     def notes(self, kit: Kit, p: MirrorParams, conditions: dict) -> list[str]:
         c = conditions

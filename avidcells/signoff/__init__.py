@@ -10,7 +10,13 @@ from .extract import extract_rc, style_code
 from .lvs import LvsReport, extract_lvs, netgen_lvs, xschem_netlist
 from ..errors import SignoffError
 
+# The steps a layout must pass, in the order reports print them: the checks, then the
+# extraction that the post-layout benches run on.
+CHECKS = ("drc_klayout", "drc_magic", "lvs", "geometry")
+SIGNOFF_KEYS = CHECKS + ("pex",)
+
 __all__ = [
+    "CHECKS", "SIGNOFF_KEYS",
     "DrcReport", "LvsReport", "SignoffError", "extract_lvs", "extract_rc", "klayout_drc",
     "magic_drc", "netgen_lvs", "style_code", "xschem_netlist",
 ]
