@@ -2,8 +2,8 @@
 
 Written by avidcells from a run's results; the specification is spec/mirror.yaml (issue 2; the brief gives no figures for primitives).
 
-- Made: 2026-12-16T21:13:17Z
-- Commit: 23efd68
+- Made: 2026-12-16T21:30:57Z
+- Commit: dc54cfc
 - Tools: magic 8.3.629, netgen 1.5.321, ngspice 45, klayout 0.30.8, xschem 3.4.7, klayout.db (python) 0.30.12
 - Kit: sky130A at /opt/pdk/sky130A (Magic tech 1.0.493, sky130_fd_pr afc63d29f811b65b9888b2133fd3348eefc92046)
 
@@ -32,7 +32,7 @@ Parameters: kind = nfet, w = 2.3, l = 20.0, nf = 1, n = 4 (lengths in um); asked
 
 Conditions: supply 3.3 V, iref 250 nA, vout 1.65 V, compliance_drop 0.02, sweep_step 10 mV; run: full.
 
-**ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding). Verdict: **met**
+**ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ Conditions: supply 3.3 V, iref 250 nA, vout 1.65 V, compliance_drop 0.02, sweep_
 
 Worst case: pre 0.3588, post 0.3568 %.
 
-**ratio_error_corners** - systematic ratio error over corners and temperature. Limit |x| <= 5 % (binding). Verdict: **met**
+**ratio_error_corners** - systematic ratio error over corners and temperature. Limit |x| <= 5 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ Worst case: pre 0.3588, post 0.3568 %.
 
 Worst case: pre 0.4413, post 0.4396 %.
 
-**mismatch_sigma** - mismatch sigma of the ratio, 40 fixed-seed runs. Limit <= 2 % (binding). Verdict: **met**
+**mismatch_sigma** - mismatch sigma of the ratio, 40 fixed-seed runs. Limit <= 2 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -70,7 +70,7 @@ Worst case: pre 0.4413, post 0.4396 %.
 
 Worst case: pre 1.143, post 1.127 %.
 
-**compliance** - compliance (output 2 % under its saturation line), distance from the rail. Limit <= 0.5 V (binding). Verdict: **met**
+**compliance** - compliance (output 2 % under its saturation line), distance from the rail. Limit <= 0.5 V (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
 
 | corner | temp (C) | pre (V) | post (V) | RC style |
 |---|---|---|---|---|
@@ -161,7 +161,7 @@ Parameters: kind = pfet, w = 6.0, l = 20.0, nf = 1, n = 4 (lengths in um); asked
 
 Conditions: supply 3.3 V, iref 250 nA, vout 1.65 V, compliance_drop 0.02, sweep_step 10 mV; run: full.
 
-**ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding). Verdict: **met**
+**ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -169,7 +169,7 @@ Conditions: supply 3.3 V, iref 250 nA, vout 1.65 V, compliance_drop 0.02, sweep_
 
 Worst case: pre 0.952, post 0.9504 %.
 
-**ratio_error_corners** - systematic ratio error over corners and temperature. Limit |x| <= 5 % (binding). Verdict: **met**
+**ratio_error_corners** - systematic ratio error over corners and temperature. Limit |x| <= 5 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -191,7 +191,7 @@ Worst case: pre 0.952, post 0.9504 %.
 
 Worst case: pre 1.196, post 1.195 %.
 
-**mismatch_sigma** - mismatch sigma of the ratio, 40 fixed-seed runs. Limit <= 2 % (binding). Verdict: **met**
+**mismatch_sigma** - mismatch sigma of the ratio, 40 fixed-seed runs. Limit <= 2 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -199,7 +199,7 @@ Worst case: pre 1.196, post 1.195 %.
 
 Worst case: pre 1.188, post 1.234 %.
 
-**compliance** - compliance (output 2 % under its saturation line), distance from the rail. Limit <= 0.5 V (binding). Verdict: **met**
+**compliance** - compliance (output 2 % under its saturation line), distance from the rail. Limit <= 0.5 V (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
 
 | corner | temp (C) | pre (V) | post (V) | RC style |
 |---|---|---|---|---|
