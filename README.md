@@ -32,7 +32,7 @@ Measured on this machine (Magic 8.3.629, ngspice 45, KLayout 0.30.8):
 | command | 2 cores (`taskset -c 0,1`) | 8 cores |
 |---|---|---|
 | `make` (2 mirrors, 5 corners x 3 temperatures, pre + post, 40-run Monte Carlo) | 6.6 min | 2.6 min |
-| `make test` (377 tests; the short run and a designer's run inside) | 5.4 min | 3.5 min |
+| `make test` (379 tests; the short run and a designer's run inside) | 5.4 min | 3.5 min |
 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (venv included) | 5.8 min | 3.8 min |
 | a designer's mirror, `--mode short` (the example below) | 1.3 min | 0.9 min |
 
