@@ -7,6 +7,9 @@ results and bench folders, and `make test` prints its not-yet-met list afterward
 from __future__ import annotations
 
 
+import os
+from pathlib import Path
+
 import pytest
 
 from avidcells.flow import ROOT, default_jobs, run_variants
@@ -15,7 +18,8 @@ from avidcells.kit import Kit, load_kit
 from avidcells.spec import SPEC_DIR, Spec, load_spec
 from avidcells.variants import default_variants
 
-SHORT_BUILD = ROOT / "build" / "short"
+# AVID_SHORT_BUILD: another folder, so two people testing at once do not share one
+SHORT_BUILD = Path(os.environ.get("AVID_SHORT_BUILD", ROOT / "build" / "short")).resolve()
 
 
 @pytest.fixture(scope="session")

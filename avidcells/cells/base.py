@@ -157,6 +157,15 @@ class Cell:
     def symbol(self, p: Any) -> str:
         raise NotImplementedError
 
+    def rails(self, p: Any) -> tuple[str, ...]:
+        """The supply pins of the cell: the extraction keeps resistance off these nets
+        (their drop at the currents the benches run is far below any limit)."""
+        return ()
+
+    def sweep_space(self, kit: Kit) -> "SweepSpace":
+        """The parameter sets a sweep draws from (see sweep.py)."""
+        raise NotImplementedError
+
     # --- checks and benches -------------------------------------------------------
     def geometry(self, kit: Kit, gds: Path, p: Any) -> Check:
         raise NotImplementedError

@@ -359,6 +359,9 @@ class Mirror(Cell):
     def symbol(self, p: MirrorParams) -> str:
         return mirror_symbol(p)
 
+    def rails(self, p: MirrorParams) -> tuple[str, ...]:
+        return (p.rail,)
+
     def geometry(self, kit: Kit, gds: Path, p: MirrorParams) -> Check:
         rep = check_mirror_geometry(kit, gds, p.name, p.kind, p.n)
         # Marks from the layout read, so the picture shows what was drawn, not what was meant.
