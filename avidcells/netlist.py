@@ -53,3 +53,98 @@ def subckt_pins(netlist: Path, cell: str) -> list[str]:
         return pins
     known = ", ".join(found) if found else "none"
     raise ParameterError(f"{netlist} holds no '.subckt {cell}' (subcircuits found: {known})")
+
+
+# SPICE scale suffixes; "meg" must be tried before "m".
+_SUFFIX = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6), ("n", 1e-9),
+           ("p", 1e-12), ("f", 1e-15), ("a", 1e-18))
+_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?", re.I)
+
+
+def spice_value(text: str) -> float:
+    """A SPICE number with its scale suffix ('14.0002f', '0.1843p', '1k', '0') in SI units."""
+    m = _NUMBER.match(text)
+    if not m:
+        raise ParameterError(f"{text!r} is not a SPICE number")
+    rest = text[m.end():].lower()
+    for suffix, scale in _SUFFIX:
+        if rest.startswith(suffix):
+            return float(m.group(0)) * scale
+    return float(m.group(0))
+
+
+def subckt_bodies(netlist: Path) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """Every `.subckt` of `netlist`: lower-cased name -> (pins, element lines split into words).
+
+    Inline comments are dropped; parameters on the .subckt line are not pins.
+    """
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise ParameterError(f"netlist {netlist} does not exist")
+    out: dict[str, tuple[list[str], list[list[str]]]] = {}
+    current: list[list[str]] | None = None
+    for line in _logical_lines(netlist.read_text(errors="replace")):
+        words = re.split(r";|\s\$\s", line, maxsplit=1)[0].split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) >= 2:
+            pins = []
+            for w in words[2:]:
+                if w.lower() == "params:" or "=" in w:
+                    break
+                pins.append(w)
+            current = []
+            out[words[1].lower()] = (pins, current)
+        elif head == ".ends":
+            current = None
+        elif current is not None and not head.startswith("."):
+            current.append(words)
+    return out
+
+
+def instance_parts(words: list[str]) -> tuple[list[str], str, dict[str, str]]:
+    """An X line's nodes, the subcircuit or model it instantiates, and its name=value parameters."""
+    positional = [w for w in words[1:] if "=" not in w]
+    params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+    if not positional:
+        raise ParameterError(f"instance {words[0]} names no subcircuit")
+    return positional[:-1], positional[-1], {k.lower(): v for k, v in params.items()}
+
+
+def flat_instances(netlist: Path, cell: str) -> tuple[list[str], list[tuple[str, list[str], str, dict[str, str]]]]:
+    """The pins of `cell` and every leaf instance inside it, hierarchy expanded.
+
+    A leaf is an X line whose subcircuit the file does not define (a kit device).
+    Each leaf is (hierarchical name, nodes, model, parameters); a node of a subcircuit
+    that is not one of its pins is named <instance path>/<node>, so internal nets of
+    different instances stay apart.
+    """
+    bodies = subckt_bodies(netlist)
+    if cell.lower() not in bodies:
+        known = ", ".join(sorted(bodies)) or "none"
+        raise ParameterError(f"{netlist} holds no '.subckt {cell}' (subcircuits found: {known})")
+    pins = bodies[cell.lower()][0]
+    leaves: list[tuple[str, list[str], str, dict[str, str]]] = []
+
+    def expand(name: str, prefix: str, mapping: dict[str, str], depth: int) -> None:
+        if depth > 50:
+            raise ParameterError(f"{netlist}: subcircuit {name} nests deeper than 50 levels")
+        sub_pins, body = bodies[name.lower()]
+        for words in body:
+            if words[0][0].upper() != "X":
+                continue
+            nodes, model, params = instance_parts(words)
+            nodes = [mapping.get(n, prefix + n) for n in nodes]
+            path = prefix + words[0]
+            if model.lower() in bodies:
+                inner_pins = bodies[model.lower()][0]
+                if len(inner_pins) != len(nodes):
+                    raise ParameterError(f"{netlist}: {path} gives {len(nodes)} nodes to {model} "
+                                         f"with {len(inner_pins)} pins")
+                expand(model, path + "/", dict(zip(inner_pins, nodes)), depth + 1)
+            else:
+                leaves.append((path, nodes, model, params))
+
+    expand(cell, "", {p: p for p in pins}, 0)
+    return pins, leaves
