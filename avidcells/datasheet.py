@@ -3,16 +3,20 @@
 The page states its provenance (date, commit, tool versions, kit), then for each variant
 its parameters, hand analysis, layout picture and sign-off, and each spec row per corner
 and temperature, pre- and post-layout (with the extraction style of the post-layout
-figure), beside its limit, the brief's figure where there is one, and its verdict.
+figure), beside its limit, the brief's figure or the issue that set it, and its verdict;
+then the worst case: the value nearest to the limit, or for a row without one the side
+the row names as worse, or the range where both ends matter.  read_page reads all of
+it back, so a test can hold every printed figure against the results.
 """
 
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from .provenance import provenance_lines
 from .signoff import SIGNOFF_KEYS
-from .spec import Figure, Spec, evaluate
+from .spec import Figure, Row, Spec, ViewVerdict, evaluate
 
 SIGNOFF_TITLES = {"drc_klayout": "KLayout DRC (sky130A_mr.drc: feol, beol, offgrid)",
                   "drc_magic": "Magic DRC (drc(full))",
@@ -78,10 +82,10 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
     for v in evaluate(spec, variant, figures, has_layout):
         r = v.row
         brief = f"; brief: {r.brief}" if r.brief else (f"; origin: {r.origin}" if r.origin else "")
-        if r.min is None and r.max is None:
-            lines.append(f"**{r.id}** - {r.title}. No limit ({r.kind}{brief}): **{v.status}**")
-        else:
-            lines.append(f"**{r.id}** - {r.title}. Limit {r.limit_text()} ({r.kind}{brief}). Verdict: **{v.status}**")
+        if r.revision:
+            brief += f"; revised from {r.set_limit or r.brief_value}: {r.revision}"
+        limit = f"Limit {r.limit_text()}" if r.has_limit else "No limit"
+        lines.append(f"**{r.id}** - {r.title}. {limit} ({r.kind}{brief}). Verdict: **{v.status}**")
         extra = {k: x for k, x in r.conditions.items() if k not in ("corners", "temps")}
         if extra:
             lines[-1] += " Conditions: " + ", ".join(f"{k} {x}" for k, x in extra.items()) + "."
@@ -97,9 +101,23 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
         order = {c: i for i, c in enumerate(spec.conditions.get("corners", []))}
         for (corner, temp), vals in sorted(pts.items(), key=lambda kv: (order.get(kv[0][0], len(order)), kv[0][1])):
             lines.append(f"| {corner} | {temp:g} | {_fmt(vals.get('pre'))} | {_fmt(vals.get('post'))} | {rc.get(corner, '')} |")
-        worst = ", ".join(f"{x.view} {_fmt(x.worst)}" for x in v.views if x.measured)
-        lines += ["", f"Worst case: {worst} {r.unit}.", ""]
+        lines += ["", worst_line(v.row, [x for x in v.views if x.measured]), ""]
     return lines
+
+
+WORST_NOTES = {"low": "the lowest: lower is worse", "high": "the highest: higher is worse"}
+RANGE_NOTE = "both ends matter"
+
+
+def worst_line(r: Row, views: list[ViewVerdict]) -> str:
+    """'Worst case: pre 0.36, post 0.35 %.'; a row without a limit names its worse side,
+    or shows its range when both ends matter."""
+    if not r.has_limit and r.worse not in WORST_NOTES:
+        vals = ", ".join(f"{x.view} {_fmt(x.low)} .. {_fmt(x.high)}" for x in views)
+        return f"Range ({RANGE_NOTE}): {vals} {r.unit}."
+    note = WORST_NOTES.get(r.worse) if not r.has_limit else ("largest magnitude" if r.use_abs else None)
+    vals = ", ".join(f"{x.view} {_fmt(x.worst)}" for x in views)
+    return f"Worst case{f' ({note})' if note else ''}: {vals} {r.unit}."
 
 
 def write_datasheet(spec: Spec, results: dict[str, dict], path: Path, only_given: bool = False) -> Path:
@@ -146,4 +164,55 @@ def read_tables(text: str) -> dict[str, dict[str, dict[tuple[str, float], dict[s
                 continue
             vals = {view: float(v) for view, v in (("pre", cells[2]), ("post", cells[3])) if v != "-"}
             out[variant][row][key] = vals
+    return out
+
+
+HEADER = re.compile(r"^\*\*(?P<id>[^*]+)\*\* - (?P<title>.*?)\. (?:Limit (?P<limit>.+?)|No limit) "
+                    r"\((?P<kind>binding|stretch|report)(?P<source>.*?)\)\. Verdict: \*\*(?P<verdict>[^*]+)\*\*")
+WORST = re.compile(r"^(?P<what>Worst case|Range)(?: \((?P<note>[^)]*)\))?: (?P<values>.*) (?P<unit>\S+)\.$")
+
+
+def read_page(text: str) -> dict[str, dict[str, dict]]:
+    """Everything a page prints of each row, read back: variant -> row id -> {title,
+    limit (text or None), kind, source, verdict, points (as read_tables), worst
+    {view: value} or range {view: (low, high)}, note, unit}.  A row line, a table line
+    or a worst-case line it cannot read raises ValueError naming the line."""
+    out: dict = {}
+    variant = row = None
+    for n, line in enumerate(text.splitlines(), 1):
+        if line.startswith("## "):
+            variant, row = line[3:].strip(), None
+            out[variant] = {}
+        elif line.startswith("**") and variant is not None:
+            m = HEADER.match(line)
+            if not m:
+                raise ValueError(f"line {n}: cannot read the row line {line!r}")
+            row = {"title": m["title"], "limit": m["limit"], "kind": m["kind"], "source": m["source"],
+                   "verdict": m["verdict"], "points": {}, "worst": None, "range": None, "note": None, "unit": None}
+            out[variant][m["id"]] = row
+        elif line.startswith("| ") and row is not None:
+            cells = [c.strip() for c in line.strip("|").split("|")]
+            if cells[0] == "corner" or cells[0].startswith("---"):
+                continue
+            try:
+                key = (cells[0], float(cells[1]))
+                row["points"][key] = {view: float(v) for view, v in (("pre", cells[2]), ("post", cells[3]))
+                                      if v != "-"}
+            except (ValueError, IndexError):
+                raise ValueError(f"line {n}: cannot read the table line {line!r}") from None
+        elif (line.startswith("Worst case") or line.startswith("Range")) and row is not None:
+            m = WORST.match(line)
+            if not m:
+                raise ValueError(f"line {n}: cannot read the worst-case line {line!r}")
+            row["note"], row["unit"] = m["note"], m["unit"]
+            vals = {}
+            for part in m["values"].split(", "):
+                view, _, val = part.partition(" ")
+                try:
+                    lo, dots, hi = val.partition(" .. ")
+                    vals[view] = (float(lo), float(hi)) if dots else float(val)
+                except ValueError:
+                    raise ValueError(f"line {n}: cannot read {part!r} in {line!r}") from None
+            row["range" if m["what"] == "Range" else "worst"] = vals
+            row = None
     return out

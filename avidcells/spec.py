@@ -4,8 +4,14 @@ One table per cell in spec/<cell>.yaml.  Each row names a figure the benches mea
 its unit, min and/or max, whether it is binding or stretch (or a reported figure with
 no limit), the conditions it is measured under, and where its limit comes from: the
 brief's figure, or for a limit the brief does not give, the issue that set it
-(`origin`); a limit with neither is refused.  A limit that differs from the brief's figure carries its revision: the
-reason, and a change of at most a factor of 2 (6 dB, 10 degrees).
+(`origin`); a limit with neither is refused.  A row without a limit says which side
+of it is worse (`worse: low | high | both`), so its worst case is not its best.
+
+The project's tables are held against one register, spec/origins.yaml: for every limit,
+who set it (the brief, or the issue) and the figure, unit, sense, kind and conditions
+as it was set.  A limit moved in a table alone fails to load; a limit that differs from its origin
+carries its revision in the row: the reason, and a change of at most a factor of 2
+(6 dB, 10 degrees).
 
 Figures arrive in SI units (fractions, V, A, ohm, ...) and are shown in the row's unit.
 A binding row is met only when it is measured and passes in every view (pre-layout,
@@ -16,6 +22,7 @@ list, which CI prints.
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -36,6 +43,9 @@ MAX_REVISION_FACTOR = 2.0
 VIEWS = ("pre", "post")
 
 SPEC_DIR = Path(__file__).resolve().parent.parent / "spec"
+# Not a table: the register every table's limits are held against.
+ORIGINS = SPEC_DIR / "origins.yaml"
+WORSE = ("low", "high", "both")
 
 
 @dataclass(frozen=True)
@@ -55,6 +65,12 @@ class Row:
     revision: str | None
     origin: str | None               # where a limit the brief does not give comes from
     views: tuple[str, ...]
+    worse: str | None = None         # a row without a limit: "low", "high" or "both" (a range)
+    set_limit: str | None = None     # the limit as its origin set it, when the register has it
+
+    @property
+    def has_limit(self) -> bool:
+        return self.min is not None or self.max is not None
 
     def passes(self, value: float) -> bool:
         """The gate itself: inclusive at both limits."""
@@ -70,27 +86,34 @@ class Row:
     def to_unit(self, si: float) -> float:
         return si * UNITS[self.unit]
 
-    def worst(self, values: list[float]) -> float:
+    def worst(self, values: list[float]) -> float | None:
         """The value nearest to failing: the largest for a max, the smallest for a min,
-        and for a window the one with the least margin."""
+        and for a window the one with the least margin.  Without a limit, the side the
+        row names as worse; None when both ends matter (the row shows a range)."""
         vals = [abs(v) if self.use_abs else v for v in values]
         if self.max is not None and self.min is None:
             return max(vals)
         if self.min is not None and self.max is None:
             return min(vals)
         if self.min is None and self.max is None:
-            return max(vals, key=abs)
+            if self.worse == "both":
+                return None
+            return max(vals) if self.worse == "high" else min(vals)
         return min(vals, key=lambda v: min(v - self.min, self.max - v))
 
     def limit_text(self) -> str:
-        a = "|x| " if self.use_abs else ""
-        if self.min is not None and self.max is not None:
-            return f"{self.min:g} .. {self.max:g} {self.unit}"
-        if self.max is not None:
-            return f"{a}<= {self.max:g} {self.unit}"
-        if self.min is not None:
-            return f"{a}>= {self.min:g} {self.unit}"
-        return "(no limit)"
+        return limit_text(self.min, self.max, self.unit, self.use_abs)
+
+
+def limit_text(lo: float | None, hi: float | None, unit: str, use_abs: bool = False) -> str:
+    a = "|x| " if use_abs else ""
+    if lo is not None and hi is not None:
+        return f"{lo:g} .. {hi:g} {unit}"
+    if hi is not None:
+        return f"{a}<= {hi:g} {unit}"
+    if lo is not None:
+        return f"{a}>= {lo:g} {unit}"
+    return "(no limit)"
 
 
 @dataclass(frozen=True)
@@ -205,6 +228,18 @@ class YamlReader:
         return v
 
 
+def _beyond(got: float, want: float, unit: str) -> str | None:
+    """Why a revision from `want` to `got` goes too far, or None."""
+    if unit in LOG_UNITS:
+        if abs(got - want) > LOG_UNITS[unit] + 1e-12:
+            return f"more than {LOG_UNITS[unit]:g} {unit}"
+        return None
+    ratio = got / want if want else math.inf
+    if not 1 / MAX_REVISION_FACTOR - 1e-12 <= ratio <= MAX_REVISION_FACTOR + 1e-12:
+        return f"more than a factor of {MAX_REVISION_FACTOR:g}"
+    return None
+
+
 def _check_revision(r: Row, fail) -> None:
     if r.brief_value is None:
         return
@@ -215,13 +250,121 @@ def _check_revision(r: Row, fail) -> None:
         return
     if not r.revision:
         raise fail(f"limit {limit:g} differs from the brief's {r.brief_value:g} without a written revision")
-    if r.unit in LOG_UNITS:
-        if abs(limit - r.brief_value) > LOG_UNITS[r.unit] + 1e-12:
-            raise fail(f"revision moves the limit by more than {LOG_UNITS[r.unit]} {r.unit}")
-    else:
-        ratio = limit / r.brief_value if r.brief_value else math.inf
-        if not 1 / MAX_REVISION_FACTOR - 1e-12 <= ratio <= MAX_REVISION_FACTOR + 1e-12:
-            raise fail(f"revision moves the limit by more than a factor of {MAX_REVISION_FACTOR:g}")
+    beyond = _beyond(limit, r.brief_value, r.unit)
+    if beyond:
+        raise fail(f"revision moves the limit by {beyond}")
+
+
+# --- the register of origins --------------------------------------------------------
+
+SET_BY = re.compile(r"brief|issue \d+")
+
+
+@dataclass(frozen=True)
+class Origin:
+    """One limit as its origin set it: the register's entry `<cell>.<row id>`."""
+
+    key: str
+    set_by: str                 # "brief" or "issue N"
+    figure: str
+    unit: str
+    min: float | None
+    max: float | None
+    use_abs: bool
+    conditions: dict            # the corners, temperatures and settings it holds over
+    kind: str
+    register: Path
+
+    def limit_text(self) -> str:
+        return limit_text(self.min, self.max, self.unit, self.use_abs)
+
+
+def load_origins(path: Path = ORIGINS) -> dict[str, Origin]:
+    """The register: `<cell>.<row id>` -> the limit as the brief or an issue set it."""
+    rd = YamlReader(path)
+    data = rd.load()
+    out = {}
+    for key, raw in rd.mapping(rd.need(data, "limits", ""), "limits").items():
+        where = f"limits.{key}"
+        if not isinstance(key, str) or not re.fullmatch(r"\w+\.\w+", key):
+            raise rd.fail(where, "must be named <cell>.<row id>")
+        rd.mapping(raw, where)
+        keys = ("set_by", "figure", "unit", "min", "max", "abs", "conditions", "kind")
+        unknown = [k for k in raw if k not in keys]
+        if unknown:
+            raise rd.fail(f"{where}.{unknown[0]}", f"unknown key (an entry has {', '.join(keys)})")
+        set_by = rd.word(rd.need(raw, "set_by", where), f"{where}.set_by")
+        if not SET_BY.fullmatch(set_by):
+            raise rd.fail(f"{where}.set_by", f"must be 'brief' or 'issue N', got {set_by!r}")
+        unit = rd.word(rd.need(raw, "unit", where), f"{where}.unit")
+        if unit not in UNITS:
+            raise rd.fail(f"{where}.unit", f"unknown unit {unit!r}")
+        lo, hi = rd.number(raw.get("min"), f"{where}.min"), rd.number(raw.get("max"), f"{where}.max")
+        if lo is None and hi is None:
+            raise rd.fail(where, "an entry needs the min or the max its origin set")
+        kind = raw.get("kind")
+        if kind not in KINDS:
+            raise rd.fail(f"{where}.kind", f"must be one of {', '.join(KINDS)}, got {kind!r}")
+        use_abs = raw.get("abs", False)
+        if not isinstance(use_abs, bool):
+            raise rd.fail(f"{where}.abs", f"must be true or false, got {use_abs!r}")
+        cond = rd.mapping(rd.need(raw, "conditions", where), f"{where}.conditions")
+        if "temps" in cond:
+            _temp_list(rd, cond["temps"], f"{where}.conditions.temps")
+        out[key] = Origin(key, set_by, rd.word(rd.need(raw, "figure", where), f"{where}.figure"), unit, lo, hi,
+                          use_abs, cond, kind, Path(path))
+    return out
+
+
+def _same_conditions(a: dict, b: dict) -> bool:
+    """Equal condition sets: corners and temperatures in any order, the rest by value."""
+    def norm(k, v):
+        if k == "corners" and isinstance(v, list):
+            return sorted(map(str, v))
+        if k == "temps" and isinstance(v, list):
+            return sorted(float(t) for t in v)
+        return v
+    return set(a) == set(b) and all(norm(k, a[k]) == norm(k, b[k]) for k in a)
+
+
+def _check_origin(r: Row, o: Origin, fail) -> None:
+    """The row against its register entry: the same figure, sense and set, and the same
+    limit unless a written revision moves it by at most a factor of 2 (6 dB, 10 deg)."""
+    reg = f"{shown(o.register)} {o.key}"
+    if o.set_by == "brief":
+        if not r.brief:
+            raise fail(f"the brief set this limit ({reg}): the row must quote it in `brief`")
+    elif not re.match(rf"{re.escape(o.set_by)}\b", r.origin or ""):
+        raise fail(f"origin {r.origin!r} does not name {o.set_by}, which set this limit ({reg})")
+    for what, got, want in (("figure", r.figure, o.figure), ("unit", r.unit, o.unit),
+                            ("kind", r.kind, o.kind), ("abs", r.use_abs, o.use_abs)):
+        if got != want:
+            raise fail(f"{what} {got} differs from {want}, as {o.set_by} set it ({reg})")
+    # a corner or a temperature dropped from the row's set loosens it as surely as its limit
+    if not _same_conditions(r.conditions, o.conditions):
+        raise fail(f"conditions {r.conditions} (set {r.where}) differ from {o.conditions}, "
+                   f"as {o.set_by} set them ({reg})")
+    u = r.unit
+    for side, got, want in (("min", r.min, o.min), ("max", r.max, o.max)):
+        if got is None and want is None:
+            continue
+        if want is None:
+            raise fail(f"{side} {got:g} {u}, but {o.set_by} set no {side} ({reg})")
+        if got is None:
+            raise fail(f"no {side}, but {o.set_by} set {side} {want:g} {u} ({reg})")
+        if math.isclose(got, want, rel_tol=1e-12, abs_tol=1e-12):
+            continue
+        if not r.revision:
+            raise fail(f"{side} {got:g} {u} differs from the {want:g} {u} that {o.set_by} set ({reg}) "
+                       f"without a written revision")
+        beyond = _beyond(got, want, u)
+        if beyond:
+            raise fail(f"revision moves the {side} from the {want:g} {u} that {o.set_by} set ({reg}) "
+                       f"to {got:g} {u}: {beyond}")
+    if r.brief_value is not None:
+        want = o.max if r.max is not None else o.min
+        if o.set_by != "brief" or want is None or not math.isclose(r.brief_value, want, rel_tol=1e-12, abs_tol=1e-12):
+            raise fail(f"brief_value {r.brief_value:g} {u} is not the brief's figure in {reg}")
 
 
 def _corner_list(rd: YamlReader, v, key: str, corners: tuple[str, ...] | None, kit_name: str) -> list[str]:
@@ -284,12 +427,16 @@ def check_conditions(rd: YamlReader, cond: dict, kit=None) -> None:
             _temp_list(rd, st["temps"], f"{key}.temps")
 
 
-def load_spec(path: Path, kit=None) -> Spec:
+def load_spec(path: Path, kit=None, origins: Path = ORIGINS) -> Spec:
     """The table in `path`, every key checked; with `kit`, its corners and extraction
-    styles too.  Raises ParameterError naming the file, the key and what is wrong."""
+    styles too; each limit of a cell the register `origins` knows held against it.
+    Raises ParameterError naming the file, the key and what is wrong."""
     rd = YamlReader(path)
     data = rd.load()
     cell = rd.word(rd.need(data, "cell", ""), "cell")
+    # Held against every table of the cell, wherever it lies: a copy elsewhere with a
+    # looser limit is still the cell's table.
+    register = {k.split(".", 1)[1]: o for k, o in load_origins(origins).items() if k.split(".", 1)[0] == cell}
     conditions = rd.mapping(rd.need(data, "conditions", ""), "conditions")
     check_conditions(rd, conditions, kit)
     sets = conditions["sets"]
@@ -321,18 +468,39 @@ def load_spec(path: Path, kit=None) -> Spec:
         for v in rd.seq(views, f"{where}.views"):
             if v not in VIEWS:
                 raise rd.fail(f"{where}.views", f"unknown view {v!r} (known: {', '.join(VIEWS)})")
+        worse = raw.get("worse")
+        if (lo is not None or hi is not None) and worse is not None:
+            raise rd.fail(f"{where}.worse", "a row with a limit is worse towards its limit; "
+                                            "worse is for a row without one")
+        if lo is None and hi is None and worse not in WORSE:
+            raise rd.fail(f"{where}.worse", "a row without a limit must say which side is worse: "
+                                            f"low, high or both (a range), got {worse!r}")
+        revision = raw.get("revision")
+        if revision is not None:
+            rd.word(revision, f"{where}.revision")
         row = Row(
             id=rid, title=str(raw.get("title", rid)),
             figure=rd.word(rd.need(raw, "figure", where), f"{where}.figure"),
             unit=unit, kind=kind, min=lo, max=hi, use_abs=bool(raw.get("abs", False)), where=set_name,
             conditions=sets[set_name], brief=raw.get("brief"),
             brief_value=rd.number(raw.get("brief_value"), f"{where}.brief_value"),
-            revision=raw.get("revision"), views=tuple(views), origin=raw.get("origin"),
+            revision=revision, views=tuple(views), origin=raw.get("origin"), worse=worse,
         )
         if (lo is not None or hi is not None) and not (row.brief or row.origin):
             raise rd.fail(where, "a limit needs its origin: the brief's figure (brief) or where it was set (origin)")
+        if rid in register:
+            o = register[rid]
+            _check_origin(row, o, lambda what, w=where: rd.fail(w, what))
+            row = replace(row, set_limit=f"{o.limit_text()} ({o.set_by})")
+        elif register and row.has_limit:
+            raise rd.fail(where, f"limit {row.limit_text()} is not in the register {shown(Path(origins))}: "
+                                 f"record there who set it, as {cell}.{rid}")
         _check_revision(row, lambda what, w=where: rd.fail(w, what))
         rows.append(row)
+    for rid, o in register.items():
+        if rid not in seen:
+            raise rd.fail("rows", f"no row {rid}: {o.set_by} set its limit {o.limit_text()} "
+                                  f"({shown(o.register)} {o.key})")
     variants = data.get("variants") or {}
     rd.mapping(variants, "variants")
     for name, v in variants.items():
@@ -343,7 +511,7 @@ def load_spec(path: Path, kit=None) -> Spec:
 
 
 def load_all(spec_dir: Path = SPEC_DIR, kit=None) -> list[Spec]:
-    return [load_spec(p, kit) for p in sorted(Path(spec_dir).glob("*.yaml"))]
+    return [load_spec(p, kit) for p in sorted(Path(spec_dir).glob("*.yaml")) if p.name != ORIGINS.name]
 
 
 # --- figures and verdicts -----------------------------------------------------------
@@ -387,9 +555,17 @@ def selects(cond: dict, f: Figure) -> bool:
 class ViewVerdict:
     view: str
     measured: bool
-    worst: float | None        # in the row's unit
+    worst: float | None        # in the row's unit; None for a row where both ends matter
     passed: bool
     points: tuple[tuple[str, float, float], ...] = ()   # (corner, temp, value in unit)
+    low: float | None = None   # the extremes, magnitudes for an |x| row
+    high: float | None = None
+
+    def text(self) -> str:
+        """'pre 0.9857', or 'pre 1.003 .. 1.004' where both ends matter."""
+        if self.worst is None:
+            return f"{self.view} {self.low:#.4g} .. {self.high:#.4g}"
+        return f"{self.view} {self.worst:#.4g}"
 
 
 @dataclass(frozen=True)
@@ -408,12 +584,13 @@ class RowVerdict:
 
     def shown(self) -> str:
         """The worst value of each measured view, in the row's unit: 'pre 1.000, post 0.9857 %'."""
-        vals = [f"{x.view} {x.worst:#.4g}" for x in self.views if x.measured]
+        vals = [x.text() for x in self.views if x.measured]
         return (", ".join(vals) + f" {self.row.unit}") if vals else "not measured"
 
     @property
     def status(self) -> str:
-        if self.row.kind == "report":
+        # a row without a limit can be neither met nor missed
+        if self.row.kind == "report" or not self.row.has_limit:
             return "reported" if self.measured else "not measured"
         if not self.measured:
             return "not measured"
@@ -430,8 +607,9 @@ def evaluate_row(row: Row, variant: str, figures: list[Figure], views: tuple[str
         vals = [row.to_unit(f.value) for f in pts]
         worst = row.worst(vals)
         passed = (row.min is None and row.max is None) or all(row.passes(v) for v in vals)
+        held = [abs(v) if row.use_abs else v for v in vals]
         out.append(ViewVerdict(view, True, worst, passed,
-                               tuple((f.corner, f.temp, v) for f, v in zip(pts, vals))))
+                               tuple((f.corner, f.temp, v) for f, v in zip(pts, vals)), min(held), max(held)))
     return RowVerdict(row, variant, tuple(out))
 
 

@@ -1,5 +1,7 @@
 # Primitive `mirror`: ratioed 1:N current mirror, NMOS and PMOS.
 # Figures arrive from the benches in SI units; limits are in each row's unit.
+# Each limit is held against its entry in spec/origins.yaml: moving one needs a written
+# revision here (at most a factor of 2), or the origin's own change there.
 # The brief sets no figure for the primitives: these rows are the library's own
 # (issue 2), sized for by avidcells/hand/mirror.py.
 cell: mirror
@@ -68,7 +70,7 @@ rows:
     where: corners
     origin: "issue 2: the library's own limit; the brief gives no figure for primitives"
   - id: mismatch_sigma
-    title: mismatch sigma of the ratio, 40 fixed-seed runs
+    title: "mismatch sigma of the ratio: sample standard deviation (divisor runs - 1) of Iout/Iref over 40 fixed-seed runs, divided by N"
     figure: mc_ratio_sigma
     max: 2.0
     unit: "%"
@@ -89,9 +91,11 @@ rows:
     unit: uA
     kind: report
     where: corners
+    worse: both        # too much and too little are both wrong: the datasheet shows the range
   - id: rout
     title: output resistance at 1.65 V
     figure: rout_ac
     unit: Mohm
     kind: report
     where: corners
+    worse: low         # a lower output resistance is a worse current source

@@ -1,7 +1,8 @@
 # Block `ota_sym`: symmetric OTA with gate-gate common-mode compensation, 3.3 V,
 # inputs in strong inversion, and its uncompensated twin from the same primitives.
 # The brief's table, every row as the brief gives it; the hand-analysis milestone
-# may revise a limit once (factor 2, 6 dB, 10 degrees), with its reason written here.
+# may revise a limit once (factor 2, 6 dB, 10 degrees), with its reason written here;
+# each limit is held against the brief's figure in spec/origins.yaml.
 # Not yet designed: every row is unmeasured.
 cell: ota_sym
 source: the brief's OTA table
@@ -100,6 +101,7 @@ rows:
     unit: uVrms
     kind: stretch
     where: typical
+    worse: high        # more noise is worse
     brief: "stretch, measured"
   - id: thd
     title: THD of a buffered sine, by FFT
@@ -107,6 +109,7 @@ rows:
     unit: "%"
     kind: stretch
     where: typical
+    worse: high        # more distortion is worse
     brief: "stretch, measured"
   - id: linear_output_range
     title: linear output range
@@ -114,6 +117,7 @@ rows:
     unit: V
     kind: stretch
     where: typical
+    worse: low        # a narrower range is worse
     brief: "stretch, measured"
   - id: area
     title: layout area

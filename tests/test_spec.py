@@ -1,5 +1,7 @@
 """Specification tables and their gates: each limit, each side, just past it fails and
-at it passes; revisions are bounded; one not-yet-met list; stretch rows gate nothing."""
+at it passes; revisions are bounded; each limit is held against where it was set
+(spec/origins.yaml), so one loosened in a table alone fails to load; one not-yet-met
+list; stretch rows gate nothing."""
 
 from __future__ import annotations
 
@@ -12,8 +14,8 @@ import yaml
 from avidcells.errors import ParameterError
 
 from avidcells.release import released
-from avidcells.spec import (SPEC_DIR, Figure, evaluate_row, format_not_met, load_all, load_spec,
-                            not_yet_met)
+from avidcells.spec import (ORIGINS, SPEC_DIR, Figure, evaluate_row, format_not_met, load_all, load_origins,
+                            load_spec, not_yet_met)
 
 EPS = 1e-6
 
@@ -197,3 +199,152 @@ def test_release_gate(tmp_path):
     assert not released(f)
     f.write_text("released: true\n")
     assert released(f)
+
+
+# ------------------------------------------------------------ limits held against their origins
+
+def test_the_register_holds_the_mirror_limits_as_issue_2_set_them():
+    """Issue 2: ratio error 2 % typical and 5 % over corners and temperature, mismatch
+    sigma 2 %, compliance 0.5 V."""
+    reg = load_origins()
+    mirror = {k: (o.set_by, o.figure, o.min, o.max, o.unit, o.use_abs, o.kind)
+              for k, o in reg.items() if k.startswith("mirror.")}
+    assert mirror == {
+        "mirror.ratio_error_typ": ("issue 2", "ratio_error", None, 2.0, "%", True, "binding"),
+        "mirror.ratio_error_corners": ("issue 2", "ratio_error", None, 5.0, "%", True, "binding"),
+        "mirror.mismatch_sigma": ("issue 2", "mc_ratio_sigma", None, 2.0, "%", False, "binding"),
+        "mirror.compliance": ("issue 2", "compliance", None, 0.5, "V", False, "binding"),
+    }
+    every = ["tt", "ss", "ff", "sf", "fs"]
+    assert reg["mirror.ratio_error_corners"].conditions == {"corners": every, "temps": [-40, 27, 100]}
+    assert reg["mirror.compliance"].conditions == {"corners": every, "temps": [-40, 27, 100]}
+    assert {o.set_by for k, o in reg.items() if k.startswith("ota_sym.")} == {"brief"}
+
+
+def test_every_limit_of_every_table_is_in_the_register():
+    reg = load_origins()
+    limited = {f"{s.cell}.{r.id}" for s in load_all() for r in s.rows if r.has_limit}
+    assert limited == set(reg)
+
+
+def _limited_rows():
+    for spec in load_all():
+        for row in spec.rows:
+            for side in ("min", "max"):
+                if getattr(row, side) is not None:
+                    yield spec, row, side
+
+
+def _table(spec, change) -> dict:
+    data = yaml.safe_load(spec.path.read_text())
+    change(data)
+    return data
+
+
+def _row_of(data: dict, rid: str) -> dict:
+    return next(r for r in data["rows"] if r["id"] == rid)
+
+
+def _load_line(tmp_path: Path, data: dict) -> str:
+    """The one-line error of loading `data` as a table in tmp_path."""
+    path = tmp_path / "table.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    with pytest.raises(ParameterError) as e:
+        load_spec(path)
+    msg = str(e.value)
+    assert "\n" not in msg and msg.startswith(f"{path}: "), msg
+    return msg
+
+
+@pytest.mark.parametrize("spec,row,side", list(_limited_rows()),
+                         ids=lambda x: x if isinstance(x, str) else getattr(x, "id", getattr(x, "cell", "")))
+def test_a_limit_loosened_by_5_percent_fails_to_load(tmp_path, spec, row, side):
+    """The planted fault: one limit loosened a little in a copy of the table.  It fails
+    with one line naming the file, the row and both values; with a written revision
+    (at most a factor of 2) it loads."""
+    old = getattr(row, side)
+    new = old * (1.05 if side == "max" else 0.95)
+    data = _table(spec, lambda d: _row_of(d, row.id).__setitem__(side, new))
+    msg = _load_line(tmp_path, data)
+    assert f"rows.{row.id}: {side} {new:g} {row.unit} differs from the {old:g} {row.unit}" in msg, msg
+    assert "without a written revision" in msg and "origins.yaml" in msg
+    _row_of(data, row.id)["revision"] = "a test: loosened by 5 % with its reason written"
+    path = tmp_path / "revised.yaml"
+    path.write_text(yaml.safe_dump(data, sort_keys=False))
+    assert getattr(load_spec(path).row(row.id), side) == new
+
+
+@pytest.mark.parametrize("what, change, says", [
+    ("tightened without a reason", lambda d: _row_of(d, "compliance").__setitem__("max", 0.45),
+     "rows.compliance: max 0.45 V differs from the 0.5 V that issue 2 set"),
+    ("revised past a factor of 2", lambda d: _row_of(d, "mismatch_sigma").update(max=4.1, revision="why not"),
+     "rows.mismatch_sigma: revision moves the max from the 2 % that issue 2 set"),
+    ("demoted to stretch", lambda d: _row_of(d, "compliance").__setitem__("kind", "stretch"),
+     "rows.compliance: kind stretch differs from binding"),
+    ("no longer held by magnitude", lambda d: _row_of(d, "ratio_error_typ").pop("abs"),
+     "rows.ratio_error_typ: abs False differs from True"),
+    ("held at typical only", lambda d: _row_of(d, "ratio_error_corners").__setitem__("where", "typical"),
+     "rows.ratio_error_corners: conditions"),
+    ("a corner dropped from the set", lambda d: d["conditions"]["sets"]["corners"]["corners"].remove("ss"),
+     "rows.ratio_error_corners: conditions"),
+    ("another figure", lambda d: _row_of(d, "mismatch_sigma").__setitem__("figure", "mc_ratio_mean"),
+     "rows.mismatch_sigma: figure mc_ratio_mean differs from mc_ratio_sigma"),
+    ("a min added", lambda d: _row_of(d, "compliance").__setitem__("min", 0.0),
+     "rows.compliance: min 0 V, but issue 2 set no min"),
+    ("another unit", lambda d: _row_of(d, "compliance").update(unit="mV", max=500),
+     "rows.compliance: unit mV differs from V"),
+    ("renamed", lambda d: _row_of(d, "compliance").__setitem__("id", "compliance_v"),
+     "rows.compliance_v: limit <= 0.5 V is not in the register"),
+    ("dropped", lambda d: d["rows"].remove(_row_of(d, "compliance")),
+     "rows: no row compliance: issue 2 set its limit <= 0.5 V"),
+    ("its origin another issue", lambda d: _row_of(d, "compliance").__setitem__("origin", "issue 9: faster"),
+     "rows.compliance: origin 'issue 9: faster' does not name issue 2"),
+])
+def test_other_single_edits_that_loosen_a_mirror_limit_fail(tmp_path, mirror_spec, what, change, says):
+    assert says in _load_line(tmp_path, _table(mirror_spec, change))
+
+
+def test_a_brief_figure_moved_with_its_limit_still_fails(tmp_path):
+    ota = load_spec(SPEC_DIR / "ota_sym.yaml")
+    msg = _load_line(tmp_path, _table(ota, lambda d: _row_of(d, "supply_current").update(max=3.15, brief_value=3.15)))
+    assert "rows.supply_current: max 3.15 uA differs from the 3 uA that brief set" in msg
+    msg = _load_line(tmp_path, _table(ota, lambda d: _row_of(d, "gm").__setitem__("min", 1.2)))
+    assert "rows.gm: min 1.2 uS differs from the 1.3 uS that brief set" in msg
+
+
+def test_a_row_without_a_limit_names_its_worse_side(tmp_path, mirror_spec):
+    assert mirror_spec.row("rout").worse == "low" and mirror_spec.row("iout").worse == "both"
+    msg = _load_line(tmp_path, _table(mirror_spec, lambda d: _row_of(d, "rout").pop("worse")))
+    assert "rows.rout.worse: a row without a limit must say which side is worse" in msg
+    msg = _load_line(tmp_path, _table(mirror_spec, lambda d: _row_of(d, "rout").__setitem__("worse", "up")))
+    assert "rows.rout.worse" in msg and "'up'" in msg
+    msg = _load_line(tmp_path, _table(mirror_spec, lambda d: _row_of(d, "compliance").__setitem__("worse", "low")))
+    assert "rows.compliance.worse: a row with a limit is worse towards its limit" in msg
+    rout = mirror_spec.row("rout")
+    figs = [Figure("rout_ac", x, "pre", "tt", t) for x, t in ((2.1e8, -40), (2.4e8, 100), (2.3e8, 27))]
+    v = evaluate_row(rout, "m", figs, ("pre",))
+    assert math.isclose(v.views[0].worst, 210.0) and v.status == "reported"
+    iout = evaluate_row(mirror_spec.row("iout"), "m",
+                        [Figure("iout", x, "pre", "tt", t) for x, t in ((1.01e-6, -40), (0.99e-6, 27))], ("pre",))
+    assert iout.views[0].worst is None and iout.shown() == "pre 0.9900 .. 1.010 uA"
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda d: d["limits"]["mirror.compliance"].__setitem__("set_by", "a hunch"),
+     "limits.mirror.compliance.set_by: must be 'brief' or 'issue N', got 'a hunch'"),
+    (lambda d: d["limits"]["mirror.compliance"].pop("figure"), "limits.mirror.compliance.figure: missing"),
+    (lambda d: d["limits"]["mirror.compliance"].pop("max"),
+     "limits.mirror.compliance: an entry needs the min or the max its origin set"),
+    (lambda d: d["limits"]["mirror.compliance"].__setitem__("value", 0.5),
+     "limits.mirror.compliance.value: unknown key"),
+    (lambda d: d["limits"].__setitem__("compliance", d["limits"].pop("mirror.compliance")),
+     "limits.compliance: must be named <cell>.<row id>"),
+])
+def test_a_broken_register_is_one_line_naming_it(tmp_path, mirror_spec, change, says):
+    data = yaml.safe_load(ORIGINS.read_text())
+    change(data)
+    reg = tmp_path / "origins.yaml"
+    reg.write_text(yaml.safe_dump(data))
+    with pytest.raises(ParameterError) as e:
+        load_spec(mirror_spec.path, origins=reg)
+    assert str(e.value).startswith(f"{reg}: {says}") and "\n" not in str(e.value), str(e.value)
