@@ -56,8 +56,20 @@ def _on_grid(name: str, v: float, grid: float) -> float:
     return round(steps * grid, 6)
 
 
+def _drawable(cell: str, name: str, v: float, grid: float) -> float:
+    # The kit's generator draws a device centred on its origin, so each edge lies at
+    # +-W/2 and +-L/2: an odd multiple of the grid puts both edges half a grid step off,
+    # and Magic rounds them out (W 2.305 is drawn 2.31, which netgen's 1 % passes).
+    v = _on_grid(name, v, grid)
+    if round(v / grid) % 2:
+        raise ParameterError(f"{cell}: {name}={v:g} um cannot be drawn as asked: the generator centres the "
+                             f"device, so {name} must be a multiple of {2 * grid:g} um (twice the {grid:g} um grid)")
+    return v
+
+
 def _code(v: float) -> str:
-    return f"{v:.2f}".replace(".", "p")
+    # three decimals: one for each digit the 0.005 um grid can hold, so no two sizes share a name
+    return f"{v:.3f}".replace(".", "p")
 
 
 @dataclass(frozen=True)
@@ -72,7 +84,7 @@ class Mos:
 
     @property
     def name(self) -> str:
-        """A cell name that encodes the size: n5_w2p50_l22p00_nf1 (m only when > 1)."""
+        """A cell name that encodes the size: n5_w2p500_l20p000_nf1 (m only when > 1)."""
         base = f"{self.kind[0]}5_w{_code(self.w)}_l{_code(self.l)}_nf{self.nf}"
         return base + (f"_m{self.m}" if self.m > 1 else "")
 
@@ -87,8 +99,8 @@ class Mos:
 def mos(kit: Kit, kind: str, w, l, nf=1, m=1) -> Mos:
     """A checked `Mos`: raises ParameterError naming the bad value before any tool runs."""
     dev: MosDevice = kit.device(kind)
-    wv = _on_grid("w", _number("w", w), kit.rules.grid)
-    lv = _on_grid("l", _number("l", l), kit.rules.grid)
+    wv = _drawable(dev.cell, "w", _number("w", w), kit.rules.grid)
+    lv = _drawable(dev.cell, "l", _number("l", l), kit.rules.grid)
     if not dev.wmin <= wv <= dev.wmax:
         raise ParameterError(f"{dev.cell}: w={wv} um is outside [{dev.wmin}, {dev.wmax}] um")
     if not dev.lmin <= lv <= dev.lmax:

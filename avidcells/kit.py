@@ -77,7 +77,10 @@ class Rules:
     hvi_space: float = 0.7
     hvntm_space: float = 0.7
     hvi_over_tap: float = 0.185        # the generator's guard ring: hvi 0.185 past the tap edge
-    latchup_tap_distance: float = 15.0 # LU.2/LU.3: diffusion within 15 um of a tap
+    latchup_tap_distance: float = 15.0 # LU.2/LU.3: diffusion within 15 um of a tap contact's centre
+    # The generator's diffusion: a contacted source/drain strip (0.29) between and outside
+    # the gates, so a device of nf fingers is nf * (L + 0.29) + 0.29 wide.
+    sd_strip: float = 0.29
 
 
 @dataclass(frozen=True)
@@ -182,6 +185,7 @@ def _sky130a(root: Path) -> Kit:
     paths = {
         "magicrc": tech / "magic" / "sky130A.magicrc",
         "magic_tech": tech / "magic" / "sky130A.tech",
+        "magic_generator": tech / "magic" / "sky130A.tcl",   # the device generators' Tcl
         "klayout_drc": tech / "klayout" / "drc" / "sky130A_mr.drc",
         "netgen_setup": tech / "netgen" / "sky130A_setup.tcl",
         "xschemrc": tech / "xschem" / "xschemrc",

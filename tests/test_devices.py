@@ -19,6 +19,9 @@ from avidcells.magic import generate_devices, run_magic
     ({"w": 1.0001}, "off the 0.005 um"), ({"w": "2"}, "w must be a number"), ({"w": float("nan")}, "finite"),
     ({"nf": 0}, "nf must be between"), ({"nf": 2.0}, "nf must be an integer"), ({"m": "1"}, "m must be an integer"),
     ({"nf": 65}, "nf must be between"), ({"kind": "nfet3"}, "no device 'nfet3'"),
+    # on the grid but an odd multiple of it: the centred generator would draw it 0.005 um larger
+    ({"w": 2.305}, "w=2.305 um cannot be drawn as asked"), ({"l": 0.505}, "l=0.505 um cannot be drawn"),
+    ({"l": 19.995}, "multiple of 0.01 um"),
 ])
 def test_impossible_sizes_are_named(kit, kw, what):
     args = {"kind": "nfet", "w": 1.0, "l": 1.0, "nf": 1, "m": 1} | kw
@@ -27,8 +30,10 @@ def test_impossible_sizes_are_named(kit, kw, what):
 
 
 def test_names_encode_the_size(kit):
-    assert mos(kit, "nfet", 2.3, 20).name == "n5_w2p30_l20p00_nf1"
-    assert mos(kit, "pfet", 1, 0.5, nf=4, m=2).name == "p5_w1p00_l0p50_nf4_m2"
+    assert mos(kit, "nfet", 2.3, 20).name == "n5_w2p300_l20p000_nf1"
+    assert mos(kit, "pfet", 1, 0.5, nf=4, m=2).name == "p5_w1p000_l0p500_nf4_m2"
+    # sizes a grid step apart never share a cell name (Magic would write one over the other)
+    assert Mos("nfet", 0.42, 1.0).name != Mos("nfet", 0.425, 1.0).name
     assert mos(kit, "pfet", 1, 0.5, nf=4, m=2).total_width == 8
 
 
@@ -64,3 +69,31 @@ def test_magic_tcl_error_behind_exit_0_is_caught(kit, tmp_path):
 def test_magic_missing_output_is_caught(kit, tmp_path):
     with pytest.raises(ToolError, match="wrote no"):
         run_magic(kit, "puts hello\n", tmp_path, "noout", outputs=[tmp_path / "x.gds"])
+
+
+def _drawn(kit, gds) -> tuple[set, set, int]:
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    diff = kdb.Region(top.begin_shapes_rec(ly.layer(*kit.layer("diff").drawing))).merged()
+    poly = kdb.Region(top.begin_shapes_rec(ly.layer(*kit.layer("poly").drawing))).merged()
+    gates = list((diff & poly).each())
+    return ({round(g.bbox().height() * ly.dbu, 4) for g in gates},
+            {round(g.bbox().width() * ly.dbu, 4) for g in gates}, len(gates))
+
+
+def test_every_accepted_size_is_drawn_exactly(kit, tmp_path):
+    """The sizes the check accepts, at the limits and one step inside them, come out of
+    the generator at exactly W, L and nf (read from the GDS)."""
+    sizes = [("nfet", 0.42, 0.5, 1), ("pfet", 0.44, 19.99, 2), ("nfet", 2.31, 0.51, 3),
+             ("pfet", 99.99, 20.0, 1), ("nfet", 1.01, 7.77, 4)]
+    devs = [mos(kit, k, w, l, nf=nf) for k, w, l, nf in sizes]
+    for d, gds in generate_devices(kit, devs, tmp_path).items():
+        assert _drawn(kit, gds) == ({d.w}, {d.l}, d.nf), d
+
+
+def test_an_odd_grid_size_is_drawn_at_another_size(kit, tmp_path):
+    # Why the check refuses W 2.305 and L 0.505: past the check, the generator draws them
+    # half a grid step out on each side, and netgen's 1 % tolerance would not notice.
+    gds = generate_devices(kit, [Mos("nfet", 2.305, 0.505)], tmp_path)[Mos("nfet", 2.305, 0.505)]
+    assert _drawn(kit, gds) == ({2.31}, {0.51}, 1)

@@ -9,8 +9,9 @@ from pathlib import Path
 
 import pytest
 
-from avidcells.cells.mirror import (RAIL, build_mirror, check_mirror_geometry, mirror_params, mirror_schematic,
-                                    mirror_symbol)
+from avidcells.cells.mirror import (RAIL, MirrorParams, build_mirror, check_mirror_geometry, latchup_reach,
+                                    mirror_params, mirror_schematic, mirror_symbol)
+from avidcells.devices import mos
 from avidcells.errors import ParameterError
 from avidcells.flow import run_plan
 from avidcells.hand.mirror import predict, size_mirror
@@ -123,7 +124,9 @@ def test_benches_use_the_spec_conditions(short_run, mirror_spec, cell):
             assert lib == f"{mc['corner']}_mm" and temps == (float(mc["temp"]),)
             assert int(float(p["mc_runs"])) == mc["runs"] and int(float(p["seed_base"])) == mc["seed_base"]
         else:
-            assert lib == corner and temps == plan[corner]
+            # a short run may take its figures from a full run's bench (the cache keeps
+            # each temperature apart): that bench ran the plan's temperatures among the spec's
+            assert lib == corner and set(plan[corner]) <= set(temps) <= set(map(float, c["temps"])), temps
         dut = re.search(r"^\.include\s+\"?([^\"\s]+)", text, re.M).group(1)
         if view == "post":
             code = c["rc"][corner].replace("(", "_").replace(")", "").rstrip("_")
@@ -271,23 +274,93 @@ def test_fault_output_multiplicity_doubled_fails_lvs_and_the_ratio_rows(kit, mir
     assert 0.9 < err < 1.1
 
 
+def _unit(kit, v: dict, **change):
+    a = {k: v[k] for k in ("w", "l", "nf")} | change
+    return mos(kit, v["kind"], a["w"], a["l"], nf=a["nf"])
+
+
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("fault", ("delete_guard_ring", "open_guard_ring", "remove_dummy"))
 def test_fault_geometry(kit, mirror_spec, short_run, cell, fault, tmp_path):
     v = mirror_spec.variants[cell]
-    good = check_mirror_geometry(kit, gds_of(short_run, cell), cell, v["kind"], v["n"])
+    good = check_mirror_geometry(kit, gds_of(short_run, cell), cell, v["kind"], v["n"], _unit(kit, v))
     assert good.passed, good.problems
     bad_gds = getattr(faults, fault)(kit, gds_of(short_run, cell), cell, tmp_path / f"{cell}.gds")
-    bad = check_mirror_geometry(kit, bad_gds, cell, v["kind"], v["n"])
+    bad = check_mirror_geometry(kit, bad_gds, cell, v["kind"], v["n"], _unit(kit, v))
     assert not bad.passed
     expect = "dummy" if fault == "remove_dummy" else "ring"
     assert any(expect in p for p in bad.problems), bad.problems
 
 
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("side, keep", [("right", 0), ("top", 0), ("left", 2)])
+def test_fault_ring_contacts_missing_along_a_side_fails_geometry(kit, mirror_spec, short_run, cell, side, keep,
+                                                                 tmp_path):
+    """The tap stays closed and on the rail, so the ring's net probes fine: only reading
+    each side's contacts finds the side (or its middle) left uncontacted."""
+    v = mirror_spec.variants[cell]
+    bad_gds = faults.ring_contacts_missing(kit, gds_of(short_run, cell), cell, tmp_path / f"{cell}.gds",
+                                           side=side, keep=keep)
+    bad = check_mirror_geometry(kit, bad_gds, cell, v["kind"], v["n"], _unit(kit, v))
+    assert bad.layout.ring_closed
+    assert not bad.passed and any(f"ring's {side} side" in p for p in bad.problems), bad.problems
+
+
+def test_one_missing_ring_contact_fails_geometry(kit, mirror_spec, short_run, tmp_path):
+    # just past the limit: one contact fewer than the generator draws, mid-side
+    v = mirror_spec.variants["mirror_nmos"]
+    gds = gds_of(short_run, "mirror_nmos")
+    geo = check_mirror_geometry(kit, gds, "mirror_nmos", v["kind"], v["n"], _unit(kit, v))
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell("mirror_nmos")
+    li = ly.layer(*kit.layer("licon").drawing)
+    right = max(s.bbox().right for s in top.shapes(li).each())
+    column = sorted((s for s in top.shapes(li).each() if s.bbox().right == right), key=lambda s: s.bbox().bottom)
+    top.shapes(li).erase(column[len(column) // 2])
+    bad_gds = tmp_path / "one.gds"
+    ly.write(str(bad_gds))
+    bad = check_mirror_geometry(kit, bad_gds, "mirror_nmos", v["kind"], v["n"], _unit(kit, v))
+    assert geo.passed and not bad.passed
+    assert any("ring's right side: licon" in p for p in bad.problems), bad.problems
+
+
 def test_geometry_counts_the_ratio(kit, mirror_spec, short_run):
     v = mirror_spec.variants["mirror_nmos"]
-    rep = check_mirror_geometry(kit, gds_of(short_run, "mirror_nmos"), "mirror_nmos", v["kind"], v["n"] + 1)
+    rep = check_mirror_geometry(kit, gds_of(short_run, "mirror_nmos"), "mirror_nmos", v["kind"], v["n"] + 1,
+                                _unit(kit, v))
     assert not rep.passed and any("output units" in p for p in rep.problems)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("change, what", [
+    ({"w_step": +1}, "wide"), ({"w_step": -1}, "wide"), ({"l_step": -1}, "long"), ({"l_step": -2}, "long"),
+    ({"nf": 2}, "fingers"),
+])
+def test_geometry_holds_each_unit_to_the_request_exactly(kit, mirror_spec, short_run, cell, change, what):
+    """One drawable step (0.01 um, under netgen's 1 % on every default size) off the
+    request in W or L, or another finger count, fails: sizes are read from the GDS."""
+    v = mirror_spec.variants[cell]
+    step = 2 * kit.rules.grid
+    asked = _unit(kit, v, w=round(v["w"] + step * change.get("w_step", 0), 3),
+                  l=round(v["l"] + step * change.get("l_step", 0), 3),   # the default cells sit at the models' L
+                  nf=change.get("nf", v["nf"]))
+    gds = gds_of(short_run, cell)
+    assert check_mirror_geometry(kit, gds, cell, v["kind"], v["n"], _unit(kit, v)).passed
+    rep = check_mirror_geometry(kit, gds, cell, v["kind"], v["n"], asked)
+    assert not rep.passed and any(what in p for p in rep.problems), rep.problems
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_fault_spacing_only_magic_holds_fails_magic_drc(kit, short_run, cell, tmp_path):
+    """A 0.28 um gap between 5 V diffusions: the KLayout deck (difftap.3, 0.27) passes it,
+    so only Magic's drc(full) gate (diff/tap.15a, 0.30) stands between it and sign-off."""
+    bad = faults.magic_only_spacing(kit, gds_of(short_run, cell), cell, tmp_path / f"{cell}.gds")
+    k = klayout_drc(kit, bad, cell, tmp_path)
+    m = magic_drc(kit, bad, cell, tmp_path)
+    assert k.clean, k.summary()
+    assert not m.clean and any("15a" in e for e in m.errors), m.summary()
 
 
 def test_deleted_ring_also_fails_magic_latchup_rules(kit, short_run, tmp_path):
@@ -302,6 +375,8 @@ def test_deleted_ring_also_fails_magic_latchup_rules(kit, short_run, tmp_path):
     ("pfet", 1.5, 2.0, 3, 3),        # odd fingers, odd ratio
     ("nfet", 0.42, 0.5, 1, 1),       # the kit's smallest device, 1:1
     ("pfet", 4.0, 8.0, 4, 5),
+    ("nfet", 27.22, 1.0, 4, 4),      # tall fingers in a wide row: the tallest the latch-up check accepts
+    ("pfet", 100.0, 0.5, 1, 1),      # the kit's widest finger, in a row narrow enough for the ring
 ])
 def test_other_sizes_sign_off(kit, tmp_path, kind, w, l, nf, n):
     name = f"mirror_{kind[0]}{nf}x{n}"
@@ -314,6 +389,30 @@ def test_other_sizes_sign_off(kit, tmp_path, kind, w, l, nf, n):
     assert magic_drc(kit, gds, name, tmp_path).clean
     rep = _lvs(kit, gds, name, sch, tmp_path)
     assert rep.clean, rep.problems
-    geo = check_mirror_geometry(kit, gds, name, kind, n)
+    geo = check_mirror_geometry(kit, gds, name, kind, n, p.unit)
     assert geo.passed, geo.problems
     assert {(u.fingers, round(u.width, 3), round(u.length, 3)) for u in geo.units} == {(nf, round(w * nf, 3), l)}
+    # the check's latch-up reach is the layout's, never less (a grid step of rounding aside)
+    predicted = latchup_reach(kit, p.unit, n)
+    assert geo.layout.latchup_reach <= predicted + kit.rules.grid
+    assert predicted - geo.layout.latchup_reach < 0.25, (predicted, geo.layout.latchup_reach)
+
+
+def test_tall_fingers_in_a_wide_row_are_refused_with_the_latchup_rule(kit):
+    # one drawable step past the tallest the check accepts (27.22 um in this 40 um row)
+    mirror_params(kit, "ok", "nfet", 27.22, 1.0, nf=4, n=4)
+    with pytest.raises(ParameterError, match=r"LU\.2/LU\.3.*at most 27\.22 um"):
+        mirror_params(kit, "tall", "nfet", 27.24, 1.0, nf=4, n=4)
+    # the same finger in a narrow row is near the ring's sides: accepted
+    mirror_params(kit, "narrow", "nfet", 60.0, 0.5, nf=1, n=1)
+
+
+def test_a_mirror_past_the_latchup_reach_fails_magic_and_geometry(kit, tmp_path):
+    """Why the check refuses it: drawn anyway (past the check), Magic's LU.2 and the
+    geometry's own latch-up reading both fail it; the KLayout deck has no such rule."""
+    p = MirrorParams("tall", "nfet", mos(kit, "nfet", 40.0, 1.0, nf=4), 4)
+    gds = build_mirror(kit, p, tmp_path, tmp_path / "devices").gds
+    m = magic_drc(kit, gds, "tall", tmp_path)
+    assert not m.clean and any("LU.2" in e for e in m.errors), m.summary()
+    geo = check_mirror_geometry(kit, gds, "tall", "nfet", 4, p.unit)
+    assert not geo.passed and any("LU.2/LU.3" in x for x in geo.problems), geo.problems

@@ -22,6 +22,7 @@ layout and schematic cannot drift apart.  `CELL` is the mirror as the flow sees 
 
 from __future__ import annotations
 
+import math
 import numbers
 from dataclasses import dataclass
 from pathlib import Path
@@ -41,6 +42,12 @@ from .base import Cell, Check, Mark, Param
 from .guard_ring import guard_ring
 
 MAX_RATIO = 16
+# Where this cell's ring lies from its row of diffusions: each row end to the side's
+# contacts (0.75 um), and the sum of the top and bottom distances (2.60 um: the gate
+# bus above; the IREF and OUT buses below).  Read off drawn mirrors of both kinds and
+# held against the layout by a test; they set the latch-up reach the check predicts.
+RING_CLEARANCE_SIDE = 0.75
+RING_CLEARANCE_ENDS = 2.60
 RAIL = {"nfet": "VSS", "pfet": "VDD"}
 RING = {"nfet": "ptap", "pfet": "ntap"}
 
@@ -68,6 +75,21 @@ class MirrorParams:
         return ("dummy",) + ("out",) * left + ("ref",) + ("out",) * (self.n - left) + ("dummy",)
 
 
+def row_width(kit: Kit, unit: Mos, n: int) -> float:
+    """Width of the row of diffusions (two dummies, the reference, n outputs), um."""
+    r = kit.rules
+    diff = unit.nf * (unit.l + r.sd_strip) + r.sd_strip
+    return (n + 3) * (diff + r.diff_row_gap) - r.diff_row_gap
+
+
+def latchup_reach(kit: Kit, unit: Mos, n: int) -> float:
+    """How far the centre of the row lies from the edges of the ring's nearest contacts (um).
+
+    The ring is the cell's only tap, so the point farthest from it is the row's centre:
+    the nearer of the row's ends and the ring's top and bottom sides sets its distance."""
+    return min(row_width(kit, unit, n) / 2 + RING_CLEARANCE_SIDE, (unit.w + RING_CLEARANCE_ENDS) / 2)
+
+
 def mirror_params(kit: Kit, name: str, kind: str, w, l, nf=1, n=4) -> MirrorParams:
     """Check every parameter at the edge: raises ParameterError or KitError naming it."""
     if not isinstance(name, str) or not name.isidentifier():
@@ -76,7 +98,21 @@ def mirror_params(kit: Kit, name: str, kind: str, w, l, nf=1, n=4) -> MirrorPara
         raise ParameterError(f"mirror kind must be one of {tuple(RAIL)}, got {kind!r}")
     if isinstance(n, bool) or not isinstance(n, numbers.Integral) or not 1 <= n <= MAX_RATIO:
         raise ParameterError(f"mirror ratio n must be an integer from 1 to {MAX_RATIO}, got {n!r}")
-    return MirrorParams(name, kind, mos(kit, kind, w, l, nf=nf), int(n))
+    unit = mos(kit, kind, w, l, nf=nf)
+    # Refused rather than drawn with taps inside the row: a tap between units would
+    # change the neighbours the units match by, and the same total width always fits
+    # as more, shorter fingers.  The rule counts from a contact's centre, the reach
+    # from its edge; one grid step of margin under it.
+    limit = kit.rules.latchup_tap_distance - kit.rules.licon / 2 - kit.rules.grid
+    reach = latchup_reach(kit, unit, int(n))
+    if reach > limit + 1e-9:
+        w_max = math.floor((2 * limit - RING_CLEARANCE_ENDS) / (2 * kit.rules.grid) + 1e-6) * 2 * kit.rules.grid
+        raise ParameterError(
+            f"mirror {name}: fingers {unit.w:g} um tall in a row {row_width(kit, unit, int(n)):.1f} um wide put the "
+            f"row's centre {reach:.2f} um from the ring's taps, past the kit's {kit.rules.latchup_tap_distance:g} um "
+            f"latch-up distance (LU.2/LU.3): use fingers of at most {w_max:.2f} um (more of them) or fewer, "
+            f"shorter units")
+    return MirrorParams(name, kind, unit, int(n))
 
 
 @dataclass(frozen=True)
@@ -285,12 +321,17 @@ class GeometryReport:
     def summary(self) -> str:
         row = "".join(ROLE_CODE.get(r, "?") for r in self.roles)
         verdict = "PASS" if self.passed else "FAIL: " + "; ".join(self.problems)
-        return f"geometry {self.cell}: row {row}, ring {'closed' if self.layout.ring_closed else 'OPEN'} -- {verdict}"
+        reach = self.layout.latchup_reach
+        far = "" if reach is None else f", farthest diffusion {reach:.2f} um from a tap"
+        return (f"geometry {self.cell}: row {row}, ring {'closed' if self.layout.ring_closed else 'OPEN'}{far} "
+                f"-- {verdict}")
 
 
-def check_mirror_geometry(kit: Kit, gds: Path, top: str, kind: str, n: int) -> GeometryReport:
+def check_mirror_geometry(kit: Kit, gds: Path, top: str, kind: str, n: int, unit: Mos) -> GeometryReport:
     """Read the layout and hold it against a 1:n mirror of `kind`: one closed ring on the
-    rail, one dummy at each row end, one reference, n outputs, all units of one size."""
+    rail, contacted all round, one dummy at each row end, one reference, n outputs, and
+    every unit drawn at exactly the requested finger width, length and finger count
+    (netgen allows W and L 1 % and merges fingers, so only the layout can say)."""
     rail = RAIL[kind]
     geo = read_geometry(kit, gds, top, kind, rail)
     roles = [unit_role(u, rail) for u in geo.units]
@@ -306,9 +347,17 @@ def check_mirror_geometry(kit: Kit, gds: Path, top: str, kind: str, n: int) -> G
         problems.append(f"expected {n} output units, found {roles.count('out')}")
     if "unknown" in roles:
         problems.append(f"units with unexpected connections: {[i for i, r in enumerate(roles) if r == 'unknown']}")
-    sizes = {(round(u.width, 3), round(u.length, 3), u.fingers) for u in geo.units}
-    if len(sizes) != 1:
-        problems.append(f"unit devices differ in size: {sorted(sizes)}")
+    grid = kit.rules.grid / 10    # the GDS holds 0.001 um: equal means within a database unit
+    for i, u in enumerate(geo.units):
+        drawn = f"unit {i} ({ROLE_WORD.get(roles[i], roles[i])}) is drawn"
+        if u.fingers != unit.nf:
+            problems.append(f"{drawn} with {u.fingers} fingers, asked {unit.nf}")
+        bad_w = sorted({w for w in u.finger_widths if abs(w - unit.w) > grid})
+        if bad_w:
+            problems.append(f"{drawn} with fingers {', '.join(f'{w:g}' for w in bad_w)} um wide, asked {unit.w:g} um")
+        bad_l = sorted({x for x in u.finger_lengths if abs(x - unit.l) > grid})
+        if bad_l:
+            problems.append(f"{drawn} {', '.join(f'{x:g}' for x in bad_l)} um long, asked {unit.l:g} um")
     return GeometryReport(top, geo, roles, problems)
 
 
@@ -363,11 +412,14 @@ class Mirror(Cell):
         return (p.rail,)
 
     def geometry(self, kit: Kit, gds: Path, p: MirrorParams) -> Check:
-        rep = check_mirror_geometry(kit, gds, p.name, p.kind, p.n)
+        rep = check_mirror_geometry(kit, gds, p.name, p.kind, p.n, p.unit)
         # Marks from the layout read, so the picture shows what was drawn, not what was meant.
         marks = tuple(Mark(u.center[0], u.center[1], ROLE_WORD.get(role, role)) for u, role in zip(rep.units, rep.roles))
+        reach = rep.layout.latchup_reach
         return Check(rep.passed, rep.summary(), tuple(rep.problems),
-                     {"row": [ROLE_CODE.get(r, "?") for r in rep.roles]}, marks)
+                     {"row": [ROLE_CODE.get(r, "?") for r in rep.roles],
+                      "units": [{"w": list(u.finger_widths), "l": u.length, "nf": u.fingers} for u in rep.units],
+                      "latchup_reach_um": None if reach is None else round(reach, 3)}, marks)
 
     def notes(self, kit: Kit, p: MirrorParams, conditions: dict) -> list[str]:
         c = conditions

@@ -5,8 +5,10 @@ there are or whether the dummies sit at the row ends.  This reader takes the GDS
 traces connectivity (poly, diffusion and tap through contacts up to metal 2) with
 klayout.db, finds each unit device (a diffusion crossed by poly) and asks, for each,
 where its gate and source/drain go, by the pin labels.  It also checks the guard ring:
-one closed tap ring of the right type around every device, on the rail, and for PMOS
-one n-well holding it all, all under hvi.
+one closed tap ring of the right type around every device, on the rail, contacted
+(licon and mcon) along every side at the pitch the ring generator draws, for PMOS one
+n-well holding it all, all under hvi; and it measures how far the farthest point of a
+diffusion lies from a contacted tap (the latch-up distance Magic's LU rules bound).
 
 What a cell expects of its units (roles, counts, sizes) is the cell's own check; this
 module only reads.
@@ -34,6 +36,8 @@ class Unit:
     width: float          # channel width (um), summed over fingers
     length: float         # channel length (um)
     fingers: int
+    finger_widths: tuple[float, ...]   # each gate's width, left to right (um)
+    finger_lengths: tuple[float, ...]
     gate: str             # net name (a pin label, the rail, '?<id>' unnamed, 'split')
     terminals: tuple[str, ...]   # nets of its source/drain pieces, left to right
 
@@ -45,6 +49,7 @@ class LayoutGeometry:
     top: str
     units: list[Unit] = field(default_factory=list)
     ring_closed: bool = False
+    latchup_reach: float | None = None   # farthest diffusion point from a tap contact's edge (um)
     problems: list[str] = field(default_factory=list)
 
 
@@ -53,6 +58,61 @@ def _region(ly: kdb.Layout, top: kdb.Cell, kit: Kit, name: str) -> kdb.Region:
     if idx is None:
         return kdb.Region()
     return kdb.Region(top.begin_shapes_rec(idx)).merged()
+
+
+def farthest_from(targets: kdb.Region, region: kdb.Region, limit: int) -> int:
+    """The largest distance (dbu, square metric as Magic's `grow`) from a point of
+    `region` to `targets`, found to one dbu by bisection; `limit` if it is farther."""
+    if region.is_empty():
+        return 0
+    if targets.is_empty() or not (region - targets.sized(limit)).is_empty():
+        return limit
+    lo, hi = 0, limit
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if (region - targets.sized(mid)).is_empty():
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def ring_side_problems(kit: Kit, ring: kdb.Polygon, cuts: dict[str, kdb.Region], dbu: float) -> list[str]:
+    """Each side of a rectangular ring must carry a row of each cut along its whole
+    length, at the pitch the ring generator (cells/guard_ring.py) draws: a gap of a
+    missing cut or two, or a side without cuts, is a ring that ties the well or the
+    substrate at fewer points than the cell intends."""
+    r = kit.rules
+    outer = ring.bbox()
+    inner = kdb.Polygon(list(ring.each_point_hole(0))).bbox()
+    grid = round(r.grid / dbu)
+    problems = []
+    sides = {
+        "bottom": (kdb.Box(outer.left, outer.bottom, outer.right, inner.bottom), True),
+        "top": (kdb.Box(outer.left, inner.top, outer.right, outer.top), True),
+        "left": (kdb.Box(outer.left, inner.bottom, inner.left, inner.top), False),
+        "right": (kdb.Box(inner.right, inner.bottom, outer.right, inner.top), False),
+    }
+    for cut, (size, space) in {"licon": (r.licon, r.licon_space), "mcon": (r.mcon, r.mcon_space)}.items():
+        pitch = round((size + space) / dbu)
+        # the generator centres as many cuts as fit between the inner corners, one
+        # spacing in from each: the ends keep under half a pitch more than that
+        end_allowed = round(space / dbu) + pitch // 2 + 2 * grid
+        for side, (box, horizontal) in sides.items():
+            found = sorted(((b.left, b.right) if horizontal else (b.bottom, b.top))
+                           for b in (c.bbox() for c in (cuts[cut] & kdb.Region(box)).each()))
+            start, stop = (inner.left, inner.right) if horizontal else (inner.bottom, inner.top)
+            if not found:
+                problems.append(f"ring's {side} side has no {cut}")
+                continue
+            gaps = [b[0] - a[0] for a, b in zip(found, found[1:])]
+            worst = max(gaps, default=pitch)
+            if worst > pitch + grid:
+                problems.append(f"ring's {side} side: {cut} {worst * dbu:.2f} um apart, drawn at {pitch * dbu:.2f} um")
+            ends = max(found[0][0] - start, stop - found[-1][1])
+            if ends > end_allowed:
+                problems.append(f"ring's {side} side: no {cut} for {ends * dbu:.2f} um from its corner")
+    return problems
 
 
 def read_geometry(kit: Kit, gds: Path, top_name: str, kind: str, rail: str) -> LayoutGeometry:
@@ -96,6 +156,19 @@ def read_geometry(kit: Kit, gds: Path, top_name: str, kind: str, rail: str) -> L
                 rep.problems.append(f"no single {dev.well} holds the ring and the devices")
         if not (ring_r + diff - hvi).is_empty():
             rep.problems.append("hvi does not cover the ring and devices (5 V rules)")
+        cuts = {name: _region(ly, top, kit, name) for name in ("licon", "mcon")}
+        rep.problems += ring_side_problems(kit, ring, cuts, dbu)
+
+    # --- latch-up: every diffusion within the kit's distance of a tap contact's centre
+    # (Magic grows the contacts by it in a square; the KLayout deck has no such rule)
+    limit = round((kit.rules.latchup_tap_distance - kit.rules.licon / 2) / dbu)
+    contacted = tap & _region(ly, top, kit, "licon")
+    reach = farthest_from(contacted, diff, 2 * limit)
+    rep.latchup_reach = reach * dbu
+    if reach >= limit:
+        far = "more than " if reach >= 2 * limit else ""
+        rep.problems.append(f"a diffusion lies {far}{reach * dbu:.2f} um from a tap contact's edge, past the "
+                            f"kit's {kit.rules.latchup_tap_distance:g} um from its centre (LU.2/LU.3)")
 
     # --- connectivity, to find each unit's nets
     it = kdb.RecursiveShapeIterator(ly, top, [])
@@ -155,6 +228,8 @@ def read_geometry(kit: Kit, gds: Path, top_name: str, kind: str, rail: str) -> L
             width=sum(g.bbox().height() for g in gate_polys) * dbu,
             length=g0.width() * dbu,
             fingers=len(gate_polys),
+            finger_widths=tuple(round(g.bbox().height() * dbu, 6) for g in gate_polys),
+            finger_lengths=tuple(round(g.bbox().width() * dbu, 6) for g in gate_polys),
             gate=gnets.pop() if len(gnets) == 1 else "split",
             terminals=terms,
         ))

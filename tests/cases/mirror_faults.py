@@ -96,3 +96,30 @@ def open_guard_ring(kit: Kit, gds: Path, top: str, out: Path) -> Path:
     b = kdb.DBox(tap.bbox()) * m.layout.dbu
     m.cut("tap", kdb.DBox(b.right - 1.0, b.center().y - 0.3, b.right + 0.1, b.center().y + 0.3))
     return m.save(out)
+
+
+def ring_contacts_missing(kit: Kit, gds: Path, top: str, out: Path, side: str = "right",
+                          cuts: tuple[str, ...] = ("licon", "mcon"), keep: int = 0) -> Path:
+    """Remove the ring's contacts along one side, all of them or all but `keep` at the
+    side's ends: the tap stays closed, so a probe of the ring's net still finds the rail."""
+    m = Mirror(kit, gds, top)
+    tap = kdb.Region(m.top.shapes(m.layer("tap"))).merged()
+    ring = next(p for p in tap.each() if p.holes())
+    dbu = m.layout.dbu
+    o = kdb.DBox(ring.bbox()) * dbu
+    i = kdb.DBox(kdb.Polygon(list(ring.each_point_hole(0))).bbox()) * dbu
+    box = {"right": kdb.DBox(i.right, i.bottom, o.right, i.top), "left": kdb.DBox(o.left, i.bottom, i.left, i.top),
+           "top": kdb.DBox(i.left, i.top, i.right, o.top), "bottom": kdb.DBox(i.left, o.bottom, i.right, i.bottom)}[side]
+    for cut in cuts:
+        li = m.layer(cut)
+        shapes = sorted((s for s in m.top.shapes(li).each() if box.contains(s.dbbox().center())),
+                        key=lambda s: (s.dbbox().center().x, s.dbbox().center().y))
+        for s in shapes[keep:len(shapes) - keep] if keep else shapes:
+            m.top.shapes(li).erase(s)
+    return m.save(out)
+
+
+def magic_only_spacing(kit: Kit, gds: Path, top: str, out: Path) -> Path:
+    """The right dummy slips 0.12 um: a 0.28 um diffusion gap, legal for the KLayout deck's
+    difftap.3 (0.27) but under the 5 V diffusion spacing (0.30) only Magic's deck holds."""
+    return spacing_cut(kit, gds, top, out, slip=kit.rules.diff_row_gap - 0.28)
