@@ -15,6 +15,7 @@ progress line.
 from __future__ import annotations
 
 import json
+import math
 import os
 import threading
 import time
@@ -23,7 +24,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .cells.base import Variant
+from .cache import (Cache, code_digest, file_digest, kit_file_digest, kit_identity, netlist_digest,
+                    tools)
+from .cells.base import Mark, Variant
 from .datasheet import write_datasheet
 from .errors import AvidError, ParameterError, ToolError
 from .kit import Kit, load_kit
@@ -79,6 +82,13 @@ class Progress:
                      f"{seconds:6.1f} s   (run {time.monotonic() - self.start:5.0f} s)")
 
 
+@dataclass(frozen=True)
+class Reused:
+    """What a step returns when the cache held its result: the progress line says so."""
+
+    result: object
+
+
 def timed(progress: Progress, cell: str, step: str, fn: Callable, *args):
     """Run fn(*args), print its progress line, and return (result, error text or None).
 
@@ -90,8 +100,24 @@ def timed(progress: Progress, cell: str, step: str, fn: Callable, *args):
     except AvidError as e:
         progress.done(cell, step, time.monotonic() - t0, "FAILED")
         return None, f"{step}: {str(e).splitlines()[0]}"
+    if isinstance(result, Reused):
+        progress.done(cell, step, time.monotonic() - t0, "cached")
+        return result.result, None
     progress.done(cell, step, time.monotonic() - t0)
     return result, None
+
+
+def cached(cache: Cache, step: str, inputs: dict, folder: Path, fn: Callable[[], object],
+           encode: Callable[[object], object] = lambda r: r,
+           decode: Callable[[object], object] = lambda r: r):
+    """fn()'s result, from the cache when an entry for `inputs` is whole (its files put
+    back into `folder`), else from running it (and then kept, with `folder`'s files)."""
+    hit = cache.lookup(step, inputs, restore_to=folder)
+    if hit is not None:
+        return Reused(decode(hit.result))
+    result = fn()
+    cache.store(step, inputs, encode(result), files_from=folder)
+    return result
 
 
 @dataclass
@@ -117,12 +143,14 @@ class CellRun:
 
 # --- building ----------------------------------------------------------------------
 
-def build_cells(kit: Kit, runs: dict[str, CellRun], build: Path, progress: Progress) -> None:
-    """The unit devices of every cell (one Magic run), then each layout's GDS and
-    xschem views.  A cell whose layout fails keeps its error and is not signed off."""
+def build_cells(kit: Kit, runs: dict[str, CellRun], build: Path, progress: Progress, cache: Cache) -> None:
+    """The unit devices of every cell (one Magic run for those the cache lacks), then
+    each layout's GDS and xschem views (redrawn every time: it takes a fraction of a
+    second, and the sign-off steps are then kept by what was drawn, not by what was
+    asked).  A cell whose layout fails keeps its error and is not signed off."""
     t0 = time.monotonic()
     units = [u for run in runs.values() for u in run.variant.cell.devices(run.variant.params)]
-    device_gds = generate_devices(kit, units, build / "devices")
+    device_gds = generate_devices(kit, units, cache.root / "devices" if cache.enabled else build / "devices")
     progress.done("all", f"devices ({len(set(units))})", time.monotonic() - t0)
     for run in runs.values():
         v = run.variant
@@ -144,8 +172,11 @@ def build_cells(kit: Kit, runs: dict[str, CellRun], build: Path, progress: Progr
 
 # --- sign-off ----------------------------------------------------------------------
 
-def _check_steps(kit: Kit, run: CellRun) -> dict[str, Callable[[], dict]]:
+def _check_steps(kit: Kit, run: CellRun, cache: Cache) -> dict[str, Callable[[], dict]]:
+    """Each check of one cell, kept by the digest of the GDS it reads, the top cell,
+    the deck and tools that judge it, and the library code that drives them."""
     v, folder, gds = run.variant, run.folder, run.gds
+    drawn = {"gds": file_digest(gds), "top": v.name}
 
     def lvs() -> dict:
         lay = extract_lvs(kit, gds, v.name, folder / "lvs")
@@ -163,10 +194,61 @@ def _check_steps(kit: Kit, run: CellRun) -> dict[str, Callable[[], dict]]:
 
     def geometry() -> dict:
         chk = v.cell.geometry(kit, gds, v.params)
-        run.marks = chk.marks
-        return {"passed": chk.passed, "summary": chk.summary, "problems": list(chk.problems), **chk.details}
+        return {"passed": chk.passed, "summary": chk.summary, "problems": list(chk.problems), **chk.details,
+                "marks": [[m.x, m.y, m.text] for m in chk.marks]}
 
-    return {"drc_klayout": drc_k, "drc_magic": drc_m, "lvs": lvs, "geometry": geometry}
+    def geometry_marks(result: dict) -> dict:
+        result = dict(result)
+        run.marks = tuple(Mark(x, y, text) for x, y, text in result.pop("marks"))
+        return result
+
+    magic = {"tech": kit_file_digest(kit, "magic_tech"), "rc": kit_file_digest(kit, "magicrc"),
+             "code": code_digest("magic.py", "signoff/files.py", "tools.py")}
+    inputs = {
+        "drc_klayout": drawn | {"deck": kit_file_digest(kit, "klayout_drc"), "tools": tools("klayout"),
+                                "code": code_digest("signoff/drc.py", "signoff/files.py", "tools.py")},
+        "drc_magic": drawn | {"magic": magic, "tools": tools("magic"), "code": code_digest("signoff/drc.py")},
+        "lvs": drawn | {"magic": magic, "sch": file_digest(run.sch), "xschemrc": kit_file_digest(kit, "xschemrc"),
+                        "setup": kit_file_digest(kit, "netgen_setup"), "tools": tools("magic", "netgen", "xschem"),
+                        "code": code_digest("signoff/lvs.py", "netlist.py")},
+        "geometry": drawn | {"cell": v.cell.name, "params": v.values, "kit": kit_identity(kit),
+                             "code": code_digest("cells/", "signoff/geometry.py", "layout.py", "kit.py",
+                                                 "devices.py")},
+    }
+    sub = {"drc_klayout": folder / "drc" / "klayout_drc", "drc_magic": folder / "drc" / "magic_drc",
+           "lvs": folder / "lvs", "geometry": folder / "geometry"}
+    fns = {"drc_klayout": drc_k, "drc_magic": drc_m, "lvs": lvs, "geometry": geometry}
+
+    def step(key: str) -> Callable[[], object]:
+        def go():
+            out = cached(cache, key, inputs[key], sub[key], fns[key])
+            if key != "geometry":
+                return out
+            return Reused(geometry_marks(out.result)) if isinstance(out, Reused) else geometry_marks(out)
+        return go
+
+    return {k: step(k) for k in fns}
+
+
+def _pex_step(kit: Kit, run: CellRun, style: str, cache: Cache) -> Callable[[], object]:
+    """R+C extraction in one style, kept by the GDS, the style, the rails it leaves
+    without resistance, the tech file and Magic's version."""
+    v = run.variant
+    rails = v.cell.rails(v.params)
+    folder = run.folder / "pex" / style_code(style)
+    inputs = {"gds": file_digest(run.gds), "top": v.name, "style": style, "rails": list(rails),
+              "tech": kit_file_digest(kit, "magic_tech"), "rc": kit_file_digest(kit, "magicrc"),
+              "tools": tools("magic"), "code": code_digest("signoff/", "magic.py", "netlist.py", "tools.py")}
+
+    def extract() -> str:
+        return str(extract_rc(kit, run.gds, run.name, style, folder, rails=rails))
+
+    def go():
+        out = cached(cache, "pex", inputs, folder, extract,
+                     encode=lambda path: str(Path(path).relative_to(folder)),
+                     decode=lambda rel: str(folder / rel))
+        return out
+    return go
 
 
 def signoff_count(runs: dict[str, CellRun], steps: tuple[str, ...], mode: str) -> int:
@@ -179,20 +261,20 @@ def signoff_count(runs: dict[str, CellRun], steps: tuple[str, ...], mode: str) -
 
 
 def signoff_cells(kit: Kit, runs: dict[str, CellRun], mode: str, steps: tuple[str, ...], jobs: int,
-                  progress: Progress) -> None:
+                  progress: Progress, cache: Cache) -> None:
     """Sign-off `steps` of every built cell, `jobs` tool runs at a time."""
     work: list[tuple[CellRun, str, Callable]] = []
     for run in runs.values():
         if run.gds is None:
             continue
-        checks = _check_steps(kit, run)
+        checks = _check_steps(kit, run, cache)
         work += [(run, k, checks[k]) for k in CHECKS if k in steps]
         if "pex" in steps:
             work.append((run, "netlist pre", lambda run=run: xschem_netlist(
                 kit, run.sch, run.folder / "sim_netlist", lvs=False)))
             for s in rc_styles(run.variant.spec, mode):
-                work.append((run, f"pex {s}", lambda run=run, s=s: extract_rc(
-                    kit, run.gds, run.name, s, run.folder / "pex" / style_code(s))))
+                # the post-layout benches' network: resistance on the signal nets only
+                work.append((run, f"pex {s}", _pex_step(kit, run, s, cache)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = [(run, key, pool.submit(timed, progress, run.name, key, fn)) for run, key, fn in work]
         for run, key, f in futs:
@@ -210,9 +292,12 @@ def signoff_cells(kit: Kit, runs: dict[str, CellRun], mode: str, steps: tuple[st
             styles = rc_styles(run.variant.spec, mode)
             got = [s for s in styles if f"post:{s}" in run.netlists]
             missing = [s for s in styles if s not in got]
-            # extract_rc raises unless the style switched and the netlist holds R, C and devices
+            # extract_rc raises unless the style switched, the netlist holds R, C and devices, every
+            # device reaches its nets and each coupling capacitance is counted once
+            rails = ", ".join(run.variant.cell.rails(run.variant.params)) or "none"
             run.signoff["pex"] = {"passed": run.gds is not None and not missing,
-                                  "summary": ("R+C netlists: " + ", ".join(got)) if not missing
+                                  "summary": (f"R+C netlists (resistance on the signal nets; rails {rails} "
+                                              f"with capacitance only): " + ", ".join(got)) if not missing
                                   else "no R+C netlist in " + ", ".join(missing)}
 
 
@@ -258,7 +343,62 @@ def _dut(task: SimTask) -> Path:
     return Path(task.run.netlists[key])
 
 
-def simulate_cells(kit: Kit, tasks: list[SimTask], jobs: int, progress: Progress) -> None:
+def _sim_inputs(kit: Kit, task: SimTask, dut: Path) -> dict:
+    """What a bench's figures at one corner depend on: the netlist (without its
+    comments), the cell's parameters and bench conditions, the decks, the library's
+    simulation code, the models and ngspice's version."""
+    v = task.run.variant
+    decks = {d.name: file_digest(d) for d in v.cell.bench_files()}
+    return {"cell": v.cell.name, "params": v.values, "view": task.view, "corner": task.corner, "rc": task.rc,
+            "conditions": {p.name: v.spec.conditions[p.name] for p in v.cell.conditions},
+            "dut": netlist_digest(dut), "decks": decks, "kit": kit_identity(kit),
+            "models": kit_file_digest(kit, "spice_lib"), "spinit": kit_file_digest(kit, "spinit"),
+            "tools": tools("ngspice"), "code": code_digest("sim/", "cells/", "spec.py", "netlist.py", "tools.py")}
+
+
+def simulate_task(kit: Kit, task: SimTask, cache: Cache) -> list[Figure] | Reused:
+    """The task's figures: each temperature and the Monte Carlo kept apart in the cache,
+    so a short run finds what a full run already simulated, and only what is missing
+    runs (its temperatures still in one process)."""
+    v = task.run.variant
+    dut = _dut(task)
+    base = _sim_inputs(kit, task, dut)
+    workdir = task.run.folder / "sim" / task.view / task.corner
+
+    def as_dicts(figs: list[Figure]) -> list[dict]:
+        return [f.to_dict() for f in figs]
+
+    figures: list[Figure] = []
+    missing: list[float] = []
+    for t in task.temps:
+        hit = cache.lookup("sim", base | {"temp": t}, restore_to=workdir)
+        if hit is None:
+            missing.append(t)
+        else:
+            figures += [Figure.from_dict(d) for d in hit.result]
+    ran = bool(missing)
+    if missing:
+        figs = v.cell.simulate(kit, v.params, v.spec.conditions, dut, task.view, task.corner,
+                               tuple(missing), task.rc, workdir, 0)
+        for t in missing:
+            cache.store("sim", base | {"temp": t}, as_dicts([f for f in figs if math.isclose(f.temp, t)]),
+                        files_from=workdir)
+        figures += figs
+    if task.mc_runs:
+        mc = base | {"monte_carlo": v.spec.conditions["monte_carlo"], "runs": task.mc_runs}
+        hit = cache.lookup("sim_mc", mc, restore_to=workdir)
+        if hit is None:
+            ran = True
+            figs = v.cell.simulate(kit, v.params, v.spec.conditions, dut, task.view, task.corner, (), task.rc,
+                                   workdir, task.mc_runs)
+            cache.store("sim_mc", mc, as_dicts(figs), files_from=workdir)
+            figures += figs
+        else:
+            figures += [Figure.from_dict(d) for d in hit.result]
+    return figures if ran else Reused(figures)
+
+
+def simulate_cells(kit: Kit, tasks: list[SimTask], jobs: int, progress: Progress, cache: Cache) -> None:
     # a cell that could not be drawn has nothing to simulate; its tasks still count
     for t in tasks:
         if t.run.gds is None:
@@ -266,11 +406,8 @@ def simulate_cells(kit: Kit, tasks: list[SimTask], jobs: int, progress: Progress
     # the slow post-layout tasks first, so the pool ends together
     tasks = sorted((t for t in tasks if t.run.gds is not None), key=lambda t: t.view != "post")
 
-    def one(task: SimTask) -> list[Figure]:
-        v = task.run.variant
-        return v.cell.simulate(kit, v.params, v.spec.conditions, _dut(task), task.view, task.corner,
-                               task.temps, task.rc, task.run.folder / "sim" / task.view / task.corner,
-                               task.mc_runs)
+    def one(task: SimTask) -> list[Figure] | Reused:
+        return simulate_task(kit, task, cache)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futs = [(t, pool.submit(timed, progress, t.run.name, t.label, one, t)) for t in tasks]
@@ -343,9 +480,11 @@ def write_results(kit: Kit, runs: dict[str, CellRun], mode: str, build: Path, da
 def run_variants(variants: list[Variant], mode: str = "short", build: Path | None = None,
                  jobs: int | None = None, kit: Kit | None = None, datasheet_dir: Path | None = None,
                  steps: tuple[str, ...] = SIGNOFF_KEYS, simulate: bool = True,
-                 out: Callable[[str], None] = print) -> dict[str, CellRun]:
+                 out: Callable[[str], None] = print, cache: Cache | None = None) -> dict[str, CellRun]:
     """Build, sign off and (with `simulate`) simulate `variants`; write their results,
-    pictures and datasheets (into `datasheet_dir`, default <build>/datasheets)."""
+    pictures and datasheets (into `datasheet_dir`, default <build>/datasheets).  Steps
+    whose inputs are unchanged come from `cache` (default: build/cache, see cache.py)."""
+    cache = cache if cache is not None else Cache.default()
     if mode not in MODES:
         raise ParameterError(f"mode must be one of {', '.join(MODES)}, got {mode!r}")
     kit = kit or load_kit()
@@ -363,9 +502,9 @@ def run_variants(variants: list[Variant], mode: str = "short", build: Path | Non
     prov = provenance(kit, ROOT)
     progress = Progress(total, out, [v.name for v in variants])
     out(f"avidcells: {len(variants)} cell(s), {mode} run, {jobs} job(s), {total} steps, in {build}")
-    build_cells(kit, runs, build, progress)
-    signoff_cells(kit, runs, mode, steps, jobs, progress)
+    build_cells(kit, runs, build, progress, cache)
+    signoff_cells(kit, runs, mode, steps, jobs, progress, cache)
     if simulate:
-        simulate_cells(kit, tasks, jobs, progress)
+        simulate_cells(kit, tasks, jobs, progress, cache)
         write_results(kit, runs, mode, build, datasheet_dir, progress, prov)
     return runs

@@ -56,8 +56,24 @@ def run_magic(kit: Kit, body: str, cwd: Path, log: str, outputs: list[Path] | No
 
 
 def _cache_key(kit: Kit, dev: Mos) -> str:
-    record = {"kit": kit.name, "cell": kit.device(dev.kind).cell, "params": dev.generator_params()}
-    return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()[:10]
+    # Everything the drawn device depends on: the kit's generator and tech files, Magic's
+    # version, the parameters, and this module's Tcl.
+    from .cache import code_digest, kit_file_digest, kit_identity, tools
+    record = {"kit": kit_identity(kit), "cell": kit.device(dev.kind).cell, "params": dev.generator_params(),
+              "generator": kit_file_digest(kit, "magic_generator"), "tech": kit_file_digest(kit, "magic_tech"),
+              "tools": tools("magic"), "code": code_digest("magic.py", "devices.py")}
+    return hashlib.sha256(json.dumps(record, sort_keys=True).encode()).hexdigest()[:16]
+
+
+def _whole(path: Path) -> bool:
+    """A cached device is used only when its record names the GDS's own digest: a GDS cut
+    short or written over is generated again."""
+    from .cache import file_digest
+    try:
+        record = json.loads(path.with_suffix(".json").read_text())
+        return record.get("sha256") == file_digest(path)
+    except (OSError, ValueError, AttributeError):
+        return False
 
 
 def device_tcl(kit: Kit, jobs: list[tuple[Mos, Path]]) -> str:
@@ -94,16 +110,17 @@ def device_tcl(kit: Kit, jobs: list[tuple[Mos, Path]]) -> str:
 def generate_devices(kit: Kit, devices: list[Mos], cache: Path) -> dict[Mos, Path]:
     """GDS of each device, from the cache or from one Magic run for all that are missing.
 
-    Cache entries are named <size code>-<hash of kit and generator parameters>.gds and
-    carry a JSON provenance record beside them.
+    Cache entries are named <size code>-<digest of kit, generator, Magic, parameters>.gds
+    and carry a JSON record beside them with the GDS's own digest, checked on each use.
     """
     cache.mkdir(parents=True, exist_ok=True)
+    from .cache import file_digest
     result: dict[Mos, Path] = {}
     todo: list[tuple[Mos, Path]] = []
     for dev in dict.fromkeys(devices):
         path = cache / f"{dev.name}-{_cache_key(kit, dev)}.gds"
         result[dev] = path
-        if not path.exists():
+        if not _whole(path):
             todo.append((dev, path))
     if not todo:
         return result
@@ -114,9 +131,12 @@ def generate_devices(kit: Kit, devices: list[Mos], cache: Path) -> dict[Mos, Pat
         run_magic(kit, device_tcl(kit, staged), work, "devices", outputs=[p for _, p in staged])
         for (dev, tmp), (_, final) in zip(staged, todo):
             record = {"generator": f"sky130::{kit.device(dev.kind).cell}_draw", "kit": kit.name,
-                      "params": dev.generator_params(), "cell": dev.name}
-            final.with_suffix(".json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+                      "params": dev.generator_params(), "cell": dev.name, "sha256": file_digest(tmp)}
+            # the GDS first, its record last: a record always names a whole file
             os.replace(tmp, final)
+            meta = final.with_suffix(f".json.{os.getpid()}.tmp")
+            meta.write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+            os.replace(meta, final.with_suffix(".json"))
     finally:
         shutil.rmtree(work, ignore_errors=True)
     return result

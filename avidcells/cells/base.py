@@ -170,6 +170,10 @@ class Cell:
     def geometry(self, kit: Kit, gds: Path, p: Any) -> Check:
         raise NotImplementedError
 
+    def bench_files(self) -> list[Path]:
+        """The ngspice decks its benches run (their digests key the cached figures)."""
+        return sorted((Path(__file__).resolve().parents[2] / "benches" / self.name).glob("*.spice"))
+
     def notes(self, kit: Kit, p: Any, conditions: dict) -> list[str]:
         """Lines of hand analysis for the datasheet."""
         return []
