@@ -14,7 +14,7 @@ BUILD  ?= build
 PYTEST ?= -q
 
 .PHONY: all venv check gds drc lvs geometry pex sim sim-short datasheet test report \
-        release release-check characterize clean
+        release release-check characterize bench clean sweep sweep-ci
 
 all: datasheet
 
@@ -67,8 +67,24 @@ release-check: venv
 release: release-check
 	printf '# Set by make release once the not-yet-met list was empty.\nreleased: true\n' > release.yaml
 
+# Every registered cell's fixed-seed sweep (50 legal parameter sets each, edge points
+# included), built and checked without simulation; the one-row-per-point reports are
+# committed: sweeps/<cell>.md.  SCHEDULER=tcp://host:8786 sends the points to an
+# existing Dask cluster instead of JOBS local workers.
+sweep: check
+	$(PY) -m avidcells sweep --jobs $(JOBS) --out $(BUILD)/sweep --report sweeps $(if $(SCHEDULER),--scheduler $(SCHEDULER))
+
+# CI's fixed subset (the first 8 points of each sweep); make test runs it too (tests/test_sweep.py)
+sweep-ci: check
+	$(PY) -m avidcells sweep --subset ci --jobs $(JOBS) --out $(BUILD)/sweep-ci
+
 characterize: check
 	$(PY) -m avidcells.sim.characterize --workdir $(BUILD)/characterize
+
+# CPU cost of each mirror bench pre-layout, on the full R+C network and on the reduced
+# one the flow simulates (a benchmark, not a test: it prints and asserts nothing)
+bench: check
+	PYTHONPATH=$(CURDIR) $(PY) benchmarks/post_pre_cost.py --workdir $(BUILD)/bench
 
 clean:
 	rm -rf $(BUILD)

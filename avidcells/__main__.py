@@ -5,13 +5,18 @@
           designer's sizes and conditions, or the variants of a small YAML file; write
           GDS, netlists, results and datasheets into the run's folder; end with one
           verdict line per cell
+  sweep [CELL ...] [--points N] [--seed S] [--subset ci] [--jobs J] [--scheduler ADDRESS]
+          build and check a fixed-seed sweep of each cell's legal parameter sets (no
+          simulation); one progress line per point, a report per cell, one verdict
+          line per cell
   report  print the verdicts of a results folder
   signoff build the default cells and run sign-off steps (the make targets)
   check   the EDA tools and the process kit
   release-check  fail while a binding row of the default cells is not met
 
 Exit codes: 0 verdicts met; 1 a sign-off step failed, a step could not run, a
-designer's binding row was missed (or, once released, any binding row); 2 bad input
+designer's binding row was missed (or, once released, any binding row), a sweep point
+was not clean; 2 bad input
 (a spec or variants file, a parameter, an unknown cell or kit, a missing tool), with
 one line naming it and nothing written.
 """
@@ -19,7 +24,9 @@ one line naming it and nothing written.
 from __future__ import annotations
 
 import argparse
+import contextlib
 import sys
+import time
 from pathlib import Path
 
 from .cells import CELLS, get_cell
@@ -30,7 +37,9 @@ from .kit import load_kit
 from .release import released
 from .report import load_results, report
 from .signoff import SIGNOFF_KEYS
-from .tools import check_tools
+from .sweep import (DEFAULT_POINTS, DEFAULT_SEED, SUBSETS, TOOLS_NEEDED, NoSweepSpace, cell_space, report_text,
+                    run_sweep, scheduler_executor, subset_points, sweep_points, verdict_line)
+from .tools import available_cores, check_tools
 from .variants import command_line_variant, default_variants, file_variants
 
 
@@ -146,11 +155,99 @@ def cmd_signoff(steps: list[str], build: Path | None, jobs: int | None) -> int:
     return 1 if failed else 0
 
 
+def sweep_parser() -> _Parser:
+    ap = _Parser(prog="avidcells sweep", description=(
+        "Build and check a fixed-seed sweep of each cell's legal parameter sets: the edge points of "
+        "its sweep space, then random draws its check accepts.  Each point gets its layout, the "
+        "kit's KLayout deck, Magic's drc(full), LVS and the cell's geometry check (no simulation); "
+        "one progress line per point, a markdown report and one verdict line per cell.  Exit 0 only "
+        "when every point is clean."))
+    ap.add_argument("cells", nargs="*", metavar="CELL",
+                    help=f"registered cells (default: every one with a sweep space: {', '.join(CELLS)})")
+    ap.add_argument("--points", type=int, default=None, help=f"points per cell (default {DEFAULT_POINTS})")
+    ap.add_argument("--seed", type=int, default=DEFAULT_SEED,
+                    help=f"seed of the draws (default {DEFAULT_SEED}: the committed reports' sweep)")
+    ap.add_argument("--subset", choices=sorted(SUBSETS),
+                    help="only a fixed subset of the full sweep: " +
+                         ", ".join(f"{k} = its first {n} points" for k, n in SUBSETS.items()))
+    ap.add_argument("--jobs", type=int, default=None,
+                    help="points at once in the local pool (default: the cores this process may use)")
+    ap.add_argument("--scheduler", metavar="ADDRESS",
+                    help="run the points on an existing Dask cluster, e.g. tcp://host:8786 (needs "
+                         "dask.distributed; its workers need this library, the tools and the kit, and "
+                         "--out on a file system they share)")
+    ap.add_argument("--out", type=Path, default=ROOT / "build" / "sweep",
+                    help="the points' folders go in OUT/<cell>/<point> (default build/sweep)")
+    ap.add_argument("--report", type=Path, default=None,
+                    help="a folder for one <cell>.md each, or for one cell a .md file (default: OUT)")
+    return ap
+
+
+def cmd_sweep(argv: list[str]) -> int:
+    args = sweep_parser().parse_args(argv)
+    if args.points is not None and args.points < 1:
+        raise ParameterError(f"--points must be at least 1, got {args.points}")
+    if args.points is not None and args.subset:
+        raise ParameterError(f"--points and --subset {args.subset} exclude each other: a subset is a fixed "
+                             f"part of the full sweep")
+    if args.jobs is not None and args.jobs < 1:
+        raise ParameterError(f"--jobs must be at least 1, got {args.jobs}")
+    kit = load_kit()
+    if args.cells:
+        cells = [get_cell(name) for name in dict.fromkeys(args.cells)]
+    else:
+        cells = []
+        for cell in CELLS.values():
+            try:
+                cell_space(kit, cell)
+                cells.append(cell)
+            except NoSweepSpace:
+                print(f"avidcells sweep: cell {cell.name} skipped: it has no sweep space")
+        if not cells:
+            raise ParameterError("no registered cell has a sweep space (Cell.sweep_space)")
+    out = args.out.resolve()
+    report = (args.report or out).resolve()
+    if report.suffix == ".md" and len(cells) > 1:
+        raise ParameterError(f"--report {args.report} is one file, but {len(cells)} cells are swept: "
+                             f"give a folder")
+    count = args.points or DEFAULT_POINTS
+    points = {c.name: subset_points(kit, c, args.subset, args.seed) if args.subset
+              else sweep_points(kit, c, count, args.seed) for c in cells}
+    # before the first folder is made, like `run`
+    check_tools(TOOLS_NEEDED)
+    jobs = min(args.jobs or default_jobs(), available_cores())
+    everything = [p for pts in points.values() for p in pts]
+    with (scheduler_executor(args.scheduler) if args.scheduler else contextlib.nullcontext()) as executor:
+        workers = f"the Dask cluster at {args.scheduler}" if args.scheduler else \
+            f"{min(jobs, len(everything))} local worker process(es)"
+        print(f"avidcells sweep: {', '.join(f'{n} {len(p)} points' for n, p in points.items())}, seed {args.seed}, "
+              f"on {workers}, in {out}", flush=True)
+        t0 = time.monotonic()
+        results = run_sweep(everything, out, executor, jobs, show=lambda line: print(line, flush=True))
+        wall = time.monotonic() - t0
+    print("")
+    failed = False
+    for cell in cells:
+        mine = [r for r in results if r.point.cell == cell.name]
+        path = report if report.suffix == ".md" else report / f"{cell.name}.md"
+        what = f"--subset {args.subset}" if args.subset else f"--points {len(mine)}"
+        command = f"python -m avidcells sweep {cell.name} {what} --seed {args.seed}"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(report_text(kit, cell, mine, args.seed, command, workers, wall))
+        print(f"report: {path}")
+        failed |= not all(r.clean for r in mine)
+    for cell in cells:
+        print(verdict_line(cell.name, [r for r in results if r.point.cell == cell.name]))
+    return 1 if failed else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
     ap = _Parser(prog="avidcells", description=__doc__.split("\n\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
     sub.add_parser("run", help="build, sign off and simulate cells (run CELL --help for a cell's flags)",
+                   add_help=False)
+    sub.add_parser("sweep", help="build and check a fixed-seed sweep of legal parameter sets (sweep --help)",
                    add_help=False)
     p = sub.add_parser("report", help="print the verdicts of a results folder")
     p.add_argument("--results", type=Path, default=ROOT / "build" / "short" / "results")
@@ -163,6 +260,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if argv and argv[0] == "run":
             return cmd_run(argv[1:])
+        if argv and argv[0] == "sweep":
+            return cmd_sweep(argv[1:])
         args = ap.parse_args(argv)
         if args.cmd == "report":
             return cmd_report(args.results)

@@ -12,6 +12,7 @@ starting a build; test_valid_input_reaches_the_build shows the unbroken inputs g
 from __future__ import annotations
 
 import re
+import sys
 from pathlib import Path
 
 import pytest
@@ -39,7 +40,11 @@ def no_build(monkeypatch):
     def run_variants(variants, *args, **kwargs):
         raise Reached([v.name for v in variants])
 
+    def run_sweep(points, *args, **kwargs):
+        raise Reached([p.name for p in points])
+
     monkeypatch.setattr(cli, "run_variants", run_variants)
+    monkeypatch.setattr(cli, "run_sweep", run_sweep)
 
 
 def fails(capsys, argv: list[str], out: Path | None, code: int = 2) -> str:
@@ -362,6 +367,52 @@ def test_a_missing_tool_is_named_before_anything_is_written(capsys, tmp_path, mo
     out = tmp_path / "out"
     line = fails(capsys, ["run", *MIRROR, "--mode", "short", "--out", str(out)], out, code=2)
     assert line.startswith("avidcells: missing EDA tools: magic"), line
+
+
+# --- sweep ----------------------------------------------------------------------------
+
+SWEEP_CASES = [     # case, what the designer typed after `sweep`, the line that comes back
+    ("unknown cell", ["nocell"], "avidcells: unknown cell 'nocell': registered cells are mirror"),
+    ("--points 0", ["mirror", "--points", "0"], "avidcells: --points must be at least 1, got 0"),
+    ("--points -5", ["mirror", "--points", "-5"], "avidcells: --points must be at least 1, got -5"),
+    ("--points abc", ["mirror", "--points", "abc"], "avidcells sweep: argument --points: invalid int value: 'abc'"),
+    ("--points 3", ["mirror", "--points", "3"],
+     "avidcells: --points 3 is fewer than the 7 edge points of cell mirror's sweep"),
+    ("--seed x", ["mirror", "--seed", "x"], "avidcells sweep: argument --seed: invalid int value: 'x'"),
+    ("--jobs 0", ["mirror", "--jobs", "0"], "avidcells: --jobs must be at least 1, got 0"),
+    ("--subset all", ["mirror", "--subset", "all"], "avidcells sweep: argument --subset: invalid choice: 'all'"),
+    ("--subset and --points", ["mirror", "--subset", "ci", "--points", "9"],
+     "avidcells: --points and --subset ci exclude each other"),
+    ("--width", ["mirror", "--width", "3"], "avidcells sweep: unrecognized arguments: --width"),
+]
+
+
+@pytest.mark.parametrize("argv, what", [c[1:] for c in SWEEP_CASES], ids=[c[0] for c in SWEEP_CASES])
+def test_bad_sweep_input_is_one_line(capsys, tmp_path, argv, what):
+    out = tmp_path / "out"
+    line = fails(capsys, ["sweep", *argv, "--out", str(out)], out)
+    assert line.startswith(what), line
+
+
+def test_a_sweep_on_a_scheduler_without_dask_is_one_line(capsys, tmp_path, monkeypatch):
+    # dask.distributed is no requirement of the library: asking for it without it is bad set-up
+    monkeypatch.setitem(sys.modules, "distributed", None)
+    out = tmp_path / "out"
+    line = fails(capsys, ["sweep", "mirror", "--scheduler", "tcp://127.0.0.1:8786", "--out", str(out)], out)
+    assert line.startswith("avidcells: --scheduler tcp://127.0.0.1:8786: dask.distributed is not installed"), line
+
+
+def test_a_sweep_of_good_input_reaches_its_points(capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr(cli, "check_tools", lambda tools=(): {})
+    out = tmp_path / "out"
+    with pytest.raises(Reached) as e:
+        cli.main(["sweep", "mirror", "--subset", "ci", "--out", str(out)])
+    assert len(e.value.args[0]) == 8
+    with pytest.raises(Reached) as e:
+        cli.main(["sweep", "--points", "12", "--out", str(out)])
+    assert len(e.value.args[0]) == 12
+    assert not out.exists()
+    assert capsys.readouterr().err == ""
 
 
 # --- report ---------------------------------------------------------------------------

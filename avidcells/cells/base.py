@@ -23,7 +23,7 @@ import math
 import numbers
 from dataclasses import dataclass, field
 from pathlib import Path
-from typing import Any
+from typing import TYPE_CHECKING, Any
 
 import klayout.db as kdb
 
@@ -31,6 +31,9 @@ from ..devices import Mos
 from ..errors import ParameterError
 from ..kit import Kit
 from ..spec import Figure, Spec
+
+if TYPE_CHECKING:
+    from ..sweep import SweepSpace
 
 
 @dataclass(frozen=True)
@@ -162,7 +165,7 @@ class Cell:
         (their drop at the currents the benches run is far below any limit)."""
         return ()
 
-    def sweep_space(self, kit: Kit) -> "SweepSpace":
+    def sweep_space(self, kit: Kit) -> SweepSpace:
         """The parameter sets a sweep draws from (see sweep.py)."""
         raise NotImplementedError
 

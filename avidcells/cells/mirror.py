@@ -38,6 +38,7 @@ from ..magic import generate_devices
 from ..signoff.geometry import LayoutGeometry, Unit, read_geometry
 from ..sim.mirror import run_mirror_benches
 from ..spec import Figure
+from ..sweep import MOST, Choices, Edge, Grid, SweepSpace
 from .base import Cell, Check, Mark, Param
 from .guard_ring import guard_ring
 
@@ -442,6 +443,35 @@ class Mirror(Cell):
             vdd=c["supply"], iref=c["iref"], vout=c["vout"], mc_runs=mc_runs, seed_base=mc["seed_base"],
             jobs=1, mc_corner=mc["corner"], mc_temp=mc["temp"], vstep=c["sweep_step"],
             compliance_drop=c["compliance_drop"])
+
+    def sweep_space(self, kit: Kit) -> SweepSpace:
+        """Both kinds, nf 1..4, ratios 1..8, W and L anywhere between the kit's limits
+        (draws favour the 1-10 um designs use); the edges hold the kit's smallest device,
+        the models' longest, and the tallest fingers the check accepts in short and long
+        rows (it refuses tall fingers in wide rows: their centres fall out of the ring's
+        latch-up reach)."""
+        devs = [kit.device(k) for k in RAIL]
+        # twice the grid: the generator centres each device, so an odd multiple of the
+        # grid would put its edges off it
+        step = 2 * kit.rules.grid
+        w = Grid(max(d.wmin for d in devs), min(d.wmax for d in devs), step, usual=(1.0, 10.0))
+        l = Grid(max(d.lmin for d in devs), min(d.lmax for d in devs), step, usual=(1.0, 10.0))
+        nmos, pmos = kit.device("nfet"), kit.device("pfet")
+        return SweepSpace(
+            axes={"kind": Choices(tuple(RAIL)), "w": w, "l": l, "nf": Choices((1, 2, 3, 4)),
+                  "n": Choices(tuple(range(1, 9)))},
+            edges=(
+                Edge("kit minimum W and L", dict(kind="nfet", w=nmos.wmin, l=nmos.lmin, nf=1, n=1)),
+                Edge("kit minimum W and L, most fingers and outputs",
+                     dict(kind="pfet", w=pmos.wmin, l=pmos.lmin, nf=4, n=8)),
+                Edge("models' maximum L, the longest row", dict(kind="nfet", w=nmos.wmin, l=nmos.lmax, nf=4, n=8)),
+                Edge("models' maximum L", dict(kind="pfet", w=2.0, l=pmos.lmax, nf=1, n=1)),
+                Edge("widest finger the check accepts, short row", dict(kind="nfet", w=MOST, l=nmos.lmin, nf=1, n=1)),
+                Edge("widest finger the check accepts in the longest row",
+                     dict(kind="pfet", w=MOST, l=pmos.lmax, nf=4, n=8)),
+                Edge("longest L the check accepts with the kit's widest finger",
+                     dict(kind="pfet", w=pmos.wmax, l=MOST, nf=2, n=2)),
+            ))
 
 
 CELL = Mirror()
