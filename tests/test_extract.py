@@ -236,7 +236,7 @@ def bench_key(f: Figure) -> tuple:
 
 def test_reduced_network_moves_no_mirror_figure_beyond_a_tenth_of_its_margin(kit, mirror_spec: Spec, tmp_path):
     # tt 27 C, nominal RC, the spec's conditions and its 40-run Monte Carlo, for both
-    # default cells; each network's benches run in one worker, two at a time.
+    # default cells; the four networks' benches share the cores this run may use.
     c = mirror_spec.conditions
     mc = c["monte_carlo"]
     assert (mc["corner"], float(mc["temp"]), c["rc"]["tt"]) == ("tt", 27.0, NOMINAL)
@@ -253,12 +253,14 @@ def test_reduced_network_moves_no_mirror_figure_beyond_a_tenth_of_its_margin(kit
         return run_mirror_benches(
             kit, dut, p.name, p.n, p.kind, ["tt"], [27.0], tmp_path / "sim" / key[1], rail=p.rail, view="post",
             rc=NOMINAL, vdd=c["supply"], iref=c["iref"], vout=c["vout"], mc_runs=mc["runs"],
-            seed_base=mc["seed_base"], jobs=1, vstep=c["sweep_step"], compliance_drop=c["compliance_drop"],
+            seed_base=mc["seed_base"], jobs=inner, vstep=c["sweep_step"], compliance_drop=c["compliance_drop"],
             mc_corner=mc["corner"], mc_temp=mc["temp"])
 
     # the full networks first: they take longest
     order = sorted(nets, key=lambda k: k[1] != "full")
-    with ThreadPoolExecutor(max_workers=min(2, default_jobs())) as pool:
+    workers = min(len(order), default_jobs())
+    inner = max(1, min(3, default_jobs() // workers))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         figs = dict(zip(order, pool.map(benches, order)))
     moved = []
     for name in mirror_spec.variants:
