@@ -408,11 +408,14 @@ def test_tall_fingers_in_a_wide_row_are_refused_with_the_latchup_rule(kit):
 
 
 def test_a_mirror_past_the_latchup_reach_fails_magic_and_geometry(kit, tmp_path):
-    """Why the check refuses it: drawn anyway (past the check), Magic's LU.2 and the
-    geometry's own latch-up reading both fail it; the KLayout deck has no such rule."""
-    p = MirrorParams("tall", "nfet", mos(kit, "nfet", 40.0, 1.0, nf=4), 4)
+    """Why the check refuses it: one drawable step past the tallest finger it accepts
+    (27.24 um for the PMOS, whose ring sits exactly where the check assumes; 27.22 signs
+    off in the sweep), drawn anyway, Magic's LU.3 and the geometry's own latch-up reading
+    both fail it; the KLayout deck has no such rule."""
+    p = MirrorParams("tall", "pfet", mos(kit, "pfet", 27.24, 1.0, nf=4), 4)
     gds = build_mirror(kit, p, tmp_path, tmp_path / "devices").gds
     m = magic_drc(kit, gds, "tall", tmp_path)
-    assert not m.clean and any("LU.2" in e for e in m.errors), m.summary()
-    geo = check_mirror_geometry(kit, gds, "tall", "nfet", 4, p.unit)
+    assert not m.clean and set(m.errors) == {"LU.3"}, m.summary()
+    assert klayout_drc(kit, gds, "tall", tmp_path).clean
+    geo = check_mirror_geometry(kit, gds, "tall", "pfet", 4, p.unit)
     assert not geo.passed and any("LU.2/LU.3" in x for x in geo.problems), geo.problems
