@@ -27,14 +27,24 @@ make test    # the tests, CI's short form inside them; then the not-yet-met list
 `JOBS=N` sets how many tool runs share the cores (default: the cores this process may
 use).
 
-Measured on this machine (Magic 8.3.629, ngspice 45, KLayout 0.30.8):
+Finished steps are kept in `build/cache`, each by the digest of what it was made from
+(the GDS it reads, parameters and bench conditions, decks and kit files, tool versions,
+the library code that drives it): `make test` right after `make` reuses what `make`
+built, a changed input runs again what depends on it, and a damaged entry is rebuilt,
+never used (`avidcells/cache.py`; `AVID_CACHE=off` turns it off, `AVID_CACHE=DIR` moves
+it; `make clean` removes it).
 
-| command | 2 cores (`taskset -c 0,1`) | 8 cores |
+Measured on this machine (8 cores; Magic 8.3.629, ngspice 45, KLayout 0.30.8), each on
+a fresh clone in the order a designer runs them:
+
+| command | 2 cores (`taskset -c 0,1`, `JOBS=2`) | 8 cores |
 |---|---|---|
-| `make` (2 mirrors, 5 corners x 3 temperatures, pre + post, 40-run Monte Carlo) | 6.6 min | 2.6 min |
-| `make test` (379 tests; the short run and a designer's run inside) | 5.4 min | 3.5 min |
-| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (venv included) | 5.8 min | 3.8 min |
-| a designer's mirror, `--mode short` (the example below) | 1.3 min | 0.9 min |
+| `make` (venv set-up included; 2 mirrors, 5 corners x 3 temperatures, pre + post, 40-run Monte Carlo; empty cache) | 3.5 min | 0.9 min |
+| `make` again, nothing changed (every step from the cache) | 2.5 s | 2.8 s |
+| `make test` right after `make` (531 tests; the short run comes from the cache, the tests' own tool runs do not) | 7.3 min | 5.1 min |
+| `make sweep` right after `make test` (50 points; CI's 8 already cached) | 2.8 min | 0.5 min |
+| `make sweep` with an empty cache | 3.5 min | 1.0 min |
+| a designer's mirror, `--mode short` (the example below) | 0.6 min | 0.3 min |
 
 ## A designer's own cell
 
@@ -69,7 +79,7 @@ sign-off lines, and ends with one verdict line per cell that holds every sign-of
 and every binding row, met or missed, with its value and limit. For the example above:
 
 ```
-VERDICT mirror_n_w3_l8_nf2_x6: FAIL | sign-off: drc_klayout PASS, drc_magic PASS, lvs PASS, geometry PASS, pex PASS | binding rows: ratio_error_typ met pre 1.000, post 0.9857 % (limit |x| <= 2 %); ratio_error_corners met pre 1.146, post 1.138 % (limit |x| <= 5 %); mismatch_sigma MISSED pre 2.005, post 1.858 % (limit <= 2 %); compliance met pre 0.2848, post 0.2848 V (limit <= 0.5 V)
+VERDICT mirror_n_w3_l8_nf2_x6: FAIL | sign-off: drc_klayout PASS, drc_magic PASS, lvs PASS, geometry PASS, pex PASS | binding rows: ratio_error_typ met pre 1.000, post 1.001 % (limit |x| <= 2 %); ratio_error_corners met pre 1.146, post 1.149 % (limit |x| <= 5 %); mismatch_sigma MISSED pre 2.005, post 1.859 % (limit <= 2 %); compliance met pre 0.2848, post 0.2848 V (limit <= 0.5 V)
 ```
 
 (W x L = 48 um2 at 250 nA: the hand analysis, printed in the datasheet, predicts a
@@ -89,9 +99,49 @@ Where things land (never in the committed `datasheets/`):
 | GDS | `build/full/<cell>/layout/<cell>.gds` (`build/short/...` for the tests) | `<out>/<variant>/layout/<variant>.gds` |
 | xschem views, LVS and R+C netlists | `build/<mode>/<cell>/{xschem,lvs,pex,sim_netlist}/` | `<out>/<variant>/...` |
 | results (JSON, every figure) | `build/<mode>/results/` | `<out>/results/` |
+| finished steps, kept by digest | `build/cache/` | `build/cache/` (shared) |
+| sweep points | `build/sweep/<cell>/<point>/` | `--out DIR` |
 | datasheets and layout pictures | `datasheets/` (committed, written by `make`) | `<out>/datasheets/` |
 
 `<out>` defaults to `build/designs/<variant>` (or the variants file's name).
+
+## Every size it accepts: the sweep
+
+```sh
+make sweep              # every registered cell, 50 fixed-seed legal parameter sets each
+make sweep-ci           # CI's fixed subset, the first 8 points (make test runs it too)
+.venv/bin/python -m avidcells sweep mirror --points 80 --seed 7 --jobs 4 --out build/my_sweep
+```
+
+A cell says where its legal sets lie (`sweep_space`: one axis per parameter and the edge
+points every sweep holds: for the mirror the kit's smallest W and L, the models' longest
+L, and the tallest fingers its check accepts in a short and in the longest row); the
+sweep draws the rest with a fixed seed and keeps only what the cell's check accepts.
+Each point is built and signed off alone (KLayout deck with feol, beol and offgrid,
+Magic `drc(full)`, netgen LVS, the geometry check), one progress line per point, one
+verdict line per cell, exit 1 if any point fails. The report, one row per point, is
+committed: [sweeps/mirror.md](sweeps/mirror.md). Points run on a local pool of `JOBS`
+processes, or on an existing Dask cluster (`make sweep SCHEDULER=tcp://host:8786`, when
+`distributed` is installed; its workers need this checkout, the tools and the kit).
+
+What the mirror refuses, and why: a W or L that is an odd multiple of the 0.005 um grid
+(the kit's generator centres each device, so it would draw it 0.005 um larger, and
+netgen's 1 % would not notice); tall fingers in a wide row whose centre would lie
+farther from the ring's taps than the 15 um of Magic's latch-up rules LU.2/LU.3 (the
+message names the tallest finger that fits: the same width fits as more, shorter
+fingers).
+
+## Post-layout cost
+
+The benches run on a reduced R+C network: resistance on the signal nets, capacitance
+everywhere, the rails (whose drop at these currents is far below any limit) without
+resistors; 1,440 resistors against 8,833 for the 1:4 NMOS mirror. Every extracted netlist
+is checked before a bench sees it: each device terminal reaches its net (Magic's LVS
+extraction is the reference), and each coupling capacitance is counted once (Magic's
+extresist also adds it to both nets' substrate capacitance; the copies are removed and
+the per-net totals held against the C-only extraction). A test compares every figure of
+both default mirrors on the full and the reduced network at tt 27 C. `make bench` prints
+the CPU cost of each bench pre-layout, on the full network and on the reduced one.
 
 ## The process kit
 
@@ -102,8 +152,9 @@ found.
 
 ## Status
 
-What exists today: the mirror primitive, signed off and simulated, on one cell
-interface that the next cells plug into. The OTA is specified, not built.
+What exists today: the mirror primitive, signed off and simulated, clean over a
+50-point sweep of the sizes it accepts, on one cell interface that the next cells plug
+into. The OTA is specified, not built.
 
 | cell | spec | schematic | layout | DRC (KLayout, Magic) | LVS | geometry | post-layout |
 |---|---|---|---|---|---|---|---|
@@ -112,8 +163,7 @@ interface that the next cells plug into. The OTA is specified, not built.
 | `guard_ring` | (part of each cell) | - | `avidcells/cells/guard_ring.py` | clean | - | checked in each cell | - |
 | `ota_sym` | [spec/ota_sym.yaml](spec/ota_sym.yaml) | not yet | not yet | - | - | - | every row not yet measured |
 
-Planned, in this order (the project's issues): the mirror clean at every size it
-accepts, a lighter extracted network and a cache of finished steps; the matched quad,
+Planned, in this order (the project's issues): the matched quad,
 the guard ring and the strap as cells of their own, with a matching report read from
 the GDS; the symmetric OTA and its uncompensated twin at schematic level, with the
 hand-analysis milestone that fixes the table; its remaining benches and plots; then its
@@ -132,20 +182,24 @@ sign-off -> figures -> spec verdicts.
 | where | what |
 |---|---|
 | `avidcells/kit.py` | kit facts: layers, rule values, devices and their hand-analysis constants, paths of decks and rc files |
-| `avidcells/devices.py`, `avidcells/magic.py` | device parameters checked at the edge; Magic Tcl written and run in batch, cached by parameters |
+| `avidcells/devices.py`, `avidcells/magic.py` | device parameters checked at the edge; Magic Tcl written and run in batch, devices cached by digest |
 | `avidcells/layout.py` | klayout.db helpers; terminals of generated devices and pin texts read from their geometry |
 | `avidcells/cells/base.py` | the one cell interface: parameters, conditions, layout, xschem views, geometry check, benches, datasheet words and marks |
 | `avidcells/cells/` | one cell per file (`mirror.py`, `guard_ring.py`); `__init__.py` registers them, one line each |
 | `avidcells/hand/` | hand analysis per cell (`mirror.py`: square law with lambda, Pelgrom) |
-| `avidcells/signoff/` | `drc.py`, `lvs.py`, `extract.py`, `geometry.py` (units and ring read from a GDS) |
+| `avidcells/signoff/` | `drc.py`, `lvs.py`, `extract.py` (reduced and full R+C), `rcnet.py` (connectivity and coupling checks of extracted netlists), `geometry.py` (units, sizes, ring contacts and latch-up distance read from a GDS) |
 | `avidcells/sim/` | ngspice runner, the mirror's benches driver, kit characterization |
 | `avidcells/spec.py` | spec tables (every key checked), gates, the not-yet-met list |
 | `avidcells/variants.py` | what a run builds: the default cells, a command-line variant, a variants file |
-| `avidcells/flow.py` | the flow for any registered cell, with progress lines |
+| `avidcells/flow.py`, `avidcells/cache.py` | the flow for any registered cell, with progress lines; finished steps kept by the digest of their inputs |
+| `avidcells/sweep.py` | the fixed-seed parameter sweep of any registered cell |
 | `avidcells/report.py`, `datasheet.py`, `render.py`, `provenance.py` | verdicts and exit code; datasheet pages; layout pictures; date, commit, tool and kit versions |
 | `avidcells/__main__.py` | the command line: `python -m avidcells --help` |
 | `benches/<cell>/*.spice` | ngspice decks a designer can run by hand (see `benches/mirror/README.md`) |
 | `spec/<cell>.yaml` | one table per cell: rows, conditions, corners, corner-RC pairs, default sizes and why |
+| `spec/origins.yaml` | where each limit was set (the brief, or the issue), held against every table |
+| `sweeps/<cell>.md` | the sweep's report, one row per point (written by `make sweep`) |
+| `benchmarks/` | `make bench`: CPU cost of the benches pre-layout and on the full and reduced networks |
 | `xschem/<cell>.sch, .sym` | schematic and symbol of each default cell (written by the generator; a test holds them equal) |
 | `datasheets/<cell>.md` | written by `make` from a full run, with a picture of each layout |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes (files taken from elsewhere would go in `tests/fixtures/`; none yet) |
@@ -156,7 +210,8 @@ GDS, extraction output and waveforms are built under `build/` and never committe
 
 `gds`, `drc`, `lvs`, `geometry`, `pex` build the default cells and run one sign-off
 step each, failing on a miss. `sim` (= `datasheet`) is the full run, `sim-short` CI's
-short form (tt 27 C, ss -40 C, ff 100 C plus the Monte Carlo). `characterize` fits the
+short form (tt 27 C, ss -40 C, ff 100 C plus the Monte Carlo). `sweep`, `sweep-ci` and
+`bench` are described above. `characterize` fits the
 kit constants the hand analysis uses and compares them with `kit.py`. `report` prints
 the verdicts of the last short run.
 
