@@ -2,8 +2,8 @@
 
 Written by avidcells from a run's results; the specification is spec/mirror.yaml (issue 2; the brief gives no figures for primitives).
 
-- Made: 2026-12-16T21:30:57Z
-- Commit: dc54cfc
+- Made: 2026-12-16T23:29:28Z
+- Commit: a3e5074
 - Tools: magic 8.3.629, netgen 1.5.321, ngspice 45, klayout 0.30.8, xschem 3.4.7, klayout.db (python) 0.30.12
 - Kit: sky130A at /opt/pdk/sky130A (Magic tech 1.0.493, sky130_fd_pr afc63d29f811b65b9888b2133fd3348eefc92046)
 
@@ -25,8 +25,8 @@ Parameters: kind = nfet, w = 2.3, l = 20.0, nf = 1, n = 4 (lengths in um); asked
 | KLayout DRC (sky130A_mr.drc: feol, beol, offgrid) | PASS | klayout DRC (sky130A_mr.drc) of mirror_nmos: clean, 236 rule categories checked |
 | Magic DRC (drc(full)) | PASS | magic DRC (drc(full)) of mirror_nmos: clean |
 | LVS (netgen, kit setup) | PASS | LVS mirror_nmos (layout) vs mirror_nmos (schematic): clean, 3 devices, 3 nets |
-| geometry (ring, dummies, unit count) | PASS | geometry mirror_nmos: row DOOROOD, ring closed -- PASS |
-| R+C extraction (Magic) | PASS | R+C netlists: ngspice(), ngspice(hrhc), ngspice(lrlc) |
+| geometry (ring, dummies, unit count) | PASS | geometry mirror_nmos: row DOOROOD, ring closed, farthest diffusion 2.43 um from a tap -- PASS |
+| R+C extraction (Magic) | PASS | R+C netlists (resistance on the signal nets; rails VSS with capacitance only): ngspice(), ngspice(hrhc), ngspice(lrlc) |
 
 ### Figures
 
@@ -36,33 +36,33 @@ Conditions: supply 3.3 V, iref 250 nA, vout 1.65 V, compliance_drop 0.02, sweep_
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
-| tt | 27 | 0.3588 | 0.3568 | ngspice() |
+| tt | 27 | 0.3588 | 0.3587 | ngspice() |
 
-Worst case: pre 0.3588, post 0.3568 %.
+Worst case (largest magnitude): pre 0.3588, post 0.3587 %.
 
 **ratio_error_corners** - systematic ratio error over corners and temperature. Limit |x| <= 5 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
-| tt | -40 | 0.3414 | 0.3389 | ngspice() |
-| tt | 27 | 0.3588 | 0.3568 | ngspice() |
-| tt | 100 | 0.3989 | 0.3972 | ngspice() |
-| ss | -40 | 0.324 | 0.3211 | ngspice(hrhc) |
-| ss | 27 | 0.3406 | 0.3383 | ngspice(hrhc) |
-| ss | 100 | 0.3784 | 0.3765 | ngspice(hrhc) |
-| ff | -40 | 0.3593 | 0.3575 | ngspice(lrlc) |
-| ff | 27 | 0.3775 | 0.3761 | ngspice(lrlc) |
-| ff | 100 | 0.4202 | 0.419 | ngspice(lrlc) |
-| sf | -40 | 0.3763 | 0.3737 | ngspice() |
-| sf | 27 | 0.3957 | 0.3936 | ngspice() |
-| sf | 100 | 0.4413 | 0.4396 | ngspice() |
-| fs | -40 | 0.3084 | 0.3059 | ngspice() |
-| fs | 27 | 0.3244 | 0.3223 | ngspice() |
-| fs | 100 | 0.3601 | 0.3584 | ngspice() |
+| tt | -40 | 0.3414 | 0.3414 | ngspice() |
+| tt | 27 | 0.3588 | 0.3587 | ngspice() |
+| tt | 100 | 0.3989 | 0.3989 | ngspice() |
+| ss | -40 | 0.324 | 0.3241 | ngspice(hrhc) |
+| ss | 27 | 0.3406 | 0.3407 | ngspice(hrhc) |
+| ss | 100 | 0.3784 | 0.3785 | ngspice(hrhc) |
+| ff | -40 | 0.3593 | 0.3595 | ngspice(lrlc) |
+| ff | 27 | 0.3775 | 0.3777 | ngspice(lrlc) |
+| ff | 100 | 0.4202 | 0.4204 | ngspice(lrlc) |
+| sf | -40 | 0.3763 | 0.3762 | ngspice() |
+| sf | 27 | 0.3957 | 0.3956 | ngspice() |
+| sf | 100 | 0.4413 | 0.4412 | ngspice() |
+| fs | -40 | 0.3084 | 0.3083 | ngspice() |
+| fs | 27 | 0.3244 | 0.3243 | ngspice() |
+| fs | 100 | 0.3601 | 0.36 | ngspice() |
 
-Worst case: pre 0.4413, post 0.4396 %.
+Worst case (largest magnitude): pre 0.4413, post 0.4412 %.
 
-**mismatch_sigma** - mismatch sigma of the ratio, 40 fixed-seed runs. Limit <= 2 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
+**mismatch_sigma** - mismatch sigma of the ratio: sample standard deviation (divisor runs - 1) of Iout/Iref over 40 fixed-seed runs, divided by N. Limit <= 2 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -92,7 +92,7 @@ Worst case: pre 1.143, post 1.127 %.
 
 Worst case: pre 0.3532, post 0.3533 V.
 
-**iout** - output current at 1.65 V. No limit (report): **reported**
+**iout** - output current at 1.65 V. No limit (report). Verdict: **reported**
 
 | corner | temp (C) | pre (uA) | post (uA) | RC style |
 |---|---|---|---|---|
@@ -112,29 +112,29 @@ Worst case: pre 0.3532, post 0.3533 V.
 | fs | 27 | 1.003 | 1.003 | ngspice() |
 | fs | 100 | 1.004 | 1.004 | ngspice() |
 
-Worst case: pre 1.004, post 1.004 uA.
+Range (both ends matter): pre 1.003 .. 1.004, post 1.003 .. 1.004 uA.
 
-**rout** - output resistance at 1.65 V. No limit (report): **reported**
+**rout** - output resistance at 1.65 V. No limit (report). Verdict: **reported**
 
 | corner | temp (C) | pre (Mohm) | post (Mohm) | RC style |
 |---|---|---|---|---|
-| tt | -40 | 211.3 | 211.3 | ngspice() |
-| tt | 27 | 230.2 | 230.2 | ngspice() |
-| tt | 100 | 242.1 | 242.2 | ngspice() |
-| ss | -40 | 212.1 | 212.2 | ngspice(hrhc) |
-| ss | 27 | 231 | 231 | ngspice(hrhc) |
-| ss | 100 | 242.8 | 242.9 | ngspice(hrhc) |
+| tt | -40 | 211.3 | 211.2 | ngspice() |
+| tt | 27 | 230.2 | 230.1 | ngspice() |
+| tt | 100 | 242.1 | 242.1 | ngspice() |
+| ss | -40 | 212.1 | 212.1 | ngspice(hrhc) |
+| ss | 27 | 231 | 230.9 | ngspice(hrhc) |
+| ss | 100 | 242.8 | 242.8 | ngspice(hrhc) |
 | ff | -40 | 210.4 | 210.4 | ngspice(lrlc) |
-| ff | 27 | 229.4 | 229.4 | ngspice(lrlc) |
-| ff | 100 | 241.5 | 241.5 | ngspice(lrlc) |
+| ff | 27 | 229.4 | 229.3 | ngspice(lrlc) |
+| ff | 100 | 241.5 | 241.4 | ngspice(lrlc) |
 | sf | -40 | 211.2 | 211.2 | ngspice() |
-| sf | 27 | 230 | 230 | ngspice() |
-| sf | 100 | 241.8 | 241.9 | ngspice() |
-| fs | -40 | 211.3 | 211.4 | ngspice() |
-| fs | 27 | 230.4 | 230.4 | ngspice() |
-| fs | 100 | 242.5 | 242.5 | ngspice() |
+| sf | 27 | 230 | 229.9 | ngspice() |
+| sf | 100 | 241.8 | 241.8 | ngspice() |
+| fs | -40 | 211.3 | 211.3 | ngspice() |
+| fs | 27 | 230.4 | 230.3 | ngspice() |
+| fs | 100 | 242.5 | 242.4 | ngspice() |
 
-Worst case: pre 242.8, post 242.9 Mohm.
+Worst case (the lowest: lower is worse): pre 210.4, post 210.4 Mohm.
 
 ## mirror_pmos
 
@@ -154,8 +154,8 @@ Parameters: kind = pfet, w = 6.0, l = 20.0, nf = 1, n = 4 (lengths in um); asked
 | KLayout DRC (sky130A_mr.drc: feol, beol, offgrid) | PASS | klayout DRC (sky130A_mr.drc) of mirror_pmos: clean, 236 rule categories checked |
 | Magic DRC (drc(full)) | PASS | magic DRC (drc(full)) of mirror_pmos: clean |
 | LVS (netgen, kit setup) | PASS | LVS mirror_pmos (layout) vs mirror_pmos (schematic): clean, 3 devices, 3 nets |
-| geometry (ring, dummies, unit count) | PASS | geometry mirror_pmos: row DOOROOD, ring closed -- PASS |
-| R+C extraction (Magic) | PASS | R+C netlists: ngspice(), ngspice(hrhc), ngspice(lrlc) |
+| geometry (ring, dummies, unit count) | PASS | geometry mirror_pmos: row DOOROOD, ring closed, farthest diffusion 4.30 um from a tap -- PASS |
+| R+C extraction (Magic) | PASS | R+C netlists (resistance on the signal nets; rails VDD with capacitance only): ngspice(), ngspice(hrhc), ngspice(lrlc) |
 
 ### Figures
 
@@ -165,33 +165,33 @@ Conditions: supply 3.3 V, iref 250 nA, vout 1.65 V, compliance_drop 0.02, sweep_
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
-| tt | 27 | 0.952 | 0.9504 | ngspice() |
+| tt | 27 | 0.952 | 0.9523 | ngspice() |
 
-Worst case: pre 0.952, post 0.9504 %.
+Worst case (largest magnitude): pre 0.952, post 0.9523 %.
 
 **ratio_error_corners** - systematic ratio error over corners and temperature. Limit |x| <= 5 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
-| tt | -40 | 0.8841 | 0.8822 | ngspice() |
-| tt | 27 | 0.952 | 0.9504 | ngspice() |
-| tt | 100 | 1.02 | 1.018 | ngspice() |
-| ss | -40 | 0.7665 | 0.7639 | ngspice(hrhc) |
-| ss | 27 | 0.8495 | 0.8472 | ngspice(hrhc) |
-| ss | 100 | 0.928 | 0.9259 | ngspice(hrhc) |
-| ff | -40 | 1.004 | 1.002 | ngspice(lrlc) |
-| ff | 27 | 1.056 | 1.055 | ngspice(lrlc) |
-| ff | 100 | 1.114 | 1.112 | ngspice(lrlc) |
-| sf | -40 | 0.6598 | 0.658 | ngspice() |
-| sf | 27 | 0.7585 | 0.7569 | ngspice() |
-| sf | 100 | 0.8481 | 0.8467 | ngspice() |
-| fs | -40 | 1.114 | 1.112 | ngspice() |
-| fs | 27 | 1.151 | 1.149 | ngspice() |
-| fs | 100 | 1.196 | 1.195 | ngspice() |
+| tt | -40 | 0.8841 | 0.8844 | ngspice() |
+| tt | 27 | 0.952 | 0.9523 | ngspice() |
+| tt | 100 | 1.02 | 1.02 | ngspice() |
+| ss | -40 | 0.7665 | 0.7664 | ngspice(hrhc) |
+| ss | 27 | 0.8495 | 0.8494 | ngspice(hrhc) |
+| ss | 100 | 0.928 | 0.9279 | ngspice(hrhc) |
+| ff | -40 | 1.004 | 1.004 | ngspice(lrlc) |
+| ff | 27 | 1.056 | 1.056 | ngspice(lrlc) |
+| ff | 100 | 1.114 | 1.113 | ngspice(lrlc) |
+| sf | -40 | 0.6598 | 0.6601 | ngspice() |
+| sf | 27 | 0.7585 | 0.7587 | ngspice() |
+| sf | 100 | 0.8481 | 0.8483 | ngspice() |
+| fs | -40 | 1.114 | 1.114 | ngspice() |
+| fs | 27 | 1.151 | 1.151 | ngspice() |
+| fs | 100 | 1.196 | 1.197 | ngspice() |
 
-Worst case: pre 1.196, post 1.195 %.
+Worst case (largest magnitude): pre 1.196, post 1.197 %.
 
-**mismatch_sigma** - mismatch sigma of the ratio, 40 fixed-seed runs. Limit <= 2 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
+**mismatch_sigma** - mismatch sigma of the ratio: sample standard deviation (divisor runs - 1) of Iout/Iref over 40 fixed-seed runs, divided by N. Limit <= 2 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -209,7 +209,7 @@ Worst case: pre 1.188, post 1.234 %.
 | ss | -40 | 0.2035 | 0.2035 | ngspice(hrhc) |
 | ss | 27 | 0.2303 | 0.2303 | ngspice(hrhc) |
 | ss | 100 | 0.2577 | 0.2577 | ngspice(hrhc) |
-| ff | -40 | 0.2008 | 0.2009 | ngspice(lrlc) |
+| ff | -40 | 0.2008 | 0.2008 | ngspice(lrlc) |
 | ff | 27 | 0.2276 | 0.2276 | ngspice(lrlc) |
 | ff | 100 | 0.2544 | 0.2544 | ngspice(lrlc) |
 | sf | -40 | 0.2037 | 0.2037 | ngspice() |
@@ -221,7 +221,7 @@ Worst case: pre 1.188, post 1.234 %.
 
 Worst case: pre 0.2579, post 0.2579 V.
 
-**iout** - output current at 1.65 V. No limit (report): **reported**
+**iout** - output current at 1.65 V. No limit (report). Verdict: **reported**
 
 | corner | temp (C) | pre (uA) | post (uA) | RC style |
 |---|---|---|---|---|
@@ -238,29 +238,29 @@ Worst case: pre 0.2579, post 0.2579 V.
 | sf | 27 | 1.008 | 1.008 | ngspice() |
 | sf | 100 | 1.008 | 1.008 | ngspice() |
 | fs | -40 | 1.011 | 1.011 | ngspice() |
-| fs | 27 | 1.012 | 1.011 | ngspice() |
+| fs | 27 | 1.012 | 1.012 | ngspice() |
 | fs | 100 | 1.012 | 1.012 | ngspice() |
 
-Worst case: pre 1.012, post 1.012 uA.
+Range (both ends matter): pre 1.007 .. 1.012, post 1.007 .. 1.012 uA.
 
-**rout** - output resistance at 1.65 V. No limit (report): **reported**
+**rout** - output resistance at 1.65 V. No limit (report). Verdict: **reported**
 
 | corner | temp (C) | pre (Mohm) | post (Mohm) | RC style |
 |---|---|---|---|---|
-| tt | -40 | 37.72 | 37.73 | ngspice() |
+| tt | -40 | 37.72 | 37.72 | ngspice() |
 | tt | 27 | 44.42 | 44.42 | ngspice() |
-| tt | 100 | 51.04 | 51.05 | ngspice() |
-| ss | -40 | 38.09 | 38.1 | ngspice(hrhc) |
-| ss | 27 | 44.85 | 44.85 | ngspice(hrhc) |
-| ss | 100 | 51.52 | 51.53 | ngspice(hrhc) |
-| ff | -40 | 37.36 | 37.36 | ngspice(lrlc) |
-| ff | 27 | 44 | 44 | ngspice(lrlc) |
+| tt | 100 | 51.04 | 51.04 | ngspice() |
+| ss | -40 | 38.09 | 38.09 | ngspice(hrhc) |
+| ss | 27 | 44.85 | 44.84 | ngspice(hrhc) |
+| ss | 100 | 51.52 | 51.52 | ngspice(hrhc) |
+| ff | -40 | 37.36 | 37.35 | ngspice(lrlc) |
+| ff | 27 | 44 | 43.99 | ngspice(lrlc) |
 | ff | 100 | 50.56 | 50.56 | ngspice(lrlc) |
-| sf | -40 | 38.17 | 38.17 | ngspice() |
-| sf | 27 | 44.92 | 44.93 | ngspice() |
-| sf | 100 | 51.6 | 51.61 | ngspice() |
-| fs | -40 | 37.28 | 37.28 | ngspice() |
-| fs | 27 | 43.91 | 43.92 | ngspice() |
+| sf | -40 | 38.17 | 38.16 | ngspice() |
+| sf | 27 | 44.92 | 44.92 | ngspice() |
+| sf | 100 | 51.6 | 51.6 | ngspice() |
+| fs | -40 | 37.28 | 37.27 | ngspice() |
+| fs | 27 | 43.91 | 43.91 | ngspice() |
 | fs | 100 | 50.47 | 50.47 | ngspice() |
 
-Worst case: pre 51.6, post 51.61 Mohm.
+Worst case (the lowest: lower is worse): pre 37.28, post 37.27 Mohm.
