@@ -44,6 +44,7 @@ a fresh clone in the order a designer runs them:
 | `make test` right after `make` (531 tests; the short run comes from the cache, the tests' own tool runs do not) | 7.3 min | 5.1 min |
 | `make sweep` right after `make test` (50 points; CI's 8 already cached) | 2.8 min | 0.5 min |
 | `make sweep` with an empty cache | 3.5 min | 1.0 min |
+| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (venv, the short run, every test) | 7.1 min | 6.9 min |
 | a designer's mirror, `--mode short` (the example below) | 0.6 min | 0.3 min |
 
 ## A designer's own cell
