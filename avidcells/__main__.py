@@ -35,7 +35,7 @@ from .errors import AvidError, KitError, MissingToolError, ParameterError
 from .flow import MODES, ROOT, default_jobs, run_variants
 from .kit import load_kit
 from .release import released
-from .report import load_results, report
+from .report import load_results, report, step_word
 from .signoff import SIGNOFF_KEYS
 from .sweep import (DEFAULT_POINTS, DEFAULT_SEED, SUBSETS, TOOLS_NEEDED, NoSweepSpace, cell_space, report_text,
                     run_sweep, scheduler_executor, subset_points, sweep_points, verdict_line)
@@ -146,7 +146,7 @@ def cmd_signoff(steps: list[str], build: Path | None, jobs: int | None) -> int:
         print(f"{name:<18} gds          {run.gds}")
         for key in keys:
             s = run.signoff.get(key, {"passed": False, "summary": "not run"})
-            print(f"{name:<18} {key:<12} {'PASS' if s['passed'] else 'FAIL'}  {s['summary']}")
+            print(f"{name:<18} {key:<12} {step_word(s):<4}  {s['summary']}")
             if not s["passed"]:
                 failed.append(f"{name} {key}")
         failed += [f"{name} {e}" for e in run.errors]

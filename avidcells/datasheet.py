@@ -22,6 +22,7 @@ SIGNOFF_TITLES = {"drc_klayout": "KLayout DRC (sky130A_mr.drc: feol, beol, offgr
                   "drc_magic": "Magic DRC (drc(full))",
                   "lvs": "LVS (netgen, kit setup)",
                   "geometry": "geometry (ring, dummies, unit count)",
+                  "matching": "matching (centroids, orientation, dummies, well and diffusion distances, routing)",
                   "pex": "R+C extraction (Magic)"}
 
 
@@ -39,7 +40,8 @@ def signoff_lines(signoff: dict) -> list[str]:
         if s is None:
             out.append(f"| {title} | not run | |")
             continue
-        out.append(f"| {title} | {'PASS' if s.get('passed') else 'FAIL'} | {s.get('summary', '')} |")
+        word = "n/a" if s.get("applicable") is False else ("PASS" if s.get("passed") else "FAIL")
+        out.append(f"| {title} | {word} | {s.get('summary', '')} |")
     return out
 
 
@@ -75,8 +77,12 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
         lines += [f"![{variant} layout]({result['image']})", ""]
     if has_layout:
         lines += ["### Sign-off", ""] + signoff_lines(result["signoff"]) + [""]
+        lines += matching_lines(result["signoff"].get("matching") or {})
     if result.get("errors"):
         lines += ["### Steps that could not run", ""] + [f"- {e}" for e in result["errors"]] + [""]
+    if not spec.rows and not figures:
+        lines += ["### Figures", "", "None: no bench measures this cell; it is judged by its sign-off alone.", ""]
+        return lines
     lines += ["### Figures", "", f"Conditions: {_conditions_text(result)}; run: {result.get('mode', '?')}.", ""]
     rc = spec.conditions.get("rc", {})
     for v in evaluate(spec, variant, figures, has_layout):
@@ -103,6 +109,100 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
             lines.append(f"| {corner} | {temp:g} | {_fmt(vals.get('pre'))} | {_fmt(vals.get('post'))} | {rc.get(corner, '')} |")
         lines += ["", worst_line(v.row, [x for x in v.views if x.measured]), ""]
     return lines
+
+
+# The matching table: one line per device of a group (signoff/matching.py), read back
+# by read_matching.
+MATCHING_COLUMNS = (("device", "device", str), ("units", "units", int), ("centroid x (um)", "x", float),
+                    ("centroid y (um)", "y", float), ("from common (um)", "offset", float),
+                    ("orientation", "orientation", str), ("well (um)", "well", float), ("SA (um)", "sa", float),
+                    ("SB (um)", "sb", float),
+                    ("gate net", "gate_net", str), ("gate routing (um)", "gate_length", float),
+                    ("gate vias", "gate_vias", int),
+                    ("drain net", "drain_net", str), ("drain routing (um)", "drain_length", float),
+                    ("drain vias", "drain_vias", int))
+MATCHING_HEAD = ("Read from the GDS alone (signoff/matching.py): each device's centroid is that of its channel "
+                 "area, its distance taken from the group's; orientation is the gate's axis and the side of its "
+                 "source; well is the nearest well edge to a gate; SA and SB are the outer gate edges to the "
+                 "ends of the diffusion; routing is the li1, met1 and met2 of a net (the length of its skeleton) "
+                 "and its mcon and via cuts.")
+GROUP_LINE = re.compile(r"^Group (?P<name>\S+) \(centroid: (?P<claim>common|designed|none)\): common centroid "
+                        r"(?:\((?P<x>[-\d.]+), (?P<y>[-\d.]+)\) um|-), centroid error (?P<error>[-\d.]+ um|-); "
+                        r"rows: (?P<rows>.*?); pairs: (?P<pairs>.*?)\. (?P<verdict>PASS|FAIL)$")
+
+
+def _um(v: float | None, digits: int = 3) -> str:
+    return "-" if v is None else f"{v:.{digits}f}"
+
+
+def matching_lines(matching: dict) -> list[str]:
+    """The "Matching" section: per group its claim, common centroid, error, rows and
+    pairs, then a table of its devices; nothing for a cell without matched groups."""
+    groups = matching.get("groups") or []
+    if not groups:
+        return []
+    out = ["### Matching", "", MATCHING_HEAD, ""]
+    for g in groups:
+        claim = "designed" if isinstance(g["centroid"], dict) else (g["centroid"] or "none")
+        common = "-" if g["common"] is None else f"({g['common'][0]:.4f}, {g['common'][1]:.4f}) um"
+        error = "-" if g["error"] is None else f"{g['error']:.4f} um"
+        pairs = ", ".join(f"{a}-{b}" for a, b in g["pairs"]) or "none"
+        out += [f"Group {g['name']} (centroid: {claim}): common centroid {common}, centroid error {error}; "
+                f"rows: {' / '.join(g['rows']) or '-'}; pairs: {pairs}. {'FAIL' if g['problems'] else 'PASS'}", ""]
+        out += ["| " + " | ".join(c[0] for c in MATCHING_COLUMNS) + " |", "|" + "---|" * len(MATCHING_COLUMNS)]
+        for d in g["devices"]:
+            c = d["centroid"] or (None, None)
+            vias = {k: "-" if d[k]["vias"] is None else str(d[k]["vias"]) for k in ("gate", "drain")}
+            cells = [d["device"], str(len(d["units"])), _um(c[0], 4), _um(c[1], 4), _um(d["offset"], 4),
+                     d["orientation"] or "-", _um(d["well"]), _um(d["sa"]), _um(d["sb"]),
+                     d["gate"]["net"], _um(d["gate"]["length"]), vias["gate"],
+                     d["drain"]["net"], _um(d["drain"]["length"]), vias["drain"]]
+            out.append("| " + " | ".join(cells) + " |")
+        out.append("")
+        out += [f"- {p}" for p in g["problems"]] + [f"- Not gated: {n}" for n in g.get("notes", [])]
+        out += [""] if g["problems"] or g.get("notes") else []
+    return out
+
+
+def read_matching(text: str) -> dict[str, dict[str, dict]]:
+    """The matching tables a page prints, read back: variant -> group -> {claim, common
+    (x, y) or None, error, rows, pairs, verdict, devices: device -> {column key: value}}
+    (keys of MATCHING_COLUMNS; "-" reads as None).  A line of the section it cannot read
+    raises ValueError naming the line."""
+    out: dict = {}
+    variant = group = None
+    section = ""
+    for n, line in enumerate(text.splitlines(), 1):
+        if line.startswith("## "):
+            variant, group, section = line[3:].strip(), None, ""
+            out[variant] = {}
+        elif line.startswith("### "):
+            section, group = line[4:].strip(), None
+        elif section != "Matching" or variant is None:
+            continue
+        elif line.startswith("Group "):
+            m = GROUP_LINE.match(line)
+            if not m:
+                raise ValueError(f"line {n}: cannot read the group line {line!r}")
+            group = {"claim": m["claim"], "common": None if m["x"] is None else (float(m["x"]), float(m["y"])),
+                     "error": None if m["error"] == "-" else float(m["error"].split()[0]),
+                     "rows": [] if m["rows"] == "-" else m["rows"].split(" / "),
+                     "pairs": [] if m["pairs"] == "none" else [tuple(p.split("-")) for p in m["pairs"].split(", ")],
+                     "verdict": m["verdict"], "devices": {}}
+            out[variant][m["name"]] = group
+        elif line.startswith("| ") and group is not None:
+            cells = [c.strip() for c in line.strip().strip("|").split("|")]
+            if cells[0] == "device" or cells[0].startswith("---"):
+                continue
+            if len(cells) != len(MATCHING_COLUMNS):
+                raise ValueError(f"line {n}: {len(cells)} cells, the matching table has {len(MATCHING_COLUMNS)}")
+            try:
+                row = {key: None if (cell == "-" and kind is not str) else kind(cell)
+                       for (_, key, kind), cell in zip(MATCHING_COLUMNS, cells)}
+            except ValueError:
+                raise ValueError(f"line {n}: cannot read the matching line {line!r}") from None
+            group["devices"][row["device"]] = row
+    return {v: g for v, g in out.items() if g}
 
 
 WORST_NOTES = {"low": "the lowest: lower is worse", "high": "the highest: higher is worse"}

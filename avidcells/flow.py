@@ -2,7 +2,7 @@
 
   variants -> devices (Magic, one run for all) -> layouts (klayout.db) -> GDS
   -> DRC (KLayout + Magic), LVS (Magic + xschem + netgen), geometry (the cell's own),
-     R+C extraction per corner style
+     matching (each matched group, read from the GDS), R+C extraction per corner style
   -> benches pre- and post-layout (ngspice) -> figures -> results, datasheets, verdicts.
 
 The flow reaches a cell only through its interface (cells/base.py) and never names
@@ -35,6 +35,7 @@ from .magic import generate_devices
 from .provenance import provenance
 from .signoff import (CHECKS, SIGNOFF_KEYS, extract_lvs, extract_rc, klayout_drc, magic_drc, netgen_lvs,
                       style_code, xschem_netlist)
+from .signoff.matching import matching_report, one_kind_and_rail
 from .spec import Figure, Spec
 from .tools import available_cores
 
@@ -202,6 +203,15 @@ def _check_steps(kit: Kit, run: CellRun, cache: Cache) -> dict[str, Callable[[],
         run.marks = tuple(Mark(x, y, text) for x, y, text in result.pop("marks"))
         return result
 
+    groups = v.cell.matched_groups(v.params)
+
+    def matching() -> dict:
+        if not groups:
+            return {"passed": True, "summary": "no matched group", "problems": [], "groups": []}
+        kind, rail = one_kind_and_rail({m.kind for m in v.cell.devices(v.params)}, v.cell.rails(v.params),
+                                       [g.get("name", "?") for g in groups])
+        return matching_report(kit, gds, v.name, kind, rail, groups).to_dict()
+
     magic = {"tech": kit_file_digest(kit, "magic_tech"), "rc": kit_file_digest(kit, "magicrc"),
              "code": code_digest("magic.py", "signoff/files.py", "tools.py")}
     inputs = {
@@ -214,10 +224,15 @@ def _check_steps(kit: Kit, run: CellRun, cache: Cache) -> dict[str, Callable[[],
         "geometry": drawn | {"cell": v.cell.name, "params": v.values, "kit": kit_identity(kit),
                              "code": code_digest("cells/", "signoff/geometry.py", "layout.py", "kit.py",
                                                  "devices.py")},
+        # the groups as the cell names them (their devices' kind and the rail come with the
+        # cell's parameters); the report reads the GDS alone
+        "matching": drawn | {"groups": groups, "params": v.values, "kit": kit_identity(kit),
+                             "code": code_digest("signoff/matching.py", "signoff/geometry.py", "layout.py",
+                                                 "kit.py")},
     }
     sub = {"drc_klayout": folder / "drc" / "klayout_drc", "drc_magic": folder / "drc" / "magic_drc",
-           "lvs": folder / "lvs", "geometry": folder / "geometry"}
-    fns = {"drc_klayout": drc_k, "drc_magic": drc_m, "lvs": lvs, "geometry": geometry}
+           "lvs": folder / "lvs", "geometry": folder / "geometry", "matching": folder / "matching"}
+    fns = {"drc_klayout": drc_k, "drc_magic": drc_m, "lvs": lvs, "geometry": geometry, "matching": matching}
 
     def step(key: str) -> Callable[[], object]:
         def go():
@@ -251,12 +266,26 @@ def _pex_step(kit: Kit, run: CellRun, style: str, cache: Cache) -> Callable[[], 
     return go
 
 
+def netlist_steps(run: CellRun, mode: str) -> tuple[bool, list[str]]:
+    """What the cell's benches run on: the pre-layout netlist (a "pre" view) and the
+    extraction styles of the run's corners (a "post" view).  A cell without benches
+    needs neither."""
+    views = run.variant.cell.views
+    return "pre" in views, (rc_styles(run.variant.spec, mode) if "post" in views else [])
+
+
+# The pex verdict of a cell no bench runs on after layout: nothing to extract for.
+PEX_NOT_APPLICABLE = {"passed": True, "applicable": False,
+                      "summary": "not applicable: no bench of this cell runs on an extracted netlist"}
+
+
 def signoff_count(runs: dict[str, CellRun], steps: tuple[str, ...], mode: str) -> int:
     n = 0
     for run in runs.values():
         n += sum(1 for k in CHECKS if k in steps)
         if "pex" in steps:
-            n += 1 + len(rc_styles(run.variant.spec, mode))   # the pre-layout netlist and each style
+            pre, styles = netlist_steps(run, mode)
+            n += int(pre) + len(styles)   # the pre-layout netlist and each style
     return n
 
 
@@ -270,9 +299,11 @@ def signoff_cells(kit: Kit, runs: dict[str, CellRun], mode: str, steps: tuple[st
         checks = _check_steps(kit, run, cache)
         work += [(run, k, checks[k]) for k in CHECKS if k in steps]
         if "pex" in steps:
-            work.append((run, "netlist pre", lambda run=run: xschem_netlist(
-                kit, run.sch, run.folder / "sim_netlist", lvs=False)))
-            for s in rc_styles(run.variant.spec, mode):
+            pre, styles = netlist_steps(run, mode)
+            if pre:
+                work.append((run, "netlist pre", lambda run=run: xschem_netlist(
+                    kit, run.sch, run.folder / "sim_netlist", lvs=False)))
+            for s in styles:
                 # the post-layout benches' network: resistance on the signal nets only
                 work.append((run, f"pex {s}", _pex_step(kit, run, s, cache)))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -289,6 +320,10 @@ def signoff_cells(kit: Kit, runs: dict[str, CellRun], mode: str, steps: tuple[st
                 run.netlists[f"post:{key.split(' ', 1)[1]}"] = str(result)
     if "pex" in steps:
         for run in runs.values():
+            if "post" not in run.variant.cell.views:
+                if run.gds is not None:
+                    run.signoff["pex"] = dict(PEX_NOT_APPLICABLE)
+                continue
             styles = rc_styles(run.variant.spec, mode)
             got = [s for s in styles if f"post:{s}" in run.netlists]
             missing = [s for s in styles if s not in got]
@@ -351,6 +386,8 @@ def _sim_inputs(kit: Kit, task: SimTask, dut: Path) -> dict:
     decks = {d.name: file_digest(d) for d in v.cell.bench_files()}
     return {"cell": v.cell.name, "params": v.values, "view": task.view, "corner": task.corner, "rc": task.rc,
             "conditions": {p.name: v.spec.conditions[p.name] for p in v.cell.conditions},
+            # a cell may run mismatch samples with every corner's benches (the quad's rows)
+            "monte_carlo": v.spec.conditions["monte_carlo"],
             "dut": netlist_digest(dut), "decks": decks, "kit": kit_identity(kit),
             "models": kit_file_digest(kit, "spice_lib"), "spinit": kit_file_digest(kit, "spinit"),
             "tools": tools("ngspice"), "code": code_digest("sim/", "cells/", "spec.py", "netlist.py", "tools.py")}

@@ -81,6 +81,31 @@ class Rules:
     # The generator's diffusion: a contacted source/drain strip (0.29) between and outside
     # the gates, so a device of nf fingers is nf * (L + 0.29) + 0.29 wide.
     sd_strip: float = 0.29
+    # DC electromigration limits: the average current a wire may carry per um of its
+    # width (A/um), and a cut per contact (A), at a junction temperature of 90 C.
+    # Source: the kit's technology LEF, libs.ref/sky130_fd_sc_hd/techlef/
+    # sky130_fd_sc_hd__nom.tlef ("DCCURRENTDENSITY AVERAGE ... Iavg_max at Tj = 90oC";
+    # the same file as published at https://github.com/The-OpenROAD-Project/
+    # OpenROAD-flow-scripts/blob/master/flow/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef):
+    # met1 and met2 2.8 mA/um, mcon 0.36 mA and via 0.29 mA per cut.
+    em_dc_met1: float = 2.8e-3
+    em_dc_met2: float = 2.8e-3
+    em_dc_mcon: float = 0.36e-3
+    em_dc_via: float = 0.29e-3
+    # li1 is not stated in the kit's LEF or documentation that we found.  Taken at
+    # met1's current per unit cross-section, scaled by the LEF's thicknesses (li1
+    # 0.10 um, met1 0.35 um): 2.8 * 0.10 / 0.35 = 0.8 mA/um.  This is our own
+    # conservative estimate, more than 3 times tighter than the least documented
+    # per-width value (2.8 mA/um); replace it when the kit states li1's limit.
+    em_dc_li1: float = 0.8e-3
+    # How far the generator's unit device reaches past its diffusion, for cells that lay
+    # out from the diffusion's edges before the device is drawn: above it, npc and poly over
+    # the top gate contacts (0.505 for the pfet, 0.46 for the nfet); beside it, the nfet's
+    # hvntm/hvi and the pfet's implant 0.185 (a narrow pfet's n-well reaches 0.605, inside
+    # the cell's own well).  Read off generated devices of both kinds from W 0.42 to 100,
+    # L 0.5 to 20, nf 1 to 4; cells check them against each device they draw.
+    generator_above_diff: float = 0.505
+    generator_beside_diff: float = 0.185
 
 
 @dataclass(frozen=True)

@@ -40,11 +40,17 @@ class Report:
         return 1 if (self.not_met and released) else 0
 
 
+def step_word(step: dict) -> str:
+    """PASS or FAIL; n/a for a step the cell has no use for (it passes: nothing to do)."""
+    if step.get("applicable") is False:
+        return "n/a"
+    return "PASS" if step.get("passed") else "FAIL"
+
+
 def verdict_line(name: str, result: dict, verdicts: list[RowVerdict]) -> str:
     """One line: the cell's verdict, every sign-off step and every binding row."""
     signoff = result.get("signoff", {})
-    steps = [f"{k} {'PASS' if signoff.get(k, {}).get('passed') else ('FAIL' if k in signoff else 'not run')}"
-             for k in SIGNOFF_KEYS]
+    steps = [f"{k} {step_word(signoff[k]) if k in signoff else 'not run'}" for k in SIGNOFF_KEYS]
     rows = []
     ok = all(signoff.get(k, {}).get("passed") for k in SIGNOFF_KEYS) and not result.get("errors")
     for v in verdicts:
@@ -96,7 +102,7 @@ def report(results: dict[str, dict], spec_dir: Path = SPEC_DIR) -> Report:
         for key in SIGNOFF_KEYS:
             s = d.get("signoff", {}).get(key)
             if s is not None:
-                rep.lines.append(f"{name:<{width}} {key:<12} {'PASS' if s.get('passed') else 'FAIL'}  {s.get('summary', '')}")
+                rep.lines.append(f"{name:<{width}} {key:<12} {step_word(s):<4}  {s.get('summary', '')}")
             if not (s or {}).get("passed"):
                 rep.signoff_failed.append(f"{name} {key}")
         rep.errors += [f"{name} {e}" for e in d.get("errors", [])]

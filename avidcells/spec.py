@@ -442,7 +442,9 @@ def load_spec(path: Path, kit=None, origins: Path = ORIGINS) -> Spec:
     sets = conditions["sets"]
     rows = []
     seen = set()
-    for i, raw in enumerate(rd.seq(rd.need(data, "rows", ""), "rows")):
+    # `rows: []` is a table of a cell no bench measures (judged by its sign-off alone);
+    # a missing key is still an error, so a forgotten table is not read as an empty one
+    for i, raw in enumerate(rd.seq(rd.need(data, "rows", ""), "rows", nonempty=False)):
         where = f"rows[{i}]"
         rd.mapping(raw, where)
         rid = rd.word(rd.need(raw, "id", where), f"{where}.id")

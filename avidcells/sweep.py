@@ -435,7 +435,9 @@ def report_text(kit: Kit, cell: Cell, results: list[PointResult], seed: int, com
         "",
         f"{len(results)} points: {edges} edge points of the cell's sweep space, then {len(results) - edges} drawn "
         f"by random.Random({seed}) among the sets the cell's check accepts. Each point is built and checked: "
-        f"the kit's KLayout deck (feol, beol, offgrid), Magic drc(full), netgen LVS and the cell's geometry check.",
+        f"the kit's KLayout deck (feol, beol, offgrid), Magic drc(full), LVS (netgen; for a cell without devices, "
+        f"which netgen does not compare, the pins and nets of Magic's extraction), the cell's geometry check and "
+        f"the matching report of its matched groups.",
         "",
         f"Made by `{command}`. Tools: {tools}. Kit: {kit.name} (Magic tech {magic_tech_version(tech)}, "
         f"sky130_fd_pr {primitive_commit(kit.root)}).",

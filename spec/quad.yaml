@@ -35,14 +35,14 @@ variants:
 
 rows:
   - id: offset_sigma_ab
-    title: input-referred offset sigma of pair A-B (gate-voltage difference at equal drain currents), 40 fixed-seed runs
+    title: input-referred offset sigma of pair A-B (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs
     figure: offset_sigma_ab
     unit: mV
     kind: report
     worse: high
     where: corners
   - id: offset_sigma_cd
-    title: input-referred offset sigma of pair C-D (gate-voltage difference at equal drain currents), 40 fixed-seed runs
+    title: input-referred offset sigma of pair C-D (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs
     figure: offset_sigma_cd
     unit: mV
     kind: report

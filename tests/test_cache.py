@@ -13,7 +13,7 @@ from avidcells.cache import ENTRY, Cache, inputs_digest, netlist_digest
 from avidcells.flow import run_variants
 from avidcells.variants import command_line_variant
 
-STEPS = ("drc_klayout", "drc_magic", "lvs", "geometry")
+STEPS = ("drc_klayout", "drc_magic", "lvs", "geometry", "matching")
 
 
 # ------------------------------------------------------------ the store itself

@@ -19,8 +19,8 @@ import pytest
 import yaml
 
 import avidcells.__main__ as cli
-from avidcells.cells import get_cell
-from avidcells.cells.base import Param
+from avidcells.cells import CELLS, get_cell
+from avidcells.cells.base import Cell, Param
 from avidcells.errors import ParameterError
 from avidcells.spec import SPEC_DIR, load_spec
 from avidcells.variants import command_line_variant, default_variants, file_variants
@@ -186,7 +186,7 @@ VARIANTS_BREAKS = [     # key broken in variants.yaml, its new value, key named,
     ("cell", DROP, "cell", "missing"),
     ("variants", DROP, "variants", "missing"),
     ("variants", {}, "variants", "lists no variant"),
-    ("cell", "nocell", "cell", "unknown cell 'nocell' (registered: mirror)"),
+    ("cell", "nocell", "cell", f"unknown cell 'nocell' (registered: {', '.join(CELLS)})"),
     ("cell", ["mirror"], "cell", "must be a word"),
     ("corners", ["tt"], "corners", "unknown key (a variants file has cell, spec, conditions, variants)"),
     ("variants.big.width", 3, "variants.big", "unknown parameter 'width' (cell mirror takes kind, w, l, nf, n)"),
@@ -410,7 +410,9 @@ def test_a_sweep_of_good_input_reaches_its_points(capsys, tmp_path, monkeypatch)
     assert len(e.value.args[0]) == 8
     with pytest.raises(Reached) as e:
         cli.main(["sweep", "--points", "12", "--out", str(out)])
-    assert len(e.value.args[0]) == 12
+    # no cell named: every registered cell with a sweep space
+    swept = [c for c in CELLS.values() if type(c).sweep_space is not Cell.sweep_space]
+    assert len(e.value.args[0]) == 12 * len(swept)
     assert not out.exists()
     assert capsys.readouterr().err == ""
 
@@ -497,7 +499,7 @@ def test_a_variants_file_gives_the_designers_variants_under_its_conditions(kit):
 
 
 def test_the_default_variants_are_the_tables(kit):
-    variants = default_variants(kit)
+    variants = [v for v in default_variants(kit) if v.cell.name == "mirror"]
     table = load_spec(SPEC_DIR / "mirror.yaml", kit)
     assert [v.name for v in variants] == ["mirror_nmos", "mirror_pmos"]
     for v in variants:

@@ -6,7 +6,8 @@ their own arithmetic (units, worst cases, verdicts), not the library's, so a bug
 writer or in spec.evaluate shows as a difference: a worst case that is the best, a
 swapped verdict, a figure off by a factor of 2, a limit printed other than the table's.
 They run on the page the short run writes and on a page from hand-written results, with
-faults planted in it (tests/cases/datasheet_faults.py).  The committed page, whose
+faults planted in it (tests/cases/datasheet_faults.py); the matching tables likewise,
+against the per-unit records of the matching report.  The committed page, whose
 results are not committed, is held against itself: its worst cases and verdicts against
 the figures it prints.
 """
@@ -18,11 +19,11 @@ from pathlib import Path
 
 import pytest
 
-from avidcells.datasheet import read_page, read_tables, write_datasheet
+from avidcells.datasheet import read_matching, read_page, read_tables, write_datasheet
 from avidcells.flow import ROOT
 from avidcells.spec import Row, Spec, load_spec
 
-from cases.datasheet_faults import FAULTS
+from cases.datasheet_faults import FAULTS, MATCHING_FAULTS
 from cases.mirror_results import mirror_results
 
 # Factor from SI to each unit a table uses, written out here rather than taken from
@@ -165,6 +166,77 @@ def page_problems(text: str, results: dict[str, dict], spec: Spec) -> list[str]:
     return out
 
 
+# The matching tables print centroids to 0.1 nm and distances and lengths to 1 nm.
+ABS4, ABS3 = 6e-5, 6e-4
+
+
+def _near(a, b, tol: float) -> bool:
+    return (a is None and b is None) or (a is not None and b is not None and abs(a - b) <= tol)
+
+
+def matching_problems(text: str, results: dict[str, dict]) -> list[str]:
+    """Each matching table against the per-unit records it was written from, with this
+    test's own arithmetic: a device's unit count, centroid (its units' centres: the
+    units are of one size), distance from the common centroid, nearest well edge and
+    least SA and SB; the group's error as the widest distance between the printed
+    centroids; its verdict from its problems."""
+    try:
+        page = read_matching(text)
+    except ValueError as e:
+        return [f"page: {e}"]
+    out = []
+    for name, result in results.items():
+        groups = ((result.get("signoff") or {}).get("matching") or {}).get("groups") or []
+        shown = page.get(name, {})
+        if set(shown) != {g["name"] for g in groups}:
+            out.append(f"{name} matching: groups {sorted(shown)} printed, the results have "
+                       f"{sorted(g['name'] for g in groups)}")
+        for g in groups:
+            where = f"{name} matching {g['name']}"
+            s = shown.get(g["name"])
+            if s is None:
+                continue
+            claim = "designed" if isinstance(g["centroid"], dict) else (g["centroid"] or "none")
+            verdict = "FAIL" if g["problems"] else "PASS"
+            for what, got, want in (("claim", s["claim"], claim), ("verdict", s["verdict"], verdict),
+                                    ("rows", s["rows"], g["rows"]),
+                                    ("pairs", s["pairs"], [tuple(p) for p in g["pairs"]])):
+                if got != want:
+                    out.append(f"{where}: {what} {got!r} printed, the results give {want!r}")
+            active = [u for u in g["units"] if u["device"] in {d["device"] for d in g["devices"]}]
+            common = tuple(sum(u["centre"][k] for u in active) / len(active) for k in (0, 1))
+            if s["common"] is None or not all(_near(a, b, ABS4) for a, b in zip(s["common"], common)):
+                out.append(f"{where}: common centroid {s['common']} printed, its units give {common}")
+            cents = {d: (row["x"], row["y"]) for d, row in s["devices"].items() if row["x"] is not None}
+            widest = max((math.dist(a, b) for a in cents.values() for b in cents.values()), default=0.0)
+            if not _near(s["error"], widest, 2 * ABS4):
+                out.append(f"{where}: centroid error {s['error']} printed, its centroids are {widest:.4f} um apart")
+            if set(s["devices"]) != {d["device"] for d in g["devices"]}:
+                out.append(f"{where}: devices {sorted(s['devices'])} printed")
+            for d in g["devices"]:
+                row = s["devices"].get(d["device"])
+                if row is None:
+                    continue
+                mine = [u for u in active if u["device"] == d["device"]]
+                x = sum(u["centre"][0] for u in mine) / len(mine)
+                y = sum(u["centre"][1] for u in mine) / len(mine)
+                wells = [u["well"] for u in mine if u["well"] is not None]
+                kinds = sorted({u["orientation"] for u in mine})
+                want = {"units": len(mine), "x": x, "y": y, "offset": math.hypot(x - common[0], y - common[1]),
+                        "orientation": kinds[0] if len(kinds) == 1 else "mixed: " + "; ".join(kinds),
+                        "well": min(wells) if wells else None, "sa": min(u["lod"][0][0] for u in mine),
+                        "sb": min(u["lod"][-1][1] for u in mine),
+                        **{f"{net}_{what}": d[net][what] for net in ("gate", "drain")
+                           for what in ("net", "length", "vias")}}
+                for key, value in want.items():
+                    got = row[key]
+                    tol = ABS4 if key in ("x", "y", "offset") else ABS3
+                    ok = _near(got, value, tol) if isinstance(value, float) or key in ("well",) else got == value
+                    if not ok:
+                        out.append(f"{where} {d['device']}: {key} {got!r} printed, the results give {value!r}")
+    return out
+
+
 @pytest.fixture(scope="module")
 def hand_page(tmp_path_factory) -> tuple[str, dict, Spec]:
     results = mirror_results()
@@ -197,6 +269,29 @@ def test_a_planted_fault_in_the_page_is_caught(hand_page, fault):
     assert all(p.startswith(f"{variant} {row}") for p in problems), problems
 
 
+def test_the_matching_tables_of_a_hand_page_hold(hand_page):
+    text, results, _ = hand_page
+    assert matching_problems(text, results) == []
+    page = read_matching(text)
+    # the hand-written records make each sense count: a failing group, a nearest unit
+    assert page["mirror_pmos"]["mirror"]["verdict"] == "FAIL"
+    assert page["mirror_pmos"]["mirror"]["devices"]["out"]["well"] == 1.0
+    assert page["mirror_nmos"]["mirror"]["devices"]["out"]["units"] == 4
+
+
+@pytest.mark.parametrize("fault", list(MATCHING_FAULTS))
+def test_a_planted_fault_in_a_matching_table_is_caught(hand_page, fault):
+    text, results, _ = hand_page
+    edit, variant = MATCHING_FAULTS[fault]
+    bad = edit(text)
+    assert bad != text
+    problems = matching_problems(bad, results)
+    assert problems, f"{fault}: not caught"
+    assert all(p.startswith(f"{variant} matching") for p in problems), problems
+    # the figures' reader reads past the matching tables
+    assert read_page(bad) == read_page(text)
+
+
 def test_the_page_of_the_short_run_holds(short_run):
     """The page the flow itself wrote, against the results it wrote them from."""
     by_type: dict[str, dict[str, dict]] = {}
@@ -206,6 +301,7 @@ def test_the_page_of_the_short_run_holds(short_run):
         text = (short_run["build"] / "datasheets" / f"{cell_type}.md").read_text()
         spec = load_spec(Path(next(iter(results.values()))["spec"]))
         assert page_problems(text, results, spec) == []
+        assert matching_problems(text, results) == []
 
 
 # ------------------------------------------------------------ the committed page, against itself

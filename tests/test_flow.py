@@ -28,7 +28,7 @@ from avidcells.variants import cell_spec, default_variants
 # Modules downstream of the cells: they may name no cell, only the registry.
 GENERIC = ("flow.py", "report.py", "datasheet.py", "variants.py", "__main__.py", "spec.py", "render.py",
            "provenance.py", "signoff/drc.py", "signoff/lvs.py", "signoff/extract.py", "signoff/geometry.py",
-           "signoff/files.py", "cache.py", "sweep.py")
+           "signoff/files.py", "signoff/matching.py", "cache.py", "sweep.py")
 
 
 def _strings_and_imports(path: Path):
@@ -60,12 +60,13 @@ def test_downstream_modules_name_no_cell(module):
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_every_registered_cell_gives_the_interface(kit, name):
     cell = get_cell(name)
-    assert cell.name == name and cell.params and cell.views
+    assert cell.name == name and cell.params and set(cell.views) <= {"pre", "post"}
     spec = cell_spec(kit, cell)                      # its table, with every condition its benches need
     assert spec.path == SPEC_DIR / f"{name}.yaml"
     for v in default_variants(kit, cells=[name]):
         assert v.cell is cell and not v.designer
-        assert cell.devices(v.params) and cell.title(v.params).startswith(v.name)
+        # a cell without devices (a ring, a strap) has nothing to simulate: no bench, no view
+        assert (cell.devices(v.params) or not cell.views) and cell.title(v.params).startswith(v.name)
         assert "C {" in cell.schematic(v.params) and "B 5" in cell.symbol(v.params)
         # a designer's variant of the same values gets a name that encodes its size
         assert re.fullmatch(r"\w+", cell.default_name(v.values))
@@ -79,9 +80,11 @@ def test_short_run_figures_match_the_committed_datasheet(short_run):
     checked = 0
     by_type: dict[str, dict] = {}
     for name, result in short_run["results"].items():
+        spec = load_spec(Path(result["spec"]))
+        if not spec.rows:
+            continue   # a cell judged by its sign-off alone prints no figure
         page = by_type.setdefault(result["type"], read_tables((ROOT / "datasheets" / f"{result['type']}.md").read_text()))
         assert name in page, f"{name} is not in datasheets/{result['type']}.md"
-        spec = load_spec(Path(result["spec"]))
         for row in spec.rows:
             pts = page[name].get(row.id, {})
             for f in result["figures"]:
@@ -182,3 +185,31 @@ def test_report_of_a_designer_folder_repeats_the_verdict(designer_run, capsys):
     verdict = [ln for ln in out.splitlines() if ln.startswith("VERDICT ")]
     assert verdict == [ln for ln in designer_run["lines"] if ln.startswith("VERDICT ")]
     assert "NOT-YET-MET" not in out            # the project's list is not a designer's business
+
+
+# ------------------------------------------------------------ a cell without benches
+
+def test_a_cell_without_benches_runs_through_the_flow_report_and_datasheet(kit, tmp_path):
+    """A registered cell with no device, no bench and no spec rows (a ring, a strap) is
+    built and signed off; extraction is not applicable and says so; nothing simulates;
+    the report's verdict and the datasheet page stand on its sign-off alone."""
+    from avidcells.flow import run_variants
+    from avidcells.report import load_results, report
+
+    cell = next((c for c in CELLS.values() if not c.views), None)
+    if cell is None:
+        pytest.skip("every registered cell has benches")
+    variant = default_variants(kit, cells=[cell.name])[0]
+    assert not cell_spec(kit, cell).rows
+    lines: list[str] = []
+    runs = run_variants([variant], "short", tmp_path / "run", jobs=2, kit=kit, out=lines.append)
+    run = runs[variant.name]
+    assert run.signoff_passed and not run.errors and not run.figures
+    assert run.signoff["pex"]["applicable"] is False
+    assert not [ln for ln in lines if re.search(r"\b(sim|pex|netlist pre)\b", ln)], lines
+    rep = report(load_results(tmp_path / "run" / "results"))
+    verdict = next(ln for ln in rep.lines if ln.startswith(f"VERDICT {variant.name}:"))
+    assert verdict.startswith(f"VERDICT {variant.name}: PASS") and "pex n/a" in verdict, verdict
+    assert verdict.endswith("binding rows: none"), verdict
+    page = (tmp_path / "run" / "datasheets" / f"{cell.name}.md").read_text()
+    assert "no bench measures this cell" in page and "| n/a |" in page

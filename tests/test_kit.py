@@ -56,6 +56,7 @@ def test_every_rule_is_on_the_grid(kit):
     g = kit.rules.grid
     for f in fields(kit.rules):
         v = getattr(kit.rules, f.name)
-        if f.name.endswith("area") or f.name == "grid":
+        # areas and currents (the em_ limits) are no lengths
+        if f.name.endswith("area") or f.name == "grid" or f.name.startswith("em_"):
             continue
         assert abs(round(v / g) * g - v) < 1e-9, f.name

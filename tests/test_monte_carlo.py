@@ -123,6 +123,8 @@ def test_the_short_runs_monte_carlo_figures_are_their_samples(short_run):
     checked = 0
     for name, result in short_run["results"].items():
         spec = load_spec(Path(result["spec"]))
+        if not any(r.figure == "mc_ratio_sigma" for r in spec.rows):
+            continue    # no ratio Monte Carlo (the quad's offsets: test_quad_short_run.py)
         assert mc_problems(name, result, spec) == []
         views = {f["view"] for f in result["figures"] if f["figure"] == "mc_ratio_sigma"}
         assert views == {"pre", "post"}, name

@@ -24,7 +24,8 @@ from avidcells.signoff import CHECKS
 from avidcells.sweep import (DEFAULT_SEED, LEAST, MOST, SUBSETS, Choices, Edge, Extreme, Grid, Point, PointResult,
                              SweepSpace, report_text, run_point, run_sweep, subset_points, sweep_points, verdict_line)
 
-SWEPT = sorted(CELLS)
+# every registered cell that describes a sweep space (a cell may leave it out)
+SWEPT = sorted(name for name, cell in CELLS.items() if type(cell).sweep_space is not Cell.sweep_space)
 
 
 def _key(p: Point) -> tuple:
@@ -207,7 +208,7 @@ def test_the_report_is_one_row_per_point_and_only_times_vary(kit):
     rows = [ln for ln in text.splitlines() if re.match(r"\| \d+ \|", ln)]
     assert len(rows) == 6
     assert text.splitlines()[0].startswith(f"# Sweep of toy: {sum(r.clean for r in results)}/6 points clean, seed 1")
-    assert "| # | point | from | w | l | k | drc_klayout | drc_magic | lvs | geometry | s |" in text
+    assert "| # | point | from | w | l | k | drc_klayout | drc_magic | lvs | geometry | matching | s |" in text
     assert not re.search(r"\d{4}-\d\d-\d\d", text)     # no date
     again = report_text(kit, _Toy(), [PointResult(r.point, r.checks, r.errors, 99.0) for r in results], 1,
                         "python -m avidcells sweep toy --points 6 --seed 1", "2 workers", 300.0)

@@ -7,10 +7,16 @@ from __future__ import annotations
 
 from ..errors import ParameterError
 from .base import Cell
+from .guard_ring import CELL as _guard_ring
 from .mirror import CELL as _mirror
+from .quad import CELL as _quad
+from .strap import CELL as _strap
 
 CELLS: dict[str, Cell] = {c.name: c for c in (
     _mirror,
+    _quad,
+    _guard_ring,
+    _strap,
 )}
 
 

@@ -173,6 +173,12 @@ class Cell:
     def geometry(self, kit: Kit, gds: Path, p: Any) -> Check:
         raise NotImplementedError
 
+    def matched_groups(self, p: Any) -> list[dict]:
+        """The groups the matching report (signoff/matching.py) holds the layout to:
+        [{"name": str, "devices": {device: {"gate": net, "drain": net, "source": net}},
+        "pairs": [(a, b), ...], "centroid": "common"}].  None by default."""
+        return []
+
     def bench_files(self) -> list[Path]:
         """The ngspice decks its benches run (their digests key the cached figures)."""
         return sorted((Path(__file__).resolve().parents[2] / "benches" / self.name).glob("*.spice"))

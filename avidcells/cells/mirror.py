@@ -61,6 +61,7 @@ class MirrorParams:
     kind: str
     unit: Mos
     n: int
+    unit_pitch: float = 0.0     # um from one unit to the next along the row (row_width's)
 
     @property
     def rail(self) -> str:
@@ -113,7 +114,9 @@ def mirror_params(kit: Kit, name: str, kind: str, w, l, nf=1, n=4) -> MirrorPara
             f"row's centre {reach:.2f} um from the ring's taps, past the kit's {kit.rules.latchup_tap_distance:g} um "
             f"latch-up distance (LU.2/LU.3): use fingers of at most {w_max:.2f} um (more of them) or fewer, "
             f"shorter units")
-    return MirrorParams(name, kind, unit, int(n))
+    r = kit.rules
+    pitch = round(unit.nf * (unit.l + r.sd_strip) + r.sd_strip + r.diff_row_gap, 6)
+    return MirrorParams(name, kind, unit, int(n), pitch)
 
 
 @dataclass(frozen=True)
@@ -472,6 +475,23 @@ class Mirror(Cell):
                 Edge("longest L the check accepts with the kit's widest finger",
                      dict(kind="pfet", w=pmos.wmax, l=MOST, nf=2, n=2)),
             ))
+
+    def matched_groups(self, p: MirrorParams) -> list[dict]:
+        # The reference sits at the centroid of the outputs (see the row at the top) when
+        # n is even; an odd n puts one more output right of it, half a unit off on
+        # average: the report holds each device to that designed offset.
+        centroid: str | dict = "common"
+        if p.n % 2:
+            xs = {i: i * p.unit_pitch for i in range(len(p.roles))}
+            ref = next(xs[i] for i, role in enumerate(p.roles) if role == "ref")
+            outs = [xs[i] for i, role in enumerate(p.roles) if role == "out"]
+            out = sum(outs) / len(outs)
+            common = (ref + p.n * out) / (p.n + 1)      # channel-area weighted: n outputs, one reference
+            centroid = {"ref": (round(ref - common, 6), 0.0), "out": (round(out - common, 6), 0.0)}
+        return [{"name": "mirror",
+                 "devices": {"ref": {"gate": "IREF", "drain": "IREF", "source": p.rail},
+                             "out": {"gate": "IREF", "drain": "OUT", "source": p.rail}},
+                 "pairs": [], "centroid": centroid}]
 
 
 CELL = Mirror()

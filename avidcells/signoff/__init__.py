@@ -1,4 +1,5 @@
-"""Sign-off of a cell: DRC with KLayout and Magic, LVS with Magic + netgen, RC extraction.
+"""Sign-off of a cell: DRC with KLayout and Magic, LVS with Magic + netgen, the geometry
+and matching read from the GDS, RC extraction.
 
 Each function works inside a run folder it is given and keeps its tool's files in a
 sub-folder of it, so LVS extraction, RC extraction and DRC of one cell never read each
@@ -12,7 +13,7 @@ from ..errors import SignoffError
 
 # The steps a layout must pass, in the order reports print them: the checks, then the
 # extraction that the post-layout benches run on.
-CHECKS = ("drc_klayout", "drc_magic", "lvs", "geometry")
+CHECKS = ("drc_klayout", "drc_magic", "lvs", "geometry", "matching")
 SIGNOFF_KEYS = CHECKS + ("pex",)
 
 __all__ = [

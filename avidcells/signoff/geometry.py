@@ -10,6 +10,10 @@ one closed tap ring of the right type around every device, on the rail, contacte
 n-well holding it all, all under hvi; and it measures how far the farthest point of a
 diffusion lies from a contacted tap (the latch-up distance Magic's LU rules bound).
 
+For the matching report (signoff/matching.py) it also keeps each unit's gate, S/D and
+diffusion boxes, the edges of the well around the devices, and for each net a pin or
+the rail names, the length of its li1, met1 and met2 and its cuts.
+
 What a cell expects of its units (roles, counts, sizes) is the cell's own check; this
 module only reads.
 """
@@ -40,6 +44,28 @@ class Unit:
     finger_lengths: tuple[float, ...]
     gate: str             # net name (a pin label, the rail, '?<id>' unnamed, 'split')
     terminals: tuple[str, ...]   # nets of its source/drain pieces, left to right
+    # Boxes (left, bottom, right, top in um) for the matching report, which measures
+    # orientation, centroids and diffusion-end distances from them.
+    gate_boxes: tuple[tuple[float, float, float, float], ...] = ()       # each channel, left to right
+    terminal_boxes: tuple[tuple[float, float, float, float], ...] = ()   # each S/D piece, as `terminals`
+    diff_box: tuple[float, float, float, float] = (0.0, 0.0, 0.0, 0.0)
+
+
+@dataclass
+class NetMetal:
+    """The routing a named net uses: the length of its li1, met1 and met2 and its cuts."""
+
+    length: dict[str, float] = field(default_factory=dict)   # layer -> um (see routed_length)
+    cuts: dict[str, int] = field(default_factory=dict)        # licon, mcon, via -> count
+
+    @property
+    def total_length(self) -> float:
+        return sum(self.length.values())
+
+    @property
+    def vias(self) -> int:
+        """Cuts between metals (mcon: li1 to met1, via: met1 to met2)."""
+        return self.cuts.get("mcon", 0) + self.cuts.get("via", 0)
 
 
 @dataclass
@@ -51,6 +77,9 @@ class LayoutGeometry:
     ring_closed: bool = False
     latchup_reach: float | None = None   # farthest diffusion point from a tap contact's edge (um)
     problems: list[str] = field(default_factory=list)
+    # edges (x1, y1, x2, y2 um) of the well drawn around the devices; none in the substrate
+    well_edges: tuple[tuple[float, float, float, float], ...] = ()
+    nets: dict[str, NetMetal] = field(default_factory=dict)   # every net named by a pin or the rail
 
 
 def _region(ly: kdb.Layout, top: kdb.Cell, kit: Kit, name: str) -> kdb.Region:
@@ -75,6 +104,28 @@ def farthest_from(targets: kdb.Region, region: kdb.Region, limit: int) -> int:
         else:
             lo = mid
     return hi
+
+
+def routed_length(region: kdb.Region) -> int:
+    """The length (dbu) of the Manhattan wires in `region`, read as a skeleton: cut into
+    horizontal slabs at every vertex (klayout's simple trapezoid decomposition), slabs
+    stacked with the same left and right edges joined again (a column stays one piece),
+    each piece counted by its longer side (its bounding box's, for a slanted edge).  A
+    wire counts its length, a junction the crossing wire's width once more; a stub
+    0.5 um long adds 0.5 um."""
+    pieces = sorted((t.bbox() for t in region.merged().decompose_trapezoids_to_region().each()),
+                    key=lambda b: (b.left, b.right, b.bottom))
+    total, run = 0, None
+    for b in pieces:
+        if run is not None and (b.left, b.right, b.bottom) == (run.left, run.right, run.top):
+            run = kdb.Box(run.left, run.bottom, run.right, b.top)
+            continue
+        if run is not None:
+            total += max(run.width(), run.height())
+        run = b
+    if run is not None:
+        total += max(run.width(), run.height())
+    return total
 
 
 def ring_side_problems(kit: Kit, ring: kdb.Polygon, cuts: dict[str, kdb.Region], dbu: float) -> list[str]:
@@ -209,6 +260,27 @@ def read_geometry(kit: Kit, gds: Path, top_name: str, kind: str, rail: str) -> L
     def name_of(cid) -> str:
         return "?" if cid is None else names.get(cid, f"?{cid}")
 
+    # --- what each named net is routed with, for the matching report's strap comparison:
+    # the top circuit's nets (the unit cell's circuit numbers its own nets from 1 too),
+    # with the shapes the units add to them
+    for net in l2n.netlist().circuit_by_name(top_name).each_net():
+        name = names.get(net.cluster_id)
+        if name is None:
+            continue
+        metal = rep.nets.setdefault(name, NetMetal())
+        for layer in ("li1", "met1", "met2"):
+            length = routed_length(l2n.shapes_of_net(net, layers[layer], True)) * dbu
+            metal.length[layer] = round(metal.length.get(layer, 0.0) + length, 6)
+        for layer in ("licon", "mcon", "via"):
+            count = l2n.shapes_of_net(net, layers[layer], True).merged().count()
+            metal.cuts[layer] = metal.cuts.get(layer, 0) + count
+    if dev.well is not None:
+        rep.well_edges = tuple(tuple(round(v * dbu, 6) for v in (e.p1.x, e.p1.y, e.p2.x, e.p2.y))
+                               for e in _region(ly, top, kit, dev.well).edges().each())
+
+    def box_um(b: kdb.Box) -> tuple[float, float, float, float]:
+        return (round(b.left * dbu, 6), round(b.bottom * dbu, 6), round(b.right * dbu, 6), round(b.top * dbu, 6))
+
     # --- unit devices: each diffusion polygon crossed by poly
     gates_all = diff & poly
     for d in sorted(diff.each(), key=lambda p: p.bbox().left):
@@ -232,6 +304,9 @@ def read_geometry(kit: Kit, gds: Path, top_name: str, kind: str, rail: str) -> L
             finger_lengths=tuple(round(g.bbox().width() * dbu, 6) for g in gate_polys),
             gate=gnets.pop() if len(gnets) == 1 else "split",
             terminals=terms,
+            gate_boxes=tuple(box_um(g.bbox()) for g in gate_polys),
+            terminal_boxes=tuple(box_um(p.bbox()) for p in pieces),
+            diff_box=box_um(d.bbox()),
         ))
 
     return rep

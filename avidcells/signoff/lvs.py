@@ -16,7 +16,7 @@ from pathlib import Path
 from ..errors import ParameterError, SignoffError, ToolError
 from ..kit import Kit
 from ..magic import run_magic
-from ..netlist import subckt_pins
+from ..netlist import subckt_bodies, subckt_pins
 from ..tools import run
 from .files import cell_name, fresh_dir, input_file
 
@@ -115,6 +115,7 @@ class LvsReport:
     result: str
     report: Path
     records: int = 0
+    method: str = ""      # how it was compared, when not by netgen
 
     @property
     def clean(self) -> bool:
@@ -124,7 +125,7 @@ class LvsReport:
         head = f"LVS {self.layout_cell} (layout) vs {self.sch_cell} (schematic):"
         if self.clean:
             n = sum(self.devices[0].values())
-            return f"{head} clean, {n} devices, {self.nets[0]} nets"
+            return f"{head} clean, {n} devices, {self.nets[0]} nets" + (f" ({self.method})" if self.method else "")
         return f"{head} {len(self.problems)} problems: " + "; ".join(self.problems)
 
     def require_clean(self) -> "LvsReport":
@@ -236,6 +237,9 @@ def netgen_lvs(kit: Kit, layout_spice: Path, layout_cell: str, sch_spice: Path, 
     sch_cell = cell_name(sch_cell, "schematic cell")
     work = fresh_dir(Path(workdir) / "netgen")
     out = work / f"{layout_cell}.out"
+    lay_elements, sch_elements = _elements(layout_spice, layout_cell), _elements(sch_spice, sch_cell)
+    if lay_elements == [] and sch_elements == []:
+        return deviceless_lvs(layout_spice, layout_cell, sch_spice, sch_cell, out)
     r = run(["netgen", "-batch", "lvs", f"{layout_spice} {layout_cell}", f"{sch_spice} {sch_cell}",
              str(kit.path("netgen_setup")), str(out), "-json"], cwd=work, log="netgen")
     json_path = out.with_suffix(".json")
@@ -243,3 +247,87 @@ def netgen_lvs(kit: Kit, layout_spice: Path, layout_cell: str, sch_spice: Path, 
         tail = "\n".join(r.output.strip().splitlines()[-6:])
         raise ToolError(f"netgen wrote no report {out} (log {work / 'netgen.log'}):\n{tail}")
     return read_netgen(json_path, out, layout_cell, sch_cell)
+
+
+# --- cells without devices ------------------------------------------------------------
+
+DEVICELESS = ("no device on either side, which netgen does not compare (\"has no elements and/or nodes. "
+              "Not checked.\"): pins and nets compared from the netlists and Magic's extraction")
+
+
+def _elements(netlist: Path, cell: str) -> list[list[str]] | None:
+    """The element lines of `.subckt cell`; None when the file lacks it (netgen then
+    says so in its own words)."""
+    body = subckt_bodies(netlist).get(cell.lower())
+    return None if body is None else body[1]
+
+
+def ext_nets(ext: Path) -> tuple[list[set[str]], list[str]]:
+    """The nets of Magic's .ext file of one cell, each as the set of names Magic gave
+    it (its node's name and `equiv` aliases), and the names of the cell's ports.
+
+    Each `node` record is a net of its own even when two share a name: two pieces
+    labelled alike are two nets, which ext2spice would silently join under one name.
+    The substrate is a net only when a port shares its name (a p-tap ties it to the
+    rail); otherwise it is the unconnected bulk Magic always records."""
+    if not ext.is_file():
+        raise ToolError(f"Magic's extraction {ext} is missing: a cell without devices is compared from it")
+    nodes: list[str] = []
+    ports: list[str] = []
+    equiv: list[tuple[str, str]] = []
+    substrate = None
+    for line in ext.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) < 2:
+            continue
+        name = words[1].strip('"')
+        if words[0] == "node":
+            nodes.append(name)
+        elif words[0] == "port":
+            ports.append(name)
+        elif words[0] == "substrate":
+            substrate = name
+        elif words[0] == "equiv" and len(words) >= 3:
+            equiv.append((name, words[2].strip('"')))
+    if substrate is not None and substrate in ports and substrate not in nodes:
+        nodes.append(substrate)
+    nets = [{n} for n in nodes]
+    for x, y in equiv:
+        # an alias names the node that already carries the other name
+        for net in nets:
+            if x in net or y in net:
+                net |= {x, y}
+    return nets, list(dict.fromkeys(ports))
+
+
+def deviceless_lvs(layout_spice: Path, layout_cell: str, sch_spice: Path, sch_cell: str, out: Path) -> LvsReport:
+    """LVS of a cell without devices (a guard ring, a strap): netgen cannot compare two
+    circuits without elements, so the comparison is made here, and it is all LVS can
+    say of such a cell.  In the schematic every pin is a net of its own (no device can
+    join two); in the layout the nets and ports are Magic's.  Each layout net must carry
+    exactly one pin, and the pin names must be the schematic's: a piece that reaches no
+    pin, two pins joined, a pin split in two or a pin missing is a problem."""
+    sch_pins = subckt_pins(sch_spice, sch_cell)
+    nets, lay_pins = ext_nets(Path(layout_spice).parent / "lvs_extract" / f"{layout_cell}.ext")
+    problems = []
+    if sorted(lay_pins) != sorted(set(sch_pins)):
+        problems.append(f"pins differ: layout {sorted(lay_pins)} vs schematic {sorted(set(sch_pins))}")
+    known = set(lay_pins) | set(sch_pins)
+    for net in nets:
+        on = sorted(net & known)
+        if not on:
+            problems.append(f"layout net {sorted(net)[0]} reaches no pin")
+        elif len(on) > 1:
+            problems.append(f"pins {', '.join(on)} are one net in the layout and apart in the schematic")
+    for pin in sorted(known):
+        pieces = sum(1 for net in nets if pin in net)
+        if pieces > 1:
+            problems.append(f"pin {pin} is {pieces} separate nets in the layout")
+    result = ("Circuits match: " if not problems else "Circuits differ: ") + DEVICELESS
+    text = [f"Cell {layout_cell} (layout, {layout_spice}) vs {sch_cell} (schematic, {sch_spice})",
+            DEVICELESS, f"layout pins {lay_pins}, nets {[sorted(n) for n in nets]}",
+            f"schematic pins {sch_pins}, one net each", *problems, "", f"Final result: {result}"]
+    Path(out).write_text("\n".join(text) + "\n")
+    return LvsReport(layout_cell=layout_cell, sch_cell=sch_cell, problems=problems, devices=({}, {}),
+                     nets=(len(nets), len(sch_pins)), result=result, report=Path(out), records=0,
+                     method="no devices: pins and nets compared from Magic's extraction, which netgen cannot do")

@@ -87,3 +87,41 @@ FAULTS = {
         (lambda t: _edit_line(t, "mirror_nmos", "compliance", "Limit <= 0.5 V", "Limit <= 0.55 V"),
          "mirror_nmos", "compliance"),
 }
+
+
+# --- faults in the matching tables ----------------------------------------------------
+
+def _edit_matching(text: str, variant: str, device: str | None, column: int | None, old: str, new: str) -> str:
+    """In `variant`'s Matching section: a cell of `device`'s table line (`column` from 0),
+    or with no device the group line, `old` replaced by `new`."""
+    lines = text.splitlines()
+    start = lines.index(f"## {variant}")
+    section = lines.index("### Matching", start)
+    end = next(i for i in range(section + 1, len(lines)) if lines[i].startswith(("### ", "## ")))
+    for i in range(section, end):
+        if device is None and lines[i].startswith("Group "):
+            assert old in lines[i], lines[i]
+            lines[i] = lines[i].replace(old, new, 1)
+            return "\n".join(lines) + "\n"
+        if device is not None and lines[i].startswith(f"| {device} |"):
+            cells = lines[i].strip().strip("|").split("|")
+            assert cells[column].strip() == old, (cells[column], old)
+            cells[column] = f" {new} "
+            lines[i] = "|" + "|".join(cells) + "|"
+            return "\n".join(lines) + "\n"
+    raise AssertionError(f"{variant} {device}: not in the matching section")
+
+
+# name -> (the edit, the variant it touches)
+MATCHING_FAULTS = {
+    "a device's well distance printed as its farthest unit's":
+        (lambda t: _edit_matching(t, "mirror_pmos", "out", 6, "1.000", "1.630"), "mirror_pmos"),
+    "SB printed as the largest of the units'":
+        (lambda t: _edit_matching(t, "mirror_nmos", "out", 8, "0.290", "0.294"), "mirror_nmos"),
+    "a centroid printed one grid step off":
+        (lambda t: _edit_matching(t, "mirror_nmos", "ref", 2, "62.9400", "62.9450"), "mirror_nmos"),
+    "a failing group printed as passing":
+        (lambda t: _edit_matching(t, "mirror_pmos", None, None, ". FAIL", ". PASS"), "mirror_pmos"),
+    "the drain's vias printed as the gate's":
+        (lambda t: _edit_matching(t, "mirror_nmos", "out", 14, "83", "289"), "mirror_nmos"),
+}

@@ -34,6 +34,36 @@ def _fig(figure: str, value: float, view: str, corner: str, temp: float, seed: i
     return d
 
 
+def _routing(net: str, length: float, vias: int) -> dict:
+    return {"net": net, "length": length, "vias": vias, "metal": None}
+
+
+def _matching(name: str) -> dict:
+    """A matching record as signoff/matching.py writes it: the NMOS's row as drawn, one
+    unit's diffusion end 4 nm farther (under the grid: it passes); the PMOS's with its
+    well notched down over unit 2, so its units' well distances differ and the group
+    fails.  The page must print each device's nearest, not its farthest."""
+    pitch, y = 20.98, -0.155
+    well = {i: None for i in range(7)} if name == "mirror_nmos" else {i: 1.63 for i in range(7)} | {2: 1.0}
+    roles = ["dummy", "out", "out", "ref", "out", "out", "dummy"]
+    units = [{"index": i, "device": r, "centre": [i * pitch, y], "orientation": "" if r == "dummy" else
+              "gate along y, source right", "well": None if r == "dummy" else well[i],
+              "lod": [] if r == "dummy" else [[0.29, 0.294 if i == 5 else 0.29]]} for i, r in enumerate(roles)]
+    problems = [] if name == "mirror_nmos" else [
+        "group mirror: well edge 1.000 um from unit 2 (out), 1.630 um from unit 1 (out) (well proximity differs)"]
+    devices = [
+        {"device": "ref", "units": [3], "centroid": [3 * pitch, y], "offset": 0.0,
+         "orientation": "gate along y, source right", "well": well[3], "sa": 0.29, "sb": 0.29,
+         "gate": _routing("IREF", 364.19, 289), "drain": _routing("IREF", 364.19, 289)},
+        {"device": "out", "units": [1, 2, 4, 5], "centroid": [3 * pitch, y], "offset": 0.0,
+         "orientation": "gate along y, source right", "well": None if well[2] is None else 1.0, "sa": 0.29,
+         "sb": 0.29, "gate": _routing("IREF", 364.19, 289), "drain": _routing("OUT", 210.11, 83)}]
+    group = {"name": "mirror", "centroid": "common", "common": [3 * pitch, y], "error": 0.0,
+             "rows": [" ".join(roles)], "pairs": [], "devices": devices, "units": units, "problems": problems}
+    return {"passed": not problems, "summary": "; ".join(problems) or "clean", "problems": problems,
+            "groups": [group]}
+
+
 def _variant(name: str, kind: str, k: float, sigma: float) -> dict:
     figs = []
     for view in ("pre", "post"):
@@ -63,7 +93,7 @@ def _variant(name: str, kind: str, k: float, sigma: float) -> dict:
         "conditions": {"supply": 3.3, "iref": 2.5e-7, "vout": 1.65},
         "condition_units": {"supply": "V", "iref": "A", "vout": "V"}, "notes": [],
         "gds": None, "image": None,
-        "signoff": {key: {"passed": True, "summary": "clean"} for key in SIGNOFF_KEYS},
+        "signoff": {key: {"passed": True, "summary": "clean"} for key in SIGNOFF_KEYS} | {"matching": _matching(name)},
         "errors": [], "netlists": {}, "figures": figs,
     }
 

@@ -153,22 +153,34 @@ found.
 
 ## Status
 
-What exists today: the mirror primitive, signed off and simulated, clean over a
-50-point sweep of the sizes it accepts, on one cell interface that the next cells plug
-into. The OTA is specified, not built.
+What exists today: four primitives on one cell interface, each signed off (KLayout deck,
+Magic `drc(full)`, netgen LVS, geometry, matching read from the GDS) and clean over a
+50-point sweep of the sizes it accepts; the mirror and the quad are simulated pre- and
+post-layout. The OTA is specified, not built.
 
-| cell | spec | schematic | layout | DRC (KLayout, Magic) | LVS | geometry | post-layout |
-|---|---|---|---|---|---|---|---|
-| `mirror_nmos` 1:4 | [spec/mirror.yaml](spec/mirror.yaml) | [xschem](xschem/mirror_nmos.sch) | `make gds` | clean | clean | pass | rows met, [datasheet](datasheets/mirror.md) |
-| `mirror_pmos` 1:4 | [spec/mirror.yaml](spec/mirror.yaml) | [xschem](xschem/mirror_pmos.sch) | `make gds` | clean | clean | pass | rows met, [datasheet](datasheets/mirror.md) |
-| `guard_ring` | (part of each cell) | - | `avidcells/cells/guard_ring.py` | clean | - | checked in each cell | - |
-| `ota_sym` | [spec/ota_sym.yaml](spec/ota_sym.yaml) | not yet | not yet | - | - | - | every row not yet measured |
+| cell | spec | default variants | sign-off | sweep | figures |
+|---|---|---|---|---|---|
+| `mirror` (ratioed 1:N, dummies, ring) | [spec/mirror.yaml](spec/mirror.yaml) | 1:4 NMOS and PMOS ([xschem](xschem/mirror_nmos.sch)) | clean | [50/50](sweeps/mirror.md) | rows met, [datasheet](datasheets/mirror.md) |
+| `quad` (four matched devices, a row A B C D D C B A or two cross-coupled rows) | [spec/quad.yaml](spec/quad.yaml) | both arrangements, PMOS and NMOS, at the OTA's expected input size ([xschem](xschem/quad_cc_pmos.sch)) | clean | [50/50](sweeps/quad.md) | offset sigma per pair over corners, beside Pelgrom, [datasheet](datasheets/quad.md) |
+| `guard_ring` (p-tap, or n-tap in an n-well with hvi) | [spec/guard_ring.yaml](spec/guard_ring.yaml) | rings alone | clean | [50/50](sweeps/guard_ring.md) | [datasheet](datasheets/guard_ring.md) |
+| `strap` (li1/met1/met2, width from its current) | [spec/strap.yaml](spec/strap.yaml) | one per layer | clean | [50/50](sweeps/strap.md) | [datasheet](datasheets/strap.md) |
+| `ota_sym` | [spec/ota_sym.yaml](spec/ota_sym.yaml) | not yet | - | - | every row not yet measured |
 
-Planned, in this order (the project's issues): the matched quad,
-the guard ring and the strap as cells of their own, with a matching report read from
-the GDS; the symmetric OTA and its uncompensated twin at schematic level, with the
-hand-analysis milestone that fixes the table; its remaining benches and plots; then its
-layout, a class-AB output buffer, a rail-to-rail variant and a 5 V option.
+The quad: `python -m avidcells run quad --kind pfet --w 2 --l 4 --units 2 --arrangement cc`
+(or `row`); each device has its own gate and drain (`--ga ... --dd`, default GA..GD,
+DA..DD), the sources one net or two (`--sab`, `--scd`, default S); equal names tie
+terminals. Every unit drops to its net's track with the same metal length and via count,
+so the two devices of a pair (A-B, C-D) are routed alike. The matching report (each
+device's centroid and its distance from the group's, each unit's orientation, dummies at
+the row ends, well and diffusion-end distances, the routing length and via count of a
+pair's gate and drain nets) is printed in each datasheet and gates sign-off; a pair whose
+drain is tied to another device's (the OTA's T1 and T1b) is reported, not gated, because
+the report measures whole nets.
+
+Planned, in this order (the project's issues): the symmetric OTA and its uncompensated
+twin at schematic level, with the hand-analysis milestone that fixes the table; its
+remaining benches and plots; then its layout, a class-AB output buffer, a rail-to-rail
+variant and a 5 V option.
 
 The one list of binding rows not yet met is printed at the end of `make test` and
 `make`; stretch rows are printed with their values and gate nothing. No release is cut
@@ -186,10 +198,10 @@ sign-off -> figures -> spec verdicts.
 | `avidcells/devices.py`, `avidcells/magic.py` | device parameters checked at the edge; Magic Tcl written and run in batch, devices cached by digest |
 | `avidcells/layout.py` | klayout.db helpers; terminals of generated devices and pin texts read from their geometry |
 | `avidcells/cells/base.py` | the one cell interface: parameters, conditions, layout, xschem views, geometry check, benches, datasheet words and marks |
-| `avidcells/cells/` | one cell per file (`mirror.py`, `guard_ring.py`); `__init__.py` registers them, one line each |
-| `avidcells/hand/` | hand analysis per cell (`mirror.py`: square law with lambda, Pelgrom) |
-| `avidcells/signoff/` | `drc.py`, `lvs.py`, `extract.py` (reduced and full R+C), `rcnet.py` (connectivity and coupling checks of extracted netlists), `geometry.py` (units, sizes, ring contacts and latch-up distance read from a GDS) |
-| `avidcells/sim/` | ngspice runner, the mirror's benches driver, kit characterization |
+| `avidcells/cells/` | one cell per file (`mirror.py`, `quad.py`, `guard_ring.py`, `strap.py`); `__init__.py` registers them |
+| `avidcells/hand/` | hand analysis per cell (`mirror.py`: square law with lambda, Pelgrom; `quad.py`: Pelgrom offset per pair) |
+| `avidcells/signoff/` | `drc.py`, `lvs.py`, `extract.py` (reduced and full R+C), `rcnet.py` (connectivity and coupling checks of extracted netlists), `geometry.py` (units, sizes, ring contacts and latch-up distance read from a GDS), `matching.py` (the matching report) |
+| `avidcells/sim/` | ngspice runner, the mirror's and the quad's bench drivers, kit characterization |
 | `avidcells/spec.py` | spec tables (every key checked), gates, the not-yet-met list |
 | `avidcells/variants.py` | what a run builds: the default cells, a command-line variant, a variants file |
 | `avidcells/flow.py`, `avidcells/cache.py` | the flow for any registered cell, with progress lines; finished steps kept by the digest of their inputs |

@@ -2,8 +2,8 @@
 
 Written by avidcells from a run's results; the specification is spec/mirror.yaml (issue 2; the brief gives no figures for primitives).
 
-- Made: 2026-12-16T23:29:28Z
-- Commit: a3e5074
+- Made: 2026-12-17T00:46:28Z
+- Commit: 95744f7 (with uncommitted changes)
 - Tools: magic 8.3.629, netgen 1.5.321, ngspice 45, klayout 0.30.8, xschem 3.4.7, klayout.db (python) 0.30.12
 - Kit: sky130A at /opt/pdk/sky130A (Magic tech 1.0.493, sky130_fd_pr afc63d29f811b65b9888b2133fd3348eefc92046)
 
@@ -26,7 +26,19 @@ Parameters: kind = nfet, w = 2.3, l = 20.0, nf = 1, n = 4 (lengths in um); asked
 | Magic DRC (drc(full)) | PASS | magic DRC (drc(full)) of mirror_nmos: clean |
 | LVS (netgen, kit setup) | PASS | LVS mirror_nmos (layout) vs mirror_nmos (schematic): clean, 3 devices, 3 nets |
 | geometry (ring, dummies, unit count) | PASS | geometry mirror_nmos: row DOOROOD, ring closed, farthest diffusion 2.43 um from a tap -- PASS |
+| matching (centroids, orientation, dummies, well and diffusion distances, routing) | PASS | matching mirror_nmos: mirror: 2 devices, centroid error 0.0000 um, 1 orientation(s), 0 pair(s) -- PASS |
 | R+C extraction (Magic) | PASS | R+C netlists (resistance on the signal nets; rails VSS with capacitance only): ngspice(), ngspice(hrhc), ngspice(lrlc) |
+
+### Matching
+
+Read from the GDS alone (signoff/matching.py): each device's centroid is that of its channel area, its distance taken from the group's; orientation is the gate's axis and the side of its source; well is the nearest well edge to a gate; SA and SB are the outer gate edges to the ends of the diffusion; routing is the li1, met1 and met2 of a net (the length of its skeleton) and its mcon and via cuts.
+
+Group mirror (centroid: common): common centroid (62.9400, -0.1550) um, centroid error 0.0000 um; rows: dummy out out ref out out dummy; pairs: none. PASS
+
+| device | units | centroid x (um) | centroid y (um) | from common (um) | orientation | well (um) | SA (um) | SB (um) | gate net | gate routing (um) | gate vias | drain net | drain routing (um) | drain vias |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ref | 1 | 62.9400 | -0.1550 | 0.0000 | gate along y, source right | - | 0.290 | 0.290 | IREF | 359.550 | 283 | IREF | 359.550 | 283 |
+| out | 4 | 62.9400 | -0.1550 | 0.0000 | gate along y, source right | - | 0.290 | 0.290 | IREF | 359.550 | 283 | OUT | 170.150 | 28 |
 
 ### Figures
 
@@ -155,7 +167,19 @@ Parameters: kind = pfet, w = 6.0, l = 20.0, nf = 1, n = 4 (lengths in um); asked
 | Magic DRC (drc(full)) | PASS | magic DRC (drc(full)) of mirror_pmos: clean |
 | LVS (netgen, kit setup) | PASS | LVS mirror_pmos (layout) vs mirror_pmos (schematic): clean, 3 devices, 3 nets |
 | geometry (ring, dummies, unit count) | PASS | geometry mirror_pmos: row DOOROOD, ring closed, farthest diffusion 4.30 um from a tap -- PASS |
+| matching (centroids, orientation, dummies, well and diffusion distances, routing) | PASS | matching mirror_pmos: mirror: 2 devices, centroid error 0.0000 um, 1 orientation(s), 0 pair(s) -- PASS |
 | R+C extraction (Magic) | PASS | R+C netlists (resistance on the signal nets; rails VDD with capacitance only): ngspice(), ngspice(hrhc), ngspice(lrlc) |
+
+### Matching
+
+Read from the GDS alone (signoff/matching.py): each device's centroid is that of its channel area, its distance taken from the group's; orientation is the gate's axis and the side of its source; well is the nearest well edge to a gate; SA and SB are the outer gate edges to the ends of the diffusion; routing is the li1, met1 and met2 of a net (the length of its skeleton) and its mcon and via cuts.
+
+Group mirror (centroid: common): common centroid (62.9400, -0.1800) um, centroid error 0.0000 um; rows: dummy out out ref out out dummy; pairs: none. PASS
+
+| device | units | centroid x (um) | centroid y (um) | from common (um) | orientation | well (um) | SA (um) | SB (um) | gate net | gate routing (um) | gate vias | drain net | drain routing (um) | drain vias |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ref | 1 | 62.9400 | -0.1800 | 0.0000 | gate along y, source right | 1.630 | 0.290 | 0.290 | IREF | 370.695 | 293 | IREF | 370.695 | 293 |
+| out | 4 | 62.9400 | -0.1800 | 0.0000 | gate along y, source right | 1.630 | 0.290 | 0.290 | IREF | 370.695 | 293 | OUT | 199.750 | 68 |
 
 ### Figures
 
