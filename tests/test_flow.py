@@ -213,3 +213,13 @@ def test_a_cell_without_benches_runs_through_the_flow_report_and_datasheet(kit, 
     assert verdict.endswith("binding rows: none"), verdict
     page = (tmp_path / "run" / "datasheets" / f"{cell.name}.md").read_text()
     assert "no bench measures this cell" in page and "| n/a |" in page
+
+
+def test_every_default_variant_commits_its_xschem_views(kit):
+    """Each default cell's schematic and symbol are committed (xschem/<variant>), and are
+    what its generator writes from the table's parameters."""
+    for v in default_variants(kit):
+        for ext, text in ((".sch", v.cell.schematic(v.params)), (".sym", v.cell.symbol(v.params))):
+            committed = ROOT / "xschem" / f"{v.name}{ext}"
+            assert committed.is_file(), f"{committed} is not committed"
+            assert committed.read_text() == text, f"{committed} differs from the generator's"
