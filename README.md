@@ -35,16 +35,16 @@ never used (`avidcells/cache.py`; `AVID_CACHE=off` turns it off, `AVID_CACHE=DIR
 it; `make clean` removes it).
 
 Measured on this machine (8 cores; Magic 8.3.629, ngspice 45, KLayout 0.30.8), each on
-a fresh clone in the order a designer runs them:
+a fresh clone in the order a designer runs them (the 2-core runs shared the machine with
+another 2-core run):
 
-| command | 2 cores (`taskset -c 0,1`, `JOBS=2`) | 8 cores |
+| command | 2 cores (`taskset`, `JOBS=2`) | 8 cores |
 |---|---|---|
-| `make` (venv set-up included; 2 mirrors, 5 corners x 3 temperatures, pre + post, 40-run Monte Carlo; empty cache) | 3.5 min | 0.9 min |
-| `make` again, nothing changed (every step from the cache) | 2.5 s | 2.8 s |
-| `make test` right after `make` (531 tests; the short run comes from the cache, the tests' own tool runs do not) | 7.3 min | 5.1 min |
-| `make sweep` right after `make test` (50 points; CI's 8 already cached) | 2.8 min | 0.5 min |
-| `make sweep` with an empty cache | 3.5 min | 1.0 min |
-| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (venv, the short run, every test) | 7.1 min | 6.9 min |
+| `make` (venv set-up included; the mirrors and quads at 5 corners x 3 temperatures, pre + post, with their Monte Carlo; the rings and straps; empty cache) | 6.6 min | 3.0 min |
+| `make` again, nothing changed (every step from the cache) | 12 s | 14 s |
+| `make test` right after `make` (749 tests; the short run comes from the cache, the tests' own tool runs do not) | 16.1 min | 14.9 min |
+| `make sweep` right after `make test` (4 cells x 50 points; CI's 8 of each already cached) | 8.9 min | 3.2 min |
+| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (venv, the short run, every test) | 20.1 min | CI_8 |
 | a designer's mirror, `--mode short` (the example below) | 0.6 min | 0.3 min |
 
 ## A designer's own cell
