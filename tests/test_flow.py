@@ -28,7 +28,7 @@ from avidcells.variants import cell_spec, default_variants
 # Modules downstream of the cells: they may name no cell, only the registry.
 GENERIC = ("flow.py", "report.py", "datasheet.py", "variants.py", "__main__.py", "spec.py", "render.py",
            "provenance.py", "signoff/drc.py", "signoff/lvs.py", "signoff/extract.py", "signoff/geometry.py",
-           "signoff/files.py", "signoff/matching.py", "cache.py", "sweep.py")
+           "signoff/files.py", "signoff/matching.py", "cache.py", "sweep.py", "schematic.py")
 
 
 def _strings_and_imports(path: Path):

@@ -18,6 +18,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .. import schematic
 from ..devices import Mos
 from ..errors import ParameterError
 from ..kit import Kit
@@ -204,12 +205,11 @@ def draw_ring(kit: Kit, p: RingParams) -> kdb.Layout:
     return ly
 
 
-_SCH_HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
 
 def ring_schematic(p: RingParams) -> str:
     """One pin, the rail, and no device: what the layout holds once extracted."""
-    return _SCH_HEADER + f"C {{iopin.sym}} -200 -60 0 0 {{name=p1 lab={p.rail}}}\n"
+    return schematic.HEADER + f"C {{iopin.sym}} -200 -60 0 0 {{name=p1 lab={p.rail}}}\n"
 
 
 def ring_symbol(p: RingParams) -> str:

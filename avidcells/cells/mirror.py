@@ -29,6 +29,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .. import schematic
 from ..devices import Mos, mos
 from ..errors import ParameterError, ToolError
 from ..hand.mirror import predict
@@ -229,42 +230,12 @@ def build_mirror(kit: Kit, p: MirrorParams, outdir: Path, cache: Path) -> Mirror
 
 # --- schematic side -----------------------------------------------------------------
 
-_SCH_HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-
-
-def _device_line(p: MirrorParams, name: str, x: int, y: int, mult: int) -> str:
-    model = "nfet_g5v0d10v5" if p.kind == "nfet" else "pfet_g5v0d10v5"
-    u = p.unit
-    return (f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nL={u.l:g}\nW={u.w * u.nf:g}\nnf={u.nf}\n"
-            f"mult={mult * u.m}\nad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
-            f"as=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
-            f"nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0\nmodel={model}\nspiceprefix=X\n}}\n")
-
-
-def _label(x: int, y: int, net: str, k: int, rot: int = 0) -> str:
-    return f"C {{lab_pin.sym}} {x} {y} {rot} 0 {{name=l{k} sig_type=std_logic lab={net}}}\n"
-
-
 def mirror_schematic(p: MirrorParams) -> str:
     """xschem schematic: reference, N outputs (mult=N) and both dummies on the rail."""
-    # Pin offsets of the kit's g5v0d10v5 symbols: gate left, bulk right, and the drain
-    # on top for the NMOS but at the bottom for the PMOS.
-    d_y, s_y = (-30, 30) if p.kind == "nfet" else (30, -30)
     rows = [("M1", 1, {"D": "IREF", "G": "IREF", "S": p.rail}),
             ("M2", p.n, {"D": "OUT", "G": "IREF", "S": p.rail}),
             ("M3", 2, {"D": p.rail, "G": p.rail, "S": p.rail})]
-    text = _SCH_HEADER
-    k = 0
-    for i, (name, mult, nets) in enumerate(rows):
-        x, y = 200 * i, 0
-        text += _device_line(p, name, x, y, mult)
-        for pin, (dx, dy) in (("D", (20, d_y)), ("G", (-20, 0)), ("S", (20, s_y)), ("B", (20, 0))):
-            net = p.rail if pin == "B" else nets[pin]
-            text += _label(x + dx, y + dy, net, k, rot=2 if pin == "G" else 0)
-            k += 1
-    for j, pin in enumerate(p.pins):
-        text += f"C {{iopin.sym}} {-200} {-60 + 40 * j} 0 0 {{name=p{j + 1} lab={pin}}}\n"
-    return text
+    return schematic.of_devices(p.unit, p.rail, rows, p.pins)
 
 
 def mirror_symbol(p: MirrorParams) -> str:

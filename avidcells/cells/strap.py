@@ -22,6 +22,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .. import schematic
 from ..devices import Mos
 from ..errors import ParameterError
 from ..kit import Kit
@@ -276,12 +277,11 @@ def draw_strap(kit: Kit, p: StrapParams) -> kdb.Layout:
     return ly
 
 
-_SCH_HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
 
 def strap_schematic(p: StrapParams) -> str:
     """One pin, the strap's net, and no device: both ends are that one net."""
-    return _SCH_HEADER + f"C {{iopin.sym}} -200 -60 0 0 {{name=p1 lab={NET}}}\n"
+    return schematic.HEADER + f"C {{iopin.sym}} -200 -60 0 0 {{name=p1 lab={NET}}}\n"
 
 
 def strap_symbol(p: StrapParams) -> str:
