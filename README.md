@@ -42,9 +42,9 @@ another 2-core run):
 |---|---|---|
 | `make` (venv set-up included; the mirrors and quads at 5 corners x 3 temperatures, pre + post, with their Monte Carlo; the rings and straps; empty cache) | 6.6 min | 3.0 min |
 | `make` again, nothing changed (every step from the cache) | 12 s | 14 s |
-| `make test` right after `make` (749 tests; the short run comes from the cache, the tests' own tool runs do not) | 16.1 min | 14.9 min |
+| `make test` right after `make` (750 tests; the short run comes from the cache, the tests' own tool runs do not) | 16.1 min | 14.9 min |
 | `make sweep` right after `make test` (4 cells x 50 points; CI's 8 of each already cached) | 8.9 min | 3.2 min |
-| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (venv, the short run, every test) | 20.1 min | CI_8 |
+| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (venv, the short run, every test) | 20.1 min | 21.3 min |
 | a designer's mirror, `--mode short` (the example below) | 0.6 min | 0.3 min |
 
 ## A designer's own cell
