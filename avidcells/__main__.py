@@ -143,6 +143,10 @@ def cmd_signoff(steps: list[str], build: Path | None, jobs: int | None) -> int:
     runs = run_variants(variants, "full", out, jobs or default_jobs(), kit, steps=keys, simulate=False)
     failed = []
     for name, run in runs.items():
+        if not run.variant.cell.has_layout:
+            print(f"{name:<18} sign-off     n/a   schematic level: no layout yet")
+            failed += [f"{name} {e}" for e in run.errors]
+            continue
         print(f"{name:<18} gds          {run.gds}")
         for key in keys:
             s = run.signoff.get(key, {"passed": False, "summary": "not run"})

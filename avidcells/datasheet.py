@@ -16,7 +16,7 @@ from pathlib import Path
 
 from .provenance import provenance_lines
 from .signoff import SIGNOFF_KEYS
-from .spec import Figure, Row, Spec, ViewVerdict, evaluate
+from .spec import Figure, Row, Spec, ViewVerdict, evaluate, result_has_layout
 
 SIGNOFF_TITLES = {"drc_klayout": "KLayout DRC (sky130A_mr.drc: feol, beol, offgrid)",
                   "drc_magic": "Magic DRC (drc(full))",
@@ -62,7 +62,7 @@ def _conditions_text(result: dict) -> str:
 
 def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
     figures = [Figure.from_dict(d) for d in result.get("figures", [])]
-    has_layout = bool(result.get("signoff"))
+    has_layout = result_has_layout(result)
     lines = [f"## {variant}", ""]
     if result.get("title"):
         lines += [f"{result['title']}.", ""]
@@ -108,6 +108,11 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
         for (corner, temp), vals in sorted(pts.items(), key=lambda kv: (order.get(kv[0][0], len(order)), kv[0][1])):
             lines.append(f"| {corner} | {temp:g} | {_fmt(vals.get('pre'))} | {_fmt(vals.get('post'))} | {rc.get(corner, '')} |")
         lines += ["", worst_line(v.row, [x for x in v.views if x.measured]), ""]
+    # what the cell adds of its own (a block's figures beside their independent checks)
+    for line in result.get("sections", []):
+        lines.append(line)
+    if result.get("sections"):
+        lines.append("")
     return lines
 
 
@@ -251,6 +256,8 @@ def read_tables(text: str) -> dict[str, dict[str, dict[tuple[str, float], dict[s
         if line.startswith("## "):
             variant, row = line[3:].strip(), None
             out[variant] = {}
+        elif line.startswith("### "):
+            row = None      # a section of the cell's own after its rows holds no row's table
         elif line.startswith("**") and variant is not None:
             row = line[2:].split("**", 1)[0]
             out[variant][row] = {}
@@ -283,6 +290,8 @@ def read_page(text: str) -> dict[str, dict[str, dict]]:
         if line.startswith("## "):
             variant, row = line[3:].strip(), None
             out[variant] = {}
+        elif line.startswith("### "):
+            row = None      # a section of the cell's own after its rows: read by the cell's tests
         elif line.startswith("**") and variant is not None:
             m = HEADER.match(line)
             if not m:

@@ -145,28 +145,39 @@ class CellRun:
 # --- building ----------------------------------------------------------------------
 
 def build_cells(kit: Kit, runs: dict[str, CellRun], build: Path, progress: Progress, cache: Cache) -> None:
-    """The unit devices of every cell (one Magic run for those the cache lacks), then
-    each layout's GDS and xschem views (redrawn every time: it takes a fraction of a
-    second, and the sign-off steps are then kept by what was drawn, not by what was
-    asked).  A cell whose layout fails keeps its error and is not signed off."""
+    """The unit devices of every cell with a layout (one Magic run for those the cache
+    lacks), then each layout's GDS and xschem views (redrawn every time: it takes a
+    fraction of a second, and the sign-off steps are then kept by what was drawn, not by
+    what was asked).  A block at schematic level gets its views alone.  A cell whose
+    layout fails keeps its error and is not signed off."""
     t0 = time.monotonic()
-    units = [u for run in runs.values() for u in run.variant.cell.devices(run.variant.params)]
+    units = [u for run in runs.values() if run.variant.cell.has_layout
+             for u in run.variant.cell.devices(run.variant.params)]
     device_gds = generate_devices(kit, units, cache.root / "devices" if cache.enabled else build / "devices")
     progress.done("all", f"devices ({len(set(units))})", time.monotonic() - t0)
     for run in runs.values():
         v = run.variant
 
-        def draw(v=v, run=run) -> Path:
-            gds = run.folder / "layout" / f"{v.name}.gds"
-            write_gds(v.cell.layout(kit, v.params, device_gds), gds)
+        def views(v=v, run=run) -> Path:
             xdir = run.folder / "xschem"
             xdir.mkdir(parents=True, exist_ok=True)
             (xdir / f"{v.name}.sch").write_text(v.cell.schematic(v.params))
             (xdir / f"{v.name}.sym").write_text(v.cell.symbol(v.params))
+            for fname, text in v.cell.extra_views(v.params).items():
+                (xdir / fname).write_text(text)
             run.sch = xdir / f"{v.name}.sch"
+            return run.sch
+
+        def draw(v=v, run=run) -> Path:
+            gds = run.folder / "layout" / f"{v.name}.gds"
+            write_gds(v.cell.layout(kit, v.params, device_gds), gds)
+            views()
             return gds
 
-        run.gds, err = timed(progress, v.name, "layout", draw)
+        if v.cell.has_layout:
+            run.gds, err = timed(progress, v.name, "layout", draw)
+        else:
+            _, err = timed(progress, v.name, "schematic", views)
         if err:
             run.errors.append(err)
 
@@ -274,6 +285,19 @@ def netlist_steps(run: CellRun, mode: str) -> tuple[bool, list[str]]:
     return "pre" in views, (rc_styles(run.variant.spec, mode) if "post" in views else [])
 
 
+def pre_tops(run: CellRun) -> tuple[str, ...]:
+    """The schematics netlisted for the pre-layout benches: the cell's, then its sim_tops."""
+    v = run.variant
+    return (v.name,) + tuple(v.cell.sim_tops(v.params))
+
+
+def _netlist_pre(kit: Kit, run: CellRun, top: str) -> Path:
+    """The simulation netlist of one schematic of the run, each in a folder of its own."""
+    sub = run.folder / "sim_netlist"
+    return xschem_netlist(kit, run.folder / "xschem" / f"{top}.sch", sub if top == run.name else sub / top,
+                          lvs=False)
+
+
 # The pex verdict of a cell no bench runs on after layout: nothing to extract for.
 PEX_NOT_APPLICABLE = {"passed": True, "applicable": False,
                       "summary": "not applicable: no bench of this cell runs on an extracted netlist"}
@@ -282,10 +306,11 @@ PEX_NOT_APPLICABLE = {"passed": True, "applicable": False,
 def signoff_count(runs: dict[str, CellRun], steps: tuple[str, ...], mode: str) -> int:
     n = 0
     for run in runs.values():
-        n += sum(1 for k in CHECKS if k in steps)
+        if run.variant.cell.has_layout:
+            n += sum(1 for k in CHECKS if k in steps)
         if "pex" in steps:
             pre, styles = netlist_steps(run, mode)
-            n += int(pre) + len(styles)   # the pre-layout netlist and each style
+            n += int(pre) * len(pre_tops(run)) + len(styles)   # the pre-layout netlists and each style
     return n
 
 
@@ -294,15 +319,19 @@ def signoff_cells(kit: Kit, runs: dict[str, CellRun], mode: str, steps: tuple[st
     """Sign-off `steps` of every built cell, `jobs` tool runs at a time."""
     work: list[tuple[CellRun, str, Callable]] = []
     for run in runs.values():
-        if run.gds is None:
+        if run.variant.cell.has_layout:
+            if run.gds is None:
+                continue
+            checks = _check_steps(kit, run, cache)
+            work += [(run, k, checks[k]) for k in CHECKS if k in steps]
+        elif run.sch is None:
             continue
-        checks = _check_steps(kit, run, cache)
-        work += [(run, k, checks[k]) for k in CHECKS if k in steps]
         if "pex" in steps:
             pre, styles = netlist_steps(run, mode)
             if pre:
-                work.append((run, "netlist pre", lambda run=run: xschem_netlist(
-                    kit, run.sch, run.folder / "sim_netlist", lvs=False)))
+                for top in pre_tops(run):
+                    step = "netlist pre" if top == run.name else f"netlist pre {top}"
+                    work.append((run, step, lambda run=run, top=top: _netlist_pre(kit, run, top)))
             for s in styles:
                 # the post-layout benches' network: resistance on the signal nets only
                 work.append((run, f"pex {s}", _pex_step(kit, run, s, cache)))
@@ -316,10 +345,14 @@ def signoff_cells(kit: Kit, runs: dict[str, CellRun], mode: str, steps: tuple[st
                 run.errors.append(err)
             elif key == "netlist pre":
                 run.netlists["pre"] = str(result)
+            elif key.startswith("netlist pre "):
+                run.netlists[f"pre:{key.split(' ', 2)[2]}"] = str(result)
             else:
                 run.netlists[f"post:{key.split(' ', 1)[1]}"] = str(result)
     if "pex" in steps:
         for run in runs.values():
+            if not run.variant.cell.has_layout:
+                continue   # schematic level: no sign-off step applies yet
             if "post" not in run.variant.cell.views:
                 if run.gds is not None:
                     run.signoff["pex"] = dict(PEX_NOT_APPLICABLE)
@@ -378,7 +411,21 @@ def _dut(task: SimTask) -> Path:
     return Path(task.run.netlists[key])
 
 
-def _sim_inputs(kit: Kit, task: SimTask, dut: Path) -> dict:
+def _others(task: SimTask) -> dict[str, Path]:
+    """The netlists of the cell's sim_tops for the task's view (pre-layout only, so far)."""
+    v = task.run.variant
+    tops = v.cell.sim_tops(v.params)
+    if not tops:
+        return {}
+    if task.view != "pre":
+        raise ToolError(f"no {task.view} netlist of {', '.join(tops)} (only pre-layout ones exist)")
+    missing = [t for t in tops if f"pre:{t}" not in task.run.netlists]
+    if missing:
+        raise ToolError(f"no pre-layout netlist of {', '.join(missing)} (its netlisting failed)")
+    return {t: Path(task.run.netlists[f"pre:{t}"]) for t in tops}
+
+
+def _sim_inputs(kit: Kit, task: SimTask, dut: Path, others: dict[str, Path] | None = None) -> dict:
     """What a bench's figures at one corner depend on: the netlist (without its
     comments), the cell's parameters and bench conditions, the decks, the library's
     simulation code, the models and ngspice's version."""
@@ -388,7 +435,8 @@ def _sim_inputs(kit: Kit, task: SimTask, dut: Path) -> dict:
             "conditions": {p.name: v.spec.conditions[p.name] for p in v.cell.conditions},
             # a cell may run mismatch samples with every corner's benches (the quad's rows)
             "monte_carlo": v.spec.conditions["monte_carlo"],
-            "dut": netlist_digest(dut), "decks": decks, "kit": kit_identity(kit),
+            "dut": netlist_digest(dut), "decks": decks,
+            "others": {t: netlist_digest(p) for t, p in sorted((others or {}).items())}, "kit": kit_identity(kit),
             "models": kit_file_digest(kit, "spice_lib"), "spinit": kit_file_digest(kit, "spinit"),
             "tools": tools("ngspice"), "code": code_digest("sim/", "cells/", "spec.py", "netlist.py", "tools.py")}
 
@@ -399,7 +447,10 @@ def simulate_task(kit: Kit, task: SimTask, cache: Cache) -> list[Figure] | Reuse
     runs (its temperatures still in one process)."""
     v = task.run.variant
     dut = _dut(task)
-    base = _sim_inputs(kit, task, dut)
+    others = _others(task)
+    # a cell with no other netlist is simulated as it always was
+    extra = {"others": others} if others else {}
+    base = _sim_inputs(kit, task, dut, others)
     workdir = task.run.folder / "sim" / task.view / task.corner
 
     def as_dicts(figs: list[Figure]) -> list[dict]:
@@ -416,7 +467,7 @@ def simulate_task(kit: Kit, task: SimTask, cache: Cache) -> list[Figure] | Reuse
     ran = bool(missing)
     if missing:
         figs = v.cell.simulate(kit, v.params, v.spec.conditions, dut, task.view, task.corner,
-                               tuple(missing), task.rc, workdir, 0)
+                               tuple(missing), task.rc, workdir, 0, **extra)
         for t in missing:
             cache.store("sim", base | {"temp": t}, as_dicts([f for f in figs if math.isclose(f.temp, t)]),
                         files_from=workdir)
@@ -427,7 +478,7 @@ def simulate_task(kit: Kit, task: SimTask, cache: Cache) -> list[Figure] | Reuse
         if hit is None:
             ran = True
             figs = v.cell.simulate(kit, v.params, v.spec.conditions, dut, task.view, task.corner, (), task.rc,
-                                   workdir, task.mc_runs)
+                                   workdir, task.mc_runs, **extra)
             cache.store("sim_mc", mc, as_dicts(figs), files_from=workdir)
             figures += figs
         else:
@@ -437,11 +488,14 @@ def simulate_task(kit: Kit, task: SimTask, cache: Cache) -> list[Figure] | Reuse
 
 def simulate_cells(kit: Kit, tasks: list[SimTask], jobs: int, progress: Progress, cache: Cache) -> None:
     # a cell that could not be drawn has nothing to simulate; its tasks still count
+    def drawn(t: SimTask) -> bool:
+        return t.run.gds is not None if t.run.variant.cell.has_layout else t.run.sch is not None
+
     for t in tasks:
-        if t.run.gds is None:
+        if not drawn(t):
             progress.done(t.run.name, t.label, 0.0, "skipped")
     # the slow post-layout tasks first, so the pool ends together
-    tasks = sorted((t for t in tasks if t.run.gds is not None), key=lambda t: t.view != "post")
+    tasks = sorted((t for t in tasks if drawn(t)), key=lambda t: t.view != "post")
 
     def one(task: SimTask) -> list[Figure] | Reused:
         return simulate_task(kit, task, cache)
@@ -468,9 +522,10 @@ def results_dict(run: CellRun, mode: str, kit: Kit, image: str | None, prov: dic
         "conditions": {p.name: v.spec.conditions[p.name] for p in v.cell.conditions},
         "condition_units": {p.name: p.unit for p in v.cell.conditions},
         "notes": list(v.notes) + v.cell.notes(kit, v.params, v.spec.conditions),
-        "gds": str(run.gds) if run.gds else None, "image": image,
+        "gds": str(run.gds) if run.gds else None, "image": image, "layout": v.cell.has_layout,
         "signoff": run.signoff, "errors": run.errors, "netlists": run.netlists,
         "figures": [f.to_dict() for f in run.figures],
+        "sections": v.cell.datasheet_lines(v.params, run.figures) if run.figures else [],
     }
 
 

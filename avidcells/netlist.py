@@ -73,6 +73,18 @@ def spice_value(text: str) -> float:
     return float(m.group(0))
 
 
+def split_words(line: str) -> list[str]:
+    """A netlist line's words, a quoted or braced expression kept whole: xschem writes
+    `ad='int((nf+1)/2) * W/nf * 0.29'`, which a split on blanks would cut apart."""
+    out: list[str] = []
+    for w in line.split():
+        if out and (out[-1].count("'") % 2 or out[-1].count("{") > out[-1].count("}")):
+            out[-1] += " " + w
+        else:
+            out.append(w)
+    return out
+
+
 def subckt_bodies(netlist: Path) -> dict[str, tuple[list[str], list[list[str]]]]:
     """Every `.subckt` of `netlist`: lower-cased name -> (pins, element lines split into words).
 
@@ -84,7 +96,7 @@ def subckt_bodies(netlist: Path) -> dict[str, tuple[list[str], list[list[str]]]]
     out: dict[str, tuple[list[str], list[list[str]]]] = {}
     current: list[list[str]] | None = None
     for line in _logical_lines(netlist.read_text(errors="replace")):
-        words = re.split(r";|\s\$\s", line, maxsplit=1)[0].split()
+        words = split_words(re.split(r";|\s\$\s", line, maxsplit=1)[0])
         if not words:
             continue
         head = words[0].lower()

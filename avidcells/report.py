@@ -19,7 +19,7 @@ from pathlib import Path
 from .errors import ParameterError
 from .signoff import SIGNOFF_KEYS
 from .spec import (SPEC_DIR, STRETCH_HEAD, Figure, RowVerdict, Spec, evaluate, format_not_met,
-                   format_stretch, load_all, load_spec, not_yet_met, stretch_line)
+                   format_stretch, load_all, load_spec, not_yet_met, result_has_layout, stretch_line)
 
 
 @dataclass
@@ -50,9 +50,14 @@ def step_word(step: dict) -> str:
 def verdict_line(name: str, result: dict, verdicts: list[RowVerdict]) -> str:
     """One line: the cell's verdict, every sign-off step and every binding row."""
     signoff = result.get("signoff", {})
-    steps = [f"{k} {step_word(signoff[k]) if k in signoff else 'not run'}" for k in SIGNOFF_KEYS]
+    if result_has_layout(result):
+        steps = [f"{k} {step_word(signoff[k]) if k in signoff else 'not run'}" for k in SIGNOFF_KEYS]
+        ok = all(signoff.get(k, {}).get("passed") for k in SIGNOFF_KEYS) and not result.get("errors")
+    else:
+        # a block at schematic level: its verdict is its pre-layout rows', and says so
+        steps = ["none yet (schematic level, pre-layout figures only)"]
+        ok = not result.get("errors")
     rows = []
-    ok = all(signoff.get(k, {}).get("passed") for k in SIGNOFF_KEYS) and not result.get("errors")
     for v in verdicts:
         if v.row.kind != "binding":
             continue
@@ -98,8 +103,10 @@ def report(results: dict[str, dict], spec_dir: Path = SPEC_DIR) -> Report:
     for name, d in results.items():
         spec = _spec_of(d, specs)
         figures = [Figure.from_dict(x) for x in d.get("figures", [])]
-        verdicts[name] = evaluate(spec, name, figures, bool(d.get("signoff")))
-        for key in SIGNOFF_KEYS:
+        verdicts[name] = evaluate(spec, name, figures, result_has_layout(d))
+        if not result_has_layout(d):
+            rep.lines.append(f"{name:<{width}} sign-off     n/a   schematic level: no layout yet")
+        for key in SIGNOFF_KEYS if result_has_layout(d) else ():
             s = d.get("signoff", {}).get(key)
             if s is not None:
                 rep.lines.append(f"{name:<{width}} {key:<12} {step_word(s):<4}  {s.get('summary', '')}")
@@ -114,7 +121,7 @@ def report(results: dict[str, dict], spec_dir: Path = SPEC_DIR) -> Report:
     default = {n: d for n, d in results.items() if not d.get("designer")}
     if default:
         tables = load_all(spec_dir)
-        figs = {n: ([Figure.from_dict(x) for x in d.get("figures", [])], bool(d.get("signoff")))
+        figs = {n: ([Figure.from_dict(x) for x in d.get("figures", [])], result_has_layout(d))
                 for n, d in default.items()}
         items = not_yet_met(tables, figs)
         rep.not_met = len(items)

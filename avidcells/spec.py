@@ -36,6 +36,7 @@ UNITS = {
     "%": 100.0, "V": 1.0, "mV": 1e3, "A": 1.0, "uA": 1e6, "nA": 1e9, "ohm": 1.0,
     "Mohm": 1e-6, "Gohm": 1e-9, "dB": 1.0, "deg": 1.0, "Hz": 1.0, "kHz": 1e-3,
     "S": 1.0, "uS": 1e6, "mm2": 1.0, "um2": 1.0, "uVrms": 1e6, "V/V": 1.0,
+    "count": 1.0, "1": 1.0,
 }
 # How far a revised limit may move from the brief's figure.
 LOG_UNITS = {"dB": 6.0, "deg": 10.0}
@@ -615,6 +616,12 @@ def evaluate_row(row: Row, variant: str, figures: list[Figure], views: tuple[str
     return RowVerdict(row, variant, tuple(out))
 
 
+def result_has_layout(result: dict) -> bool:
+    """Whether a run's result is of a cell with a layout (a block at schematic level has
+    none yet; results older than that key have a layout when they were signed off)."""
+    return bool(result.get("layout", bool(result.get("signoff"))))
+
+
 def evaluate(spec: Spec, variant: str, figures: list[Figure], has_layout: bool) -> list[RowVerdict]:
     views_available = VIEWS if has_layout else ("pre",)
     return [evaluate_row(r, variant, figures, tuple(v for v in r.views if v in views_available) or ("pre",))
@@ -632,21 +639,29 @@ class NotMet:
 def not_yet_met(specs: list[Spec], results: dict[str, tuple[list[Figure], bool]]) -> list[NotMet]:
     """Every binding row of every table that is not met or not yet measured.
 
-    `results` maps a variant name to its figures and whether it has a layout; a spec
-    without variants is judged under its own cell name."""
+    A binding row is held in every view it names, whether or not the cell has a layout
+    yet: a block at schematic level stays in the list, with its pre-layout value, until
+    the row is met after extraction.  `results` maps a variant name to its figures and
+    whether it has a layout; a spec without variants is judged under its own cell name."""
     rows = []
     for spec in specs:
         for variant in (spec.variants or {spec.cell: {}}):
             figures, has_layout = results.get(variant, ([], False))
-            for v in evaluate(spec, variant, figures, has_layout):
+            for v in evaluate(spec, variant, figures, True):
                 if v.row.kind != "binding" or v.met:
                     continue
-                if not v.measured:
-                    missing = [x.view for x in v.views if not x.measured]
-                    reason = "not measured" + (f" ({', '.join(missing)})" if figures else "")
+                if not figures:
+                    reason = "not measured"
                 else:
-                    bad = [x for x in v.views if not x.passed]
-                    reason = "; ".join(f"{x.view}: {x.worst:.4g} {v.row.unit}" for x in bad)
+                    parts = []
+                    for x in v.views:
+                        if not x.measured:
+                            why = "" if has_layout or x.view == "pre" else " (no layout yet)"
+                            parts.append(f"{x.view}: not measured{why}")
+                        else:
+                            shown_ = x.text().split(" ", 1)[1]
+                            parts.append(f"{x.view}: {shown_} {v.row.unit} {'met' if x.passed else 'MISSED'}")
+                    reason = "; ".join(parts)
                 rows.append(NotMet(spec.cell, variant, v.row, reason))
     return rows
 

@@ -97,6 +97,14 @@ limits:
     unit: deg
     kind: binding
     conditions: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100], connection: buffer, load: 1.0e-11}
+  # issue 8: one operating point in buffer connection, at every corner and temperature
+  ota_sym.single_operating_point:
+    set_by: issue 8
+    figure: op_states
+    max: 1
+    unit: count
+    kind: binding
+    conditions: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100], connection: buffer, load: 1.0e-11}
   ota_sym.area:
     set_by: brief
     figure: area

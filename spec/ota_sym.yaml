@@ -1,19 +1,22 @@
 # Block `ota_sym`: symmetric OTA with gate-gate common-mode compensation, 3.3 V,
 # inputs in strong inversion, and its uncompensated twin from the same primitives.
-# The brief's table, every row as the brief gives it; the hand-analysis milestone
-# may revise a limit once (factor 2, 6 dB, 10 degrees), with its reason written here;
-# each limit is held against the brief's figure in spec/origins.yaml.
-# Not yet designed: every row is unmeasured.
+# The brief's table, every row as the brief gives it.  The hand-analysis milestone
+# (spec/ota_sym.md, issue 8) confirmed every binding limit: none is revised, and from
+# then on the table is fixed; each limit is held against the brief's figure in
+# spec/origins.yaml.  Figures arrive from the benches in SI units.
+# A binding row leaves the not-yet-met list only when it is met after extraction
+# (the layout issue); until then it stands there with its pre-layout value.
 cell: ota_sym
-source: the brief's OTA table
+source: the brief's OTA table; the milestone report spec/ota_sym.md
 
 conditions:
   supply: 3.3
+  iref: 1.5e-7           # A, sunk from IBIAS by the bench (the only ideal element)
+  load_buffer: 1.0e-11   # F, the buffer-connection rows
+  cmrr_frequency: 50     # Hz, the CMRR and PSRR rows
   corners: [tt, ss, ff, sf, fs]
   temps: [-40, 27, 100]
   short: [[tt, 27], [ss, -40], [ff, 100]]
-  load_buffer: 1.0e-11   # F, the buffer-connection rows
-  cmrr_frequency: 50     # Hz
   rc:
     tt: ngspice()
     ss: ngspice(hrhc)
@@ -24,12 +27,41 @@ conditions:
   sets:
     typical: {corners: [tt], temps: [27]}
     corners: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100]}
+    # "at typical" for the margin row: tt, 27 C, nominal devices (no mismatch), both
+    # OTAs with the output held at mid-supply; the Monte Carlo medians of both are
+    # reported beside it (cmrr_50hz_margin_mc)
     cmrr_typical: {corners: [tt], temps: [27], frequency: 50}
     monte_carlo: {corners: [tt], temps: [27], frequency: 50}
     buffer: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100], connection: buffer, load: 1.0e-11}
 
+# The default OTA and its twin (ota_twin), sized by avidcells/hand/ota_sym.py and
+# checked against ngspice operating points (tests/test_ota_sym.py); why each size:
 variants:
-  ota_sym: {compensated: true}
+  ota_sym:
+    twin: ota_twin
+    in_w: 1.0
+    in_l: 20.0
+    in_units: 2
+    in_arrangement: cc
+    why_in: "input quad, 2 units of W 1 L 20 per device (W/L 0.1) at Iref = 150 nA each: gm/Id ~6.3 /V at tt 27 C, inversion coefficient ~20 (strong inversion at every corner and temperature, IC >= 10); L at the models' 20 um for matching and output conductance"
+    out_ratio: 3
+    why_out_ratio: "Gm = B gm1: B = 3 puts Gm at ~2.7 uS, the geometric middle of the 1.3 .. 5 uS window, so the -13 %/+20 % spread over corners and temperature keeps 1.5x margin on both sides"
+    bleed_ratio: 3
+    nb_ratio: 3
+    why_bleed: "T1b/T2b double the DC current into each load node, which halves the gain (the dissertation's remark); bleeders (NB 1:3 = Iref, two 1:3 mirrors = 1.5 Iref each) take that DC current out of X and Y, so the loads and output branches run at a quarter of the node current: the gain is (gm/Id)(I_node/I_load)/(lambda_n + lambda_p) ~ 58 dB against the 50 dB row, and the supply current falls"
+    tail_ratio: 6
+    tail_w: 24.0
+    tail_l: 20.0
+    why_tail: "three PMOS diodes on IBIAS carry Iref/3 each; two tails 1:6 give 2 Iref each (Iref per input device).  W 24 L 20 puts the tails in weak inversion (Vdsat ~0.1 V, under the ~0.2 V the input pair leaves them at sf -40 C), where their output conductance hardly moves with Vds: the two tails then match when the input common mode leaves mid-supply (TAIL_AB and TAIL_CD move apart by twice the shift), and the compensation holds over +-0.2 V; at W 4 (moderate inversion) it was gone 0.1 V off mid-supply.  Fingers 24 um tall stay inside the mirror's latch-up reach (13.3 um)"
+    load_w: 2.0
+    load_l: 20.0
+    why_load: "NMOS loads, outputs and bleeders W 2 L 20: long for low output conductance (the gain's lambda_n) and matching of the bleeders, which set the offset"
+    pout_w: 1.0
+    pout_l: 20.0
+    why_pout: "PMOS output mirror W 1 L 20: the narrow device runs at a higher overdrive, where the PMOS output conductance per amp is lowest (lambda_p ~0.009 /V against ~0.018 at W 4)"
+    ext_w: 0.5
+    ext_l: 20.0
+    why_ext: "extractor T13/T14 W 0.5 L 20 from VDD to VC and T15 two such units as a diode from VC to VSS, well on VC: like devices at the same overdrive give vc = VDD - vcm and a gain of -1 (Eext ~0.01) at every corner; the narrowest long device keeps its ~0.4 uA of supply current inside the budget"
 
 rows:
   - id: supply_current
@@ -95,6 +127,105 @@ rows:
     where: buffer
     brief: ">= 60 deg"
     brief_value: 60
+  - id: single_operating_point
+    title: stable states in buffer connection (transients from five output voltages across the supply and a supply ramp; a second state fails the block)
+    figure: op_states
+    max: 1
+    unit: count
+    kind: binding
+    where: buffer
+    origin: "issue 8: one operating point; a second stable state fails the block whatever its other rows say"
+  - id: cmrr_50hz
+    title: CMRR at 50 Hz, output held at mid-supply (two-source method)
+    figure: cmrr_50hz
+    unit: dB
+    kind: report
+    worse: low
+    where: corners
+  - id: twin_cmrr_50hz
+    title: the twin's CMRR at 50 Hz, output held at mid-supply
+    figure: twin_cmrr_50hz
+    unit: dB
+    kind: report
+    worse: low
+    where: corners
+  - id: cmrr_50hz_min_mc
+    title: lowest CMRR at 50 Hz of the 40 fixed-seed mismatch runs
+    figure: cmrr_50hz_min
+    unit: dB
+    kind: report
+    worse: low
+    where: monte_carlo
+  - id: cmrr_50hz_p10_mc
+    title: 10th percentile of the CMRR at 50 Hz over the 40 mismatch runs
+    figure: cmrr_50hz_p10
+    unit: dB
+    kind: report
+    worse: low
+    where: monte_carlo
+  - id: twin_cmrr_median_mc
+    title: the twin's median CMRR at 50 Hz over the same 40 seeds
+    figure: twin_cmrr_50hz_median
+    unit: dB
+    kind: report
+    worse: low
+    where: monte_carlo
+  - id: cmrr_margin_mc
+    title: median CMRR of the compensated OTA above the twin's, 40 mismatch runs
+    figure: cmrr_50hz_margin_mc_median
+    unit: dB
+    kind: report
+    worse: low
+    where: monte_carlo
+  - id: psrr_50hz
+    title: PSRR at 50 Hz (VDD), output held at mid-supply
+    figure: psrr_50hz
+    unit: dB
+    kind: report
+    worse: low
+    where: corners
+  - id: input_inversion
+    title: inversion coefficient of the input device (from its gm/Id, EKV); strong inversion is 10 or more
+    figure: ic_in
+    unit: "1"
+    kind: report
+    worse: low
+    where: corners
+  - id: twin_supply_current
+    title: the twin's supply current
+    figure: twin_idd
+    unit: uA
+    kind: report
+    worse: high
+    where: corners
+  - id: twin_gm
+    title: the twin's transconductance Gm (twice the compensated OTA's by design)
+    figure: twin_gm
+    unit: uS
+    kind: report
+    worse: both
+    where: corners
+  - id: twin_dc_gain
+    title: the twin's DC differential gain
+    figure: twin_adm_dc
+    unit: dB
+    kind: report
+    worse: low
+    where: corners
+  - id: twin_ugf_buffer
+    title: the twin's unity-gain frequency, buffer connection, 10 pF
+    figure: twin_ugf
+    unit: kHz
+    kind: report
+    worse: low
+    where: buffer
+  - id: twin_phase_margin_buffer
+    title: the twin's phase margin, buffer connection, 10 pF
+    figure: twin_phase_margin
+    unit: deg
+    kind: report
+    worse: low
+    where: buffer
   - id: input_noise
     title: input-referred noise, 0.5 Hz to 500 Hz
     figure: vn_in_rms

@@ -21,7 +21,7 @@ import pytest
 
 from avidcells.datasheet import read_matching, read_page, read_tables, write_datasheet
 from avidcells.flow import ROOT
-from avidcells.spec import Row, Spec, load_spec
+from avidcells.spec import Row, Spec, load_spec, result_has_layout
 
 from cases.datasheet_faults import FAULTS, MATCHING_FAULTS
 from cases.mirror_results import mirror_results
@@ -29,7 +29,8 @@ from cases.mirror_results import mirror_results
 # Factor from SI to each unit a table uses, written out here rather than taken from
 # spec.UNITS, so a wrong factor there shows up.
 SCALE = {"%": 1e2, "V": 1.0, "mV": 1e3, "uA": 1e6, "nA": 1e9, "Mohm": 1e-6, "Gohm": 1e-9, "dB": 1.0,
-         "deg": 1.0, "kHz": 1e-3, "uS": 1e6, "mm2": 1.0, "uVrms": 1e6}
+         "deg": 1.0, "kHz": 1e-3, "uS": 1e6, "mm2": 1.0, "uVrms": 1e6,
+         "count": 1.0, "1": 1.0}
 # A page prints 4 significant digits: at most 5e-4 off.  A factor of 2, min for max or
 # a swapped sign is far outside it.
 REL = 6e-4
@@ -81,7 +82,7 @@ def verdict_of(row: Row, by_view: dict[str, dict]) -> str:
 
 def expected_points(row: Row, result: dict) -> dict[str, dict[tuple[str, float], float]]:
     """view -> (corner, temp) -> value in the row's unit, for each view the row holds."""
-    views = [v for v in row.views if v in (("pre", "post") if result.get("signoff") else ("pre",))] or ["pre"]
+    views = [v for v in row.views if v in (("pre", "post") if result_has_layout(result) else ("pre",))] or ["pre"]
     corners, temps = row.conditions.get("corners"), row.conditions.get("temps")
     out: dict[str, dict] = {v: {} for v in views}
     for f in result["figures"]:

@@ -18,7 +18,7 @@ from avidcells.cells.mirror import build_mirror, mirror_params
 from avidcells.errors import ParameterError, ToolError
 from avidcells.flow import default_jobs
 from avidcells.magic import run_magic
-from avidcells.netlist import flat_instances, spice_value
+from avidcells.netlist import flat_instances, spice_value, split_words
 from avidcells.signoff import extract_lvs, extract_rc
 from avidcells.signoff.extract import extract_rc_tcl, substrate_node
 from avidcells.signoff.rcnet import (CAP_TOLERANCE, check_capacitance, check_connectivity, count_coupling_once,
@@ -46,6 +46,13 @@ def test_spice_values_read_with_their_suffix(text, value):
 def test_spice_value_refuses_a_word():
     with pytest.raises(ParameterError, match="not a SPICE number"):
         spice_value("abc")
+
+
+def test_a_quoted_expression_is_one_word():
+    """xschem's simulation netlists carry geometry formulas with blanks inside quotes."""
+    line = "XM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 L=20 ad='int((nf+1)/2) * W/nf * 0.29' m={2 * 3} W=2"
+    assert split_words(line) == ["XM1", "D", "G", "S", "B", "sky130_fd_pr__nfet_g5v0d10v5", "L=20",
+                                 "ad='int((nf+1)/2) * W/nf * 0.29'", "m={2 * 3}", "W=2"]
 
 
 def test_flat_instances_expand_the_hierarchy_through_pins():

@@ -219,7 +219,10 @@ def test_every_default_variant_commits_its_xschem_views(kit):
     """Each default cell's schematic and symbol are committed (xschem/<variant>), and are
     what its generator writes from the table's parameters."""
     for v in default_variants(kit):
-        for ext, text in ((".sch", v.cell.schematic(v.params)), (".sym", v.cell.symbol(v.params))):
-            committed = ROOT / "xschem" / f"{v.name}{ext}"
+        views = {f"{v.name}.sch": v.cell.schematic(v.params), f"{v.name}.sym": v.cell.symbol(v.params)}
+        # a block's primitives and its twin, which its schematic needs beside it
+        views.update(v.cell.extra_views(v.params))
+        for fname, text in views.items():
+            committed = ROOT / "xschem" / fname
             assert committed.is_file(), f"{committed} is not committed"
             assert committed.read_text() == text, f"{committed} differs from the generator's"

@@ -93,8 +93,11 @@ def test_a_cell_names_no_group_by_default():
 def test_every_default_cell_has_a_matching_verdict(short_run):
     assert "matching" in CHECKS
     for name, result in short_run["results"].items():
-        m = result["signoff"]["matching"]
         cell = get_cell(result["type"])
+        if not cell.has_layout:
+            assert not result["signoff"], name     # a block at schematic level: no sign-off yet
+            continue
+        m = result["signoff"]["matching"]
         v = short_run["runs"][name].variant
         if not cell.matched_groups(v.params):
             assert m["passed"] and m["summary"] == "no matched group", name

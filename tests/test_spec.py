@@ -86,8 +86,12 @@ def test_the_brief_ota_table_is_whole():
     ota = load_spec(SPEC_DIR / "ota_sym.yaml")
     binding = {r.id for r in ota.rows if r.kind == "binding"}
     stretch = {r.id for r in ota.rows if r.kind == "stretch"}
-    assert binding == {"supply_current", "dc_gain", "gm", "cmrr_50hz_margin", "cmrr_median_mc",
-                       "ugf_buffer", "phase_margin_buffer"}
+    brief = {r.id for r in ota.rows if r.kind == "binding" and r.brief}
+    assert brief == {"supply_current", "dc_gain", "gm", "cmrr_50hz_margin", "cmrr_median_mc",
+                     "ugf_buffer", "phase_margin_buffer"}
+    # issue 8 adds one gate of its own: a second stable state fails the block
+    assert binding - brief == {"single_operating_point"}
+    assert ota.row("single_operating_point").origin.startswith("issue 8")
     assert stretch == {"input_noise", "thd", "linear_output_range", "area"}
     limits = {r.id: (r.min, r.max, r.unit) for r in ota.rows}
     assert limits["supply_current"] == (None, 3.0, "uA")
@@ -108,8 +112,9 @@ def test_the_brief_ota_table_is_whole():
         assert cond["corners"] == c["corners"] and cond["temps"] == c["temps"]
     assert ota.row("cmrr_50hz_margin").conditions["frequency"] == 50
     assert ota.row("cmrr_median_mc").conditions["frequency"] == 50
+    # every row with a limit says where the limit comes from; the reported rows carry none
     for r in ota.rows:
-        assert r.brief, r.id
+        assert r.brief or r.origin or r.kind == "report", r.id
 
 
 def test_corner_rc_pairs_are_the_projects(mirror_spec):
@@ -218,7 +223,8 @@ def test_the_register_holds_the_mirror_limits_as_issue_2_set_them():
     every = ["tt", "ss", "ff", "sf", "fs"]
     assert reg["mirror.ratio_error_corners"].conditions == {"corners": every, "temps": [-40, 27, 100]}
     assert reg["mirror.compliance"].conditions == {"corners": every, "temps": [-40, 27, 100]}
-    assert {o.set_by for k, o in reg.items() if k.startswith("ota_sym.")} == {"brief"}
+    assert {o.set_by for k, o in reg.items() if k.startswith("ota_sym.")} == {"brief", "issue 8"}
+    assert [k for k, o in reg.items() if o.set_by == "issue 8"] == ["ota_sym.single_operating_point"]
 
 
 def test_every_limit_of_every_table_is_in_the_register():

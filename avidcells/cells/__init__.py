@@ -9,6 +9,7 @@ from ..errors import ParameterError
 from .base import Cell
 from .guard_ring import CELL as _guard_ring
 from .mirror import CELL as _mirror
+from .ota_sym import CELL as _ota_sym
 from .quad import CELL as _quad
 from .strap import CELL as _strap
 
@@ -17,6 +18,7 @@ CELLS: dict[str, Cell] = {c.name: c for c in (
     _quad,
     _guard_ring,
     _strap,
+    _ota_sym,
 )}
 
 

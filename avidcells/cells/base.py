@@ -113,6 +113,7 @@ class Cell:
     params: tuple[Param, ...] = ()              # a variant's parameters
     conditions: tuple[Param, ...] = ()          # spec conditions a run may override
     views: tuple[str, ...] = ("pre", "post")    # netlists its benches run on
+    has_layout: bool = True                     # False: a block at schematic level (no GDS, no sign-off yet)
 
     # --- parameters ---------------------------------------------------------------
     def spec_path(self, spec_dir: Path) -> Path:
@@ -160,6 +161,16 @@ class Cell:
     def symbol(self, p: Any) -> str:
         raise NotImplementedError
 
+    def extra_views(self, p: Any) -> dict[str, str]:
+        """Other xschem files its schematic needs beside it (file name -> text): the
+        symbols and schematics of the primitives a block is drawn from.  None by default."""
+        return {}
+
+    def sim_tops(self, p: Any) -> tuple[str, ...]:
+        """Schematics among `extra_views` that its benches also run on (a block's twin);
+        `simulate` gets their netlists as `others`.  None by default."""
+        return ()
+
     def rails(self, p: Any) -> tuple[str, ...]:
         """The supply pins of the cell: the extraction keeps resistance off these nets
         (their drop at the currents the benches run is far below any limit)."""
@@ -183,6 +194,11 @@ class Cell:
         """The ngspice decks its benches run (their digests key the cached figures)."""
         return sorted((Path(__file__).resolve().parents[2] / "benches" / self.name).glob("*.spice"))
 
+    def datasheet_lines(self, p: Any, figures: list[Figure]) -> list[str]:
+        """Sections of its own for the datasheet, after the rows (markdown, each headed
+        `### `): a block's figures beside their independent checks, say.  None by default."""
+        return []
+
     def notes(self, kit: Kit, p: Any, conditions: dict) -> list[str]:
         """Lines of hand analysis for the datasheet."""
         return []
@@ -192,7 +208,8 @@ class Cell:
         """Every bench of the cell on netlist `dut` at `corner` and each of `temps`, plus
         `mc_runs` mismatch samples at the spec's Monte Carlo point when asked (no
         `temps`: the Monte Carlo alone, its corner not being in the run's plan); figures
-        in SI units, stamped with `view` and the extraction style `rc`."""
+        in SI units, stamped with `view` and the extraction style `rc`.  A cell with
+        `sim_tops` takes their netlists as a keyword `others` (top name -> netlist)."""
         raise NotImplementedError
 
 

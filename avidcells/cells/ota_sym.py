@@ -1,0 +1,406 @@
+"""Block `ota_sym`: the symmetric OTA with gate-gate common-mode compensation, 3.3 V,
+inputs in strong inversion, and its uncompensated twin, both drawn from the library's
+primitives (schematic level: the layout is the next issue's).
+
+    IBIAS --+-- PMOS mirror 1:tail_ratio --> TAIL_AB (sources of A, B)
+            +-- PMOS mirror 1:tail_ratio --> TAIL_CD (sources of C, D)
+            +-- PMOS mirror 1:nb_ratio   --> NB
+    NB ----- two NMOS mirrors 1:bleed_ratio: bleeders that take a fixed DC current
+             out of X and Y, so the loads carry a quarter of the node current
+    quad (PMOS): A gate INN, drain X;  B gate INP, drain Y;   (T1, T2)
+                 C gate VC,  drain X;  D gate VC,  drain Y    (T1b, T2b; the twin: INN, INP)
+    NMOS mirrors 1:out_ratio: X -> X2 and Y -> OUT; PMOS mirror 1:1: X2 -> OUT
+    extractor (bare devices, no primitive fits): T13/T14 (gates INP/INN) from VDD to VC,
+             T15 (two units) a diode from VC to VSS with its n-well on VC
+
+Why the compensation pair has a tail of its own: with one shared tail the compensation
+holds the tail node still, every input device sees the whole common-mode swing on its
+Vgs, and the gm mismatch of the four devices converts it into a differential current
+(Monte Carlo median CMRR ~38 dB at tt).  On its own tail the pair C-D follows VC
+(= -vcm) and draws the opposite tail-conductance current to A-B's, so the common-mode
+currents cancel at X and Y without any node held still (see spec/ota_sym.md).
+
+The twin is the same circuit with C and D on the inputs and no extractor: the same
+primitives, currents and load operating points, twice the Gm.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import schematic
+from ..devices import Mos, mos
+from ..errors import ParameterError
+from ..hand import ota_sym as hand
+from ..kit import Kit
+from ..sim.ota_sym import run_ota_benches
+from ..spec import Figure
+from .base import Cell, Check, Param
+from .mirror import MirrorParams, mirror_params, mirror_schematic, mirror_symbol
+from .quad import QuadParams, quad_params, quad_schematic, quad_symbol
+
+PINS = ("INP", "INN", "OUT", "IBIAS", "VDD", "VSS")
+RAILS = ("VDD", "VSS")
+# Each device's role (the hand analysis's names) -> its instance path in the netlist the
+# schematic gives: primitive instance, then the primitive's device (xschem's names).
+ROLE_PATHS = {
+    "in_a": "xinput.xma", "in_b": "xinput.xmb", "in_c": "xinput.xmc", "in_d": "xinput.xmd",
+    "load_x": "xload_x.xm1", "out_n9": "xload_x.xm2", "load_y": "xload_y.xm1", "out_n": "xload_y.xm2",
+    "mirror_p": "xout_p.xm1", "out_p": "xout_p.xm2",
+    "tail_ab": "xtail_ab.xm2", "tail_cd": "xtail_cd.xm2", "nb": "xbias_nb.xm2",
+    "bleed_x": "xbleed_x.xm2", "bleed_y": "xbleed_y.xm2",
+    "ext_13": "xm13", "ext_14": "xm14", "ext_15": "xm15",
+}
+
+
+@dataclass(frozen=True)
+class OtaParams:
+    """A checked OTA: its primitives (each checked by its own cell's rules) and the
+    extractor's unit device."""
+
+    name: str
+    twin: str
+    sizes: hand.OtaSizes
+    quad: QuadParams                      # the compensated OTA's input devices
+    quad_twin: QuadParams                 # the twin's: C and D on the inputs
+    mirrors: tuple[tuple[str, MirrorParams, dict[str, str]], ...]   # (role, params, pin -> net)
+    ext: Mos
+
+    @property
+    def primitives(self) -> tuple[str, ...]:
+        return tuple(m.name for _, m, _ in self.mirrors) + (self.quad.name, self.quad_twin.name)
+
+
+# (role, kind, size prefix, ratio attribute, IREF net, OUT net): the mirrors both OTAs share
+MIRRORS = (
+    ("tail_ab", "pfet", "tail", "tail_ratio", "IBIAS", "TAIL_AB"),
+    ("tail_cd", "pfet", "tail", "tail_ratio", "IBIAS", "TAIL_CD"),
+    ("bias_nb", "pfet", "tail", "nb_ratio", "IBIAS", "NB"),
+    ("bleed_x", "nfet", "load", "bleed_ratio", "NB", "X"),
+    ("bleed_y", "nfet", "load", "bleed_ratio", "NB", "Y"),
+    ("load_x", "nfet", "load", "out_ratio", "X", "X2"),
+    ("load_y", "nfet", "load", "out_ratio", "Y", "OUT"),
+    ("out_p", "pfet", "pout", None, "X2", "OUT"),
+)
+
+
+def ota_params(kit: Kit, name: str, values: dict) -> OtaParams:
+    """Every primitive checked by its own cell's rules at the edge; ParameterError names it."""
+    if not isinstance(name, str) or not name.isidentifier():
+        raise ParameterError(f"ota name must be an identifier, got {name!r}")
+    twin = values.get("twin") or f"{name}_twin"
+    if not twin.isidentifier() or twin == name:
+        raise ParameterError(f"ota {name}: twin must be an identifier other than the OTA's name, got {twin!r}")
+    try:
+        sizes = hand.OtaSizes(**{k: values[k] for k in hand.OtaSizes.__dataclass_fields__})
+    except ParameterError as e:
+        raise ParameterError(f"ota {name}: {e}") from None
+    mirrors = []
+    for role, kind, prefix, ratio, iref, out in MIRRORS:
+        n = getattr(sizes, ratio) if ratio else 1
+        try:
+            m = mirror_params(kit, f"{name}_{role}", kind, getattr(sizes, f"{prefix}_w"),
+                              getattr(sizes, f"{prefix}_l"), n=n)
+        except ParameterError as e:
+            raise ParameterError(f"ota {name}, mirror {role}: {e}") from None
+        mirrors.append((role, m, {"IREF": iref, "OUT": out, m.rail: m.rail}))
+    common = dict(ga="INN", gb="INP", da="X", db="Y", dc="X", dd="Y", sab="TAIL_AB", scd="TAIL_CD")
+    try:
+        quad = quad_params(kit, f"{name}_input", "pfet", sizes.in_w, sizes.in_l, units=sizes.in_units,
+                           arrangement=values["in_arrangement"], gc="VC", gd="VC", **common)
+        quad_twin = quad_params(kit, f"{twin}_input", "pfet", sizes.in_w, sizes.in_l, units=sizes.in_units,
+                                arrangement=values["in_arrangement"], gc="INN", gd="INP", **common)
+        ext = mos(kit, "pfet", sizes.ext_w, sizes.ext_l)
+    except ParameterError as e:
+        raise ParameterError(f"ota {name}: {e}") from None
+    return OtaParams(name, twin, sizes, quad, quad_twin, tuple(mirrors), ext)
+
+
+# --- schematic side -----------------------------------------------------------------
+
+def _symbol_pins(sym: str) -> dict[str, tuple[float, float]]:
+    """Pin name -> centre of its pin box, read from a symbol's `B 5` lines."""
+    pins = {}
+    for line in sym.splitlines():
+        if line.startswith("B 5 ") and "name=" in line:
+            x1, y1, x2, y2 = (float(v) for v in line.split()[2:6])
+            name = line.split("name=", 1)[1].split()[0].rstrip("}")
+            pins[name] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    return pins
+
+
+def _instance(sym_name: str, sym_text: str, inst: str, x: int, y: int, nets: dict[str, str], k: int) -> tuple[str, int]:
+    """A subcircuit symbol placed at (x, y) with a label on every pin: pin -> net."""
+    text = f"C {{{sym_name}.sym}} {x} {y} 0 0 {{name={inst}}}\n"
+    for pin, (px, py) in _symbol_pins(sym_text).items():
+        if pin not in nets:
+            raise ParameterError(f"{sym_name}: pin {pin} has no net in the OTA")
+        text += schematic.label(int(x + px), int(y + py), nets[pin], k, rot=2 if px < 0 else 0)
+        k += 1
+    return text, k
+
+
+def _extractor(p: OtaParams, k: int) -> tuple[str, int]:
+    """T13, T14 and T15 as kit devices: a common-source pair whose drains join and a
+    diode whose n-well rides on its source fit no primitive."""
+    text = ""
+    devices = (("M13", 1, {"D": "VC", "G": "INP", "S": "VDD", "B": "VDD"}),
+               ("M14", 1, {"D": "VC", "G": "INN", "S": "VDD", "B": "VDD"}),
+               ("M15", 2, {"D": "VSS", "G": "VSS", "S": "VC", "B": "VC"}))
+    for i, (name, mult, nets) in enumerate(devices):
+        x, y = 1600 + 200 * i, 600
+        text += schematic.device(p.ext, name, x, y, mult)
+        # the kit's PMOS symbol: drain at the bottom, source on top, gate left, bulk right
+        for pin, (dx, dy) in (("D", (20, 30)), ("G", (-20, 0)), ("S", (20, -30)), ("B", (20, 0))):
+            text += schematic.label(x + dx, y + dy, nets[pin], k, rot=2 if pin == "G" else 0)
+            k += 1
+    return text, k
+
+
+def ota_schematic(p: OtaParams, compensated: bool) -> str:
+    """The OTA from its primitives' symbols (and the extractor's kit devices when compensated)."""
+    text = schematic.HEADER
+    k = 0
+    for i, (role, m, nets) in enumerate(p.mirrors):
+        part, k = _instance(m.name, mirror_symbol(m), f"x{role}", 400 * (i % 4), 300 * (i // 4), nets, k)
+        text += part
+    quad = p.quad if compensated else p.quad_twin
+    part, k = _instance(quad.name, quad_symbol(quad), "xinput", 600, 700, {n: n for n in quad.pins}, k)
+    text += part
+    if compensated:
+        part, k = _extractor(p, k)
+        text += part
+    for j, pin in enumerate(PINS):
+        text += f"C {{iopin.sym}} -400 {-60 + 40 * j} 0 0 {{name=p{j + 1} lab={pin}}}\n"
+    return text
+
+
+def ota_symbol(p: OtaParams, compensated: bool) -> str:
+    """Inputs left, output right, IBIAS below the inputs, VDD on top, VSS at the bottom."""
+    what = "gate-gate compensated" if compensated else "uncompensated twin"
+    lines = [
+        "v {xschem version=3.4.5 file_version=1.2}",
+        "G {}",
+        "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}",
+        "V {}", "S {}", "E {}",
+        "P 4 4 -60 -60 -60 60 60 0 -60 -60 {}",
+        "L 4 -80 -30 -60 -30 {}", "L 4 -80 30 -60 30 {}", "L 4 60 0 80 0 {}",
+        "L 4 0 -30 0 -60 {}", "L 4 0 30 0 60 {}", "L 4 -80 50 -60 50 {}",
+        "B 5 -82.5 -32.5 -77.5 -27.5 {name=INP dir=inout}",
+        "B 5 -82.5 27.5 -77.5 32.5 {name=INN dir=inout}",
+        "B 5 77.5 -2.5 82.5 2.5 {name=OUT dir=inout}",
+        "B 5 -82.5 47.5 -77.5 52.5 {name=IBIAS dir=inout}",
+        "B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}",
+        "B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}",
+        "T {+} -55 -40 0 0 0.2 0.2 {}", "T {-} -55 20 0 0 0.2 0.2 {}",
+        "T {@symname} -60 -80 0 0 0.25 0.25 {}",
+        "T {@name} -60 65 0 0 0.25 0.25 {}",
+        f"T {{{what}}} -45 -8 0 0 0.12 0.12 {{}}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# --- datasheet ----------------------------------------------------------------------
+
+# (heading, figure, factor to the unit, format): each figure beside its independent check
+CHECK_COLUMNS = (
+    ("Idd (uA)", "idd", 1e6, ".3f"), ("sum of branches (uA)", "idd_branches", 1e6, ".3f"),
+    ("Gm DC sweep (uS)", "gm", 1e6, ".3f"), ("Gm AC 50 Hz (uS)", "gm_ac", 1e6, ".3f"),
+    ("DC gain (dB)", "adm_dc", 1, ".1f"), ("Gm x Rout (dB)", "adm_gm_rout", 1, ".1f"),
+    ("CMRR two-source (dB)", "cmrr_50hz", 1, ".1f"), ("CMRR Ad/Acm runs (dB)", "cmrr_50hz_sep", 1, ".1f"),
+    ("PSRR (dB)", "psrr_50hz", 1, ".1f"),
+    ("UGF probe (kHz)", "ugf", 1e-3, ".1f"), ("Gm/(2 pi CL) (kHz)", "ugf_gm", 1e-3, ".1f"),
+    ("phase margin (deg)", "phase_margin", 1, ".1f"), ("states", "op_states", 1, ".0f"),
+    ("IC input", "ic_in", 1, ".1f"),
+)
+MC_FIGURES = (("median", "cmrr_50hz_median"), ("10th percentile", "cmrr_50hz_p10"), ("minimum", "cmrr_50hz_min"))
+
+
+def _table_value(figs: dict, key: tuple, factor: float, fmt: str) -> str:
+    v = figs.get(key)
+    return "-" if v is None else format(v * factor, fmt)
+
+
+def datasheet_lines(p: OtaParams, figures: list[Figure]) -> list[str]:
+    """Both OTAs at every corner and temperature, each figure beside its independent
+    check; the Monte Carlo of both; the operating-point search."""
+    nominal = {(f.figure, f.view, f.corner, f.temp): f.value for f in figures if f.seed is None}
+    points = sorted({(f.view, f.corner, f.temp) for f in figures if f.seed is None and f.figure == "idd"},
+                    key=lambda k: (k[0], ("tt", "ss", "ff", "sf", "fs").index(k[1]) if k[1] in
+                                   ("tt", "ss", "ff", "sf", "fs") else 9, k[2]))
+    out = ["### Both OTAs, each figure beside its independent check", "",
+           f"{p.name} (compensated) and {p.twin} (twin: the same primitives, C and D on the inputs, no "
+           "extractor); output held at mid-supply for Gm, CMRR and PSRR; buffer connection with the load for the "
+           "UGF, the phase margin and the operating-point search (stable states found by transients from five "
+           "output voltages and a supply ramp; more than one fails the block).", ""]
+    head = ["view", "corner", "temp (C)", "OTA"] + [c[0] for c in CHECK_COLUMNS]
+    out += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for view, corner, temp in points:
+        for who, prefix in ((p.name, ""), (p.twin, "twin_")):
+            cells = [view, corner, f"{temp:g}", who]
+            cells += [_table_value(nominal, (prefix + fig, view, corner, temp), k, fmt)
+                      for _, fig, k, fmt in CHECK_COLUMNS]
+            out.append("| " + " | ".join(cells) + " |")
+    margins = [(f.view, f.corner, f.temp, f.value) for f in figures if f.figure == "cmrr_50hz_margin"]
+    if margins:
+        out += ["", "CMRR at 50 Hz of the compensated OTA above its twin (dB), nominal devices: " +
+                ", ".join(f"{c} {t:g} C {v:.1f}" for _, c, t, v in margins) + "."]
+    mc = [(who, prefix) for who, prefix in ((p.name, ""), (p.twin, "twin_"))
+          if any(f.figure == prefix + "cmrr_50hz_median" for f in figures)]
+    if mc:
+        out += ["", "### Monte Carlo of the CMRR at 50 Hz", ""]
+        samples = {who: sorted(f.value for f in figures if f.figure == prefix + "cmrr_50hz_mc")
+                   for who, prefix in mc}
+        out += ["| OTA | runs | " + " | ".join(f"{w} (dB)" for w, _ in MC_FIGURES) + " |",
+                "|---|---|" + "---|" * len(MC_FIGURES)]
+        for who, prefix in mc:
+            vals = {f.figure: f.value for f in figures if f.seed is None and f.figure.startswith(prefix + "cmrr_50hz_")}
+            out.append(f"| {who} | {len(samples[who])} | " +
+                       " | ".join("-" if prefix + fig not in vals else f"{vals[prefix + fig]:.1f}"
+                                  for _, fig in MC_FIGURES) + " |")
+        mm = [f.value for f in figures if f.figure == "cmrr_50hz_margin_mc_median"]
+        if mm:
+            out += ["", f"Median of the compensated OTA above the twin's: {mm[0]:.1f} dB (the same 40 seeds; "
+                        "each sample's differential and common-mode responses from one mismatched instance)."]
+    return out
+
+
+def read_check_table(text: str) -> dict[tuple[str, str, str, float], dict[str, float]]:
+    """The check table a page prints, read back: (OTA, view, corner, temp) -> {figure:
+    value in the column's unit}; a line of the table it cannot read raises ValueError."""
+    out: dict = {}
+    head = ["view", "corner", "temp (C)", "OTA"] + [c[0] for c in CHECK_COLUMNS]
+    inside = False
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("|"):
+            inside = False
+            continue
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if cells == head:
+            inside = True
+            continue
+        if not inside or cells[0].startswith("---"):
+            continue
+        if len(cells) != len(head):
+            raise ValueError(f"line {n}: {len(cells)} cells, the check table has {len(head)}")
+        try:
+            key = (cells[3], cells[0], cells[1], float(cells[2]))
+            out[key] = {fig: float(v) for (_, fig, _, _), v in zip(CHECK_COLUMNS, cells[4:]) if v != "-"}
+        except ValueError:
+            raise ValueError(f"line {n}: cannot read the check table line {line!r}") from None
+    return out
+
+
+def hand_notes(kit: Kit, p: OtaParams, conditions: dict) -> list[str]:
+    """The hand analysis the sizes come from (avidcells/hand/ota_sym.py), for the datasheet."""
+    figs = hand.hand_figures(kit, p.sizes, conditions)
+    return [f"Hand analysis (square law from the kit constants, tt 27 C): supply {figs['idd'] * 1e6:.2f} uA, "
+            f"Gm {figs['gm'] * 1e6:.2f} uS, DC gain {figs['adm_dc']:.1f} dB, UGF {figs['ugf'] / 1e3:.1f} kHz "
+            f"at {conditions['load_buffer'] * 1e12:g} pF, phase margin {figs['phase_margin']:.0f} deg; the "
+            f"milestone report spec/ota_sym.md gives the reasons for each size and row."]
+
+
+# --- the cell -----------------------------------------------------------------------
+
+# Each size: (what it is, the default design's value).  The default design is the
+# table's (spec/ota_sym.yaml gives each value's reason; a test holds the two equal), so
+# a designer re-sizes one thing with one flag.
+SIZES = {
+    "in_w": ("input quad: width of one unit device (um)", 1.0),
+    "in_l": ("input quad: channel length (um)", 20.0),
+    "in_units": ("input quad: unit devices per device, even", 2),
+    "load_w": ("NMOS loads and bleeders: unit width (um)", 2.0),
+    "load_l": ("NMOS loads and bleeders: channel length (um)", 20.0),
+    "out_ratio": ("load mirrors 1:B (the OTA's current gain B)", 3),
+    "bleed_ratio": ("bleeder mirrors 1:j from NB", 3),
+    "tail_w": ("PMOS bias and tail mirrors: unit width (um)", 24.0),
+    "tail_l": ("PMOS bias and tail mirrors: channel length (um)", 20.0),
+    "tail_ratio": ("tail mirrors 1:n from IBIAS (each tail)", 6),
+    "nb_ratio": ("NB mirror 1:k from IBIAS", 3),
+    "pout_w": ("PMOS output mirror: unit width (um)", 1.0),
+    "pout_l": ("PMOS output mirror: channel length (um)", 20.0),
+    "ext_w": ("extractor devices T13-T15: width (um)", 0.5),
+    "ext_l": ("extractor devices T13-T15: channel length (um)", 20.0),
+}
+
+
+class OtaSym(Cell):
+    name = "ota_sym"
+    params = tuple(Param(k, type(d), h, default=d) for k, (h, d) in SIZES.items()) + (
+        Param("in_arrangement", str, "input quad: cc (two cross-coupled rows) or row", default="cc",
+              choices=("cc", "row")),
+        Param("twin", str, "name of the uncompensated twin's schematic (default <name>_twin)", default=""),
+    )
+    conditions = (
+        Param("supply", float, "supply voltage", positive=True, unit="V"),
+        Param("iref", float, "bias reference current (the bench's ideal source)", positive=True, unit="A"),
+        Param("load_buffer", float, "load capacitance of the buffer-connection rows", positive=True, unit="F"),
+        Param("cmrr_frequency", float, "frequency of the CMRR and PSRR rows", positive=True, unit="Hz"),
+    )
+    views = ("pre",)          # schematic level: no layout yet
+    has_layout = False
+
+    def check(self, kit: Kit, name: str, values: dict) -> OtaParams:
+        return ota_params(kit, name, values)
+
+    def default_name(self, values: dict) -> str:
+        return (f"ota_sym_in{values['in_w']:g}x{values['in_l']:g}_b{values['out_ratio']}"
+                f"_j{values['bleed_ratio']}").replace(".", "p")
+
+    def title(self, p: OtaParams) -> str:
+        s = p.sizes
+        return (f"{p.name}: symmetric OTA with gate-gate common-mode compensation (split tails), PMOS input "
+                f"quad {s.in_units}x W {s.in_w:g} L {s.in_l:g} um, B = {s.out_ratio}, and its twin {p.twin}")
+
+    def devices(self, p: OtaParams) -> list[Mos]:
+        return sorted({m.unit for _, m, _ in p.mirrors} | {p.quad.unit, p.ext}, key=repr)
+
+    def layout(self, kit: Kit, p: OtaParams, device_gds: dict[Mos, Path]) -> kdb.Layout:
+        raise ParameterError(f"{p.name} is drawn at schematic level only: its layout is the next issue's")
+
+    def schematic(self, p: OtaParams) -> str:
+        return ota_schematic(p, compensated=True)
+
+    def symbol(self, p: OtaParams) -> str:
+        return ota_symbol(p, compensated=True)
+
+    def extra_views(self, p: OtaParams) -> dict[str, str]:
+        """The twin and every primitive's views, beside the OTA's (xschem finds them there)."""
+        views = {f"{p.twin}.sch": ota_schematic(p, compensated=False),
+                 f"{p.twin}.sym": ota_symbol(p, compensated=False)}
+        for _, m, _ in p.mirrors:
+            views[f"{m.name}.sch"], views[f"{m.name}.sym"] = mirror_schematic(m), mirror_symbol(m)
+        for q in (p.quad, p.quad_twin):
+            views[f"{q.name}.sch"], views[f"{q.name}.sym"] = quad_schematic(q), quad_symbol(q)
+        return views
+
+    def sim_tops(self, p: OtaParams) -> tuple[str, ...]:
+        """The schematics the benches run on besides the cell's own: the twin."""
+        return (p.twin,)
+
+    def rails(self, p: OtaParams) -> tuple[str, ...]:
+        return RAILS
+
+    def geometry(self, kit: Kit, gds: Path, p: OtaParams) -> Check:
+        raise ParameterError(f"{p.name} has no layout yet")
+
+    def notes(self, kit: Kit, p: OtaParams, conditions: dict) -> list[str]:
+        return hand_notes(kit, p, conditions)
+
+    def datasheet_lines(self, p: OtaParams, figures: list[Figure]) -> list[str]:
+        return datasheet_lines(p, figures)
+
+    def simulate(self, kit: Kit, p: OtaParams, conditions: dict, dut: Path, view: str, corner: str,
+                 temps: tuple[float, ...], rc: str, workdir: Path, mc_runs: int,
+                 others: dict[str, Path] | None = None) -> list[Figure]:
+        others = others or {}
+        if p.twin not in others:
+            raise ParameterError(f"{p.name}: no netlist of the twin {p.twin} to simulate")
+        duts = {"comp": (Path(dut), p.name), "twin": (Path(others[p.twin]), p.twin)}
+        return run_ota_benches(kit, duts, conditions, corner, tuple(temps), view, rc, Path(workdir), mc_runs)
+
+
+CELL = OtaSym()

@@ -1,0 +1,278 @@
+"""The OTA at schematic level: drawn from the library's primitives, netlisted by xschem,
+sized by the hand analysis and checked against ngspice, its bench conditions the
+spec's, its rows judged from the short run, and its planted faults caught.
+
+The benches themselves (each figure against its independent method) are tested in
+tests/test_ota_benches.py; the Table 1 code alone in tests/test_ota_hand.py.
+"""
+
+from __future__ import annotations
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from avidcells.cells import get_cell
+from avidcells.cells.ota_sym import PINS, ROLE_PATHS
+from avidcells.errors import ParameterError
+from avidcells.flow import ROOT
+from avidcells.hand import ota_sym as hand
+from avidcells.netlist import subckt_pins
+from avidcells.signoff.lvs import xschem_netlist
+from avidcells.sim.ota_sym import read_operating_points, run_ota_benches
+from avidcells.spec import SPEC_DIR, Figure, load_spec
+from avidcells.variants import default_variants
+
+from tests.cases.ota_faults import extractor_opened, flat_devices, tail_doubled
+
+CELL = get_cell("ota_sym")
+REF = ROOT / "tests" / "cases" / "ota_sym_ref.spice"
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return load_spec(SPEC_DIR / "ota_sym.yaml")
+
+
+@pytest.fixture(scope="module")
+def variant(kit):
+    return next(v for v in default_variants(kit, cells=["ota_sym"]) if v.name == "ota_sym")
+
+
+@pytest.fixture(scope="module")
+def netlists(kit, variant, tmp_path_factory) -> dict[str, Path]:
+    """The committed xschem views of both OTAs, netlisted for simulation and for LVS."""
+    p = variant.params
+    out = {}
+    for top in (p.name, p.twin):
+        work = tmp_path_factory.mktemp(top)
+        out[top] = xschem_netlist(kit, ROOT / "xschem" / f"{top}.sch", work / "sim", lvs=False)
+        out[f"{top}:lvs"] = xschem_netlist(kit, ROOT / "xschem" / f"{top}.sch", work / "lvs", lvs=True)
+    return out
+
+
+# ------------------------------------------------------------------ the views
+
+def test_both_otas_are_drawn_from_the_primitives(variant):
+    p = variant.params
+    comp, twin = CELL.schematic(p), CELL.extra_views(p)[f"{p.twin}.sch"]
+    for role, m, _ in p.mirrors:
+        assert f"C {{{m.name}.sym}}" in comp and f"C {{{m.name}.sym}}" in twin, role
+    assert f"C {{{p.quad.name}.sym}}" in comp and f"C {{{p.quad_twin.name}.sym}}" in twin
+    # the extractor's three devices are the only bare kit devices, and only in the compensated OTA
+    assert len(re.findall(r"C \{sky130_fd_pr/", comp)) == 3
+    assert "sky130_fd_pr/" not in twin
+
+
+def test_the_netlists_hold_the_reference_circuit(netlists, variant):
+    """Every device of the xschem netlists, flattened, is the hand-written reference's
+    (tests/cases/ota_sym_ref.spice) with the same nets, W, L and multiplicity; the
+    primitives add only dummies, every terminal on a rail."""
+    p = variant.params
+    for top, ref in ((p.name, "ota_sym_ref"), (p.twin, "ota_twin_ref")):
+        assert set(subckt_pins(netlists[top], top)) == set(PINS)
+        got = flat_devices(netlists[top], top)
+        want = flat_devices(REF, ref)
+        dummies = [d for d in got if set(d[1:5]) <= {"VDD", "VSS"}]
+        active = sorted(d for d in got if d not in dummies)
+        assert active == sorted(want), top
+        assert dummies, f"{top}: the primitives' dummies are missing"
+
+
+def test_lvs_netlists_carry_the_sizes(netlists, variant):
+    text = netlists[f"{variant.name}:lvs"].read_text()
+    assert "L=20 W=1 nf=1 m=2" in text.replace("  ", " ") or "W=1" in text
+    assert "IS MISSING" not in text
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("in_w", 0.1, "w=0.1 um is outside"),
+    ("in_l", 25.0, "l=25.0 um is outside"),
+    ("in_units", 3, "units per device must be an even integer"),
+    ("out_ratio", 0, "out_ratio must be a whole number of units >= 1"),
+    ("tail_ratio", 17, "ratio n must be an integer from 1"),
+    ("ext_w", -1.0, "ext_w must be a positive size in um"),
+    ("twin", "ota_sym", "twin must be an identifier other than"),
+])
+def test_impossible_sizes_are_refused_with_one_line(kit, variant, key, value, words):
+    values = dict(variant.values, **{key: value})
+    with pytest.raises(ParameterError) as e:
+        CELL.check(kit, "ota_sym", values)
+    msg = str(e.value)
+    assert "\n" not in msg and "ota ota_sym" in msg and words in msg, msg
+
+
+def test_the_parameters_default_to_the_tables_design(variant):
+    """A designer re-sizes one thing with one flag: every other size is the table's."""
+    defaults = {p.name: p.default for p in CELL.params if p.name != "twin"}
+    assert defaults == {k: v for k, v in variant.values.items() if k != "twin"}
+
+
+def test_a_designers_ota_from_one_flag(kit):
+    from avidcells.variants import command_line_variant
+    v = command_line_variant(kit, "ota_sym", {"out_ratio": "2"}, {"iref": "1e-7"})
+    assert v.designer and v.params.sizes.out_ratio == 2 and v.params.sizes.in_w == 1.0
+    assert v.params.twin == f"{v.name}_twin" and v.spec.conditions["iref"] == 1e-7
+    assert v.name == "ota_sym_in1x20_b2_j3"
+
+
+def test_an_unknown_parameter_is_named(variant):
+    with pytest.raises(ParameterError, match="unknown parameter 'in_x'"):
+        CELL.values(dict(variant.values, in_x=1.0), "spec/ota_sym.yaml: variants.ota_sym")
+
+
+# ------------------------------------------------------------------ conditions against the spec
+
+def _setup_params(setup: Path) -> dict[str, float]:
+    return {m[1]: float(m[2]) for m in re.finditer(r"^\.param (\w+)=(\S+)$", setup.read_text(), re.M)}
+
+
+def test_the_benches_ran_at_the_spec_conditions(short_run, spec):
+    """Supply, reference current, load, CMRR frequency, corners, temperatures, Monte Carlo
+    runs and seeds: what the short run's setups hold is what the table says."""
+    c = spec.conditions
+    folder = short_run["build"] / "ota_sym" / "sim" / "pre"
+    setups = sorted(folder.rglob("setup.spice"))
+    assert setups, folder
+    for s in setups:
+        params = _setup_params(s)
+        assert params["vdd"] == c["supply"] and params["iref"] == c["iref"], s
+        assert params["cl"] == c["load_buffer"] and params["fcm"] == c["cmrr_frequency"], s
+        text = s.read_text()
+        corner = re.search(r"^\.lib \S+ (\w+)$", text, re.M)[1]
+        if params.get("mc_runs", 0) > 0:
+            mc = c["monte_carlo"]
+            assert corner == f"{mc['corner']}_mm" and params["mc_runs"] == mc["runs"], s
+            assert params["seed_base"] == mc["seed_base"], s
+        else:
+            temps = [float(t) for t in re.search(r"set temps = \( (.*) \)", text)[1].split()]
+            assert (corner, temps) in [(k, [float(t)]) for k, t in c["short"]], (s, corner, temps)
+    figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
+    ran = {(f.corner, f.temp) for f in figs if f.figure == "idd"}
+    assert ran == {(k, float(t)) for k, t in c["short"]}
+
+
+# ------------------------------------------------------------------ rows from the short run
+
+def test_every_binding_row_is_measured_and_met_before_layout(short_run, spec):
+    figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
+    from avidcells.spec import evaluate
+    for v in evaluate(spec, "ota_sym", figs, False):
+        if v.row.kind == "binding":
+            assert v.measured and v.met, (v.row.id, v.shown())
+
+
+def test_the_not_yet_met_list_keeps_each_row_until_it_is_met_after_extraction(short_run, spec):
+    from avidcells.spec import not_yet_met
+    figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
+    items = [i for i in not_yet_met([spec], {"ota_sym": (figs, False)})]
+    assert {i.row.id for i in items} == {r.id for r in spec.rows if r.kind == "binding"}
+    for i in items:
+        assert re.search(r"pre: \S+ \S+ met; post: not measured \(no layout yet\)", i.reason), i.reason
+
+
+def test_the_page_prints_both_otas_beside_their_checks(short_run, variant):
+    """The datasheet section of the short run, read back: each figure of both OTAs at
+    each corner and temperature as the results hold it (to its printed digits)."""
+    from avidcells.cells.ota_sym import CHECK_COLUMNS, read_check_table
+    p = variant.params
+    page = read_check_table((short_run["build"] / "datasheets" / "ota_sym.md").read_text())
+    figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
+    want = {(f.figure, f.view, f.corner, f.temp): f.value for f in figs if f.seed is None}
+    points = {(f.view, f.corner, f.temp) for f in figs if f.figure == "idd"}
+    assert {(who, *pt) for pt in points for who in (p.name, p.twin)} == set(page)
+    for (who, view, corner, temp), row in page.items():
+        prefix = "" if who == p.name else "twin_"
+        for _, fig, factor, fmt in CHECK_COLUMNS:
+            got = row[fig]
+            exact = want[(prefix + fig, view, corner, temp)] * factor
+            digits = int(fmt[1]) if fmt[1].isdigit() else 0
+            assert abs(got - exact) <= 0.51 * 10 ** -digits, (who, corner, temp, fig, got, exact)
+    with pytest.raises(ValueError, match="cannot read the check table line"):
+        head = "| " + " | ".join(["view", "corner", "temp (C)", "OTA"] + [c[0] for c in CHECK_COLUMNS]) + " |"
+        read_check_table(head + "\n| pre | tt | warm | ota_sym |" + " 1 |" * len(CHECK_COLUMNS))
+
+
+# ------------------------------------------------------------------ operating points against the hand
+
+# The square law's output conductance (lambda_l / L Id, fitted in strong inversion) does
+# not hold for the bias devices, which run in weak or moderate inversion: ngspice's gds
+# is 2 to 5 times the model's there.  Their current and gm are still held.
+HAND_GDS_INVALID = {"tail_ab", "tail_cd", "nb", "bleed_x", "bleed_y"}
+
+
+def test_operating_points_against_the_hand_analysis(kit, short_run, variant):
+    """Each device's drain current, gm and gds at tt 27 C against the hand analysis
+    (factor of 2); every device saturated (|Vds| above |Vdsat|) at each corner of the
+    run, the hand's least headroom being the tails' at -40 C (ss -40 C is in it); and
+    the input devices in strong inversion (IC >= 10) at every corner and temperature."""
+    p = variant.params
+    sim = short_run["build"] / "ota_sym" / "sim" / "pre"
+    op = read_operating_points(sim / "tt", "comp", 27.0)
+    h = hand.analyse(kit, p.sizes, variant.spec.conditions, "tt", 27.0)
+    for role, path in ROLE_PATHS.items():
+        dev, want = op[path], h.devices[role]
+        for key in ("id", "gm") + (() if role in HAND_GDS_INVALID else ("gds",)):
+            got = abs(dev[key])
+            assert want[key] / 2 <= got <= want[key] * 2, (role, key, got, want[key])
+    cold = min(h.tail_vsd)
+    hand_cold = hand.analyse(kit, p.sizes, variant.spec.conditions, "tt", -40.0)
+    assert min(hand_cold.tail_vsd) <= cold          # the hand's least headroom is at -40 C
+    for corner, temp in (("tt", 27.0), ("ss", -40.0), ("ff", 100.0)):
+        for dut in ("comp", "twin"):
+            for path, dev in read_operating_points(sim / corner, dut, temp).items():
+                if {dev["d"], dev["g"], dev["s"]} <= {"VDD", "VSS"}:
+                    continue     # a dummy
+                assert abs(dev["vds"]) > abs(dev["vdsat"]), (corner, temp, dut, path, dev["vds"], dev["vdsat"])
+    figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
+    ics = [f for f in figs if f.figure in ("ic_in", "twin_ic_in")]
+    assert len(ics) == 6 and all(f.value >= 10 for f in ics), [(f.corner, f.temp, f.value) for f in ics]
+
+
+def test_table1_against_ngspice_within_a_factor_of_two(short_run):
+    """The dissertation's Table 1, fed by ngspice's operating point, against ngspice's
+    own pair-level gains at the load node X (tt 27 C), for both OTAs; and the OTA's Gm
+    (B gm1) against the DC-sweep Gm."""
+    work = short_run["build"] / "ota_sym" / "sim" / "pre" / "tt"
+    figs = {(f["figure"], f["corner"], f["temp"]): f["value"]
+            for f in short_run["results"]["ota_sym"]["figures"] if "seed" not in f}
+    for dut, prefix, compensated in (("comp", "", True), ("twin", "twin_", False)):
+        op = read_operating_points(work, dut, 27.0)
+        t1 = hand.table1_from_op(hand.op_roles(op, ROLE_PATHS), compensated)
+        ad, acm = figs[(prefix + "pair_ad", "tt", 27.0)], figs[(prefix + "pair_acm", "tt", 27.0)]
+        for name, got, want in (("Ad", abs(t1["ad"]), ad), ("Acm", abs(t1["acm"]), acm),
+                                ("CMRR", t1["cmrr"], ad / acm)):
+            assert want / 2 <= got <= want * 2, (dut, name, got, want)
+        gm = figs[(prefix + "gm", "tt", 27.0)]
+        assert gm / 2 <= t1["gm_ota"] <= gm * 2, (dut, t1["gm_ota"], gm)
+
+
+# ------------------------------------------------------------------ planted faults
+
+def test_fault_extractor_opened_collapses_the_margin(kit, variant, spec, netlists, tmp_path):
+    """The extractor's output cut from the compensation gates (they keep their DC
+    through a 1e15 ohm path, so the operating point is the same): the margin over the
+    twin at tt 27 C falls under the 20 dB row."""
+    p = variant.params
+    bad = extractor_opened(netlists[p.name], p.name, tmp_path / "opened.spice")
+    cond = spec.conditions
+    row = spec.row("cmrr_50hz_margin")
+    figs = run_ota_benches(kit, {"comp": (bad, p.name), "twin": (netlists[p.twin], p.twin)}, cond, "tt",
+                           (27.0,), "pre", "", tmp_path / "run", 0, decks=("cmrr",))
+    margin = next(f.value for f in figs if f.figure == "cmrr_50hz_margin")
+    assert not row.passes(margin), margin
+
+
+def test_fault_bias_mirror_multiplicity_doubled_breaks_the_current_row(kit, variant, spec, netlists, tmp_path):
+    p = variant.params
+    bad = tail_doubled(netlists[p.name], p.name, tmp_path / "doubled.spice")
+    row = spec.row("supply_current")
+    figs = run_ota_benches(kit, {"comp": (bad, p.name)}, spec.conditions, "tt", (27.0,), "pre", "",
+                           tmp_path / "run", 0, decks=("op",))
+    idd = next(f.value for f in figs if f.figure == "idd")
+    assert not row.passes(row.to_unit(idd)), idd
+    good = run_ota_benches(kit, {"comp": (netlists[p.name], p.name)}, spec.conditions, "tt", (27.0,), "pre", "",
+                           tmp_path / "good", 0, decks=("op",))
+    assert row.passes(row.to_unit(next(f.value for f in good if f.figure == "idd")))

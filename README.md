@@ -156,7 +156,11 @@ found.
 What exists today: four primitives on one cell interface, each signed off (KLayout deck,
 Magic `drc(full)`, netgen LVS, geometry, matching read from the GDS) and clean over a
 50-point sweep of the sizes it accepts; the mirror and the quad are simulated pre- and
-post-layout. The OTA is specified, not built.
+post-layout. The OTA and its uncompensated twin exist at schematic level, drawn from the
+primitives' symbols, and meet every binding row before layout; the hand-analysis
+milestone ([spec/ota_sym.md](spec/ota_sym.md)) confirmed the brief's table, which is now
+fixed. Its rows stay in the not-yet-met list until they are met after extraction (the
+layout issue).
 
 | cell | spec | default variants | sign-off | sweep | figures |
 |---|---|---|---|---|---|
@@ -164,7 +168,7 @@ post-layout. The OTA is specified, not built.
 | `quad` (four matched devices, a row A B C D D C B A or two cross-coupled rows) | [spec/quad.yaml](spec/quad.yaml) | both arrangements, PMOS and NMOS, at the OTA's expected input size ([xschem](xschem/quad_cc_pmos.sch)) | clean | [50/50](sweeps/quad.md) | offset sigma per pair over corners, beside Pelgrom, [datasheet](datasheets/quad.md) |
 | `guard_ring` (p-tap, or n-tap in an n-well with hvi) | [spec/guard_ring.yaml](spec/guard_ring.yaml) | rings alone | clean | [50/50](sweeps/guard_ring.md) | [datasheet](datasheets/guard_ring.md) |
 | `strap` (li1/met1/met2, width from its current) | [spec/strap.yaml](spec/strap.yaml) | one per layer | clean | [50/50](sweeps/strap.md) | [datasheet](datasheets/strap.md) |
-| `ota_sym` | [spec/ota_sym.yaml](spec/ota_sym.yaml) | not yet | - | - | every row not yet measured |
+| `ota_sym` (symmetric OTA, gate-gate common-mode compensation, split tails; and its twin `ota_twin`) | [spec/ota_sym.yaml](spec/ota_sym.yaml), [milestone](spec/ota_sym.md) | the default OTA and its twin, from 8 mirrors, a quad and a 3-device extractor ([xschem](xschem/ota_sym.sch), [twin](xschem/ota_twin.sch)) | schematic level: no layout yet | - | every binding row met pre-layout at 5 corners x 3 temperatures and over 40 mismatch runs, each figure beside its independent check, [datasheet](datasheets/ota_sym.md) |
 
 The quad: `python -m avidcells run quad --kind pfet --w 2 --l 4 --units 2 --arrangement cc`
 (or `row`); each device has its own gate and drain (`--ga ... --dd`, default GA..GD,
@@ -177,10 +181,22 @@ pair's gate and drain nets) is printed in each datasheet and gates sign-off; a p
 drain is tied to another device's (the OTA's T1 and T1b) is reported, not gated, because
 the report measures whole nets.
 
-Planned, in this order (the project's issues): the symmetric OTA and its uncompensated
-twin at schematic level, with the hand-analysis milestone that fixes the table; its
-remaining benches and plots; then its layout, a class-AB output buffer, a rail-to-rail
-variant and a 5 V option.
+The OTA: `spec/ota_sym.yaml` holds every size with its reason; a designer's OTA takes
+the same parameters (`python -m avidcells run ota_sym --help`; every size defaults to the
+table's, so `--out-ratio 2` alone re-sizes one thing). Its benches (`benches/ota_sym/`,
+each a deck to run by hand) run on both OTAs: supply current (against the sum of the
+branch currents), open-loop DC gain (against Gm x Rout), Gm by a DC sweep (against AC at
+50 Hz), CMRR and PSRR at 50 Hz with the output held (two-source method against separate
+Ad and Acm runs), loop gain in buffer connection with 10 pF by Middlebrook's double
+injection (UGF against Gm/(2 pi CL)), a 40-run fixed-seed mismatch Monte Carlo of the
+CMRR, and a search for a second stable state (transients from five output voltages and a
+supply ramp). The hand analysis (`avidcells/hand/ota_sym.py`) holds the dissertation's
+Table 1 as code; fed by ngspice's operating point it agrees with the measured pair gains
+within a factor of 2 (`tests/test_ota_sym.py`).
+
+Planned, in this order (the project's issues): the OTA's remaining benches (noise, THD,
+linear range, CMRR against temperature) and plots; then its layout, a class-AB output
+buffer, a rail-to-rail variant and a 5 V option.
 
 The one list of binding rows not yet met is printed at the end of `make test` and
 `make`; stretch rows are printed with their values and gate nothing. No release is cut
@@ -198,10 +214,10 @@ sign-off -> figures -> spec verdicts.
 | `avidcells/devices.py`, `avidcells/magic.py` | device parameters checked at the edge; Magic Tcl written and run in batch, devices cached by digest |
 | `avidcells/layout.py` | klayout.db helpers; terminals of generated devices and pin texts read from their geometry |
 | `avidcells/cells/base.py` | the one cell interface: parameters, conditions, layout, xschem views, geometry check, benches, datasheet words and marks |
-| `avidcells/cells/` | one cell per file (`mirror.py`, `quad.py`, `guard_ring.py`, `strap.py`); `__init__.py` registers them |
-| `avidcells/hand/` | hand analysis per cell (`mirror.py`: square law with lambda, Pelgrom; `quad.py`: Pelgrom offset per pair) |
+| `avidcells/cells/` | one cell per file (`mirror.py`, `quad.py`, `guard_ring.py`, `strap.py`; the block `ota_sym.py`, at schematic level); `__init__.py` registers them |
+| `avidcells/hand/` | hand analysis per cell (`mirror.py`: square law with lambda, Pelgrom; `quad.py`: Pelgrom offset per pair; `ota_sym.py`: the dissertation's Table 1, the twin's gains, the extractor, the OTA's sizing and predicted figures) |
 | `avidcells/signoff/` | `drc.py`, `lvs.py`, `extract.py` (reduced and full R+C), `rcnet.py` (connectivity and coupling checks of extracted netlists), `geometry.py` (units, sizes, ring contacts and latch-up distance read from a GDS), `matching.py` (the matching report) |
-| `avidcells/sim/` | ngspice runner, the mirror's and the quad's bench drivers, kit characterization |
+| `avidcells/sim/` | ngspice runner, the mirror's, the quad's and the OTA's bench drivers, kit characterization |
 | `avidcells/spec.py` | spec tables (every key checked), gates, the not-yet-met list |
 | `avidcells/variants.py` | what a run builds: the default cells, a command-line variant, a variants file |
 | `avidcells/flow.py`, `avidcells/cache.py` | the flow for any registered cell, with progress lines; finished steps kept by the digest of their inputs |
@@ -211,6 +227,7 @@ sign-off -> figures -> spec verdicts.
 | `benches/<cell>/*.spice` | ngspice decks a designer can run by hand (see `benches/mirror/README.md`) |
 | `spec/<cell>.yaml` | one table per cell: rows, conditions, corners, corner-RC pairs, default sizes and why |
 | `spec/origins.yaml` | where each limit was set (the brief, or the issue), held against every table |
+| `spec/ota_sym.md` | the OTA's hand-analysis milestone: each binding row confirmed with its reason, how each circuit was read from the dissertation, what changed for 3.3 V and why |
 | `sweeps/<cell>.md` | the sweep's report, one row per point (written by `make sweep`) |
 | `benchmarks/` | `make bench`: CPU cost of the benches pre-layout and on the full and reduced networks |
 | `xschem/<cell>.sch, .sym` | schematic and symbol of each default cell (written by the generator; a test holds them equal) |
