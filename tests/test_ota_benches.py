@@ -19,8 +19,8 @@ from pathlib import Path
 
 import pytest
 
-from avidcells.errors import KitError, ParameterError, ToolError
-from avidcells.kit import Kit, load_kit
+from avidcells.errors import ParameterError, ToolError
+from avidcells.kit import Kit
 from avidcells.sim import ota_sym
 from avidcells.sim.ota_sym import BENCH_DIR, read_operating_points, run_ota_benches
 from avidcells.spec import Figure
@@ -161,16 +161,6 @@ HIER_DUMMIES = {"xinput.xdum", "xbias.xm7"}
 
 # ---------------------------------------------------------------------------------------
 # fixtures
-
-
-@pytest.fixture(scope="module")
-def kit() -> Kit:
-    if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not on PATH")
-    try:
-        return load_kit()
-    except KitError as e:
-        pytest.skip(f"no kit: {e}")
 
 
 @pytest.fixture(scope="module")

@@ -17,6 +17,8 @@ from avidcells.hand.ota_sym import (REFERENCE_SIZES, ROLES, OtaSizes, acm, ad, a
                                     inversion_coefficients, kp_at, op_roles, predict, table1_from_op, twin_acm,
                                     twin_adm, vth_at)
 
+from tests.cases.ota_faults import TRANSPOSED
+
 # The spec's conditions (spec/ota_sym.yaml), the inputs and output at mid-supply.
 CONDITIONS = {"iref": 150e-9, "vdd": 3.3, "vcm": 1.65, "cl": 1.0e-11}
 SPEC_CONDITIONS = {"supply": 3.3, "iref": 1.5e-7, "load_buffer": 1.0e-11, "cmrr_frequency": 50}
@@ -352,25 +354,9 @@ def test_analysis_refuses_bad_conditions(kit):
 
 # ------------------------------------------------------------ planted fault: gm and go transposed
 
-def _ad_t(gm1, go1, gm3, go3):
-    return -go1 / (2 * (gm1 + go3 + gm3))
-
-
-def _acm_t(gm1, go1, gm3, go3, gob, eext):
-    return gob * go1 * eext / (2 * gob * (gm1 + gm3 + go3) + 4 * go1 * (gm3 + go3))
-
-
-def _cmrr_t(gm1, go1, gm3, go3, gob, eext):
-    return (1 + 2 * go1 * (gm3 + go3) / (gob * (gm1 + gm3 + go3))) / eext
-
-
-def _gm_pair_t(gm1, go1, gm3, go3):
-    return go1 * (gm3 + go3) / (gm1 + gm3 + go3)
-
-
 @pytest.fixture
 def transposed(monkeypatch):
-    for name, fn in (("ad", _ad_t), ("acm", _acm_t), ("cmrr", _cmrr_t), ("gm_pair", _gm_pair_t)):
+    for name, fn in TRANSPOSED.items():
         monkeypatch.setattr(ota, name, fn)
 
 

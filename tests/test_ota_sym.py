@@ -25,7 +25,7 @@ from avidcells.sim.ota_sym import read_operating_points, run_ota_benches
 from avidcells.spec import SPEC_DIR, Figure, load_spec
 from avidcells.variants import default_variants
 
-from tests.cases.ota_faults import extractor_opened, flat_devices, tail_doubled
+from tests.cases.ota_faults import TRANSPOSED, extractor_opened, flat_devices, tail_doubled
 
 CELL = get_cell("ota_sym")
 REF = ROOT / "tests" / "cases" / "ota_sym_ref.spice"
@@ -231,22 +231,48 @@ def test_operating_points_against_the_hand_analysis(kit, short_run, variant):
     assert len(ics) == 6 and all(f.value >= 10 for f in ics), [(f.corner, f.temp, f.value) for f in ics]
 
 
-def test_table1_against_ngspice_within_a_factor_of_two(short_run):
-    """The dissertation's Table 1, fed by ngspice's operating point, against ngspice's
-    own pair-level gains at the load node X (tt 27 C), for both OTAs; and the OTA's Gm
-    (B gm1) against the DC-sweep Gm."""
+def table1_problems(short_run) -> list[str]:
+    """The dissertation's Table 1, fed by ngspice's operating point, against ngspice's own
+    pair-level gains at the load node X (tt 27 C), for both OTAs, and the OTA's Gm (B gm1)
+    against the DC-sweep Gm: each outside a factor of 2 is a problem."""
     work = short_run["build"] / "ota_sym" / "sim" / "pre" / "tt"
     figs = {(f["figure"], f["corner"], f["temp"]): f["value"]
             for f in short_run["results"]["ota_sym"]["figures"] if "seed" not in f}
+    out = []
     for dut, prefix, compensated in (("comp", "", True), ("twin", "twin_", False)):
         op = read_operating_points(work, dut, 27.0)
         t1 = hand.table1_from_op(hand.op_roles(op, ROLE_PATHS), compensated)
         ad, acm = figs[(prefix + "pair_ad", "tt", 27.0)], figs[(prefix + "pair_acm", "tt", 27.0)]
-        for name, got, want in (("Ad", abs(t1["ad"]), ad), ("Acm", abs(t1["acm"]), acm),
-                                ("CMRR", t1["cmrr"], ad / acm)):
-            assert want / 2 <= got <= want * 2, (dut, name, got, want)
         gm = figs[(prefix + "gm", "tt", 27.0)]
-        assert gm / 2 <= t1["gm_ota"] <= gm * 2, (dut, t1["gm_ota"], gm)
+        for name, got, want in (("Ad", abs(t1["ad"]), ad), ("Acm", abs(t1["acm"]), acm),
+                                ("CMRR", t1["cmrr"], ad / acm), ("Gm", t1["gm_ota"], gm)):
+            if not want / 2 <= got <= want * 2:
+                out.append(f"{dut} {name}: Table 1 {got:.4g}, ngspice {want:.4g}")
+    return out
+
+
+def test_table1_against_ngspice_within_a_factor_of_two(short_run):
+    assert table1_problems(short_run) == []
+
+
+def test_fault_table1_with_gm_and_go_transposed_fails_the_factor_of_two(short_run, monkeypatch):
+    for name, fn in TRANSPOSED.items():
+        monkeypatch.setattr(hand, name, fn)
+    problems = table1_problems(short_run)
+    assert {p.split(":")[0] for p in problems} >= {"comp Ad", "twin Ad", "comp Gm", "twin Gm"}, problems
+
+
+def test_the_compensation_holds_off_mid_supply(kit, variant, spec, netlists, tmp_path):
+    """The milestone's reason for the wide tails: with the inputs' common mode 0.2 V off
+    mid-supply (the tails then sit 0.4 V apart) the compensated OTA keeps a CMRR at 50 Hz
+    of 110 dB or more at tt 27 C; with 4 um tails it fell to ~83 dB there."""
+    p = variant.params
+    duts = {"comp": (netlists[p.name], p.name)}
+    for vcm in (1.45, 1.85):
+        figs = run_ota_benches(kit, duts, spec.conditions, "tt", (27.0,), "pre", "", tmp_path / f"v{vcm}", 0,
+                               decks=("cmrr",), vcm=vcm)
+        cmrr = next(f.value for f in figs if f.figure == "cmrr_50hz")
+        assert cmrr >= 110, (vcm, cmrr)
 
 
 # ------------------------------------------------------------------ planted faults

@@ -15,7 +15,6 @@ from __future__ import annotations
 
 import logging
 import math
-import numbers
 import statistics
 from collections.abc import Sequence
 from concurrent.futures import Future, ThreadPoolExecutor
@@ -27,7 +26,7 @@ from ..kit import Kit
 from ..netlist import subckt_pins
 from ..spec import Figure
 from ..tools import available_cores
-from .ngspice import DeckRun, Setup, analysis_temps, merge_records, run_deck, wrapper_subckt
+from .ngspice import DeckRun, Setup, analysis_temps, integer, merge_records, positive, run_deck, wrapper_subckt
 
 log = logging.getLogger(__name__)
 
@@ -58,19 +57,6 @@ class _Task:
     @property
     def folder(self) -> str:
         return f"{self.bench}_{self.corner}{'_mm' if self.mismatch else ''}"
-
-
-def _positive(name: str, value: object) -> float:
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(float(value)) \
-            or float(value) <= 0:
-        raise ParameterError(f"{name} must be a positive number, got {value!r}")
-    return float(value)
-
-
-def _integer(name: str, value: object, lowest: int) -> int:
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or int(value) < lowest:
-        raise ParameterError(f"{name} must be an integer >= {lowest}, got {value!r}")
-    return int(value)
 
 
 def _figures(task: _Task, result: DeckRun, n: int, seed_base: int, mc_runs: int, view: str,
@@ -141,23 +127,23 @@ def run_mirror_benches(kit: Kit, dut: Path, cell: str, n: int, kind: str, corner
     mc_ratio_sigma (mean and sample standard deviation of the ratio, as fractions of n).
     """
     device = kit.device(kind)
-    n = _integer("n", n, 1)
-    vdd = _positive("vdd", vdd)
+    n = integer("n", n, 1)
+    vdd = positive("vdd", vdd)
     if vdd > kit.supply_max:
         raise ParameterError(f"vdd={vdd} V exceeds the {kit.name} devices' {kit.supply_max} V")
-    iref = _positive("iref", iref)
-    vout = _positive("vout", vout)
+    iref = positive("iref", iref)
+    vout = positive("vout", vout)
     if vout >= vdd:
         raise ParameterError(f"vout={vout} V must lie between the rails (0 and vdd={vdd} V)")
-    vstep = _positive("vstep", vstep)
+    vstep = positive("vstep", vstep)
     if vstep > MAX_VSTEP:
         raise ParameterError(f"vstep={vstep} V is coarser than {MAX_VSTEP} V")
-    compliance_drop = _positive("compliance_drop", compliance_drop)
-    mc_runs = _integer("mc_runs", mc_runs, 0)
-    seed_base = _integer("seed_base", seed_base, 1)
+    compliance_drop = positive("compliance_drop", compliance_drop)
+    mc_runs = integer("mc_runs", mc_runs, 0)
+    seed_base = integer("seed_base", seed_base, 1)
     if seed_base + max(mc_runs, 1) - 1 > MAX_SEED:
         raise ParameterError(f"seeds up to {seed_base + mc_runs - 1} exceed {MAX_SEED} (ngspice prints 6 digits)")
-    jobs = _integer("jobs", jobs, 1)
+    jobs = integer("jobs", jobs, 1)
     if jobs > available_cores():
         raise ParameterError(f"jobs={jobs} is more than the {available_cores()} cores available")
     unknown = [b for b in benches if b not in BENCHES]

@@ -23,6 +23,7 @@ iteration counts (itl1/itl2/itl4), and the decks loop a fixed number of times.
 from __future__ import annotations
 
 import math
+import numbers
 import re
 import shutil
 import time
@@ -63,6 +64,28 @@ def _tag_line(tag: str) -> re.Pattern[str]:
 _RES_LINE = _tag_line(RESULT_TAG)
 _TOKEN = re.compile(r"^([A-Za-z_][\w.]*)=(.*)$")
 _TEMP_LINE = re.compile(r"Doing analysis at TEMP\s*=\s*([-+0-9.eE]+)")
+
+
+def positive(name: str, value: object) -> float:
+    """A bench parameter that must be a finite number above zero (a current, a supply)."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(float(value)) \
+            or float(value) <= 0:
+        raise ParameterError(f"{name} must be a positive number, got {value!r}")
+    return float(value)
+
+
+def integer(name: str, value: object, lowest: int) -> int:
+    """A bench count (runs, a seed) of at least `lowest`."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or int(value) < lowest:
+        raise ParameterError(f"{name} must be an integer >= {lowest}, got {value!r}")
+    return int(value)
+
+
+def temperature(name: str, value: object) -> float:
+    """A temperature in C: any finite number."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(float(value)):
+        raise ParameterError(f"{name} must be a temperature in C, got {value!r}")
+    return float(value)
 
 
 def fmt(value: float) -> str:

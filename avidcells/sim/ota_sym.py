@@ -36,7 +36,6 @@ from __future__ import annotations
 import json
 import logging
 import math
-import numbers
 import re
 import statistics
 from collections.abc import Mapping, Sequence
@@ -47,7 +46,8 @@ from ..errors import KitError, ParameterError, ToolError
 from ..kit import Kit
 from ..netlist import instance_parts, subckt_bodies, subckt_pins
 from ..spec import Figure
-from .ngspice import DeckRun, Setup, analysis_temps, merge_records, run_deck, wrapper_subckt
+from .ngspice import (DeckRun, Setup, analysis_temps, integer, merge_records, positive, run_deck, temperature,
+                      wrapper_subckt)
 
 log = logging.getLogger(__name__)
 
@@ -90,25 +90,6 @@ MC_PERCENTILE = 10
 
 # ---------------------------------------------------------------------------------------
 # checks at the edge
-
-
-def _positive(name: str, value: object) -> float:
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(float(value)) \
-            or float(value) <= 0:
-        raise ParameterError(f"{name} must be a positive number, got {value!r}")
-    return float(value)
-
-
-def _integer(name: str, value: object, lowest: int) -> int:
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or int(value) < lowest:
-        raise ParameterError(f"{name} must be an integer >= {lowest}, got {value!r}")
-    return int(value)
-
-
-def _temperature(name: str, value: object) -> float:
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(float(value)):
-        raise ParameterError(f"{name} must be a temperature in C, got {value!r}")
-    return float(value)
 
 
 def _corner(kit: Kit, name: str, corner: object) -> str:
@@ -381,7 +362,7 @@ def read_operating_points(workdir: Path, dut: str, temp: float) -> dict:
     of one unit)."""
     if dut not in DUTS:
         raise ParameterError(f"unknown DUT {dut!r} (known: {', '.join(DUTS)})")
-    path = _op_path(workdir, dut, _temperature("temp", temp))
+    path = _op_path(workdir, dut, temperature("temp", temp))
     if not path.is_file():
         raise ParameterError(f"no operating points for {dut} at {temp} C: {path} does not exist")
     return json.loads(path.read_text())
@@ -395,6 +376,7 @@ def read_operating_points(workdir: Path, dut: str, temp: float) -> dict:
 class _Context:
     kit: Kit
     supply: float
+    vcm: float            # the inputs' DC common mode
     iref: float
     load: float
     fcm: float
@@ -408,7 +390,7 @@ class _Context:
 def _run(ctx: _Context, dut: _Dut, deck: str, corner: str, temps: Sequence[float], mismatch: bool = False,
          mc_runs: int = 0) -> DeckRun:
     lib, section = ctx.kit.spice_lib(corner, mismatch=mismatch)
-    params = {"vdd": ctx.supply, "iref": ctx.iref, "cl": ctx.load, "fcm": ctx.fcm, "mc_runs": mc_runs,
+    params = {"vdd": ctx.supply, "vcm": ctx.vcm, "iref": ctx.iref, "cl": ctx.load, "fcm": ctx.fcm, "mc_runs": mc_runs,
               "seed_base": ctx.seed_base}
     setup = Setup(lib=lib, section=section, includes=(dut.netlist,), subckts=(dut.wrapper, _lists(dut)),
                   params=params, temps=tuple(temps),
@@ -528,7 +510,7 @@ def _monte_carlo(ctx: _Context, dut: _Dut, corner: str, temp: float, mc_runs: in
 def run_ota_benches(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: Mapping, corner: str,
                     temps: Sequence[float], view: str, rc: str, workdir: Path, mc_runs: int, *,
                     decks: Sequence[str] = DECKS, ground_pins: Sequence[str] = ("VSUBS",),
-                    bench_dir: Path = BENCH_DIR) -> list[Figure]:
+                    bench_dir: Path = BENCH_DIR, vcm: float | None = None) -> list[Figure]:
     """Run the OTA's benches on each DUT and return their figures.
 
     duts:       "comp" and/or "twin" -> (netlist file, subckt name); the cell's pins are
@@ -549,6 +531,8 @@ def run_ota_benches(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: 
                 needs two decks (adm_gm_rout: gain and gm; ugf_gm: loop and gm) only when
                 both run.
     bench_dir:  where the decks are (default benches/ota_sym).
+    vcm:        the inputs' DC common mode (V; default mid-supply, the spec's); the outputs the
+                decks hold stay at mid-supply.
     The decks run one after another, one ngspice process per deck and DUT.  Raises
     ParameterError on bad input, before any run; ToolError when ngspice fails or prints
     less than asked.
@@ -557,30 +541,30 @@ def run_ota_benches(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: 
         raise ParameterError(f"duts must map 'comp' and/or 'twin' to (netlist, subckt), got {duts!r}")
     if not isinstance(conditions, Mapping):
         raise ParameterError(f"conditions must be a mapping, got {conditions!r}")
-    supply = _positive("supply", conditions.get("supply"))
+    supply = positive("supply", conditions.get("supply"))
     if supply > kit.supply_max:
         raise ParameterError(f"supply={supply} V exceeds the {kit.name} devices' {kit.supply_max} V")
-    iref = _positive("iref", conditions.get("iref"))
+    iref = positive("iref", conditions.get("iref"))
     # the spec table calls the load load_buffer (it is the buffer rows' load)
     key = "load" if "load" in conditions or "load_buffer" not in conditions else "load_buffer"
-    load = _positive(key, conditions.get(key))
+    load = positive(key, conditions.get(key))
     if "load" in conditions and "load_buffer" in conditions and conditions["load"] != conditions["load_buffer"]:
         raise ParameterError(f"conditions give load={conditions['load']!r} and load_buffer="
                              f"{conditions['load_buffer']!r}, which differ")
-    fcm = _positive("cmrr_frequency", conditions.get("cmrr_frequency"))
+    fcm = positive("cmrr_frequency", conditions.get("cmrr_frequency"))
     mc = conditions.get("monte_carlo")
     if not isinstance(mc, Mapping):
         raise ParameterError(f"conditions.monte_carlo must be a mapping {{corner, temp, seed_base}}, got {mc!r}")
-    mc_runs = _integer("mc_runs", mc_runs, 0)
-    seed_base = _integer("monte_carlo.seed_base", mc.get("seed_base"), 1)
+    mc_runs = integer("mc_runs", mc_runs, 0)
+    seed_base = integer("monte_carlo.seed_base", mc.get("seed_base"), 1)
     if seed_base + max(mc_runs, 1) - 1 > MAX_SEED:
         raise ParameterError(f"seeds up to {seed_base + mc_runs - 1} exceed {MAX_SEED} (ngspice prints 6 digits)")
     mc_corner = _corner(kit, "monte_carlo.corner", mc.get("corner"))
-    mc_temp = _temperature("monte_carlo.temp", mc.get("temp"))
+    mc_temp = temperature("monte_carlo.temp", mc.get("temp"))
     corner = _corner(kit, "corner", corner)
     if isinstance(temps, (str, bytes)) or not isinstance(temps, Sequence):
         raise ParameterError(f"temps must be a list of temperatures in C, got {temps!r}")
-    temps_t = tuple(_temperature("temps", t) for t in temps)
+    temps_t = tuple(temperature("temps", t) for t in temps)
     if len(set(temps_t)) != len(temps_t):
         raise ParameterError(f"temps must be distinct, got {list(temps)}")
     if not temps_t and not mc_runs:
@@ -603,7 +587,10 @@ def run_ota_benches(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: 
     checked = [_dut(kit, k, v, ground_pins) for k, v in duts.items()]
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    ctx = _Context(kit, supply, iref, load, fcm, seed_base, view, rc, workdir, bench_dir)
+    vcm = supply / 2 if vcm is None else positive("vcm", vcm)
+    if vcm >= supply:
+        raise ParameterError(f"vcm={vcm} V must lie inside the supply (0 .. {supply} V)")
+    ctx = _Context(kit, supply, vcm, iref, load, fcm, seed_base, view, rc, workdir, bench_dir)
 
     figures: list[Figure] = []
     for dut in checked:

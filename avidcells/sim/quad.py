@@ -30,7 +30,6 @@ from __future__ import annotations
 
 import logging
 import math
-import numbers
 import statistics
 from collections.abc import Mapping, Sequence
 from concurrent.futures import Future, ThreadPoolExecutor
@@ -43,7 +42,8 @@ from ..kit import Kit
 from ..netlist import subckt_pins
 from ..spec import Figure
 from ..tools import available_cores
-from .ngspice import DeckRun, Setup, analysis_temps, merge_records, run_deck, wrapper_subckt
+from .ngspice import (DeckRun, Setup, analysis_temps, integer, merge_records, positive, run_deck, temperature,
+                      wrapper_subckt)
 
 log = logging.getLogger(__name__)
 
@@ -61,25 +61,6 @@ MAX_SEED = 999_999
 # The deck senses each device's drain current; an ideal source forces it, so anything
 # but `id` means the cell joins a gate or drain to another net of the bench.
 CURRENT_TOLERANCE = 1e-6
-
-
-def _positive(name: str, value: object) -> float:
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(float(value)) \
-            or float(value) <= 0:
-        raise ParameterError(f"{name} must be a positive number, got {value!r}")
-    return float(value)
-
-
-def _integer(name: str, value: object, lowest: int) -> int:
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or int(value) < lowest:
-        raise ParameterError(f"{name} must be an integer >= {lowest}, got {value!r}")
-    return int(value)
-
-
-def _temperature(name: str, value: object) -> float:
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(float(value)):
-        raise ParameterError(f"{name} must be a temperature in C, got {value!r}")
-    return float(value)
 
 
 def _nets(p: Any) -> dict[str, str]:
@@ -276,16 +257,16 @@ def run_quad_benches(kit: Kit, dut: Path, cell_name: str, p: Any, conditions: Ma
     deck, .spiceinit and log.  Raises ToolError when ngspice fails or prints less than asked.
     """
     device = kit.device(getattr(p, "kind", None) or "")
-    supply = _positive("supply", conditions.get("supply"))
+    supply = positive("supply", conditions.get("supply"))
     if supply > kit.supply_max:
         raise ParameterError(f"supply={supply} V exceeds the {kit.name} devices' {kit.supply_max} V")
-    id_ = _positive("id", conditions.get("id"))
+    id_ = positive("id", conditions.get("id"))
     mc = conditions.get("monte_carlo") or {}
-    mc_runs = _integer("mc_runs", mc_runs, 0)
-    seed_base = _integer("monte_carlo.seed_base", mc.get("seed_base"), 1)
+    mc_runs = integer("mc_runs", mc_runs, 0)
+    seed_base = integer("monte_carlo.seed_base", mc.get("seed_base"), 1)
     if seed_base + max(mc_runs, 1) - 1 > MAX_SEED:
         raise ParameterError(f"seeds up to {seed_base + mc_runs - 1} exceed {MAX_SEED} (ngspice prints 6 digits)")
-    jobs = _integer("jobs", jobs, 1)
+    jobs = integer("jobs", jobs, 1)
     if jobs > available_cores():
         raise ParameterError(f"jobs={jobs} is more than the {available_cores()} cores available")
     temps_t = tuple(float(t) for t in temps)
@@ -294,7 +275,7 @@ def run_quad_benches(kit: Kit, dut: Path, cell_name: str, p: Any, conditions: Ma
     nominal = bool(nominal) and bool(temps_t)
     if not nominal and not mc_runs:
         raise ParameterError("nothing to simulate: no nominal run at any temperature and no Monte Carlo runs")
-    mc_temps = temps_t or (_temperature("monte_carlo.temp", mc.get("temp")),)
+    mc_temps = temps_t or (temperature("monte_carlo.temp", mc.get("temp")),)
     kit.spice_lib(corner)               # an unknown corner fails here, before any run
     dut = Path(dut).resolve()
 

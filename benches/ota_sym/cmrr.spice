@@ -25,15 +25,15 @@
 * a new analysis makes a new plot, and the earlier vectors are reached only by the plot's
 * name (`{$plot}.vector`).
 *
-* Parameters from setup.spice (see setup_example.spice): vdd iref fcm, `set temps`, `set probes`.
+* Parameters from setup.spice (see setup_example.spice): vdd vcm (the inputs' DC) iref fcm, `set temps`, `set probes`.
 * By hand: cp setup_example.spice setup.spice; cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit;
 *          ngspice -b cmrr.spice
 .include "setup.spice"
 
 VDD vdd 0 DC {vdd} AC 0
 IREF ibias 0 DC {iref}
-VINP inp 0 DC {vdd/2} AC 0
-VINN inn 0 DC {vdd/2} AC 0
+VINP inp 0 DC {vcm} AC 0
+VINN inn 0 DC {vcm} AC 0
 VOUT out 0 DC {vdd/2}
 XDUT inp inn out ibias vdd 0 bench_dut
 

@@ -18,14 +18,14 @@
 *                                   the admittance OUT sees, inverted (ohm), so the inductor,
 *                                   cl and the OTA's own output capacitance drop out
 *
-* Parameters from setup.spice (see setup_example.spice): vdd iref cl, `set temps`.
+* Parameters from setup.spice (see setup_example.spice): vdd vcm (INP's DC) iref cl, `set temps`.
 * By hand: cp setup_example.spice setup.spice; cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit;
 *          ngspice -b gain.spice
 .include "setup.spice"
 
 VDD vdd 0 DC {vdd}
 IREF ibias 0 DC {iref}
-VINP inp 0 DC {vdd/2} AC 0
+VINP inp 0 DC {vcm} AC 0
 LFB out inn 1G
 CFB inn 0 1
 CL out 0 {cl}

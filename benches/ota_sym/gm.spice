@@ -11,14 +11,14 @@
 *                                   1 V ac on VD at fcm (Hz): the real part of the output
 *                                   current (A/V), its magnitude, its phase (deg)
 *
-* Parameters from setup.spice (see setup_example.spice): vdd iref fcm, `set temps`.
+* Parameters from setup.spice (see setup_example.spice): vdd vcm (the inputs' DC) iref fcm, `set temps`.
 * By hand: cp setup_example.spice setup.spice; cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit;
 *          ngspice -b gm.spice
 .include "setup.spice"
 
 VDD vdd 0 DC {vdd}
 IREF ibias 0 DC {iref}
-VCM cm 0 DC {vdd/2}
+VCM cm 0 DC {vcm}
 VD vd 0 DC 0 AC 1
 EINP inp cm vd 0 0.5
 EINN inn cm vd 0 -0.5

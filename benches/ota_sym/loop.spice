@@ -14,14 +14,14 @@
 *                                   plus the (continuous) phase of T there; loop_dc: |T| at
 *                                   1 Hz (dB)
 *
-* Parameters from setup.spice (see setup_example.spice): vdd iref cl, `set temps`.
+* Parameters from setup.spice (see setup_example.spice): vdd vcm (INP's DC) iref cl, `set temps`.
 * By hand: cp setup_example.spice setup.spice; cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit;
 *          ngspice -b loop.spice
 .include "setup.spice"
 
 VDD vdd 0 DC {vdd}
 IREF ibias 0 DC {iref}
-VINP inp 0 DC {vdd/2}
+VINP inp 0 DC {vcm}
 VINJ fb out DC 0 AC 0
 IINJ 0 fb DC 0 AC 0
 CL out 0 {cl}

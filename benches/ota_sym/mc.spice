@@ -14,15 +14,15 @@
 * mc_source also resets the options (temp) and the `alter`ed ac values: both are set after it.
 *
 * Parameters from setup.spice (see setup_example.spice; the model section must be a *_mm one,
-* e.g. tt_mm): vdd iref fcm mc_runs seed_base, `set temps`.
+* e.g. tt_mm): vdd vcm (the inputs' DC) iref fcm mc_runs seed_base, `set temps`.
 * By hand: cp setup_example.spice setup.spice (section tt_mm, mc_runs 40);
 *          cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit; ngspice -b mc.spice
 .include "setup.spice"
 
 VDD vdd 0 DC {vdd}
 IREF ibias 0 DC {iref}
-VINP inp 0 DC {vdd/2} AC 0
-VINN inn 0 DC {vdd/2} AC 0
+VINP inp 0 DC {vcm} AC 0
+VINN inn 0 DC {vcm} AC 0
 VOUT out 0 DC {vdd/2}
 XDUT inp inn out ibias vdd 0 bench_dut
 

@@ -13,15 +13,15 @@
 * 21 characters, so each one is read by its full name from the list (e.g.
 * m.xdut.x1.xa.msky130_fd_pr__pfet_g5v0d10v5: the wrapper's X1 in XDUT, the cell's XA).
 *
-* Parameters from setup.spice (see setup_example.spice): vdd iref, `set temps`, `set devices`.
+* Parameters from setup.spice (see setup_example.spice): vdd vcm (the inputs' DC) iref, `set temps`, `set devices`.
 * By hand: cp setup_example.spice setup.spice; cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit;
 *          ngspice -b op.spice
 .include "setup.spice"
 
 VDD vdd 0 DC {vdd}
 IREF ibias 0 DC {iref}
-VINP inp 0 DC {vdd/2}
-VINN inn 0 DC {vdd/2}
+VINP inp 0 DC {vcm}
+VINN inn 0 DC {vcm}
 VOUT out 0 DC {vdd/2}
 XDUT inp inn out ibias vdd 0 bench_dut
 

@@ -40,8 +40,8 @@ set devices = ( $devices m.xdut.x1.xp11.msky130_fd_pr__pfet_g5v0d10v5 m.xdut.x1.
 set probes = ( x tail_ab tail_cd vc )
 .endc
 
-.param vdd=3.3 iref=150n cl=10p fcm=50 mc_runs=0 seed_base=2000
-.csparam vdd={vdd} iref={iref} cl={cl} fcm={fcm} mc_runs={mc_runs} seed_base={seed_base}
+.param vdd=3.3 vcm=1.65 iref=150n cl=10p fcm=50 mc_runs=0 seed_base=2000
+.csparam vdd={vdd} vcm={vcm} iref={iref} cl={cl} fcm={fcm} mc_runs={mc_runs} seed_base={seed_base}
 
 .control
 set temps = ( -40 27 100 )

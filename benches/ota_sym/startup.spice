@@ -22,7 +22,7 @@
 * settled within 0.1 ms and the supply ramp within 0.2 ms: 5 ms leave 25 times that, and the
 * last fifth of the run shows a drift.
 *
-* Parameters from setup.spice (see setup_example.spice): vdd iref cl, `set temps`.
+* Parameters from setup.spice (see setup_example.spice): vdd vcm (INP's DC) iref cl, `set temps`.
 * By hand: cp setup_example.spice setup.spice; cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit;
 *          ngspice -b startup.spice
 .include "setup.spice"
@@ -32,7 +32,7 @@
 
 VDD vdd 0 DC {vdd} PWL(0 {vdd} {tstop} {vdd})
 IREF ibias 0 DC {iref}
-VINP inp 0 DC {vdd/2}
+VINP inp 0 DC {vcm}
 CL out 0 {cl}
 VSET hold 0 DC 0
 SHOLD out hold ctl 0 shold

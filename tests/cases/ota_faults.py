@@ -1,10 +1,12 @@
-"""Planted faults of the OTA, written into a copy of its simulation netlist, and a small
-flattener to compare netlists device by device.
+"""Planted faults of the OTA, written into a copy of its simulation netlist or into its
+Table 1 code, and the devices of a netlist flattened to compare two netlists by.
 
 - extractor_opened: the compensation gates (quad devices C and D) cut from the
   extractor's output VC.  They keep their DC through 1e15 ohm, so the operating point
   stands and only the signal path is opened, as a broken via would leave it at 50 Hz.
 - tail_doubled: the tail mirrors' multiplicity doubled (1:6 -> 1:12).
+- TRANSPOSED: the dissertation's Table 1 with every gm and go swapped, to plant into
+  avidcells.hand.ota_sym in place of ad, acm, cmrr and gm_pair.
 """
 
 from __future__ import annotations
@@ -50,3 +52,24 @@ def tail_doubled(netlist: Path, top: str, out: Path) -> Path:
     assert n_total == 2, "the tail mirrors' 1:6 outputs were not found"
     out.write_text(text)
     return out
+
+
+# --- Table 1 with gm and go transposed -----------------------------------------------
+
+def _ad_t(gm1, go1, gm3, go3):
+    return -go1 / (2 * (gm1 + go3 + gm3))
+
+
+def _acm_t(gm1, go1, gm3, go3, gob, eext):
+    return gob * go1 * eext / (2 * gob * (gm1 + gm3 + go3) + 4 * go1 * (gm3 + go3))
+
+
+def _cmrr_t(gm1, go1, gm3, go3, gob, eext):
+    return (1 + 2 * go1 * (gm3 + go3) / (gob * (gm1 + gm3 + go3))) / eext
+
+
+def _gm_pair_t(gm1, go1, gm3, go3):
+    return go1 * (gm3 + go3) / (gm1 + gm3 + go3)
+
+
+TRANSPOSED = {"ad": _ad_t, "acm": _acm_t, "cmrr": _cmrr_t, "gm_pair": _gm_pair_t}

@@ -6,8 +6,9 @@ lines; the arithmetic on node voltages and currents is done in the deck.
 
 The bench: VDD from an ideal source, the reference current `iref` sunk from IBIAS by an ideal current
 source (the only ideal element besides the stimuli; the OTA's own bias diodes carry it, so it is part of
-the supply current), VSS on ground, inputs at vdd/2.  Where the output is "held", an ideal source keeps
-OUT at vdd/2 and senses the output current: the OTA's responses there are transconductances (A/V).
+the supply current), VSS on ground, inputs at `vcm` (the setup's; mid-supply in the spec's runs, another
+value to see the CMRR off mid-supply).  Where the output is "held", an ideal source keeps OUT at vdd/2
+and senses the output current: the OTA's responses there are transconductances (A/V).
 
 | deck | method | what it prints (per temperature) |
 |---|---|---|
