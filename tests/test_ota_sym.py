@@ -25,7 +25,7 @@ from avidcells.sim.ota_sym import read_operating_points, run_ota_benches
 from avidcells.spec import SPEC_DIR, Figure, load_spec
 from avidcells.variants import default_variants
 
-from tests.cases.ota_faults import TRANSPOSED, extractor_opened, flat_devices, tail_doubled
+from tests.cases.ota_faults import TRANSPOSED, extractor_opened, flat_devices, shared_tail, tail_doubled
 
 CELL = get_cell("ota_sym")
 REF = ROOT / "tests" / "cases" / "ota_sym_ref.spice"
@@ -265,14 +265,38 @@ def test_fault_table1_with_gm_and_go_transposed_fails_the_factor_of_two(short_ru
 def test_the_compensation_holds_off_mid_supply(kit, variant, spec, netlists, tmp_path):
     """The milestone's reason for the wide tails: with the inputs' common mode 0.2 V off
     mid-supply (the tails then sit 0.4 V apart) the compensated OTA keeps a CMRR at 50 Hz
-    of 110 dB or more at tt 27 C; with 4 um tails it fell to ~83 dB there."""
+    of 110 dB or more at tt 27 C; with 4 um tails (moderate inversion, an output
+    conductance that moves with Vds) it falls under 100 dB there."""
     p = variant.params
-    duts = {"comp": (netlists[p.name], p.name)}
+    narrow = CELL.check(kit, "ota_narrow", dict(variant.values, tail_w=4.0, twin=""))
+    folder = tmp_path / "narrow"
+    folder.mkdir()
+    (folder / "ota_narrow.sch").write_text(CELL.schematic(narrow))
+    (folder / "ota_narrow.sym").write_text(CELL.symbol(narrow))
+    for fname, text in CELL.extra_views(narrow).items():
+        (folder / fname).write_text(text)
+    narrow_net = xschem_netlist(kit, folder / "ota_narrow.sch", tmp_path / "narrow_net", lvs=False)
     for vcm in (1.45, 1.85):
-        figs = run_ota_benches(kit, duts, spec.conditions, "tt", (27.0,), "pre", "", tmp_path / f"v{vcm}", 0,
-                               decks=("cmrr",), vcm=vcm)
-        cmrr = next(f.value for f in figs if f.figure == "cmrr_50hz")
-        assert cmrr >= 110, (vcm, cmrr)
+        got = {}
+        for name, net, top in (("wide", netlists[p.name], p.name), ("narrow", narrow_net, "ota_narrow")):
+            figs = run_ota_benches(kit, {"comp": (net, top)}, spec.conditions, "tt", (27.0,), "pre", "",
+                                   tmp_path / f"{name}{vcm}", 0, decks=("cmrr",), vcm=vcm)
+            got[name] = next(f.value for f in figs if f.figure == "cmrr_50hz")
+        assert got["wide"] >= 110 and got["narrow"] < 100, (vcm, got)
+
+
+def test_one_shared_tail_cannot_meet_the_monte_carlo_row(kit, variant, spec, netlists, tmp_path):
+    """The milestone's reason for the split tails: with the compensation pair on the input
+    pair's own tail (the reading of Fig. 14 this design left), the median CMRR of the 40
+    fixed-seed mismatch runs falls far under the 70 dB row: each input device then sees
+    the whole common mode on its Vgs, and their gm mismatch converts it."""
+    p = variant.params
+    one = shared_tail(netlists[p.name], p.name, tmp_path / "shared.spice")
+    mc = spec.conditions["monte_carlo"]
+    figs = run_ota_benches(kit, {"comp": (one, p.name)}, spec.conditions, mc["corner"], (), "pre", "",
+                           tmp_path / "mc", mc["runs"])
+    median = next(f.value for f in figs if f.figure == "cmrr_50hz_median")
+    assert not spec.row("cmrr_median_mc").passes(median) and median < 50, median
 
 
 # ------------------------------------------------------------------ planted faults

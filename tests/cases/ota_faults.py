@@ -5,6 +5,8 @@ Table 1 code, and the devices of a netlist flattened to compare two netlists by.
   extractor's output VC.  They keep their DC through 1e15 ohm, so the operating point
   stands and only the signal path is opened, as a broken via would leave it at 50 Hz.
 - tail_doubled: the tail mirrors' multiplicity doubled (1:6 -> 1:12).
+- shared_tail: not a fault but the reading of the dissertation's Fig. 14 this design left:
+  the compensation pair on the input pair's own tail (both tail mirrors on one node).
 - TRANSPOSED: the dissertation's Table 1 with every gm and go swapped, to plant into
   avidcells.hand.ota_sym in place of ad, acm, cmrr and gm_pair.
 """
@@ -37,6 +39,14 @@ def extractor_opened(netlist: Path, top: str, out: Path) -> Path:
     assert n == 1, "the input quad's VC pin was not found"
     text = re.sub(rf"^(\.subckt\s+{top}\b.*)$", r"\1\nR_cut VC_CUT VC 1e15", text, count=1, flags=re.M | re.I)
     out.write_text(text)
+    return out
+
+
+def shared_tail(netlist: Path, top: str, out: Path) -> Path:
+    text = Path(netlist).read_text()
+    block = re.search(rf"^\.subckt {top}\b.*?^\.ends", text, re.M | re.S | re.I)
+    assert block and "TAIL_CD" in block[0], "the OTA's TAIL_CD was not found"
+    out.write_text(text.replace(block[0], block[0].replace("TAIL_CD", "TAIL_AB")))
     return out
 
 

@@ -1,0 +1,159 @@
+# ota_sym: the hand-analysis milestone (issue 8)
+
+The milestone at which the hand analysis confirms or revises the brief's OTA table once.
+From here on spec/ota_sym.yaml is fixed: every limit is held against the brief's figure
+in spec/origins.yaml (`tests/test_spec.py`), and the layout issue that follows must meet
+the same table after extraction.
+
+Figures below are ngspice's on the xschem netlists of the committed schematics
+(datasheets/ota_sym.md has every corner and temperature, each beside its independent
+check); hand figures are `avidcells/hand/ota_sym.py`'s, from the kit constants that
+`make characterize` fits.
+
+## Verdict on the brief's table
+
+Every binding row is confirmed as the brief gives it; none is revised. Each is met before
+layout at every corner (tt ss ff sf fs) and temperature (-40, 27, 100 C) with the margin
+below, so the layout issue inherits room for the extraction's parasitics.
+
+| row | brief | limit kept | worst pre-layout (where) | margin | reason to keep it |
+|---|---|---|---|---|---|
+| supply current | <= 3 uA | 3 uA | 1.681 uA (fs 100 C) | 1.8x | the currents are set by mirrors from the one reference; the extractor, whose current follows the PMOS threshold, is the only part that moves with the corner |
+| DC differential gain | >= 50 dB | 50 dB | 59.5 dB (fs 100 C) | 9.5 dB | bleeders run the loads at a quarter of the node current: gain = (gm/Id)(I_node/I_load)/(lambda_n + lambda_p): 59.5 .. 61.5 dB over every corner and temperature |
+| Gm | 1.3 .. 5 uS | 1.3 .. 5 uS | 2.32 (ss 100 C) .. 3.19 uS (ff -40 C) | 1.8x under 1.3 uS, 1.6x over 5 uS | B = 3 centres Gm in the window; mobility over -40..100 C moves it -13/+20 % |
+| CMRR at 50 Hz above the twin, typical | >= twin + 20 dB | 20 dB | 40.2 dB (38.8 .. 40.8 dB at every corner and temperature) | 20 dB | set by the extractor's gain error: like devices at equal overdrive, Eext ~0.01 |
+| median CMRR, 40 mismatch runs | >= 70 dB | 70 dB | 87.3 dB (minimum 75.5, 10th percentile 78.8) | 17 dB | set by the mismatch of the two tails' output conductances, not by the input devices' gm mismatch (split tails, below) |
+| UGF, buffer, 10 pF | >= 10 kHz | 10 kHz | 36.4 kHz (ss 100 C) | 3.6x | Gm/(2 pi CL) with Gm >= 2.3 uS |
+| phase margin, buffer, 10 pF | >= 60 deg | 60 deg | 78.2 deg (sf -40 C) | 18 deg | the load-mirror pole (~0.34 MHz by hand at tt 27 C: the load's gm over ~0.48 pF of gate) and the output mirror's doublet (~1.1 MHz) lie 8x and more above the UGF |
+
+Issue 8 adds one binding gate of its own, not a brief row: one operating point in buffer
+connection at every corner and temperature (`single_operating_point`, at most one stable
+state). Result: one state at every corner and temperature for both OTAs (five starts across the supply, each with the internal nodes solved and from all nodes at 0 V, and a supply ramp: all settle within 10 mV of each other).
+
+"At typical", for the margin row: the tt corner at 27 C with nominal devices (no
+mismatch), both OTAs at 3.3 V with the output held at mid-supply, CMRR at 50 Hz by the
+two-source method. The Monte Carlo medians of both OTAs (same 40 seeds) are reported
+beside it (`cmrr_margin_mc`), because the margin under mismatch is set by another
+mechanism (below).
+
+## The circuits, as read from the dissertation
+
+The figures are missing from the text; each connection was reconstructed from the prose
+and the equations.
+
+- Sec. 3.2, Fig. 10 (the twin): PMOS input pair T1/T2 (Table 3 gives PMOS) on a tail
+  current source T7, NMOS active loads T3/T4 mirrored to the output branches with a
+  factor B, and a PMOS mirror that turns one side's current around, so the output is
+  B (i1 - i2): the symmetric OTA of Fig. 6. Sure: the text and eqs 3.6-3.9 fix this.
+  Not taken: the level-shifted composite loads (T3a/T3b, T9a/T9b ...) that let the
+  1.2 V original keep its pair and load biased from one potential: at 3.3 V the
+  headroom is there without them, and the library's mirrors are simple ones (the gain the
+  composites gave is bought here with bleeders, below). Read with moderate confidence (the
+  composite connections are described, not drawn).
+- Sec. 3.1, Table 1, Fig. 9: T1b/T2b of the input pair's size, drains on T1's and T2's
+  drains, gates on the extractor's output VC, so their currents oppose the input's
+  common-mode current (relation -1). Sure: the text says so plainly.
+- Sec. 3.3, Fig. 14, the extractor T13-T15: it takes the input common mode and inverts it
+  with a gain near -1; T13/T14 take the two inputs, T15 is their load. The dissertation
+  has NMOS T13/T14 and a PMOS T15. Sure of the function, not of the exact wiring.
+
+## What was changed for 3.3 V over corners, and why
+
+1. Split tails. With T1b/T2b on the input pair's own tail (the reading of Fig. 14) the
+   compensation cancels the common-mode current by holding the tail node still; every
+   input device then sees the whole common-mode swing on its Vgs, and the gm mismatch
+   of the four devices turns it into a differential current. Simulated on this design with
+   one shared tail: the same nominal CMRR (152 dB), but a median of 40.3 dB (minimum 28.5)
+   over the 40 seeds against the 70 dB row (`test_one_shared_tail_cannot_meet_the_monte_carlo_row`):
+   that topology cannot meet the table. Here the quad's sources are split (SAB, SCD): A-B on
+   TAIL_AB, C-D on TAIL_CD, each from its own 1:6 tail. Each tail node now follows its
+   own gates' common mode (TAIL_AB with +vcm, TAIL_CD with -vcm), no device sees a
+   common-mode Vgs swing, and the two tails' output-conductance currents, equal and
+   opposite, cancel at X and Y. The Table 1 form holds with the effective error
+   Eext' = |1 - A_ext gob_cd/gob_ab|.
+2. An all-PMOS extractor. NMOS T13/T14 into a PMOS T15 give a gain of
+   sqrt(2 mu_n (W/L)13 / mu_p (W/L)15) and a DC level that depends on both thresholds:
+   both move at the skewed corners (sf, fs). Here T13/T14 are PMOS from VDD (gates on the
+   inputs) and T15 two units of the same device as a diode from VC to VSS with its well on
+   VC: like devices at equal overdrive give vc = VDD - vcm (1.65 V at mid-supply, the
+   input's own DC, at every corner: 1.6497 .. 1.6498 V over the 15 corner-temperature points) and a gain of -(2 gm13)/(gm15 + go15 + 2 go13),
+   -0.990 (pair_acm_vc), Eext 0.0098.
+3. Bleeders. T1b/T2b double the current into each load, which halves the gain (the
+   dissertation's own remark on Table 1). Two NMOS 1:3 mirrors from NB take 1.5 Iref out of
+   X and Y, so the loads and output branches run at a quarter of the node current: the
+   gain rises by 4 (12 dB) and the supply falls.
+4. Strong inversion at 3.3 V: the inputs are 2 units of W 1 L 20 at 150 nA; gm/Id
+   5.4 (ss 100 C) .. 7.7 /V (ff -40 C), inversion coefficient 13 (ff 100 C) .. 22 (ss -40 C) over every corner and temperature (EKV,
+   from the simulated gm/Id), 10 or more everywhere.
+
+## How T1b/T2b share the tail current with T1/T2
+
+In the dissertation's topology the pair T1/T1b shares one tail, and the split is set by
+the DC difference between VC and the input: any shift of VC moves current from T1 to
+T1b, and gm1b/gm1 with it (an extractor error at DC becomes a gain error of the
+compensation). With split tails the split is set by two matched mirrors (1:6 each from
+the same three diodes): T1 and T1b each carry Iref whatever VC does, within the tails'
+Vds difference (TAIL_CD follows VC, TAIL_AB the input). At the skewed corners and at
+-40/100 C: the two tails are matched devices at the same Vds (VC = VDD - vcm puts TAIL_CD exactly
+where TAIL_AB is at mid-supply), so T1 and T1b carry equal currents at every one of the 15
+points (138 .. 147 nA each, the tails' own Vds-dependence making the spread) and gm1b/gm1 is
+1.0000; the skewed corners move both tails alike. What they move is the tails' headroom:
+0.21 V at sf -40 C (the fast NMOS, slow PMOS corner of these devices, whose slow PMOS raises
+the inputs' Vsg), 0.44 V at fs 100 C. The 24 um tails run in weak inversion (Vdsat ~0.1 V), so
+they stay in saturation there; at 4 um (moderate inversion) they did too, but their output
+conductance then varied with Vds so much that the two tails parted as soon as the input
+common mode left mid-supply (TAIL_AB and TAIL_CD move apart by twice the shift): the
+compensated OTA's CMRR fell under 100 dB 0.2 V off mid-supply. With 24 um tails it is 113.6
+and 113.3 dB at vcm 1.45 and 1.85 V (124.8 and 124.0 dB at 1.55 and 1.75 V; the twin 104.7,
+107.5, 125.1, 101.9 dB); `test_the_compensation_holds_off_mid_supply` holds both sides. Gm follows the
+mobility (2.32 uS at 100 C to 3.19 at -40 C), the gain stays within 59.5 .. 61.5 dB, the input
+inversion coefficient stays at 13 or more, and the operating-point search finds one state
+everywhere. The bleeders leave the loads 29 nA (sf -40 C) to 47 nA (fs 100 C) of the 75 nA an
+ideal mirror would: mirror errors reach the load current multiplied by 4, the price of the
+12 dB of gain; no corner comes near starving it.
+
+## What the compensation gains, and which mechanism sets it
+
+- At typical (tt 27 C, nominal devices): the twin's CMRR is set by its tails' output
+  conductance (the common-mode current gob vcm/2 per side) times the small systematic
+  asymmetry of the two output paths; the compensated OTA's by the same, times Eext'.
+  Twin 112.2 dB, compensated 152.2 dB: margin 40.2 dB (38.8 .. 40.8 dB at every corner and
+  temperature); the extractor's gain error, 0.98 %, is the whole of it: 20 log(1/0.0098) = 40.2.
+- Under mismatch (40 seeds): the twin's CMRR is set by the random asymmetry of the load
+  and output mirrors times the same tail current (median 73.8 dB, minimum 65.3); the
+  compensated OTA's by that times the mismatch of the two tails' conductances, which takes
+  the place of the extractor's error (median 87.3 dB, minimum 75.5). The margin of the
+  medians is 13.5 dB: less than at typical, because the tails' mismatch (a few per cent of
+  gob), not the extractor (1 %), then sets the residual. In the shared-tail reading of
+  Fig. 14 the compensated OTA's median is 40.3 dB, far under the twin's: mismatch then
+  converts the common mode through the input devices' gm.
+
+## Table 1 against ngspice
+
+At tt 27 C, Table 1 fed by ngspice's own operating point of each device
+(`hand.table1_from_op`), against ngspice's pair-level gains at the load node X, output held:
+
+| | Ad (V/V) Table 1 / ngspice | Acm (V/V) | CMRR of the pair | OTA Gm (uS) |
+|---|---|---|---|---|
+| compensated | 0.754 / 0.754 | 1.88e-4 / 1.46e-4 | 4015 / 5151 | 2.688 / 2.686 |
+| twin | 1.508 / 1.507 | 0.0388 / 0.0298 | 38.9 / 50.6 | 5.375 / 5.373 |
+
+Within a factor of 2 for both OTAs (`test_table1_against_ngspice_within_a_factor_of_two`); a
+Table 1 with gm and go transposed fails it. Table 1 reads Acm ~30 % high because it leaves
+out the input devices' body effect (their wells are on VDD, so a tail follows its gates'
+common mode by gm/(gm + gmb) ~0.76, not 1). The hand analysis from the kit constants alone
+(square law, tt): supply 1.68 uA, Gm 2.69 uS, gain 56.9 dB, UGF 42.8 kHz, phase margin 82 deg,
+margin over the twin 41.3 dB, against ngspice's 1.53 uA, 2.69 uS, 60.2 dB, 42.0 kHz, 80 deg
+and 40.2 dB. Its inversion coefficient (Id over 2 n kp UT^2 W/L, 30 at 27 C) is not the
+benches' (from the simulated gm/Id by the EKV relation, 17): both say strong inversion; the
+row is the benches'.
+
+## Operating-point search
+
+`benches/ota_sym/startup.spice`, buffer connection with 10 pF: from OUT at 0, vdd/4, vdd/2,
+3vdd/4 and vdd, each once with the internal nodes solved while OUT is held and once from
+every node at 0 V, and once with the supply ramped from 0 V. The slew rate is ~0.1 V/us
+(about 1 uA into 10 pF); every run settles within 0.2 ms and the decks run 5 ms. Result: one
+state, all runs within 10 mV, at every corner and temperature, for both OTAs (the
+`single_operating_point` row). No start-up circuit is needed: every bias branch is a mirror
+of the bench's reference current, which has no zero-current state of its own.
