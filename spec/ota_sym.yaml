@@ -43,16 +43,16 @@ variants:
     in_l: 20.0
     in_units: 2
     in_arrangement: cc
-    why_in: "input quad, 2 units of W 1 L 20 per device (W/L 0.1) at Iref = 150 nA each: gm/Id ~6.3 /V at tt 27 C, inversion coefficient ~20 (strong inversion at every corner and temperature, IC >= 10); L at the models' 20 um for matching and output conductance"
+    why_in: "input quad, 2 units of W 1 L 20 per device (W/L 0.1) at Iref = 150 nA each: gm/Id 6.3 /V at tt 27 C, inversion coefficient 17 (13 .. 22 over every corner and temperature, from the simulated gm/Id: strong inversion, IC >= 10); L at the models' 20 um for matching and output conductance"
     out_ratio: 3
     why_out_ratio: "Gm = B gm1: B = 3 puts Gm at ~2.7 uS, the geometric middle of the 1.3 .. 5 uS window, so the -13 %/+20 % spread over corners and temperature keeps 1.5x margin on both sides"
     bleed_ratio: 3
     nb_ratio: 3
-    why_bleed: "T1b/T2b double the DC current into each load node, which halves the gain (the dissertation's remark); bleeders (NB 1:3 = Iref, two 1:3 mirrors = 1.5 Iref each) take that DC current out of X and Y, so the loads and output branches run at a quarter of the node current: the gain is (gm/Id)(I_node/I_load)/(lambda_n + lambda_p) ~ 58 dB against the 50 dB row, and the supply current falls"
+    why_bleed: "T1b/T2b double the DC current into each load node, which halves the gain (the dissertation's remark); bleeders (NB 1:3 = Iref, two 1:3 mirrors = 1.5 Iref each) take that DC current out of X and Y, so the loads and output branches run at a quarter of the node current: the gain is (gm/Id)(I_node/I_load)/(lambda_n + lambda_p), 59.5 .. 61.5 dB against the 50 dB row, and the supply current falls"
     tail_ratio: 6
     tail_w: 24.0
     tail_l: 20.0
-    why_tail: "three PMOS diodes on IBIAS carry Iref/3 each; two tails 1:6 give 2 Iref each (Iref per input device).  W 24 L 20 puts the tails in weak inversion (Vdsat ~0.1 V, under the ~0.2 V the input pair leaves them at sf -40 C), where their output conductance hardly moves with Vds: the two tails then match when the input common mode leaves mid-supply (TAIL_AB and TAIL_CD move apart by twice the shift), and the compensation holds over +-0.2 V; at W 4 (moderate inversion) it was gone 0.1 V off mid-supply.  Fingers 24 um tall stay inside the mirror's latch-up reach (13.3 um)"
+    why_tail: "three PMOS diodes on IBIAS carry Iref/3 each; two tails 1:6 give 2 Iref each (Iref per input device).  W 24 L 20 puts the tails in weak inversion (Vdsat ~0.1 V, under the ~0.2 V the input pair leaves them at sf -40 C), where their output conductance hardly moves with Vds: the two tails then match when the input common mode leaves mid-supply (TAIL_AB and TAIL_CD move apart by twice the shift), and the compensated CMRR stays above 110 dB 0.2 V off mid-supply; at W 4 (moderate inversion) it fell under 100 dB there.  Fingers 24 um tall stay inside the mirror's latch-up reach (13.3 um)"
     load_w: 2.0
     load_l: 20.0
     why_load: "NMOS loads, outputs and bleeders W 2 L 20: long for low output conductance (the gain's lambda_n) and matching of the bleeders, which set the offset"

@@ -103,59 +103,7 @@ def samples(figs: list[Figure], prefix: str) -> dict[int, float]:
 # a hierarchical netlist of the reference OTA, as xschem writes one: a top subckt placing
 # primitive subckts, quoted expressions with blanks, continuation lines, dummies on the rails
 
-HIERARCHICAL = """\
-** sch_path: ota_sym_h.sch
-.subckt ota_sym_h VDD VSS IBIAS INP INN OUT
-*.PININFO VDD:B VSS:B IBIAS:B INP:B INN:B OUT:B
-xbias IBIAS TAIL_AB TAIL_CD NB VDD ota_h_bias
-xinput INN INP VC X Y TAIL_AB TAIL_CD VDD ota_h_quad
-xbleed NB X Y VSS ota_h_bleed
-xload X Y X2 OUT VDD VSS ota_h_load
-XE13 VC INP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
-+ as='int((nf+2)/2) * W/nf * 0.29' mult=1 m=1
-XE14 VC INN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' mult=1 m=1
-XE15 VSS VSS VC VC sky130_fd_pr__pfet_g5v0d10v5 L=20 W=0.5 nf=1 nrd='0.29 / W' mult=2 m=2
-.ends
-
-* expanding   symbol:  ota_h_bias.sym # of pins=5
-.subckt ota_h_bias IREF OUT_AB OUT_CD NB VDD
-XM1 IREF IREF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=24 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' mult=1 m=1
-XM2 IREF IREF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=24 nf=1 mult=1 m=1
-XM3 IREF IREF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=24 nf=1 mult=1 m=1
-XM4 OUT_AB IREF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=24 nf=1 pd='2*int((nf+1)/2) * (W/nf + 0.29)'
-+ mult=6 m=6
-XM5 OUT_CD IREF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=24 nf=1 mult=6 m=6
-XM6 NB IREF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=24 nf=1 mult=3 m=3
-XM7 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=24 nf=1 mult=2 m=2
-.ends
-
-* expanding   symbol:  ota_h_quad.sym # of pins=8
-.subckt ota_h_quad GA GB GCD DA DB SAB SCD VDD
-XMA DA GA SAB VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 mult=2 m=2
-XMB DB GB SAB VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 mult=2 m=2
-XMC DA GCD SCD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 mult=2 m=2
-XMD DB GCD SCD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 mult=2 m=2
-XDUM VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 mult=2 m=2
-.ends
-
-* expanding   symbol:  ota_h_bleed.sym # of pins=4
-.subckt ota_h_bleed NB X Y VSS
-XM1 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=2 nf=1 mult=1 m=1
-XM2 X NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=2 nf=1 mult=3 m=3
-XM3 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=2 nf=1 mult=1 m=1
-XM4 Y NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=2 nf=1 mult=3 m=3
-.ends
-
-* expanding   symbol:  ota_h_load.sym # of pins=6
-.subckt ota_h_load X Y X2 OUT VDD VSS
-XM3 X X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=2 nf=1 mult=1 m=1
-XM9 X2 X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=2 nf=1 mult=3 m=3
-XM4 Y Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=2 nf=1 mult=1 m=1
-XM10 OUT Y VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=20 W=2 nf=1 mult=3 m=3
-XM11 X2 X2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 mult=1 m=1
-XM12 OUT X2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=20 W=1 nf=1 mult=1 m=1
-.ends
-"""
+HIERARCHICAL = Path(__file__).resolve().parent / "cases" / "ota_sym_hier.spice"
 HIER_DUMMIES = {"xinput.xdum", "xbias.xm7"}
 
 
@@ -172,8 +120,7 @@ def work(tmp_path_factory: pytest.TempPathFactory) -> Path:
 def runs(kit: Kit, work: Path) -> dict:
     """Every ngspice run of the module, at most two at a time: the full call on one core;
     the seed alone, the hierarchical netlist's operating point and a broken deck on the other."""
-    hier = work / "ota_sym_h.spice"
-    hier.write_text(HIERARCHICAL)
+    hier = HIERARCHICAL
     broken = work / "broken_benches"
     shutil.copytree(BENCH_DIR, broken)
     op = broken / "op.spice"
