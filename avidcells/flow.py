@@ -588,7 +588,8 @@ def run_variants(variants: list[Variant], mode: str = "short", build: Path | Non
     tasks = [t for run in runs.values() for t in sim_tasks(run, mode)] if simulate else []
     # devices, layouts, sign-off, simulations, pictures and the datasheets: the total
     # is known before the first line
-    total = 1 + len(runs) + signoff_count(runs, steps, mode) + (len(tasks) + len(runs) + 1 if simulate else 0)
+    pictures = sum(1 for run in runs.values() if run.variant.cell.has_layout)
+    total = 1 + len(runs) + signoff_count(runs, steps, mode) + (len(tasks) + pictures + 1 if simulate else 0)
     # what the run is made from, before it writes anything (its own outputs would count
     # as uncommitted changes)
     prov = provenance(kit, ROOT)

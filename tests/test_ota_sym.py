@@ -123,6 +123,19 @@ def test_an_unknown_parameter_is_named(variant):
         CELL.values(dict(variant.values, in_x=1.0), "spec/ota_sym.yaml: variants.ota_sym")
 
 
+def test_a_schematic_level_run_counts_its_steps(kit, variant, short_run, tmp_path):
+    """One progress line per step, the last one [N/N]: no sign-off step and no layout
+    picture is counted for a block that has no layout (its simulations come from the
+    short run's cache)."""
+    from avidcells.flow import run_variants
+    lines: list[str] = []
+    run_variants([variant], "short", tmp_path / "run", jobs=2, kit=kit, out=lines.append)
+    steps = [ln for ln in lines if re.match(r"\[\s*\d+/\d+\]", ln)]
+    total = int(re.match(r"\[\s*\d+/(\d+)\]", steps[0])[1])
+    assert len(steps) == total and steps[-1].startswith(f"[{total}/{total}]"), steps
+    assert not [ln for ln in steps if re.search(r"\b(drc|lvs|geometry|pex|picture)\b", ln)], steps
+
+
 # ------------------------------------------------------------------ conditions against the spec
 
 def _setup_params(setup: Path) -> dict[str, float]:
