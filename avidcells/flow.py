@@ -26,7 +26,7 @@ from pathlib import Path
 
 from .cache import (Cache, code_digest, file_digest, kit_file_digest, kit_identity, netlist_digest,
                     tools)
-from .cells.base import Mark, Variant
+from .cells.base import Cell, Mark, Variant
 from .datasheet import write_datasheet
 from .errors import AvidError, ParameterError, ToolError
 from .kit import Kit, load_kit
@@ -472,6 +472,19 @@ def simulate_task(kit: Kit, task: SimTask, cache: Cache) -> list[Figure] | Reuse
             cache.store("sim", base | {"temp": t}, as_dicts([f for f in figs if math.isclose(f.temp, t)]),
                         files_from=workdir)
         figures += figs
+    if task.temps:
+        # benches over temperatures of their own, once per corner: kept apart from the
+        # per-temperature entries (they are not the task's temperatures)
+        hit = cache.lookup("sim_corner", base, restore_to=workdir)
+        if hit is None:
+            figs = v.cell.simulate_corner(kit, v.params, v.spec.conditions, dut, task.view, task.corner, task.rc,
+                                          workdir, **extra)
+            if figs:
+                ran = True
+                cache.store("sim_corner", base, as_dicts(figs), files_from=workdir)
+                figures += figs
+        else:
+            figures += [Figure.from_dict(d) for d in hit.result]
     if task.mc_runs:
         mc = base | {"monte_carlo": v.spec.conditions["monte_carlo"], "runs": task.mc_runs}
         hit = cache.lookup("sim_mc", mc, restore_to=workdir)
@@ -512,8 +525,15 @@ def simulate_cells(kit: Kit, tasks: list[SimTask], jobs: int, progress: Progress
 
 # --- results -----------------------------------------------------------------------
 
-def results_dict(run: CellRun, mode: str, kit: Kit, image: str | None, prov: dict) -> dict:
+def makes_plots(cell) -> bool:
+    """Whether a cell draws plots of its own (a step of its own in the run's progress)."""
+    return type(cell).plots is not Cell.plots
+
+
+def results_dict(run: CellRun, mode: str, kit: Kit, image: str | None, prov: dict,
+                 plots: list[str] | None = None) -> dict:
     v = run.variant
+    plots = list(plots or [])
     return {
         "provenance": prov,
         "cell": v.name, "type": v.cell.name, "title": v.cell.title(v.params), "designer": v.designer,
@@ -525,7 +545,8 @@ def results_dict(run: CellRun, mode: str, kit: Kit, image: str | None, prov: dic
         "gds": str(run.gds) if run.gds else None, "image": image, "layout": v.cell.has_layout,
         "signoff": run.signoff, "errors": run.errors, "netlists": run.netlists,
         "figures": [f.to_dict() for f in run.figures],
-        "sections": v.cell.datasheet_lines(v.params, run.figures) if run.figures else [],
+        "plots": plots,
+        "sections": v.cell.datasheet_lines(v.params, run.figures, plots) if run.figures else [],
     }
 
 
@@ -552,7 +573,15 @@ def write_results(kit: Kit, runs: dict[str, CellRun], mode: str, build: Path, da
             image, err = timed(progress, name, "picture", picture)
             if err:
                 run.errors.append(err)
-        d = results_dict(run, mode, kit, image, prov)
+        plots: list[str] = []
+        if makes_plots(v.cell):
+            def draw_plots(run=run, v=v) -> list[str]:
+                return v.cell.plots(v.params, run.folder, run.figures, datasheet_dir)
+            made, err = timed(progress, name, "plots", draw_plots)
+            if err:
+                run.errors.append(err)
+            plots = made or []
+        d = results_dict(run, mode, kit, image, prov, plots)
         (results_dir / f"{name}.json").write_text(json.dumps(d, indent=1) + "\n")
         out[name] = d
     t0 = time.monotonic()
@@ -588,8 +617,10 @@ def run_variants(variants: list[Variant], mode: str = "short", build: Path | Non
     tasks = [t for run in runs.values() for t in sim_tasks(run, mode)] if simulate else []
     # devices, layouts, sign-off, simulations, pictures and the datasheets: the total
     # is known before the first line
+    plotting = sum(1 for run in runs.values() if makes_plots(run.variant.cell))
     pictures = sum(1 for run in runs.values() if run.variant.cell.has_layout)
-    total = 1 + len(runs) + signoff_count(runs, steps, mode) + (len(tasks) + pictures + 1 if simulate else 0)
+    total = 1 + len(runs) + signoff_count(runs, steps, mode) + (len(tasks) + pictures + plotting + 1
+                                                               if simulate else 0)
     # what the run is made from, before it writes anything (its own outputs would count
     # as uncommitted changes)
     prov = provenance(kit, ROOT)

@@ -33,6 +33,8 @@ conditions:
     cmrr_typical: {corners: [tt], temps: [27], frequency: 50}
     monte_carlo: {corners: [tt], temps: [27], frequency: 50}
     buffer: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100], connection: buffer, load: 1.0e-11}
+    # the CMRR against temperature, run once per corner over its own temperatures
+    temperature_sweep: {corners: [tt, ss, ff, sf, fs], temps: [-40, -30, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100]}
 
 # The default OTA and its twin (ota_twin), sized by avidcells/hand/ota_sym.py and
 # checked against ngspice operating points (tests/test_ota_sym.py); why each size:
@@ -227,29 +229,78 @@ rows:
     worse: low
     where: buffer
   - id: input_noise
-    title: input-referred noise, 0.5 Hz to 500 Hz
+    title: input-referred noise, 0.5 Hz to 500 Hz (.noise, open loop with the output at mid-supply)
     figure: vn_in_rms
     unit: uVrms
     kind: stretch
-    where: typical
+    where: corners
     worse: high        # more noise is worse
     brief: "stretch, measured"
   - id: thd
-    title: THD of a buffered sine, by FFT
+    title: THD of a buffered 50 Hz sine of 0.5 Vpp around mid-supply, 10 pF, by FFT (harmonics 2 to 9)
     figure: thd
     unit: "%"
     kind: stretch
-    where: typical
+    where: corners
     worse: high        # more distortion is worse
     brief: "stretch, measured"
   - id: linear_output_range
-    title: linear output range
+    title: linear output range, buffer connection (the output span where the gain error stays within 1 %)
     figure: output_range
     unit: V
     kind: stretch
-    where: typical
+    where: corners
     worse: low        # a narrower range is worse
     brief: "stretch, measured"
+  - id: twin_input_noise
+    title: the twin's input-referred noise, 0.5 Hz to 500 Hz
+    figure: twin_vn_in_rms
+    unit: uVrms
+    kind: report
+    where: corners
+    worse: high
+  - id: thd_100mvpp
+    title: THD of a buffered 50 Hz sine of 0.1 Vpp, by FFT
+    figure: thd_100mvpp
+    unit: "%"
+    kind: report
+    where: corners
+    worse: high
+  - id: thd_1vpp
+    title: THD of a buffered 50 Hz sine of 1 Vpp, by FFT
+    figure: thd_1vpp
+    unit: "%"
+    kind: report
+    where: corners
+    worse: high
+  - id: twin_thd
+    title: the twin's THD of a buffered 50 Hz sine of 0.5 Vpp, by FFT
+    figure: twin_thd
+    unit: "%"
+    kind: report
+    where: corners
+    worse: high
+  - id: gm_linear_range
+    title: input linear range of Gm (the differential span where Gm stays within 10 % of its peak)
+    figure: gm_linear_range
+    unit: V
+    kind: report
+    where: corners
+    worse: low
+  - id: cmrr_against_temperature
+    title: CMRR at 50 Hz against temperature, -40 to 100 C in steps of 10 C, output held
+    figure: cmrr_50hz_tsweep
+    unit: dB
+    kind: report
+    where: temperature_sweep
+    worse: low
+  - id: twin_cmrr_against_temperature
+    title: the twin's CMRR at 50 Hz against temperature, -40 to 100 C in steps of 10 C
+    figure: twin_cmrr_50hz_tsweep
+    unit: dB
+    kind: report
+    where: temperature_sweep
+    worse: low
   - id: area
     title: layout area
     figure: area

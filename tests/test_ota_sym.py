@@ -155,12 +155,17 @@ def test_the_benches_ran_at_the_spec_conditions(short_run, spec):
         assert params["cl"] == c["load_buffer"] and params["fcm"] == c["cmrr_frequency"], s
         text = s.read_text()
         corner = re.search(r"^\.lib \S+ (\w+)$", text, re.M)[1]
+        temps = [float(t) for t in re.search(r"set temps = \( (.*) \)", text)[1].split()]
+        if s.parent.name.startswith("cmrr_temp"):
+            # the CMRR against temperature: the spec's sweep at each corner of the run
+            assert temps == [float(t) for t in c["sets"]["temperature_sweep"]["temps"]], s
+            assert corner in [k for k, _ in c["short"]], s
+            continue
         if params.get("mc_runs", 0) > 0:
             mc = c["monte_carlo"]
             assert corner == f"{mc['corner']}_mm" and params["mc_runs"] == mc["runs"], s
             assert params["seed_base"] == mc["seed_base"], s
         else:
-            temps = [float(t) for t in re.search(r"set temps = \( (.*) \)", text)[1].split()]
             assert (corner, temps) in [(k, [float(t)]) for k, t in c["short"]], (s, corner, temps)
     figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
     ran = {(f.corner, f.temp) for f in figs if f.figure == "idd"}
@@ -339,3 +344,62 @@ def test_fault_bias_mirror_multiplicity_doubled_breaks_the_current_row(kit, vari
     good = run_ota_benches(kit, {"comp": (netlists[p.name], p.name)}, spec.conditions, "tt", (27.0,), "pre", "",
                            tmp_path / "good", 0, decks=("op",))
     assert row.passes(row.to_unit(next(f.value for f in good if f.figure == "idd")))
+
+
+# ------------------------------------------------------------------ the stretch rows' benches (issue 9)
+
+def _by_point(figs: list[Figure], prefix: str) -> dict[tuple, dict[str, float]]:
+    out: dict[tuple, dict[str, float]] = {}
+    for f in figs:
+        if f.seed is None and f.figure.startswith(prefix) and not (prefix == "" and f.figure.startswith("twin_")):
+            out.setdefault((f.view, f.corner, f.temp), {})[f.figure[len(prefix):]] = f.value
+    return out
+
+
+def test_the_stretch_figures_meet_their_checks_at_every_point(short_run, spec):
+    """Noise against the output noise over the gain (and the hand at tt), THD by the
+    project's FFT against ngspice's fourier and the static curve, the ranges against
+    their estimates: for both OTAs at every corner and temperature of the run."""
+    from avidcells.sim.ota_noise import noise_problems
+    from avidcells.sim.ota_thd import linrange_problems, thd_problems
+    figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
+    assert noise_problems(figs) == []
+    checked = 0
+    for prefix in ("", "twin_"):
+        for point, v in _by_point(figs, prefix).items():
+            if "thd" not in v:
+                continue     # the Monte Carlo's point
+            assert thd_problems(v, vcm=spec.conditions["supply"] / 2) == [], (prefix, point)
+            assert linrange_problems(v, spec.conditions["supply"]) == [], (prefix, point)
+            checked += 1
+    assert checked == 2 * len(spec.conditions["short"])
+
+
+def test_the_cmrr_against_temperature_matches_the_cmrr_bench(short_run, spec):
+    """The sweep (its own deck, -40 .. 100 C in 10 C steps, at each corner of the run) for
+    both OTAs, against the cmrr bench's figure at the run's temperatures: the same at a
+    grid point, within 0.5 dB of the straight line between the two grid points round 27 C."""
+    figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
+    grid = [float(t) for t in spec.conditions["sets"]["temperature_sweep"]["temps"]]
+    for prefix in ("", "twin_"):
+        for corner, temp in spec.conditions["short"]:
+            sweep = {f.temp: f.value for f in figs if f.figure == prefix + "cmrr_50hz_tsweep" and f.corner == corner}
+            assert sorted(sweep) == grid, (prefix, corner)
+            want = next(f.value for f in figs if f.figure == prefix + "cmrr_50hz" and f.corner == corner
+                        and f.temp == float(temp))
+            lo = max(t for t in grid if t <= temp)
+            hi = min(t for t in grid if t >= temp)
+            got = sweep[lo] if lo == hi else sweep[lo] + (sweep[hi] - sweep[lo]) * (temp - lo) / (hi - lo)
+            assert abs(got - want) <= 0.5, (prefix, corner, temp, got, want)
+
+
+def test_the_page_shows_every_plot(short_run, variant):
+    result = short_run["results"]["ota_sym"]
+    folder = short_run["build"] / "datasheets"
+    page = (folder / "ota_sym.md").read_text()
+    kinds = {"loop_gain", "cmrr_psrr_f", "cmrr_mc", "gm_vd", "noise", "fft"}
+    kinds |= {f"cmrr_temp_{c}" for c, _ in variant.spec.conditions["short"]}
+    assert {n[len("ota_sym_"):-len(".png")] for n in result["plots"]} == kinds
+    for name in result["plots"]:
+        assert (folder / name).is_file() and f"]({name})" in page, name
+        assert (folder / name).stat().st_size < 150_000, name

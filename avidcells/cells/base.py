@@ -194,9 +194,22 @@ class Cell:
         """The ngspice decks its benches run (their digests key the cached figures)."""
         return sorted((Path(__file__).resolve().parents[2] / "benches" / self.name).glob("*.spice"))
 
-    def datasheet_lines(self, p: Any, figures: list[Figure]) -> list[str]:
+    def datasheet_lines(self, p: Any, figures: list[Figure], plots: list[str]) -> list[str]:
         """Sections of its own for the datasheet, after the rows (markdown, each headed
-        `### `): a block's figures beside their independent checks, say.  None by default."""
+        `### `): a block's figures beside their independent checks, its plots (file names
+        beside the page), say.  None by default."""
+        return []
+
+    def plots(self, p: Any, run_folder: Path, figures: list[Figure], out_dir: Path) -> list[str]:
+        """PNG plots of its benches' curves (left in its run folder), written into
+        `out_dir`; their file names.  None by default."""
+        return []
+
+    def simulate_corner(self, kit: Kit, p: Any, conditions: dict, dut: Path, view: str, corner: str, rc: str,
+                        workdir: Path, others: dict[str, Path] | None = None) -> list[Figure]:
+        """Benches that run once per corner of the run, over temperatures of their own (a
+        figure against temperature): figures stamped with those temperatures.  None by
+        default."""
         return []
 
     def notes(self, kit: Kit, p: Any, conditions: dict) -> list[str]:

@@ -36,6 +36,9 @@ from ..devices import Mos, mos
 from ..errors import ParameterError
 from ..hand import ota_sym as hand
 from ..kit import Kit
+from ..plots import ota_plots
+from ..sim.ota_stretch import run_ota_stretch
+from ..sim.ota_sweeps import run_ota_sweeps
 from ..sim.ota_sym import run_ota_benches
 from ..spec import Figure
 from .base import Cell, Check, Param
@@ -217,6 +220,26 @@ CHECK_COLUMNS = (
     ("IC input", "ic_in", 1, ".1f"),
 )
 MC_FIGURES = (("median", "cmrr_50hz_median"), ("10th percentile", "cmrr_50hz_p10"), ("minimum", "cmrr_50hz_min"))
+# the stretch rows' figures, each beside its independent check
+STRETCH_COLUMNS = (
+    ("noise 0.5-500 Hz (uVrms)", "vn_in_rms", 1e6, ".2f"),
+    ("output noise / gain (uVrms)", "vn_check_out_over_gain", 1e6, ".2f"),
+    ("hand, tt (uVrms)", "vn_hand", 1e6, ".2f"),
+    ("THD 0.1 Vpp (%)", "thd_100mvpp", 100, ".2e"), ("THD 0.5 Vpp (%)", "thd_500mvpp", 100, ".2e"),
+    ("fourier 0.5 Vpp (%)", "thd_fourier_500mvpp", 100, ".2e"), ("static 0.5 Vpp (%)", "thd_static_500mvpp", 100, ".2e"),
+    ("THD 1 Vpp (%)", "thd_1vpp", 100, ".3f"), ("fourier 1 Vpp (%)", "thd_fourier_1vpp", 100, ".3f"),
+    ("output range (V)", "output_range", 1, ".3f"), ("its estimate (V)", "output_range_est", 1, ".3f"),
+    ("from (V)", "output_low", 1, ".3f"), ("to (V)", "output_high", 1, ".3f"),
+    ("Gm range (V)", "gm_linear_range", 1, ".3f"), ("its estimate (V)", "gm_linear_range_est", 1, ".3f"),
+)
+PLOT_WORDS = {
+    "loop_gain": "loop gain in buffer connection, 10 pF, UGF and phase margin marked",
+    "cmrr_psrr_f": "CMRR and PSRR against frequency, output held",
+    "cmrr_mc": "Monte Carlo of the CMRR at 50 Hz, both OTAs, the 70 dB limit and the medians marked",
+    "gm_vd": "Gm against the differential input, output held",
+    "noise": "input-referred noise density",
+    "fft": "spectrum of the buffered 0.5 Vpp sine at 50 Hz",
+}
 
 
 def _table_value(figs: dict, key: tuple, factor: float, fmt: str) -> str:
@@ -224,9 +247,19 @@ def _table_value(figs: dict, key: tuple, factor: float, fmt: str) -> str:
     return "-" if v is None else format(v * factor, fmt)
 
 
-def datasheet_lines(p: OtaParams, figures: list[Figure]) -> list[str]:
+def _check_table(head: list[str], columns: tuple, nominal: dict, points: list, p: OtaParams) -> list[str]:
+    out = ["| " + " | ".join(head + [c[0] for c in columns]) + " |", "|" + "---|" * (len(head) + len(columns))]
+    for view, corner, temp in points:
+        for who, prefix in ((p.name, ""), (p.twin, "twin_")):
+            cells = [view, corner, f"{temp:g}", who]
+            cells += [_table_value(nominal, (prefix + fig, view, corner, temp), k, fmt) for _, fig, k, fmt in columns]
+            out.append("| " + " | ".join(cells) + " |")
+    return out
+
+
+def datasheet_lines(p: OtaParams, figures: list[Figure], plots: list[str] = ()) -> list[str]:
     """Both OTAs at every corner and temperature, each figure beside its independent
-    check; the Monte Carlo of both; the operating-point search."""
+    check; the stretch rows beside theirs; the Monte Carlo of both; the plots."""
     nominal = {(f.figure, f.view, f.corner, f.temp): f.value for f in figures if f.seed is None}
     points = sorted({(f.view, f.corner, f.temp) for f in figures if f.seed is None and f.figure == "idd"},
                     key=lambda k: (k[0], ("tt", "ss", "ff", "sf", "fs").index(k[1]) if k[1] in
@@ -236,18 +269,23 @@ def datasheet_lines(p: OtaParams, figures: list[Figure]) -> list[str]:
            "extractor); output held at mid-supply for Gm, CMRR and PSRR; buffer connection with the load for the "
            "UGF, the phase margin and the operating-point search (stable states found by transients from five "
            "output voltages and a supply ramp; more than one fails the block).", ""]
-    head = ["view", "corner", "temp (C)", "OTA"] + [c[0] for c in CHECK_COLUMNS]
-    out += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    for view, corner, temp in points:
-        for who, prefix in ((p.name, ""), (p.twin, "twin_")):
-            cells = [view, corner, f"{temp:g}", who]
-            cells += [_table_value(nominal, (prefix + fig, view, corner, temp), k, fmt)
-                      for _, fig, k, fmt in CHECK_COLUMNS]
-            out.append("| " + " | ".join(cells) + " |")
+    head = ["view", "corner", "temp (C)", "OTA"]
+    out += _check_table(head, CHECK_COLUMNS, nominal, points, p)
     margins = [(f.view, f.corner, f.temp, f.value) for f in figures if f.figure == "cmrr_50hz_margin"]
     if margins:
         out += ["", "CMRR at 50 Hz of the compensated OTA above its twin (dB), nominal devices: " +
                 ", ".join(f"{c} {t:g} C {v:.1f}" for _, c, t, v in margins) + "."]
+    if any(f.figure == "vn_in_rms" for f in figures):
+        out += ["", "### Stretch rows, each beside its independent check", "",
+                "Noise: ngspice's input-referred integral over 0.5 .. 500 Hz, the output noise divided by the "
+                "gain point by point, and the hand estimate (typical constants, at the run's temperature). THD of a "
+                "buffered 50 Hz sine around mid-supply with 10 pF, one whole period after two (rectangular window), "
+                "harmonics 2 to 9: the project's FFT, ngspice's fourier on the same period, and the static transfer "
+                "curve (valid while the distortion is static; not at 1 Vpp, where the buffer clips). Output range: "
+                "the span where the buffer's gain error stays within 1 %, against the output devices' and input "
+                "pairs' headroom at the operating point. Gm range: where Gm stays within 10 % of its peak, "
+                "against the load starving or the square law, whichever comes first.", ""]
+        out += _check_table(head, STRETCH_COLUMNS, nominal, points, p)
     mc = [(who, prefix) for who, prefix in ((p.name, ""), (p.twin, "twin_"))
           if any(f.figure == prefix + "cmrr_50hz_median" for f in figures)]
     if mc:
@@ -265,6 +303,13 @@ def datasheet_lines(p: OtaParams, figures: list[Figure]) -> list[str]:
         if mm:
             out += ["", f"Median of the compensated OTA above the twin's: {mm[0]:.1f} dB (the same 40 seeds; "
                         "each sample's differential and common-mode responses from one mismatched instance)."]
+    if plots:
+        out += ["", "### Plots", "", "Each plot states its conditions (corner, temperature, load, supply)."]
+        for name in plots:
+            key = name[len(p.name) + 1:].rsplit(".", 1)[0]
+            words = PLOT_WORDS.get(key) or (f"CMRR at 50 Hz against temperature, corner {key.rsplit('_', 1)[1]}, both OTAs"
+                                            if key.startswith("cmrr_temp_") else key)
+            out += ["", f"![{words}]({name})"]
     return out
 
 
@@ -390,8 +435,8 @@ class OtaSym(Cell):
     def notes(self, kit: Kit, p: OtaParams, conditions: dict) -> list[str]:
         return hand_notes(kit, p, conditions)
 
-    def datasheet_lines(self, p: OtaParams, figures: list[Figure]) -> list[str]:
-        return datasheet_lines(p, figures)
+    def datasheet_lines(self, p: OtaParams, figures: list[Figure], plots: list[str]) -> list[str]:
+        return datasheet_lines(p, figures, plots)
 
     def simulate(self, kit: Kit, p: OtaParams, conditions: dict, dut: Path, view: str, corner: str,
                  temps: tuple[float, ...], rc: str, workdir: Path, mc_runs: int,
@@ -400,7 +445,24 @@ class OtaSym(Cell):
         if p.twin not in others:
             raise ParameterError(f"{p.name}: no netlist of the twin {p.twin} to simulate")
         duts = {"comp": (Path(dut), p.name), "twin": (Path(others[p.twin]), p.twin)}
-        return run_ota_benches(kit, duts, conditions, corner, tuple(temps), view, rc, Path(workdir), mc_runs)
+        figures = run_ota_benches(kit, duts, conditions, corner, tuple(temps), view, rc, Path(workdir), mc_runs)
+        if temps:
+            figures += run_ota_stretch(kit, duts, conditions, corner, tuple(temps), view, rc, Path(workdir),
+                                       sizes=p.sizes)
+        return figures
+
+    def simulate_corner(self, kit: Kit, p: OtaParams, conditions: dict, dut: Path, view: str, corner: str,
+                        rc: str, workdir: Path, others: dict[str, Path] | None = None) -> list[Figure]:
+        """The CMRR at 50 Hz against temperature, over the spec's temperature_sweep set."""
+        others = others or {}
+        if p.twin not in others:
+            raise ParameterError(f"{p.name}: no netlist of the twin {p.twin} to simulate")
+        duts = {"comp": (Path(dut), p.name), "twin": (Path(others[p.twin]), p.twin)}
+        temps = conditions["sets"]["temperature_sweep"]["temps"]
+        return run_ota_sweeps(kit, duts, conditions, corner, view, rc, Path(workdir), temps=temps)
+
+    def plots(self, p: OtaParams, run_folder: Path, figures: list[Figure], out_dir: Path) -> list[str]:
+        return [path.name for path in ota_plots(Path(run_folder), figures, Path(out_dir), p.name)]
 
 
 CELL = OtaSym()

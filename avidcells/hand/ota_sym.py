@@ -31,6 +31,10 @@ gob_cd equals gob_ab only while both tails sit at the same |Vds|, that is while 
 at vcm = VDD/2.  Elsewhere Eext' grows with the tails' gds difference, which the lambda
 model below (gds = lambda Id, whatever |Vds|) cannot show; the tails' 0.3-0.4 V of
 headroom puts them where ngspice's gds moves fast with |Vds|.
+
+The input-referred noise (input_noise, NoiseHand; the last section says how each device is
+referred and which flicker form the kit's models reduce to) serves the noise bench's
+factor-of-2 check (sim/ota_noise.py).
 """
 
 from __future__ import annotations
@@ -72,9 +76,8 @@ EXT_15_UNITS = 2
 
 UM2_PER_M2 = 1e12
 
-# What the model file must give, and the model cards' parameters read from it.
+# The MOS instance line inside a kit device's subcircuit, whose model cards are read.
 _MODEL_LINE = re.compile(r"^\s*M\S*\s+(?:\S+\s+){4}(\S+)", re.I)
-_PARAM = re.compile(r"(?<![\w])(toxe|epsrox)\s*=\s*([^\s;{}]+)", re.I)
 
 
 # ---------------------------------------------------------------------------------------
@@ -405,7 +408,10 @@ def branch_currents(sizes: OtaSizes, iref: float) -> Branches:
 
 
 @functools.lru_cache(maxsize=None)
-def _oxide(files: tuple[str, ...], cell: str) -> tuple[float, float]:
+def _card_values(files: tuple[str, ...], cell: str, names: tuple[str, ...]) -> tuple[float, ...]:
+    """The value of each parameter of `names` (lower case), in that order, on the model
+    cards (every bin) of the MOS instance inside `.subckt cell`: each must be a plain
+    number, the same in every bin."""
     text = "\n".join(Path(f).read_text(errors="replace") for f in files)
     lines = text.splitlines()
     model = None
@@ -423,7 +429,8 @@ def _oxide(files: tuple[str, ...], cell: str) -> tuple[float, float]:
     if model is None:
         raise KitError(f"no .subckt {cell} with a MOS instance in {', '.join(files)}")
     card = re.compile(r"^\.model\s+" + re.escape(model) + r"(\.\d+)?\s", re.I)
-    found: dict[str, set[float]] = {"toxe": set(), "epsrox": set()}
+    param = re.compile(r"(?<![\w])(" + "|".join(re.escape(n) for n in names) + r")\s*=\s*([^\s;{}]+)", re.I)
+    found: dict[str, set[float]] = {n: set() for n in names}
     inside = False
     for line in lines:
         if card.match(line):
@@ -431,7 +438,7 @@ def _oxide(files: tuple[str, ...], cell: str) -> tuple[float, float]:
         elif inside and not line.lstrip().startswith(("+", "*")) and line.strip():
             inside = False
         if inside and not line.lstrip().startswith("*"):
-            for name, value in _PARAM.findall(line):
+            for name, value in param.findall(line):
                 try:
                     found[name.lower()].add(float(value))
                 except ValueError:
@@ -439,7 +446,21 @@ def _oxide(files: tuple[str, ...], cell: str) -> tuple[float, float]:
     for name, values in found.items():
         if len(values) != 1:
             raise KitError(f"model {model} of {cell} must give one {name} over its bins, found {sorted(values)}")
-    return found["toxe"].pop(), found["epsrox"].pop()
+    return tuple(found[n].pop() for n in names)
+
+
+def _oxide(files: tuple[str, ...], cell: str) -> tuple[float, float]:
+    toxe, epsrox = _card_values(files, cell, ("toxe", "epsrox"))
+    return toxe, epsrox
+
+
+def _model_files(kit: Kit, corner: str) -> tuple[str, ...]:
+    lib, section = kit.spice_lib(corner)
+    files = _section_includes(lib, section)
+    missing = [str(f) for f in files if not f.is_file()]
+    if missing:
+        raise KitError(f"{lib} section {section} includes {', '.join(missing)}, which do not exist")
+    return tuple(str(f) for f in files)
 
 
 def gate_cox(kit: Kit, kind: str, corner: str = "tt") -> float:
@@ -447,12 +468,7 @@ def gate_cox(kit: Kit, kind: str, corner: str = "tt") -> float:
     cards (every bin) of the kit's `kind` device in the files the corner's library
     section includes; kit.py has no oxide constant.  Used for gate capacitances only."""
     dev = kit.device(kind)
-    lib, section = kit.spice_lib(corner)
-    files = _section_includes(lib, section)
-    missing = [str(f) for f in files if not f.is_file()]
-    if missing:
-        raise KitError(f"{lib} section {section} includes {', '.join(missing)}, which do not exist")
-    toxe, epsrox = _oxide(tuple(str(f) for f in files), dev.cell)
+    toxe, epsrox = _oxide(_model_files(kit, corner), dev.cell)
     return epsrox * EPSILON_0 / toxe / UM2_PER_M2
 
 
@@ -714,3 +730,174 @@ def hand_figures(kit: Kit, sizes: OtaSizes, conditions: Mapping[str, object], co
         twin = analyse(kit, sizes, conditions, corner, temp, compensated=False)
         figures["cmrr_50hz_margin"] = h.cmrr_db - twin.cmrr_db
     return figures
+
+
+# ---------------------------------------------------------------------------------------
+# input-referred noise
+#
+# Each device's drain-current noise is referred to the input through the transconductance
+# that carries a signal to the same place.  A current into X (or Y) reaches the output as
+# the input device's own current would: the noise of A, B, C, D, the loads and the
+# bleeders is divided by gm_in, the signal gm per side: A's alone when compensated (C's
+# gate is VC, which a differential input leaves still), A's plus C's in the twin.  (A's
+# noise current partly returns through the shared tail into B, but the difference between
+# the two sides is the whole of it.)  A current into X2 or OUT (the load copies, the PMOS
+# output mirror) is divided by the OTA's Gm.  Left out, because they enter as common mode
+# that the output mirror rejects: the tails and their bias diodes, NB and the bleeders'
+# diodes (one gate for both bleeders), and the extractor (VC drives C and D alike).
+#
+# The compensation pair adds noise without adding signal: C and D carry the same current
+# as A and B, so in the compensated OTA they add as much noise power as A and B do.  The
+# twin puts the same devices on the inputs: with the same currents everywhere its noise
+# currents are the same and its gm_in and Gm twice the compensated OTA's, so its
+# input-referred noise is half (6 dB under) the compensated OTA's at every frequency.
+# Where the noise comes from (power over 0.5 .. 500 Hz, tt 27 C), ngspice / this estimate:
+# the bleeders 75 / 59 %, the loads 10 / 20 %, A B C D 11 / 14 % (C and D alone 5.6 / 7 %),
+# the load copies 3.4 / 6.6 %, the PMOS output mirror 0.6 / 1.6 %.  The bleeders lead
+# because they carry three times the loads' current at the same density, and the flicker
+# current grows with the current; ngspice gives them more than the hand because its
+# bleeders run above their ideal 1.5 Iref and its loads under their 0.5 Iref.
+#
+# Thermal: 4 k T gamma gm per device, gamma = 2/3 (long-channel saturation).
+#
+# Flicker: the kit's g5v0d10v5 cards use BSIM4's unified model (FNOIMOD 1; KF is 0), with
+# NOIA NOIB NOIC and EF read from the cards (every bin alike: pfet 3e40, 8.53e24, 8.4e7,
+# 0.88; nfet 2.6e41, 0, 0, 0.89).  In saturation of a long device (Esat L ~400 V at L 20
+# um) Vdseff ~ Vdsat ~ (Vgsteff + 2 Ut)/Abulk, so the charge density at the drain end, Nl,
+# is near 0 and the model's strong-inversion term becomes
+#     Ssi = q^2 k T Id mu_eff / (1e10 Abulk Cox L^2 f^ef) [NOIA ln(1 + N0/N*) + NOIB N0 + NOIC N0^2/2]
+# with N0 = Cox Vgsteff / q (Vgsteff taken as the square law's Vov) and N* = n Cox Ut / q
+# (N* = Ut (Cox + Cdep + Cit) / q, n = 1 + (Cdep + Cit)/Cox, taken as SLOPE_FACTOR), and
+# mu_eff/Abulk as the kit's kp/Cox (the square law's Id = kp/2 W/L Vov^2 is BSIM's
+# mu Cox W/(2 Abulk L) Vgsteff^2).  BSIM4 combines it with the weak-inversion term
+#     Swi = NOIA k T Id^2 / (1e10 W L N*^2 f^ef)
+# as Ssi Swi / (Ssi + Swi); at these sizes Ssi is 5 to 20 times smaller and sets it.  Left
+# out: the channel-length modulation term (Swi times DeltaL/L, ~0.5 % at L 20 um) and the
+# 1e10 is BSIM4's own (its manual's unit convention for NOIA .. NOIC, and ngspice's b4noi.c).
+# Both terms scale so that a device of m units is the same as one of m times the width.
+
+BOLTZMANN = 1.380649e-23               # J/K
+ELEMENTARY_CHARGE = 1.602176634e-19    # C
+M_PER_UM = 1e-6
+THERMAL_GAMMA = 2.0 / 3.0
+BSIM4_FLICKER_SCALE = 1e10
+UNIFIED_FLICKER = 1                    # BSIM4 FNOIMOD of the form above
+NOISE_BAND = (0.5, 500.0)              # Hz, the spec's input_noise row
+FLICKER_CARD = ("fnoimod", "noia", "noib", "noic", "ef", "lintnoi")
+# where a device's noise current lands: X or Y (referred by gm_in), X2 or OUT (by Gm)
+NODE_ROLES = ("in_a", "in_b", "in_c", "in_d", "load_x", "load_y", "bleed_x", "bleed_y")
+OUTPUT_ROLES = ("out_n9", "out_n", "mirror_p", "out_p")
+
+
+@dataclass(frozen=True)
+class Flicker:
+    """A kit device's BSIM4 flicker parameters, from its model cards (every bin alike)."""
+
+    noia: float
+    noib: float
+    noic: float
+    ef: float             # the density falls as 1/f^ef
+    lintnoi: float        # m, taken off each end of L
+
+
+def flicker_params(kit: Kit, kind: str, corner: str = HAND_CORNER) -> Flicker:
+    """The flicker parameters of the kit's `kind` device in the files of the corner's library
+    section; KitError unless its cards use the unified model (FNOIMOD 1) the hand's form
+    is derived from."""
+    dev = kit.device(kind)
+    fnoimod, noia, noib, noic, ef, lintnoi = _card_values(_model_files(kit, corner), dev.cell, FLICKER_CARD)
+    if fnoimod != UNIFIED_FLICKER:
+        raise KitError(f"{dev.cell}: fnoimod = {fnoimod:g}, but the hand's flicker form is BSIM4's unified model "
+                       f"(fnoimod {UNIFIED_FLICKER})")
+    return Flicker(noia, noib, noic, ef, lintnoi)
+
+
+def flicker_coefficient(kit: Kit, d: DeviceOp, temp: float) -> tuple[float, float]:
+    """(A, ef) of the drain current's flicker density A / f^ef (A^2/Hz, f in Hz) of a
+    saturated device at its hand bias point `d` (all its units) at `temp` C: BSIM4's
+    unified model reduced as this section's comment says, typical models."""
+    fl = flicker_params(kit, d.kind)
+    cox = gate_cox(kit, d.kind) * UM2_PER_M2          # F/m^2
+    kt = BOLTZMANN * _kelvin(temp)
+    w, l = d.w * M_PER_UM, d.l * M_PER_UM - 2 * fl.lintnoi
+    n0 = cox * d.vov / ELEMENTARY_CHARGE
+    nstar = SLOPE_FACTOR * cox * thermal_voltage(temp) / ELEMENTARY_CHARGE
+    traps = fl.noia * math.log(1 + n0 / nstar) + fl.noib * n0 + fl.noic * n0 * n0 / 2
+    strong = (ELEMENTARY_CHARGE ** 2 * kt * d.id * kp_at(kit.device(d.kind), temp) * traps
+              / (BSIM4_FLICKER_SCALE * cox * cox * l * l))
+    weak = fl.noia * kt * d.id ** 2 / (BSIM4_FLICKER_SCALE * w * l * nstar * nstar)
+    return strong * weak / (strong + weak), fl.ef
+
+
+def _band(band: tuple[float, float]) -> tuple[float, float]:
+    if not (isinstance(band, (tuple, list)) and len(band) == 2):
+        raise ParameterError(f"band must be (low, high) in Hz, got {band!r}")
+    lo, hi = _number("band low", band[0]), _number("band high", band[1])
+    if not 0 < lo < hi:
+        raise ParameterError(f"band must run from a positive frequency upwards, got {lo:g} .. {hi:g} Hz")
+    return lo, hi
+
+
+@dataclass(frozen=True)
+class NoiseHand:
+    """The hand's input-referred noise of the OTA (or its twin) at one temperature, typical
+    models, by device role: white thermal densities and flicker terms b / f^ef (V^2/Hz)."""
+
+    compensated: bool
+    temp: float           # C
+    gm_in: float          # S: refers a noise current into X or Y to the input
+    gm_ota: float         # S: refers one into X2 or OUT
+    thermal: Mapping[str, float]                  # role -> V^2/Hz
+    flicker: Mapping[str, tuple[float, float]]    # role -> (b in V^2 Hz^(ef-1), ef)
+
+    def _roles(self, roles: tuple[str, ...] | None) -> tuple[str, ...]:
+        if roles is None:
+            return tuple(self.thermal)
+        unknown = [r for r in roles if r not in self.thermal]
+        if unknown:
+            raise ParameterError(f"no noise of role(s) {', '.join(unknown)} (known: {', '.join(self.thermal)})")
+        return tuple(roles)
+
+    def density(self, f: float, roles: tuple[str, ...] | None = None) -> float:
+        """Input-referred density at f Hz (V/sqrt(Hz)), of `roles` (default all)."""
+        f = _number("f", f)
+        if f <= 0:
+            raise ParameterError(f"f must be a positive frequency in Hz, got {f!r}")
+        return math.sqrt(sum(self.thermal[r] + self.flicker[r][0] / f ** self.flicker[r][1]
+                             for r in self._roles(roles)))
+
+    def power(self, band: tuple[float, float] = NOISE_BAND, roles: tuple[str, ...] | None = None) -> float:
+        """Input-referred noise power over `band` (V^2), of `roles` (default all)."""
+        lo, hi = _band(band)
+        total = 0.0
+        for r in self._roles(roles):
+            b, ef = self.flicker[r]
+            span = math.log(hi / lo) if ef == 1 else (hi ** (1 - ef) - lo ** (1 - ef)) / (1 - ef)
+            total += self.thermal[r] * (hi - lo) + b * span
+        return total
+
+    def rms(self, band: tuple[float, float] = NOISE_BAND) -> float:
+        """Input-referred noise over `band` (V rms)."""
+        return math.sqrt(self.power(band))
+
+    def shares(self, band: tuple[float, float] = NOISE_BAND) -> dict[str, float]:
+        """Each role's fraction of the noise power over `band`."""
+        total = self.power(band)
+        return {r: self.power(band, (r,)) / total for r in self.thermal}
+
+
+def input_noise(kit: Kit, h: OtaHand) -> NoiseHand:
+    """The input-referred noise of the OTA `h` (predict's, typical models, at h.temp)."""
+    if not isinstance(h, OtaHand):
+        raise ParameterError(f"input_noise takes predict()'s OtaHand, got {type(h).__name__}")
+    kt = BOLTZMANN * _kelvin(h.temp)
+    gm_in, gm_ota = h.pair["gm1"], h.gm
+    thermal, flicker = {}, {}
+    for roles, g in ((NODE_ROLES, gm_in), (OUTPUT_ROLES, gm_ota)):
+        for r in roles:
+            d = h.devices[r]
+            thermal[r] = 4 * kt * THERMAL_GAMMA * d.gm / g ** 2
+            a, ef = flicker_coefficient(kit, d, h.temp)
+            flicker[r] = (a / g ** 2, ef)
+    return NoiseHand(compensated=h.compensated, temp=h.temp, gm_in=gm_in, gm_ota=gm_ota, thermal=thermal,
+                     flicker=flicker)

@@ -19,6 +19,12 @@ figures from two decks or from the netlist:
   cmrr_50hz_margin  comp minus twin
   Monte Carlo: each sample's CMRR, their median, minimum and 10th percentile.
 
+The cmrr and loop decks also print curves (`CRV` lines), which land beside their runs as
+curve files (curves.py) for the plots: cmrr_psrr_f (CMRR and PSRR against frequency, the
+point at cmrr_frequency being the cmrr_50hz figure's) and loop_gain (|T| and its phase in
+buffer connection, marks ugf and phase_margin), per DUT and temperature.  `bench_context`
+checks the conditions and DUTs once for any runner of these decks (ota_sweeps.py).
+
 The device under test is any netlist holding `.subckt <cell>` with pins named OUT INN INP
 VSS IBIAS VDD in any order (plus optional substrate pins such as Magic's VSUBS, which go to
 ground).  Its devices are found by flattening the subckt: X lines of subcircuits the file
@@ -46,8 +52,9 @@ from ..errors import KitError, ParameterError, ToolError
 from ..kit import Kit
 from ..netlist import instance_parts, subckt_bodies, subckt_pins
 from ..spec import Figure
-from .ngspice import (DeckRun, Setup, analysis_temps, integer, merge_records, positive, run_deck, temperature,
-                      wrapper_subckt)
+from .curves import Curve, write_curve
+from .ngspice import (DeckRun, Setup, analysis_temps, integer, merge_records, parse_records, positive, run_deck,
+                      temperature, wrapper_subckt)
 
 log = logging.getLogger(__name__)
 
@@ -85,6 +92,9 @@ MAX_DEPTH = 50
 NAMES_PER_LINE = 6
 _GLUED_ERROR = re.compile(r"\berror\b", re.I)
 OP_KEYS = ("id", "gm", "gds", "gmbs", "vgs", "vds", "vth", "vdsat", "w", "l", "m")
+# The decks print a curve's points under a tag of their own: as RES records they would
+# clash with the figures' records of the same temperature.
+CURVE_TAG = "CRV"
 MC_PERCENTILE = 10
 
 
@@ -108,6 +118,15 @@ def _temp_tag(temp: float) -> str:
 
 def _temp_match(t: float, temps: Sequence[float]) -> bool:
     return any(math.isclose(t, u, abs_tol=1e-6) for u in temps)
+
+
+def _temps(temps: object) -> tuple[float, ...]:
+    if isinstance(temps, (str, bytes)) or not isinstance(temps, Sequence):
+        raise ParameterError(f"temps must be a list of temperatures in C, got {temps!r}")
+    out = tuple(temperature("temps", t) for t in temps)
+    if len(set(out)) != len(out):
+        raise ParameterError(f"temps must be distinct, got {list(temps)}")
+    return out
 
 
 # ---------------------------------------------------------------------------------------
@@ -411,6 +430,58 @@ def _run(ctx: _Context, dut: _Dut, deck: str, corner: str, temps: Sequence[float
     return result
 
 
+def curve_conditions(ctx: _Context, **extra: object) -> dict:
+    """What a curve of these benches was simulated under, for a plot to state."""
+    return {"supply": ctx.supply, "vcm": ctx.vcm, "iref": ctx.iref, "view": ctx.view, "rc": ctx.rc, **extra}
+
+
+def _curve_points(result: DeckRun, temps: Sequence[float], keys: Sequence[str],
+                  where: str) -> dict[float, list[dict[str, float]]]:
+    """The deck's curve lines (`CRV temp= f= <keys>`) per temperature, frequency rising."""
+    records = parse_records(result.output, CURVE_TAG)
+    untagged = [r for r in records if "temp" not in r]
+    if untagged:
+        raise ToolError(f"{where}: a {CURVE_TAG} line without temp: {untagged[0]}")
+    extra = sorted({r["temp"] for r in records if not _temp_match(r["temp"], temps)})
+    if extra:
+        raise ToolError(f"{where}: curve lines for temperatures not asked for: {extra}")
+    out = {}
+    for t in temps:
+        points = [r for r in records if math.isclose(r["temp"], t, abs_tol=1e-6)]
+        if len(points) < 2 or any(k not in r for r in points for k in ("f", *keys)):
+            raise ToolError(f"{where}: expected {CURVE_TAG} lines with f {' '.join(keys)} at {t} C, got "
+                            f"{len(points)} line(s){': ' + str(points[0]) if points else ''}")
+        f = [r["f"] for r in points]
+        if any(b <= a for a, b in zip(f, f[1:])):
+            raise ToolError(f"{where}: the curve's frequencies at {t} C do not rise")
+        out[t] = points
+    return out
+
+
+def _write_curves(ctx: _Context, dut: _Dut, corner: str, temps: Sequence[float], runs: Mapping[str, DeckRun],
+                  rec: Mapping[str, Mapping[float, Mapping[str, float]]]) -> None:
+    """cmrr_psrr_f from the cmrr deck and loop_gain from the loop deck, beside their runs."""
+    if "cmrr" in runs:
+        run = runs["cmrr"]
+        points = _curve_points(run, temps, ("cmrr", "psrr"), f"cmrr.spice in {run.run_dir}")
+        for t in temps:
+            pts = points[t]
+            write_curve(run.run_dir, Curve(
+                "cmrr_psrr_f", dut.key, corner, t, "frequency", "Hz", [p["f"] for p in pts],
+                {"CMRR": ("dB", [p["cmrr"] for p in pts]), "PSRR": ("dB", [p["psrr"] for p in pts])},
+                {"fcm": ctx.fcm}, curve_conditions(ctx, output="held at vdd/2", method="two sources")))
+    if "loop" in runs:
+        run = runs["loop"]
+        points = _curve_points(run, temps, ("tdb", "tph"), f"loop.spice in {run.run_dir}")
+        for t in temps:
+            pts = points[t]
+            write_curve(run.run_dir, Curve(
+                "loop_gain", dut.key, corner, t, "frequency", "Hz", [p["f"] for p in pts],
+                {"|T|": ("dB", [p["tdb"] for p in pts]), "phase": ("deg", [p["tph"] for p in pts])},
+                {"ugf": rec["loop"][t]["ugf"], "phase_margin": rec["loop"][t]["phase_margin"]},
+                curve_conditions(ctx, load=ctx.load, connection="buffer")))
+
+
 def _startup_states(dut: _Dut, result: DeckRun, t: float, corner: str, where: str) -> tuple[int, float]:
     """The count of distinct states the startup runs settled in at `t`, and the spread of
     their final outputs (V)."""
@@ -484,6 +555,7 @@ def _nominal(ctx: _Context, dut: _Dut, corner: str, temps: Sequence[float], deck
             states, spread = _startup_states(dut, runs["startup"], t, corner, where["startup"])
             fig("op_states", float(states))
             fig("vout_settle_spread", spread)
+    _write_curves(ctx, dut, corner, temps, runs, rec)
     return figures
 
 
@@ -505,6 +577,50 @@ def _monte_carlo(ctx: _Context, dut: _Dut, corner: str, temp: float, mc_runs: in
     figures += [fig("cmrr_50hz_median", statistics.median(values)), fig("cmrr_50hz_min", min(values)),
                 fig("cmrr_50hz_p10", _percentile(values, MC_PERCENTILE))]
     return figures
+
+
+def bench_context(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: Mapping, view: str, rc: str,
+                  workdir: Path, *, decks: Sequence[str] = (), ground_pins: Sequence[str] = ("VSUBS",),
+                  bench_dir: Path = BENCH_DIR, vcm: float | None = None) -> tuple[_Context, list[_Dut]]:
+    """The checked conditions and DUTs that a deck's runner takes (run_ota_benches, and
+    the sweeps of ota_sweeps.py): arguments as run_ota_benches names them; `decks` must be
+    found in `bench_dir`.  Raises ParameterError on bad input and writes nothing until all
+    is checked; then creates `workdir`."""
+    if not isinstance(duts, Mapping) or not duts:
+        raise ParameterError(f"duts must map 'comp' and/or 'twin' to (netlist, subckt), got {duts!r}")
+    if not isinstance(conditions, Mapping):
+        raise ParameterError(f"conditions must be a mapping, got {conditions!r}")
+    supply = positive("supply", conditions.get("supply"))
+    if supply > kit.supply_max:
+        raise ParameterError(f"supply={supply} V exceeds the {kit.name} devices' {kit.supply_max} V")
+    iref = positive("iref", conditions.get("iref"))
+    # the spec table calls the load load_buffer (it is the buffer rows' load)
+    key = "load" if "load" in conditions or "load_buffer" not in conditions else "load_buffer"
+    load = positive(key, conditions.get(key))
+    if "load" in conditions and "load_buffer" in conditions and conditions["load"] != conditions["load_buffer"]:
+        raise ParameterError(f"conditions give load={conditions['load']!r} and load_buffer="
+                             f"{conditions['load_buffer']!r}, which differ")
+    fcm = positive("cmrr_frequency", conditions.get("cmrr_frequency"))
+    mc = conditions.get("monte_carlo")
+    if not isinstance(mc, Mapping):
+        raise ParameterError(f"conditions.monte_carlo must be a mapping {{corner, temp, seed_base}}, got {mc!r}")
+    seed_base = integer("monte_carlo.seed_base", mc.get("seed_base"), 1)
+    for name, value in (("view", view), ("rc", rc)):
+        if not isinstance(value, str):
+            raise ParameterError(f"{name} must be a string, got {value!r}")
+    if not view:
+        raise ParameterError("view must name the view (pre or post)")
+    bench_dir = Path(bench_dir)
+    for deck in decks:
+        if not (bench_dir / f"{deck}.spice").is_file():
+            raise ParameterError(f"bench deck {bench_dir / f'{deck}.spice'} does not exist")
+    checked = [_dut(kit, k, v, ground_pins) for k, v in duts.items()]
+    vcm = supply / 2 if vcm is None else positive("vcm", vcm)
+    if vcm >= supply:
+        raise ParameterError(f"vcm={vcm} V must lie inside the supply (0 .. {supply} V)")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    return _Context(kit, supply, vcm, iref, load, fcm, seed_base, view, rc, workdir, bench_dir), checked
 
 
 def run_ota_benches(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: Mapping, corner: str,
@@ -533,25 +649,14 @@ def run_ota_benches(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: 
     bench_dir:  where the decks are (default benches/ota_sym).
     vcm:        the inputs' DC common mode (V; default mid-supply, the spec's); the outputs the
                 decks hold stay at mid-supply.
-    The decks run one after another, one ngspice process per deck and DUT.  Raises
-    ParameterError on bad input, before any run; ToolError when ngspice fails or prints
-    less than asked.
+    The decks run one after another, one ngspice process per deck and DUT.  The cmrr and
+    loop decks also leave curves in their run folders (curves.py): cmrr_psrr_f (CMRR and
+    PSRR against frequency) and loop_gain (|T| and its phase, marks ugf and phase_margin),
+    one per DUT and temperature.  Raises ParameterError on bad input, before any run;
+    ToolError when ngspice fails or prints less than asked.
     """
-    if not isinstance(duts, Mapping) or not duts:
-        raise ParameterError(f"duts must map 'comp' and/or 'twin' to (netlist, subckt), got {duts!r}")
     if not isinstance(conditions, Mapping):
         raise ParameterError(f"conditions must be a mapping, got {conditions!r}")
-    supply = positive("supply", conditions.get("supply"))
-    if supply > kit.supply_max:
-        raise ParameterError(f"supply={supply} V exceeds the {kit.name} devices' {kit.supply_max} V")
-    iref = positive("iref", conditions.get("iref"))
-    # the spec table calls the load load_buffer (it is the buffer rows' load)
-    key = "load" if "load" in conditions or "load_buffer" not in conditions else "load_buffer"
-    load = positive(key, conditions.get(key))
-    if "load" in conditions and "load_buffer" in conditions and conditions["load"] != conditions["load_buffer"]:
-        raise ParameterError(f"conditions give load={conditions['load']!r} and load_buffer="
-                             f"{conditions['load_buffer']!r}, which differ")
-    fcm = positive("cmrr_frequency", conditions.get("cmrr_frequency"))
     mc = conditions.get("monte_carlo")
     if not isinstance(mc, Mapping):
         raise ParameterError(f"conditions.monte_carlo must be a mapping {{corner, temp, seed_base}}, got {mc!r}")
@@ -562,35 +667,18 @@ def run_ota_benches(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: 
     mc_corner = _corner(kit, "monte_carlo.corner", mc.get("corner"))
     mc_temp = temperature("monte_carlo.temp", mc.get("temp"))
     corner = _corner(kit, "corner", corner)
-    if isinstance(temps, (str, bytes)) or not isinstance(temps, Sequence):
-        raise ParameterError(f"temps must be a list of temperatures in C, got {temps!r}")
-    temps_t = tuple(temperature("temps", t) for t in temps)
-    if len(set(temps_t)) != len(temps_t):
-        raise ParameterError(f"temps must be distinct, got {list(temps)}")
+    temps_t = _temps(temps)
     if not temps_t and not mc_runs:
         raise ParameterError("nothing to simulate: no temperatures and no Monte Carlo runs")
     if not temps_t and corner != mc_corner:
         raise ParameterError(f"corner {corner}: the Monte Carlo alone runs at monte_carlo.corner {mc_corner}")
-    for name, value in (("view", view), ("rc", rc)):
-        if not isinstance(value, str):
-            raise ParameterError(f"{name} must be a string, got {value!r}")
-    if not view:
-        raise ParameterError("view must name the view (pre or post)")
     if isinstance(decks, str) or not isinstance(decks, Sequence) or not decks \
             or any(d not in DECKS for d in decks) or len(set(decks)) != len(decks):
         raise ParameterError(f"decks must be distinct names among {', '.join(DECKS)}, got {decks!r}")
     decks = tuple(d for d in DECKS if d in decks)
-    bench_dir = Path(bench_dir)
-    for deck in decks + ((MC_DECK,) if mc_runs else ()):
-        if not (bench_dir / f"{deck}.spice").is_file():
-            raise ParameterError(f"bench deck {bench_dir / f'{deck}.spice'} does not exist")
-    checked = [_dut(kit, k, v, ground_pins) for k, v in duts.items()]
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    vcm = supply / 2 if vcm is None else positive("vcm", vcm)
-    if vcm >= supply:
-        raise ParameterError(f"vcm={vcm} V must lie inside the supply (0 .. {supply} V)")
-    ctx = _Context(kit, supply, vcm, iref, load, fcm, seed_base, view, rc, workdir, bench_dir)
+    ctx, checked = bench_context(kit, duts, conditions, view, rc, workdir,
+                                 decks=decks + ((MC_DECK,) if mc_runs else ()), ground_pins=ground_pins,
+                                 bench_dir=bench_dir, vcm=vcm)
 
     figures: list[Figure] = []
     for dut in checked:

@@ -19,6 +19,11 @@
 *   RES temp=T acm= cmrr= acm_x= ...  method (b), common mode: |Acm|, CMRR (dB), |v(node)| per
 *                                   volt of common-mode input
 *   RES temp=T avdd= psrr=         |iout/vdd| (A/V), PSRR (dB)
+* and against frequency, 1 Hz .. 1 MHz at npd points a decade on a grid through fcm (so the
+* curve's point there is the single-frequency figure, by the same method): INP alone, INN
+* alone and VDD alone, three sweeps; CMRR by method (a), PSRR = |Ad|/|iout/vdd| with Ad
+* from (a) (the same Ad as (b) in a linear analysis).  One line per frequency:
+*   CRV temp=T f= cmrr= psrr=       f (Hz), CMRR (dB), PSRR (dB)
 * Internal nodes: `probes` from setup.spice lists them by their path in the cell (x, tail_ab,
 * tail_cd, vc: those the cell has); they are reached as v(xdut.x1.<path>) through the
 * wrapper's instance X1.  Results of one analysis are echoed before the next one starts:
@@ -39,6 +44,15 @@ XDUT inp inn out ibias vdd 0 bench_dut
 
 .control
 set num_threads=1
+let npd = 20
+let nlo = ceil(npd*log10(fcm/1) - 1e-6)
+let nhi = ceil(npd*log10(1e6/fcm) - 1e-6)
+let fsw_lo = fcm*10^(-nlo/npd)
+* The sweep's ends sit on whole steps from fcm.  ngspice-45 spreads floor(npd x decades)
+* steps evenly from start to stop, and `$&` passes 6 digits: 1e-4 of room on the stop keeps
+* the last step (a 6-digit stop could fall under it), and moves the point at fcm by 3e-5 of
+* its frequency (1e-4 of a step spread over the sweep), where the CMRR moves by 1e-6 dB.
+let fsw_hi = fcm*10^(nhi/npd)*(1 + 1e-4)
 foreach t $temps
   option temp=$t
   * (a) INP alone
@@ -92,6 +106,33 @@ foreach t $temps
   let avdd = mag(i(vout))
   let psrr = 20*log10({$plot_d}.ad/avdd)
   echo "RES temp=$t avdd=$&avdd psrr=$&psrr"
+  * (c) against frequency
+  alter @vdd[acmag]=0
+  alter @vinp[acmag]=1
+  alter @vinn[acmag]=0
+  alter @vinn[acphase]=0
+  ac dec $&npd $&fsw_lo $&fsw_hi
+  set plot_fp = $curplot
+  alter @vinp[acmag]=0
+  alter @vinn[acmag]=1
+  ac dec $&npd $&fsw_lo $&fsw_hi
+  set plot_fn = $curplot
+  alter @vinn[acmag]=0
+  alter @vdd[acmag]=1
+  ac dec $&npd $&fsw_lo $&fsw_hi
+  let adf = mag(({$plot_fp}.i(vout) - {$plot_fn}.i(vout))/2)
+  let cmrrf = 20*log10(adf/mag({$plot_fp}.i(vout) + {$plot_fn}.i(vout)))
+  let psrrf = 20*log10(adf/mag(i(vout)))
+  let fr = real(frequency)
+  let nf = length(fr)
+  let j = 0
+  while j < nf
+    let fj = fr[j]
+    let cj = cmrrf[j]
+    let pj = psrrf[j]
+    echo "CRV temp=$t f=$&fj cmrr=$&cj psrr=$&pj"
+    let j = j + 1
+  end
   alter @vdd[acmag]=0
 end
 .endc

@@ -13,6 +13,8 @@
 *                                   ugf: where |T| falls through 1 (Hz); phase_margin: 180 deg
 *                                   plus the (continuous) phase of T there; loop_dc: |T| at
 *                                   1 Hz (dB)
+*   CRV temp=T f= tdb= tph=          the curve, every `every`-th point of the sweep (20 a decade):
+*                                   f (Hz), |T| (dB), phase of T (deg, continuous from 0 at 1 Hz)
 *
 * Parameters from setup.spice (see setup_example.spice): vdd vcm (INP's DC) iref cl, `set temps`.
 * By hand: cp setup_example.spice setup.spice; cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit;
@@ -29,6 +31,7 @@ XDUT inp fb out ibias vdd 0 bench_dut
 
 .control
 set num_threads=1
+let every = 5
 foreach t $temps
   option temp=$t
   alter @vinj[acmag]=1
@@ -49,6 +52,18 @@ foreach t $temps
   let phase_margin = 180 + ph_ugf
   let loop_dc = db(tl[0])
   echo "RES temp=$t ugf=$&ugf phase_margin=$&phase_margin loop_dc=$&loop_dc"
+  * the curve is for a plot: 20 points a decade draw it, the marks above come from all 100
+  let tdb = db(tl)
+  let fr = real(frequency)
+  let nf = length(fr)
+  let j = 0
+  while j < nf
+    let fj = fr[j]
+    let dj = tdb[j]
+    let pj = tph[j]
+    echo "CRV temp=$t f=$&fj tdb=$&dj tph=$&pj"
+    let j = j + every
+  end
 end
 .endc
 .end

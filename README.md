@@ -190,12 +190,19 @@ branch currents), open-loop DC gain (against Gm x Rout), Gm by a DC sweep (again
 Ad and Acm runs), loop gain in buffer connection with 10 pF by Middlebrook's double
 injection (UGF against Gm/(2 pi CL)), a 40-run fixed-seed mismatch Monte Carlo of the
 CMRR, and a search for a second stable state (transients from five output voltages and a
-supply ramp). The hand analysis (`avidcells/hand/ota_sym.py`) holds the dissertation's
+supply ramp). The stretch rows' benches run on both OTAs too: input noise by `.noise`
+over 0.5-500 Hz (against the output noise divided by the gain, and a hand estimate from
+the kit's thermal and flicker parameters), THD of a buffered 50 Hz sine at 0.1, 0.5 and
+1 Vpp by the project's FFT (against ngspice's `fourier` on the same period and the static
+transfer curve), the linear output range and Gm's input range (against estimates from the
+operating point), and the CMRR at 50 Hz against temperature, -40 to 100 C in 10 C steps,
+at each corner. `make` writes plots beside the datasheet: loop gain, CMRR and PSRR
+against frequency, CMRR against temperature per corner, the Monte Carlo histogram, Gm
+against the differential input, the noise density and the FFT spectrum. The hand analysis (`avidcells/hand/ota_sym.py`) holds the dissertation's
 Table 1 as code; fed by ngspice's operating point it agrees with the measured pair gains
 within a factor of 2 (`tests/test_ota_sym.py`).
 
-Planned, in this order (the project's issues): the OTA's remaining benches (noise, THD,
-linear range, CMRR against temperature) and plots; then its layout, a class-AB output
+Planned, in this order (the project's issues): the OTA's layout, a class-AB output
 buffer, a rail-to-rail variant and a 5 V option.
 
 The one list of binding rows not yet met is printed at the end of `make test` and
@@ -217,7 +224,8 @@ sign-off -> figures -> spec verdicts.
 | `avidcells/cells/` | one cell per file (`mirror.py`, `quad.py`, `guard_ring.py`, `strap.py`; the block `ota_sym.py`, at schematic level); `__init__.py` registers them |
 | `avidcells/hand/` | hand analysis per cell (`mirror.py`: square law with lambda, Pelgrom; `quad.py`: Pelgrom offset per pair; `ota_sym.py`: the dissertation's Table 1, the twin's gains, the extractor, the OTA's sizing and predicted figures) |
 | `avidcells/signoff/` | `drc.py`, `lvs.py`, `extract.py` (reduced and full R+C), `rcnet.py` (connectivity and coupling checks of extracted netlists), `geometry.py` (units, sizes, ring contacts and latch-up distance read from a GDS), `matching.py` (the matching report) |
-| `avidcells/sim/` | ngspice runner, the mirror's, the quad's and the OTA's bench drivers, kit characterization |
+| `avidcells/sim/` | ngspice runner, the mirror's, the quad's and the OTA's bench drivers (`ota_sym.py` the binding rows, `ota_noise.py`, `ota_thd.py`, `ota_sweeps.py` the stretch rows and the sweep, `curves.py` the curves a bench leaves for the plots), kit characterization |
+| `avidcells/plots.py` | the OTA's plots, drawn from its benches' curves with matplotlib |
 | `avidcells/spec.py` | spec tables (every key checked), gates, the not-yet-met list |
 | `avidcells/variants.py` | what a run builds: the default cells, a command-line variant, a variants file |
 | `avidcells/flow.py`, `avidcells/cache.py` | the flow for any registered cell, with progress lines; finished steps kept by the digest of their inputs |
@@ -256,5 +264,6 @@ the verdicts of the last short run.
 - The g5v0d10v5 models are binned up to L = 20 um; longer devices are refused.
 - The sf/fs corner names of the kit are reversed for these devices (sf gives the fast
   NMOS); figures are labelled by the kit's corner name.
-- Python packages: klayout, PyYAML, pytest and matplotlib (the layout pictures), all
-  served by the package registry; nothing was substituted.
+- Python packages: klayout, PyYAML, pytest, matplotlib (the layout pictures and the
+  plots) and numpy (the FFT of the THD bench), all served by the package registry;
+  nothing was substituted.

@@ -15,10 +15,14 @@ and senses the output current: the OTA's responses there are transconductances (
 | `op.spice` | inputs and output held at vdd/2; `op` | `idd` (current out of the VDD source), `iout`; per device K of the setup's `devices`: `dev=K id gm gds gmbs vgs vds vth vdsat w l m` |
 | `gain.spice` | output biased at mid-supply by a loop closed only at DC: 1 GH from OUT to INN, 1 F from INN to ground; `cl` on OUT; 1 V ac on INP | `vout_dc`; `adm_dc` (dB, at 1 Hz, far below the ~50 Hz dominant pole), `adm_re` (V/V, > 0), `ugf_ol`, `ph_ol` (open-loop, from 1 Hz .. 100 MHz, 100 points a decade); `rout` (1 A ac into OUT at 1 Hz, inputs quiet: 1/Re(admittance), so the inductor, `cl` and the output capacitance drop out) |
 | `gm.spice` | output held; inputs at vcm +- vd/2 from one source VD | `gm` (DC sweep of vd over -1, 0, +1 mV, central difference at 0), `iout0`; `gm_ac` (real part of the output current per volt of vd at `fcm`), `gm_ac_mag`, `gm_ac_ph` |
-| `cmrr.spice` | output held; single-frequency ac at `fcm` | (a) two sources, INP alone then INN alone: `gp gn`, `ad2 acm2 cmrr2` with Ad = (G+ - G-)/2, Acm = G+ + G-; (b) separate runs, differential (0.5 V on each input, INN's at 180 deg) and common mode (1 V on both): `ad ad_re acm cmrr`; PSRR, 1 V ac on VDD: `avdd psrr`; `ad_<node>`, `acm_<node>`: \|v(node)\| per volt of differential and of common-mode input for each internal node of `probes` |
-| `loop.spice` | buffer (OUT to INN through the probe, INP at vdd/2, `cl` on OUT); Middlebrook's double injection, exact for a bilateral loop (Tian et al.): a 0 V source (voltage run) and a current source into INN's side (current run), T = (Tv Ti - 1)/(Tv + Ti + 2) | `ugf` (Hz, \|T\| falls through 1), `phase_margin` (deg, 180 + phase of T there), `loop_dc` (dB at 1 Hz) |
+| `cmrr.spice` | output held; single-frequency ac at `fcm` | (a) two sources, INP alone then INN alone: `gp gn`, `ad2 acm2 cmrr2` with Ad = (G+ - G-)/2, Acm = G+ + G-; (b) separate runs, differential (0.5 V on each input, INN's at 180 deg) and common mode (1 V on both): `ad ad_re acm cmrr`; PSRR, 1 V ac on VDD: `avdd psrr`; `ad_<node>`, `acm_<node>`: \|v(node)\| per volt of differential and of common-mode input for each internal node of `probes`; (c) against frequency, 1 Hz .. 1 MHz, 20 points a decade on a grid through `fcm`: INP alone, INN alone, VDD alone, as `CRV f cmrr psrr` lines (dB; CMRR by (a), PSRR with (a)'s Ad), the curve `cmrr_psrr_f` |
+| `loop.spice` | buffer (OUT to INN through the probe, INP at vdd/2, `cl` on OUT); Middlebrook's double injection, exact for a bilateral loop (Tian et al.): a 0 V source (voltage run) and a current source into INN's side (current run), T = (Tv Ti - 1)/(Tv + Ti + 2) | `ugf` (Hz, \|T\| falls through 1), `phase_margin` (deg, 180 + phase of T there), `loop_dc` (dB at 1 Hz); every 5th point of the sweep (20 a decade) as `CRV f tdb tph` lines (\|T\| in dB, its continuous phase in deg), the curve `loop_gain` with marks `ugf` and `phase_margin` |
+| `cmrr_temp.spice` | cmrr.spice's method (a) alone, output held, at `fcm`; the setup's `temps` (the sweep's: -40 .. 100 C in steps of 10 C, 15 points) in one process | `ad2 acm2 cmrr2` per temperature; the driver (`avidcells/sim/ota_sweeps.py`) makes the figures `cmrr_50hz_tsweep` and the curve `cmrr_temp` (x: temperature) per DUT and corner |
 | `mc.spice` | output held; `*_mm` section; sample k: `setseed` seed_base + k, `mc_source`, then per temperature the differential and the common-mode ac run at `fcm` on that one draw | `k seed gm`, `k seed gcm` (A/V) |
 | `startup.spice` | buffer (OUT on INN, INP at vdd/2, `cl`); transients from OUT at 0, vdd/4, vdd/2, 3vdd/4, vdd, each with the internal nodes solved with OUT held (mode 0) and with every node at 0 V (`uic`, mode 1), plus a supply ramp from 0 V (mode 2) | `run mode v0 vhold vout vlate`: where OUT started (at thold/2), ended (tstop) and stood at 0.8 tstop |
+| `noise.spice` | output biased at mid-supply by gain.spice's DC-only loop (1 GH OUT to INN, 1 F INN to ground), nothing on OUT, `noise v(out) vinp`; a `noise` run over the band 0.5 .. 500 Hz for the integrals, another over 0.1 Hz .. 10 kHz (20 points a decade) for the spectrum, and an `ac` sweep on the same points | `vout_dc`; `band_lo band_hi vn_in_rms vn_out_rms` (V rms over the band); `vn_in_1hz vn_in_10hz vn_in_100hz vn_in_1khz` (V/sqrt(Hz)), `gain_10hz` (V/V); the spectrum as `CRV f vn_out vn_in gain` lines |
+| `thd.spice` | buffer (OUT on INN, `cl` on OUT), INP = vcm + (vpp/2) sin(2 pi 50 Hz t) for each amplitude of `thd_vpp` (0.1 0.5 1 Vpp); a linear RC of tau 4 us on INP (REF) for the floor; `tran` from the operating point over 3 periods, steps of at most T/1000; then a DC sweep of INP over vcm +- (max vpp/2 + 10 mV) in 2 mV steps | per run `run vpp fsig nper`, ngspice's `fourier 50 v(out) v(ref)` printout (last period, 200 points, harmonics 0..9), `samples`; files `thd_<T>_<run>.txt` (the transient linearized onto T/1000 steps: time, vo, vr, less vcm) and `thd_static_<T>.txt` (vin, vo), `static_points` |
+| `linrange.spice` | two copies of the OTA: XDUT with the output held and inputs at vcm +- vd/2 (gm.spice's), XBUF a buffer (OUTB on its INN) driven from INB; `op`, then DC sweeps of vd over +-0.5 V (2.5 mV steps) and of INB over 0 .. vdd (10 mV steps) | op.spice's `dev=K ...` lines of XDUT; files `linrange_gm_<T>.txt` (vd, io) and `linrange_buf_<T>.txt` (vin, vo); `gm_points`, `buf_points` |
 
 Methods, two lines each:
 - **Supply current** (`op`): the current out of the VDD source with everything held at mid-supply.  Python's
@@ -30,6 +34,10 @@ Methods, two lines each:
 - **CMRR** (`cmrr`): two-source method, with the complex sum G+ + G- formed in the deck in double precision
   (at ~140 dB Acm is 1e-7 of G+, below the 6 digits an echo prints).  Check: separate differential and
   common-mode runs.
+- **CMRR against frequency** (`cmrr`, part c): the two-source method over 1 Hz .. 1 MHz; the sweep's ends sit on whole
+  steps from `fcm`, so its point there is the single-frequency run's (a test holds `cmrr_50hz` and `psrr_50hz` to it).
+- **CMRR against temperature** (`cmrr_temp`): the two-source method at `fcm`, 15 temperatures in one process.  Check:
+  cmrr.spice's `cmrr_50hz` (another process) at -40, 27 and 100 C within 0.5 dB (27 C between the sweep's 20 and 30).
 - **Loop** (`loop`): UGF and phase margin of the buffer's loop gain by double injection at the feedback
   point.  Python's check: `ugf_gm` = gm_ac/(2 pi cl).
 - **Monte Carlo** (`mc`): per sample the differential and common-mode transconductances of one mismatched
@@ -38,6 +46,28 @@ Methods, two lines each:
 - **Single operating point** (`startup`): Python counts the distinct states the runs settled in (within
   10 mV; a run whose OUT moved more than 10 mV over the last fifth has not settled and is a state of its
   own) and reports their spread.
+- **Noise** (`noise`): ngspice's input-referred integral over 0.5 .. 500 Hz (`inoise_total`, from the band's
+  own run), open loop with nothing on OUT, so the gain is flat over the band.  Python's checks
+  (`avidcells/sim/ota_noise.py`): the output density over the ac gain point by point, integrated as ngspice
+  integrates (a power law between points), `vn_check_out_over_gain`; the output integral over the gain at 10
+  Hz, `vn_check_flat_gain`, right only because the gain moves under 1 % over the band; and the hand estimate
+  (`hand/ota_sym.py`: thermal and the kit's BSIM4 unified flicker model per device, tt), `vn_hand`.  A `noise`
+  run leaves two plots, the spectra and then the totals: the deck reaches the spectra by `setplot previous`;
+  `meas` does not take a noise analysis, so the spot densities are read at grid points.
+- **THD** (`thd`): the last of three periods (the first settles, ~5000 loop time constants; the second must give
+  the same THD), one whole period with a rectangular window, 1000 samples; THD = sqrt(sum of harmonics 2..9
+  squared)/fundamental by the driver's FFT (`avidcells/sim/ota_thd.py`), as fourier sums them.  Checks:
+  ngspice's `fourier` on the same period within a factor 2; the static curve (the sine through the DC sweep,
+  valid while the distortion has no memory: far below the UGF and the internal poles) at 0.1 Vpp within a
+  factor 2; the floor, the RC's THD by both methods (~1e-10, ~2e-7 where a clipping OTA forces uneven
+  steps), at least 10 times under every compared figure.  ~10 s a run of three amplitudes, 5 s of it the
+  models.
+- **Linear ranges** (`linrange`): the output range is the input span around vcm where |dVout/dVin - 1| <= 1 %
+  in buffer connection, mapped to the output; the Gm range the differential span around 0 where Gm(vd) stays
+  within 10 % of its peak.  Checks (`ota_thd.py`): from the printed operating point, the output devices'
+  |vdsat| and the common-mode range of the input pair and of the compensation pair (VC = vdd - vcm), each
+  device's headroom |vds| - |vdsat| times 1 + gmbs/gm; for Gm, the smaller of the square law's 10 % point
+  (1.02 Vov, Vov = 2/(gm/Id)) and the load mirrors starving (4 I_branch/Gm, which comes first here).
 
 Time of the startup runs: 5 ms of simulated time, steps of at most 5 us (at least 1000; no wall-clock limit).  The slew
 rate is about 1 uA/10 pF = 0.1 V/us, so a swing across the supply takes ~35 us, and the loop's time
