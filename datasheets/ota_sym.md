@@ -2,8 +2,8 @@
 
 Written by avidcells from a run's results; the specification is spec/ota_sym.yaml (the brief's OTA table; the milestone report spec/ota_sym.md).
 
-- Made: 2026-12-17T04:08:03Z
-- Commit: 77700c1 (with uncommitted changes)
+- Made: 2026-12-17T04:45:09Z
+- Commit: 5180628
 - Tools: magic 8.3.629, netgen 1.5.321, ngspice 45, klayout 0.30.8, xschem 3.4.7, klayout.db (python) 0.30.12
 - Kit: sky130A at /opt/pdk/sky130A (Magic tech 1.0.493, sky130_fd_pr afc63d29f811b65b9888b2133fd3348eefc92046)
 
@@ -403,17 +403,345 @@ Worst case (the lowest: lower is worse): pre 70.78 kHz.
 
 Worst case (the lowest: lower is worse): pre 67.62 deg.
 
-**input_noise** - input-referred noise, 0.5 Hz to 500 Hz. No limit (stretch; brief: stretch, measured). Verdict: **not measured**
+**input_noise** - input-referred noise, 0.5 Hz to 500 Hz (.noise, open loop with the output at mid-supply). No limit (stretch; brief: stretch, measured). Verdict: **reported**
 
-(not measured)
+| corner | temp (C) | pre (uVrms) | post (uVrms) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 25.86 | - | ngspice() |
+| tt | 27 | 28.15 | - | ngspice() |
+| tt | 100 | 30.03 | - | ngspice() |
+| ss | -40 | 26.64 | - | ngspice(hrhc) |
+| ss | 27 | 29.02 | - | ngspice(hrhc) |
+| ss | 100 | 30.99 | - | ngspice(hrhc) |
+| ff | -40 | 25.13 | - | ngspice(lrlc) |
+| ff | 27 | 27.33 | - | ngspice(lrlc) |
+| ff | 100 | 29.14 | - | ngspice(lrlc) |
+| sf | -40 | 26 | - | ngspice() |
+| sf | 27 | 28.27 | - | ngspice() |
+| sf | 100 | 30.14 | - | ngspice() |
+| fs | -40 | 25.71 | - | ngspice() |
+| fs | 27 | 28.01 | - | ngspice() |
+| fs | 100 | 29.91 | - | ngspice() |
 
-**thd** - THD of a buffered sine, by FFT. No limit (stretch; brief: stretch, measured). Verdict: **not measured**
+Worst case (the highest: higher is worse): pre 30.99 uVrms.
 
-(not measured)
+**thd** - THD of a buffered 50 Hz sine of 0.5 Vpp around mid-supply, 10 pF, by FFT (harmonics 2 to 9). No limit (stretch; brief: stretch, measured). Verdict: **reported**
 
-**linear_output_range** - linear output range. No limit (stretch; brief: stretch, measured). Verdict: **not measured**
+| corner | temp (C) | pre (%) | post (%) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 0.002845 | - | ngspice() |
+| tt | 27 | 0.0008295 | - | ngspice() |
+| tt | 100 | 0.000721 | - | ngspice() |
+| ss | -40 | 0.008179 | - | ngspice(hrhc) |
+| ss | 27 | 0.001971 | - | ngspice(hrhc) |
+| ss | 100 | 0.001025 | - | ngspice(hrhc) |
+| ff | -40 | 0.001202 | - | ngspice(lrlc) |
+| ff | 27 | 0.0004653 | - | ngspice(lrlc) |
+| ff | 100 | 0.000612 | - | ngspice(lrlc) |
+| sf | -40 | 0.02531 | - | ngspice() |
+| sf | 27 | 0.004175 | - | ngspice() |
+| sf | 100 | 0.001416 | - | ngspice() |
+| fs | -40 | 0.0006953 | - | ngspice() |
+| fs | 27 | 0.0004085 | - | ngspice() |
+| fs | 100 | 0.0006211 | - | ngspice() |
 
-(not measured)
+Worst case (the highest: higher is worse): pre 0.02531 %.
+
+**linear_output_range** - linear output range, buffer connection (the output span where the gain error stays within 1 %). No limit (stretch; brief: stretch, measured). Verdict: **reported**
+
+| corner | temp (C) | pre (V) | post (V) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 0.6474 | - | ngspice() |
+| tt | 27 | 0.8302 | - | ngspice() |
+| tt | 100 | 1.019 | - | ngspice() |
+| ss | -40 | 0.5702 | - | ngspice(hrhc) |
+| ss | 27 | 0.7501 | - | ngspice(hrhc) |
+| ss | 100 | 0.9347 | - | ngspice(hrhc) |
+| ff | -40 | 0.726 | - | ngspice(lrlc) |
+| ff | 27 | 0.9021 | - | ngspice(lrlc) |
+| ff | 100 | 1.12 | - | ngspice(lrlc) |
+| sf | -40 | 0.4907 | - | ngspice() |
+| sf | 27 | 0.6716 | - | ngspice() |
+| sf | 100 | 0.8668 | - | ngspice() |
+| fs | -40 | 0.8033 | - | ngspice() |
+| fs | 27 | 0.9786 | - | ngspice() |
+| fs | 100 | 1.209 | - | ngspice() |
+
+Worst case (the lowest: lower is worse): pre 0.4907 V.
+
+**twin_input_noise** - the twin's input-referred noise, 0.5 Hz to 500 Hz. No limit (report). Verdict: **reported**
+
+| corner | temp (C) | pre (uVrms) | post (uVrms) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 12.93 | - | ngspice() |
+| tt | 27 | 14.07 | - | ngspice() |
+| tt | 100 | 15.02 | - | ngspice() |
+| ss | -40 | 13.32 | - | ngspice(hrhc) |
+| ss | 27 | 14.51 | - | ngspice(hrhc) |
+| ss | 100 | 15.49 | - | ngspice(hrhc) |
+| ff | -40 | 12.56 | - | ngspice(lrlc) |
+| ff | 27 | 13.66 | - | ngspice(lrlc) |
+| ff | 100 | 14.57 | - | ngspice(lrlc) |
+| sf | -40 | 13 | - | ngspice() |
+| sf | 27 | 14.14 | - | ngspice() |
+| sf | 100 | 15.07 | - | ngspice() |
+| fs | -40 | 12.85 | - | ngspice() |
+| fs | 27 | 14 | - | ngspice() |
+| fs | 100 | 14.96 | - | ngspice() |
+
+Worst case (the highest: higher is worse): pre 15.49 uVrms.
+
+**thd_100mvpp** - THD of a buffered 50 Hz sine of 0.1 Vpp, by FFT. No limit (report). Verdict: **reported**
+
+| corner | temp (C) | pre (%) | post (%) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 9.995e-05 | - | ngspice() |
+| tt | 27 | 9.003e-05 | - | ngspice() |
+| tt | 100 | 0.0001314 | - | ngspice() |
+| ss | -40 | 0.0001197 | - | ngspice(hrhc) |
+| ss | 27 | 0.0001245 | - | ngspice(hrhc) |
+| ss | 100 | 0.0001531 | - | ngspice(hrhc) |
+| ff | -40 | 9.312e-05 | - | ngspice(lrlc) |
+| ff | 27 | 7.547e-05 | - | ngspice(lrlc) |
+| ff | 100 | 0.0001205 | - | ngspice(lrlc) |
+| sf | -40 | 0.0001567 | - | ngspice() |
+| sf | 27 | 0.0001556 | - | ngspice() |
+| sf | 100 | 0.0001656 | - | ngspice() |
+| fs | -40 | 8.877e-05 | - | ngspice() |
+| fs | 27 | 7.769e-05 | - | ngspice() |
+| fs | 100 | 0.0001233 | - | ngspice() |
+
+Worst case (the highest: higher is worse): pre 0.0001656 %.
+
+**thd_1vpp** - THD of a buffered 50 Hz sine of 1 Vpp, by FFT. No limit (report). Verdict: **reported**
+
+| corner | temp (C) | pre (%) | post (%) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 11.19 | - | ngspice() |
+| tt | 27 | 4.706 | - | ngspice() |
+| tt | 100 | 0.02578 | - | ngspice() |
+| ss | -40 | 14.28 | - | ngspice(hrhc) |
+| ss | 27 | 7.871 | - | ngspice(hrhc) |
+| ss | 100 | 0.8645 | - | ngspice(hrhc) |
+| ff | -40 | 8.118 | - | ngspice(lrlc) |
+| ff | 27 | 1.737 | - | ngspice(lrlc) |
+| ff | 100 | 0.01211 | - | ngspice(lrlc) |
+| sf | -40 | 17.25 | - | ngspice() |
+| sf | 27 | 10.69 | - | ngspice() |
+| sf | 100 | 3.194 | - | ngspice() |
+| fs | -40 | 5.185 | - | ngspice() |
+| fs | 27 | 0.03239 | - | ngspice() |
+| fs | 100 | 0.006081 | - | ngspice() |
+
+Worst case (the highest: higher is worse): pre 17.25 %.
+
+**twin_thd** - the twin's THD of a buffered 50 Hz sine of 0.5 Vpp, by FFT. No limit (report). Verdict: **reported**
+
+| corner | temp (C) | pre (%) | post (%) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 0.003142 | - | ngspice() |
+| tt | 27 | 0.00212 | - | ngspice() |
+| tt | 100 | 0.001672 | - | ngspice() |
+| ss | -40 | 0.003744 | - | ngspice(hrhc) |
+| ss | 27 | 0.003143 | - | ngspice(hrhc) |
+| ss | 100 | 0.001999 | - | ngspice(hrhc) |
+| ff | -40 | 0.002231 | - | ngspice(lrlc) |
+| ff | 27 | 0.00175 | - | ngspice(lrlc) |
+| ff | 100 | 0.00152 | - | ngspice(lrlc) |
+| sf | -40 | 2.685 | - | ngspice() |
+| sf | 27 | 0.004711 | - | ngspice() |
+| sf | 100 | 0.002395 | - | ngspice() |
+| fs | -40 | 0.00198 | - | ngspice() |
+| fs | 27 | 0.001658 | - | ngspice() |
+| fs | 100 | 0.001499 | - | ngspice() |
+
+Worst case (the highest: higher is worse): pre 2.685 %.
+
+**gm_linear_range** - input linear range of Gm (the differential span where Gm stays within 10 % of its peak). No limit (report). Verdict: **reported**
+
+| corner | temp (C) | pre (V) | post (V) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 0.1176 | - | ngspice() |
+| tt | 27 | 0.1702 | - | ngspice() |
+| tt | 100 | 0.217 | - | ngspice() |
+| ss | -40 | 0.1198 | - | ngspice(hrhc) |
+| ss | 27 | 0.1739 | - | ngspice(hrhc) |
+| ss | 100 | 0.2227 | - | ngspice(hrhc) |
+| ff | -40 | 0.1159 | - | ngspice(lrlc) |
+| ff | 27 | 0.1665 | - | ngspice(lrlc) |
+| ff | 100 | 0.2115 | - | ngspice(lrlc) |
+| sf | -40 | 0.1096 | - | ngspice() |
+| sf | 27 | 0.1626 | - | ngspice() |
+| sf | 100 | 0.2095 | - | ngspice() |
+| fs | -40 | 0.1254 | - | ngspice() |
+| fs | 27 | 0.177 | - | ngspice() |
+| fs | 100 | 0.2239 | - | ngspice() |
+
+Worst case (the lowest: lower is worse): pre 0.1096 V.
+
+**cmrr_against_temperature** - CMRR at 50 Hz against temperature, -40 to 100 C in steps of 10 C, output held. No limit (report). Verdict: **reported**
+
+| corner | temp (C) | pre (dB) | post (dB) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 144.7 | - | ngspice() |
+| tt | -30 | 148.2 | - | ngspice() |
+| tt | -20 | 152.7 | - | ngspice() |
+| tt | -10 | 159.6 | - | ngspice() |
+| tt | 0 | 166.3 | - | ngspice() |
+| tt | 10 | 158.3 | - | ngspice() |
+| tt | 20 | 154.1 | - | ngspice() |
+| tt | 30 | 151.6 | - | ngspice() |
+| tt | 40 | 150 | - | ngspice() |
+| tt | 50 | 148.8 | - | ngspice() |
+| tt | 60 | 148 | - | ngspice() |
+| tt | 70 | 147.3 | - | ngspice() |
+| tt | 80 | 146.9 | - | ngspice() |
+| tt | 90 | 146.5 | - | ngspice() |
+| tt | 100 | 146.3 | - | ngspice() |
+| ss | -40 | 151.7 | - | ngspice(hrhc) |
+| ss | -30 | 146.6 | - | ngspice(hrhc) |
+| ss | -20 | 143.9 | - | ngspice(hrhc) |
+| ss | -10 | 142.2 | - | ngspice(hrhc) |
+| ss | 0 | 141 | - | ngspice(hrhc) |
+| ss | 10 | 140.2 | - | ngspice(hrhc) |
+| ss | 20 | 139.6 | - | ngspice(hrhc) |
+| ss | 30 | 139.1 | - | ngspice(hrhc) |
+| ss | 40 | 138.8 | - | ngspice(hrhc) |
+| ss | 50 | 138.6 | - | ngspice(hrhc) |
+| ss | 60 | 138.4 | - | ngspice(hrhc) |
+| ss | 70 | 138.3 | - | ngspice(hrhc) |
+| ss | 80 | 138.2 | - | ngspice(hrhc) |
+| ss | 90 | 138.2 | - | ngspice(hrhc) |
+| ss | 100 | 138.2 | - | ngspice(hrhc) |
+| ff | -40 | 138.5 | - | ngspice(lrlc) |
+| ff | -30 | 140 | - | ngspice(lrlc) |
+| ff | -20 | 141.5 | - | ngspice(lrlc) |
+| ff | -10 | 143 | - | ngspice(lrlc) |
+| ff | 0 | 144.6 | - | ngspice(lrlc) |
+| ff | 10 | 146.2 | - | ngspice(lrlc) |
+| ff | 20 | 147.8 | - | ngspice(lrlc) |
+| ff | 30 | 149.4 | - | ngspice(lrlc) |
+| ff | 40 | 151.2 | - | ngspice(lrlc) |
+| ff | 50 | 152.9 | - | ngspice(lrlc) |
+| ff | 60 | 154.7 | - | ngspice(lrlc) |
+| ff | 70 | 156.6 | - | ngspice(lrlc) |
+| ff | 80 | 158.4 | - | ngspice(lrlc) |
+| ff | 90 | 160.2 | - | ngspice(lrlc) |
+| ff | 100 | 161.9 | - | ngspice(lrlc) |
+| sf | -40 | 146.8 | - | ngspice() |
+| sf | -30 | 143.8 | - | ngspice() |
+| sf | -20 | 142.1 | - | ngspice() |
+| sf | -10 | 140.9 | - | ngspice() |
+| sf | 0 | 140.1 | - | ngspice() |
+| sf | 10 | 139.5 | - | ngspice() |
+| sf | 20 | 139.1 | - | ngspice() |
+| sf | 30 | 138.8 | - | ngspice() |
+| sf | 40 | 138.6 | - | ngspice() |
+| sf | 50 | 138.5 | - | ngspice() |
+| sf | 60 | 138.4 | - | ngspice() |
+| sf | 70 | 138.3 | - | ngspice() |
+| sf | 80 | 138.3 | - | ngspice() |
+| sf | 90 | 138.3 | - | ngspice() |
+| sf | 100 | 138.4 | - | ngspice() |
+| fs | -40 | 136.9 | - | ngspice() |
+| fs | -30 | 138.2 | - | ngspice() |
+| fs | -20 | 139.6 | - | ngspice() |
+| fs | -10 | 140.9 | - | ngspice() |
+| fs | 0 | 142.2 | - | ngspice() |
+| fs | 10 | 143.5 | - | ngspice() |
+| fs | 20 | 144.9 | - | ngspice() |
+| fs | 30 | 146.3 | - | ngspice() |
+| fs | 40 | 147.6 | - | ngspice() |
+| fs | 50 | 149 | - | ngspice() |
+| fs | 60 | 150.4 | - | ngspice() |
+| fs | 70 | 151.7 | - | ngspice() |
+| fs | 80 | 153 | - | ngspice() |
+| fs | 90 | 154.3 | - | ngspice() |
+| fs | 100 | 155.4 | - | ngspice() |
+
+Worst case (the lowest: lower is worse): pre 136.9 dB.
+
+**twin_cmrr_against_temperature** - the twin's CMRR at 50 Hz against temperature, -40 to 100 C in steps of 10 C. No limit (report). Verdict: **reported**
+
+| corner | temp (C) | pre (dB) | post (dB) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 104.5 | - | ngspice() |
+| tt | -30 | 107.9 | - | ngspice() |
+| tt | -20 | 112.4 | - | ngspice() |
+| tt | -10 | 119.4 | - | ngspice() |
+| tt | 0 | 126.1 | - | ngspice() |
+| tt | 10 | 118.1 | - | ngspice() |
+| tt | 20 | 113.9 | - | ngspice() |
+| tt | 30 | 111.5 | - | ngspice() |
+| tt | 40 | 109.8 | - | ngspice() |
+| tt | 50 | 108.7 | - | ngspice() |
+| tt | 60 | 107.8 | - | ngspice() |
+| tt | 70 | 107.2 | - | ngspice() |
+| tt | 80 | 106.8 | - | ngspice() |
+| tt | 90 | 106.5 | - | ngspice() |
+| tt | 100 | 106.2 | - | ngspice() |
+| ss | -40 | 112.9 | - | ngspice(hrhc) |
+| ss | -30 | 107.8 | - | ngspice(hrhc) |
+| ss | -20 | 105 | - | ngspice(hrhc) |
+| ss | -10 | 103.3 | - | ngspice(hrhc) |
+| ss | 0 | 102.1 | - | ngspice(hrhc) |
+| ss | 10 | 101.2 | - | ngspice(hrhc) |
+| ss | 20 | 100.6 | - | ngspice(hrhc) |
+| ss | 30 | 100.1 | - | ngspice(hrhc) |
+| ss | 40 | 99.78 | - | ngspice(hrhc) |
+| ss | 50 | 99.51 | - | ngspice(hrhc) |
+| ss | 60 | 99.32 | - | ngspice(hrhc) |
+| ss | 70 | 99.18 | - | ngspice(hrhc) |
+| ss | 80 | 99.1 | - | ngspice(hrhc) |
+| ss | 90 | 99.05 | - | ngspice(hrhc) |
+| ss | 100 | 99.04 | - | ngspice(hrhc) |
+| ff | -40 | 97.72 | - | ngspice(lrlc) |
+| ff | -30 | 99.22 | - | ngspice(lrlc) |
+| ff | -20 | 100.7 | - | ngspice(lrlc) |
+| ff | -10 | 102.3 | - | ngspice(lrlc) |
+| ff | 0 | 103.8 | - | ngspice(lrlc) |
+| ff | 10 | 105.4 | - | ngspice(lrlc) |
+| ff | 20 | 107 | - | ngspice(lrlc) |
+| ff | 30 | 108.7 | - | ngspice(lrlc) |
+| ff | 40 | 110.5 | - | ngspice(lrlc) |
+| ff | 50 | 112.2 | - | ngspice(lrlc) |
+| ff | 60 | 114.1 | - | ngspice(lrlc) |
+| ff | 70 | 116 | - | ngspice(lrlc) |
+| ff | 80 | 117.8 | - | ngspice(lrlc) |
+| ff | 90 | 119.7 | - | ngspice(lrlc) |
+| ff | 100 | 121.4 | - | ngspice(lrlc) |
+| sf | -40 | 106.4 | - | ngspice() |
+| sf | -30 | 103.5 | - | ngspice() |
+| sf | -20 | 101.8 | - | ngspice() |
+| sf | -10 | 100.6 | - | ngspice() |
+| sf | 0 | 99.8 | - | ngspice() |
+| sf | 10 | 99.23 | - | ngspice() |
+| sf | 20 | 98.83 | - | ngspice() |
+| sf | 30 | 98.54 | - | ngspice() |
+| sf | 40 | 98.34 | - | ngspice() |
+| sf | 50 | 98.21 | - | ngspice() |
+| sf | 60 | 98.13 | - | ngspice() |
+| sf | 70 | 98.1 | - | ngspice() |
+| sf | 80 | 98.11 | - | ngspice() |
+| sf | 90 | 98.14 | - | ngspice() |
+| sf | 100 | 98.21 | - | ngspice() |
+| fs | -40 | 96.78 | - | ngspice() |
+| fs | -30 | 98.12 | - | ngspice() |
+| fs | -20 | 99.45 | - | ngspice() |
+| fs | -10 | 100.8 | - | ngspice() |
+| fs | 0 | 102.1 | - | ngspice() |
+| fs | 10 | 103.5 | - | ngspice() |
+| fs | 20 | 104.8 | - | ngspice() |
+| fs | 30 | 106.2 | - | ngspice() |
+| fs | 40 | 107.6 | - | ngspice() |
+| fs | 50 | 109 | - | ngspice() |
+| fs | 60 | 110.4 | - | ngspice() |
+| fs | 70 | 111.8 | - | ngspice() |
+| fs | 80 | 113.1 | - | ngspice() |
+| fs | 90 | 114.4 | - | ngspice() |
+| fs | 100 | 115.6 | - | ngspice() |
+
+Worst case (the lowest: lower is worse): pre 96.78 dB.
 
 **area** - layout area. Limit <= 0.036 mm2 (stretch; brief: <= 0.036 mm2). Verdict: **not measured**
 
@@ -458,6 +786,43 @@ ota_sym (compensated) and ota_twin (twin: the same primitives, C and D on the in
 
 CMRR at 50 Hz of the compensated OTA above its twin (dB), nominal devices: tt -40 C 40.2, tt 27 C 40.2, tt 100 C 40.0, ss -40 C 38.8, ss 27 C 39.0, ss 100 C 39.2, ff -40 C 40.8, ff 27 C 40.7, ff 100 C 40.5, sf -40 C 40.4, sf 27 C 40.3, sf 100 C 40.2, fs -40 C 40.1, fs 27 C 40.0, fs 100 C 39.9.
 
+### Stretch rows, each beside its independent check
+
+Noise: ngspice's input-referred integral over 0.5 .. 500 Hz, the output noise divided by the gain point by point, and the hand estimate (typical constants, at the run's temperature). THD of a buffered 50 Hz sine around mid-supply with 10 pF, one whole period after two (rectangular window), harmonics 2 to 9: the project's FFT, ngspice's fourier on the same period, and the static transfer curve (valid while the distortion is static; not at 1 Vpp, where the buffer clips). Output range: the span where the buffer's gain error stays within 1 %, against the output devices' and input pairs' headroom at the operating point. Gm range: where Gm stays within 10 % of its peak, against the load starving or the square law, whichever comes first.
+
+| view | corner | temp (C) | OTA | noise 0.5-500 Hz (uVrms) | output noise / gain (uVrms) | hand, tt (uVrms) | THD 0.1 Vpp (%) | THD 0.5 Vpp (%) | fourier 0.5 Vpp (%) | static 0.5 Vpp (%) | THD 1 Vpp (%) | fourier 1 Vpp (%) | output range (V) | its estimate (V) | from (V) | to (V) | Gm range (V) | its estimate (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| pre | tt | -40 | ota_sym | 25.86 | 25.86 | 23.96 | 9.99e-05 | 2.84e-03 | 2.84e-03 | 2.78e-03 | 11.192 | 11.203 | 0.647 | 0.551 | 1.323 | 1.971 | 0.118 | 0.124 |
+| pre | tt | -40 | ota_twin | 12.93 | 12.93 | 11.98 | 3.99e-04 | 3.14e-03 | 3.14e-03 | 3.12e-03 | 11.991 | 12.007 | 1.727 | 1.859 | 0.203 | 1.930 | 0.057 | 0.062 |
+| pre | tt | 27 | ota_sym | 28.15 | 28.15 | 27.05 | 9.00e-05 | 8.29e-04 | 8.30e-04 | 7.85e-04 | 4.706 | 4.713 | 0.830 | 0.661 | 1.230 | 2.060 | 0.170 | 0.178 |
+| pre | tt | 27 | ota_twin | 14.07 | 14.07 | 13.52 | 3.37e-04 | 2.12e-03 | 2.12e-03 | 2.11e-03 | 6.943 | 6.948 | 1.768 | 1.892 | 0.233 | 2.001 | 0.085 | 0.089 |
+| pre | tt | 100 | ota_sym | 30.03 | 30.04 | 30.09 | 1.31e-04 | 7.21e-04 | 7.21e-04 | 7.25e-04 | 0.026 | 0.026 | 1.019 | 0.787 | 1.143 | 2.161 | 0.217 | 0.229 |
+| pre | tt | 100 | ota_twin | 15.02 | 15.02 | 15.04 | 3.04e-04 | 1.67e-03 | 1.67e-03 | 1.67e-03 | 2.029 | 2.030 | 1.828 | 1.931 | 0.262 | 2.091 | 0.109 | 0.115 |
+| pre | ss | -40 | ota_sym | 26.64 | 26.64 | 23.96 | 1.20e-04 | 8.18e-03 | 8.18e-03 | 8.12e-03 | 14.282 | 14.284 | 0.570 | 0.472 | 1.360 | 1.930 | 0.120 | 0.126 |
+| pre | ss | -40 | ota_twin | 13.32 | 13.32 | 11.98 | 4.64e-04 | 3.74e-03 | 3.75e-03 | 3.68e-03 | 15.069 | 15.084 | 1.685 | 1.820 | 0.205 | 1.890 | 0.058 | 0.063 |
+| pre | ss | 27 | ota_sym | 29.02 | 29.02 | 27.05 | 1.25e-04 | 1.97e-03 | 1.97e-03 | 1.93e-03 | 7.871 | 7.872 | 0.750 | 0.579 | 1.270 | 2.020 | 0.174 | 0.182 |
+| pre | ss | 27 | ota_twin | 14.51 | 14.51 | 13.52 | 3.78e-04 | 3.14e-03 | 3.14e-03 | 3.13e-03 | 9.783 | 9.768 | 1.725 | 1.850 | 0.235 | 1.960 | 0.086 | 0.091 |
+| pre | ss | 100 | ota_sym | 30.99 | 30.99 | 30.09 | 1.53e-04 | 1.03e-03 | 1.03e-03 | 1.03e-03 | 0.865 | 0.863 | 0.935 | 0.702 | 1.185 | 2.120 | 0.223 | 0.235 |
+| pre | ss | 100 | ota_twin | 15.49 | 15.50 | 15.04 | 3.27e-04 | 2.00e-03 | 2.00e-03 | 2.00e-03 | 4.476 | 4.478 | 1.784 | 1.887 | 0.265 | 2.049 | 0.112 | 0.117 |
+| pre | ff | -40 | ota_sym | 25.13 | 25.13 | 23.96 | 9.31e-05 | 1.20e-03 | 1.20e-03 | 1.09e-03 | 8.118 | 8.108 | 0.726 | 0.630 | 1.285 | 2.011 | 0.116 | 0.122 |
+| pre | ff | -40 | ota_twin | 12.56 | 12.56 | 11.98 | 3.66e-04 | 2.23e-03 | 2.23e-03 | 2.21e-03 | 9.101 | 9.098 | 1.769 | 1.899 | 0.202 | 1.970 | 0.056 | 0.061 |
+| pre | ff | 27 | ota_sym | 27.33 | 27.33 | 27.05 | 7.55e-05 | 4.65e-04 | 4.65e-04 | 4.07e-04 | 1.737 | 1.736 | 0.902 | 0.743 | 1.200 | 2.102 | 0.167 | 0.175 |
+| pre | ff | 27 | ota_twin | 13.66 | 13.67 | 13.52 | 3.15e-04 | 1.75e-03 | 1.75e-03 | 1.75e-03 | 4.315 | 4.316 | 1.813 | 1.933 | 0.231 | 2.045 | 0.082 | 0.087 |
+| pre | ff | 100 | ota_sym | 29.14 | 29.14 | 30.09 | 1.20e-04 | 6.12e-04 | 6.12e-04 | 6.12e-04 | 0.012 | 0.012 | 1.120 | 0.872 | 1.083 | 2.203 | 0.212 | 0.224 |
+| pre | ff | 100 | ota_twin | 14.57 | 14.57 | 15.04 | 2.89e-04 | 1.52e-03 | 1.52e-03 | 1.52e-03 | 0.101 | 0.101 | 1.872 | 1.974 | 0.260 | 2.133 | 0.106 | 0.112 |
+| pre | sf | -40 | ota_sym | 26.00 | 26.00 | 23.96 | 1.57e-04 | 2.53e-02 | 2.53e-02 | 2.52e-02 | 17.249 | 17.259 | 0.491 | 0.403 | 1.400 | 1.891 | 0.110 | 0.116 |
+| pre | sf | -40 | ota_twin | 13.00 | 13.00 | 11.98 | 5.49e-04 | 2.69e+00 | 2.69e+00 | 8.89e+00 | 17.992 | 17.988 | 1.650 | 1.787 | 0.200 | 1.850 | 0.053 | 0.058 |
+| pre | sf | 27 | ota_sym | 28.27 | 28.28 | 27.05 | 1.56e-04 | 4.17e-03 | 4.17e-03 | 4.15e-03 | 10.694 | 10.698 | 0.672 | 0.512 | 1.310 | 1.981 | 0.163 | 0.171 |
+| pre | sf | 27 | ota_twin | 14.14 | 14.14 | 13.52 | 4.16e-04 | 4.71e-03 | 4.71e-03 | 4.70e-03 | 12.274 | 12.269 | 1.700 | 1.819 | 0.230 | 1.930 | 0.081 | 0.086 |
+| pre | sf | 100 | ota_sym | 30.14 | 30.14 | 30.09 | 1.66e-04 | 1.42e-03 | 1.42e-03 | 1.41e-03 | 3.194 | 3.188 | 0.867 | 0.638 | 1.216 | 2.083 | 0.210 | 0.223 |
+| pre | sf | 100 | ota_twin | 15.07 | 15.07 | 15.04 | 3.41e-04 | 2.40e-03 | 2.40e-03 | 2.40e-03 | 6.471 | 6.466 | 1.755 | 1.858 | 0.260 | 2.015 | 0.106 | 0.112 |
+| pre | fs | -40 | ota_sym | 25.71 | 25.71 | 23.96 | 8.88e-05 | 6.95e-04 | 6.95e-04 | 5.17e-04 | 5.185 | 5.182 | 0.803 | 0.699 | 1.247 | 2.050 | 0.125 | 0.131 |
+| pre | fs | -40 | ota_twin | 12.85 | 12.85 | 11.98 | 3.56e-04 | 1.98e-03 | 1.98e-03 | 1.96e-03 | 6.632 | 6.627 | 1.795 | 1.932 | 0.206 | 2.001 | 0.061 | 0.066 |
+| pre | fs | 27 | ota_sym | 28.01 | 28.01 | 27.05 | 7.77e-05 | 4.08e-04 | 4.08e-04 | 3.37e-04 | 0.032 | 0.032 | 0.979 | 0.810 | 1.162 | 2.140 | 0.177 | 0.185 |
+| pre | fs | 27 | ota_twin | 14.00 | 14.00 | 13.52 | 3.11e-04 | 1.66e-03 | 1.66e-03 | 1.65e-03 | 2.334 | 2.326 | 1.844 | 1.964 | 0.236 | 2.080 | 0.088 | 0.092 |
+| pre | fs | 100 | ota_sym | 29.91 | 29.91 | 30.09 | 1.23e-04 | 6.21e-04 | 6.21e-04 | 6.21e-04 | 0.006 | 0.006 | 1.209 | 0.936 | 1.031 | 2.240 | 0.224 | 0.235 |
+| pre | fs | 100 | ota_twin | 14.96 | 14.96 | 15.04 | 2.89e-04 | 1.50e-03 | 1.50e-03 | 1.50e-03 | 0.006 | 0.006 | 1.899 | 2.003 | 0.265 | 2.165 | 0.112 | 0.118 |
+
 ### Monte Carlo of the CMRR at 50 Hz
 
 | OTA | runs | median (dB) | 10th percentile (dB) | minimum (dB) |
@@ -466,3 +831,29 @@ CMRR at 50 Hz of the compensated OTA above its twin (dB), nominal devices: tt -4
 | ota_twin | 40 | 73.8 | 67.5 | 65.3 |
 
 Median of the compensated OTA above the twin's: 13.5 dB (the same 40 seeds; each sample's differential and common-mode responses from one mismatched instance).
+
+### Plots
+
+Each plot states its conditions (corner, temperature, load, supply).
+
+![loop gain in buffer connection, 10 pF, UGF and phase margin marked](ota_sym_loop_gain.png)
+
+![CMRR and PSRR against frequency, output held](ota_sym_cmrr_psrr_f.png)
+
+![CMRR at 50 Hz against temperature, corner tt, both OTAs](ota_sym_cmrr_temp_tt.png)
+
+![CMRR at 50 Hz against temperature, corner ss, both OTAs](ota_sym_cmrr_temp_ss.png)
+
+![CMRR at 50 Hz against temperature, corner ff, both OTAs](ota_sym_cmrr_temp_ff.png)
+
+![CMRR at 50 Hz against temperature, corner sf, both OTAs](ota_sym_cmrr_temp_sf.png)
+
+![CMRR at 50 Hz against temperature, corner fs, both OTAs](ota_sym_cmrr_temp_fs.png)
+
+![Monte Carlo of the CMRR at 50 Hz, both OTAs, the 70 dB limit and the medians marked](ota_sym_cmrr_mc.png)
+
+![Gm against the differential input, output held](ota_sym_gm_vd.png)
+
+![input-referred noise density](ota_sym_noise.png)
+
+![spectrum of the buffered 0.5 Vpp sine at 50 Hz](ota_sym_fft.png)

@@ -157,3 +157,24 @@ every node at 0 V, and once with the supply ramped from 0 V. The slew rate is ~0
 state, all runs within 10 mV, at every corner and temperature, for both OTAs (the
 `single_operating_point` row). No start-up circuit is needed: every bias branch is a mirror
 of the bench's reference current, which has no zero-current state of its own.
+
+## After the milestone: the stretch rows measured (issue 9)
+
+The table above stays as it is; these rows gate nothing. Over the full run (5 corners x 3
+temperatures, datasheets/ota_sym.md, each figure beside its independent check):
+
+- Input noise, 0.5-500 Hz: 25.1 (ff -40 C) .. 31.0 uVrms (ss 100 C), the twin half of that
+  (it has twice the Gm from the same devices). The NMOS bleeders, which carry three times
+  the loads' current, make about three quarters of the noise power at tt 27 C: the 12 dB of
+  gain they buy is paid for here; they are the lever if noise comes to matter.
+- THD of a buffered 0.5 Vpp sine at 50 Hz: 4e-4 .. 0.025 %; at 1 Vpp the buffer clips
+  (up to 17 % at sf -40 C).
+- Linear output range in buffer connection (gain error within 1 %): 0.49 V (1.40 .. 1.89 V,
+  sf -40 C) .. 1.21 V (fs 100 C), against 1.65 .. 1.90 V for the twin. The compensation
+  pair's gate VC sits at vdd - vcm, so when the input moves down its tail (TAIL_CD) moves
+  up into VDD and runs out of headroom: the extractor that makes the compensation
+  PVT-robust at mid-supply narrows the common-mode range. For an ECG/EMG input biased at
+  mid-supply with millivolt signals this is ample; a buffer that must swing a volt needs
+  another extractor or the rail-to-rail variant the brief plans.
+- CMRR at 50 Hz against temperature: the compensated OTA stays about 40 dB above the twin
+  from -40 to 100 C at every corner (137 .. 166 dB, nominal devices).
