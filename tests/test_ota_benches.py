@@ -25,13 +25,7 @@ from avidcells.sim import ota_sym
 from avidcells.sim.ota_sym import BENCH_DIR, read_operating_points, run_ota_benches
 from avidcells.spec import Figure
 
-CASES = Path(__file__).resolve().parent / "cases"
-REF = CASES / "ota_sym_ref.spice"
-DUTS = {"comp": (REF, "ota_sym_ref"), "twin": (REF, "ota_twin_ref")}
-PREFIXES = {"comp": "", "twin": "twin_"}
-CONDITIONS = {"supply": 3.3, "iref": 150e-9, "load": 10e-12, "cmrr_frequency": 50.0,
-              "monte_carlo": {"corner": "tt", "temp": 27.0, "runs": 40, "seed_base": 2000}}
-TEMP = 27.0
+from tests.cases.ota_reference import CASES, CONDITIONS, DUTS, PREFIXES, REF, TEMP
 MC_RUNS = 5
 SEED_ALONE = 2003            # sample 3 of the run from 2000
 JOBS = 2                     # never more than 2 ngspice processes at once on this machine

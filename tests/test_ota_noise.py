@@ -27,13 +27,7 @@ from avidcells.sim.ota_noise import (BAND, CURVE, DECK, FIGURES, SPOTS, Spectrum
 from avidcells.sim.ota_sym import BENCH_DIR, bench_context
 from avidcells.spec import Figure
 
-CASES = Path(__file__).resolve().parent / "cases"
-REF = CASES / "ota_sym_ref.spice"
-DUTS = {"comp": (REF, "ota_sym_ref"), "twin": (REF, "ota_twin_ref")}
-PREFIXES = {"comp": "", "twin": "twin_"}
-CONDITIONS = {"supply": 3.3, "iref": 150e-9, "load": 10e-12, "cmrr_frequency": 50.0,
-              "monte_carlo": {"corner": "tt", "temp": 27.0, "runs": 40, "seed_base": 2000}}
-TEMP = 27.0
+from tests.cases.ota_reference import CASES, CONDITIONS, DUTS, PREFIXES, REF, TEMP
 JOBS = 2                     # never more than 2 ngspice processes at once on this machine
 BROKEN_LINE = ("let vn_in_rms = inoise_total", "let vn_in_rms = no_such_vector")
 

@@ -166,7 +166,11 @@ def test_the_benches_ran_at_the_spec_conditions(short_run, spec):
             assert corner == f"{mc['corner']}_mm" and params["mc_runs"] == mc["runs"], s
             assert params["seed_base"] == mc["seed_base"], s
         else:
-            assert (corner, temps) in [(k, [float(t)]) for k, t in c["short"]], (s, corner, temps)
+            # a setup the cache put back from a full run (make, then make test) lists that
+            # run's temperatures: the short run's own is among them
+            short = {k: float(t) for k, t in c["short"]}
+            assert corner in short and short[corner] in temps, (s, corner, temps)
+            assert set(temps) <= {float(t) for t in c["temps"]}, (s, temps)
     figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
     ran = {(f.corner, f.temp) for f in figs if f.figure == "idd"}
     assert ran == {(k, float(t)) for k, t in c["short"]}
@@ -361,17 +365,22 @@ def test_the_stretch_figures_meet_their_checks_at_every_point(short_run, spec):
     project's FFT against ngspice's fourier and the static curve, the ranges against
     their estimates: for both OTAs at every corner and temperature of the run."""
     from avidcells.sim.ota_noise import noise_problems
-    from avidcells.sim.ota_thd import linrange_problems, thd_problems
+    from avidcells.sim.ota_thd import linrange_problems, static_check_amplitude, thd_problems
     figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
     assert noise_problems(figs) == []
+    vcm = spec.conditions["supply"] / 2
     checked = 0
     for prefix in ("", "twin_"):
+        static = 0
         for point, v in _by_point(figs, prefix).items():
             if "thd" not in v:
                 continue     # the Monte Carlo's point
-            assert thd_problems(v, vcm=spec.conditions["supply"] / 2) == [], (prefix, point)
+            assert thd_problems(v, vcm=vcm) == [], (prefix, point)
             assert linrange_problems(v, spec.conditions["supply"]) == [], (prefix, point)
+            static += static_check_amplitude(v, vcm=vcm) is not None
             checked += 1
+        # the static curve speaks for the THD at some point of the run, for each OTA
+        assert static >= 1, prefix
     assert checked == 2 * len(spec.conditions["short"])
 
 

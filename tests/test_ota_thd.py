@@ -28,12 +28,7 @@ from avidcells.sim.ota_thd import (AMPLITUDES, FLOOR_MARGIN, PERIODS, linrange_p
 from avidcells.spec import Figure
 from cases import ota_thd_faults as faults
 
-CASES = Path(__file__).resolve().parent / "cases"
-REF = CASES / "ota_sym_ref.spice"
-DUTS = {"comp": (REF, "ota_sym_ref"), "twin": (REF, "ota_twin_ref")}
-PREFIXES = {"comp": "", "twin": "twin_"}
-CONDITIONS = {"supply": 3.3, "iref": 150e-9, "load": 10e-12, "cmrr_frequency": 50.0,
-              "monte_carlo": {"corner": "tt", "temp": 27.0, "runs": 40, "seed_base": 2000}}
+from tests.cases.ota_reference import CASES, CONDITIONS, DUTS, PREFIXES, REF
 SUPPLY = CONDITIONS["supply"]
 TEMP = 27.0
 JOBS = 2                     # never more than 2 ngspice processes at once on this machine

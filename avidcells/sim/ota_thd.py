@@ -230,19 +230,32 @@ def thd_problems(v: Mapping[str, float], vpps: Sequence[float] = AMPLITUDES, vcm
     own = [v[f"thd_{vpp_tag(x)}"] for x in order]
     if any(b <= a for a, b in zip(own, own[1:])):
         problems.append(f"THD does not rise with the amplitude: {dict(zip(map(vpp_tag, order), own))}")
-    # with vcm (the sine's centre) and the point's range figures, a clipping swing is left out
-    low, high = v.get("output_low", -math.inf), v.get("output_high", math.inf)
-    linear = [x for x in order if v[f"thd_{vpp_tag(x)}"] >= max(STATIC_FLOOR, FLOOR_MARGIN * v[f"thd_floor_{vpp_tag(x)}"])
-              and (vcm is None or (vcm - x / 2 >= low and vcm + x / 2 <= high))]
-    if not linear:
-        problems.append(f"no amplitude of {', '.join(map(vpp_tag, order))} lies above the static check's "
-                        f"{STATIC_FLOOR:g} and inside the linear output range {low:.4g} .. {high:.4g} V")
-        return problems
-    a = vpp_tag(linear[0])
+    vpp = static_check_amplitude(v, order, vcm)
+    if vpp is None:
+        return problems      # no amplitude the static curve speaks for at this point
+    a = vpp_tag(vpp)
     fft, static = v[f"thd_{a}"], v[f"thd_static_{a}"]
     if not (static > 0 and 1 / FACTOR <= static / fft <= FACTOR):
         problems.append(f"{a}: static {static:.4g} against FFT {fft:.4g} (allowed a factor {FACTOR:g})")
     return problems
+
+
+def static_check_amplitude(v: Mapping[str, float], vpps: Sequence[float] = AMPLITUDES,
+                           vcm: float | None = None) -> float | None:
+    """The amplitude (Vpp) the static check takes at one point: the smallest whose THD lies
+    above STATIC_FLOOR (and FLOOR_MARGIN times its floor) and, given `vcm` (the sine's
+    centre) and the point's range figures, whose swing stays inside the linear output
+    range; None when no amplitude qualifies (a buffer that clips at every amplitude whose
+    distortion the static curve would show)."""
+    low, high = v.get("output_low", -math.inf), v.get("output_high", math.inf)
+    for x in sorted(vpps):
+        a = vpp_tag(x)
+        if v[f"thd_{a}"] < max(STATIC_FLOOR, FLOOR_MARGIN * v[f"thd_floor_{a}"]):
+            continue
+        if vcm is not None and not (vcm - x / 2 >= low and vcm + x / 2 <= high):
+            continue
+        return x
+    return None
 
 
 def linrange_problems(v: Mapping[str, float], supply: float) -> list[str]:
