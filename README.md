@@ -36,16 +36,18 @@ it; `make clean` removes it).
 
 Measured on this machine (8 cores; Magic 8.3.629, ngspice 45, KLayout 0.30.8), each on
 a fresh clone in the order a designer runs them (the 2-core runs shared the machine with
-another 2-core run):
+another 2-core run). The rows marked * were measured before the OTA joined the default
+cells and were not measured again since; the OTA adds, per corner, ~2.5-3 CPU-minutes of
+benches for both OTAs (12 ngspice processes), its Monte Carlo ~15 s and its plots ~3 s:
 
 | command | 2 cores (`taskset`, `JOBS=2`) | 8 cores |
 |---|---|---|
-| `make` (venv set-up included; the mirrors and quads at 5 corners x 3 temperatures, pre + post, with their Monte Carlo; the rings and straps; empty cache) | 6.6 min | 3.0 min |
-| `make` again, nothing changed (every step from the cache) | 12 s | 14 s |
-| `make test` right after `make` (750 tests; the short run comes from the cache, the tests' own tool runs do not) | 16.1 min | 14.9 min |
-| `make sweep` right after `make test` (4 cells x 50 points; CI's 8 of each already cached) | 8.9 min | 3.2 min |
-| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (venv, the short run, every test) | 20.1 min | 21.3 min |
-| a designer's mirror, `--mode short` (the example below) | 0.6 min | 0.3 min |
+| `make` (venv set-up included; the mirrors and quads at 5 corners x 3 temperatures, pre + post, with their Monte Carlo; the rings and straps; the OTA and its twin at 5 corners x 3 temperatures with their Monte Carlo and plots; empty cache) | 6.6 min * | 3.0 min *; 6.6 min with the sign-off steps cached and every simulation run again |
+| `make` again, nothing changed (every step from the cache) | 12 s * | 14 s * |
+| `make test` right after `make` (the short run comes from the cache, the tests' own tool runs do not) | 16.1 min * | 15.9 min (1008 tests, `JOBS=6`) |
+| `make sweep` right after `make test` (4 cells x 50 points; CI's 8 of each already cached; the OTA has no sweep) | 8.9 min * | 3.2 min * |
+| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (venv, the short run, every test) | 31.1 min (1008 tests) | 21.3 min * |
+| a designer's mirror, `--mode short` (the example below) | 0.6 min * | 0.3 min * |
 
 ## A designer's own cell
 
