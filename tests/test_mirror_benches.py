@@ -301,6 +301,7 @@ def test_result_parsing() -> None:
     "Warning: singular matrix:  check node ref",
     "doAnalyses: TRAN:  Timestep too small",
     " meas dc vc when err=-2.000000e-02 rise=last from=0 to=0.1 failed!",
+    "Reference value :  0.00000e+00Error: no such parameter",     # glued onto a progress line
 ])
 def test_error_lines_fail_the_run(line: str) -> None:
     with pytest.raises(ToolError, match="log tail"):

@@ -45,6 +45,9 @@ LOG_TAIL_LINES = 25
 # holds nonsense (a floating node rescued by gmin stepping), so they fail the run too.
 ERROR_PATTERNS: tuple[str, ...] = (
     r"^\s*error\b",
+    # ngspice can glue an error onto the end of a progress line, with no blank between
+    # ("Reference value :  0.00000e+00Error: no such parameter"): no word boundary there
+    r"error:",
     r"fatal error",
     r"doanalyses",
     r"timestep too small",

@@ -90,7 +90,6 @@ RAMP_MODE = 2
 MAX_DEPTH = 50
 # Names per `set` line of the device list: ngspice's control lines are not meant to be long.
 NAMES_PER_LINE = 6
-_GLUED_ERROR = re.compile(r"\berror\b", re.I)
 OP_KEYS = ("id", "gm", "gds", "gmbs", "vgs", "vds", "vth", "vdsat", "w", "l", "m")
 # The decks print a curve's points under a tag of their own: as RES records they would
 # clash with the figures' records of the same temperature.
@@ -419,13 +418,6 @@ def _run(ctx: _Context, dut: _Dut, deck: str, corner: str, temps: Sequence[float
                       ctx.kit.path("spinit"))
     log.info("%s %s %s: %.1f s", dut.key, deck, corner, result.seconds)
     where = f"{deck}.spice in {result.run_dir}"
-    # ngspice can glue an error onto the end of a progress line ("Reference value :
-    # 0.00000e+00Error: no such parameter"), where run_deck's patterns, anchored at the
-    # line's start, do not see it; none of these decks prints the word otherwise.
-    glued = [line.strip() for line in result.output.splitlines() if _GLUED_ERROR.search(line)]
-    if glued:
-        raise ToolError(f"ngspice reported errors in {where}: {glued[0]}" +
-                        (f" (and {len(glued) - 1} more)" if len(glued) > 1 else ""))
     _check_temps(result, temps, where)
     return result
 
