@@ -42,7 +42,6 @@ from __future__ import annotations
 import json
 import logging
 import math
-import re
 import statistics
 from collections.abc import Mapping, Sequence
 from dataclasses import dataclass
