@@ -147,16 +147,17 @@ def flat_instances(netlist: Path, cell: str) -> tuple[list[str], list[tuple[str,
             if words[0][0].upper() != "X":
                 continue
             nodes, model, params = instance_parts(words)
-            nodes = [mapping.get(n, prefix + n) for n in nodes]
+            # SPICE names are case-blind: a node is its level's pin whatever its case
+            nodes = [mapping.get(n.lower(), prefix + n) for n in nodes]
             path = prefix + words[0]
             if model.lower() in bodies:
                 inner_pins = bodies[model.lower()][0]
                 if len(inner_pins) != len(nodes):
                     raise ParameterError(f"{netlist}: {path} gives {len(nodes)} nodes to {model} "
                                          f"with {len(inner_pins)} pins")
-                expand(model, path + "/", dict(zip(inner_pins, nodes)), depth + 1)
+                expand(model, path + "/", {p.lower(): n for p, n in zip(inner_pins, nodes)}, depth + 1)
             else:
                 leaves.append((path, nodes, model, params))
 
-    expand(cell, "", {p: p for p in pins}, 0)
+    expand(cell, "", {p.lower(): p for p in pins}, 0)
     return pins, leaves

@@ -49,7 +49,7 @@ from pathlib import Path
 
 from ..errors import KitError, ParameterError, ToolError
 from ..kit import Kit
-from ..netlist import instance_parts, subckt_bodies, subckt_pins
+from ..netlist import flat_instances, subckt_pins
 from ..spec import Figure
 from .curves import Curve, write_curve
 from .ngspice import (DeckRun, Setup, analysis_temps, integer, merge_records, parse_records, positive, run_deck,
@@ -85,8 +85,6 @@ STATE_TOLERANCE = 0.01          # V
 MAX_SEED = 999_999
 # startup.spice's run with the supply ramped from 0 V (no held start)
 RAMP_MODE = 2
-# Subcircuit nesting a netlist may have (a loop of subcircuits would recurse forever).
-MAX_DEPTH = 50
 # Names per `set` line of the device list: ngspice's control lines are not meant to be long.
 NAMES_PER_LINE = 6
 OP_KEYS = ("id", "gm", "gds", "gmbs", "vgs", "vds", "vth", "vdsat", "w", "l", "m")
@@ -173,41 +171,22 @@ class _Dut:
 
 
 def _cell_devices(kit: Kit, netlist: Path, cell: str) -> list[_Device]:
-    """The kit MOS devices of `.subckt cell` in `netlist`, hierarchy expanded, in netlist
-    order, each with its path from the cell and its nets resolved to the cell's."""
-    bodies = subckt_bodies(netlist)
-    if cell.lower() not in bodies:
-        raise ParameterError(f"{netlist} holds no '.subckt {cell}' (subcircuits found: "
-                             f"{', '.join(sorted(bodies)) or 'none'})")
+    """The kit MOS devices of `.subckt cell` in `netlist`, hierarchy expanded (netlist.
+    flat_instances), in netlist order, each with its path from the cell (instance names,
+    lower case, joined by dots: xinput.xma) and its nets resolved to the cell's."""
+    _, leaves = flat_instances(netlist, cell)
     models = {d.cell.lower(): d for d in kit.devices.values()}
     devices: list[_Device] = []
     others: list[str] = []
-
-    def walk(name: str, prefix: str, nets: dict[str, str], depth: int) -> None:
-        if depth > MAX_DEPTH:
-            raise ParameterError(f"{netlist}: subcircuit {name} nests deeper than {MAX_DEPTH} levels")
-        for words in bodies[name][1]:
-            if words[0][0] not in "xX":
-                continue
-            nodes, model, _ = instance_parts(words)
-            # SPICE names are case-blind; a net that is no pin of this level is named by its path
-            nodes = [nets.get(n.lower(), prefix + n) for n in nodes]
-            path = prefix + words[0].lower()
-            if model.lower() in bodies:
-                pins = bodies[model.lower()][0]
-                if len(pins) != len(nodes):
-                    raise ParameterError(f"{netlist}: {path} gives {len(nodes)} nodes to {model} with "
-                                         f"{len(pins)} pins")
-                walk(model.lower(), path + ".", {p.lower(): n for p, n in zip(pins, nodes)}, depth + 1)
-            elif model.lower() in models:
-                if len(nodes) != 4:
-                    raise ParameterError(f"{netlist}: {path} gives {len(nodes)} nodes to {model}, which has d g s b")
-                dev = models[model.lower()]
-                devices.append(_Device(path, dev.kind, dev.cell, *nodes))
-            else:
-                others.append(f"{path} ({model})")
-
-    walk(cell.lower(), "", {p.lower(): p for p in bodies[cell.lower()][0]}, 0)
+    for name, nodes, model, _ in leaves:
+        path = name.replace("/", ".").lower()
+        if model.lower() not in models:
+            others.append(f"{path} ({model})")
+            continue
+        if len(nodes) != 4:
+            raise ParameterError(f"{netlist}: {path} gives {len(nodes)} nodes to {model}, which has d g s b")
+        dev = models[model.lower()]
+        devices.append(_Device(path, dev.kind, dev.cell, *(n.replace("/", ".") for n in nodes)))
     if others:
         log.info("%s %s: not kit MOS devices, left out of the operating points: %s", netlist, cell,
                  ", ".join(others))
