@@ -10,14 +10,16 @@ import re
 
 import pytest
 
+from avidcells.sim.characterize import card_values
 from avidcells.errors import KitError, ParameterError
 from avidcells.hand import ota_sym as ota
-from avidcells.hand.ota_sym import (REFERENCE_SIZES, ROLES, OtaSizes, acm, ad, analyse, branch_currents, cmrr,
+from avidcells.hand.ota_sym import (ROLES, OtaSizes, acm, ad, analyse, branch_currents, cmrr,
                                     eext, eext_split, extractor_gain, gate_cox, gm_pair, hand_figures,
                                     inversion_coefficients, kp_at, op_roles, predict, table1_from_op, twin_acm,
                                     twin_adm, vth_at)
 
 from tests.cases.ota_faults import TRANSPOSED
+from tests.cases.ota_reference import SIZES
 
 # The spec's conditions (spec/ota_sym.yaml), the inputs and output at mid-supply.
 CONDITIONS = {"iref": 150e-9, "vdd": 3.3, "vcm": 1.65, "cl": 1.0e-11}
@@ -217,7 +219,7 @@ def test_op_roles_rekeys_by_path():
 # ------------------------------------------------------------ sizes
 
 def _sizes(**kw) -> OtaSizes:
-    return OtaSizes(**({f: getattr(REFERENCE_SIZES, f) for f in REFERENCE_SIZES.__dataclass_fields__} | kw))
+    return OtaSizes(**({f: getattr(SIZES, f) for f in SIZES.__dataclass_fields__} | kw))
 
 
 @pytest.mark.parametrize("kw, what", [
@@ -244,13 +246,13 @@ def test_sizes_outside_the_kit_are_named_in_one_line(kit, kw, what):
 
 
 def test_branch_currents_of_the_reference():
-    b = branch_currents(REFERENCE_SIZES, 150e-9)
+    b = branch_currents(SIZES, 150e-9)
     got = (b.bias_diode, b.tail, b.input, b.nb, b.bleed_diode, b.bleed, b.load, b.out)
     # Iref/3 per diode; tails 1:6; NB 1:3 split over two diodes; bleeders 1:3 take 1.5 Iref
     # of the 2 Iref a node carries; the load keeps a quarter and is copied 1:3
     assert got == pytest.approx((50e-9, 300e-9, 150e-9, 150e-9, 75e-9, 225e-9, 75e-9, 225e-9), rel=1e-12)
     with pytest.raises(ParameterError, match="iref"):
-        branch_currents(REFERENCE_SIZES, 0.0)
+        branch_currents(SIZES, 0.0)
 
 
 # ------------------------------------------------------------ the kit and the temperature
@@ -267,7 +269,7 @@ def test_a_model_with_disagreeing_bins_is_refused(tmp_path):
                  ".model dev_model.1 pmos\n+ epsrox = 3.9 toxe = 1.1e-8\n"
                  ".model dev_model.2 pmos\n+ epsrox = 3.9 toxe = 1.2e-8\n")
     with pytest.raises(KitError, match="one toxe"):
-        ota._oxide((str(f),), "dev")
+        card_values((str(f),), "dev", ("toxe", "epsrox"))
 
 
 def test_temperature_scaling(kit):
@@ -278,7 +280,7 @@ def test_temperature_scaling(kit):
 
 
 def test_inputs_in_strong_inversion_at_every_temperature(kit):
-    ic = inversion_coefficients(kit, REFERENCE_SIZES, 150e-9)
+    ic = inversion_coefficients(kit, SIZES, 150e-9)
     assert set(ic) == {-40.0, 27.0, 100.0}
     assert all(v > 10 for v in ic.values())
     # IC ~ Id / (kp Ut^2) ~ T^1.5 / T^2: it falls as the die warms
@@ -288,39 +290,39 @@ def test_inputs_in_strong_inversion_at_every_temperature(kit):
 # ------------------------------------------------------------ the OTA
 
 def test_twin_gm_is_twice_the_compensated(kit):
-    comp = predict(kit, REFERENCE_SIZES, compensated=True, temp=27.0, **CONDITIONS)
-    twin = predict(kit, REFERENCE_SIZES, compensated=False, temp=27.0, **CONDITIONS)
+    comp = predict(kit, SIZES, compensated=True, temp=27.0, **CONDITIONS)
+    twin = predict(kit, SIZES, compensated=False, temp=27.0, **CONDITIONS)
     assert twin.gm == pytest.approx(2 * comp.gm, rel=1e-12)
-    assert comp.gm == pytest.approx(REFERENCE_SIZES.out_ratio * comp.devices["in_a"].gm, rel=0.01)   # Gm ~ B gm1
+    assert comp.gm == pytest.approx(SIZES.out_ratio * comp.devices["in_a"].gm, rel=0.01)   # Gm ~ B gm1
     # the extractor draws twice T13's current, all the difference in supply current
     assert comp.idd - twin.idd == pytest.approx(2 * comp.devices["ext_13"].id, rel=1e-12)
     assert comp.vc == pytest.approx(CONDITIONS["vdd"] - CONDITIONS["vcm"]) and twin.vc is None
 
 
 def test_every_role_of_the_cell_has_a_hand_operating_point(kit):
-    comp = analyse(kit, REFERENCE_SIZES, SPEC_CONDITIONS, "tt", 27.0)
+    comp = analyse(kit, SIZES, SPEC_CONDITIONS, "tt", 27.0)
     assert set(comp.devices) == set(ROLES) | {"ext_13", "ext_14", "ext_15"}
     assert comp.devices["out_n"]["id"] == pytest.approx(225e-9, rel=1e-12)
     with pytest.raises(KeyError, match="vdsat"):
         comp.devices["in_a"]["vdsat"]
-    twin = analyse(kit, REFERENCE_SIZES, SPEC_CONDITIONS, compensated=False)
+    twin = analyse(kit, SIZES, SPEC_CONDITIONS, compensated=False)
     assert set(twin.devices) == set(ROLES)
 
 
 def test_spec_conditions_are_read_and_checked(kit):
-    by_spec = analyse(kit, REFERENCE_SIZES, SPEC_CONDITIONS)
-    explicit = predict(kit, REFERENCE_SIZES, compensated=True, temp=27.0, **CONDITIONS)
+    by_spec = analyse(kit, SIZES, SPEC_CONDITIONS)
+    explicit = predict(kit, SIZES, compensated=True, temp=27.0, **CONDITIONS)
     assert by_spec == explicit
     for bad, what in (({k: v for k, v in SPEC_CONDITIONS.items() if k != "load_buffer"}, "load_buffer"),
                       (SPEC_CONDITIONS | {"iref": "150n"}, "iref"), (["supply"], "mapping")):
         with pytest.raises(ParameterError, match=what):
-            analyse(kit, REFERENCE_SIZES, bad)
+            analyse(kit, SIZES, bad)
     with pytest.raises(ParameterError, match="corner 'ss'"):
-        hand_figures(kit, REFERENCE_SIZES, SPEC_CONDITIONS, "ss", -40.0)
+        hand_figures(kit, SIZES, SPEC_CONDITIONS, "ss", -40.0)
 
 
 def test_hand_figures_within_a_factor_of_2_of_ngspice(kit):
-    hand = hand_figures(kit, REFERENCE_SIZES, SPEC_CONDITIONS)
+    hand = hand_figures(kit, SIZES, SPEC_CONDITIONS)
     assert set(hand) == {"idd", "gm", "adm_dc", "ugf", "phase_margin", "cmrr_50hz", "ic_in", "cmrr_50hz_margin"}
     for key in ("idd", "gm", "ugf"):
         assert within(hand[key], NGSPICE_FIGURES[key], 2.0), key
@@ -331,7 +333,7 @@ def test_hand_figures_within_a_factor_of_2_of_ngspice(kit):
 
 
 def test_mirror_poles_and_phase_margin(kit):
-    h = predict(kit, REFERENCE_SIZES, compensated=True, temp=27.0, **CONDITIONS)
+    h = predict(kit, SIZES, compensated=True, temp=27.0, **CONDITIONS)
     # X: the load diode and its 1:3 copy, 4 units of 2 x 20 um; X2: two PMOS gates of 1 x 20 um
     assert h.c_x == pytest.approx(gate_cox(kit, "nfet") * 160.0, rel=1e-12)
     assert h.c_x2 == pytest.approx(gate_cox(kit, "pfet") * 40.0, rel=1e-12)
@@ -349,7 +351,7 @@ def test_analysis_refuses_bad_conditions(kit):
     for kw, what in (({"vcm": 3.3}, "vcm"), ({"vdd": 6.0}, "vdd"), ({"cl": 0.0}, "cl"),
                      ({"vcm": 2.5}, "extractor is off")):
         with pytest.raises(ParameterError, match=what):
-            predict(kit, REFERENCE_SIZES, compensated=True, temp=27.0, **(CONDITIONS | kw))
+            predict(kit, SIZES, compensated=True, temp=27.0, **(CONDITIONS | kw))
 
 
 # ------------------------------------------------------------ planted fault: gm and go transposed
@@ -362,7 +364,7 @@ def transposed(monkeypatch):
 
 @pytest.fixture(scope="module")
 def reference_op(kit) -> dict:
-    h = predict(kit, REFERENCE_SIZES, compensated=True, temp=27.0, **CONDITIONS)
+    h = predict(kit, SIZES, compensated=True, temp=27.0, **CONDITIONS)
     return {k: d.op() for k, d in h.devices.items()}
 
 

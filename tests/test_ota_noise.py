@@ -17,9 +17,9 @@ from pathlib import Path
 
 import pytest
 
+from avidcells.sim.characterize import card_values
 from avidcells.errors import KitError, ParameterError, ToolError
 from avidcells.hand import ota_sym as hand
-from avidcells.hand.ota_sym import REFERENCE_SIZES
 from avidcells.kit import Kit
 from avidcells.sim.curves import find_curves
 from avidcells.sim.ota_noise import (BAND, CURVE, DECK, FIGURES, SPOTS, Spectrum, band_power, noise_problems,
@@ -27,7 +27,7 @@ from avidcells.sim.ota_noise import (BAND, CURVE, DECK, FIGURES, SPOTS, Spectrum
 from avidcells.sim.ota_sym import BENCH_DIR, bench_context
 from avidcells.spec import Figure
 
-from tests.cases.ota_reference import CASES, CONDITIONS, DUTS, PREFIXES, REF, TEMP
+from tests.cases.ota_reference import CASES, CONDITIONS, DUTS, PREFIXES, REF, SIZES, TEMP
 JOBS = 2                     # never more than 2 ngspice processes at once on this machine
 BROKEN_LINE = ("let vn_in_rms = inoise_total", "let vn_in_rms = no_such_vector")
 
@@ -71,11 +71,11 @@ def runs(kit: Kit, tmp_path_factory: pytest.TempPathFactory) -> dict:
                                             decks=(DECK,), bench_dir=broken)
 
     def noise(dut) -> list[Figure]:
-        return run_noise(ctx, dut, "tt", [TEMP], sizes=REFERENCE_SIZES)
+        return run_noise(ctx, dut, "tt", [TEMP], sizes=SIZES)
 
     def broken_run() -> ToolError | None:
         try:
-            run_noise(broken_ctx, broken_duts[0], "tt", [TEMP], sizes=REFERENCE_SIZES)
+            run_noise(broken_ctx, broken_duts[0], "tt", [TEMP], sizes=SIZES)
         except ToolError as e:
             return e
         return None
@@ -156,7 +156,7 @@ def test_the_compensated_otas_noise_is_twice_the_twins(runs: dict, kit: Kit) -> 
 
 
 def _hand_noise(kit: Kit, compensated: bool) -> hand.NoiseHand:
-    h = hand.predict(kit, REFERENCE_SIZES, compensated=compensated, iref=CONDITIONS["iref"],
+    h = hand.predict(kit, SIZES, compensated=compensated, iref=CONDITIONS["iref"],
                      vdd=CONDITIONS["supply"], vcm=CONDITIONS["supply"] / 2, cl=CONDITIONS["load"], temp=TEMP)
     return hand.input_noise(kit, h)
 
@@ -185,7 +185,7 @@ def test_a_model_with_disagreeing_noise_bins_is_refused(tmp_path: Path) -> None:
                  ".model dev_model.1 pmos\n+ fnoimod = 1 noia = 3e40 tnoia = 1.5\n"
                  ".model dev_model.2 pmos\n+ fnoimod = 1 noia = 4e40 tnoia = 1.5\n")
     with pytest.raises(KitError, match="one noia over its bins"):
-        hand._card_values((str(f),), "dev", ("fnoimod", "noia"))
+        card_values((str(f),), "dev", ("fnoimod", "noia"))
 
 
 # ---------------------------------------------------------------------------------------
@@ -226,7 +226,7 @@ def test_fault_a_broken_deck_fails_with_one_line(runs: dict) -> None:
     ({"sizes": None}, "sizes must be the DUT's hand.OtaSizes"),
 ])
 def test_bad_input_is_refused_with_one_line_before_any_run(runs: dict, change: dict, words: str) -> None:
-    args = {"corner": "tt", "temps": [TEMP], "sizes": REFERENCE_SIZES, **change}
+    args = {"corner": "tt", "temps": [TEMP], "sizes": SIZES, **change}
     ctx, dut = runs["ctx"], runs["duts"][0]
     before = sorted(p.name for p in (ctx.workdir / dut.key).iterdir())
     with pytest.raises(ParameterError) as e:

@@ -41,14 +41,13 @@ from __future__ import annotations
 
 import functools
 import math
-import re
 from collections.abc import Mapping
 from dataclasses import dataclass, fields
 from pathlib import Path
 
 from ..errors import KitError, ParameterError
 from ..kit import Kit, MosDevice
-from ..sim.characterize import _section_includes
+from ..sim.characterize import model_card_values
 
 # Physical constants (CODATA), not kit facts.
 BOLTZMANN_OVER_Q = 8.617333262e-5      # V/K
@@ -77,7 +76,6 @@ EXT_15_UNITS = 2
 UM2_PER_M2 = 1e12
 
 # The MOS instance line inside a kit device's subcircuit, whose model cards are read.
-_MODEL_LINE = re.compile(r"^\s*M\S*\s+(?:\S+\s+){4}(\S+)", re.I)
 
 
 # ---------------------------------------------------------------------------------------
@@ -363,10 +361,6 @@ class OtaSizes:
                     raise ParameterError(f"{name}={value:g} um lies outside the kit's {kind} range {lo:g}..{hi:g} um")
 
 
-# The reference netlist's sizes (tests/cases/ota_sym_ref.spice).
-REFERENCE_SIZES = OtaSizes(in_w=1.0, in_l=20.0, in_units=2, load_w=2.0, load_l=20.0, out_ratio=3, bleed_ratio=3,
-                           tail_w=24.0, tail_l=20.0, tail_ratio=6, nb_ratio=3, pout_w=1.0, pout_l=20.0,
-                           ext_w=0.5, ext_l=20.0)
 
 
 @dataclass(frozen=True)
@@ -407,68 +401,12 @@ def branch_currents(sizes: OtaSizes, iref: float) -> Branches:
 # the kit's gate oxide
 
 
-@functools.lru_cache(maxsize=None)
-def _card_values(files: tuple[str, ...], cell: str, names: tuple[str, ...]) -> tuple[float, ...]:
-    """The value of each parameter of `names` (lower case), in that order, on the model
-    cards (every bin) of the MOS instance inside `.subckt cell`: each must be a plain
-    number, the same in every bin."""
-    text = "\n".join(Path(f).read_text(errors="replace") for f in files)
-    lines = text.splitlines()
-    model = None
-    for i, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            for body in lines[i + 1:]:
-                if body.split()[:1] and body.split()[0].lower() == ".ends":
-                    break
-                m = _MODEL_LINE.match(body)
-                if m:
-                    model = m.group(1)
-                    break
-            break
-    if model is None:
-        raise KitError(f"no .subckt {cell} with a MOS instance in {', '.join(files)}")
-    card = re.compile(r"^\.model\s+" + re.escape(model) + r"(\.\d+)?\s", re.I)
-    param = re.compile(r"(?<![\w])(" + "|".join(re.escape(n) for n in names) + r")\s*=\s*([^\s;{}]+)", re.I)
-    found: dict[str, set[float]] = {n: set() for n in names}
-    inside = False
-    for line in lines:
-        if card.match(line):
-            inside = True
-        elif inside and not line.lstrip().startswith(("+", "*")) and line.strip():
-            inside = False
-        if inside and not line.lstrip().startswith("*"):
-            for name, value in param.findall(line):
-                try:
-                    found[name.lower()].add(float(value))
-                except ValueError:
-                    raise KitError(f"model {model}: {name} = {value} is not a plain number") from None
-    for name, values in found.items():
-        if len(values) != 1:
-            raise KitError(f"model {model} of {cell} must give one {name} over its bins, found {sorted(values)}")
-    return tuple(found[n].pop() for n in names)
-
-
-def _oxide(files: tuple[str, ...], cell: str) -> tuple[float, float]:
-    toxe, epsrox = _card_values(files, cell, ("toxe", "epsrox"))
-    return toxe, epsrox
-
-
-def _model_files(kit: Kit, corner: str) -> tuple[str, ...]:
-    lib, section = kit.spice_lib(corner)
-    files = _section_includes(lib, section)
-    missing = [str(f) for f in files if not f.is_file()]
-    if missing:
-        raise KitError(f"{lib} section {section} includes {', '.join(missing)}, which do not exist")
-    return tuple(str(f) for f in files)
-
-
 def gate_cox(kit: Kit, kind: str, corner: str = "tt") -> float:
     """The thick oxide's Cox (F/um^2) = epsrox eps0 / toxe, both read from the model
     cards (every bin) of the kit's `kind` device in the files the corner's library
     section includes; kit.py has no oxide constant.  Used for gate capacitances only."""
     dev = kit.device(kind)
-    toxe, epsrox = _oxide(_model_files(kit, corner), dev.cell)
+    toxe, epsrox = model_card_values(kit, kind, ("toxe", "epsrox"), corner)
     return epsrox * EPSILON_0 / toxe / UM2_PER_M2
 
 
@@ -805,7 +743,7 @@ def flicker_params(kit: Kit, kind: str, corner: str = HAND_CORNER) -> Flicker:
     section; KitError unless its cards use the unified model (FNOIMOD 1) the hand's form
     is derived from."""
     dev = kit.device(kind)
-    fnoimod, noia, noib, noic, ef, lintnoi = _card_values(_model_files(kit, corner), dev.cell, FLICKER_CARD)
+    fnoimod, noia, noib, noic, ef, lintnoi = model_card_values(kit, kind, FLICKER_CARD, corner)
     if fnoimod != UNIFIED_FLICKER:
         raise KitError(f"{dev.cell}: fnoimod = {fnoimod:g}, but the hand's flicker form is BSIM4's unified model "
                        f"(fnoimod {UNIFIED_FLICKER})")

@@ -18,6 +18,7 @@ Run `python -m avidcells.sim.characterize` for the table of kit.py's values agai
 
 from __future__ import annotations
 
+import functools
 import math
 import re
 import statistics
@@ -129,7 +130,7 @@ def kit_constants(device: MosDevice) -> Constants:
 # a_vt from the kit's model files
 
 
-def _section_includes(lib: Path, section: str) -> list[Path]:
+def section_includes(lib: Path, section: str) -> list[Path]:
     """The files `.include`d by `.lib <section>` ... `.endl` of library `lib`, in order."""
     files: list[Path] = []
     inside = False
@@ -148,6 +149,63 @@ def _section_includes(lib: Path, section: str) -> list[Path]:
     raise KitError(f"{lib} has no complete section '.lib {section}' ... '.endl'")
 
 
+# The MOS instance line inside a kit device's subcircuit: its fifth word names the model.
+MOS_INSTANCE = re.compile(r"^\s*M\S*\s+(?:\S+\s+){4}(\S+)", re.I)
+
+
+@functools.lru_cache(maxsize=None)
+def card_values(files: tuple[str, ...], cell: str, names: tuple[str, ...]) -> tuple[float, ...]:
+    """The value of each parameter of `names` (lower case), in that order, on the model
+    cards (every bin) of the MOS instance inside `.subckt cell`: each must be a plain
+    number, the same in every bin."""
+    text = "\n".join(Path(f).read_text(errors="replace") for f in files)
+    lines = text.splitlines()
+    model = None
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            for body in lines[i + 1:]:
+                if body.split()[:1] and body.split()[0].lower() == ".ends":
+                    break
+                m = MOS_INSTANCE.match(body)
+                if m:
+                    model = m.group(1)
+                    break
+            break
+    if model is None:
+        raise KitError(f"no .subckt {cell} with a MOS instance in {', '.join(files)}")
+    card = re.compile(r"^\.model\s+" + re.escape(model) + r"(\.\d+)?\s", re.I)
+    param = re.compile(r"(?<![\w])(" + "|".join(re.escape(n) for n in names) + r")\s*=\s*([^\s;{}]+)", re.I)
+    found: dict[str, set[float]] = {n: set() for n in names}
+    inside = False
+    for line in lines:
+        if card.match(line):
+            inside = True
+        elif inside and not line.lstrip().startswith(("+", "*")) and line.strip():
+            inside = False
+        if inside and not line.lstrip().startswith("*"):
+            for name, value in param.findall(line):
+                try:
+                    found[name.lower()].add(float(value))
+                except ValueError:
+                    raise KitError(f"model {model}: {name} = {value} is not a plain number") from None
+    for name, values in found.items():
+        if len(values) != 1:
+            raise KitError(f"model {model} of {cell} must give one {name} over its bins, found {sorted(values)}")
+    return tuple(found[n].pop() for n in names)
+
+
+def model_card_values(kit: Kit, kind: str, names: tuple[str, ...], corner: str = CORNER) -> tuple[float, ...]:
+    """card_values of the kit's `kind` device in the files its library section for
+    `corner` includes (a gate oxide, flicker-noise parameters)."""
+    lib, section = kit.spice_lib(corner)
+    files = section_includes(lib, section)
+    missing = [str(f) for f in files if not f.is_file()]
+    if missing:
+        raise KitError(f"{lib} section {section} includes {', '.join(missing)}, which do not exist")
+    return card_values(tuple(str(f) for f in files), kit.device(kind).cell, tuple(names))
+
+
 def model_a_vt(kit: Kit, kind: str, corner: str = CORNER) -> float:
     """The kit's Pelgrom constant of `kind` in mV um: the value of sw_mm_vth0_<cell> (V um,
     W and L in um as the models take them) defined in the files the corner's mismatch
@@ -159,7 +217,7 @@ def model_a_vt(kit: Kit, kind: str, corner: str = CORNER) -> float:
     # A definition is `name = value` (on a `.param` or `+` line); uses are `name*...`.
     pattern = re.compile(r"(?<![\w])" + re.escape(name) + r"\s*=\s*([^\s;{}]+)", re.I)
     found: list[tuple[Path, float]] = []
-    for f in _section_includes(lib, section):
+    for f in section_includes(lib, section):
         if not f.is_file():
             raise KitError(f"{lib} section {section} includes {f}, which does not exist")
         text = f.read_text(errors="replace")
