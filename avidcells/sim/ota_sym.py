@@ -52,7 +52,7 @@ from ..kit import Kit
 from ..netlist import flat_instances, subckt_pins
 from ..spec import Figure
 from .curves import Curve, write_curve
-from .ngspice import (DeckRun, Setup, analysis_temps, integer, merge_records, parse_records, positive, run_deck,
+from .ngspice import (DeckRun, Setup, analysis_temps, fmt, integer, merge_records, parse_records, positive, run_deck,
                       temperature, wrapper_subckt)
 
 log = logging.getLogger(__name__)
@@ -242,8 +242,9 @@ def _dut(kit: Kit, key: object, entry: object, ground_pins: Sequence[str]) -> _D
     return _Dut(key, netlist, cell, pins, wrapper, tuple(devices), probes, inputs[0])
 
 
-def _lists(dut: _Dut) -> str:
-    """The .control block of setup.spice that names the devices (op) and the probes (cmrr)."""
+def _lists(dut: _Dut, lists: Mapping[str, Sequence[float]] | None = None) -> str:
+    """The .control block of setup.spice that names the devices (op) and the probes (cmrr),
+    and sets each of `lists` (a deck's own list of values, such as thd.spice's amplitudes)."""
     lines = [".control",
              f"* the kit devices of {dut.cell}, by the names of their BSIM4 instances (op.spice: dev=K is",
              "* the K-th), and its internal nodes by their path in the cell (cmrr.spice)"]
@@ -252,6 +253,8 @@ def _lists(dut: _Dut) -> str:
         head = "( $devices " if i else "( "
         lines.append(f"set devices = {head}{' '.join(names[i:i + NAMES_PER_LINE])} )")
     lines.append(f"set probes = ( {' '.join(path for _, path in dut.probes)} )")
+    for name, values in (lists or {}).items():
+        lines.append(f"set {name} = ( {' '.join(fmt(v) for v in values)} )")
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -384,11 +387,11 @@ class _Context:
 
 
 def _run(ctx: _Context, dut: _Dut, deck: str, corner: str, temps: Sequence[float], mismatch: bool = False,
-         mc_runs: int = 0) -> DeckRun:
+         mc_runs: int = 0, lists: Mapping[str, Sequence[float]] | None = None) -> DeckRun:
     lib, section = ctx.kit.spice_lib(corner, mismatch=mismatch)
     params = {"vdd": ctx.supply, "vcm": ctx.vcm, "iref": ctx.iref, "cl": ctx.load, "fcm": ctx.fcm, "mc_runs": mc_runs,
               "seed_base": ctx.seed_base}
-    setup = Setup(lib=lib, section=section, includes=(dut.netlist,), subckts=(dut.wrapper, _lists(dut)),
+    setup = Setup(lib=lib, section=section, includes=(dut.netlist,), subckts=(dut.wrapper, _lists(dut, lists)),
                   params=params, temps=tuple(temps),
                   comment=f"ota_sym bench {deck} ({dut.key}), cell {dut.cell} from {dut.netlist}")
     folder = f"{deck}_{corner}{'_mm' if mismatch else ''}"

@@ -69,7 +69,6 @@ buffer_dc (vout and gain against vin), gm_vd (Gm against vd).
 
 from __future__ import annotations
 
-import dataclasses
 import math
 import numbers
 import re
@@ -98,7 +97,6 @@ PERIODS = 3
 FOURIER_NODES = ("v(out)", "v(ref)")
 FFT_CURVE_HARMONICS = 20
 # The deck's line of amplitudes, which run_thd writes with the ones it is asked for.
-_VPP_LINE = re.compile(r"^set thd_vpp = \(.*\)$", re.M)
 # fourier prints 6 significant digits
 FOURIER_DIGITS_TOLERANCE = 1e-4
 # A sample grid is uniform when each step is within this of T/nper: wrdata prints 9
@@ -384,20 +382,6 @@ def _amplitudes(amplitudes: object, ctx: _Context) -> tuple[float, ...]:
     return tuple(out)
 
 
-def _thd_bench(ctx: _Context, dut: _Dut, vpps: Sequence[float]) -> _Context:
-    """A context whose bench folder holds thd.spice with `vpps` on its amplitude line."""
-    deck = ctx.bench_dir / f"{THD_DECK}.spice"
-    if not deck.is_file():
-        raise ParameterError(f"bench deck {deck} does not exist")
-    text, n = _VPP_LINE.subn(f"set thd_vpp = ( {' '.join(fmt(a) for a in vpps)} )", deck.read_text())
-    if n != 1:
-        raise ParameterError(f"{deck}: expected one line 'set thd_vpp = ( ... )', found {n}")
-    folder = ctx.workdir / dut.key / f"{THD_DECK}_deck"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / deck.name).write_text(text)
-    return dataclasses.replace(ctx, bench_dir=folder)
-
-
 def run_thd(ctx: _Context, dut: _Dut, corner: str, temps: Sequence[float],
             amplitudes: Sequence[float] = AMPLITUDES) -> list[Figure]:
     """THD of one DUT in buffer connection at `corner` and `temps` (C), a sine of each of
@@ -411,7 +395,7 @@ def run_thd(ctx: _Context, dut: _Dut, corner: str, temps: Sequence[float],
     if not temps:
         raise ParameterError("temps: no temperature to simulate")
     vpps = _amplitudes(amplitudes, ctx)
-    run = _run(_thd_bench(ctx, dut, vpps), dut, THD_DECK, corner, temps)
+    run = _run(ctx, dut, THD_DECK, corner, temps, lists={"thd_vpp": vpps})
     where = f"{THD_DECK}.spice in {run.run_dir}"
     fourier = parse_fourier(run.output, where)
     static_points = _by_temp(run, temps, ("static_points",), where)

@@ -23,7 +23,8 @@
 *        cl       load on OUT (F): gain, loop, startup
 *        fcm      frequency of the CMRR, PSRR and Gm ac figures (Hz)
 *        mc_runs  mismatch samples (mc.spice)   seed_base  seed of sample 0 (sample k: seed_base + k)
-*   5. `set temps = ( ... )`: the temperatures (C) each deck loops over, in one process.
+*   5. `set temps = ( ... )`: the temperatures (C) each deck loops over, in one process;
+*      `set thd_vpp = ( ... )`: the amplitudes (Vpp) thd.spice runs.
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 
 .include "../../tests/cases/ota_sym_ref.spice"
@@ -45,4 +46,5 @@ set probes = ( x tail_ab tail_cd vc )
 
 .control
 set temps = ( -40 27 100 )
+set thd_vpp = ( 0.1 0.5 1 )
 .endc

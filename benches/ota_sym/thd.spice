@@ -37,8 +37,8 @@
 * Writing v - vcm keeps the files' 9 digits for the signal, not for the 1.65 V under it.
 *
 * Parameters from setup.spice (see setup_example.spice): vdd vcm (INP's DC) iref cl,
-* `set temps`.  The deck's own: fsig nper tau_ref static_step static_margin, and the
-* amplitudes `thd_vpp` below (Python writes that line with the amplitudes it is asked for).
+* `set temps`, and `set thd_vpp`, the amplitudes (Vpp).  The deck's own: fsig nper tau_ref
+* static_step static_margin.
 * By hand: cp setup_example.spice setup.spice; cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit;
 *          ngspice -b thd.spice
 .include "setup.spice"
@@ -58,7 +58,6 @@ CREF ref 0 {cl}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set thd_vpp = ( 0.1 0.5 1 )
 let period = 1/fsig
 let tstep = period/nper
 let tstop = 3*period
