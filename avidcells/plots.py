@@ -24,14 +24,15 @@ global figure list.
 
 from __future__ import annotations
 
+import contextlib
 import math
 import statistics
 import textwrap
-import threading
 from collections.abc import Callable, Mapping, Sequence
 from pathlib import Path
 
 from .errors import ParameterError
+from .render import MATPLOTLIB_LOCK
 from .sim.curves import Curve, find_curves
 from .spec import SPEC_DIR, Figure, load_spec
 
@@ -68,8 +69,14 @@ NAMED = {"supply": ("VDD", "V"), "load": ("CL", "F"), "iref": ("Iref", "A"), "vc
          "cmrr_frequency": ("at", "Hz"), "vpp": ("amplitude", "Vpp"), "frequency": ("sine at", "Hz")}
 UNSHOWN = ("view", "rc", "method")
 
-# matplotlib's style state is global: one plot at a time per process
-_LOCK = threading.Lock()
+
+@contextlib.contextmanager
+def _drawing():
+    """One plot at a time, in matplotlib's default style (its style state is global, shared
+    with the layout pictures: render.MATPLOTLIB_LOCK)."""
+    from matplotlib import style
+    with MATPLOTLIB_LOCK, style.context("default"):
+        yield
 
 
 # ---------------------------------------------------------------------------------------
@@ -255,39 +262,37 @@ def plot_loop_gain(curves: Sequence[Curve], out: Path) -> Path:
     cs = _curves(curves, "loop_gain", where)
     out = _out(out, where)
     first = cs[0]
-    with _LOCK:
-        from matplotlib import style
-        with style.context("default"):
-            fig, (top, bottom) = _figure(TALL_IN, "Loop gain T in buffer connection, both OTAs",
-                                         _conditions_text(first.corner, first.temp, first.conditions), panels=2)
-            for k, c in enumerate(cs):
-                color = _color(c.dut, k)
-                _, mag = _series(c, "|T|", where)
-                _, phase = _series(c, "phase", where)
-                ugf, pm = c.marks.get("ugf"), c.marks.get("phase_margin")
-                label = _label(c.dut)
-                if ugf is not None and pm is not None:
-                    label += f": UGF {_si(ugf, 'Hz')}, PM {pm:.1f} deg"
-                top.semilogx(c.x, mag, color=color, lw=1.4, label=label)
-                bottom.semilogx(c.x, phase, color=color, lw=1.4)
-                if ugf is not None:
-                    top.plot([ugf], [0.0], "o", ms=5, mfc="white", mec=color, mew=1.5, zorder=4)
-                    top.axvline(ugf, color=color, lw=0.7, ls=":")
-                    bottom.axvline(ugf, color=color, lw=0.7, ls=":")
-                    if pm is not None:
-                        bottom.plot([ugf], [pm - 180], "o", ms=5, mfc="white", mec=color, mew=1.5, zorder=4)
-                        bottom.annotate("", xy=(ugf, pm - 180), xytext=(ugf, -180),
-                                        arrowprops=dict(arrowstyle="<->", color=color, lw=1.0,
-                                                        shrinkA=0, shrinkB=0))
-            top.axhline(0, color="0.4", lw=0.8)
-            bottom.axhline(-180, color="0.4", lw=0.8, ls="--")
-            top.set_ylabel("|T| (dB)", fontsize=LABEL_PT)
-            bottom.set_ylabel("phase of T (deg)", fontsize=LABEL_PT)
-            bottom.set_xlabel(_axis_label(first.x_label, first.x_unit), fontsize=LABEL_PT)
-            low = min(min(_series(c, "phase", where)[1]) for c in cs)
-            bottom.set_yticks(range(int(math.floor(low / 90) * 90), 1, 90))
-            _legend(top, "upper right")
-            return _save(fig, out)
+    with _drawing():
+        fig, (top, bottom) = _figure(TALL_IN, "Loop gain T in buffer connection, both OTAs",
+                                     _conditions_text(first.corner, first.temp, first.conditions), panels=2)
+        for k, c in enumerate(cs):
+            color = _color(c.dut, k)
+            _, mag = _series(c, "|T|", where)
+            _, phase = _series(c, "phase", where)
+            ugf, pm = c.marks.get("ugf"), c.marks.get("phase_margin")
+            label = _label(c.dut)
+            if ugf is not None and pm is not None:
+                label += f": UGF {_si(ugf, 'Hz')}, PM {pm:.1f} deg"
+            top.semilogx(c.x, mag, color=color, lw=1.4, label=label)
+            bottom.semilogx(c.x, phase, color=color, lw=1.4)
+            if ugf is not None:
+                top.plot([ugf], [0.0], "o", ms=5, mfc="white", mec=color, mew=1.5, zorder=4)
+                top.axvline(ugf, color=color, lw=0.7, ls=":")
+                bottom.axvline(ugf, color=color, lw=0.7, ls=":")
+                if pm is not None:
+                    bottom.plot([ugf], [pm - 180], "o", ms=5, mfc="white", mec=color, mew=1.5, zorder=4)
+                    bottom.annotate("", xy=(ugf, pm - 180), xytext=(ugf, -180),
+                                    arrowprops=dict(arrowstyle="<->", color=color, lw=1.0,
+                                                    shrinkA=0, shrinkB=0))
+        top.axhline(0, color="0.4", lw=0.8)
+        bottom.axhline(-180, color="0.4", lw=0.8, ls="--")
+        top.set_ylabel("|T| (dB)", fontsize=LABEL_PT)
+        bottom.set_ylabel("phase of T (deg)", fontsize=LABEL_PT)
+        bottom.set_xlabel(_axis_label(first.x_label, first.x_unit), fontsize=LABEL_PT)
+        low = min(min(_series(c, "phase", where)[1]) for c in cs)
+        bottom.set_yticks(range(int(math.floor(low / 90) * 90), 1, 90))
+        _legend(top, "upper right")
+        return _save(fig, out)
 
 
 def plot_cmrr_psrr_frequency(curves: Sequence[Curve], out: Path) -> Path:
@@ -297,27 +302,25 @@ def plot_cmrr_psrr_frequency(curves: Sequence[Curve], out: Path) -> Path:
     cs = _curves(curves, "cmrr_psrr_f", where)
     out = _out(out, where)
     first = cs[0]
-    with _LOCK:
-        from matplotlib import style
-        with style.context("default"):
-            fig, (ax,) = _figure(HEIGHT_IN, "CMRR and PSRR against frequency, output held at vdd/2",
-                                 _conditions_text(first.corner, first.temp, first.conditions))
-            for k, c in enumerate(cs):
-                color = _color(c.dut, k)
-                fcm = c.marks.get("fcm")
-                for label, ls in (("CMRR", "-"), ("PSRR", "--")):
-                    unit, y = _series(c, label, where)
-                    text = f"{_label(c.dut)} {label}"
-                    if fcm is not None:
-                        text += f" ({_value_at(c.x, y, fcm):.1f} {unit} at {_si(fcm, 'Hz')})"
-                    ax.semilogx(c.x, y, color=color, ls=ls, lw=1.4, label=text)
-            fcms = sorted({c.marks["fcm"] for c in cs if "fcm" in c.marks})
-            for fcm in fcms:
-                ax.axvline(fcm, color="0.45", lw=0.8, ls=":")
-            ax.set_ylabel("dB", fontsize=LABEL_PT)
-            ax.set_xlabel(_axis_label(first.x_label, first.x_unit), fontsize=LABEL_PT)
-            _legend(ax, "lower left")
-            return _save(fig, out)
+    with _drawing():
+        fig, (ax,) = _figure(HEIGHT_IN, "CMRR and PSRR against frequency, output held at vdd/2",
+                             _conditions_text(first.corner, first.temp, first.conditions))
+        for k, c in enumerate(cs):
+            color = _color(c.dut, k)
+            fcm = c.marks.get("fcm")
+            for label, ls in (("CMRR", "-"), ("PSRR", "--")):
+                unit, y = _series(c, label, where)
+                text = f"{_label(c.dut)} {label}"
+                if fcm is not None:
+                    text += f" ({_value_at(c.x, y, fcm):.1f} {unit} at {_si(fcm, 'Hz')})"
+                ax.semilogx(c.x, y, color=color, ls=ls, lw=1.4, label=text)
+        fcms = sorted({c.marks["fcm"] for c in cs if "fcm" in c.marks})
+        for fcm in fcms:
+            ax.axvline(fcm, color="0.45", lw=0.8, ls=":")
+        ax.set_ylabel("dB", fontsize=LABEL_PT)
+        ax.set_xlabel(_axis_label(first.x_label, first.x_unit), fontsize=LABEL_PT)
+        _legend(ax, "lower left")
+        return _save(fig, out)
 
 
 def plot_cmrr_temperature(curves: Sequence[Curve], out: Path) -> Path:
@@ -329,19 +332,17 @@ def plot_cmrr_temperature(curves: Sequence[Curve], out: Path) -> Path:
     fcm = first.conditions.get("cmrr_frequency")
     at = f" at {_si(float(fcm), 'Hz')}" if _number(fcm) else ""
     conditions = {k: v for k, v in first.conditions.items() if k != "cmrr_frequency"}
-    with _LOCK:
-        from matplotlib import style
-        with style.context("default"):
-            fig, (ax,) = _figure(HEIGHT_IN, f"CMRR{at} against temperature, corner {first.corner}, both OTAs",
-                                 _conditions_text(None, None, conditions))
-            for k, c in enumerate(cs):
-                unit, y = _series(c, "CMRR", where)
-                ax.plot(c.x, y, "o-", color=_color(c.dut, k), lw=1.4, ms=3.5,
-                        label=f"{_label(c.dut)}: {min(y):.1f} .. {max(y):.1f} {unit}")
-            ax.set_ylabel("CMRR (dB)", fontsize=LABEL_PT)
-            ax.set_xlabel(_axis_label(first.x_label, first.x_unit), fontsize=LABEL_PT)
-            _legend(ax)
-            return _save(fig, out)
+    with _drawing():
+        fig, (ax,) = _figure(HEIGHT_IN, f"CMRR{at} against temperature, corner {first.corner}, both OTAs",
+                             _conditions_text(None, None, conditions))
+        for k, c in enumerate(cs):
+            unit, y = _series(c, "CMRR", where)
+            ax.plot(c.x, y, "o-", color=_color(c.dut, k), lw=1.4, ms=3.5,
+                    label=f"{_label(c.dut)}: {min(y):.1f} .. {max(y):.1f} {unit}")
+        ax.set_ylabel("CMRR (dB)", fontsize=LABEL_PT)
+        ax.set_xlabel(_axis_label(first.x_label, first.x_unit), fontsize=LABEL_PT)
+        _legend(ax)
+        return _save(fig, out)
 
 
 def _mc_samples(figures: Sequence[Figure], prefix: str) -> list[Figure]:
@@ -381,28 +382,26 @@ def plot_cmrr_histogram(figures: Sequence[Figure], out: Path, limit: float | Non
     bins = [lo + width * k for k in range(max(1, math.ceil((hi - lo) / width)) + 1)]
     cond = dict(conditions or {})
     cond["view"] = view
-    with _LOCK:
-        from matplotlib import style
-        with style.context("default"):
-            runs = max(len(s) for s in per_dut.values())
-            fig, (ax,) = _figure(HEIGHT_IN, f"CMRR at 50 Hz over {runs} mismatch runs "
-                                            f"(seeds {seeds[0]} .. {seeds[-1]}), both OTAs",
-                                 _conditions_text(corner, temp, cond))
-            for k, (dut, samples) in enumerate(sorted(per_dut.items(), key=lambda kv: _dut_key(kv[0]))):
-                color = _color(dut, k)
-                prefix = "" if dut == "comp" else "twin_"
-                given = [f.value for f in figures if f.figure == prefix + MC_MEDIAN and f.seed is None
-                         and (f.corner, f.temp, f.view) == (corner, temp, view)]
-                median = given[0] if given else statistics.median(f.value for f in samples)
-                ax.hist([f.value for f in samples], bins=bins, color=color, alpha=0.55, edgecolor=color, lw=0.8,
-                        label=f"{_label(dut)}: {len(samples)} runs, median {median:.1f} dB")
-                ax.axvline(median, color=color, lw=1.6, ls="--")
-            ax.axvline(limit, color=LIMIT_COLOR, lw=1.8, label=f"limit on the median: {limit:g} dB")
-            ax.set_xlabel("CMRR at 50 Hz (dB)", fontsize=LABEL_PT)
-            ax.set_ylabel("runs", fontsize=LABEL_PT)
-            ax.yaxis.get_major_locator().set_params(integer=True)
-            _legend(ax, "upper left")
-            return _save(fig, out)
+    with _drawing():
+        runs = max(len(s) for s in per_dut.values())
+        fig, (ax,) = _figure(HEIGHT_IN, f"CMRR at 50 Hz over {runs} mismatch runs "
+                                        f"(seeds {seeds[0]} .. {seeds[-1]}), both OTAs",
+                             _conditions_text(corner, temp, cond))
+        for k, (dut, samples) in enumerate(sorted(per_dut.items(), key=lambda kv: _dut_key(kv[0]))):
+            color = _color(dut, k)
+            prefix = "" if dut == "comp" else "twin_"
+            given = [f.value for f in figures if f.figure == prefix + MC_MEDIAN and f.seed is None
+                     and (f.corner, f.temp, f.view) == (corner, temp, view)]
+            median = given[0] if given else statistics.median(f.value for f in samples)
+            ax.hist([f.value for f in samples], bins=bins, color=color, alpha=0.55, edgecolor=color, lw=0.8,
+                    label=f"{_label(dut)}: {len(samples)} runs, median {median:.1f} dB")
+            ax.axvline(median, color=color, lw=1.6, ls="--")
+        ax.axvline(limit, color=LIMIT_COLOR, lw=1.8, label=f"limit on the median: {limit:g} dB")
+        ax.set_xlabel("CMRR at 50 Hz (dB)", fontsize=LABEL_PT)
+        ax.set_ylabel("runs", fontsize=LABEL_PT)
+        ax.yaxis.get_major_locator().set_params(integer=True)
+        _legend(ax, "upper left")
+        return _save(fig, out)
 
 
 def _pick(curve: Curve, wanted: Sequence[str], where: str, *, unit_prefix: str = "") -> str:
@@ -445,39 +444,37 @@ def _plot_one_series(curves: Sequence[Curve], out: Path, name: str, title: str, 
     log_y = not _plain(unit) and bool(ys) and min(ys) > 0 and (log_y or _spans(ys))
     x_scale, x_unit = (1.0, first.x_unit) if log_x else _axis_scale(xs, first.x_unit)
     y_scale, y_unit = _axis_scale(ys, unit)
-    with _LOCK:
-        from matplotlib import style
-        with style.context("default"):
-            fig, (ax,) = _figure(HEIGHT_IN, title, _conditions_text(first.corner, first.temp, first.conditions))
-            floor = min(ys) / y_scale
-            if stems and unit.startswith("dB"):
-                # an empty bin written as -300 dBc would squeeze the harmonics into a line
-                floor = max(floor, max(ys) - SPECTRUM_DB)
-            for k, (c, label) in enumerate(chosen):
-                color = _color(c.dut, k)
-                x = [v / x_scale for v in c.x]
-                y = [v / y_scale for v in c.series[label][1]]
-                text = legend(c)
-                if stems:
-                    step = min((b - a for a, b in zip(x, x[1:])), default=1.0)
-                    x = [v + (k - (len(chosen) - 1) / 2) * 0.18 * step for v in x]
-                    y = [max(v, floor) for v in y]
-                    ax.vlines(x, floor - 10, y, color=color, lw=1.6)
-                    ax.plot(x, y, "o", ms=3.5, color=color, label=text)
-                else:
-                    ax.plot(x, y, lw=1.4, color=color, label=text)
-                if decorate:
-                    decorate(ax, c, color, x_scale)
+    with _drawing():
+        fig, (ax,) = _figure(HEIGHT_IN, title, _conditions_text(first.corner, first.temp, first.conditions))
+        floor = min(ys) / y_scale
+        if stems and unit.startswith("dB"):
+            # an empty bin written as -300 dBc would squeeze the harmonics into a line
+            floor = max(floor, max(ys) - SPECTRUM_DB)
+        for k, (c, label) in enumerate(chosen):
+            color = _color(c.dut, k)
+            x = [v / x_scale for v in c.x]
+            y = [v / y_scale for v in c.series[label][1]]
+            text = legend(c)
             if stems:
-                ax.set_ylim(bottom=floor - 10)
-            if log_x:
-                ax.set_xscale("log")
-            if log_y:
-                ax.set_yscale("log")
-            ax.set_xlabel(_axis_label(first.x_label, x_unit), fontsize=LABEL_PT)
-            ax.set_ylabel(_axis_label(chosen[0][1], y_unit), fontsize=LABEL_PT)
-            _legend(ax)
-            return _save(fig, out)
+                step = min((b - a for a, b in zip(x, x[1:])), default=1.0)
+                x = [v + (k - (len(chosen) - 1) / 2) * 0.18 * step for v in x]
+                y = [max(v, floor) for v in y]
+                ax.vlines(x, floor - 10, y, color=color, lw=1.6)
+                ax.plot(x, y, "o", ms=3.5, color=color, label=text)
+            else:
+                ax.plot(x, y, lw=1.4, color=color, label=text)
+            if decorate:
+                decorate(ax, c, color, x_scale)
+        if stems:
+            ax.set_ylim(bottom=floor - 10)
+        if log_x:
+            ax.set_xscale("log")
+        if log_y:
+            ax.set_yscale("log")
+        ax.set_xlabel(_axis_label(first.x_label, x_unit), fontsize=LABEL_PT)
+        ax.set_ylabel(_axis_label(chosen[0][1], y_unit), fontsize=LABEL_PT)
+        _legend(ax)
+        return _save(fig, out)
 
 
 def _marks_text(c: Curve, shown: Sequence[tuple[str, str, str]]) -> str:

@@ -43,7 +43,7 @@ OVERLAP = 0.03         # each strip repeats this fraction of its neighbour's ran
 # boundary) would hide everything under their stipple; they are drawn as outlines.
 _BLANKET_LAYERS = ("hvi", "hvntm", "npc", "boundary")
 
-_LOCK = threading.Lock()   # matplotlib's style state is global
+MATPLOTLIB_LOCK = threading.Lock()   # matplotlib's style state is global: the layout pictures' and the plots'
 
 
 def strips(bbox_width: float, bbox_height: float, band_px: float = BAND_PX,
@@ -185,7 +185,7 @@ def layout_png(kit: Kit, gds: Path, top: str, png: Path, title: str,
     gds, png = Path(gds), Path(png)
     if not gds.is_file():
         raise ToolError(f"{gds}: no such layout file")
-    with _LOCK:
+    with MATPLOTLIB_LOCK:
         return _render(kit, gds, top, png, title, list(marks))
 
 
