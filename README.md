@@ -46,7 +46,7 @@ benches for both OTAs (12 ngspice processes), its Monte Carlo ~15 s and its plot
 | `make` again, nothing changed (every step from the cache) | 12 s * | 14 s * |
 | `make test` right after `make` (the short run comes from the cache, the tests' own tool runs do not) | 16.1 min * | 15.9 min (1008 tests, `JOBS=6`) |
 | `make sweep` right after `make test` (4 cells x 50 points; CI's 8 of each already cached; the OTA has no sweep) | 8.9 min * | 3.2 min * |
-| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (venv, the short run, every test) | 31.1 min (1008 tests) | 21.3 min * |
+| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (venv, the short run, every test) | 31.1 min (1008 tests, before the review's mends) | 22.7 min (1009 tests) |
 | a designer's mirror, `--mode short` (the example below) | 0.6 min * | 0.3 min * |
 
 ## A designer's own cell
