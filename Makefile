@@ -43,18 +43,22 @@ geometry: check
 pex: check
 	$(PY) -m avidcells signoff pex --build $(BUILD)/full --jobs $(JOBS)
 
-# every corner and temperature, pre- and post-layout, and the datasheets (committed)
+# every corner and temperature, pre- and post-layout: the datasheets and the figures their
+# verdicts read (both committed; a short run judges its unmeasured points on figures/)
 datasheet sim: check
-	$(PY) -m avidcells run --mode full --out $(BUILD)/full --jobs $(JOBS) --datasheets datasheets
+	$(PY) -m avidcells run --mode full --out $(BUILD)/full --jobs $(JOBS) --datasheets datasheets --figures figures
 
 sim-short: check
 	$(PY) -m avidcells run --mode short --out $(BUILD)/short --jobs $(JOBS)
 
-# the not-yet-met list is printed whether or not the tests pass
+# the not-yet-met list is printed whether or not the tests pass, then the listed misses
+# (tests/listed_misses.yaml) the session wrote; no such section after pytest fails the target
 test: check
-	@status=0; \
-	AVID_JOBS=$(JOBS) $(PY) -m pytest $(PYTEST) tests || status=$$?; \
+	@status=0; listed=$(BUILD)/short/listed_misses.txt; rm -f $$listed; \
+	AVID_JOBS=$(JOBS) AVID_LISTED_MISSES=$$listed $(PY) -m pytest $(PYTEST) tests || status=$$?; \
 	$(PY) -m avidcells report --results $(BUILD)/short/results || [ $$status -ne 0 ] || status=$$?; \
+	if [ -f $$listed ]; then echo; cat $$listed; \
+	else echo "make test: pytest wrote no listed-misses section ($$listed)" >&2; [ $$status -ne 0 ] || status=1; fi; \
 	exit $$status
 
 report: venv

@@ -12,7 +12,8 @@
   report  print the verdicts of a results folder
   signoff build the default cells and run sign-off steps (the make targets)
   check   the EDA tools and the process kit
-  release-check  fail while a binding row of the default cells is not met
+  release-check  fail unless a full run of HEAD with a clean tree leaves the
+                 not-yet-met list empty
 
 Exit codes: 0 verdicts met; 1 a sign-off step failed, a step could not run, a
 designer's binding row was missed (or, once released, any binding row), a sweep point
@@ -27,6 +28,7 @@ import argparse
 import contextlib
 import sys
 import time
+from datetime import datetime, timezone
 from pathlib import Path
 
 from .cells import CELLS, get_cell
@@ -34,7 +36,8 @@ from .cells.base import Cell
 from .errors import AvidError, KitError, MissingToolError, ParameterError
 from .flow import MODES, ROOT, default_jobs, run_variants
 from .kit import load_kit
-from .release import released
+from .provenance import git_commit
+from .release import full_run_of_head, released
 from .report import load_results, report, step_word
 from .signoff import SIGNOFF_KEYS
 from .sweep import (DEFAULT_POINTS, DEFAULT_SEED, SUBSETS, TOOLS_NEEDED, NoSweepSpace, cell_space, report_text,
@@ -71,6 +74,9 @@ def run_parser(cell: Cell | None = None) -> _Parser:
                     help="the run's folder (default build/<mode> for the default cells, "
                          "build/designs/<variant or file> for a designer's)")
     ap.add_argument("--datasheets", type=Path, help="write datasheets and pictures here (default <out>/datasheets)")
+    ap.add_argument("--figures", type=Path,
+                    help="a full run of the default cells only (make): write the figures its verdicts read here "
+                         "(figures/, committed), what a short run's unmeasured points are judged on")
     ap.add_argument("--jobs", type=int, default=None, help="tool runs at once (default: the cores)")
     if cell is not None:
         g = ap.add_argument_group(f"{cell.name} parameters")
@@ -86,11 +92,37 @@ def run_parser(cell: Cell | None = None) -> _Parser:
     return ap
 
 
+def _is_number(token: str) -> bool:
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def _negative_values(argv: list[str], cell: Cell) -> list[str]:
+    """argv with each of the cell's flags joined to the number after it (`--iref -1e-6` ->
+    `--iref=-1e-6`): argparse takes `-1e-6` for an unknown option rather than a value,
+    and the designer would read its "expected one argument" instead of the cell's own
+    word on a negative current."""
+    flags = {f for p in cell.params + cell.conditions for f in _flag(p.name)}
+    out: list[str] = []
+    i = 0
+    while i < len(argv):
+        if argv[i] in flags and i + 1 < len(argv) and _is_number(argv[i + 1]):
+            out.append(f"{argv[i]}={argv[i + 1]}")
+            i += 2
+        else:
+            out.append(argv[i])
+            i += 1
+    return out
+
+
 def cmd_run(argv: list[str]) -> int:
     first = run_parser()
     pre, _ = first.parse_known_args([a for a in argv if a not in ("-h", "--help")])
     cell = get_cell(pre.cell) if pre.cell else None
-    args = run_parser(cell).parse_args(argv)
+    args = run_parser(cell).parse_args(_negative_values(argv, cell) if cell is not None else argv)
     if args.jobs is not None and args.jobs < 1:
         raise ParameterError(f"--jobs must be at least 1, got {args.jobs}")
     kit = load_kit()
@@ -119,7 +151,12 @@ def cmd_run(argv: list[str]) -> int:
         raise ParameterError(f"a designer's run never writes into the committed {committed}: choose another --out")
     # Before the first folder is made: a tool found missing mid-run leaves it half-written.
     check_tools()
-    run_variants(variants, args.mode, out, args.jobs or default_jobs(), kit, datasheets)
+    if args.figures is not None and (args.mode != "full" or any(v.designer for v in variants)):
+        raise ParameterError("--figures is for a full run of the default cells (make): a short run or a "
+                             "designer's cell is no evidence for the committed figures")
+    command = "python -m avidcells run " + " ".join(argv)
+    run_variants(variants, args.mode, out, args.jobs or default_jobs(), kit, datasheets, command=command,
+                 figures_dir=args.figures)
     rep = report(load_results(out / "results"))
     print("")
     print(rep.text)
@@ -133,6 +170,28 @@ def cmd_report(results: Path) -> int:
     if rep.not_met and released():
         print("released: every binding row must be met", file=sys.stderr)
     return rep.exit_code(released())
+
+
+def cmd_release_check(results: Path) -> int:
+    """A release is cut only from the results of a full run made from HEAD with a clean
+    tree whose not-yet-met list is empty and whose sign-off passed."""
+    found = load_results(results)
+    rep = report(found)
+    print(rep.text)
+    ok, words = full_run_of_head(found, ROOT)
+    print(f"release-check: {words}")
+    why = []
+    if not ok:
+        why.append("the results are not of a full run of HEAD with a clean tree")
+    if rep.not_met:
+        why.append(f"the not-yet-met list holds {rep.not_met} item(s)")
+    if rep.signoff_failed or rep.errors:
+        why.append(f"{len(rep.signoff_failed)} sign-off step(s) failed, {len(rep.errors)} step(s) could not run")
+    if why:
+        print("no release: " + "; ".join(why), file=sys.stderr)
+        return 1
+    print("release-check: a release may be cut")
+    return 0
 
 
 def cmd_signoff(steps: list[str], build: Path | None, jobs: int | None) -> int:
@@ -219,6 +278,8 @@ def cmd_sweep(argv: list[str]) -> int:
               else sweep_points(kit, c, count, args.seed) for c in cells}
     # before the first folder is made, like `run`
     check_tools(TOOLS_NEEDED)
+    # what the sweep is made from, before it writes anything
+    made = {"date": datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ"), "commit": git_commit(ROOT)}
     jobs = min(args.jobs or default_jobs(), available_cores())
     everything = [p for pts in points.values() for p in pts]
     with (scheduler_executor(args.scheduler) if args.scheduler else contextlib.nullcontext()) as executor:
@@ -237,7 +298,7 @@ def cmd_sweep(argv: list[str]) -> int:
         what = f"--subset {args.subset}" if args.subset else f"--points {len(mine)}"
         command = f"python -m avidcells sweep {cell.name} {what} --seed {args.seed}"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(report_text(kit, cell, mine, args.seed, command, workers, wall))
+        path.write_text(report_text(kit, cell, mine, args.seed, command, workers, wall, made))
         print(f"report: {path}")
         failed |= not all(r.clean for r in mine)
     for cell in cells:
@@ -255,7 +316,9 @@ def main(argv: list[str] | None = None) -> int:
                    add_help=False)
     p = sub.add_parser("report", help="print the verdicts of a results folder")
     p.add_argument("--results", type=Path, default=ROOT / "build" / "short" / "results")
-    sub.add_parser("release-check", help="fail while a binding row of the default cells is not met")
+    p = sub.add_parser("release-check", help="fail unless a full run of HEAD with a clean tree leaves the "
+                                             "not-yet-met list empty")
+    p.add_argument("--results", type=Path, default=ROOT / "build" / "full" / "results")
     st = sub.add_parser("signoff", help="build the default cells and run sign-off steps")
     st.add_argument("steps", nargs="*", choices=["gds", *SIGNOFF_KEYS], default=["gds"])
     st.add_argument("--build", type=Path, default=None)
@@ -278,14 +341,11 @@ def main(argv: list[str] | None = None) -> int:
         if args.cmd == "signoff":
             return cmd_signoff(args.steps, args.build, args.jobs)
         if args.cmd == "release-check":
-            rep = report(load_results(ROOT / "build" / "full" / "results"))
-            print(rep.text)
-            if rep.not_met or rep.signoff_failed or rep.errors:
-                print(f"no release: {rep.not_met} binding rows are not met", file=sys.stderr)
-                return 1
-            return 0
+            return cmd_release_check(args.results)
     except (ParameterError, KitError, MissingToolError) as e:
-        print(f"avidcells: {e}", file=sys.stderr)
+        # one line per error: a check that found several raises them together
+        for line in str(e).splitlines():
+            print(f"avidcells: {line}", file=sys.stderr)
         return 2
     except AvidError as e:
         print(f"avidcells: {e}", file=sys.stderr)

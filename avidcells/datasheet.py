@@ -1,12 +1,17 @@
 """Datasheets: one markdown page per cell type, written from a run's results alone.
 
-The page states its provenance (date, commit, tool versions, kit), then for each variant
-its parameters, hand analysis, layout picture and sign-off, and each spec row per corner
-and temperature, pre- and post-layout (with the extraction style of the post-layout
-figure), beside its limit, the brief's figure or the issue that set it, and its verdict;
-then the worst case: the value nearest to the limit, or for a row without one the side
-the row names as worse, or the range where both ends matter.  read_page reads all of
-it back, so a test can hold every printed figure against the results.
+The page states its provenance (date, commit, command, tool versions, kit), then for
+each variant its parameters, hand analysis, layout picture and sign-off, and each spec
+row per corner and temperature, pre- and post-layout (with the extraction style of the
+post-layout figure), beside its limit, its origin (the customer's requirements, or a
+design decision of the library) and its verdict over every point of its set; then the
+worst case: the value nearest to the limit, or for a row without one the side the row
+names as worse, or the range where both ends matter.  read_page reads all of it back,
+so a test can hold every printed figure against the results.
+
+A page is rewritten only when something on it other than its provenance changed: its
+provenance names the run whose figures it shows, and `make` on an unchanged tree
+leaves the committed pages as they are.
 """
 
 from __future__ import annotations
@@ -16,7 +21,7 @@ from pathlib import Path
 
 from .provenance import provenance_lines
 from .signoff import SIGNOFF_KEYS
-from .spec import Figure, Row, Spec, ViewVerdict, evaluate, result_has_layout
+from .spec import REQUIREMENTS, Figure, Row, Spec, ViewVerdict, evaluate, load_register, result_has_layout
 
 SIGNOFF_TITLES = {"drc_klayout": "KLayout DRC (sky130A_mr.drc: feol, beol, offgrid)",
                   "drc_magic": "Magic DRC (drc(full))",
@@ -30,6 +35,29 @@ def _fmt(v: float | None) -> str:
     if v is None:
         return "-"
     return f"{v:.4g}"
+
+
+def origin_text(r: Row) -> str:
+    """'; origin: Customer requirements for avid-cells, the OTA's binding rows: ...', or
+    '; origin: design decision NAME' (its reason is printed once, at the page's end)."""
+    if r.origin is None:
+        return ""
+    if r.origin == REQUIREMENTS:
+        return f"; origin: {r.cite}"
+    return f"; origin: design {r.origin}"
+
+
+DECISIONS_HEAD = "## Design decisions"
+
+
+def decision_lines(spec: Spec) -> list[str]:
+    """The reasons of the design decisions the page's rows name (spec/origins.yaml)."""
+    names = sorted({r.origin.split()[1] for r in spec.rows if r.origin and r.origin != REQUIREMENTS})
+    if not names:
+        return []
+    reasons = load_register().decisions
+    return [DECISIONS_HEAD, "", "Limits set by the library, not by the customer's requirements "
+            "(spec/origins.yaml):", ""] + [f"- {n}: {reasons[n]}" for n in names] + [""]
 
 
 def signoff_lines(signoff: dict) -> list[str]:
@@ -87,14 +115,16 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
     rc = spec.conditions.get("rc", {})
     for v in evaluate(spec, variant, figures, has_layout):
         r = v.row
-        brief = f"; brief: {r.brief}" if r.brief else (f"; origin: {r.origin}" if r.origin else "")
-        if r.revision:
-            brief += f"; revised from {r.set_limit or r.brief_value}: {r.revision}"
         limit = f"Limit {r.limit_text()}" if r.has_limit else "No limit"
-        lines.append(f"**{r.id}** - {r.title}. {limit} ({r.kind}{brief}). Verdict: **{v.status}**")
+        lines.append(f"**{r.id}** - {r.title}. {limit} ({r.kind}{origin_text(r)}). Verdict: **{v.status}**")
         extra = {k: x for k, x in r.conditions.items() if k not in ("corners", "temps")}
         if extra:
             lines[-1] += " Conditions: " + ", ".join(f"{k} {x}" for k, x in extra.items()) + "."
+        lines[-1] += f" Held at {len(r.points())} points ({len(r.conditions['corners'])} corners x " \
+                     f"{len(r.conditions['temps'])} temperatures{', ' + str(r.conditions['runs']) + ' seeds each' if r.samples else ''})."
+        if v.status not in ("met", "reported"):
+            lines.append("")
+            lines.append(f"Status: {v.why('in this run')}" + (" (no layout yet)" if not has_layout and "post" in r.views else "") + ".")
         lines.append("")
         pts: dict[tuple[str, float], dict[str, float]] = {}
         for view in v.views:
@@ -178,7 +208,9 @@ def read_matching(text: str) -> dict[str, dict[str, dict]]:
     variant = group = None
     section = ""
     for n, line in enumerate(text.splitlines(), 1):
-        if line.startswith("## "):
+        if line == DECISIONS_HEAD:
+            variant, group, section = None, None, ""
+        elif line.startswith("## "):
             variant, group, section = line[3:].strip(), None, ""
             out[variant] = {}
         elif line.startswith("### "):
@@ -241,9 +273,21 @@ def write_datasheet(spec: Spec, results: dict[str, dict], path: Path, only_given
             lines += cell_section(spec, variant, results[variant])
         else:
             lines += [f"## {variant}", "", "Not built or measured yet.", ""]
+    lines += decision_lines(spec)
+    text = "\n".join(lines).rstrip() + "\n"
+    if path.is_file() and _without_run(path.read_text()) == _without_run(text):
+        return path     # the same page: it keeps the provenance of the run that made its figures
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines).rstrip() + "\n")
+    path.write_text(text)
     return path
+
+
+# The lines of a page that name the run, not what it found.
+RUN_LINES = ("- Made: ", "- Commit: ", "- Command: ")
+
+
+def _without_run(text: str) -> list[str]:
+    return [ln for ln in text.splitlines() if not ln.startswith(RUN_LINES)]
 
 
 def read_tables(text: str) -> dict[str, dict[str, dict[tuple[str, float], dict[str, float]]]]:
@@ -253,7 +297,9 @@ def read_tables(text: str) -> dict[str, dict[str, dict[tuple[str, float], dict[s
     out: dict = {}
     variant = row = None
     for line in text.splitlines():
-        if line.startswith("## "):
+        if line == DECISIONS_HEAD:
+            variant, row = None, None
+        elif line.startswith("## "):
             variant, row = line[3:].strip(), None
             out[variant] = {}
         elif line.startswith("### "):
@@ -287,7 +333,9 @@ def read_page(text: str) -> dict[str, dict[str, dict]]:
     out: dict = {}
     variant = row = None
     for n, line in enumerate(text.splitlines(), 1):
-        if line.startswith("## "):
+        if line == DECISIONS_HEAD:
+            variant, row = None, None
+        elif line.startswith("## "):
             variant, row = line[3:].strip(), None
             out[variant] = {}
         elif line.startswith("### "):

@@ -28,6 +28,7 @@ from .cache import (Cache, code_digest, file_digest, kit_file_digest, kit_identi
                     tools)
 from .cells.base import Cell, Mark, Variant
 from .datasheet import write_datasheet
+from .evidence import design_digest, row_figures, write_evidence
 from .errors import AvidError, ParameterError, ToolError
 from .kit import Kit, load_kit
 from .layout import write_gds
@@ -373,34 +374,63 @@ def signoff_cells(kit: Kit, runs: dict[str, CellRun], mode: str, steps: tuple[st
 
 @dataclass(frozen=True)
 class SimTask:
+    """The benches of one view at one corner: the nominal ones at `temps`, and
+    `mc_runs` mismatch samples at each of `mc_temps` (the temperatures of the task that
+    are points of the spec's Monte Carlo set)."""
+
     run: CellRun
     view: str
     corner: str
     temps: tuple[float, ...]
     rc: str
     mc_runs: int
+    mc_temps: tuple[float, ...] = ()
 
     @property
     def label(self) -> str:
-        temps = ",".join(f"{t:g}" for t in self.temps) + " C" if self.temps else ""
-        mc = f" +MC{self.mc_runs}" if self.mc_runs else ""
-        return f"sim {self.view} {self.corner} {temps}{mc}".strip()
+        parts = ["sim", self.view, self.corner]
+        if self.temps:
+            parts.append(",".join(f"{t:g}" for t in self.temps) + " C")
+        if self.mc_runs and self.mc_temps:
+            parts.append(f"+MC{self.mc_runs} " + ",".join(f"{t:g}" for t in self.mc_temps) + " C")
+        return " ".join(parts)
+
+
+def mc_points(spec: Spec) -> list[tuple[str, float]]:
+    """Every (corner, temperature) of the spec's Monte Carlo set, in its order."""
+    mc = spec.conditions["monte_carlo"]
+    return [(corner, float(t)) for corner in mc["corners"] for t in mc["temps"]]
+
+
+def _in_points(corner: str, temp: float, points: list[tuple[str, float]]) -> bool:
+    return any(c == corner and math.isclose(t, temp) for c, t in points)
 
 
 def sim_tasks(run: CellRun, mode: str) -> list[SimTask]:
     """One task per (view, corner): its benches run in one worker, one process at a
-    time; the Monte Carlo rides with its corner's task, or has one of its own."""
+    time.  The Monte Carlo runs at each temperature of a task whose (corner,
+    temperature) is a point of the spec's Monte Carlo set (a full run's plan holds every
+    point).  A short run whose plan holds no point of the set still has a Monte Carlo:
+    at the set's first point, with that corner's task if the plan has the corner, else
+    in a task of its own."""
     spec = run.variant.spec
     c = spec.conditions
-    mc = c["monte_carlo"]
-    plan = run_plan(spec, mode)
-    if mc["corner"] not in dict(plan):
-        plan.append((mc["corner"], ()))
+    runs = int(c["monte_carlo"]["runs"])
+    points = mc_points(spec)
+    plan = [(corner, temps, tuple(t for t in temps if _in_points(corner, t, points)))
+            for corner, temps in run_plan(spec, mode)]
+    if not any(mc for _, _, mc in plan):
+        corner, temp = points[0]
+        at = next((i for i, (k, _, _) in enumerate(plan) if k == corner), None)
+        if at is None:
+            plan.append((corner, (), (temp,)))
+        else:
+            plan[at] = (corner, plan[at][1], (temp,))
     tasks = []
     for view in run.variant.cell.views:
-        for corner, temps in plan:
+        for corner, temps, mc_temps in plan:
             style = c["rc"][corner] if view == "post" else ""
-            tasks.append(SimTask(run, view, corner, temps, style, mc["runs"] if corner == mc["corner"] else 0))
+            tasks.append(SimTask(run, view, corner, temps, style, runs if mc_temps else 0, mc_temps))
     return tasks
 
 
@@ -433,8 +463,6 @@ def _sim_inputs(kit: Kit, task: SimTask, dut: Path, others: dict[str, Path] | No
     decks = {d.name: file_digest(d) for d in v.cell.bench_files()}
     return {"cell": v.cell.name, "params": v.values, "view": task.view, "corner": task.corner, "rc": task.rc,
             "conditions": {p.name: v.spec.conditions[p.name] for p in v.cell.conditions},
-            # a cell may run mismatch samples with every corner's benches (the quad's rows)
-            "monte_carlo": v.spec.conditions["monte_carlo"],
             "dut": netlist_digest(dut), "decks": decks,
             "others": {t: netlist_digest(p) for t, p in sorted((others or {}).items())}, "kit": kit_identity(kit),
             "models": kit_file_digest(kit, "spice_lib"), "spinit": kit_file_digest(kit, "spinit"),
@@ -442,9 +470,10 @@ def _sim_inputs(kit: Kit, task: SimTask, dut: Path, others: dict[str, Path] | No
 
 
 def simulate_task(kit: Kit, task: SimTask, cache: Cache) -> list[Figure] | Reused:
-    """The task's figures: each temperature and the Monte Carlo kept apart in the cache,
-    so a short run finds what a full run already simulated, and only what is missing
-    runs (its temperatures still in one process)."""
+    """The task's figures: each nominal temperature and each Monte Carlo point kept apart
+    in the cache, so a short run finds what a full run already simulated, and only what
+    is missing runs (the nominal temperatures in one call, the Monte Carlo's in
+    another: one ngspice process per bench and DUT where the cell can)."""
     v = task.run.variant
     dut = _dut(task)
     others = _others(task)
@@ -453,25 +482,33 @@ def simulate_task(kit: Kit, task: SimTask, cache: Cache) -> list[Figure] | Reuse
     base = _sim_inputs(kit, task, dut, others)
     workdir = task.run.folder / "sim" / task.view / task.corner
 
+    figures: list[Figure] = []
+
     def as_dicts(figs: list[Figure]) -> list[dict]:
         return [f.to_dict() for f in figs]
 
-    figures: list[Figure] = []
-    missing: list[float] = []
-    for t in task.temps:
-        hit = cache.lookup("sim", base | {"temp": t}, restore_to=workdir)
-        if hit is None:
-            missing.append(t)
-        else:
-            figures += [Figure.from_dict(d) for d in hit.result]
-    ran = bool(missing)
-    if missing:
-        figs = v.cell.simulate(kit, v.params, v.spec.conditions, dut, task.view, task.corner,
-                               tuple(missing), task.rc, workdir, 0, **extra)
+    def per_temp(step: str, temps: tuple[float, ...], inputs: Callable[[float], dict], mc_runs: int) -> bool:
+        """Figures at each of `temps`, from the cache or from one call of the cell for the
+        missing ones (each kept under its own temperature); whether anything ran."""
+        missing: list[float] = []
+        for t in temps:
+            hit = cache.lookup(step, inputs(t), restore_to=workdir)
+            if hit is None:
+                missing.append(t)
+            else:
+                figures.extend(Figure.from_dict(d) for d in hit.result)
+        if not missing:
+            return False
+        figs = v.cell.simulate(kit, v.params, v.spec.conditions, dut, task.view, task.corner, tuple(missing),
+                               task.rc, workdir, mc_runs, **extra)
         for t in missing:
-            cache.store("sim", base | {"temp": t}, as_dicts([f for f in figs if math.isclose(f.temp, t)]),
-                        files_from=workdir)
-        figures += figs
+            at = [f for f in figs if math.isclose(f.temp, t)]
+            if at:      # a point the call gave nothing at is asked for again next time
+                cache.store(step, inputs(t), as_dicts(at), files_from=workdir)
+        figures.extend(figs)
+        return True
+
+    ran = per_temp("sim", task.temps, lambda t: base | {"temp": t}, 0)
     if task.temps:
         # benches over temperatures of their own, once per corner: kept apart from the
         # per-temperature entries (they are not the task's temperatures)
@@ -485,17 +522,12 @@ def simulate_task(kit: Kit, task: SimTask, cache: Cache) -> list[Figure] | Reuse
                 figures += figs
         else:
             figures += [Figure.from_dict(d) for d in hit.result]
-    if task.mc_runs:
-        mc = base | {"monte_carlo": v.spec.conditions["monte_carlo"], "runs": task.mc_runs}
-        hit = cache.lookup("sim_mc", mc, restore_to=workdir)
-        if hit is None:
-            ran = True
-            figs = v.cell.simulate(kit, v.params, v.spec.conditions, dut, task.view, task.corner, (), task.rc,
-                                   workdir, task.mc_runs, **extra)
-            cache.store("sim_mc", mc, as_dicts(figs), files_from=workdir)
-            figures += figs
-        else:
-            figures += [Figure.from_dict(d) for d in hit.result]
+    if task.mc_runs and task.mc_temps:
+        # each Monte Carlo point apart: its runs and seeds, not the set it belongs to (a
+        # point keeps its entry when the set grows)
+        seeds = {"runs": task.mc_runs, "seed_base": v.spec.conditions["monte_carlo"]["seed_base"]}
+        ran = per_temp("sim_mc", task.mc_temps, lambda t: base | {"temp": t, "monte_carlo": seeds},
+                       task.mc_runs) or ran
     return figures if ran else Reused(figures)
 
 
@@ -536,6 +568,9 @@ def results_dict(run: CellRun, mode: str, kit: Kit, image: str | None, prov: dic
     plots = list(plots or [])
     return {
         "provenance": prov,
+        # what the figures are made from (evidence.py): committed figures of a full run
+        # stand in for a short run's missing points only when it is the same
+        "design_digest": design_digest(kit, v),
         "cell": v.name, "type": v.cell.name, "title": v.cell.title(v.params), "designer": v.designer,
         "origin": v.origin, "spec": str(v.spec.path.resolve()), "mode": mode, "kit": kit.name,
         "params": v.values,
@@ -551,8 +586,10 @@ def results_dict(run: CellRun, mode: str, kit: Kit, image: str | None, prov: dic
 
 
 def write_results(kit: Kit, runs: dict[str, CellRun], mode: str, build: Path, datasheet_dir: Path,
-                  progress: Progress, prov: dict) -> dict[str, dict]:
-    """results/<variant>.json, a picture of each layout, and one datasheet per cell type."""
+                  progress: Progress, prov: dict, figures_dir: Path | None = None) -> dict[str, dict]:
+    """results/<variant>.json, a picture of each layout, and one datasheet per cell type;
+    with `figures_dir` (a full run of default cells: make), each variant's row figures
+    for the committed evidence (evidence.py)."""
     from .render import layout_png   # matplotlib and klayout.lay only where pictures are made
 
     results_dir = build / "results"
@@ -592,6 +629,10 @@ def write_results(kit: Kit, runs: dict[str, CellRun], mode: str, build: Path, da
         spec = runs[names[0]].variant.spec
         designer = all(runs[n].variant.designer for n in names)
         write_datasheet(spec, {n: out[n] for n in names}, datasheet_dir / f"{cell_name}.md", only_given=designer)
+        if figures_dir is not None:
+            for n in names:
+                write_evidence(figures_dir, n, cell_name, out[n]["design_digest"], prov,
+                               row_figures(spec, runs[n].figures))
     progress.done("all", f"datasheets ({len(by_type)})", time.monotonic() - t0)
     return out
 
@@ -601,13 +642,19 @@ def write_results(kit: Kit, runs: dict[str, CellRun], mode: str, build: Path, da
 def run_variants(variants: list[Variant], mode: str = "short", build: Path | None = None,
                  jobs: int | None = None, kit: Kit | None = None, datasheet_dir: Path | None = None,
                  steps: tuple[str, ...] = SIGNOFF_KEYS, simulate: bool = True,
-                 out: Callable[[str], None] = print, cache: Cache | None = None) -> dict[str, CellRun]:
+                 out: Callable[[str], None] = print, cache: Cache | None = None, command: str = "",
+                 figures_dir: Path | None = None) -> dict[str, CellRun]:
     """Build, sign off and (with `simulate`) simulate `variants`; write their results,
-    pictures and datasheets (into `datasheet_dir`, default <build>/datasheets).  Steps
-    whose inputs are unchanged come from `cache` (default: build/cache, see cache.py)."""
+    pictures and datasheets (into `datasheet_dir`, default <build>/datasheets), and with
+    `figures_dir` the figures the verdicts read (a full run of the default cells only:
+    what a short run's missing points are judged on).  Steps whose inputs are unchanged
+    come from `cache` (default: build/cache, see cache.py).  `command` is recorded in
+    the results as the command that made them."""
     cache = cache if cache is not None else Cache.default()
     if mode not in MODES:
         raise ParameterError(f"mode must be one of {', '.join(MODES)}, got {mode!r}")
+    if figures_dir is not None and (mode != "full" or any(v.designer for v in variants) or not simulate):
+        raise ParameterError("committed figures come from a simulated full run of the default cells only")
     kit = kit or load_kit()
     # never more tool runs than the cores this process may use
     jobs = min(jobs or default_jobs(), available_cores())
@@ -623,12 +670,13 @@ def run_variants(variants: list[Variant], mode: str = "short", build: Path | Non
                                                                if simulate else 0)
     # what the run is made from, before it writes anything (its own outputs would count
     # as uncommitted changes)
-    prov = provenance(kit, ROOT)
+    prov = provenance(kit, ROOT, command)
     progress = Progress(total, out, [v.name for v in variants])
     out(f"avidcells: {len(variants)} cell(s), {mode} run, {jobs} job(s), {total} steps, in {build}")
     build_cells(kit, runs, build, progress, cache)
     signoff_cells(kit, runs, mode, steps, jobs, progress, cache)
     if simulate:
         simulate_cells(kit, tasks, jobs, progress, cache)
-        write_results(kit, runs, mode, build, datasheet_dir, progress, prov)
+        write_results(kit, runs, mode, build, datasheet_dir, progress, prov,
+                      Path(figures_dir).resolve() if figures_dir is not None else None)
     return runs

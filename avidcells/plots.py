@@ -9,8 +9,9 @@ Both OTAs share each plot: the compensated one in blue, the twin in red.
                               margin marked (two panels)
     plot_cmrr_psrr_frequency  cmrr_psrr_f: CMRR and PSRR against frequency, output held
     plot_cmrr_temperature     cmrr_temp: CMRR at 50 Hz against temperature, one corner
-    plot_cmrr_histogram       the Monte Carlo samples cmrr_50hz_mc / twin_cmrr_50hz_mc, with
-                              the median row's limit and both medians
+    plot_cmrr_histogram       the Monte Carlo samples cmrr_50hz_mc / twin_cmrr_50hz_mc of one
+                              point (corner and temperature), with the median row's limit
+                              and both medians
     plot_gm, plot_noise, plot_fft
                               gm_vd, noise and fft (ota_thd.py's and ota_noise.py's): the
                               series Gm, input-referred, and the spectrum in dBc (else a
@@ -352,11 +353,12 @@ def _mc_samples(figures: Sequence[Figure], prefix: str) -> list[Figure]:
 def plot_cmrr_histogram(figures: Sequence[Figure], out: Path, limit: float | None = None,
                         conditions: Mapping[str, object] | None = None) -> Path:
     """Histogram of the CMRR of each mismatch sample (figures cmrr_50hz_mc and
-    twin_cmrr_50hz_mc, dB), both OTAs on shared 2 dB bins, with the median row's limit
-    (`limit`, dB; default the spec's cmrr_median_mc) and each OTA's median (its
-    cmrr_50hz_median figure, or the samples' median where there is none).  `conditions`
-    (a curve's: supply, reference current) are stated with the samples' corner and
-    temperature."""
+    twin_cmrr_50hz_mc, dB) at one point, both OTAs on shared 2 dB bins, with the median
+    row's limit (`limit`, dB; default the spec's cmrr_median_mc) and each OTA's median
+    (its cmrr_50hz_median figure, or the samples' median where there is none).  Samples
+    of more than one corner, temperature or view are refused: a point's statistics are
+    never pooled with another's (ota_plots picks the point).  The title names the point;
+    `conditions` (a curve's: supply, reference current) are stated with it."""
     where = "plot_cmrr_histogram"
     if isinstance(figures, (str, bytes)) or not isinstance(figures, Sequence) \
             or not all(isinstance(f, Figure) for f in figures):
@@ -384,8 +386,9 @@ def plot_cmrr_histogram(figures: Sequence[Figure], out: Path, limit: float | Non
     cond["view"] = view
     with _drawing():
         runs = max(len(s) for s in per_dut.values())
-        fig, (ax,) = _figure(HEIGHT_IN, f"CMRR at 50 Hz over {runs} mismatch runs "
-                                        f"(seeds {seeds[0]} .. {seeds[-1]}), both OTAs",
+        # the point in the title: the samples of one corner and temperature, both OTAs (legend)
+        fig, (ax,) = _figure(HEIGHT_IN, f"CMRR at 50 Hz, {corner} {_temp_text(temp)}: {runs} mismatch runs "
+                                        f"(seeds {seeds[0]} .. {seeds[-1]})",
                              _conditions_text(corner, temp, cond))
         for k, (dut, samples) in enumerate(sorted(per_dut.items(), key=lambda kv: _dut_key(kv[0]))):
             color = _color(dut, k)
@@ -561,13 +564,28 @@ def _point_key(point: tuple[str, float]) -> tuple:
     return (CORNER_ORDER.index(corner) if corner in CORNER_ORDER else len(CORNER_ORDER), corner, temp)
 
 
+def mc_histogram_point(figures: Sequence[Figure]) -> tuple[str, str, float] | None:
+    """The (view, corner, temperature) whose Monte Carlo samples the histogram draws: the
+    preferred view (post before pre), at tt 27 C, else the first point there is (in the
+    corners' order); None without samples."""
+    samples = _mc_samples(figures, "") + _mc_samples(figures, "twin_")
+    if not samples:
+        return None
+    views = {f.view for f in samples}
+    view = next((v for v in VIEW_ORDER if v in views), min(views))
+    points = sorted({(f.corner, f.temp) for f in samples if f.view == view}, key=_point_key)
+    corner, temp = next((p for p in points if p[0] == TYPICAL[0] and math.isclose(p[1], TYPICAL[1])), points[0])
+    return view, corner, temp
+
+
 def ota_plots(run_folder: Path, figures: list[Figure], out_dir: Path, name: str) -> list[Path]:
     """Every plot the curves under `run_folder` (searched recursively) and the Monte Carlo
     `figures` have data for, as out_dir/<name>_<plot>.png; a plot without data is skipped.
 
         loop_gain, cmrr_psrr_f, gm_vd, noise, fft   at tt 27 C (else the first point there is)
         cmrr_temp_<corner>                          one per corner of the sweep
-        cmrr_mc                                     the Monte Carlo histogram
+        cmrr_mc                                     the Monte Carlo histogram at tt 27 C (else
+                                                    the first point with samples)
 
     Where a run has curves of both views, the post-layout ones are drawn."""
     where = "ota_plots"
@@ -596,14 +614,14 @@ def ota_plots(run_folder: Path, figures: list[Figure], out_dir: Path, name: str)
     sweeps = by_name.get("cmrr_temp", [])
     for corner in sorted({c.corner for c in sweeps}, key=lambda k: _point_key((k, 0.0))):
         draw(f"cmrr_temp_{corner}", plot_cmrr_temperature, [c for c in sweeps if c.corner == corner])
-    samples = _mc_samples(figures, "") + _mc_samples(figures, "twin_")
-    if samples:
-        views = {f.view for f in samples}
-        view = next((v for v in VIEW_ORDER if v in views), min(views))
-        chosen = [f for f in figures if f.view == view]
-        at = next((f for f in samples if f.view == view), samples[0])
+    point = mc_histogram_point(figures)
+    if point is not None:
+        # one point's samples (the Monte Carlo runs at every point of its set: samples of
+        # different points are never pooled into one picture)
+        view, corner, temp = point
+        chosen = [f for f in figures if f.view == view and f.corner == corner and math.isclose(f.temp, temp)]
         # the supply and bias the samples ran under: a cmrr curve of the same point states them
-        same = [c for c in by_name.get("cmrr_psrr_f", []) if (c.corner, c.temp) == (at.corner, at.temp)]
+        same = [c for c in by_name.get("cmrr_psrr_f", []) if c.corner == corner and math.isclose(c.temp, temp)]
         conditions = {k: v for k, v in same[0].conditions.items() if k not in ("view", "rc")} if same else None
         draw("cmrr_mc", plot_cmrr_histogram, chosen, conditions=conditions)
     for curve, fn in (("gm_vd", plot_gm), ("noise", plot_noise), ("fft", plot_fft)):

@@ -85,15 +85,24 @@ def _git(root: Path, *args: str) -> str | None:
     return proc.stdout if proc.returncode == 0 else None
 
 
+UNCOMMITTED = "(with uncommitted changes)"
+
+
+def git_head(root: Path) -> str | None:
+    """Short hash of HEAD under `root`, or None outside a git checkout."""
+    head = _git(root, "rev-parse", "--short", "HEAD")
+    return head.strip() if head and head.strip() else None
+
+
 def git_commit(root: Path) -> str:
     """Short hash of HEAD under `root`, marked when the working tree differs from it."""
-    head = _git(root, "rev-parse", "--short", "HEAD")
-    if not head or not head.strip():
+    head = git_head(root)
+    if head is None:
         return NOT_GIT
     status = _git(root, "status", "--porcelain")
     if status is None:
         return NOT_GIT
-    return head.strip() + (" (with uncommitted changes)" if status.strip() else "")
+    return head + (f" {UNCOMMITTED}" if status.strip() else "")
 
 
 def magic_tech_version(tech: Path) -> str:
@@ -129,12 +138,14 @@ def primitive_commit(kit_root: Path) -> str:
     return UNKNOWN
 
 
-def provenance(kit: Kit, root: Path) -> dict:
-    """Date (UTC), commit of `root`, tool versions and kit versions, as a plain dict."""
+def provenance(kit: Kit, root: Path, command: str = "") -> dict:
+    """Date (UTC), commit of `root`, the command that made the run, tool versions and kit
+    versions, as a plain dict."""
     tech = kit.paths.get("magic_tech", kit.root / "libs.tech" / "magic" / f"{kit.name}.tech")
     return {
         "date": datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ"),
         "commit": git_commit(Path(root)),
+        "command": command or UNKNOWN,
         "tools": tool_versions(),
         "kit": {
             "name": kit.name,
@@ -152,6 +163,7 @@ def provenance_lines(prov: dict) -> list[str]:
     return [
         f"- Made: {prov.get('date', UNKNOWN)}",
         f"- Commit: {prov.get('commit', UNKNOWN)}",
+        f"- Command: `{prov.get('command', UNKNOWN)}`",
         "- Tools: " + ", ".join(f"{name} {version}" for name, version in tools.items()),
         f"- Kit: {kit.get('name', UNKNOWN)} at {kit.get('root', UNKNOWN)}"
         f" (Magic tech {kit.get('magic_tech', UNKNOWN)}, sky130_fd_pr {kit.get('sky130_fd_pr', UNKNOWN)})",

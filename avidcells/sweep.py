@@ -423,8 +423,9 @@ def _cell_text(v) -> str:
 
 
 def report_text(kit: Kit, cell: Cell, results: list[PointResult], seed: int, command: str,
-                workers: str, wall: float) -> str:
-    """A short markdown page: how the points were drawn and made, then one row per point."""
+                workers: str, wall: float, made: dict | None = None) -> str:
+    """A short markdown page: how the points were drawn and made (the run's date and
+    commit in `made`, taken when it started), then one row per point."""
     clean = sum(r.clean for r in results)
     edges = sum(r.point.origin.startswith("edge") for r in results)
     tools = ", ".join(f"{t} {v}" for t, v in tool_versions().items() if t != "ngspice")
@@ -439,7 +440,8 @@ def report_text(kit: Kit, cell: Cell, results: list[PointResult], seed: int, com
         f"which netgen does not compare, the pins and nets of Magic's extraction), the cell's geometry check and "
         f"the matching report of its matched groups.",
         "",
-        f"Made by `{command}`. Tools: {tools}. Kit: {kit.name} (Magic tech {magic_tech_version(tech)}, "
+        f"Made by `{command}`, {(made or {}).get('date', 'date unknown')}, from commit "
+        f"{(made or {}).get('commit', 'unknown')}. Tools: {tools}. Kit: {kit.name} (Magic tech {magic_tech_version(tech)}, "
         f"sky130_fd_pr {primitive_commit(kit.root)}).",
         "",
         "| # | point | from | " + " | ".join(names) + " | " + " | ".join(CHECKS) + " | s |",

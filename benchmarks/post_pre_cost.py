@@ -90,8 +90,8 @@ def measure(kit: Kit, p, nets: dict[str, Path], cond: dict, temps: list[float], 
                     run_mirror_benches(
                         kit, dut, p.name, p.n, p.kind, ["tt"], temps, where, rail=p.rail, vdd=cond["supply"],
                         iref=cond["iref"], vout=cond["vout"], mc_runs=mc_runs, seed_base=mc["seed_base"], jobs=1,
-                        vstep=cond["sweep_step"], compliance_drop=cond["compliance_drop"], mc_corner=mc["corner"],
-                        mc_temp=mc["temp"], benches=(bench,))
+                        vstep=cond["sweep_step"], compliance_drop=cond["compliance_drop"], mc_corner=mc["corners"][0],
+                        mc_temps=[float(t) for t in mc["temps"]], benches=(bench,))
                 best = min(best, children_cpu() - t0)
             cpu[(bench, view)] = best
             print(f"  {p.name} {bench:<5} {view:<7} {best:7.2f} CPU-s", flush=True)

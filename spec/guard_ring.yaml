@@ -3,7 +3,7 @@
 # variant is judged by its sign-off alone (both DRC decks, LVS of its one pin, and the
 # geometry check: closed, contacted on every side at the pitch, the right tap and well).
 cell: guard_ring
-source: issue 7; the brief gives no figures for primitives
+source: the library's primitive; the requirements give no figures for primitives
 
 # The project's conditions, as every table holds them (the loader and the tests ask for
 # them); no bench of this cell reads them.
@@ -18,7 +18,7 @@ conditions:
     ff: ngspice(lrlc)
     sf: ngspice()
     fs: ngspice()
-  monte_carlo: {corner: tt, temp: 27, runs: 40, seed_base: 1}
+  monte_carlo: {corners: [tt], temps: [27], runs: 40, seed_base: 1}
   sets:
     typical: {corners: [tt], temps: [27]}
 

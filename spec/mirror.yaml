@@ -1,11 +1,11 @@
 # Primitive `mirror`: ratioed 1:N current mirror, NMOS and PMOS.
 # Figures arrive from the benches in SI units; limits are in each row's unit.
-# Each limit is held against its entry in spec/origins.yaml: moving one needs a written
-# revision here (at most a factor of 2), or the origin's own change there.
-# The brief sets no figure for the primitives: these rows are the library's own
-# (issue 2), sized for by avidcells/hand/mirror.py.
+# Each limit is held against its entry in spec/origins.yaml and never changes.  The
+# customer's requirements set no figure for the primitives: these rows are the library's
+# own (design decision mirror_accuracy, spec/origins.yaml), sized for by
+# avidcells/hand/mirror.py.
 cell: mirror
-source: issue 2; the brief gives no figures for primitives
+source: the library's own limits (design decision mirror_accuracy); the requirements give no figures for primitives
 
 conditions:
   supply: 3.3            # V
@@ -24,11 +24,11 @@ conditions:
     ff: ngspice(lrlc)
     sf: ngspice()
     fs: ngspice()
-  monte_carlo: {corner: tt, temp: 27, runs: 40, seed_base: 1000}
+  monte_carlo: {corners: [tt], temps: [27], runs: 40, seed_base: 1000}
   sets:
     typical: {corners: [tt], temps: [27]}
     corners: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100]}
-    monte_carlo: {corners: [tt], temps: [27]}
+    monte_carlo: {corners: [tt], temps: [27], runs: 40}
 
 # Unit device of each default cell, from the hand analysis (size_mirror with the
 # limits below: sigma 2 %, compliance 0.5 V).  A test holds these against the code.
@@ -59,7 +59,7 @@ rows:
     unit: "%"
     kind: binding
     where: typical
-    origin: "issue 2: the library's own limit; the brief gives no figure for primitives"
+    origin: decision mirror_accuracy
   - id: ratio_error_corners
     title: systematic ratio error over corners and temperature
     figure: ratio_error
@@ -68,15 +68,16 @@ rows:
     unit: "%"
     kind: binding
     where: corners
-    origin: "issue 2: the library's own limit; the brief gives no figure for primitives"
+    origin: decision mirror_accuracy
   - id: mismatch_sigma
     title: "mismatch sigma of the ratio: sample standard deviation (divisor runs - 1) of Iout/Iref over 40 fixed-seed runs, divided by N"
     figure: mc_ratio_sigma
+    samples: mc_sample
     max: 2.0
     unit: "%"
     kind: binding
     where: monte_carlo
-    origin: "issue 2: the library's own limit; the brief gives no figure for primitives"
+    origin: decision mirror_accuracy
   - id: compliance
     title: compliance (output 2 % under its saturation line), distance from the rail
     figure: compliance
@@ -84,7 +85,7 @@ rows:
     unit: V
     kind: binding
     where: corners
-    origin: "issue 2: the library's own limit; the brief gives no figure for primitives"
+    origin: decision mirror_accuracy
   - id: iout
     title: output current at 1.65 V
     figure: iout

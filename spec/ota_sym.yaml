@@ -1,13 +1,13 @@
 # Block `ota_sym`: symmetric OTA with gate-gate common-mode compensation, 3.3 V,
 # inputs in strong inversion, and its uncompensated twin from the same primitives.
-# The brief's table, every row as the brief gives it.  The hand-analysis milestone
-# (spec/ota_sym.md, issue 8) confirmed every binding limit: none is revised, and from
-# then on the table is fixed; each limit is held against the brief's figure in
-# spec/origins.yaml.  Figures arrive from the benches in SI units.
-# A binding row leaves the not-yet-met list only when it is met after extraction
-# (the layout issue); until then it stands there with its pre-layout value.
+# The customer's requirements' OTA table, every row as the requirements give it; each
+# limit is held against its entry in spec/origins.yaml and never changes (the
+# hand-analysis milestone, spec/ota_sym.md, found no reason to revise one).  Figures
+# arrive from the benches in SI units.  A binding row holds at every point of its set
+# and leaves the not-yet-met list only when it is met after extraction; until then it
+# stands there with its pre-layout value.
 cell: ota_sym
-source: the brief's OTA table; the milestone report spec/ota_sym.md
+source: the customer requirements' OTA table (Customer requirements for avid-cells, the OTA's binding and stretch rows); the milestone report spec/ota_sym.md
 
 conditions:
   supply: 3.3
@@ -23,7 +23,9 @@ conditions:
     ff: ngspice(lrlc)
     sf: ngspice()
     fs: ngspice()
-  monte_carlo: {corner: tt, temp: 27, runs: 40, seed_base: 2000}
+  # 40 fixed seeds at every corner and temperature (the kit's *_mm sections), the same
+  # seeds at each point
+  monte_carlo: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100], runs: 40, seed_base: 2000}
   sets:
     typical: {corners: [tt], temps: [27]}
     corners: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100]}
@@ -31,7 +33,7 @@ conditions:
     # OTAs with the output held at mid-supply; the Monte Carlo medians of both are
     # reported beside it (cmrr_50hz_margin_mc)
     cmrr_typical: {corners: [tt], temps: [27], frequency: 50}
-    monte_carlo: {corners: [tt], temps: [27], frequency: 50}
+    monte_carlo: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100], frequency: 50, runs: 40}
     buffer: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100], connection: buffer, load: 1.0e-11}
     # the CMRR against temperature, run once per corner over its own temperatures
     temperature_sweep: {corners: [tt, ss, ff, sf, fs], temps: [-40, -30, -20, -10, 0, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100]}
@@ -73,8 +75,7 @@ rows:
     unit: uA
     kind: binding
     where: corners
-    brief: "<= 3 uA"
-    brief_value: 3.0
+    origin: requirements
   - id: dc_gain
     title: DC differential gain
     figure: adm_dc
@@ -82,8 +83,7 @@ rows:
     unit: dB
     kind: binding
     where: corners
-    brief: ">= 50 dB"
-    brief_value: 50
+    origin: requirements
   - id: gm
     title: transconductance Gm
     figure: gm
@@ -92,7 +92,7 @@ rows:
     unit: uS
     kind: binding
     where: corners
-    brief: "1.3 .. 5 uS"
+    origin: requirements
   - id: cmrr_50hz_margin
     title: CMRR at 50 Hz above the uncompensated twin, tt
     figure: cmrr_50hz_margin
@@ -100,17 +100,16 @@ rows:
     unit: dB
     kind: binding
     where: cmrr_typical
-    brief: ">= twin + 20 dB at typical"
-    brief_value: 20
+    origin: requirements
   - id: cmrr_median_mc
-    title: median CMRR over 40 fixed-seed mismatch runs
+    title: median CMRR at 50 Hz over 40 fixed-seed mismatch runs, at every corner and temperature
     figure: cmrr_50hz_median
+    samples: cmrr_50hz_mc
     min: 70
     unit: dB
     kind: binding
     where: monte_carlo
-    brief: ">= 70 dB (median of 40 runs)"
-    brief_value: 70
+    origin: requirements
   - id: ugf_buffer
     title: unity-gain frequency, buffer connection, 10 pF
     figure: ugf
@@ -118,8 +117,7 @@ rows:
     unit: kHz
     kind: binding
     where: buffer
-    brief: ">= 10 kHz"
-    brief_value: 10
+    origin: requirements
   - id: phase_margin_buffer
     title: phase margin, buffer connection, 10 pF
     figure: phase_margin
@@ -127,8 +125,7 @@ rows:
     unit: deg
     kind: binding
     where: buffer
-    brief: ">= 60 deg"
-    brief_value: 60
+    origin: requirements
   - id: single_operating_point
     title: stable states in buffer connection (transients from five output voltages across the supply and a supply ramp; a second state fails the block)
     figure: op_states
@@ -136,7 +133,7 @@ rows:
     unit: count
     kind: binding
     where: buffer
-    origin: "issue 8: one operating point; a second stable state fails the block whatever its other rows say"
+    origin: decision single_operating_point
   - id: cmrr_50hz
     title: CMRR at 50 Hz, output held at mid-supply (two-source method)
     figure: cmrr_50hz
@@ -154,6 +151,7 @@ rows:
   - id: cmrr_50hz_min_mc
     title: lowest CMRR at 50 Hz of the 40 fixed-seed mismatch runs
     figure: cmrr_50hz_min
+    samples: cmrr_50hz_mc
     unit: dB
     kind: report
     worse: low
@@ -161,6 +159,7 @@ rows:
   - id: cmrr_50hz_p10_mc
     title: 10th percentile of the CMRR at 50 Hz over the 40 mismatch runs
     figure: cmrr_50hz_p10
+    samples: cmrr_50hz_mc
     unit: dB
     kind: report
     worse: low
@@ -168,6 +167,7 @@ rows:
   - id: twin_cmrr_median_mc
     title: the twin's median CMRR at 50 Hz over the same 40 seeds
     figure: twin_cmrr_50hz_median
+    samples: twin_cmrr_50hz_mc
     unit: dB
     kind: report
     worse: low
@@ -235,7 +235,7 @@ rows:
     kind: stretch
     where: corners
     worse: high        # more noise is worse
-    brief: "stretch, measured"
+    origin: requirements
   - id: thd
     title: THD of a buffered 50 Hz sine of 0.5 Vpp around mid-supply, 10 pF, by FFT (harmonics 2 to 9)
     figure: thd
@@ -243,7 +243,7 @@ rows:
     kind: stretch
     where: corners
     worse: high        # more distortion is worse
-    brief: "stretch, measured"
+    origin: requirements
   - id: linear_output_range
     title: linear output range, buffer connection (the output span where the gain error stays within 1 %)
     figure: output_range
@@ -251,7 +251,7 @@ rows:
     kind: stretch
     where: corners
     worse: low        # a narrower range is worse
-    brief: "stretch, measured"
+    origin: requirements
   - id: twin_input_noise
     title: the twin's input-referred noise, 0.5 Hz to 500 Hz
     figure: twin_vn_in_rms
@@ -309,5 +309,4 @@ rows:
     kind: stretch
     where: typical
     views: [post]
-    brief: "<= 0.036 mm2"
-    brief_value: 0.036
+    origin: requirements

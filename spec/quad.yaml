@@ -2,10 +2,10 @@
 # number of unit devices, interdigitated in one row or cross-coupled in two rows.
 # The OTA's input stage is four matched PMOS (T1/T2 and T1b/T2b); its loads are matched
 # NMOS.  Figures arrive from the benches in SI units; rows are in each row's unit.
-# The brief sets no figure for the primitives: the rows are reports, each checked
+# The requirements set no figure for the primitives: the rows are reports, each checked
 # against the Pelgrom estimate (tests).
 cell: quad
-source: issue 7; the brief gives no figures for primitives
+source: the library's primitive; the requirements give no figures for primitives
 
 conditions:
   supply: 3.3
@@ -19,13 +19,13 @@ conditions:
     ff: ngspice(lrlc)
     sf: ngspice()
     fs: ngspice()
-  monte_carlo: {corner: tt, temp: 27, runs: 40, seed_base: 3000}
+  monte_carlo: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100], runs: 40, seed_base: 3000}
   sets:
     typical: {corners: [tt], temps: [27]}
     corners: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100]}
     monte_carlo: {corners: [tt], temps: [27]}
 
-# The OTA's expected input device (issue 8 sizes it): 250 nA per device in strong
+# The OTA's expected input device (as first estimated for it): 250 nA per device in strong
 # inversion with W/L 0.5 (Vov about 0.2 V for the PMOS), two units per device.
 variants:
   quad_cc_pmos: {kind: pfet, w: 2.0, l: 4.0, nf: 1, units: 2, arrangement: cc}

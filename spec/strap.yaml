@@ -4,7 +4,7 @@
 # LVS of its one net, and the geometry check: one piece, nowhere narrower than its
 # current needs by the kit's electromigration limits, enough cuts at each end).
 cell: strap
-source: issue 7; the brief gives no figures for primitives
+source: the library's primitive; the requirements give no figures for primitives
 
 # The project's conditions, as every table holds them (the loader and the tests ask for
 # them); no bench of this cell reads them.
@@ -19,7 +19,7 @@ conditions:
     ff: ngspice(lrlc)
     sf: ngspice()
     fs: ngspice()
-  monte_carlo: {corner: tt, temp: 27, runs: 40, seed_base: 1}
+  monte_carlo: {corners: [tt], temps: [27], runs: 40, seed_base: 1}
   sets:
     typical: {corners: [tt], temps: [27]}
 

@@ -1,7 +1,10 @@
-"""Fixtures shared by the tests: the kit, and one short-form run of the default cells.
+"""Fixtures shared by the tests: the kit, and one short-form run of the default cells;
+and the register of listed misses (tests/listed_misses.py, tests/listed_misses.yaml).
 
 The short run is the CI run itself (build/short): the cell tests read its layouts,
-results and bench folders, and `make test` prints its not-yet-met list afterwards.
+results and bench folders, and `make test` prints its not-yet-met list afterwards, then
+the listed misses (the section this session writes to $AVID_LISTED_MISSES, by default
+<short build>/listed_misses.txt).
 """
 
 from __future__ import annotations
@@ -18,8 +21,18 @@ from avidcells.kit import Kit, load_kit
 from avidcells.spec import SPEC_DIR, Spec, load_spec
 from avidcells.variants import default_variants
 
+from listed_misses import ListedMisses
+
 # AVID_SHORT_BUILD: another folder, so two people testing at once do not share one
 SHORT_BUILD = Path(os.environ.get("AVID_SHORT_BUILD", ROOT / "build" / "short")).resolve()
+LISTED_MISSES = Path(__file__).resolve().with_name("listed_misses.yaml")
+LISTED_MISSES_OUT = Path(os.environ.get("AVID_LISTED_MISSES", SHORT_BUILD / "listed_misses.txt")).resolve()
+
+
+def pytest_configure(config: pytest.Config) -> None:
+    # a malformed register stops the session here, with one line naming the file and the entry
+    config.pluginmanager.register(ListedMisses(LISTED_MISSES, Path(__file__).resolve().parent.parent,
+                                               LISTED_MISSES_OUT), "listed_misses")
 
 
 @pytest.fixture(scope="session")

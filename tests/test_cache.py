@@ -168,3 +168,56 @@ def test_a_corrupt_entry_is_rebuilt_not_used(kit, first_runs):
     st = _statuses(lines)
     assert st["drc_magic"] == "done" and st["drc_klayout"] == "cached", st
     assert runs["cache_probe"].signoff["drc_magic"]["passed"]
+
+
+# ------------------------------------------------------------ each Monte Carlo point apart
+
+def test_each_monte_carlo_point_is_kept_apart(kit, tmp_path, monkeypatch):
+    """The OTA's benches written here (tests/cases/mc_stub.py), through the flow's
+    simulate_task: a short run's task runs its nominal benches and its Monte Carlo once,
+    then takes both from the cache; a full run's task at the same corner runs only the
+    temperatures the cache lacks (one call for the nominal benches, one for the Monte
+    Carlo), one Monte Carlo entry per point; a short run after it takes everything from
+    the cache, and the figures are those the full run's call gave."""
+    import dataclasses
+
+    from avidcells.flow import Reused, sim_tasks, simulate_task
+
+    from cases.mc_stub import ota_cell_run, stub_ota
+
+    cache = Cache(tmp_path / "cache")
+    calls = stub_ota(monkeypatch)
+    run = ota_cell_run(kit, tmp_path / "run")
+    short = next(t for t in sim_tasks(run, "short") if t.corner == "tt")
+    full = next(t for t in sim_tasks(run, "full") if t.corner == "tt")
+    assert (short.temps, short.mc_temps, full.temps, full.mc_temps) == ((27.0,), (27.0,), (-40.0, 27.0, 100.0),
+                                                                        (-40.0, 27.0, 100.0))
+
+    def key(figs) -> dict:
+        return {(f.figure, f.corner, f.temp, f.seed): f.value for f in figs}
+
+    first = simulate_task(kit, short, cache)
+    assert not isinstance(first, Reused) and calls == [("pre", "tt", (27.0,), 0), ("pre", "tt", (27.0,), 40)]
+    calls.clear()
+    again = simulate_task(kit, short, cache)
+    assert isinstance(again, Reused) and calls == [] and key(again.result) == key(first)
+    got = simulate_task(kit, full, cache)
+    assert not isinstance(got, Reused)
+    assert calls == [("pre", "tt", (-40.0, 100.0), 0), ("pre", "tt", (-40.0, 100.0), 40)], calls
+    assert len(list((cache.root / "sim_mc").glob("*/*"))) == 3 and len(list((cache.root / "sim").glob("*/*"))) == 3
+    for t in full.temps:
+        for prefix in ("", "twin_"):
+            assert sorted(f.seed for f in got if f.figure == prefix + "cmrr_50hz_mc" and f.temp == t) == \
+                list(range(2000, 2040)), (prefix, t)
+    calls.clear()
+    later = simulate_task(kit, short, cache)
+    assert isinstance(later, Reused) and calls == []
+    assert key(later.result) == {k: v for k, v in key(got).items() if k[2] == 27.0}
+    # another seed base is another Monte Carlo: its points run again, the nominal ones do not
+    other = run.variant.spec.with_conditions(
+        {"monte_carlo": {**run.variant.spec.conditions["monte_carlo"], "seed_base": 3000}})
+    run.variant = dataclasses.replace(run.variant, spec=other)
+    calls.clear()
+    moved = simulate_task(kit, next(t for t in sim_tasks(run, "short") if t.corner == "tt"), cache)
+    assert calls == [("pre", "tt", (27.0,), 40)]
+    assert {f.seed for f in moved if f.seed is not None} == set(range(3000, 3040))

@@ -30,13 +30,13 @@ def kit() -> Kit:
     try:
         return load_kit()
     except KitError as e:
-        pytest.skip(f"no kit: {e}")
+        pytest.fail(f"the kit does not load: {e}", pytrace=False)
 
 
 @pytest.fixture(scope="module")
 def fitted(kit: Kit, tmp_path_factory: pytest.TempPathFactory) -> dict[str, Constants]:
     if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not on PATH")
+        pytest.fail("ngspice is not on PATH: the characterization needs it", pytrace=False)
     return characterize(kit, tmp_path_factory.mktemp("characterize"))
 
 
@@ -74,6 +74,7 @@ def test_fit_averages_strong_inversion_only(kind: str, fitted: dict[str, Constan
 
 @pytest.mark.parametrize("kind", KINDS)
 def test_secant_gm_id_matches_small_signal(kind: str, fitted: dict[str, Constants]) -> None:
+    assert [p.w for p in fitted[kind].points] == list(WIDTHS)
     for p in fitted[kind].points:
         assert p.gm_id == pytest.approx(p.gm_id_ac, rel=SECANT_VS_AC_RTOL), f"{kind} W={p.w}"
 
@@ -81,6 +82,7 @@ def test_secant_gm_id_matches_small_signal(kind: str, fitted: dict[str, Constant
 @pytest.mark.parametrize("kind", KINDS)
 def test_points_are_physical(kind: str, fitted: dict[str, Constants]) -> None:
     pts = fitted[kind].points
+    assert [p.w for p in pts] == list(WIDTHS)
     for p in pts:
         assert 0 < p.vth < p.vgs < p.vds_out, f"{kind} W={p.w}: Vth {p.vth}, Vgs {p.vgs}, Vds {p.vds_out}"
         # The copy sits at a larger |Vds| than the diode: it carries more current.

@@ -21,7 +21,7 @@ import pytest
 
 from avidcells.datasheet import read_matching, read_page, read_tables, write_datasheet
 from avidcells.flow import ROOT
-from avidcells.spec import Row, Spec, load_spec, result_has_layout
+from avidcells.spec import Row, Spec, load_spec
 
 from cases.datasheet_faults import FAULTS, MATCHING_FAULTS
 from cases.mirror_results import mirror_results
@@ -72,17 +72,23 @@ def passes(row: Row, v: float) -> bool:
 
 
 def verdict_of(row: Row, by_view: dict[str, dict]) -> str:
-    if not all(by_view.values()):
+    """Every point of the row's set (corners x temperatures) in every view it names."""
+    points = len(row.conditions["corners"]) * len(row.conditions["temps"])
+    counts = [len(by_view.get(v, {})) for v in row.views]
+    if not any(counts):
         return "not measured"
+    whole = all(n == points for n in counts)
     if row.kind == "report" or (row.min is None and row.max is None):
-        return "reported"
-    ok = all(passes(row, v) for pts in by_view.values() for v in pts.values())
-    return "met" if ok else "NOT MET"
+        return "reported" if whole else "reported in part"
+    if not all(passes(row, v) for pts in by_view.values() for v in pts.values()):
+        return "NOT MET"
+    return "met" if whole else "INCOMPLETE"
 
 
 def expected_points(row: Row, result: dict) -> dict[str, dict[tuple[str, float], float]]:
-    """view -> (corner, temp) -> value in the row's unit, for each view the row holds."""
-    views = [v for v in row.views if v in (("pre", "post") if result_has_layout(result) else ("pre",))] or ["pre"]
+    """view -> (corner, temp) -> value in the row's unit, for each view the row holds
+    (a cell without a layout is still held in its post view: it is not measured there)."""
+    views = list(row.views)
     corners, temps = row.conditions.get("corners"), row.conditions.get("temps")
     out: dict[str, dict] = {v: {} for v in views}
     for f in result["figures"]:
@@ -107,7 +113,7 @@ def row_problems(name: str, row: Row, shown: dict | None, result: dict) -> list[
         out.append(f"{where}: limit {shown['limit']!r} printed, the table's is {limit_words(row)!r}")
     if shown["kind"] != row.kind:
         out.append(f"{where}: kind {shown['kind']} printed, the table's is {row.kind}")
-    source = row.brief or row.origin
+    source = row.cite if row.origin == "requirements" else (f"design {row.origin}" if row.origin else None)
     if source and source not in shown["source"]:
         out.append(f"{where}: the limit's source {source!r} is not printed")
     want = expected_points(row, result)
@@ -365,3 +371,20 @@ def test_the_committed_page_check_catches_the_planted_faults(hand_page):
                   "a missed row printed as met", "a met row printed as NOT MET", "a worst case doubled",
                   "a limit printed looser than the table's"):
         assert _committed_problems(FAULTS[fault][0](text), spec), fault
+
+
+def test_a_page_is_rewritten_only_when_a_figure_on_it_changes(tmp_path):
+    """`make` on an unchanged tree leaves the committed pages as they are: a page whose
+    figures are the same keeps the provenance of the run that made them."""
+    results = mirror_results()
+    spec = load_spec(Path(results["mirror_nmos"]["spec"]))
+    path = write_datasheet(spec, results, tmp_path / "mirror.md")
+    first = path.read_text()
+    later = {n: {**r, "provenance": {**r["provenance"], "date": "2030-01-01T00:00:00Z", "commit": "9999999",
+                                     "command": "make"}} for n, r in results.items()}
+    write_datasheet(spec, later, path)
+    assert path.read_text() == first
+    later["mirror_nmos"]["figures"][0]["value"] *= 1.5
+    write_datasheet(spec, later, path)
+    text = path.read_text()
+    assert text != first and "- Commit: 9999999" in text and "- Command: `make`" in text

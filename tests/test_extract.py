@@ -204,6 +204,7 @@ def test_reduced_network_has_no_rail_resistor_and_passes_both_checks(kit, small,
     # both carry the C-only extraction's capacitance per net, every coupling once
     c_only = tmp_path / "pex_ngspice" / f"{top}_c.spice"
     want = net_capacitance(pair_capacitance(c_only, top))
+    assert {"IREF", "OUT", rail} <= want.keys(), sorted(want)
     for net_list in (red, full):
         got = net_capacitance(pair_capacitance(net_list, top))
         assert got.keys() == want.keys()
@@ -246,8 +247,9 @@ def test_reduced_network_moves_no_mirror_figure_beyond_a_tenth_of_its_margin(kit
     # default cells; the four networks' benches share the cores this run may use.
     c = mirror_spec.conditions
     mc = c["monte_carlo"]
-    assert (mc["corner"], float(mc["temp"]), c["rc"]["tt"]) == ("tt", 27.0, NOMINAL)
+    assert (mc["corners"], [float(t) for t in mc["temps"]], c["rc"]["tt"]) == (["tt"], [27.0], NOMINAL)
     nets = {}
+    assert mirror_spec.variants, "the spec names no mirror"
     for name, v in mirror_spec.variants.items():
         p = mirror_params(kit, name, v["kind"], v["w"], v["l"], nf=v["nf"], n=v["n"])
         gds = build_mirror(kit, p, tmp_path / "layout", tmp_path / "devices").gds
@@ -261,7 +263,7 @@ def test_reduced_network_moves_no_mirror_figure_beyond_a_tenth_of_its_margin(kit
             kit, dut, p.name, p.n, p.kind, ["tt"], [27.0], tmp_path / "sim" / key[1], rail=p.rail, view="post",
             rc=NOMINAL, vdd=c["supply"], iref=c["iref"], vout=c["vout"], mc_runs=mc["runs"],
             seed_base=mc["seed_base"], jobs=inner, vstep=c["sweep_step"], compliance_drop=c["compliance_drop"],
-            mc_corner=mc["corner"], mc_temp=mc["temp"])
+            mc_corner="tt", mc_temps=(27.0,))
 
     # the full networks first: they take longest
     order = sorted(nets, key=lambda k: k[1] != "full")

@@ -63,7 +63,9 @@ def test_every_registered_cell_gives_the_interface(kit, name):
     assert cell.name == name and cell.params and set(cell.views) <= {"pre", "post"}
     spec = cell_spec(kit, cell)                      # its table, with every condition its benches need
     assert spec.path == SPEC_DIR / f"{name}.yaml"
-    for v in default_variants(kit, cells=[name]):
+    variants = default_variants(kit, cells=[name])
+    assert variants, f"{name} has no default variant"
+    for v in variants:
         assert v.cell is cell and not v.designer
         # a cell without devices (a ring, a strap) has nothing to simulate: no bench, no view
         assert (cell.devices(v.params) or not cell.views) and cell.title(v.params).startswith(v.name)
@@ -126,9 +128,9 @@ def designer_run(tmp_path_factory):
 
 
 def test_designer_variant_from_one_command(designer_run):
-    """The issue's 1:6 NMOS at W 3 L 8 nf 2: signed off, simulated, one verdict line, and
-    the exit code follows it (its mismatch row misses the 2 % limit: the hand analysis
-    says 2.6 %)."""
+    """A designer's 1:6 NMOS at W 3 L 8 nf 2: signed off, simulated, one verdict line, and
+    the exit code follows it (its mismatch row misses the 2 % limit before layout: the hand
+    analysis says 2.6 %; the extracted run's own 40 samples land either side of it)."""
     lines = designer_run["lines"]
     verdicts = [ln for ln in lines if ln.startswith("VERDICT ")]
     assert not (designer_run["out"] / "results" / "mirror_stale.json").exists()
@@ -136,8 +138,12 @@ def test_designer_variant_from_one_command(designer_run):
     v = verdicts[0]
     for step in ("drc_klayout", "drc_magic", "lvs", "geometry", "pex"):
         assert f"{step} PASS" in v
-    assert re.search(r"mismatch_sigma MISSED pre [\d.]+, post [\d.]+ % \(limit <= 2 %\)", v), v
+    assert re.search(r"mismatch_sigma pre: [\d.]+ % MISSED at 1 of 1 points; post: [\d.]+ % (met|MISSED at 1 of 1 "
+                     r"points) \(limit <= 2 %\)", v), v
     assert re.search(r"ratio_error_typ met pre [\d.]+, post [\d.]+ % \(limit \|x\| <= 2 %\)", v), v
+    # a short run measures three of the fifteen points of the rows over corners
+    assert re.search(r"ratio_error_corners pre: [\d.]+ % met at 3 of 15 points; 12 not measured in this run; "
+                     r"post: [\d.]+ % met at 3 of 15 points", v), v
     assert v.startswith(f"VERDICT {DESIGNER_NAME}: FAIL")
     assert designer_run["code"] == 1
 
@@ -176,6 +182,9 @@ def test_designer_run_prints_one_progress_line_per_step(designer_run):
     # every simulation task names its view and corner, with its seconds
     sims = [ln for ln in steps if " sim " in ln]
     assert len(sims) == 2 * 3 and all(re.search(r"\d+\.\d s", ln) for ln in sims)
+    # the mirror's Monte Carlo set is tt 27 C: it rides with that corner's task, and says so
+    mc = [ln for ln in sims if "+MC" in ln]
+    assert len(mc) == 2 and all(re.search(r" sim (pre|post) tt 27 C \+MC40 27 C ", ln) for ln in mc), mc
 
 
 def test_report_of_a_designer_folder_repeats_the_verdict(designer_run, capsys):
@@ -197,8 +206,8 @@ def test_a_cell_without_benches_runs_through_the_flow_report_and_datasheet(kit, 
     from avidcells.report import load_results, report
 
     cell = next((c for c in CELLS.values() if not c.views), None)
-    if cell is None:
-        pytest.skip("every registered cell has benches")
+    # the registry holds bench-less cells (the rings, the straps): without one this test checks nothing
+    assert cell is not None, f"no registered cell is without benches: {sorted(CELLS)}"
     variant = default_variants(kit, cells=[cell.name])[0]
     assert not cell_spec(kit, cell).rows
     lines: list[str] = []
@@ -218,7 +227,9 @@ def test_a_cell_without_benches_runs_through_the_flow_report_and_datasheet(kit, 
 def test_every_default_variant_commits_its_xschem_views(kit):
     """Each default cell's schematic and symbol are committed (xschem/<variant>), and are
     what its generator writes from the table's parameters."""
-    for v in default_variants(kit):
+    variants = default_variants(kit)
+    assert {v.cell.name for v in variants} == set(CELLS)
+    for v in variants:
         views = {f"{v.name}.sch": v.cell.schematic(v.params), f"{v.name}.sym": v.cell.symbol(v.params)}
         # a block's primitives and its twin, which its schematic needs beside it
         views.update(v.cell.extra_views(v.params))
@@ -226,3 +237,105 @@ def test_every_default_variant_commits_its_xschem_views(kit):
             committed = ROOT / "xschem" / fname
             assert committed.is_file(), f"{committed} is not committed"
             assert committed.read_text() == text, f"{committed} differs from the generator's"
+
+
+# ------------------------------------------------------------ the Monte Carlo's points
+
+def _mc_plan(tasks) -> dict[tuple[str, str], tuple]:
+    """(view, corner) -> (nominal temperatures, Monte Carlo runs, Monte Carlo temperatures)."""
+    return {(t.view, t.corner): (t.temps, t.mc_runs, t.mc_temps) for t in tasks}
+
+
+def _variant_of(kit, cell: str, **conditions):
+    import dataclasses
+
+    v = default_variants(kit, cells=[cell])[0]
+    return dataclasses.replace(v, spec=v.spec.with_conditions(conditions)) if conditions else v
+
+
+def test_the_monte_carlo_runs_at_every_point_of_its_set_the_run_covers(kit, tmp_path):
+    """A task's Monte Carlo is at its temperatures that are points of the spec's set: the
+    OTA's and the quad's sets are every point (a full run: every corner at -40, 27 and
+    100 C; a short run: its three points), the mirror's tt 27 C alone; the labels say
+    where it runs."""
+    from avidcells.flow import CellRun, sim_tasks
+
+    temps = (-40.0, 27.0, 100.0)
+    short = {"tt": (27.0,), "ss": (-40.0,), "ff": (100.0,)}
+    for cell in ("ota_sym", "quad"):
+        v = _variant_of(kit, cell)
+        runs = v.spec.conditions["monte_carlo"]["runs"]
+        full = sim_tasks(CellRun(v, tmp_path / v.name), "full")
+        assert _mc_plan(full) == {(view, corner): (temps, runs, temps)
+                                  for view in v.cell.views for corner in v.spec.conditions["corners"]}
+        assert {t.label for t in full if t.view == "pre" and t.corner == "ss"} == \
+            {"sim pre ss -40,27,100 C +MC40 -40,27,100 C"}
+        got = _mc_plan(sim_tasks(CellRun(v, tmp_path / v.name), "short"))
+        assert got == {(view, k): (ts, runs, ts) for view in v.cell.views for k, ts in short.items()}, got
+    v = _variant_of(kit, "mirror")
+    tasks = sim_tasks(CellRun(v, tmp_path / v.name), "short")
+    assert _mc_plan(tasks) == {(view, k): (ts, 40 if k == "tt" else 0, ts if k == "tt" else ())
+                               for view in ("pre", "post") for k, ts in short.items()}
+    assert sorted(t.label for t in tasks if t.mc_runs) == ["sim post tt 27 C +MC40 27 C", "sim pre tt 27 C +MC40 27 C"]
+    assert not [t for t in tasks if not t.mc_runs and "+MC" in t.label]
+
+
+def test_a_short_plan_without_a_monte_carlo_point_runs_the_sets_first(kit, tmp_path):
+    """A short plan that holds no point of the set still has its Monte Carlo, at the set's
+    first point: a task of its own when the plan lacks that corner, else with its corner's
+    task."""
+    from avidcells.flow import CellRun, sim_tasks
+
+    v = _variant_of(kit, "mirror", short=[["ss", -40]])
+    tasks = sim_tasks(CellRun(v, tmp_path / "a"), "short")
+    assert _mc_plan(tasks) == {(view, k): plan for view in ("pre", "post")
+                               for k, plan in (("ss", ((-40.0,), 0, ())), ("tt", ((), 40, (27.0,))))}
+    assert {t.label for t in tasks if t.mc_runs} == {"sim pre tt +MC40 27 C", "sim post tt +MC40 27 C"}
+    v = _variant_of(kit, "mirror", short=[["tt", -40], ["ff", 100]])
+    got = _mc_plan(sim_tasks(CellRun(v, tmp_path / "b"), "short"))
+    assert got == {(view, k): plan for view in ("pre", "post")
+                   for k, plan in (("tt", ((-40.0,), 40, (27.0,))), ("ff", ((100.0,), 0, ())))}, got
+
+
+def test_a_monte_carlo_task_one_point_short_leaves_the_median_row_not_met(kit, tmp_path, monkeypatch):
+    """The OTA's full run through the flow's tasks, its benches written here
+    (tests/cases/mc_stub.py, every median above the 70 dB limit): with every point of the
+    set the median row is met; planted, the Monte Carlo of one task given one point fewer
+    leaves it not met, the missing point named; one sample fewer at a point leaves it NOT
+    MET."""
+    import dataclasses
+
+    from avidcells.cache import Cache
+    from avidcells.flow import Reused, sim_tasks, simulate_task
+    from avidcells.spec import evaluate_row
+
+    from cases.mc_stub import ota_cell_run, stub_ota
+
+    calls = stub_ota(monkeypatch)
+    run = ota_cell_run(kit, tmp_path)
+    spec = run.variant.spec
+    row = spec.row("cmrr_median_mc")
+    assert row.kind == "binding" and len(row.points()) == 15
+
+    def figures(tasks) -> list:
+        out = []
+        for task in tasks:
+            got = simulate_task(kit, task, Cache(None))
+            out += got.result if isinstance(got, Reused) else got
+        return out
+
+    tasks = sim_tasks(run, "full")
+    whole = figures(tasks)
+    assert sorted(c for c in calls if c[3]) == sorted(("pre", k, (-40.0, 27.0, 100.0), 40)
+                                                      for k in spec.conditions["corners"])
+    v = evaluate_row(row, "ota_sym", whole, ("pre",))
+    assert v.met and v.status == "met" and len(v.views[0].points) == 15, v.why()
+    planted = [dataclasses.replace(t, mc_temps=t.mc_temps[:-1]) if t.corner == "ss" else t for t in tasks]
+    assert [t.label for t in planted if t.corner == "ss"] == ["sim pre ss -40,27,100 C +MC40 -40,27 C"]
+    v = evaluate_row(row, "ota_sym", figures(planted), ("pre",))
+    assert not v.met and v.status != "met" and v.views[0].missing == (("ss", 100.0),), v.why()
+    assert "14 of 15 points" in v.why(), v.why()
+    dropped = [f for f in whole
+               if not (f.figure == "cmrr_50hz_mc" and (f.corner, f.temp, f.seed) == ("ff", 27.0, 2017))]
+    v = evaluate_row(row, "ota_sym", dropped, ("pre",))
+    assert v.status == "NOT MET" and "ff 27 C: 39 of 40 Monte Carlo samples" in v.why(), v.why()

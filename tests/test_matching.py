@@ -92,6 +92,7 @@ def test_a_cell_names_no_group_by_default():
 
 def test_every_default_cell_has_a_matching_verdict(short_run):
     assert "matching" in CHECKS
+    matched = []
     for name, result in short_run["results"].items():
         cell = get_cell(result["type"])
         if not cell.has_layout:
@@ -104,6 +105,9 @@ def test_every_default_cell_has_a_matching_verdict(short_run):
             continue
         assert m["passed"], f"{name}: {m['summary']}"
         assert [g["name"] for g in m["groups"]] == [g["name"] for g in cell.matched_groups(v.params)]
+        matched.append(name)
+    # the loop judged the mirrors' groups at least, not nothing
+    assert set(MIRRORS) <= set(matched), matched
 
 
 @pytest.mark.parametrize("cell", MIRRORS)

@@ -17,7 +17,7 @@ from avidcells.flow import run_plan
 from avidcells.hand.mirror import predict, size_mirror
 from avidcells.signoff import extract_lvs, klayout_drc, magic_drc, netgen_lvs, xschem_netlist
 from avidcells.sim.mirror import run_mirror_benches
-from avidcells.spec import evaluate_row
+from avidcells.spec import evaluate_row, load_spec
 from avidcells.variants import default_variants
 from cases import mirror_faults as faults
 
@@ -28,6 +28,11 @@ CELLS = ("mirror_nmos", "mirror_pmos")
 def figures(short_run: dict, cell: str, name: str, view: str = "pre") -> dict[tuple[str, float], float]:
     return {(f["corner"], f["temp"]): f["value"] for f in short_run["results"][cell]["figures"]
             if f["figure"] == name and f["view"] == view}
+
+
+def _short_points(short_run: dict, cell: str) -> set[tuple[str, float]]:
+    """(corner, temp) of every point of the short run's plan (spec's `short`)."""
+    return {(c, float(t)) for c, t in load_spec(Path(short_run["results"][cell]["spec"])).conditions["short"]}
 
 
 def gds_of(short_run: dict, cell: str) -> Path:
@@ -51,6 +56,7 @@ def test_spec_sizes_follow_the_hand_analysis(kit, mirror_spec):
     c = mirror_spec.conditions
     sigma = mirror_spec.row("mismatch_sigma").max / 100
     compliance = mirror_spec.row("compliance").max
+    assert set(mirror_spec.variants) == set(CELLS)
     for name, v in mirror_spec.variants.items():
         s = size_mirror(kit, v["kind"], v["n"], c["iref"], c["vout"], c["supply"], sigma, compliance,
                         c["compliance_drop"])
@@ -108,6 +114,9 @@ def test_benches_use_the_spec_conditions(short_run, mirror_spec, cell):
     plan = dict(run_plan(mirror_spec, "short"))
     assert plan == {corner: (float(t),) for corner, t in c["short"]}
     n = mirror_spec.variants[cell]["n"]
+    # the points of the Monte Carlo set in the short plan (the mirror's: tt 27 C)
+    mc_short = {(k, float(t)) for k in c["monte_carlo"]["corners"] for t in c["monte_carlo"]["temps"]
+                if float(t) in plan.get(k, ())}
     seen = set()
     for setup in sorted((short_run["build"] / cell / "sim").glob("*/*/*/*/setup.spice")):
         view, corner, bench = setup.parts[-5], setup.parts[-4], setup.parent.name
@@ -120,8 +129,12 @@ def test_benches_use_the_spec_conditions(short_run, mirror_spec, cell):
         lib = re.search(r"^\.lib\s+\S+\s+(\S+)", text, re.M).group(1)
         temps = tuple(float(t) for t in re.search(r"set temps = \(([^)]*)\)", text).group(1).split())
         if bench.startswith("mc"):
+            # the Monte Carlo at the run's points of the spec's set: that corner's *_mm section
+            # (a setup the cache put back from a full run lists that run's points of the set)
             mc = c["monte_carlo"]
-            assert lib == f"{mc['corner']}_mm" and temps == (float(mc["temp"]),)
+            assert lib == f"{corner}_mm" and corner in mc["corners"], (lib, corner)
+            assert (corner, plan[corner][0]) in mc_short and plan[corner][0] in temps, temps
+            assert set(temps) <= set(map(float, mc["temps"])), temps
             assert int(float(p["mc_runs"])) == mc["runs"] and int(float(p["seed_base"])) == mc["seed_base"]
         else:
             # a short run may take its figures from a full run's bench (the cache keeps
@@ -135,8 +148,8 @@ def test_benches_use_the_spec_conditions(short_run, mirror_spec, cell):
             assert Path(dut).parent.name == "xschem_sim"
         seen.add((view, corner, bench.split("_")[0]))
     expected = {(v, corner, b) for v in ("pre", "post") for corner in plan for b in ("op", "sweep")}
-    expected |= {(v, c["monte_carlo"]["corner"], "mc") for v in ("pre", "post")}
-    assert seen == expected
+    expected |= {(v, corner, "mc") for v in ("pre", "post") for corner, _ in mc_short}
+    assert mc_short and seen == expected
 
 
 # ------------------------------------------------------------ figures against independent methods
@@ -153,6 +166,7 @@ def test_ratio_from_op_agrees_with_the_sweep(short_run, cell, view):
 @pytest.mark.parametrize("cell", CELLS)
 def test_rout_from_ac_agrees_with_the_sweep_slope(short_run, cell):
     ac, sw = figures(short_run, cell, "rout_ac"), figures(short_run, cell, "rout_sweep")
+    assert set(ac) == _short_points(short_run, cell)
     for k in ac:
         assert abs(ac[k] / sw[k] - 1) < 0.05, k
 
@@ -178,7 +192,9 @@ def test_compliance_near_the_hand_vdsat(kit, mirror_spec, short_run, cell):
     # Vdsat moves with temperature and corner (0.8 to 1.4 x the tt 27 C hand value here);
     # a compliance read off the wrong rail, or at half or twice its value, falls outside.
     hand = _hand(kit, mirror_spec, cell)
-    for k, v in figures(short_run, cell, "compliance").items():
+    compliance = figures(short_run, cell, "compliance")
+    assert set(compliance) == _short_points(short_run, cell)
+    for k, v in compliance.items():
         assert 0.7 < v / hand.vdsat < 1.6, k
 
 

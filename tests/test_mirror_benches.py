@@ -72,11 +72,11 @@ def pelgrom_sigma(kit: Kit, kind: str, gm_id: float, netlist: Path, n: int) -> f
 @pytest.fixture(scope="module")
 def kit() -> Kit:
     if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not on PATH")
+        pytest.fail("ngspice is not on PATH: the benches need it", pytrace=False)
     try:
         return load_kit()
     except KitError as e:
-        pytest.skip(f"no kit: {e}")
+        pytest.fail(f"the kit does not load: {e}", pytrace=False)
 
 
 @pytest.fixture(scope="module")

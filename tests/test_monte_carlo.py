@@ -1,10 +1,12 @@
 """Each Monte Carlo figure worked out again from the per-seed samples stored beside it.
 
 A run stores every sample (figure mc_sample: the ratio Iout/Iref, with its seed) next to
-the statistics the spec rows hold.  Here the samples must be the spec's: as many as
-conditions.monte_carlo.runs, seeded seed_base .. seed_base + runs - 1, at the Monte Carlo
-corner and temperature; and each statistic must be the one its row names, computed
-from them with this file's own arithmetic (mc_ratio_sigma: the sample standard
+the statistics the spec rows hold.  Here the samples must be the spec's: at each point
+of conditions.monte_carlo the run covers (every point in a full run; in a short run
+those of its plan, else the set's first), as many as conditions.monte_carlo.runs,
+seeded seed_base .. seed_base + runs - 1, and none elsewhere; and each statistic must
+be the one its row names, computed from that point's samples alone with this file's
+own arithmetic (mc_ratio_sigma: the sample standard
 deviation, divisor runs - 1, of the ratio, over the nominal ratio N).  Planted faults
 (tests/cases/mirror_results.py): a sample dropped, the population sigma, the mean
 reported as the sigma, the wrong run count or seeds.
@@ -41,41 +43,66 @@ STATISTICS = {
 TITLE_WORDS = {"mc_ratio_sigma": "sample standard deviation"}
 
 
+def mc_points(spec: Spec, mode: str) -> list[tuple[str, float]]:
+    """The points of the spec's Monte Carlo set a run of `mode` covers: every one in a full
+    run; in a short run those of its plan, or the set's first point when the plan has none."""
+    mc = spec.conditions["monte_carlo"]
+    points = [(c, float(t)) for c in mc["corners"] for t in mc["temps"]]
+    if mode == "full":
+        return points
+    short = [(c, float(t)) for c, t in spec.conditions["short"]]
+    return [p for p in points if p in short] or points[:1]
+
+
 def mc_problems(name: str, result: dict, spec: Spec) -> list[str]:
     mc = spec.conditions["monte_carlo"]
     runs, base = mc["runs"], mc["seed_base"]
+    points = mc_points(spec, result.get("mode", "full"))
+    where_text = ", ".join(f"{c} {t:g} C" for c, t in points)
     figs = result["figures"]
     stats = {f["view"] for f in figs if f["figure"] in STATISTICS}
     views = sorted(stats | {f["view"] for f in figs if f["figure"] == "mc_sample"})
-    out = []
+    out = [] if views else [f"{name}: no Monte Carlo sample or statistic stored"]
+
+    def at(f: dict, corner: str, temp: float) -> bool:
+        return f["corner"] == corner and math.isclose(f["temp"], temp)
+
     for view in views:
         where = f"{name} {view}"
         samples = [f for f in figs if f["figure"] == "mc_sample" and f["view"] == view]
-        seeds = [f.get("seed") for f in samples]
-        if len(samples) != runs:
-            out.append(f"{where}: {len(samples)} samples stored, the spec asks for {runs} runs")
-        if sorted(seeds, key=str) != list(range(base, base + runs)):
-            missing = sorted(set(range(base, base + runs)) - set(seeds))
-            other = sorted(set(seeds) - set(range(base, base + runs)), key=str)
-            out.append(f"{where}: seeds are not {base} .. {base + runs - 1} (missing {missing[:5]}, "
-                       f"others {other[:5]}, {len(seeds) - len(set(seeds))} repeated)")
-        off = [f["seed"] for f in samples if f["corner"] != mc["corner"] or not math.isclose(f["temp"], mc["temp"])]
+        off = [f["seed"] for f in samples if not any(at(f, c, t) for c, t in points)]
         if off:
-            out.append(f"{where}: samples of seeds {off[:5]} are not at {mc['corner']} {mc['temp']} C")
-        ratios = [f["value"] for f in samples]
-        for figure, stat in STATISTICS.items():
-            stored = [f for f in figs if f["figure"] == figure and f["view"] == view]
-            if len(stored) != 1:
-                out.append(f"{where}: {len(stored)} {figure} figures stored, not one")
-                continue
-            f = stored[0]
-            if f["corner"] != mc["corner"] or not math.isclose(f["temp"], mc["temp"]):
-                out.append(f"{where}: {figure} is at {f['corner']} {f['temp']} C, not {mc['corner']} {mc['temp']} C")
-            if len(ratios) < 2:
-                continue
-            want = stat(ratios, result)
-            if not math.isclose(f["value"], want, rel_tol=1e-9):
-                out.append(f"{where}: {figure} {f['value']:.6g} stored, its {len(ratios)} samples give {want:.6g}")
+            out.append(f"{where}: samples of seeds {off[:5]} are not at a Monte Carlo point of the run ({where_text})")
+        for figure in STATISTICS:
+            stray = [f for f in figs if f["figure"] == figure and f["view"] == view
+                     and not any(at(f, c, t) for c, t in points)]
+            for f in stray:
+                out.append(f"{where}: {figure} is at {f['corner']} {f['temp']} C, not at a Monte Carlo point of the "
+                           f"run ({where_text})")
+        # each point's samples and statistics apart: a statistic is of its own point's samples alone
+        for corner, temp in points:
+            here = f"{where}: {corner} {temp:g} C"
+            mine = [f for f in samples if at(f, corner, temp)]
+            seeds = [f.get("seed") for f in mine]
+            if len(mine) != runs:
+                out.append(f"{here}: {len(mine)} samples stored, the spec asks for {runs} runs")
+            if sorted(seeds, key=str) != list(range(base, base + runs)):
+                missing = sorted(set(range(base, base + runs)) - set(seeds))
+                other = sorted(set(seeds) - set(range(base, base + runs)), key=str)
+                out.append(f"{here}: seeds are not {base} .. {base + runs - 1} (missing {missing[:5]}, "
+                           f"others {other[:5]}, {len(seeds) - len(set(seeds))} repeated)")
+            ratios = [f["value"] for f in mine]
+            for figure, stat in STATISTICS.items():
+                stored = [f for f in figs if f["figure"] == figure and f["view"] == view and at(f, corner, temp)]
+                if len(stored) != 1:
+                    out.append(f"{here}: {len(stored)} {figure} figures stored, not one")
+                    continue
+                if len(ratios) < 2:
+                    continue
+                want = stat(ratios, result)
+                if not math.isclose(stored[0]["value"], want, rel_tol=1e-9):
+                    out.append(f"{here}: {figure} {stored[0]['value']:.6g} stored, its {len(ratios)} samples give "
+                               f"{want:.6g}")
     return out
 
 
@@ -99,6 +126,7 @@ def test_each_monte_carlo_row_names_its_statistic():
 
 def test_hand_written_samples_hold():
     results = mirror_results()
+    assert set(results) == {"mirror_nmos", "mirror_pmos"}
     for name, result in results.items():
         assert mc_problems(name, result, load_spec(Path(result["spec"]))) == []
 

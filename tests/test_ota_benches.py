@@ -4,9 +4,9 @@ in an order no bench uses), each figure against its independent method, and plan
 
 The ngspice runs are few and shared by the module: one full call at tt 27 C with both OTAs
 and a 5-sample Monte Carlo (14 processes, one after another as the driver runs them), and
-beside it, on a second core, one seed alone, the operating point of a hierarchical
-(xschem-style) netlist of the same circuit, and a broken deck.  Each process costs ~5 s,
-most of it loading the models.
+beside it, on a second core, one seed alone, the Monte Carlo alone at three temperatures
+(one process per OTA), the operating point of a hierarchical (xschem-style) netlist of the
+same circuit, and a broken deck.  Each process costs ~5 s, most of it loading the models.
 """
 
 from __future__ import annotations
@@ -28,6 +28,7 @@ from avidcells.spec import Figure
 from tests.cases.ota_reference import CASES, CONDITIONS, DUTS, PREFIXES, REF, TEMP
 MC_RUNS = 5
 SEED_ALONE = 2003            # sample 3 of the run from 2000
+MC_TEMPS = (-40.0, 27.0, 100.0)   # the Monte Carlo alone at one corner: every temperature in one process
 JOBS = 2                     # never more than 2 ngspice processes at once on this machine
 
 NOMINAL = ("idd", "idd_branches", "adm_dc", "adm_gm_rout", "rout", "gm", "gm_ac", "cmrr_50hz", "cmrr_50hz_sep",
@@ -125,7 +126,10 @@ def runs(kit: Kit, work: Path) -> dict:
 
     def others() -> dict:
         alone = dict(CONDITIONS, monte_carlo=dict(CONDITIONS["monte_carlo"], seed_base=SEED_ALONE))
-        out: dict = {"seed": run_ota_benches(kit, DUTS, alone, "tt", [], "pre", "", work / "seed", 1),
+        out: dict = {"seed": run_ota_benches(kit, DUTS, alone, "tt", [TEMP], "pre", "", work / "seed", 1,
+                                             nominal=False),
+                     "temps": run_ota_benches(kit, DUTS, CONDITIONS, "tt", list(MC_TEMPS), "pre", "", work / "temps",
+                                              MC_RUNS, nominal=False),
                      "hier": run_ota_benches(kit, {"comp": (hier, "ota_sym_h")}, CONDITIONS, "tt", [TEMP], "pre",
                                              "", work / "hier", 0, decks=("op",))}
         try:
@@ -220,6 +224,38 @@ def test_a_seed_is_reproduced_alone(runs: dict) -> None:
     assert not [f for f in runs["seed"] if f.figure in NOMINAL]
 
 
+def test_the_monte_carlo_alone_at_three_temperatures(runs: dict, work: Path) -> None:
+    """One process per OTA runs every temperature of the corner (mc.spice loops them inside
+    each sample); sample k has seed 2000 + k at each, the draw of the full run's at 27 C;
+    each point's median, minimum, 10th percentile and margin are of its own samples alone."""
+    figs = runs["temps"]
+    assert {(f.view, f.corner, f.temp, f.rc) for f in figs} == {("pre", "tt", t, "") for t in MC_TEMPS}
+    assert not [f for f in figs if f.figure in NOMINAL or f.figure.removeprefix("twin_") in NOMINAL]
+    for dut, prefix in PREFIXES.items():
+        assert sorted(x.name for x in (work / "temps" / dut).iterdir()) == ["mc_tt_mm"], dut
+        setup = (work / "temps" / dut / "mc_tt_mm" / "setup.spice").read_text()
+        assert "set temps = ( -40 27 100 )" in setup and ".param mc_runs=5" in setup, setup
+        medians = []
+        for t in MC_TEMPS:
+            here = [f for f in figs if f.temp == t]
+            s = sorted(samples(here, prefix).values())
+            assert sorted(samples(here, prefix)) == list(range(2000, 2000 + MC_RUNS)), (dut, t)
+            v = values(figs, prefix, "tt", t)
+            assert v["cmrr_50hz_median"] == statistics.median(s) and v["cmrr_50hz_min"] == s[0], (dut, t)
+            assert v["cmrr_50hz_p10"] == pytest.approx(s[0] + (s[1] - s[0]) * 0.1 * (len(s) - 1), rel=1e-12)
+            medians.append(v["cmrr_50hz_median"])
+        # the points differ (the CMRR moves with temperature): one median per point
+        assert len(set(medians)) == len(MC_TEMPS), medians
+        # sample k at 27 C is the full run's sample k: one draw per seed, whatever the other
+        # temperatures (to the digits ngspice prints)
+        at27 = samples([f for f in figs if f.temp == TEMP], prefix)
+        assert at27 == pytest.approx(samples(runs["full"], prefix), abs=1e-3), dut
+    for t in MC_TEMPS:
+        comp, twin = values(figs, "", "tt", t), values(figs, "twin_", "tt", t)
+        assert comp["cmrr_50hz_margin_mc_median"] == pytest.approx(
+            comp["cmrr_50hz_median"] - twin["cmrr_50hz_median"], abs=1e-9), t
+
+
 # ---------------------------------------------------------------------------------------
 # operating points
 
@@ -312,7 +348,8 @@ def test_fault_a_missing_or_misnamed_pin_fails_with_one_line(kit: Kit, tmp_path:
     ({"corner": "xx"}, "corner: kit sky130A has no corner 'xx'"),
     ({"temps": [27.0, 27.0]}, "temps must be distinct"),
     ({"temps": [], "mc_runs": 0}, "nothing to simulate"),
-    ({"temps": [], "corner": "ss", "mc_runs": 3}, "the Monte Carlo alone runs at monte_carlo.corner tt"),
+    ({"temps": [], "corner": "ss", "mc_runs": 3}, "nothing to simulate: no temperatures"),
+    ({"nominal": False, "mc_runs": 0}, "nothing to simulate: no nominal run and no Monte Carlo runs"),
     ({"mc_runs": -1}, "mc_runs must be an integer >= 0"),
     ({"conditions": dict(CONDITIONS, monte_carlo=dict(CONDITIONS["monte_carlo"], seed_base=999_999)),
       "mc_runs": 2}, "exceed 999999"),
@@ -322,7 +359,7 @@ def test_bad_input_is_refused_with_one_line_before_any_run(kit: Kit, tmp_path: P
                                                             words: str) -> None:
     args = dict(duts=DUTS, conditions=CONDITIONS, corner="tt", temps=[TEMP], mc_runs=0)
     args.update(change)
-    extra = {"decks": args.pop("decks")} if "decks" in args else {}
+    extra = {k: args.pop(k) for k in ("decks", "nominal") if k in args}
     with pytest.raises(ParameterError) as e:
         run_ota_benches(kit, args["duts"], args["conditions"], args["corner"], args["temps"], "pre", "",
                         tmp_path / "run", args["mc_runs"], **extra)

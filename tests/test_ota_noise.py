@@ -113,6 +113,7 @@ def test_each_ota_meets_its_independent_checks(runs: dict) -> None:
     """ngspice's input-referred integral against the output noise over the ac gain point by
     point (1 %), against the output integral over the gain at 10 Hz (2 %: the gain is flat
     over the band in this connection), and against the hand estimate (a factor of 2)."""
+    assert len(runs["figures"]) == len(PREFIXES) * len(FIGURES)     # no figure, no problem found
     assert noise_problems(runs["figures"]) == []
 
 

@@ -337,6 +337,37 @@ def test_the_histogram_marks_the_spec_limit(tmp_path: Path) -> None:
     assert plot_cmrr_histogram(one, tmp_path / "h3.png", limit=70.0).is_file()
 
 
+def test_the_histogram_is_drawn_at_tt_27_among_every_point(tmp_path: Path, monkeypatch: pytest.MonkeyPatch) -> None:
+    """Samples at the short run's three points (the OTA's Monte Carlo runs at every point):
+    ota_plots draws those of tt 27 C alone, the same picture as the histogram of that
+    point's samples, its title naming the point; never a pool of points.  Without tt 27 C,
+    the first point in the corners' order."""
+    figs = []
+    for (corner, temp), seed in ((("ss", -40.0), 1), (("ff", 100.0), 2), (("tt", 27.0), 3)):
+        figs += [Figure(f.figure, f.value - (temp == 27.0) * 5, f.view, corner, temp, f.rc, f.seed)
+                 for f in mc_figures(seed)]
+    assert plots.mc_histogram_point(figs) == ("pre", "tt", 27.0)
+    titles: list[tuple[str, str]] = []
+    real = plots._figure
+
+    def spy(height_in, title, conditions, panels=1):
+        titles.append((title, conditions))
+        return real(height_in, title, conditions, panels)
+
+    monkeypatch.setattr(plots, "_figure", spy)
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    got = ota_plots(empty, figs, tmp_path / "png", "z")
+    assert [p.name for p in got] == ["z_cmrr_mc.png"]
+    alone = plot_cmrr_histogram([f for f in figs if (f.corner, f.temp) == ("tt", 27.0)], tmp_path / "alone.png")
+    assert got[0].read_bytes() == alone.read_bytes()
+    title, conditions = titles[0]
+    assert title.startswith(f"CMRR at 50 Hz, tt 27 C: {MC_RUNS} mismatch runs (seeds 2000 .. 2039)"), title
+    assert conditions.startswith("corner tt; 27 C"), conditions
+    assert plots.mc_histogram_point([f for f in figs if f.corner != "tt"]) == ("pre", "ss", -40.0)
+    assert plots.mc_histogram_point([f for f in figs if f.seed is None]) is None
+
+
 def test_the_other_helpers_plots_take_their_series(tmp_path: Path) -> None:
     """gm_vd, noise and fft draw the series by its name, else the first of a dB unit (fft),
     else the first; x in V is drawn in mV."""

@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import math
 import re
+import statistics
 from pathlib import Path
 
 import pytest
@@ -134,6 +135,14 @@ def test_a_schematic_level_run_counts_its_steps(kit, variant, short_run, tmp_pat
     total = int(re.match(r"\[\s*\d+/(\d+)\]", steps[0])[1])
     assert len(steps) == total and steps[-1].startswith(f"[{total}/{total}]"), steps
     assert not [ln for ln in steps if re.search(r"\b(drc|lvs|geometry|pex|picture)\b", ln)], steps
+    # every simulation, the Monte Carlo at each short point included (each point its own
+    # cache entry), comes from the short run's cache; each label says where the Monte Carlo ran
+    runs = variant.spec.conditions["monte_carlo"]["runs"]
+    sims = [ln for ln in steps if " sim " in ln]
+    assert len(sims) == len(variant.spec.conditions["short"]), sims
+    for corner, temp in variant.spec.conditions["short"]:
+        label = rf" sim pre {corner} {temp:g} C \+MC{runs} {temp:g} C\s+cached "
+        assert [ln for ln in sims if re.search(label, ln)], (corner, temp, sims)
 
 
 # ------------------------------------------------------------------ conditions against the spec
@@ -149,6 +158,7 @@ def test_the_benches_ran_at_the_spec_conditions(short_run, spec):
     folder = short_run["build"] / "ota_sym" / "sim" / "pre"
     setups = sorted(folder.rglob("setup.spice"))
     assert setups, folder
+    mc_seen = set()
     for s in setups:
         params = _setup_params(s)
         assert params["vdd"] == c["supply"] and params["iref"] == c["iref"], s
@@ -162,15 +172,23 @@ def test_the_benches_ran_at_the_spec_conditions(short_run, spec):
             assert corner in [k for k, _ in c["short"]], s
             continue
         if params.get("mc_runs", 0) > 0:
+            # the Monte Carlo at each short point (the OTA's set is every corner and
+            # temperature): that corner's *_mm section, one process per OTA, the spec's runs and
+            # seeds; a setup the cache put back from a full run lists that run's temperatures
             mc = c["monte_carlo"]
-            assert corner == f"{mc['corner']}_mm" and params["mc_runs"] == mc["runs"], s
-            assert params["seed_base"] == mc["seed_base"], s
+            k = corner.removesuffix("_mm")
+            assert corner == f"{k}_mm" and k in mc["corners"] and s.parent.name == f"mc_{k}_mm", s
+            short = {kk: float(t) for kk, t in c["short"]}
+            assert short[k] in temps and set(temps) <= {float(t) for t in mc["temps"]}, (s, temps)
+            assert params["mc_runs"] == mc["runs"] and params["seed_base"] == mc["seed_base"], s
+            mc_seen.add((s.parts[-3], k))
         else:
             # a setup the cache put back from a full run (make, then make test) lists that
             # run's temperatures: the short run's own is among them
             short = {k: float(t) for k, t in c["short"]}
             assert corner in short and short[corner] in temps, (s, corner, temps)
             assert set(temps) <= {float(t) for t in c["temps"]}, (s, temps)
+    assert mc_seen == {(dut, k) for dut in ("comp", "twin") for k, _ in c["short"]}, mc_seen
     figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
     ran = {(f.corner, f.temp) for f in figs if f.figure == "idd"}
     assert ran == {(k, float(t)) for k, t in c["short"]}
@@ -178,21 +196,31 @@ def test_the_benches_ran_at_the_spec_conditions(short_run, spec):
 
 # ------------------------------------------------------------------ rows from the short run
 
-def test_every_binding_row_is_measured_and_met_before_layout(short_run, spec):
+def test_every_binding_row_is_measured_and_met_before_layout_at_the_short_runs_points(short_run, spec):
+    """The short run measures three points of a row held over fifteen: each of them is
+    measured and met, the row is not (INCOMPLETE), and the post view waits for a layout."""
     figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
     from avidcells.spec import evaluate
-    for v in evaluate(spec, "ota_sym", figs, False):
-        if v.row.kind == "binding":
-            assert v.measured and v.met, (v.row.id, v.shown())
+    binding = [v for v in evaluate(spec, "ota_sym", figs, False) if v.row.kind == "binding"]
+    assert len(binding) == 8, "the table's binding rows"
+    short = {(c, float(t)) for c, t in spec.conditions["short"]}
+    for v in binding:
+        pre, post = v.views
+        assert pre.view == "pre" and post.view == "post" and not post.measured, v.row.id
+        want = short & set(v.row.points())
+        assert want and {(c, t) for c, t, _ in pre.points} == want, (v.row.id, pre.points)
+        assert not pre.failed and not pre.bad, (v.row.id, v.why())
+        assert not v.met and v.status == "INCOMPLETE", (v.row.id, v.status)
 
 
 def test_the_not_yet_met_list_keeps_each_row_until_it_is_met_after_extraction(short_run, spec):
     from avidcells.spec import not_yet_met
     figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
-    items = [i for i in not_yet_met([spec], {"ota_sym": (figs, False)})]
-    assert {i.row.id for i in items} == {r.id for r in spec.rows if r.kind == "binding"}
+    items = [i for i in not_yet_met([spec], {"ota_sym": (figs, False)}) if i.name != "ota_sym.area"]
+    assert {i.name for i in items} == {f"ota_sym.{r.id}" for r in spec.rows if r.kind == "binding"} and items
     for i in items:
-        assert re.search(r"pre: \S+ \S+ met; post: not measured \(no layout yet\)", i.reason), i.reason
+        assert re.search(r"pre: \S+ \S+ met( at \d+ of 15 points; \d+ not measured in this run)?; "
+                         r"post: not measured in this run \(no layout yet\)", i.reason), i.reason
 
 
 def test_the_page_prints_both_otas_beside_their_checks(short_run, variant):
@@ -204,6 +232,7 @@ def test_the_page_prints_both_otas_beside_their_checks(short_run, variant):
     figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
     want = {(f.figure, f.view, f.corner, f.temp): f.value for f in figs if f.seed is None}
     points = {(f.view, f.corner, f.temp) for f in figs if f.figure == "idd"}
+    assert len(points) == len(variant.spec.conditions["short"]), points
     assert {(who, *pt) for pt in points for who in (p.name, p.twin)} == set(page)
     for (who, view, corner, temp), row in page.items():
         prefix = "" if who == p.name else "twin_"
@@ -215,6 +244,73 @@ def test_the_page_prints_both_otas_beside_their_checks(short_run, variant):
     with pytest.raises(ValueError, match="cannot read the check table line"):
         head = "| " + " | ".join(["view", "corner", "temp (C)", "OTA"] + [c[0] for c in CHECK_COLUMNS]) + " |"
         read_check_table(head + "\n| pre | tt | warm | ota_sym |" + " 1 |" * len(CHECK_COLUMNS))
+
+
+def test_the_short_runs_monte_carlo_is_at_each_short_point(short_run, spec):
+    """The OTA's Monte Carlo set is every corner and temperature: the short run holds 40
+    samples of each OTA (seeds 2000 .. 2039) at each of its three points, and each point's
+    median, minimum and 10th percentile are those of that point's own samples, recomputed
+    here for both OTAs (never pooled across points), with the margin of the two medians."""
+    c = spec.conditions
+    mc = c["monte_carlo"]
+    runs, base = mc["runs"], mc["seed_base"]
+    short = [(k, float(t)) for k, t in c["short"]]
+    assert (runs, base) == (40, 2000) and short == [("tt", 27.0), ("ss", -40.0), ("ff", 100.0)]
+    assert all(k in mc["corners"] and t in map(float, mc["temps"]) for k, t in short)
+    figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
+
+    def one(name: str, corner: str, temp: float) -> float:
+        got = [f.value for f in figs if f.figure == name and f.seed is None and (f.corner, f.temp) == (corner, temp)]
+        assert len(got) == 1, (name, corner, temp, got)
+        return got[0]
+
+    medians = {}
+    for prefix in ("", "twin_"):
+        samples = [f for f in figs if f.figure == prefix + "cmrr_50hz_mc"]
+        assert {(f.corner, f.temp) for f in samples} == set(short) and {f.view for f in samples} == {"pre"}
+        for name in ("cmrr_50hz_median", "cmrr_50hz_min", "cmrr_50hz_p10"):
+            assert {(f.corner, f.temp) for f in figs if f.figure == prefix + name} == set(short), name
+        for corner, temp in short:
+            at = [f for f in samples if (f.corner, f.temp) == (corner, temp)]
+            assert sorted(f.seed for f in at) == list(range(base, base + runs)), (prefix, corner, temp)
+            values = sorted(f.value for f in at)
+            assert all(math.isfinite(v) for v in values)
+            medians[(prefix, corner, temp)] = one(prefix + "cmrr_50hz_median", corner, temp)
+            assert medians[(prefix, corner, temp)] == statistics.median(values), (prefix, corner, temp)
+            assert one(prefix + "cmrr_50hz_min", corner, temp) == values[0]
+            rank = 0.1 * (runs - 1)
+            lo = math.floor(rank)
+            assert one(prefix + "cmrr_50hz_p10", corner, temp) == pytest.approx(
+                values[lo] + (values[lo + 1] - values[lo]) * (rank - lo), rel=1e-12), (prefix, corner, temp)
+        # the points' medians differ (the CMRR moves with corner and temperature): each is its own
+        assert len({medians[(prefix, k, t)] for k, t in short}) == len(short), medians
+    for corner, temp in short:
+        assert one("cmrr_50hz_margin_mc_median", corner, temp) == pytest.approx(
+            medians[("", corner, temp)] - medians[("twin_", corner, temp)], abs=1e-9), (corner, temp)
+
+
+def test_the_page_prints_the_monte_carlo_at_each_point(short_run, variant):
+    """The datasheet's Monte Carlo table, read back: one line per point of the run, each
+    OTA's median, minimum and 10th percentile and the margin of the medians, as the results
+    hold them (to the printed 0.1 dB); the histogram's caption names its point, tt 27 C."""
+    from avidcells.cells.ota_sym import read_mc_table
+    p = variant.params
+    text = (short_run["build"] / "datasheets" / "ota_sym.md").read_text()
+    page = read_mc_table(text, p)
+    figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
+    runs = variant.spec.conditions["monte_carlo"]["runs"]
+    assert set(page) == {("pre", k, float(t)) for k, t in variant.spec.conditions["short"]}, sorted(page)
+    for (view, corner, temp), row in page.items():
+        assert row.pop("runs") == runs
+        assert len(row) == 7, row
+        for name, got in row.items():
+            exact = [f.value for f in figs if f.figure == name and f.seed is None and (f.view, f.corner, f.temp) ==
+                     (view, corner, temp)]
+            assert len(exact) == 1 and abs(got - exact[0]) <= 0.051, (name, corner, temp, got, exact)
+    assert re.search(r"!\[Monte Carlo of the CMRR at 50 Hz at tt 27 C [^]]*\]\(ota_sym_cmrr_mc\.png\)", text)
+    with pytest.raises(ValueError, match="cannot read the Monte Carlo table line"):
+        from avidcells.cells.ota_sym import mc_head
+        read_mc_table("| " + " | ".join(mc_head(p)) + " |\n| pre | tt | warm | 40 |" + " 1 |" * 7, p)
 
 
 # ------------------------------------------------------------------ operating points against the hand
@@ -244,10 +340,14 @@ def test_operating_points_against_the_hand_analysis(kit, short_run, variant):
     assert min(hand_cold.tail_vsd) <= cold          # the hand's least headroom is at -40 C
     for corner, temp in (("tt", 27.0), ("ss", -40.0), ("ff", 100.0)):
         for dut in ("comp", "twin"):
+            active = 0
             for path, dev in read_operating_points(sim / corner, dut, temp).items():
                 if {dev["d"], dev["g"], dev["s"]} <= {"VDD", "VSS"}:
                     continue     # a dummy
                 assert abs(dev["vds"]) > abs(dev["vdsat"]), (corner, temp, dut, path, dev["vds"], dev["vdsat"])
+                active += 1
+            # every device of the reference OTAs (test_ota_benches.py), none left unread
+            assert active == {"comp": 23, "twin": 20}[dut], (corner, temp, dut, active)
     figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
     ics = [f for f in figs if f.figure in ("ic_in", "twin_ic_in")]
     assert len(ics) == 6 and all(f.value >= 10 for f in ics), [(f.corner, f.temp, f.value) for f in ics]
@@ -315,8 +415,10 @@ def test_one_shared_tail_cannot_meet_the_monte_carlo_row(kit, variant, spec, net
     p = variant.params
     one = shared_tail(netlists[p.name], p.name, tmp_path / "shared.spice")
     mc = spec.conditions["monte_carlo"]
-    figs = run_ota_benches(kit, {"comp": (one, p.name)}, spec.conditions, mc["corner"], (), "pre", "",
-                           tmp_path / "mc", mc["runs"])
+    assert "tt" in mc["corners"] and 27.0 in map(float, mc["temps"])
+    figs = run_ota_benches(kit, {"comp": (one, p.name)}, spec.conditions, "tt", (27.0,), "pre", "",
+                           tmp_path / "mc", mc["runs"], nominal=False)
+    assert len([f for f in figs if f.figure == "cmrr_50hz_mc"]) == mc["runs"]
     median = next(f.value for f in figs if f.figure == "cmrr_50hz_median")
     assert not spec.row("cmrr_median_mc").passes(median) and median < 50, median
 
@@ -390,6 +492,7 @@ def test_the_cmrr_against_temperature_matches_the_cmrr_bench(short_run, spec):
     grid point, within 0.5 dB of the straight line between the two grid points round 27 C."""
     figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
     grid = [float(t) for t in spec.conditions["sets"]["temperature_sweep"]["temps"]]
+    assert spec.conditions["short"] and len(grid) >= 2
     for prefix in ("", "twin_"):
         for corner, temp in spec.conditions["short"]:
             sweep = {f.temp: f.value for f in figs if f.figure == prefix + "cmrr_50hz_tsweep" and f.corner == corner}

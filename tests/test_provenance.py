@@ -21,7 +21,9 @@ def git(repo, *args):
 
 def test_keys_and_tool_versions(kit, tmp_path):
     prov = provenance(kit, tmp_path)
-    assert set(prov) == {"date", "commit", "tools", "kit"}
+    assert set(prov) == {"date", "commit", "command", "tools", "kit"}
+    assert prov["command"] == "unknown"      # no command given: said, not left empty
+    assert provenance(kit, tmp_path, "make")["command"] == "make"
     assert re.fullmatch(r"\d{4}-\d\d-\d\dT\d\d:\d\d:\d\dZ", prov["date"])
     assert prov["commit"] == NOT_GIT
     assert set(prov["tools"]) == set(TOOLS)

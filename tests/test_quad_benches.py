@@ -60,11 +60,11 @@ def as_result(figs: list[Figure], kind: str) -> dict:
 @pytest.fixture(scope="module")
 def kit() -> Kit:
     if shutil.which("ngspice") is None:
-        pytest.skip("ngspice is not on PATH")
+        pytest.fail("ngspice is not on PATH: the benches need it", pytrace=False)
     try:
         return load_kit()
     except KitError as e:
-        pytest.skip(f"no kit: {e}")
+        pytest.fail(f"the kit does not load: {e}", pytrace=False)
 
 
 @pytest.fixture(scope="module")
@@ -150,29 +150,34 @@ def test_samples_match_an_independent_measurement(which: str, runs: dict, kit: K
     seeds = list(range(c["monte_carlo"]["seed_base"], c["monte_carlo"]["seed_base"] + CHECK_SEEDS))
     measured = independent_offsets(kit, q["netlist"], q["cell"], q["p"].nets, q["p"].rail, q["p"].kind,
                                    c["supply"], c["id"], "tt", 27.0, seeds, work / f"check_{which}")
+    assert sorted(measured) == seeds
     assert sample_problems(which, as_result(runs[which], q["p"].kind), measured, "pre", "tt", 27.0) == []
 
 
 def test_samples_are_reproducible_by_seed(kit: Kit, spec: Spec, work: Path, runs: dict) -> None:
     """Seed s as sample k of base b gives what it gives as sample 0 of base s; the Monte
-    Carlo alone (no temperatures) runs at the spec's Monte Carlo temperature."""
+    Carlo alone (nominal=False) runs at the temperatures it is given."""
     full = samples(runs["pmos"], "ab")
     base = spec.conditions["monte_carlo"]["seed_base"]
     assert sorted(full) == list(range(base, base + spec.conditions["monte_carlo"]["runs"]))
     assert len(set(full.values())) == len(full), "the samples do not vary"
     c = {**spec.conditions, "monte_carlo": {**spec.conditions["monte_carlo"], "seed_base": base + 7}}
-    again = bench(kit, spec, "pmos", work / "shifted", temps=(), mc_runs=3, conditions=c)
+    again = bench(kit, spec, "pmos", work / "shifted", temps=(27.0,), mc_runs=3, conditions=c, nominal=False)
     assert {f.figure for f in again} == {f"offset_{s}_{p}" for s in ("sample", "mean", "sigma") for p in PAIRS}
-    assert {(f.corner, f.temp) for f in again} == {("tt", float(spec.conditions["monte_carlo"]["temp"]))}
+    assert {(f.corner, f.temp) for f in again} == {("tt", 27.0)}
     for pair in PAIRS:
+        assert sorted(samples(again, pair)) == [base + 7, base + 8, base + 9], pair
         for seed, value in samples(again, pair).items():
             assert value == samples(runs["pmos"], pair)[seed], f"seed {seed} {pair}"
 
 
 def test_the_bench_runs_under_the_specs_conditions(kit: Kit, spec: Spec, work: Path, runs: dict) -> None:
     c = spec.conditions
-    # the spec's rows are reported over corners: the Monte Carlo runs at every corner of the plan
+    # the spec's rows are reported over corners: the Monte Carlo runs at every corner and
+    # temperature of the plan (the spec's Monte Carlo set is all of them)
     assert {r.where for r in spec.rows} == {"corners"}
+    mc = c["monte_carlo"]
+    assert mc["corners"] == c["corners"] and [float(t) for t in mc["temps"]] == [float(t) for t in c["temps"]]
     for corner in c["corners"]:
         kit.spice_lib(corner, mismatch=True)
     setup = (work / "pmos" / "quad_pmos_ref" / "offset_tt_mm" / "setup.spice").read_text()
@@ -183,18 +188,23 @@ def test_the_bench_runs_under_the_specs_conditions(kit: Kit, spec: Spec, work: P
         assert m and float(m.group(1)) == pytest.approx(value, rel=1e-12), name
     nominal = (work / "pmos" / "quad_pmos_ref" / "offset_tt" / "setup.spice").read_text()
     assert re.search(r"^\.lib \S+ tt$", nominal, re.M) and re.search(r"^\.param mc_runs=0$", nominal, re.M)
-    # another corner and temperature of the plan: same seeds, that corner's mismatch section
-    other = bench(kit, spec, "nmos", work / "ss", corner="ss", temps=(-40.0,), mc_runs=3, nominal=False)
-    assert {(f.corner, f.temp) for f in other} == {("ss", -40.0)}
+    # another corner and two temperatures of the plan, in one process: same seeds at each,
+    # that corner's mismatch section, the statistics of each temperature's samples alone
+    other = bench(kit, spec, "nmos", work / "ss", corner="ss", temps=(-40.0, 100.0), mc_runs=3, nominal=False)
+    assert {(f.corner, f.temp) for f in other} == {("ss", -40.0), ("ss", 100.0)}
     assert {f.figure for f in other} == {f"offset_{s}_{p}" for s in ("sample", "mean", "sigma") for p in PAIRS}
     assert [x.name for x in (work / "ss" / "quad_nmos_ref").iterdir()] == ["offset_ss_mm"]
     assert re.search(r"^\.lib \S+ ss_mm$", (work / "ss" / "quad_nmos_ref" / "offset_ss_mm" / "setup.spice")
                      .read_text(), re.M)
     base = c["monte_carlo"]["seed_base"]
-    assert sorted(samples(other, "ab")) == [base, base + 1, base + 2]
-    # the kit varies the threshold alone, so a seed's offset hardly moves with corner and temperature
-    for seed, value in samples(other, "ab").items():
-        assert value == pytest.approx(samples(runs["nmos"], "ab")[seed], rel=0.05, abs=20e-6)
+    for t in (-40.0, 100.0):
+        here = [f for f in other if f.temp == t]
+        assert sorted(samples(here, "ab")) == [base, base + 1, base + 2], t
+        assert one(here, "offset_sigma_ab", "ss", t) == pytest.approx(
+            statistics.stdev(samples(here, "ab").values()), rel=1e-12)
+        # the kit varies the threshold alone, so a seed's offset hardly moves with corner and temperature
+        for seed, value in samples(here, "ab").items():
+            assert value == pytest.approx(samples(runs["nmos"], "ab")[seed], rel=0.05, abs=20e-6), (t, seed)
 
 
 # ---------------------------------------------------------------------------------------
@@ -300,6 +310,8 @@ def test_parameters_are_checked(kit: Kit, spec: Spec, work: Path) -> None:
         run_quad_benches(*args, q["p"], c, "pre", "typical", [27.0], "", work / "p", 0)
     with pytest.raises(ParameterError, match="nothing to simulate"):
         run_quad_benches(*args, q["p"], c, "pre", "tt", [], "", work / "p", 0)
+    with pytest.raises(ParameterError, match="nothing to simulate: no temperatures"):
+        run_quad_benches(*args, q["p"], c, "pre", "tt", [], "", work / "p", 3, nominal=False)
     with pytest.raises(ParameterError, match="nothing to simulate"):
         run_quad_benches(*args, q["p"], c, "pre", "tt", [27.0], "", work / "p", 0, nominal=False)
     with pytest.raises(ParameterError, match="no bench node for S, VDD"):   # a PMOS quad's pins on an NMOS bench
@@ -363,6 +375,7 @@ def test_the_cells_schematic_holds(cell_runs: dict, kit: Kit, spec: Spec, work: 
     base = c["monte_carlo"]["seed_base"]
     measured = independent_offsets(kit, netlist, p.name, p.nets, p.rail, p.kind, c["supply"], c["id"], "tt", 27.0,
                                    [base, base + 1], work / "check_cell")
+    assert sorted(measured) == [base, base + 1]
     assert sample_problems(p.name, {"figures": [f.to_dict() for f in figs]}, measured, "pre", "tt", 27.0) == []
 
 
@@ -405,6 +418,8 @@ def test_pairs_that_share_nets_are_measured_one_at_a_time(kit: Kit, spec: Spec, 
     for pair in PAIRS:
         assert abs(one(figs, f"offset_nominal_{pair}")) < 1e-6
         assert len([f for f in figs if f.figure == f"offset_sigma_{pair}"]) == 1
+        base = spec.conditions["monte_carlo"]["seed_base"]
+        assert sorted(samples(figs, pair)) == list(range(base, base + 5)), pair
         for seed, value in samples(figs, pair).items():
             assert value == pytest.approx(samples(runs["pmos"], pair)[seed], rel=0.01, abs=20e-6), (pair, seed)
     assert sorted(f.figure for f in figs if f.figure.startswith("vgs_")) == ["vgs_a", "vgs_b", "vgs_c", "vgs_d"]

@@ -12,7 +12,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from avidcells.kit import Kit
-from avidcells.spec import load_spec
+from avidcells.spec import SPEC_DIR, load_spec
 
 from cases.quad_offset_check import independent_offsets, offset_problems, sample_problems
 
@@ -23,6 +23,7 @@ RAIL = {"nfet": "VSS", "pfet": "VDD"}
 def test_the_short_runs_quad_offsets(short_run: dict, kit: Kit, tmp_path: Path) -> None:
     quads = {n: r for n, r in short_run["results"].items() if r["type"] == "quad"}
     assert quads, "the short run holds no quad"
+    assert set(quads) == set(load_spec(SPEC_DIR / "quad.yaml").variants), sorted(quads)
     for name, result in quads.items():
         spec = load_spec(Path(result["spec"]))
         c = spec.conditions
@@ -36,7 +37,9 @@ def test_the_short_runs_quad_offsets(short_run: dict, kit: Kit, tmp_path: Path) 
         params = result["params"]
         nets = {k: params[k] for k in NET_PARAMS}
         base = c["monte_carlo"]["seed_base"]
-        corner, temp = c["monte_carlo"]["corner"], float(c["monte_carlo"]["temp"])
+        # the first point of the Monte Carlo set the run covers (the quad's set is every point)
+        corner, temp = next((k, float(t)) for k in c["monte_carlo"]["corners"] for t in c["monte_carlo"]["temps"]
+                            if (k, float(t)) in plan)
         for view in ("pre", "post"):
             rc = next(f["rc"] for f in result["figures"] if f["figure"] == "offset_sigma_ab" and f["view"] == view
                       and f["corner"] == corner)
@@ -44,4 +47,5 @@ def test_the_short_runs_quad_offsets(short_run: dict, kit: Kit, tmp_path: Path) 
             measured = independent_offsets(kit, netlist, result["cell"], nets, RAIL[params["kind"]], params["kind"],
                                            c["supply"], c["id"], corner, temp, [base, base + 1],
                                            tmp_path / f"{name}_{view}")
+            assert sorted(measured) == [base, base + 1], (name, view, sorted(measured))
             assert sample_problems(name, result, measured, view, corner, temp) == []

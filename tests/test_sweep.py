@@ -39,12 +39,26 @@ def full_sweeps(kit) -> dict[str, list[Point]]:
 
 # --- the points ----------------------------------------------------------------------
 
+def test_swept_holds_every_cell_whose_sweep_space_answers(kit):
+    """SWEPT parametrizes the tests below (an empty list would leave them nothing to run):
+    it is each registered cell whose sweep_space gives a space, asked, not read off the class."""
+    answers = []
+    for name, cell in sorted(CELLS.items()):
+        try:
+            cell.sweep_space(kit)
+        except NotImplementedError:
+            continue
+        answers.append(name)
+    assert SWEPT and SWEPT == answers
+
+
 @pytest.mark.parametrize("name", SWEPT)
 def test_the_same_seed_gives_the_same_points(kit, full_sweeps, name):
     again = sweep_points(kit, get_cell(name))
     assert [_key(p) for p in again] == [_key(p) for p in full_sweeps[name]]
     other = sweep_points(kit, get_cell(name), seed=DEFAULT_SEED + 1)
     edges = [p for p in full_sweeps[name] if p.origin.startswith("edge")]
+    assert edges, name
     # another seed draws other points around the same edges
     assert [_key(p) for p in other[:len(edges)]] == [_key(p) for p in edges]
     assert [_key(p) for p in other[len(edges):]] != [_key(p) for p in full_sweeps[name][len(edges):]]
@@ -74,7 +88,7 @@ def test_every_edge_point_is_in_the_sweep_and_its_extreme_is_the_last_accepted(k
     cell = get_cell(name)
     space = cell.sweep_space(kit)
     points = full_sweeps[name]
-    assert points[0].origin.startswith("edge")
+    assert points[0].origin.startswith("edge") and space.edges
     for edge in space.edges:
         holder = [p for p in points if p.origin.startswith("edge: ") and edge.why in p.origin[6:].split("; ")]
         assert len(holder) == 1, edge.why
@@ -153,7 +167,7 @@ def test_the_ci_subset_is_the_first_8_points_and_holds_every_edge(kit, full_swee
     assert SUBSETS["ci"] == 8 and len(ci) == 8
     assert [_key(p) for p in ci] == [_key(p) for p in full_sweeps[name][:8]]
     edges = [p for p in full_sweeps[name] if p.origin.startswith("edge")]
-    assert all(_key(e) in {_key(p) for p in ci} for e in edges[:8])
+    assert edges and all(_key(e) in {_key(p) for p in ci} for e in edges[:8])
 
 
 # --- running them ----------------------------------------------------------------------
@@ -186,7 +200,8 @@ def test_the_sweep_runs_on_the_executor_it_is_handed(kit, tmp_path):
     # a worker that fails makes a failing point, and the others still run
     lost = [r for r in results if r.point.values["k"] == 2]
     assert lost and all(not r.clean and "worker lost" in r.errors[0] for r in lost)
-    assert all(r.clean for r in results if r.point.values["k"] != 2)
+    others = [r for r in results if r.point.values["k"] != 2]
+    assert others and all(r.clean for r in others)
     assert len(lines) == len(points)
     assert all(re.match(rf"\[\s*\d+/{len(points)}\] toy_\S+ +w=[\d.]+ l=[\d.]+ k=\d +(clean|FAIL) .* +\d+\.\d s$", ln)
                for ln in lines), lines

@@ -9,25 +9,30 @@ What a cell gives, all from the same checked parameters:
   params / conditions   the parameters a variant takes, and the bench conditions a
                         designer may override for a run (both become command-line flags)
   check                 a variant's values checked at the edge -> the cell's parameters
+  check_conditions      a run's conditions held to the limits its benches enforce
   devices, layout       the unit devices Magic generates, and the klayout.db layout
   schematic, symbol     the xschem views LVS compares with
   geometry              the cell's own layout check (rings, dummies, unit counts), with
                         the marks its picture names (each unit's role, read from the layout)
-  simulate              its benches on one netlist at one corner -> figures
+  simulate              its benches on one netlist at one corner -> figures: the nominal
+                        ones at some temperatures, or (a call of its own) the Monte
+                        Carlo at some temperatures
   title, notes          words for the datasheet
 """
 
 from __future__ import annotations
 
+import contextlib
 import math
 import numbers
+from collections.abc import Iterator
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import TYPE_CHECKING, Any
 
 import klayout.db as kdb
 
-from ..devices import Mos
+from ..devices import Mos, mos
 from ..errors import ParameterError
 from ..kit import Kit
 from ..spec import Figure, Spec
@@ -86,6 +91,45 @@ def _type_word(t: type) -> str:
     return {int: "an integer", float: "a number", str: "a word"}[t]
 
 
+class Problems:
+    """Every ParameterError of one check, gathered so a designer reads them all at once
+    rather than one per try: `add` a line, or run an independent step in `catch`; then
+    `raise_all` raises one ParameterError holding one line per problem."""
+
+    def __init__(self) -> None:
+        self.lines: list[str] = []
+
+    def add(self, line: str) -> None:
+        self.lines.append(line)
+
+    @contextlib.contextmanager
+    def catch(self, where: str = "") -> Iterator[None]:
+        """Run the block; a ParameterError it raises becomes lines here, each led by `where`."""
+        try:
+            yield
+        except ParameterError as e:
+            self.lines += [f"{where}: {line}" if where else line for line in str(e).splitlines()]
+
+    def raise_all(self) -> None:
+        if self.lines:
+            raise ParameterError("\n".join(self.lines))
+
+
+def unit_size_problems(problems: Problems, kit: Kit, kind: str, w, l, nf) -> None:
+    """The kit's rules for a unit device (devices.mos) applied to w, l and nf one at a
+    time, so each wrong one is named: mos stops at the first.  The others are held at
+    the kit's smallest device, which it always draws."""
+    dev = kit.device(kind)
+    for sizes in (dict(w=w, l=dev.lmin), dict(w=dev.wmin, l=l), dict(w=dev.wmin, l=dev.lmin, nf=nf)):
+        with problems.catch():
+            mos(kit, kind, **sizes)
+
+
+def outside(name: str, value: float, unit: str, allowed: str, why: str) -> str:
+    """A condition's value refused: its name and value, the range it must lie in, and why."""
+    return f"{name}={value:g}{' ' + unit if unit else ''} is outside {allowed} ({why})"
+
+
 @dataclass(frozen=True)
 class Mark:
     """A point of a layout to name in its picture (a unit's role, say), in um."""
@@ -120,25 +164,37 @@ class Cell:
         return Path(spec_dir) / f"{self.name}.yaml"
 
     def values(self, given: dict, where: str) -> dict:
-        """The variant's values, each parsed and defaulted; unknown names are errors."""
+        """The variant's values, each parsed and defaulted; unknown names are errors, every
+        one of them raised at once."""
         known = {p.name: p for p in self.params}
+        problems = Problems()
         unknown = [k for k in given if k not in known]
         if unknown:
-            raise ParameterError(f"{where}: unknown parameter {', '.join(map(repr, unknown))} "
-                                 f"(cell {self.name} takes {', '.join(known)})")
+            problems.add(f"{where}: unknown parameter {', '.join(map(repr, unknown))} "
+                         f"(cell {self.name} takes {', '.join(known)})")
         out = {}
         for p in self.params:
             if p.name in given and given[p.name] is not None:
-                out[p.name] = p.parse(given[p.name], where)
+                with problems.catch():
+                    out[p.name] = p.parse(given[p.name], where)
             elif p.required:
-                raise ParameterError(f"{where}: {p.name} is missing ({p.help})")
+                problems.add(f"{where}: {p.name} is missing ({p.help})")
             else:
                 out[p.name] = p.default
+        problems.raise_all()
         return out
 
     def check(self, kit: Kit, name: str, values: dict) -> Any:
-        """The cell's checked parameters for variant `name`; ParameterError names what is wrong."""
+        """The cell's checked parameters for variant `name`; ParameterError names what is
+        wrong, one line per wrong parameter."""
         raise NotImplementedError
+
+    def check_conditions(self, kit: Kit, conditions: dict) -> dict[str, str]:
+        """The run's conditions (every one of `conditions`, parsed: each Param's type and
+        sign hold) against the limits the cell's benches enforce, so that a run they would
+        refuse stops before anything is built: condition -> what is wrong (see `outside`).
+        None by default."""
+        return {}
 
     def default_name(self, values: dict) -> str:
         """A variant name that encodes its size, for a variant the designer did not name."""
@@ -218,11 +274,18 @@ class Cell:
 
     def simulate(self, kit: Kit, p: Any, conditions: dict, dut: Path, view: str, corner: str,
                  temps: tuple[float, ...], rc: str, workdir: Path, mc_runs: int) -> list[Figure]:
-        """Every bench of the cell on netlist `dut` at `corner` and each of `temps`, plus
-        `mc_runs` mismatch samples at the spec's Monte Carlo point when asked (no
-        `temps`: the Monte Carlo alone, its corner not being in the run's plan); figures
-        in SI units, stamped with `view` and the extraction style `rc`.  A cell with
-        `sim_tops` takes their netlists as a keyword `others` (top name -> netlist)."""
+        """The cell's benches on netlist `dut` at `corner`, in one of two calls:
+
+        mc_runs == 0: the nominal benches at each of `temps` (the corner's plain section);
+        mc_runs > 0:  the Monte Carlo alone, `mc_runs` mismatch samples at `corner`'s
+                      *_mm section and each of `temps`, sample k seeded seed_base + k
+                      (conditions.monte_carlo) at every point, so a sample is reproduced
+                      by its seed alone; its statistics per (corner, temperature), never
+                      pooled across points.
+        `temps` is never empty; the flow asks for the Monte Carlo only at points of
+        conditions.monte_carlo.  Figures in SI units, each stamped with `view`, `corner`,
+        its temperature and the extraction style `rc` (samples with their seed).  A cell
+        with `sim_tops` takes their netlists as a keyword `others` (top name -> netlist)."""
         raise NotImplementedError
 
 

@@ -26,7 +26,7 @@ from ..layout import Canvas
 from ..signoff.geometry import read_geometry
 from ..spec import Figure
 from ..sweep import MOST, Choices, Edge, Grid, SweepSpace
-from .base import Cell, Check, Mark, Param
+from .base import Cell, Check, Mark, Param, Problems
 
 RING_KINDS = ("ptap", "ntap")
 
@@ -164,23 +164,26 @@ def _on_grid(v: float, step: float) -> bool:
 
 
 def ring_params(kit: Kit, name: str, kind: str, width, height) -> RingParams:
-    """Check every parameter at the edge: raises ParameterError naming it."""
+    """Check every parameter at the edge: raises ParameterError naming it, one line per
+    wrong parameter."""
     if not isinstance(name, str) or not name.isidentifier():
         raise ParameterError(f"guard ring name must be an identifier, got {name!r}")
+    problems = Problems()
     if kind not in RAIL:
-        raise ParameterError(f"guard ring {name}: kind must be one of {', '.join(RAIL)}, got {kind!r}")
+        problems.add(f"guard ring {name}: kind must be one of {', '.join(RAIL)}, got {kind!r}")
     # twice the grid: a user that centres the opening keeps its edges on the grid
     step = 2 * kit.rules.grid
     lo, hi = min_opening(kit), MAX_SIDE
     for what, v in (("width", width), ("height", height)):
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
-            raise ParameterError(f"guard ring {name}: {what} must be a number of um, got {v!r}")
-        if not _on_grid(v, step):
-            raise ParameterError(f"guard ring {name}: {what} {v:g} um is off the {step:g} um grid")
-        if not lo - 1e-9 <= v <= hi + 1e-9:
-            raise ParameterError(f"guard ring {name}: {what} {v:g} um is outside {lo:g} .. {hi:g} um "
-                                 f"(the smallest opening that holds a contact per side, and the kit's "
-                                 f"widest device)")
+            problems.add(f"guard ring {name}: {what} must be a number of um, got {v!r}")
+        elif not _on_grid(v, step):
+            problems.add(f"guard ring {name}: {what} {v:g} um is off the {step:g} um grid")
+        elif not lo - 1e-9 <= v <= hi + 1e-9:
+            problems.add(f"guard ring {name}: {what} {v:g} um is outside {lo:g} .. {hi:g} um "
+                         f"(the smallest opening that holds a contact per side, and the kit's "
+                         f"widest device)")
+    problems.raise_all()
     short = max_short_side(kit)
     if min(width, height) > short + 1e-9:
         raise ParameterError(

@@ -37,10 +37,10 @@ from ..kit import Kit
 from ..layout import Canvas, import_cell, read_device_geometry, snap, write_gds
 from ..magic import generate_devices
 from ..signoff.geometry import LayoutGeometry, Unit, read_geometry
-from ..sim.mirror import run_mirror_benches
+from ..sim.mirror import MAX_VSTEP, run_mirror_benches
 from ..spec import Figure
 from ..sweep import MOST, Choices, Edge, Grid, SweepSpace
-from .base import Cell, Check, Mark, Param
+from .base import Cell, Check, Mark, Param, Problems, outside, unit_size_problems
 from .guard_ring import guard_ring
 
 MAX_RATIO = 16
@@ -94,13 +94,18 @@ def latchup_reach(kit: Kit, unit: Mos, n: int) -> float:
 
 
 def mirror_params(kit: Kit, name: str, kind: str, w, l, nf=1, n=4) -> MirrorParams:
-    """Check every parameter at the edge: raises ParameterError or KitError naming it."""
+    """Check every parameter at the edge: raises ParameterError (one line per wrong
+    parameter) or KitError naming it."""
+    problems = Problems()
     if not isinstance(name, str) or not name.isidentifier():
-        raise ParameterError(f"mirror name must be an identifier, got {name!r}")
+        problems.add(f"mirror name must be an identifier, got {name!r}")
     if kind not in RAIL:
-        raise ParameterError(f"mirror kind must be one of {tuple(RAIL)}, got {kind!r}")
+        problems.add(f"mirror kind must be one of {tuple(RAIL)}, got {kind!r}")
     if isinstance(n, bool) or not isinstance(n, numbers.Integral) or not 1 <= n <= MAX_RATIO:
-        raise ParameterError(f"mirror ratio n must be an integer from 1 to {MAX_RATIO}, got {n!r}")
+        problems.add(f"mirror ratio n must be an integer from 1 to {MAX_RATIO}, got {n!r}")
+    if kind in RAIL:
+        unit_size_problems(problems, kit, kind, w, l, nf)
+    problems.raise_all()
     unit = mos(kit, kind, w, l, nf=nf)
     # Refused rather than drawn with taps inside the row: a tap between units would
     # change the neighbours the units match by, and the same total width always fits
@@ -338,6 +343,32 @@ def check_mirror_geometry(kit: Kit, gds: Path, top: str, kind: str, n: int, unit
 
 # --- the mirror as the flow sees it ---------------------------------------------------
 
+def mirror_condition_problems(kit: Kit, c: dict) -> dict[str, str]:
+    """The run's conditions against what the mirror benches take (sim/mirror.py's
+    run_mirror_benches and benches/mirror/sweep.spice): condition -> what is wrong.
+    Each is positive already (its Param)."""
+    out = {}
+    supply, vout = c["supply"], c["vout"]
+    if supply > kit.supply_max:
+        out["supply"] = outside("supply", supply, "V", f"0 < supply <= {kit.supply_max:g} V",
+                                f"the {kit.name} devices' maximum")
+    if vout >= supply:
+        out["vout"] = outside("vout", vout, "V", f"0 < vout < supply = {supply:g} V",
+                              "the output is held between the rails")
+    # sweep.spice finds the compliance where Iout falls this fraction under its saturation
+    # line, walking from vout to the rail, where Iout is 0: a drop of 1 or more is never
+    # crossed, and the bench fails after the whole build.  (A drop just under 1 can still
+    # fall inside the sweep's first step, where ngspice's meas does not look; where that
+    # happens is the device's overdrive's, not the conditions'.)
+    if c["compliance_drop"] >= 1:
+        out["compliance_drop"] = outside("compliance_drop", c["compliance_drop"], "", "0 < compliance_drop < 1",
+                                         "a fraction of the saturation line's current")
+    if c["sweep_step"] > MAX_VSTEP:
+        out["sweep_step"] = outside("sweep_step", c["sweep_step"], "V", f"0 < sweep_step <= {MAX_VSTEP:g} V",
+                                    "the sweep must resolve the knee of the output characteristic")
+    return out
+
+
 def _code(v: float) -> str:
     return f"{v:g}".replace(".", "p")
 
@@ -362,6 +393,9 @@ class Mirror(Cell):
 
     def check(self, kit: Kit, name: str, values: dict) -> MirrorParams:
         return mirror_params(kit, name, values["kind"], values["w"], values["l"], nf=values["nf"], n=values["n"])
+
+    def check_conditions(self, kit: Kit, conditions: dict) -> dict[str, str]:
+        return mirror_condition_problems(kit, conditions)
 
     def default_name(self, values: dict) -> str:
         return (f"mirror_{values['kind'][0]}_w{_code(values['w'])}_l{_code(values['l'])}"
@@ -408,15 +442,14 @@ class Mirror(Cell):
     def simulate(self, kit: Kit, p: MirrorParams, conditions: dict, dut: Path, view: str, corner: str,
                  temps: tuple[float, ...], rc: str, workdir: Path, mc_runs: int) -> list[Figure]:
         c = conditions
-        mc = c["monte_carlo"]
-        # A task of the Monte Carlo alone (its corner not in the plan) has no temperatures.
-        corners = [corner] if temps else []
-        temps = temps or (float(mc["temp"]),)
+        # mc_runs > 0: the Monte Carlo alone, at `corner` and each of `temps`; else op and
+        # sweep at `temps`
         return run_mirror_benches(
-            kit, dut, p.name, p.n, p.kind, corners, list(temps), workdir, rail=p.rail, view=view, rc=rc,
-            vdd=c["supply"], iref=c["iref"], vout=c["vout"], mc_runs=mc_runs, seed_base=mc["seed_base"],
-            jobs=1, mc_corner=mc["corner"], mc_temp=mc["temp"], vstep=c["sweep_step"],
-            compliance_drop=c["compliance_drop"])
+            kit, dut, p.name, p.n, p.kind, [] if mc_runs else [corner], list(temps), workdir, rail=p.rail,
+            view=view, rc=rc, vdd=c["supply"], iref=c["iref"], vout=c["vout"], mc_runs=mc_runs,
+            seed_base=c["monte_carlo"]["seed_base"], jobs=1, mc_corner=corner, mc_temps=tuple(temps),
+            vstep=c["sweep_step"], compliance_drop=c["compliance_drop"],
+            benches=("mc",) if mc_runs else ("op", "sweep"))
 
     def sweep_space(self, kit: Kit) -> SweepSpace:
         """Both kinds, nf 1..4, ratios 1..8, W and L anywhere between the kit's limits

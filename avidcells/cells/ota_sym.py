@@ -36,12 +36,13 @@ from ..devices import Mos, mos
 from ..errors import ParameterError
 from ..hand import ota_sym as hand
 from ..kit import Kit
-from ..plots import ota_plots
+from ..plots import mc_histogram_point, ota_plots
 from ..sim.ota_stretch import run_ota_stretch
 from ..sim.ota_sweeps import run_ota_sweeps
 from ..sim.ota_sym import run_ota_benches
+from ..sim.ota_thd import AMPLITUDES
 from ..spec import Figure
-from .base import Cell, Check, Param
+from .base import Cell, Check, Param, Problems, outside
 from .mirror import MirrorParams, mirror_params, mirror_schematic, mirror_symbol
 from .quad import QuadParams, quad_params, quad_schematic, quad_symbol
 
@@ -91,35 +92,66 @@ MIRRORS = (
 
 
 def ota_params(kit: Kit, name: str, values: dict) -> OtaParams:
-    """Every primitive checked by its own cell's rules at the edge; ParameterError names it."""
+    """Every primitive checked by its own cell's rules at the edge; ParameterError names
+    each wrong one, one line each."""
     if not isinstance(name, str) or not name.isidentifier():
         raise ParameterError(f"ota name must be an identifier, got {name!r}")
+    problems = Problems()
     twin = values.get("twin") or f"{name}_twin"
-    if not twin.isidentifier() or twin == name:
-        raise ParameterError(f"ota {name}: twin must be an identifier other than the OTA's name, got {twin!r}")
+    twin_ok = twin.isidentifier() and twin != name
+    if not twin_ok:
+        problems.add(f"ota {name}: twin must be an identifier other than the OTA's name, got {twin!r}")
     try:
         sizes = hand.OtaSizes(**{k: values[k] for k in hand.OtaSizes.__dataclass_fields__})
     except ParameterError as e:
-        raise ParameterError(f"ota {name}: {e}") from None
+        # every primitive is drawn from the sizes: nothing more to check without them
+        problems.add(f"ota {name}: {e}")
+        problems.raise_all()
     mirrors = []
+    # Mirrors of one size share their problems (a tail_w the kit refuses is every PMOS
+    # mirror's): one line each, naming every mirror it holds for.
+    refused: dict[str, list[str]] = {}
     for role, kind, prefix, ratio, iref, out in MIRRORS:
         n = getattr(sizes, ratio) if ratio else 1
         try:
             m = mirror_params(kit, f"{name}_{role}", kind, getattr(sizes, f"{prefix}_w"),
                               getattr(sizes, f"{prefix}_l"), n=n)
         except ParameterError as e:
-            raise ParameterError(f"ota {name}, mirror {role}: {e}") from None
+            for line in str(e).splitlines():
+                refused.setdefault(line, []).append(role)
+            continue
         mirrors.append((role, m, {"IREF": iref, "OUT": out, m.rail: m.rail}))
+    for line, roles in refused.items():
+        problems.add(f"ota {name}, mirror{'s' if len(roles) > 1 else ''} {', '.join(roles)}: {line}")
     common = dict(ga="INN", gb="INP", da="X", db="Y", dc="X", dd="Y", sab="TAIL_AB", scd="TAIL_CD")
-    try:
+    quad = quad_twin = None
+    with problems.catch(f"ota {name}"):
         quad = quad_params(kit, f"{name}_input", "pfet", sizes.in_w, sizes.in_l, units=sizes.in_units,
                            arrangement=values["in_arrangement"], gc="VC", gd="VC", **common)
-        quad_twin = quad_params(kit, f"{twin}_input", "pfet", sizes.in_w, sizes.in_l, units=sizes.in_units,
-                                arrangement=values["in_arrangement"], gc="INN", gd="INP", **common)
+        # the twin's quad has the same sizes: checked once the OTA's passes, so a wrong
+        # size is named once (and a wrong twin name once, above)
+        if twin_ok:
+            quad_twin = quad_params(kit, f"{twin}_input", "pfet", sizes.in_w, sizes.in_l, units=sizes.in_units,
+                                    arrangement=values["in_arrangement"], gc="INN", gd="INP", **common)
+    ext = None
+    with problems.catch(f"ota {name}"):
         ext = mos(kit, "pfet", sizes.ext_w, sizes.ext_l)
-    except ParameterError as e:
-        raise ParameterError(f"ota {name}: {e}") from None
+    problems.raise_all()
     return OtaParams(name, twin, sizes, quad, quad_twin, tuple(mirrors), ext)
+
+
+def ota_condition_problems(kit: Kit, c: dict) -> dict[str, str]:
+    """The run's conditions against what the OTA's benches take: condition -> what is
+    wrong.  Each is positive already (its Param); the supply is held to the devices'
+    rating (sim/ota_sym.py's bench_context) and must hold the THD bench's largest sine
+    about mid-supply (sim/ota_thd.py's AMPLITUDES, refused by its _amplitudes)."""
+    supply = c["supply"]
+    lowest = max(AMPLITUDES)
+    if not lowest <= supply <= kit.supply_max:
+        return {"supply": outside("supply", supply, "V", f"{lowest:g} <= supply <= {kit.supply_max:g} V",
+                                  f"the THD bench's {lowest:g} Vpp sine about mid-supply stays between the rails, "
+                                  f"and the {kit.name} devices' maximum")}
+    return {}
 
 
 # --- schematic side -----------------------------------------------------------------
@@ -219,7 +251,11 @@ CHECK_COLUMNS = (
     ("phase margin (deg)", "phase_margin", 1, ".1f"), ("states", "op_states", 1, ".0f"),
     ("IC input", "ic_in", 1, ".1f"),
 )
-MC_FIGURES = (("median", "cmrr_50hz_median"), ("10th percentile", "cmrr_50hz_p10"), ("minimum", "cmrr_50hz_min"))
+# the Monte Carlo statistics of each OTA per point: (heading, figure without the OTA's prefix)
+MC_FIGURES = (("median", "cmrr_50hz_median"), ("min", "cmrr_50hz_min"), ("P10", "cmrr_50hz_p10"))
+MC_SAMPLE = "cmrr_50hz_mc"
+MC_MARGIN = "cmrr_50hz_margin_mc_median"
+CORNER_ORDER = ("tt", "ss", "ff", "sf", "fs")
 # the stretch rows' figures, each beside its independent check
 STRETCH_COLUMNS = (
     ("noise 0.5-500 Hz (uVrms)", "vn_in_rms", 1e6, ".2f"),
@@ -235,6 +271,7 @@ STRETCH_COLUMNS = (
 PLOT_WORDS = {
     "loop_gain": "loop gain in buffer connection, 10 pF, UGF and phase margin marked",
     "cmrr_psrr_f": "CMRR and PSRR against frequency, output held",
+    # the point it is drawn at is added (mc_words)
     "cmrr_mc": "Monte Carlo of the CMRR at 50 Hz, both OTAs, the 70 dB limit and the medians marked",
     "gm_vd": "Gm against the differential input, output held",
     "noise": "input-referred noise density",
@@ -255,6 +292,103 @@ def _check_table(head: list[str], columns: tuple, nominal: dict, points: list, p
             cells += [_table_value(nominal, (prefix + fig, view, corner, temp), k, fmt) for _, fig, k, fmt in columns]
             out.append("| " + " | ".join(cells) + " |")
     return out
+
+
+def _point_order(point: tuple[str, str, float]) -> tuple:
+    view, corner, temp = point
+    return (view, CORNER_ORDER.index(corner) if corner in CORNER_ORDER else len(CORNER_ORDER), corner, temp)
+
+
+def mc_head(p: OtaParams) -> list[str]:
+    """The Monte Carlo table's headings."""
+    return (["view", "corner", "temp (C)", "runs"]
+            + [f"{who} {word} (dB)" for who in (p.name, p.twin) for word, _ in MC_FIGURES]
+            + ["margin of the medians (dB)"])
+
+
+def mc_lines(p: OtaParams, figures: list[Figure]) -> list[str]:
+    """The Monte Carlo of both OTAs, one line per point (view, corner, temperature): each
+    OTA's median, minimum and 10th percentile of that point's samples, and the margin of
+    the medians.  Samples of different points are never pooled into one statistic."""
+    stats = {(f.figure, f.view, f.corner, f.temp): f.value for f in figures if f.seed is None}
+    samples: dict[tuple, dict[str, list[int]]] = {}
+    for f in figures:
+        if f.seed is not None and f.figure in (MC_SAMPLE, "twin_" + MC_SAMPLE):
+            samples.setdefault((f.view, f.corner, f.temp), {}).setdefault(f.figure, []).append(f.seed)
+    points = {k[1:] for k in stats if k[0] in (MC_FIGURES[0][1], "twin_" + MC_FIGURES[0][1], MC_MARGIN)}
+    points = sorted(points | set(samples), key=_point_order)
+    if not points:
+        return []
+    seeds = sorted({s for at in samples.values() for got in at.values() for s in got})
+    out = ["", "### Monte Carlo of the CMRR at 50 Hz, per corner and temperature", "",
+           f"Fixed-seed mismatch runs of both OTAs at each point (the kit's *_mm sections; seeds "
+           + (f"{seeds[0]} .. {seeds[-1]}" if seeds else "-") + ", the same seeds at every point, sample k the same "
+           "draw at each; each sample's differential and common-mode responses from one mismatched instance). Each "
+           "point's median, minimum and 10th percentile are of that point's samples alone, never pooled across "
+           "points; the median row (cmrr_median_mc) is judged at every point of its set.", ""]
+    head = mc_head(p)
+    out += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+
+    def value(key: tuple) -> str:
+        v = stats.get(key)
+        return "-" if v is None else f"{v:.1f}"
+
+    for view, corner, temp in points:
+        counts = [len(samples.get((view, corner, temp), {}).get(prefix + MC_SAMPLE, [])) for prefix in ("", "twin_")]
+        cells = [view, corner, f"{temp:g}", str(counts[0]) if counts[0] == counts[1] else f"{counts[0]}/{counts[1]}"]
+        cells += [value((prefix + fig, view, corner, temp)) for prefix in ("", "twin_") for _, fig in MC_FIGURES]
+        cells.append(value((MC_MARGIN, view, corner, temp)))
+        out.append("| " + " | ".join(cells) + " |")
+    lows = []
+    median = MC_FIGURES[0][1]
+    for words, fig in ((f"median of {p.name}", median), (f"median of {p.twin}", "twin_" + median),
+                       ("margin of the medians", MC_MARGIN)):
+        at = [(stats[(fig, *pt)], pt) for pt in points if (fig, *pt) in stats]
+        if at:
+            v, (view, corner, temp) = min(at, key=lambda x: x[0])
+            lows.append(f"{words} {v:.1f} dB ({view} {corner} {temp:g} C)")
+    if lows:
+        out += ["", f"Lowest over the {len(points)} point(s): " + "; ".join(lows) + "."]
+    return out
+
+
+def read_mc_table(text: str, p: OtaParams) -> dict[tuple[str, str, float], dict[str, float]]:
+    """The Monte Carlo table a page prints, read back: (view, corner, temp) -> {figure
+    (with the twin's prefix; runs as `runs`): value}; a line it cannot read raises
+    ValueError."""
+    head = mc_head(p)
+    names = ([f"{prefix}{fig}" for prefix in ("", "twin_") for _, fig in MC_FIGURES] + [MC_MARGIN])
+    out: dict = {}
+    inside = False
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("|"):
+            inside = False
+            continue
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if cells == head:
+            inside = True
+            continue
+        if not inside or cells[0].startswith("---"):
+            continue
+        if len(cells) != len(head):
+            raise ValueError(f"line {n}: {len(cells)} cells, the Monte Carlo table has {len(head)}")
+        try:
+            row = {"runs": float(cells[3].split("/")[0])}
+            row.update({name: float(v) for name, v in zip(names, cells[4:]) if v != "-"})
+            out[(cells[0], cells[1], float(cells[2]))] = row
+        except ValueError:
+            raise ValueError(f"line {n}: cannot read the Monte Carlo table line {line!r}") from None
+    return out
+
+
+def mc_words(figures: list[Figure]) -> str:
+    """The histogram's caption, naming the point it is drawn at."""
+    point = mc_histogram_point(figures)
+    words = PLOT_WORDS["cmrr_mc"]
+    if point is None:
+        return words
+    view, corner, temp = point
+    return words.replace("at 50 Hz,", f"at 50 Hz at {corner} {temp:g} C ({view}-layout samples),", 1)
 
 
 def datasheet_lines(p: OtaParams, figures: list[Figure], plots: list[str] = ()) -> list[str]:
@@ -286,29 +420,15 @@ def datasheet_lines(p: OtaParams, figures: list[Figure], plots: list[str] = ()) 
                 "pairs' headroom at the operating point. Gm range: where Gm stays within 10 % of its peak, "
                 "against the load starving or the square law, whichever comes first.", ""]
         out += _check_table(head, STRETCH_COLUMNS, nominal, points, p)
-    mc = [(who, prefix) for who, prefix in ((p.name, ""), (p.twin, "twin_"))
-          if any(f.figure == prefix + "cmrr_50hz_median" for f in figures)]
-    if mc:
-        out += ["", "### Monte Carlo of the CMRR at 50 Hz", ""]
-        samples = {who: sorted(f.value for f in figures if f.figure == prefix + "cmrr_50hz_mc")
-                   for who, prefix in mc}
-        out += ["| OTA | runs | " + " | ".join(f"{w} (dB)" for w, _ in MC_FIGURES) + " |",
-                "|---|---|" + "---|" * len(MC_FIGURES)]
-        for who, prefix in mc:
-            vals = {f.figure: f.value for f in figures if f.seed is None and f.figure.startswith(prefix + "cmrr_50hz_")}
-            out.append(f"| {who} | {len(samples[who])} | " +
-                       " | ".join("-" if prefix + fig not in vals else f"{vals[prefix + fig]:.1f}"
-                                  for _, fig in MC_FIGURES) + " |")
-        mm = [f.value for f in figures if f.figure == "cmrr_50hz_margin_mc_median"]
-        if mm:
-            out += ["", f"Median of the compensated OTA above the twin's: {mm[0]:.1f} dB (the same 40 seeds; "
-                        "each sample's differential and common-mode responses from one mismatched instance)."]
+    out += mc_lines(p, figures)
     if plots:
         out += ["", "### Plots", "", "Each plot states its conditions (corner, temperature, load, supply)."]
         for name in plots:
             key = name[len(p.name) + 1:].rsplit(".", 1)[0]
             words = PLOT_WORDS.get(key) or (f"CMRR at 50 Hz against temperature, corner {key.rsplit('_', 1)[1]}, both OTAs"
                                             if key.startswith("cmrr_temp_") else key)
+            if key == "cmrr_mc":
+                words = mc_words(figures)
             out += ["", f"![{words}]({name})"]
     return out
 
@@ -391,6 +511,9 @@ class OtaSym(Cell):
     def check(self, kit: Kit, name: str, values: dict) -> OtaParams:
         return ota_params(kit, name, values)
 
+    def check_conditions(self, kit: Kit, conditions: dict) -> dict[str, str]:
+        return ota_condition_problems(kit, conditions)
+
     def default_name(self, values: dict) -> str:
         return (f"ota_sym_in{values['in_w']:g}x{values['in_l']:g}_b{values['out_ratio']}"
                 f"_j{values['bleed_ratio']}").replace(".", "p")
@@ -445,10 +568,14 @@ class OtaSym(Cell):
         if p.twin not in others:
             raise ParameterError(f"{p.name}: no netlist of the twin {p.twin} to simulate")
         duts = {"comp": (Path(dut), p.name), "twin": (Path(others[p.twin]), p.twin)}
-        figures = run_ota_benches(kit, duts, conditions, corner, tuple(temps), view, rc, Path(workdir), mc_runs)
-        if temps:
-            figures += run_ota_stretch(kit, duts, conditions, corner, tuple(temps), view, rc, Path(workdir),
-                                       sizes=p.sizes)
+        if mc_runs:
+            # the Monte Carlo alone, both OTAs, at `corner` and each of `temps`: one process
+            # per OTA (mc.spice loops the temperatures inside each sample)
+            return run_ota_benches(kit, duts, conditions, corner, tuple(temps), view, rc, Path(workdir), mc_runs,
+                                   nominal=False)
+        figures = run_ota_benches(kit, duts, conditions, corner, tuple(temps), view, rc, Path(workdir), 0)
+        figures += run_ota_stretch(kit, duts, conditions, corner, tuple(temps), view, rc, Path(workdir),
+                                   sizes=p.sizes)
         return figures
 
     def simulate_corner(self, kit: Kit, p: OtaParams, conditions: dict, dut: Path, view: str, corner: str,

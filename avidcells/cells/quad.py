@@ -63,7 +63,7 @@ from ..layout import Canvas, DeviceGeometry, import_cell, read_device_geometry, 
 from ..signoff.geometry import LayoutGeometry, Unit, read_geometry
 from ..spec import Figure
 from ..sweep import MOST, Choices, Edge, Grid, SweepSpace
-from .base import Cell, Check, Mark, Param
+from .base import Cell, Check, Mark, Param, Problems, outside, unit_size_problems
 from .guard_ring import guard_ring
 
 RAIL = {"nfet": "VSS", "pfet": "VDD"}
@@ -139,44 +139,54 @@ def _net_name(kind: str, param: str, value) -> str:
     return value
 
 
-def _check_ties(nets: dict[str, str]) -> None:
+def _check_ties(problems: Problems, nets: dict[str, str]) -> None:
     """Names shared across roles that make no circuit sense: a device's drain or gate on
     its own source (a shorted or an always-off device).  A gate on a drain (a diode) and
     terminals tied across devices (the OTA's drains) are the caller's to choose."""
     for dev, (g, d, s) in TERMINALS.items():
         if nets[d] == nets[s]:
-            raise ParameterError(f"quad device {dev}: drain {d} and source {s} are both {nets[d]} (a shorted device)")
+            problems.add(f"quad device {dev}: drain {d} and source {s} are both {nets[d]} (a shorted device)")
         if nets[g] == nets[s]:
-            raise ParameterError(f"quad device {dev}: gate {g} and source {s} are both {nets[g]} (a device that "
-                                 f"never turns on)")
+            problems.add(f"quad device {dev}: gate {g} and source {s} are both {nets[g]} (a device that "
+                         f"never turns on)")
     by_lower: dict[str, str] = {}
     for k in NET_PARAMS:
         low = nets[k].lower()
         if low in by_lower and nets[by_lower[low]] != nets[k]:
-            raise ParameterError(f"quad nets {by_lower[low]}={nets[by_lower[low]]} and {k}={nets[k]} differ only "
-                                 f"in case, which SPICE does not tell apart")
+            problems.add(f"quad nets {by_lower[low]}={nets[by_lower[low]]} and {k}={nets[k]} differ only "
+                         f"in case, which SPICE does not tell apart")
         by_lower.setdefault(low, k)
 
 
 def quad_params(kit: Kit, name: str, kind: str, w, l, nf=1, units=2, arrangement="cc",
                 **nets) -> QuadParams:
-    """Check every parameter at the edge: raises ParameterError or KitError naming it."""
+    """Check every parameter at the edge: raises ParameterError (one line per wrong
+    parameter) or KitError naming it."""
     if not isinstance(name, str) or not name.isidentifier():
         raise ParameterError(f"quad name must be an identifier, got {name!r}")
+    problems = Problems()
     if kind not in RAIL:
-        raise ParameterError(f"quad kind must be one of {tuple(RAIL)}, got {kind!r}")
+        problems.add(f"quad kind must be one of {tuple(RAIL)}, got {kind!r}")
     if arrangement not in ARRANGEMENTS:
-        raise ParameterError(f"quad {name}: arrangement must be one of {ARRANGEMENTS}, got {arrangement!r}")
+        problems.add(f"quad {name}: arrangement must be one of {ARRANGEMENTS}, got {arrangement!r}")
     if (isinstance(units, bool) or not isinstance(units, numbers.Integral) or units < 2 or units % 2
             or units > MAX_UNITS):
-        raise ParameterError(f"quad {name}: units per device must be an even integer from 2 to {MAX_UNITS} "
-                             f"(both halves of each device placed alike), got {units!r}")
+        problems.add(f"quad {name}: units per device must be an even integer from 2 to {MAX_UNITS} "
+                     f"(both halves of each device placed alike), got {units!r}")
     unknown = sorted(set(nets) - set(NET_PARAMS))
     if unknown:
-        raise ParameterError(f"quad {name}: unknown net parameter {', '.join(unknown)} (the nets are "
-                             f"{', '.join(NET_PARAMS)})")
-    given = {k: _net_name(kind, k, nets.get(k, NET_DEFAULTS[k])) for k in NET_PARAMS}
-    _check_ties(given)
+        problems.add(f"quad {name}: unknown net parameter {', '.join(unknown)} (the nets are "
+                     f"{', '.join(NET_PARAMS)})")
+    if kind in RAIL:
+        # the net names are judged against the kind's rail, and the ties only between good names
+        given: dict[str, str] = {}
+        for k in NET_PARAMS:
+            with problems.catch():
+                given[k] = _net_name(kind, k, nets.get(k, NET_DEFAULTS[k]))
+        if len(given) == len(NET_PARAMS):
+            _check_ties(problems, given)
+        unit_size_problems(problems, kit, kind, w, l, nf)
+    problems.raise_all()
     unit = mos(kit, kind, w, l, nf=nf)
     p = QuadParams(name, kind, unit, int(units), arrangement, tuple((k, given[k]) for k in NET_PARAMS))
     # Refused rather than drawn with taps inside the array: a tap between units would
@@ -691,6 +701,15 @@ class Quad(Cell):
         return quad_params(kit, name, values["kind"], values["w"], values["l"], nf=values["nf"],
                            units=values["units"], arrangement=values["arrangement"], **nets)
 
+    def check_conditions(self, kit: Kit, conditions: dict) -> dict[str, str]:
+        # sim/quad.py's run_quad_benches: the supply within the devices' rating; id is
+        # positive already (its Param), and no other limit holds there.
+        supply = conditions["supply"]
+        if supply > kit.supply_max:
+            return {"supply": outside("supply", supply, "V", f"0 < supply <= {kit.supply_max:g} V",
+                                      f"the {kit.name} devices' maximum")}
+        return {}
+
     def default_name(self, values: dict) -> str:
         base = (f"quad_{values['arrangement']}_{values['kind'][0]}_w{_code(values['w'])}_l{_code(values['l'])}"
                 f"_nf{values['nf']}_u{values['units']}")
@@ -753,13 +772,11 @@ class Quad(Cell):
             if e.name != f"{__package__.rsplit('.', 1)[0]}.sim.quad":
                 raise
             raise ToolError("quad: its benches (avidcells/sim/quad.py) are not written yet") from None
-        # The rows are offset sigmas over every corner, so the mismatch runs go with each
-        # corner's own benches (the spec's run count and seeds at every corner); the flow's
-        # separate Monte Carlo call (no temperatures) then has nothing left to do.
-        if not temps:
-            return []
-        runs = int(conditions["monte_carlo"]["runs"])
-        return run_quad_benches(kit, dut, p.name, p, conditions, view, corner, temps, rc, workdir, runs)
+        # mc_runs > 0: the Monte Carlo alone at `corner` and each of `temps` (the rows are
+        # offset sigmas over every corner and temperature: the spec's Monte Carlo set is
+        # all of them, the same seeds at each); else the nominal run at `temps`
+        return run_quad_benches(kit, dut, p.name, p, conditions, view, corner, temps, rc, workdir, mc_runs,
+                                nominal=not mc_runs)
 
     def sweep_space(self, kit: Kit) -> SweepSpace:
         """Both kinds and arrangements, nf 1..4, 2, 4 or 6 units per device, one source net

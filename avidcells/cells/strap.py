@@ -29,7 +29,7 @@ from ..kit import Kit
 from ..layout import Canvas
 from ..spec import Figure
 from ..sweep import MOST, Choices, Edge, Grid, SweepSpace
-from .base import Cell, Check, Mark, Param
+from .base import Cell, Check, Mark, Param, Problems
 
 # Lowest to highest; a cut joins two neighbours.
 STRAP_LAYERS = ("li1", "met1", "met2")
@@ -221,31 +221,36 @@ class StrapParams:
 
 
 def strap_params(kit: Kit, name: str, layer: str, length, current, end_layer: str = SAME) -> StrapParams:
-    """Check every parameter at the edge: raises ParameterError naming it."""
+    """Check every parameter at the edge: raises ParameterError naming it, one line per
+    wrong parameter."""
     if not isinstance(name, str) or not name.isidentifier():
         raise ParameterError(f"strap name must be an identifier, got {name!r}")
+    problems = Problems()
     if layer not in STRAP_LAYERS:
-        raise ParameterError(f"strap {name}: layer must be one of {', '.join(STRAP_LAYERS)}, got {layer!r}")
+        problems.add(f"strap {name}: layer must be one of {', '.join(STRAP_LAYERS)}, got {layer!r}")
     end = layer if end_layer == SAME else end_layer
-    if end not in STRAP_LAYERS:
-        raise ParameterError(f"strap {name}: end_layer must be {SAME} or one of {', '.join(STRAP_LAYERS)}, "
-                             f"got {end_layer!r}")
-    if end_layer == layer:
+    if end_layer != SAME and end_layer not in STRAP_LAYERS:
+        problems.add(f"strap {name}: end_layer must be {SAME} or one of {', '.join(STRAP_LAYERS)}, "
+                     f"got {end_layer!r}")
+    elif end_layer == layer:
         # one spelling per strap, so one variant name per layout
-        raise ParameterError(f"strap {name}: end_layer {end_layer} is the strap's own layer: say {SAME}")
+        problems.add(f"strap {name}: end_layer {end_layer} is the strap's own layer: say {SAME}")
     if isinstance(current, bool) or not isinstance(current, (int, float)) or not math.isfinite(current) \
             or current <= 0:
-        raise ParameterError(f"strap {name}: current must be a positive number of A, got {current!r}")
-    w = strap_width(kit, layer, current)
-    if w > MAX_WIDTH + 1e-9:
-        most = MAX_WIDTH * current_density(kit, layer)
-        raise ParameterError(f"strap {name}: {current:g} A needs {layer} {w:g} um wide, over the {MAX_WIDTH:g} um "
-                             f"a strap may be: at most {most:g} A on {layer}, or run several straps")
+        problems.add(f"strap {name}: current must be a positive number of A, got {current!r}")
+    elif layer in STRAP_LAYERS:
+        w = strap_width(kit, layer, current)
+        if w > MAX_WIDTH + 1e-9:
+            most = MAX_WIDTH * current_density(kit, layer)
+            problems.add(f"strap {name}: {current:g} A needs {layer} {w:g} um wide, over the {MAX_WIDTH:g} um "
+                         f"a strap may be: at most {most:g} A on {layer}, or run several straps")
     step = 2 * kit.rules.grid
     if isinstance(length, bool) or not isinstance(length, (int, float)) or not math.isfinite(length):
-        raise ParameterError(f"strap {name}: length must be a number of um, got {length!r}")
-    if abs(length / step - round(length / step)) > 1e-6:
-        raise ParameterError(f"strap {name}: length {length:g} um is off the {step:g} um grid")
+        problems.add(f"strap {name}: length must be a number of um, got {length!r}")
+    elif abs(length / step - round(length / step)) > 1e-6:
+        problems.add(f"strap {name}: length {length:g} um is off the {step:g} um grid")
+    # the shortest strap follows from its layers and its width (its current): judged once those hold
+    problems.raise_all()
     shortest = min_length(kit, layer, end, current)
     if not shortest - 1e-9 <= length <= MAX_LENGTH + 1e-9:
         raise ParameterError(f"strap {name}: length {length:g} um is outside {shortest:g} .. {MAX_LENGTH:g} um "

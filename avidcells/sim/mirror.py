@@ -82,18 +82,20 @@ def _figures(task: _Task, result: DeckRun, n: int, seed_base: int, mc_runs: int,
                 raise ToolError(f"{where}: no {', '.join(missing)} at {t} C")
             figures += [Figure(fig, rec[key], view, task.corner, t, rc) for key, fig in names.items()]
         return figures
-    # Monte Carlo: one record per sample, seeds seed_base + k.
-    t = task.temps[0]
-    samples = [r for r in result.records if "seed" in r]
-    seeds = [int(r["seed"]) for r in samples]
+    # Monte Carlo: one record per sample and temperature, seeds seed_base + k at each;
+    # the statistics per temperature, never over samples of another point.
     want = [seed_base + k for k in range(mc_runs)]
-    if seeds != want or any("ratio" not in r for r in samples):
-        raise ToolError(f"{where}: expected ratio for seeds {want[0]}..{want[-1]}, got seeds {seeds}")
-    ratios = [r["ratio"] for r in samples]
-    figures = [Figure("mc_sample", r, view, task.corner, t, rc, seed=s) for s, r in zip(seeds, ratios)]
-    figures.append(Figure("mc_ratio_mean", statistics.fmean(ratios) / n, view, task.corner, t, rc))
-    if len(ratios) >= 2:
-        figures.append(Figure("mc_ratio_sigma", statistics.stdev(ratios) / n, view, task.corner, t, rc))
+    figures = []
+    for t in task.temps:
+        samples = [r for r in result.records if "seed" in r and math.isclose(r.get("temp", math.nan), t, abs_tol=1e-6)]
+        seeds = [int(r["seed"]) for r in samples]
+        if seeds != want or any("ratio" not in r for r in samples):
+            raise ToolError(f"{where}: expected ratio for seeds {want[0]}..{want[-1]} at {t} C, got seeds {seeds}")
+        ratios = [r["ratio"] for r in samples]
+        figures += [Figure("mc_sample", r, view, task.corner, t, rc, seed=s) for s, r in zip(seeds, ratios)]
+        figures.append(Figure("mc_ratio_mean", statistics.fmean(ratios) / n, view, task.corner, t, rc))
+        if len(ratios) >= 2:
+            figures.append(Figure("mc_ratio_sigma", statistics.stdev(ratios) / n, view, task.corner, t, rc))
     return figures
 
 
@@ -102,7 +104,7 @@ def run_mirror_benches(kit: Kit, dut: Path, cell: str, n: int, kind: str, corner
                        vdd: float = 3.3, iref: float = 250e-9,
                        vout: float = 1.65, mc_runs: int = 40, seed_base: int = 1000, jobs: int = 1,
                        vstep: float = 0.005, compliance_drop: float = 0.02, mc_corner: str = "tt",
-                       mc_temp: float = 27.0, benches: Sequence[str] = BENCHES,
+                       mc_temps: Sequence[float] = (27.0,), benches: Sequence[str] = BENCHES,
                        ground_pins: Sequence[str] = ("VSUBS",), bench_dir: Path = BENCH_DIR) -> list[Figure]:
     """Run the mirror benches on `cell` (from netlist `dut`) and return its figures.
 
@@ -113,7 +115,9 @@ def run_mirror_benches(kit: Kit, dut: Path, cell: str, n: int, kind: str, corner
     corners:  kit corners for op and sweep, each at every temperature in `temps` (C),
               one ngspice process per (bench, corner) looping over the temperatures.
     Monte Carlo: `mc_runs` mismatch samples (0: none) at mc_corner's _mm section and
-              mc_temp, seeds seed_base + k, in one process.
+              each of mc_temps, seeds seed_base + k at every temperature (one draw per
+              seed: sample k is the same devices at each), in one process looping over
+              the temperatures; the mean and sigma per temperature.
     jobs:     ngspice processes at once (at most the cores this process may use).
     benches:  which of "op", "sweep", "mc" to run.
     ground_pins: cell pins, if present, tied to the global ground (substrate).
@@ -152,6 +156,12 @@ def run_mirror_benches(kit: Kit, dut: Path, cell: str, n: int, kind: str, corner
     temps_t = tuple(float(t) for t in temps)
     if not temps_t or any(not math.isfinite(t) for t in temps_t) or len(set(temps_t)) != len(temps_t):
         raise ParameterError(f"temps must be distinct finite temperatures in C, got {list(temps)}")
+    if isinstance(mc_temps, (str, bytes)) or not isinstance(mc_temps, Sequence):
+        raise ParameterError(f"mc_temps must be a list of temperatures in C, got {mc_temps!r}")
+    mc_temps_t = tuple(float(t) for t in mc_temps)
+    if "mc" in benches and mc_runs and (not mc_temps_t or any(not math.isfinite(t) for t in mc_temps_t)
+                                         or len(set(mc_temps_t)) != len(mc_temps_t)):
+        raise ParameterError(f"mc_temps must be distinct finite temperatures in C, got {list(mc_temps)}")
     corners_t = tuple(corners)
     for c in corners_t + ((mc_corner,) if "mc" in benches and mc_runs else ()):
         kit.spice_lib(c)            # an unknown corner fails here, before any run
@@ -166,7 +176,7 @@ def run_mirror_benches(kit: Kit, dut: Path, cell: str, n: int, kind: str, corner
 
     tasks = [_Task(b, c, False, temps_t) for c in corners_t for b in ("op", "sweep") if b in benches]
     if "mc" in benches and mc_runs > 0:
-        tasks.append(_Task("mc", mc_corner, True, (float(mc_temp),)))
+        tasks.append(_Task("mc", mc_corner, True, mc_temps_t))
     spinit = kit.path("spinit")
 
     def one(task: _Task) -> list[Figure]:

@@ -1,7 +1,8 @@
 """Test benches of the symmetric OTA (`ota_sym`) and its uncompensated twin.
 
 The benches are the ngspice decks in benches/ota_sym/ (see its README): op, gain, gm,
-cmrr, loop and startup at each corner and temperature, and mc, the mismatch Monte Carlo.
+cmrr, loop and startup at each corner and temperature, and mc, the mismatch Monte Carlo
+(at each corner and temperature it is asked for).
 This module fills their setup, runs them one after another (one ngspice process per deck
 and DUT, its temperatures looped inside) and turns what they print into `Figure`s.  The
 arithmetic on node voltages and currents is the decks'; Python adds only what needs
@@ -17,7 +18,8 @@ figures from two decks or from the netlist:
                  deck's numbers); pair_ad_<net>, pair_acm_<net> the same at TAIL_AB,
                  TAIL_CD and VC, where the cell has them
   cmrr_50hz_margin  comp minus twin
-  Monte Carlo: each sample's CMRR, their median, minimum and 10th percentile.
+  Monte Carlo: each sample's CMRR, and per (corner, temperature) their median, minimum and
+                 10th percentile and the margin of the two OTAs' medians
 
 The cmrr and loop decks also print curves (`CRV` lines), which land beside their runs as
 curve files (curves.py) for the plots: cmrr_psrr_f (CMRR and PSRR against frequency, the
@@ -532,23 +534,30 @@ def _nominal(ctx: _Context, dut: _Dut, corner: str, temps: Sequence[float], deck
     return figures
 
 
-def _monte_carlo(ctx: _Context, dut: _Dut, corner: str, temp: float, mc_runs: int) -> list[Figure]:
-    result = _run(ctx, dut, MC_DECK, corner, (temp,), mismatch=True, mc_runs=mc_runs)
+def _monte_carlo(ctx: _Context, dut: _Dut, corner: str, temps: Sequence[float], mc_runs: int) -> list[Figure]:
+    """`mc_runs` samples of one DUT at `corner` and each of `temps`, in one process (mc.spice
+    loops the temperatures inside each sample: sample k is one draw, seed seed_base + k, at
+    every temperature); each sample's CMRR and, per temperature, their median, minimum and
+    10th percentile: a point's statistics are of its own samples alone."""
+    result = _run(ctx, dut, MC_DECK, corner, temps, mismatch=True, mc_runs=mc_runs)
     where = f"{MC_DECK}.spice in {result.run_dir}"
     merged = merge_records([r for r in result.records if "seed" in r], ("temp", "k", "seed"))
-    samples = sorted((int(k[1]), int(k[2]), v) for k, v in merged.items() if math.isclose(k[0], temp, abs_tol=1e-6))
     want = [ctx.seed_base + k for k in range(mc_runs)]
-    if [s for _, s, _ in samples] != want or any("gm" not in v or "gcm" not in v for _, _, v in samples):
-        raise ToolError(f"{where}: expected gm and gcm for seeds {want[0]}..{want[-1]} at {temp} C, got "
-                        f"seeds {[s for _, s, _ in samples]}")
+    figures: list[Figure] = []
+    for temp in temps:
+        samples = sorted((int(k[1]), int(k[2]), v) for k, v in merged.items()
+                         if math.isclose(k[0], temp, abs_tol=1e-6))
+        if [s for _, s, _ in samples] != want or any("gm" not in v or "gcm" not in v for _, _, v in samples):
+            raise ToolError(f"{where}: expected gm and gcm for seeds {want[0]}..{want[-1]} at {temp} C, got "
+                            f"seeds {[s for _, s, _ in samples]}")
 
-    def fig(name: str, value: float, seed: int | None = None) -> Figure:
-        return Figure(dut.prefix + name, value, ctx.view, corner, temp, ctx.rc, seed=seed)
+        def fig(name: str, value: float, seed: int | None = None, temp: float = temp) -> Figure:
+            return Figure(dut.prefix + name, value, ctx.view, corner, temp, ctx.rc, seed=seed)
 
-    values = [_db(v["gm"] / v["gcm"], f"{where}: CMRR of seed {s}") for _, s, v in samples]
-    figures = [fig("cmrr_50hz_mc", c, s) for c, (_, s, _) in zip(values, samples)]
-    figures += [fig("cmrr_50hz_median", statistics.median(values)), fig("cmrr_50hz_min", min(values)),
-                fig("cmrr_50hz_p10", _percentile(values, MC_PERCENTILE))]
+        values = [_db(v["gm"] / v["gcm"], f"{where}: CMRR of seed {s} at {temp:g} C") for _, s, v in samples]
+        figures += [fig("cmrr_50hz_mc", c, s) for c, (_, s, _) in zip(values, samples)]
+        figures += [fig("cmrr_50hz_median", statistics.median(values)), fig("cmrr_50hz_min", min(values)),
+                    fig("cmrr_50hz_p10", _percentile(values, MC_PERCENTILE))]
     return figures
 
 
@@ -576,7 +585,8 @@ def bench_context(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: Ma
     fcm = positive("cmrr_frequency", conditions.get("cmrr_frequency"))
     mc = conditions.get("monte_carlo")
     if not isinstance(mc, Mapping):
-        raise ParameterError(f"conditions.monte_carlo must be a mapping {{corner, temp, seed_base}}, got {mc!r}")
+        raise ParameterError(f"conditions.monte_carlo must be a mapping {{corners, temps, runs, seed_base}}, "
+                             f"got {mc!r}")
     seed_base = integer("monte_carlo.seed_base", mc.get("seed_base"), 1)
     for name, value in (("view", view), ("rc", rc)):
         if not isinstance(value, str):
@@ -598,7 +608,7 @@ def bench_context(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: Ma
 
 def run_ota_benches(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: Mapping, corner: str,
                     temps: Sequence[float], view: str, rc: str, workdir: Path, mc_runs: int, *,
-                    decks: Sequence[str] = DECKS, ground_pins: Sequence[str] = ("VSUBS",),
+                    nominal: bool = True, decks: Sequence[str] = DECKS, ground_pins: Sequence[str] = ("VSUBS",),
                     bench_dir: Path = BENCH_DIR, vcm: float | None = None) -> list[Figure]:
     """Run the OTA's benches on each DUT and return their figures.
 
@@ -607,22 +617,28 @@ def run_ota_benches(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: 
                 Magic's VSUBS, to ground).  The twin's figures carry the prefix twin_.
     conditions: the spec's (spec/ota_sym.yaml): supply (V), iref (A), load (F, on OUT in the
                 gain, loop and startup decks; the spec table's load_buffer if there is no
-                load), cmrr_frequency (Hz), monte_carlo {corner, temp, seed_base}.
+                load), cmrr_frequency (Hz), monte_carlo {seed_base, ...} (the points it runs
+                at are the caller's to choose: `corner` and `temps`).
     corner:     the process corner of the decks.
-    temps:      their temperatures (C), looped inside each deck; empty: the Monte Carlo alone,
-                at monte_carlo.corner (which `corner` must then be) and monte_carlo.temp.
+    temps:      their temperatures (C), looped inside each deck (never empty).
     view, rc:   stamped on each figure (pre/post, extraction style).
     workdir:    each deck runs in workdir/<dut>/<deck>_<corner>[_mm]; the operating points
                 go to workdir/op_<dut>_<temp>.json (see read_operating_points).
-    mc_runs:    mismatch samples (0: none), seeds seed_base + k, run at monte_carlo.corner's
-                *_mm section and monte_carlo.temp when `corner` is monte_carlo.corner.
-    decks:      which of op gain gm cmrr loop startup to run (default all); a figure that
-                needs two decks (adm_gm_rout: gain and gm; ugf_gm: loop and gm) only when
-                both run.
+    mc_runs:    mismatch samples (0: none) at `corner`'s *_mm section and each of `temps`,
+                sample k seeded seed_base + k at every temperature (one draw per sample:
+                mc.spice loops the temperatures inside it), one process per DUT; each
+                sample's CMRR (cmrr_50hz_mc, with its seed) and, per (corner, temperature),
+                their median, minimum and 10th percentile, and the margin of the medians
+                (cmrr_50hz_margin_mc_median, comp minus twin).
+    nominal:    False: the Monte Carlo alone (the flow caches the nominal figures and each
+                Monte Carlo point apart, and asks for them in two calls).
+    decks:      which of op gain gm cmrr loop startup to run with the nominal benches (default
+                all); a figure that needs two decks (adm_gm_rout: gain and gm; ugf_gm: loop
+                and gm) only when both run.
     bench_dir:  where the decks are (default benches/ota_sym).
     vcm:        the inputs' DC common mode (V; default mid-supply, the spec's); the outputs the
                 decks hold stay at mid-supply.
-    The decks run one after another, one ngspice process per deck and DUT.  The cmrr and
+    The decks run one after another, one ngspice process per deck and DUT (one thread each).  The cmrr and
     loop decks also leave curves in their run folders (curves.py): cmrr_psrr_f (CMRR and
     PSRR against frequency) and loop_gain (|T| and its phase, marks ugf and phase_margin),
     one per DUT and temperature.  Raises ParameterError on bad input, before any run;
@@ -632,33 +648,33 @@ def run_ota_benches(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: 
         raise ParameterError(f"conditions must be a mapping, got {conditions!r}")
     mc = conditions.get("monte_carlo")
     if not isinstance(mc, Mapping):
-        raise ParameterError(f"conditions.monte_carlo must be a mapping {{corner, temp, seed_base}}, got {mc!r}")
+        raise ParameterError(f"conditions.monte_carlo must be a mapping {{corners, temps, runs, seed_base}}, "
+                             f"got {mc!r}")
     mc_runs = integer("mc_runs", mc_runs, 0)
     seed_base = integer("monte_carlo.seed_base", mc.get("seed_base"), 1)
     if seed_base + max(mc_runs, 1) - 1 > MAX_SEED:
         raise ParameterError(f"seeds up to {seed_base + mc_runs - 1} exceed {MAX_SEED} (ngspice prints 6 digits)")
-    mc_corner = _corner(kit, "monte_carlo.corner", mc.get("corner"))
-    mc_temp = temperature("monte_carlo.temp", mc.get("temp"))
     corner = _corner(kit, "corner", corner)
     temps_t = _temps(temps)
-    if not temps_t and not mc_runs:
-        raise ParameterError("nothing to simulate: no temperatures and no Monte Carlo runs")
-    if not temps_t and corner != mc_corner:
-        raise ParameterError(f"corner {corner}: the Monte Carlo alone runs at monte_carlo.corner {mc_corner}")
+    if not temps_t:
+        raise ParameterError("nothing to simulate: no temperatures")
+    nominal = bool(nominal)
+    if not nominal and not mc_runs:
+        raise ParameterError("nothing to simulate: no nominal run and no Monte Carlo runs")
     if isinstance(decks, str) or not isinstance(decks, Sequence) or not decks \
             or any(d not in DECKS for d in decks) or len(set(decks)) != len(decks):
         raise ParameterError(f"decks must be distinct names among {', '.join(DECKS)}, got {decks!r}")
     decks = tuple(d for d in DECKS if d in decks)
     ctx, checked = bench_context(kit, duts, conditions, view, rc, workdir,
-                                 decks=decks + ((MC_DECK,) if mc_runs else ()), ground_pins=ground_pins,
-                                 bench_dir=bench_dir, vcm=vcm)
+                                 decks=(decks if nominal else ()) + ((MC_DECK,) if mc_runs else ()),
+                                 ground_pins=ground_pins, bench_dir=bench_dir, vcm=vcm)
 
     figures: list[Figure] = []
     for dut in checked:
-        if temps_t:
+        if nominal:
             figures += _nominal(ctx, dut, corner, temps_t, decks)
-        if mc_runs and corner == mc_corner:
-            figures += _monte_carlo(ctx, dut, mc_corner, mc_temp, mc_runs)
+        if mc_runs:
+            figures += _monte_carlo(ctx, dut, corner, temps_t, mc_runs)
 
     # comp minus twin, where both have the figure at the same corner and temperature
     for name in ("cmrr_50hz", "cmrr_50hz_median"):

@@ -9,13 +9,15 @@ node voltages is the deck's, Python only takes the mean and standard deviation o
 samples.
 
 Two runs per corner, each one ngspice process looping over the temperatures (four when
-the pairs share a net, such as the OTA's da = dc: one per pair, the other held off):
+the pairs share a net, such as the OTA's da = dc: one per pair, the other held off); a
+caller may ask for either alone (the flow: the nominal run, then the Monte Carlo):
   nominal (the corner's plain section): offset_nominal_ab/_cd, and per device vgs_a..d,
     gm_id_a..d and vov_a..d (2/(gm/Id): the overdrive gm/Id implies) for the inversion
     report and the hand estimate;
-  mismatch (the corner's *_mm section), `mc_runs` samples, seeds seed_base + k:
-    offset_sample_ab/_cd (one per seed), offset_mean_ab/_cd, and offset_sigma_ab/_cd, the
-    sample standard deviation (divisor runs - 1).
+  mismatch (the corner's *_mm section), `mc_runs` samples, seeds seed_base + k, each one
+    draw served at every temperature: offset_sample_ab/_cd (one per seed), offset_mean_ab/
+    _cd, and offset_sigma_ab/_cd, the sample standard deviation (divisor runs - 1), per
+    temperature.
 All offsets in V, signed; every figure stamped with the view and extraction style.
 
 What the quad's parameters must give (`p`, cells/quad.py's QuadParams): `kind` ("nfet" |
@@ -42,8 +44,7 @@ from ..kit import Kit
 from ..netlist import subckt_pins
 from ..spec import Figure
 from ..tools import available_cores
-from .ngspice import (DeckRun, Setup, analysis_temps, integer, merge_records, positive, run_deck, temperature,
-                      wrapper_subckt)
+from .ngspice import DeckRun, Setup, analysis_temps, integer, merge_records, positive, run_deck, wrapper_subckt
 
 log = logging.getLogger(__name__)
 
@@ -244,13 +245,13 @@ def run_quad_benches(kit: Kit, dut: Path, cell_name: str, p: Any, conditions: Ma
 
     p:          the quad's checked parameters (kind, rail, nets: see the module's docstring).
     conditions: the spec's (spec/quad.yaml): supply (V), id (A per device), monte_carlo
-                {seed_base, temp}.
-    temps:      temperatures (C) of the nominal run and of the Monte Carlo; none: the Monte
-                Carlo alone, at monte_carlo.temp (a task whose corner is not in the plan).
-    mc_runs:    mismatch samples at this corner (0: none), seeds seed_base + k at every
-                corner, so a sample is the same draw wherever it runs.
-    nominal:    False: the Monte Carlo alone, at `temps` (a flow that caches the nominal
-                figures and the Monte Carlo apart asks for them in two calls).
+                {seed_base} (its points are the caller's to choose).
+    temps:      temperatures (C) of the nominal run and of the Monte Carlo (never empty).
+    mc_runs:    mismatch samples at this corner and each of `temps` (0: none), seeds
+                seed_base + k at every corner and temperature, so a sample is the same
+                draw wherever it runs; its statistics per temperature.
+    nominal:    False: the Monte Carlo alone, at `temps` (the flow caches the nominal
+                figures and each Monte Carlo point apart, and asks for them in two calls).
     view, rc:   stamped on each figure (pre/post, extraction style).
     jobs:       ngspice processes at once (the nominal run and the Monte Carlo).
     Each run has its own folder workdir/<cell>/offset_<corner>[_mm][_ab|_cd] with setup,
@@ -272,10 +273,11 @@ def run_quad_benches(kit: Kit, dut: Path, cell_name: str, p: Any, conditions: Ma
     temps_t = tuple(float(t) for t in temps)
     if any(not math.isfinite(t) for t in temps_t) or len(set(temps_t)) != len(temps_t):
         raise ParameterError(f"temps must be distinct finite temperatures in C, got {list(temps)}")
-    nominal = bool(nominal) and bool(temps_t)
+    if not temps_t:
+        raise ParameterError("nothing to simulate: no temperatures")
+    nominal = bool(nominal)
     if not nominal and not mc_runs:
-        raise ParameterError("nothing to simulate: no nominal run at any temperature and no Monte Carlo runs")
-    mc_temps = temps_t or (temperature("monte_carlo.temp", mc.get("temp")),)
+        raise ParameterError("nothing to simulate: no nominal run and no Monte Carlo runs")
     kit.spice_lib(corner)               # an unknown corner fails here, before any run
     dut = Path(dut).resolve()
 
@@ -283,7 +285,7 @@ def run_quad_benches(kit: Kit, dut: Path, cell_name: str, p: Any, conditions: Ma
     phases = bench_phases(p, ground_pins)
     wrappers = {ph.suffix: bench_wrapper(cell_name, pins, ph) for ph in phases}
     tasks = [t for ph in phases for t in ([_Task(corner, False, temps_t, ph)] if nominal else [])
-             + ([_Task(corner, True, mc_temps, ph)] if mc_runs else [])]
+             + ([_Task(corner, True, temps_t, ph)] if mc_runs else [])]
     spinit = kit.path("spinit")
 
     def one(task: _Task) -> list[Figure]:

@@ -132,13 +132,25 @@ def offset_problems(name: str, result: dict, spec: Spec, kit: Kit) -> list[str]:
     figs = result["figures"]
     expected = pelgrom(kit, result["params"])
     out = []
-    # every point the bench reports a nominal offset at must have its Monte Carlo (where: corners)
+    # every point the bench reports a nominal offset at that is a point of the spec's Monte
+    # Carlo set must have its Monte Carlo (the quad's set: every corner and temperature,
+    # where: corners), and no Monte Carlo may stand at a point outside the set
+    mc_points = [(c, float(t)) for c in mc["corners"] for t in mc["temps"]]
+
+    def in_set(corner: str, temp: float) -> bool:
+        return any(c == corner and math.isclose(t, temp) for c, t in mc_points)
+
     points = sorted({(f["view"], f["corner"], f["temp"]) for f in figs
                      if f["figure"].startswith(("offset_nominal_", "offset_sigma_", "offset_sample_"))})
     if not points:
         return [f"{name}: no offset figures"]
     for view, corner, temp in points:
         where = f"{name} {view} {corner} {temp:g} C"
+        if not in_set(corner, temp):
+            if any(f["figure"].startswith(("offset_sigma_", "offset_mean_", "offset_sample_")) for f in figs
+                   if f["view"] == view and f["corner"] == corner and math.isclose(f["temp"], temp)):
+                out.append(f"{where}: a Monte Carlo at a point outside the spec's set")
+            continue
         for pair in PAIRS:
             at = [f for f in figs if f["view"] == view and f["corner"] == corner and math.isclose(f["temp"], temp)]
             samples = [f for f in at if f["figure"] == f"offset_sample_{pair}"]

@@ -1,22 +1,22 @@
-# ota_sym: the hand-analysis milestone (issue 8)
+# ota_sym: the hand-analysis milestone
 
-The milestone at which the hand analysis confirms or revises the brief's OTA table once.
-From here on spec/ota_sym.yaml is fixed: every limit is held against the brief's figure
-in spec/origins.yaml (`tests/test_spec.py`), and the layout issue that follows must meet
-the same table after extraction.
+The milestone at which the hand analysis was set against the OTA table of the customer's
+requirements. The table is fixed: every limit is held against the requirements' figure in
+spec/origins.yaml (`tests/test_spec.py`; a limit that differs fails the table's load), and
+the layout must meet the same table after extraction.
 
 Figures below are ngspice's on the xschem netlists of the committed schematics
 (datasheets/ota_sym.md has every corner and temperature, each beside its independent
 check); hand figures are `avidcells/hand/ota_sym.py`'s, from the kit constants that
 `make characterize` fits.
 
-## Verdict on the brief's table
+## The requirements' table against the hand analysis and the simulation
 
-Every binding row is confirmed as the brief gives it; none is revised. Each is met before
+Every binding row is kept as the requirements give it (a limit is never eased). Each is met before
 layout at every corner (tt ss ff sf fs) and temperature (-40, 27, 100 C) with the margin
-below, so the layout issue inherits room for the extraction's parasitics.
+below, so the layout inherits room for the extraction's parasitics.
 
-| row | brief | limit kept | worst pre-layout (where) | margin | reason to keep it |
+| row | requirement | limit kept | worst pre-layout (where) | margin | reason to keep it |
 |---|---|---|---|---|---|
 | supply current | <= 3 uA | 3 uA | 1.681 uA (fs 100 C) | 1.8x | the currents are set by mirrors from the one reference; the extractor, whose current follows the PMOS threshold, is the only part that moves with the corner |
 | DC differential gain | >= 50 dB | 50 dB | 59.5 dB (fs 100 C) | 9.5 dB | bleeders run the loads at a quarter of the node current: gain = (gm/Id)(I_node/I_load)/(lambda_n + lambda_p): 59.5 .. 61.5 dB over every corner and temperature |
@@ -26,7 +26,8 @@ below, so the layout issue inherits room for the extraction's parasitics.
 | UGF, buffer, 10 pF | >= 10 kHz | 10 kHz | 36.4 kHz (ss 100 C) | 3.6x | Gm/(2 pi CL) with Gm >= 2.3 uS |
 | phase margin, buffer, 10 pF | >= 60 deg | 60 deg | 78.2 deg (sf -40 C) | 18 deg | the load-mirror pole (~0.34 MHz by hand at tt 27 C: the load's gm over ~0.48 pF of gate) and the output mirror's doublet (~1.1 MHz) lie 8x and more above the UGF |
 
-Issue 8 adds one binding gate of its own, not a brief row: one operating point in buffer
+The library adds one binding gate of its own (the design decision `single_operating_point`
+in spec/origins.yaml), not a row of the requirements: one operating point in buffer
 connection at every corner and temperature (`single_operating_point`, at most one stable
 state). Result: one state at every corner and temperature for both OTAs (five starts across the supply, each with the internal nodes solved and from all nodes at 0 V, and a supply ramp: all settle within 10 mV of each other).
 
@@ -158,7 +159,7 @@ state, all runs within 10 mV, at every corner and temperature, for both OTAs (th
 `single_operating_point` row). No start-up circuit is needed: every bias branch is a mirror
 of the bench's reference current, which has no zero-current state of its own.
 
-## After the milestone: the stretch rows measured (issue 9)
+## After the milestone: the stretch rows measured
 
 The table above stays as it is; these rows gate nothing. Over the full run (5 corners x 3
 temperatures, datasheets/ota_sym.md, each figure beside its independent check):
@@ -175,6 +176,6 @@ temperatures, datasheets/ota_sym.md, each figure beside its independent check):
   up into VDD and runs out of headroom: the extractor that makes the compensation
   PVT-robust at mid-supply narrows the common-mode range. For an ECG/EMG input biased at
   mid-supply with millivolt signals this is ample; a buffer that must swing a volt needs
-  another extractor or the rail-to-rail variant the brief plans.
+  another extractor or the rail-to-rail variant the requirements plan.
 - CMRR at 50 Hz against temperature: the compensated OTA stays about 40 dB above the twin
   from -40 to 100 C at every corner (137 .. 166 dB, nominal devices).

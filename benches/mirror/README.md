@@ -6,7 +6,7 @@ Plain ngspice decks; `avidcells/sim/mirror.py` runs them, `avidcells/sim/ngspice
 |---|---|
 | `op.spice` | per temperature: `iout ratio ratio_error vgs` (op), `rout_ac` (1 V ac on the output at 1 Hz), `gm_id` (reference device, 1 A ac into IREF) |
 | `sweep.spice` | per temperature, from a rail-to-rail DC sweep of the output: `ratio ratio_error rout compliance i0 g0` |
-| `mc.spice` | per sample: `temp k seed ratio ratio_error`; seed = seed_base + k, reproducible by its seed alone |
+| `mc.spice` | per temperature and sample: `temp k seed ratio ratio_error`; seed = seed_base + k at every temperature, reproducible by its seed alone |
 
 Conventions
 - Every deck starts with `.include "setup.spice"`; the runner writes that file beside a copy of the

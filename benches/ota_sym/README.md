@@ -41,8 +41,10 @@ Methods, two lines each:
 - **Loop** (`loop`): UGF and phase margin of the buffer's loop gain by double injection at the feedback
   point.  Python's check: `ugf_gm` = gm_ac/(2 pi cl).
 - **Monte Carlo** (`mc`): per sample the differential and common-mode transconductances of one mismatched
-  instance; Python forms each sample's CMRR (dB), the median, the minimum and the 10th percentile (linear
-  between order statistics at rank 0.1 (n - 1)).
+  instance, at each temperature of `set temps` (one process per corner and DUT; sample k is the same draw,
+  seed seed_base + k, at every temperature and corner); Python forms each sample's CMRR (dB) and, per
+  corner and temperature, the median, the minimum and the 10th percentile (linear between order
+  statistics at rank 0.1 (n - 1)) of that point's samples alone.
 - **Single operating point** (`startup`): Python counts the distinct states the runs settled in (within
   10 mV; a run whose OUT moved more than 10 mV over the last fifth has not settled and is a state of its
   own) and reports their spread.
