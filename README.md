@@ -38,7 +38,8 @@ Measured on this machine (8 cores; Magic 8.3.629, ngspice 45, KLayout 0.30.8), e
 a fresh clone in the order a designer runs them (the 2-core runs shared the machine with
 another 2-core run). The rows marked * were measured before the OTA joined the default
 cells and were not measured again since; the OTA adds, per corner, ~2.5-3 CPU-minutes of
-benches for both OTAs (12 ngspice processes), its Monte Carlo ~15 s and its plots ~3 s:
+benches for both OTAs (12 ngspice processes), its Monte Carlo 15-19 CPU-s (40 seeds at each of the
+corner's three temperatures, one process per OTA) and its plots ~3 s:
 
 | command | 2 cores (`taskset`, `JOBS=2`) | 8 cores |
 |---|---|---|
@@ -191,7 +192,8 @@ branch currents), open-loop DC gain (against Gm x Rout), Gm by a DC sweep (again
 50 Hz), CMRR and PSRR at 50 Hz with the output held (two-source method against separate
 Ad and Acm runs), loop gain in buffer connection with 10 pF by Middlebrook's double
 injection (UGF against Gm/(2 pi CL)), a 40-run fixed-seed mismatch Monte Carlo of the
-CMRR, and a search for a second stable state (transients from five output voltages and a
+CMRR at every corner and temperature (the same seeds at each point, each point's median,
+minimum and 10th percentile of its own samples), and a search for a second stable state (transients from five output voltages and a
 supply ramp). The stretch rows' benches run on both OTAs too: input noise by `.noise`
 over 0.5-500 Hz (against the output noise divided by the gain, and a hand estimate from
 the kit's thermal and flicker parameters), THD of a buffered 50 Hz sine at 0.1, 0.5 and
