@@ -1,9 +1,10 @@
 # mirror
 
-Written by avidcells from a run's results; the specification is spec/mirror.yaml (issue 2; the brief gives no figures for primitives).
+Written by avidcells from a run's results; the specification is spec/mirror.yaml (the library's own limits (design decision mirror_accuracy); the requirements give no figures for primitives).
 
-- Made: 2026-12-17T04:45:09Z
-- Commit: 5180628
+- Made: 2026-12-17T13:52:21Z
+- Commit: 0aeff20
+- Command: `python -m avidcells run --mode full --out build/full --jobs 8 --datasheets datasheets --figures figures`
 - Tools: magic 8.3.629, netgen 1.5.321, ngspice 45, klayout 0.30.8, xschem 3.4.7, klayout.db (python) 0.30.12
 - Kit: sky130A at /opt/pdk/sky130A (Magic tech 1.0.493, sky130_fd_pr afc63d29f811b65b9888b2133fd3348eefc92046)
 
@@ -44,7 +45,7 @@ Group mirror (centroid: common): common centroid (62.9400, -0.1550) um, centroid
 
 Conditions: supply 3.3 V, iref 250 nA, vout 1.65 V, compliance_drop 0.02, sweep_step 10 mV; run: full.
 
-**ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
+**ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding; origin: design decision mirror_accuracy). Verdict: **met** Held at 1 points (1 corners x 1 temperatures).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -52,7 +53,7 @@ Conditions: supply 3.3 V, iref 250 nA, vout 1.65 V, compliance_drop 0.02, sweep_
 
 Worst case (largest magnitude): pre 0.3588, post 0.3587 %.
 
-**ratio_error_corners** - systematic ratio error over corners and temperature. Limit |x| <= 5 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
+**ratio_error_corners** - systematic ratio error over corners and temperature. Limit |x| <= 5 % (binding; origin: design decision mirror_accuracy). Verdict: **met** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -74,7 +75,7 @@ Worst case (largest magnitude): pre 0.3588, post 0.3587 %.
 
 Worst case (largest magnitude): pre 0.4413, post 0.4412 %.
 
-**mismatch_sigma** - mismatch sigma of the ratio: sample standard deviation (divisor runs - 1) of Iout/Iref over 40 fixed-seed runs, divided by N. Limit <= 2 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
+**mismatch_sigma** - mismatch sigma of the ratio: sample standard deviation (divisor runs - 1) of Iout/Iref over 40 fixed-seed runs, divided by N. Limit <= 2 % (binding; origin: design decision mirror_accuracy). Verdict: **met** Conditions: runs 40. Held at 1 points (1 corners x 1 temperatures, 40 seeds each).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -82,7 +83,7 @@ Worst case (largest magnitude): pre 0.4413, post 0.4412 %.
 
 Worst case: pre 1.143, post 1.127 %.
 
-**compliance** - compliance (output 2 % under its saturation line), distance from the rail. Limit <= 0.5 V (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
+**compliance** - compliance (output 2 % under its saturation line), distance from the rail. Limit <= 0.5 V (binding; origin: design decision mirror_accuracy). Verdict: **met** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (V) | post (V) | RC style |
 |---|---|---|---|---|
@@ -104,7 +105,7 @@ Worst case: pre 1.143, post 1.127 %.
 
 Worst case: pre 0.3532, post 0.3533 V.
 
-**iout** - output current at 1.65 V. No limit (report). Verdict: **reported**
+**iout** - output current at 1.65 V. No limit (report). Verdict: **reported** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (uA) | post (uA) | RC style |
 |---|---|---|---|---|
@@ -126,7 +127,7 @@ Worst case: pre 0.3532, post 0.3533 V.
 
 Range (both ends matter): pre 1.003 .. 1.004, post 1.003 .. 1.004 uA.
 
-**rout** - output resistance at 1.65 V. No limit (report). Verdict: **reported**
+**rout** - output resistance at 1.65 V. No limit (report). Verdict: **reported** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (Mohm) | post (Mohm) | RC style |
 |---|---|---|---|---|
@@ -185,7 +186,7 @@ Group mirror (centroid: common): common centroid (62.9400, -0.1800) um, centroid
 
 Conditions: supply 3.3 V, iref 250 nA, vout 1.65 V, compliance_drop 0.02, sweep_step 10 mV; run: full.
 
-**ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
+**ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding; origin: design decision mirror_accuracy). Verdict: **met** Held at 1 points (1 corners x 1 temperatures).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -193,7 +194,7 @@ Conditions: supply 3.3 V, iref 250 nA, vout 1.65 V, compliance_drop 0.02, sweep_
 
 Worst case (largest magnitude): pre 0.952, post 0.9523 %.
 
-**ratio_error_corners** - systematic ratio error over corners and temperature. Limit |x| <= 5 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
+**ratio_error_corners** - systematic ratio error over corners and temperature. Limit |x| <= 5 % (binding; origin: design decision mirror_accuracy). Verdict: **met** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -215,7 +216,7 @@ Worst case (largest magnitude): pre 0.952, post 0.9523 %.
 
 Worst case (largest magnitude): pre 1.196, post 1.197 %.
 
-**mismatch_sigma** - mismatch sigma of the ratio: sample standard deviation (divisor runs - 1) of Iout/Iref over 40 fixed-seed runs, divided by N. Limit <= 2 % (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
+**mismatch_sigma** - mismatch sigma of the ratio: sample standard deviation (divisor runs - 1) of Iout/Iref over 40 fixed-seed runs, divided by N. Limit <= 2 % (binding; origin: design decision mirror_accuracy). Verdict: **met** Conditions: runs 40. Held at 1 points (1 corners x 1 temperatures, 40 seeds each).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -223,7 +224,7 @@ Worst case (largest magnitude): pre 1.196, post 1.197 %.
 
 Worst case: pre 1.188, post 1.234 %.
 
-**compliance** - compliance (output 2 % under its saturation line), distance from the rail. Limit <= 0.5 V (binding; origin: issue 2: the library's own limit; the brief gives no figure for primitives). Verdict: **met**
+**compliance** - compliance (output 2 % under its saturation line), distance from the rail. Limit <= 0.5 V (binding; origin: design decision mirror_accuracy). Verdict: **met** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (V) | post (V) | RC style |
 |---|---|---|---|---|
@@ -245,7 +246,7 @@ Worst case: pre 1.188, post 1.234 %.
 
 Worst case: pre 0.2579, post 0.2579 V.
 
-**iout** - output current at 1.65 V. No limit (report). Verdict: **reported**
+**iout** - output current at 1.65 V. No limit (report). Verdict: **reported** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (uA) | post (uA) | RC style |
 |---|---|---|---|---|
@@ -267,7 +268,7 @@ Worst case: pre 0.2579, post 0.2579 V.
 
 Range (both ends matter): pre 1.007 .. 1.012, post 1.007 .. 1.012 uA.
 
-**rout** - output resistance at 1.65 V. No limit (report). Verdict: **reported**
+**rout** - output resistance at 1.65 V. No limit (report). Verdict: **reported** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (Mohm) | post (Mohm) | RC style |
 |---|---|---|---|---|
@@ -288,3 +289,9 @@ Range (both ends matter): pre 1.007 .. 1.012, post 1.007 .. 1.012 uA.
 | fs | 100 | 50.47 | 50.47 | ngspice() |
 
 Worst case (the lowest: lower is worse): pre 37.28, post 37.27 Mohm.
+
+## Design decisions
+
+Limits set by the library, not by the customer's requirements (spec/origins.yaml):
+
+- mirror_accuracy: the library's own accuracy for its ratioed mirror, since the requirements give no figure for primitives: ratio error within 2 % at tt 27 C and 5 % over every corner and temperature, a mismatch sigma of the ratio of at most 2 % over 40 fixed-seed runs, and a compliance within 0.5 V of its rail, so that the mirrors that bias a block keep its branch currents within a few percent of design at 3.3 V

@@ -1,9 +1,10 @@
 # ota_sym
 
-Written by avidcells from a run's results; the specification is spec/ota_sym.yaml (the brief's OTA table; the milestone report spec/ota_sym.md).
+Written by avidcells from a run's results; the specification is spec/ota_sym.yaml (the customer requirements' OTA table (Customer requirements for avid-cells, the OTA's binding and stretch rows); the milestone report spec/ota_sym.md).
 
-- Made: 2026-12-17T04:45:09Z
-- Commit: 5180628
+- Made: 2026-12-17T13:52:21Z
+- Commit: 0aeff20
+- Command: `python -m avidcells run --mode full --out build/full --jobs 8 --datasheets datasheets --figures figures`
 - Tools: magic 8.3.629, netgen 1.5.321, ngspice 45, klayout 0.30.8, xschem 3.4.7, klayout.db (python) 0.30.12
 - Kit: sky130A at /opt/pdk/sky130A (Magic tech 1.0.493, sky130_fd_pr afc63d29f811b65b9888b2133fd3348eefc92046)
 
@@ -25,7 +26,9 @@ Parameters: in_w = 1.0, in_l = 20.0, in_units = 2, load_w = 2.0, load_l = 20.0, 
 
 Conditions: supply 3.3 V, iref 150 nA, load_buffer 10 pF, cmrr_frequency 50 Hz; run: full.
 
-**supply_current** - supply current. Limit <= 3 uA (binding; brief: <= 3 uA). Verdict: **met**
+**supply_current** - supply current. Limit <= 3 uA (binding; origin: Customer requirements for avid-cells, the OTA's binding rows: supply current at most 3 uA). Verdict: **INCOMPLETE** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 1.681 uA met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (uA) | post (uA) | RC style |
 |---|---|---|---|---|
@@ -47,7 +50,9 @@ Conditions: supply 3.3 V, iref 150 nA, load_buffer 10 pF, cmrr_frequency 50 Hz; 
 
 Worst case: pre 1.681 uA.
 
-**dc_gain** - DC differential gain. Limit >= 50 dB (binding; brief: >= 50 dB). Verdict: **met**
+**dc_gain** - DC differential gain. Limit >= 50 dB (binding; origin: Customer requirements for avid-cells, the OTA's binding rows: DC differential gain at least 50 dB). Verdict: **INCOMPLETE** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 59.46 dB met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -69,7 +74,9 @@ Worst case: pre 1.681 uA.
 
 Worst case: pre 59.46 dB.
 
-**gm** - transconductance Gm. Limit 1.3 .. 5 uS (binding; brief: 1.3 .. 5 uS). Verdict: **met**
+**gm** - transconductance Gm. Limit 1.3 .. 5 uS (binding; origin: Customer requirements for avid-cells, the OTA's binding rows: Gm between 1.3 and 5 uS). Verdict: **INCOMPLETE** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 2.324 uS met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (uS) | post (uS) | RC style |
 |---|---|---|---|---|
@@ -91,7 +98,9 @@ Worst case: pre 59.46 dB.
 
 Worst case: pre 2.324 uS.
 
-**cmrr_50hz_margin** - CMRR at 50 Hz above the uncompensated twin, tt. Limit >= 20 dB (binding; brief: >= twin + 20 dB at typical). Verdict: **met** Conditions: frequency 50.
+**cmrr_50hz_margin** - CMRR at 50 Hz above the uncompensated twin, tt. Limit >= 20 dB (binding; origin: Customer requirements for avid-cells, the OTA's binding rows: CMRR at 50 Hz at least 20 dB above the twin at typical). Verdict: **INCOMPLETE** Conditions: frequency 50. Held at 1 points (1 corners x 1 temperatures).
+
+Status: pre: 40.16 dB met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -99,15 +108,33 @@ Worst case: pre 2.324 uS.
 
 Worst case: pre 40.16 dB.
 
-**cmrr_median_mc** - median CMRR over 40 fixed-seed mismatch runs. Limit >= 70 dB (binding; brief: >= 70 dB (median of 40 runs)). Verdict: **met** Conditions: frequency 50.
+**cmrr_median_mc** - median CMRR at 50 Hz over 40 fixed-seed mismatch runs, at every corner and temperature. Limit >= 70 dB (binding; origin: Customer requirements for avid-cells, the OTA's binding rows: median CMRR at least 70 dB over 40 fixed-seed mismatch runs). Verdict: **INCOMPLETE** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures, 40 seeds each).
+
+Status: pre: 77.47 dB met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
+| tt | -40 | 79.29 | - | ngspice() |
 | tt | 27 | 87.33 | - | ngspice() |
+| tt | 100 | 105 | - | ngspice() |
+| ss | -40 | 78.47 | - | ngspice(hrhc) |
+| ss | 27 | 86.13 | - | ngspice(hrhc) |
+| ss | 100 | 108.8 | - | ngspice(hrhc) |
+| ff | -40 | 79.87 | - | ngspice(lrlc) |
+| ff | 27 | 88.21 | - | ngspice(lrlc) |
+| ff | 100 | 102.8 | - | ngspice(lrlc) |
+| sf | -40 | 77.47 | - | ngspice() |
+| sf | 27 | 85.45 | - | ngspice() |
+| sf | 100 | 115.4 | - | ngspice() |
+| fs | -40 | 80.28 | - | ngspice() |
+| fs | 27 | 88.33 | - | ngspice() |
+| fs | 100 | 102.8 | - | ngspice() |
 
-Worst case: pre 87.33 dB.
+Worst case: pre 77.47 dB.
 
-**ugf_buffer** - unity-gain frequency, buffer connection, 10 pF. Limit >= 10 kHz (binding; brief: >= 10 kHz). Verdict: **met** Conditions: connection buffer, load 1e-11.
+**ugf_buffer** - unity-gain frequency, buffer connection, 10 pF. Limit >= 10 kHz (binding; origin: Customer requirements for avid-cells, the OTA's binding rows: unity-gain frequency at least 10 kHz in buffer connection). Verdict: **INCOMPLETE** Conditions: connection buffer, load 1e-11. Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 36.36 kHz met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (kHz) | post (kHz) | RC style |
 |---|---|---|---|---|
@@ -129,7 +156,9 @@ Worst case: pre 87.33 dB.
 
 Worst case: pre 36.36 kHz.
 
-**phase_margin_buffer** - phase margin, buffer connection, 10 pF. Limit >= 60 deg (binding; brief: >= 60 deg). Verdict: **met** Conditions: connection buffer, load 1e-11.
+**phase_margin_buffer** - phase margin, buffer connection, 10 pF. Limit >= 60 deg (binding; origin: Customer requirements for avid-cells, the OTA's binding rows: at least 60 degrees of phase margin in buffer connection). Verdict: **INCOMPLETE** Conditions: connection buffer, load 1e-11. Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 78.22 deg met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (deg) | post (deg) | RC style |
 |---|---|---|---|---|
@@ -151,7 +180,9 @@ Worst case: pre 36.36 kHz.
 
 Worst case: pre 78.22 deg.
 
-**single_operating_point** - stable states in buffer connection (transients from five output voltages across the supply and a supply ramp; a second state fails the block). Limit <= 1 count (binding; origin: issue 8: one operating point; a second stable state fails the block whatever its other rows say). Verdict: **met** Conditions: connection buffer, load 1e-11.
+**single_operating_point** - stable states in buffer connection (transients from five output voltages across the supply and a supply ramp; a second state fails the block). Limit <= 1 count (binding; origin: design decision single_operating_point). Verdict: **INCOMPLETE** Conditions: connection buffer, load 1e-11. Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 1.000 count met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (count) | post (count) | RC style |
 |---|---|---|---|---|
@@ -173,7 +204,9 @@ Worst case: pre 78.22 deg.
 
 Worst case: pre 1 count.
 
-**cmrr_50hz** - CMRR at 50 Hz, output held at mid-supply (two-source method). No limit (report). Verdict: **reported**
+**cmrr_50hz** - CMRR at 50 Hz, output held at mid-supply (two-source method). No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 136.9 dB met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -195,7 +228,9 @@ Worst case: pre 1 count.
 
 Worst case (the lowest: lower is worse): pre 136.9 dB.
 
-**twin_cmrr_50hz** - the twin's CMRR at 50 Hz, output held at mid-supply. No limit (report). Verdict: **reported**
+**twin_cmrr_50hz** - the twin's CMRR at 50 Hz, output held at mid-supply. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 96.78 dB met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -217,39 +252,105 @@ Worst case (the lowest: lower is worse): pre 136.9 dB.
 
 Worst case (the lowest: lower is worse): pre 96.78 dB.
 
-**cmrr_50hz_min_mc** - lowest CMRR at 50 Hz of the 40 fixed-seed mismatch runs. No limit (report). Verdict: **reported** Conditions: frequency 50.
+**cmrr_50hz_min_mc** - lowest CMRR at 50 Hz of the 40 fixed-seed mismatch runs. No limit (report). Verdict: **reported in part** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures, 40 seeds each).
+
+Status: pre: 65.33 dB met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
+| tt | -40 | 67.41 | - | ngspice() |
 | tt | 27 | 75.49 | - | ngspice() |
+| tt | 100 | 93.41 | - | ngspice() |
+| ss | -40 | 66.52 | - | ngspice(hrhc) |
+| ss | 27 | 74.29 | - | ngspice(hrhc) |
+| ss | 100 | 99.28 | - | ngspice(hrhc) |
+| ff | -40 | 68.01 | - | ngspice(lrlc) |
+| ff | 27 | 76.38 | - | ngspice(lrlc) |
+| ff | 100 | 91.28 | - | ngspice(lrlc) |
+| sf | -40 | 65.33 | - | ngspice() |
+| sf | 27 | 73.4 | - | ngspice() |
+| sf | 100 | 99.43 | - | ngspice() |
+| fs | -40 | 68.42 | - | ngspice() |
+| fs | 27 | 76.56 | - | ngspice() |
+| fs | 100 | 91.05 | - | ngspice() |
 
-Worst case (the lowest: lower is worse): pre 75.49 dB.
+Worst case (the lowest: lower is worse): pre 65.33 dB.
 
-**cmrr_50hz_p10_mc** - 10th percentile of the CMRR at 50 Hz over the 40 mismatch runs. No limit (report). Verdict: **reported** Conditions: frequency 50.
+**cmrr_50hz_p10_mc** - 10th percentile of the CMRR at 50 Hz over the 40 mismatch runs. No limit (report). Verdict: **reported in part** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures, 40 seeds each).
+
+Status: pre: 68.63 dB met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
+| tt | -40 | 70.73 | - | ngspice() |
 | tt | 27 | 78.79 | - | ngspice() |
+| tt | 100 | 97.91 | - | ngspice() |
+| ss | -40 | 69.81 | - | ngspice(hrhc) |
+| ss | 27 | 77.54 | - | ngspice(hrhc) |
+| ss | 100 | 102.4 | - | ngspice(hrhc) |
+| ff | -40 | 71.35 | - | ngspice(lrlc) |
+| ff | 27 | 79.71 | - | ngspice(lrlc) |
+| ff | 100 | 95.11 | - | ngspice(lrlc) |
+| sf | -40 | 68.63 | - | ngspice() |
+| sf | 27 | 76.66 | - | ngspice() |
+| sf | 100 | 107 | - | ngspice() |
+| fs | -40 | 71.76 | - | ngspice() |
+| fs | 27 | 79.87 | - | ngspice() |
+| fs | 100 | 94.9 | - | ngspice() |
 
-Worst case (the lowest: lower is worse): pre 78.79 dB.
+Worst case (the lowest: lower is worse): pre 68.63 dB.
 
-**twin_cmrr_median_mc** - the twin's median CMRR at 50 Hz over the same 40 seeds. No limit (report). Verdict: **reported** Conditions: frequency 50.
+**twin_cmrr_median_mc** - the twin's median CMRR at 50 Hz over the same 40 seeds. No limit (report). Verdict: **reported in part** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures, 40 seeds each).
+
+Status: pre: 68.14 dB met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
+| tt | -40 | 69.92 | - | ngspice() |
 | tt | 27 | 73.8 | - | ngspice() |
+| tt | 100 | 77.53 | - | ngspice() |
+| ss | -40 | 69.24 | - | ngspice(hrhc) |
+| ss | 27 | 73.16 | - | ngspice(hrhc) |
+| ss | 100 | 76.93 | - | ngspice(hrhc) |
+| ff | -40 | 70.57 | - | ngspice(lrlc) |
+| ff | 27 | 74.3 | - | ngspice(lrlc) |
+| ff | 100 | 77.54 | - | ngspice(lrlc) |
+| sf | -40 | 68.14 | - | ngspice() |
+| sf | 27 | 72.56 | - | ngspice() |
+| sf | 100 | 76.55 | - | ngspice() |
+| fs | -40 | 71 | - | ngspice() |
+| fs | 27 | 74.55 | - | ngspice() |
+| fs | 100 | 77.61 | - | ngspice() |
 
-Worst case (the lowest: lower is worse): pre 73.8 dB.
+Worst case (the lowest: lower is worse): pre 68.14 dB.
 
-**cmrr_margin_mc** - median CMRR of the compensated OTA above the twin's, 40 mismatch runs. No limit (report). Verdict: **reported** Conditions: frequency 50.
+**cmrr_margin_mc** - median CMRR of the compensated OTA above the twin's, 40 mismatch runs. No limit (report). Verdict: **reported in part** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 9.233 dB met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
+| tt | -40 | 9.371 | - | ngspice() |
 | tt | 27 | 13.53 | - | ngspice() |
+| tt | 100 | 27.51 | - | ngspice() |
+| ss | -40 | 9.233 | - | ngspice(hrhc) |
+| ss | 27 | 12.97 | - | ngspice(hrhc) |
+| ss | 100 | 31.84 | - | ngspice(hrhc) |
+| ff | -40 | 9.296 | - | ngspice(lrlc) |
+| ff | 27 | 13.91 | - | ngspice(lrlc) |
+| ff | 100 | 25.26 | - | ngspice(lrlc) |
+| sf | -40 | 9.336 | - | ngspice() |
+| sf | 27 | 12.89 | - | ngspice() |
+| sf | 100 | 38.87 | - | ngspice() |
+| fs | -40 | 9.284 | - | ngspice() |
+| fs | 27 | 13.79 | - | ngspice() |
+| fs | 100 | 25.14 | - | ngspice() |
 
-Worst case (the lowest: lower is worse): pre 13.53 dB.
+Worst case (the lowest: lower is worse): pre 9.233 dB.
 
-**psrr_50hz** - PSRR at 50 Hz (VDD), output held at mid-supply. No limit (report). Verdict: **reported**
+**psrr_50hz** - PSRR at 50 Hz (VDD), output held at mid-supply. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 59.67 dB met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -271,7 +372,9 @@ Worst case (the lowest: lower is worse): pre 13.53 dB.
 
 Worst case (the lowest: lower is worse): pre 59.67 dB.
 
-**input_inversion** - inversion coefficient of the input device (from its gm/Id, EKV); strong inversion is 10 or more. No limit (report). Verdict: **reported**
+**input_inversion** - inversion coefficient of the input device (from its gm/Id, EKV); strong inversion is 10 or more. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 13.44 1 met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (1) | post (1) | RC style |
 |---|---|---|---|---|
@@ -293,7 +396,9 @@ Worst case (the lowest: lower is worse): pre 59.67 dB.
 
 Worst case (the lowest: lower is worse): pre 13.44 1.
 
-**twin_supply_current** - the twin's supply current. No limit (report). Verdict: **reported**
+**twin_supply_current** - the twin's supply current. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 1.188 uA met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (uA) | post (uA) | RC style |
 |---|---|---|---|---|
@@ -315,7 +420,9 @@ Worst case (the lowest: lower is worse): pre 13.44 1.
 
 Worst case (the highest: higher is worse): pre 1.188 uA.
 
-**twin_gm** - the twin's transconductance Gm (twice the compensated OTA's by design). No limit (report). Verdict: **reported**
+**twin_gm** - the twin's transconductance Gm (twice the compensated OTA's by design). No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 4.647 .. 6.387 uS met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (uS) | post (uS) | RC style |
 |---|---|---|---|---|
@@ -337,7 +444,9 @@ Worst case (the highest: higher is worse): pre 1.188 uA.
 
 Range (both ends matter): pre 4.647 .. 6.387 uS.
 
-**twin_dc_gain** - the twin's DC differential gain. No limit (report). Verdict: **reported**
+**twin_dc_gain** - the twin's DC differential gain. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 65.48 dB met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -359,7 +468,9 @@ Range (both ends matter): pre 4.647 .. 6.387 uS.
 
 Worst case (the lowest: lower is worse): pre 65.48 dB.
 
-**twin_ugf_buffer** - the twin's unity-gain frequency, buffer connection, 10 pF. No limit (report). Verdict: **reported** Conditions: connection buffer, load 1e-11.
+**twin_ugf_buffer** - the twin's unity-gain frequency, buffer connection, 10 pF. No limit (report). Verdict: **reported in part** Conditions: connection buffer, load 1e-11. Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 70.78 kHz met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (kHz) | post (kHz) | RC style |
 |---|---|---|---|---|
@@ -381,7 +492,9 @@ Worst case (the lowest: lower is worse): pre 65.48 dB.
 
 Worst case (the lowest: lower is worse): pre 70.78 kHz.
 
-**twin_phase_margin_buffer** - the twin's phase margin, buffer connection, 10 pF. No limit (report). Verdict: **reported** Conditions: connection buffer, load 1e-11.
+**twin_phase_margin_buffer** - the twin's phase margin, buffer connection, 10 pF. No limit (report). Verdict: **reported in part** Conditions: connection buffer, load 1e-11. Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 67.62 deg met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (deg) | post (deg) | RC style |
 |---|---|---|---|---|
@@ -403,7 +516,9 @@ Worst case (the lowest: lower is worse): pre 70.78 kHz.
 
 Worst case (the lowest: lower is worse): pre 67.62 deg.
 
-**input_noise** - input-referred noise, 0.5 Hz to 500 Hz (.noise, open loop with the output at mid-supply). No limit (stretch; brief: stretch, measured). Verdict: **reported**
+**input_noise** - input-referred noise, 0.5 Hz to 500 Hz (.noise, open loop with the output at mid-supply). No limit (stretch; origin: Customer requirements for avid-cells, stretch rows: input noise over 0.5 Hz to 500 Hz). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 30.99 uVrms met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (uVrms) | post (uVrms) | RC style |
 |---|---|---|---|---|
@@ -425,7 +540,9 @@ Worst case (the lowest: lower is worse): pre 67.62 deg.
 
 Worst case (the highest: higher is worse): pre 30.99 uVrms.
 
-**thd** - THD of a buffered 50 Hz sine of 0.5 Vpp around mid-supply, 10 pF, by FFT (harmonics 2 to 9). No limit (stretch; brief: stretch, measured). Verdict: **reported**
+**thd** - THD of a buffered 50 Hz sine of 0.5 Vpp around mid-supply, 10 pF, by FFT (harmonics 2 to 9). No limit (stretch; origin: Customer requirements for avid-cells, stretch rows: THD of a buffered sine by FFT). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 0.02531 % met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -447,7 +564,9 @@ Worst case (the highest: higher is worse): pre 30.99 uVrms.
 
 Worst case (the highest: higher is worse): pre 0.02531 %.
 
-**linear_output_range** - linear output range, buffer connection (the output span where the gain error stays within 1 %). No limit (stretch; brief: stretch, measured). Verdict: **reported**
+**linear_output_range** - linear output range, buffer connection (the output span where the gain error stays within 1 %). No limit (stretch; origin: Customer requirements for avid-cells, stretch rows: linear output range). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 0.4907 V met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (V) | post (V) | RC style |
 |---|---|---|---|---|
@@ -469,7 +588,9 @@ Worst case (the highest: higher is worse): pre 0.02531 %.
 
 Worst case (the lowest: lower is worse): pre 0.4907 V.
 
-**twin_input_noise** - the twin's input-referred noise, 0.5 Hz to 500 Hz. No limit (report). Verdict: **reported**
+**twin_input_noise** - the twin's input-referred noise, 0.5 Hz to 500 Hz. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 15.49 uVrms met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (uVrms) | post (uVrms) | RC style |
 |---|---|---|---|---|
@@ -491,7 +612,9 @@ Worst case (the lowest: lower is worse): pre 0.4907 V.
 
 Worst case (the highest: higher is worse): pre 15.49 uVrms.
 
-**thd_100mvpp** - THD of a buffered 50 Hz sine of 0.1 Vpp, by FFT. No limit (report). Verdict: **reported**
+**thd_100mvpp** - THD of a buffered 50 Hz sine of 0.1 Vpp, by FFT. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 0.0001656 % met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -513,7 +636,9 @@ Worst case (the highest: higher is worse): pre 15.49 uVrms.
 
 Worst case (the highest: higher is worse): pre 0.0001656 %.
 
-**thd_1vpp** - THD of a buffered 50 Hz sine of 1 Vpp, by FFT. No limit (report). Verdict: **reported**
+**thd_1vpp** - THD of a buffered 50 Hz sine of 1 Vpp, by FFT. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 17.25 % met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -535,7 +660,9 @@ Worst case (the highest: higher is worse): pre 0.0001656 %.
 
 Worst case (the highest: higher is worse): pre 17.25 %.
 
-**twin_thd** - the twin's THD of a buffered 50 Hz sine of 0.5 Vpp, by FFT. No limit (report). Verdict: **reported**
+**twin_thd** - the twin's THD of a buffered 50 Hz sine of 0.5 Vpp, by FFT. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 2.685 % met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -557,7 +684,9 @@ Worst case (the highest: higher is worse): pre 17.25 %.
 
 Worst case (the highest: higher is worse): pre 2.685 %.
 
-**gm_linear_range** - input linear range of Gm (the differential span where Gm stays within 10 % of its peak). No limit (report). Verdict: **reported**
+**gm_linear_range** - input linear range of Gm (the differential span where Gm stays within 10 % of its peak). No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 0.1096 V met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (V) | post (V) | RC style |
 |---|---|---|---|---|
@@ -579,7 +708,9 @@ Worst case (the highest: higher is worse): pre 2.685 %.
 
 Worst case (the lowest: lower is worse): pre 0.1096 V.
 
-**cmrr_against_temperature** - CMRR at 50 Hz against temperature, -40 to 100 C in steps of 10 C, output held. No limit (report). Verdict: **reported**
+**cmrr_against_temperature** - CMRR at 50 Hz against temperature, -40 to 100 C in steps of 10 C, output held. No limit (report). Verdict: **reported in part** Held at 75 points (5 corners x 15 temperatures).
+
+Status: pre: 136.9 dB met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -661,7 +792,9 @@ Worst case (the lowest: lower is worse): pre 0.1096 V.
 
 Worst case (the lowest: lower is worse): pre 136.9 dB.
 
-**twin_cmrr_against_temperature** - the twin's CMRR at 50 Hz against temperature, -40 to 100 C in steps of 10 C. No limit (report). Verdict: **reported**
+**twin_cmrr_against_temperature** - the twin's CMRR at 50 Hz against temperature, -40 to 100 C in steps of 10 C. No limit (report). Verdict: **reported in part** Held at 75 points (5 corners x 15 temperatures).
+
+Status: pre: 96.78 dB met; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -743,7 +876,9 @@ Worst case (the lowest: lower is worse): pre 136.9 dB.
 
 Worst case (the lowest: lower is worse): pre 96.78 dB.
 
-**area** - layout area. Limit <= 0.036 mm2 (stretch; brief: <= 0.036 mm2). Verdict: **not measured**
+**area** - layout area. Limit <= 0.036 mm2 (stretch; origin: Customer requirements for avid-cells, stretch rows: area at most 0.036 mm2). Verdict: **not measured** Held at 1 points (1 corners x 1 temperatures).
+
+Status: post: not measured in this run (no layout yet).
 
 (not measured)
 
@@ -784,7 +919,7 @@ ota_sym (compensated) and ota_twin (twin: the same primitives, C and D on the in
 | pre | fs | 100 | ota_sym | 1.681 | 1.681 | 2.428 | 2.428 | 59.5 | 59.5 | 155.4 | 155.4 | 59.8 | 38.0 | 38.6 | 80.3 | 1 | 14.2 |
 | pre | fs | 100 | ota_twin | 1.188 | 1.188 | 4.855 | 4.855 | 65.5 | 65.5 | 115.6 | 115.6 | 65.8 | 73.9 | 77.3 | 71.2 | 1 | 14.2 |
 
-CMRR at 50 Hz of the compensated OTA above its twin (dB), nominal devices: tt -40 C 40.2, tt 27 C 40.2, tt 100 C 40.0, ss -40 C 38.8, ss 27 C 39.0, ss 100 C 39.2, ff -40 C 40.8, ff 27 C 40.7, ff 100 C 40.5, sf -40 C 40.4, sf 27 C 40.3, sf 100 C 40.2, fs -40 C 40.1, fs 27 C 40.0, fs 100 C 39.9.
+CMRR at 50 Hz of the compensated OTA above its twin (dB), nominal devices: tt 27 C 40.2, tt -40 C 40.2, tt 100 C 40.0, ss -40 C 38.8, ss 27 C 39.0, ss 100 C 39.2, ff 100 C 40.5, ff -40 C 40.8, ff 27 C 40.7, sf -40 C 40.4, sf 27 C 40.3, sf 100 C 40.2, fs -40 C 40.1, fs 27 C 40.0, fs 100 C 39.9.
 
 ### Stretch rows, each beside its independent check
 
@@ -823,14 +958,29 @@ Noise: ngspice's input-referred integral over 0.5 .. 500 Hz, the output noise di
 | pre | fs | 100 | ota_sym | 29.91 | 29.91 | 30.09 | 1.23e-04 | 6.21e-04 | 6.21e-04 | 6.21e-04 | 0.006 | 0.006 | 1.209 | 0.936 | 1.031 | 2.240 | 0.224 | 0.235 |
 | pre | fs | 100 | ota_twin | 14.96 | 14.96 | 15.04 | 2.89e-04 | 1.50e-03 | 1.50e-03 | 1.50e-03 | 0.006 | 0.006 | 1.899 | 2.003 | 0.265 | 2.165 | 0.112 | 0.118 |
 
-### Monte Carlo of the CMRR at 50 Hz
+### Monte Carlo of the CMRR at 50 Hz, per corner and temperature
 
-| OTA | runs | median (dB) | 10th percentile (dB) | minimum (dB) |
-|---|---|---|---|---|
-| ota_sym | 40 | 87.3 | 78.8 | 75.5 |
-| ota_twin | 40 | 73.8 | 67.5 | 65.3 |
+Fixed-seed mismatch runs of both OTAs at each point (the kit's *_mm sections; seeds 2000 .. 2039, the same seeds at every point, sample k the same draw at each; each sample's differential and common-mode responses from one mismatched instance). Each point's median, minimum and 10th percentile are of that point's samples alone, never pooled across points; the median row (cmrr_median_mc) is judged at every point of its set.
 
-Median of the compensated OTA above the twin's: 13.5 dB (the same 40 seeds; each sample's differential and common-mode responses from one mismatched instance).
+| view | corner | temp (C) | runs | ota_sym median (dB) | ota_sym min (dB) | ota_sym P10 (dB) | ota_twin median (dB) | ota_twin min (dB) | ota_twin P10 (dB) | margin of the medians (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| pre | tt | -40 | 40 | 79.3 | 67.4 | 70.7 | 69.9 | 62.0 | 64.0 | 9.4 |
+| pre | tt | 27 | 40 | 87.3 | 75.5 | 78.8 | 73.8 | 65.3 | 67.5 | 13.5 |
+| pre | tt | 100 | 40 | 105.0 | 93.4 | 97.9 | 77.5 | 68.0 | 70.4 | 27.5 |
+| pre | ss | -40 | 40 | 78.5 | 66.5 | 69.8 | 69.2 | 61.1 | 63.2 | 9.2 |
+| pre | ss | 27 | 40 | 86.1 | 74.3 | 77.5 | 73.2 | 64.6 | 66.9 | 13.0 |
+| pre | ss | 100 | 40 | 108.8 | 99.3 | 102.4 | 76.9 | 67.5 | 69.8 | 31.8 |
+| pre | ff | -40 | 40 | 79.9 | 68.0 | 71.4 | 70.6 | 62.7 | 64.6 | 9.3 |
+| pre | ff | 27 | 40 | 88.2 | 76.4 | 79.7 | 74.3 | 65.8 | 67.8 | 13.9 |
+| pre | ff | 100 | 40 | 102.8 | 91.3 | 95.1 | 77.5 | 68.5 | 70.5 | 25.3 |
+| pre | sf | -40 | 40 | 77.5 | 65.3 | 68.6 | 68.1 | 59.9 | 62.0 | 9.3 |
+| pre | sf | 27 | 40 | 85.4 | 73.4 | 76.7 | 72.6 | 63.9 | 66.3 | 12.9 |
+| pre | sf | 100 | 40 | 115.4 | 99.4 | 107.0 | 76.5 | 67.1 | 69.5 | 38.9 |
+| pre | fs | -40 | 40 | 80.3 | 68.4 | 71.8 | 71.0 | 63.1 | 65.0 | 9.3 |
+| pre | fs | 27 | 40 | 88.3 | 76.6 | 79.9 | 74.5 | 66.1 | 68.0 | 13.8 |
+| pre | fs | 100 | 40 | 102.8 | 91.0 | 94.9 | 77.6 | 68.6 | 70.6 | 25.1 |
+
+Lowest over the 15 point(s): median of ota_sym 77.5 dB (pre sf -40 C); median of ota_twin 68.1 dB (pre sf -40 C); margin of the medians 9.2 dB (pre ss -40 C).
 
 ### Plots
 
@@ -850,10 +1000,16 @@ Each plot states its conditions (corner, temperature, load, supply).
 
 ![CMRR at 50 Hz against temperature, corner fs, both OTAs](ota_sym_cmrr_temp_fs.png)
 
-![Monte Carlo of the CMRR at 50 Hz, both OTAs, the 70 dB limit and the medians marked](ota_sym_cmrr_mc.png)
+![Monte Carlo of the CMRR at 50 Hz at tt 27 C (pre-layout samples), both OTAs, the 70 dB limit and the medians marked](ota_sym_cmrr_mc.png)
 
 ![Gm against the differential input, output held](ota_sym_gm_vd.png)
 
 ![input-referred noise density](ota_sym_noise.png)
 
 ![spectrum of the buffered 0.5 Vpp sine at 50 Hz](ota_sym_fft.png)
+
+## Design decisions
+
+Limits set by the library, not by the customer's requirements (spec/origins.yaml):
+
+- single_operating_point: a block in buffer connection must come up in one state: the figures the requirements ask for in buffer connection hold only in the intended state, so a second stable state fails the block whatever its other rows say

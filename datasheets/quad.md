@@ -1,9 +1,10 @@
 # quad
 
-Written by avidcells from a run's results; the specification is spec/quad.yaml (issue 7; the brief gives no figures for primitives).
+Written by avidcells from a run's results; the specification is spec/quad.yaml (the library's primitive; the requirements give no figures for primitives).
 
-- Made: 2026-12-17T04:45:09Z
-- Commit: 5180628
+- Made: 2026-12-17T13:52:21Z
+- Commit: 0aeff20
+- Command: `python -m avidcells run --mode full --out build/full --jobs 8 --datasheets datasheets --figures figures`
 - Tools: magic 8.3.629, netgen 1.5.321, ngspice 45, klayout 0.30.8, xschem 3.4.7, klayout.db (python) 0.30.12
 - Kit: sky130A at /opt/pdk/sky130A (Magic tech 1.0.493, sky130_fd_pr afc63d29f811b65b9888b2133fd3348eefc92046)
 
@@ -44,7 +45,7 @@ Group quad (centroid: common): common centroid (14.7400, -6.5525) um, centroid e
 
 Conditions: supply 3.3 V, id 250 nA; run: full.
 
-**offset_sigma_ab** - input-referred offset sigma of pair A-B (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported**
+**offset_sigma_ab** - input-referred offset sigma of pair A-B (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (mV) | post (mV) | RC style |
 |---|---|---|---|---|
@@ -66,7 +67,7 @@ Conditions: supply 3.3 V, id 250 nA; run: full.
 
 Worst case (the highest: higher is worse): pre 3.89, post 4.241 mV.
 
-**offset_sigma_cd** - input-referred offset sigma of pair C-D (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported**
+**offset_sigma_cd** - input-referred offset sigma of pair C-D (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (mV) | post (mV) | RC style |
 |---|---|---|---|---|
@@ -125,7 +126,7 @@ Group quad (centroid: common): common centroid (24.7000, -1.0000) um, centroid e
 
 Conditions: supply 3.3 V, id 250 nA; run: full.
 
-**offset_sigma_ab** - input-referred offset sigma of pair A-B (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported**
+**offset_sigma_ab** - input-referred offset sigma of pair A-B (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (mV) | post (mV) | RC style |
 |---|---|---|---|---|
@@ -147,7 +148,7 @@ Conditions: supply 3.3 V, id 250 nA; run: full.
 
 Worst case (the highest: higher is worse): pre 3.89, post 3.654 mV.
 
-**offset_sigma_cd** - input-referred offset sigma of pair C-D (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported**
+**offset_sigma_cd** - input-referred offset sigma of pair C-D (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (mV) | post (mV) | RC style |
 |---|---|---|---|---|
@@ -206,7 +207,7 @@ Group quad (centroid: common): common centroid (14.7400, -6.5525) um, centroid e
 
 Conditions: supply 3.3 V, id 250 nA; run: full.
 
-**offset_sigma_ab** - input-referred offset sigma of pair A-B (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported**
+**offset_sigma_ab** - input-referred offset sigma of pair A-B (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (mV) | post (mV) | RC style |
 |---|---|---|---|---|
@@ -228,7 +229,7 @@ Conditions: supply 3.3 V, id 250 nA; run: full.
 
 Worst case (the highest: higher is worse): pre 2.65, post 2.439 mV.
 
-**offset_sigma_cd** - input-referred offset sigma of pair C-D (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported**
+**offset_sigma_cd** - input-referred offset sigma of pair C-D (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (mV) | post (mV) | RC style |
 |---|---|---|---|---|
@@ -287,7 +288,7 @@ Group quad (centroid: common): common centroid (24.7000, -1.0000) um, centroid e
 
 Conditions: supply 3.3 V, id 250 nA; run: full.
 
-**offset_sigma_ab** - input-referred offset sigma of pair A-B (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported**
+**offset_sigma_ab** - input-referred offset sigma of pair A-B (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (mV) | post (mV) | RC style |
 |---|---|---|---|---|
@@ -309,7 +310,7 @@ Conditions: supply 3.3 V, id 250 nA; run: full.
 
 Worst case (the highest: higher is worse): pre 2.65, post 3.052 mV.
 
-**offset_sigma_cd** - input-referred offset sigma of pair C-D (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported**
+**offset_sigma_cd** - input-referred offset sigma of pair C-D (gate-voltage difference at equal drain currents; sample standard deviation), 40 fixed-seed runs. No limit (report). Verdict: **reported** Held at 15 points (5 corners x 3 temperatures).
 
 | corner | temp (C) | pre (mV) | post (mV) | RC style |
 |---|---|---|---|---|

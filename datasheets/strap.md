@@ -1,9 +1,10 @@
 # strap
 
-Written by avidcells from a run's results; the specification is spec/strap.yaml (issue 7; the brief gives no figures for primitives).
+Written by avidcells from a run's results; the specification is spec/strap.yaml (the library's primitive; the requirements give no figures for primitives).
 
-- Made: 2026-12-17T04:45:09Z
-- Commit: 5180628
+- Made: 2026-12-17T13:52:21Z
+- Commit: 0aeff20
+- Command: `python -m avidcells run --mode full --out build/full --jobs 8 --datasheets datasheets --figures figures`
 - Tools: magic 8.3.629, netgen 1.5.321, ngspice 45, klayout 0.30.8, xschem 3.4.7, klayout.db (python) 0.30.12
 - Kit: sky130A at /opt/pdk/sky130A (Magic tech 1.0.493, sky130_fd_pr afc63d29f811b65b9888b2133fd3348eefc92046)
 
