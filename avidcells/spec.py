@@ -724,6 +724,8 @@ class RowVerdict:
     def why(self, run: str = "in this run") -> str:
         """The status in words, per view: 'pre: met at 3 of 15 points; 12 not measured in this run'."""
         parts = []
+        # a row without a limit is reported, never met
+        ok = "met" if self.row.has_limit and self.row.kind != "report" else "reported"
         for v in self.views:
             if not v.measured:
                 parts.append(f"{v.view}: not measured {run}")
@@ -734,10 +736,10 @@ class RowVerdict:
                 causes = [f"{_point_text(c, t)}: {cause}" for c, t, cause in v.bad[:3]]
                 parts.append(f"{v.view}: {what}" + (f" ({'; '.join(causes)})" if causes else ""))
             elif v.missing:
-                parts.append(f"{v.view}: {value} met at {len(v.points)} of {v.expected} points; "
+                parts.append(f"{v.view}: {value} {ok} at {len(v.points)} of {v.expected} points; "
                              f"{len(v.missing)} not measured {run}")
             else:
-                parts.append(f"{v.view}: {value} met")
+                parts.append(f"{v.view}: {value} {ok}")
         return "; ".join(parts)
 
 

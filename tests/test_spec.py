@@ -487,6 +487,8 @@ def test_a_row_without_a_limit_names_its_worse_side(tmp_path, mirror_spec):
     figs = [Figure("rout_ac", x, "pre", "tt", t) for x, t in ((2.1e8, -40), (2.4e8, 100), (2.3e8, 27))]
     v = evaluate_row(rout, "m", figs, ("pre",))
     assert math.isclose(v.views[0].worst, 210.0) and v.status == "reported in part"
+    # a row without a limit is reported, never "met", in its words too
+    assert "met" not in v.why() and "reported at 3 of 15 points" in v.why(), v.why()
     iout = evaluate_row(mirror_spec.row("iout"), "m",
                         [Figure("iout", x, "pre", "tt", t) for x, t in ((1.01e-6, -40), (0.99e-6, 27))], ("pre",))
     assert iout.views[0].worst is None and iout.shown().startswith("pre 0.9900 .. 1.010")
