@@ -2,8 +2,8 @@
 
 Written by avidcells from a run's results; the specification is spec/ota_sym.yaml (the customer requirements' OTA table (Customer requirements for avid-cells, the OTA's binding and stretch rows); the milestone report spec/ota_sym.md).
 
-- Made: 2026-12-17T13:52:21Z
-- Commit: 0aeff20
+- Made: 2026-12-17T14:05:18Z
+- Commit: 691b427
 - Command: `python -m avidcells run --mode full --out build/full --jobs 8 --datasheets datasheets --figures figures`
 - Tools: magic 8.3.629, netgen 1.5.321, ngspice 45, klayout 0.30.8, xschem 3.4.7, klayout.db (python) 0.30.12
 - Kit: sky130A at /opt/pdk/sky130A (Magic tech 1.0.493, sky130_fd_pr afc63d29f811b65b9888b2133fd3348eefc92046)
@@ -206,7 +206,7 @@ Worst case: pre 1 count.
 
 **cmrr_50hz** - CMRR at 50 Hz, output held at mid-supply (two-source method). No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 136.9 dB met; post: not measured in this run (no layout yet).
+Status: pre: 136.9 dB reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -230,7 +230,7 @@ Worst case (the lowest: lower is worse): pre 136.9 dB.
 
 **twin_cmrr_50hz** - the twin's CMRR at 50 Hz, output held at mid-supply. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 96.78 dB met; post: not measured in this run (no layout yet).
+Status: pre: 96.78 dB reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -254,7 +254,7 @@ Worst case (the lowest: lower is worse): pre 96.78 dB.
 
 **cmrr_50hz_min_mc** - lowest CMRR at 50 Hz of the 40 fixed-seed mismatch runs. No limit (report). Verdict: **reported in part** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures, 40 seeds each).
 
-Status: pre: 65.33 dB met; post: not measured in this run (no layout yet).
+Status: pre: 65.33 dB reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -278,7 +278,7 @@ Worst case (the lowest: lower is worse): pre 65.33 dB.
 
 **cmrr_50hz_p10_mc** - 10th percentile of the CMRR at 50 Hz over the 40 mismatch runs. No limit (report). Verdict: **reported in part** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures, 40 seeds each).
 
-Status: pre: 68.63 dB met; post: not measured in this run (no layout yet).
+Status: pre: 68.63 dB reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -302,7 +302,7 @@ Worst case (the lowest: lower is worse): pre 68.63 dB.
 
 **twin_cmrr_median_mc** - the twin's median CMRR at 50 Hz over the same 40 seeds. No limit (report). Verdict: **reported in part** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures, 40 seeds each).
 
-Status: pre: 68.14 dB met; post: not measured in this run (no layout yet).
+Status: pre: 68.14 dB reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -326,7 +326,7 @@ Worst case (the lowest: lower is worse): pre 68.14 dB.
 
 **cmrr_margin_mc** - median CMRR of the compensated OTA above the twin's, 40 mismatch runs. No limit (report). Verdict: **reported in part** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 9.233 dB met; post: not measured in this run (no layout yet).
+Status: pre: 9.233 dB reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -350,7 +350,7 @@ Worst case (the lowest: lower is worse): pre 9.233 dB.
 
 **psrr_50hz** - PSRR at 50 Hz (VDD), output held at mid-supply. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 59.67 dB met; post: not measured in this run (no layout yet).
+Status: pre: 59.67 dB reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -374,7 +374,7 @@ Worst case (the lowest: lower is worse): pre 59.67 dB.
 
 **input_inversion** - inversion coefficient of the input device (from its gm/Id, EKV); strong inversion is 10 or more. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 13.44 1 met; post: not measured in this run (no layout yet).
+Status: pre: 13.44 1 reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (1) | post (1) | RC style |
 |---|---|---|---|---|
@@ -398,7 +398,7 @@ Worst case (the lowest: lower is worse): pre 13.44 1.
 
 **twin_supply_current** - the twin's supply current. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 1.188 uA met; post: not measured in this run (no layout yet).
+Status: pre: 1.188 uA reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (uA) | post (uA) | RC style |
 |---|---|---|---|---|
@@ -422,7 +422,7 @@ Worst case (the highest: higher is worse): pre 1.188 uA.
 
 **twin_gm** - the twin's transconductance Gm (twice the compensated OTA's by design). No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 4.647 .. 6.387 uS met; post: not measured in this run (no layout yet).
+Status: pre: 4.647 .. 6.387 uS reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (uS) | post (uS) | RC style |
 |---|---|---|---|---|
@@ -446,7 +446,7 @@ Range (both ends matter): pre 4.647 .. 6.387 uS.
 
 **twin_dc_gain** - the twin's DC differential gain. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 65.48 dB met; post: not measured in this run (no layout yet).
+Status: pre: 65.48 dB reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -470,7 +470,7 @@ Worst case (the lowest: lower is worse): pre 65.48 dB.
 
 **twin_ugf_buffer** - the twin's unity-gain frequency, buffer connection, 10 pF. No limit (report). Verdict: **reported in part** Conditions: connection buffer, load 1e-11. Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 70.78 kHz met; post: not measured in this run (no layout yet).
+Status: pre: 70.78 kHz reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (kHz) | post (kHz) | RC style |
 |---|---|---|---|---|
@@ -494,7 +494,7 @@ Worst case (the lowest: lower is worse): pre 70.78 kHz.
 
 **twin_phase_margin_buffer** - the twin's phase margin, buffer connection, 10 pF. No limit (report). Verdict: **reported in part** Conditions: connection buffer, load 1e-11. Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 67.62 deg met; post: not measured in this run (no layout yet).
+Status: pre: 67.62 deg reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (deg) | post (deg) | RC style |
 |---|---|---|---|---|
@@ -518,7 +518,7 @@ Worst case (the lowest: lower is worse): pre 67.62 deg.
 
 **input_noise** - input-referred noise, 0.5 Hz to 500 Hz (.noise, open loop with the output at mid-supply). No limit (stretch; origin: Customer requirements for avid-cells, stretch rows: input noise over 0.5 Hz to 500 Hz). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 30.99 uVrms met; post: not measured in this run (no layout yet).
+Status: pre: 30.99 uVrms reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (uVrms) | post (uVrms) | RC style |
 |---|---|---|---|---|
@@ -542,7 +542,7 @@ Worst case (the highest: higher is worse): pre 30.99 uVrms.
 
 **thd** - THD of a buffered 50 Hz sine of 0.5 Vpp around mid-supply, 10 pF, by FFT (harmonics 2 to 9). No limit (stretch; origin: Customer requirements for avid-cells, stretch rows: THD of a buffered sine by FFT). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 0.02531 % met; post: not measured in this run (no layout yet).
+Status: pre: 0.02531 % reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -566,7 +566,7 @@ Worst case (the highest: higher is worse): pre 0.02531 %.
 
 **linear_output_range** - linear output range, buffer connection (the output span where the gain error stays within 1 %). No limit (stretch; origin: Customer requirements for avid-cells, stretch rows: linear output range). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 0.4907 V met; post: not measured in this run (no layout yet).
+Status: pre: 0.4907 V reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (V) | post (V) | RC style |
 |---|---|---|---|---|
@@ -590,7 +590,7 @@ Worst case (the lowest: lower is worse): pre 0.4907 V.
 
 **twin_input_noise** - the twin's input-referred noise, 0.5 Hz to 500 Hz. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 15.49 uVrms met; post: not measured in this run (no layout yet).
+Status: pre: 15.49 uVrms reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (uVrms) | post (uVrms) | RC style |
 |---|---|---|---|---|
@@ -614,7 +614,7 @@ Worst case (the highest: higher is worse): pre 15.49 uVrms.
 
 **thd_100mvpp** - THD of a buffered 50 Hz sine of 0.1 Vpp, by FFT. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 0.0001656 % met; post: not measured in this run (no layout yet).
+Status: pre: 0.0001656 % reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -638,7 +638,7 @@ Worst case (the highest: higher is worse): pre 0.0001656 %.
 
 **thd_1vpp** - THD of a buffered 50 Hz sine of 1 Vpp, by FFT. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 17.25 % met; post: not measured in this run (no layout yet).
+Status: pre: 17.25 % reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -662,7 +662,7 @@ Worst case (the highest: higher is worse): pre 17.25 %.
 
 **twin_thd** - the twin's THD of a buffered 50 Hz sine of 0.5 Vpp, by FFT. No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 2.685 % met; post: not measured in this run (no layout yet).
+Status: pre: 2.685 % reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -686,7 +686,7 @@ Worst case (the highest: higher is worse): pre 2.685 %.
 
 **gm_linear_range** - input linear range of Gm (the differential span where Gm stays within 10 % of its peak). No limit (report). Verdict: **reported in part** Held at 15 points (5 corners x 3 temperatures).
 
-Status: pre: 0.1096 V met; post: not measured in this run (no layout yet).
+Status: pre: 0.1096 V reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (V) | post (V) | RC style |
 |---|---|---|---|---|
@@ -710,7 +710,7 @@ Worst case (the lowest: lower is worse): pre 0.1096 V.
 
 **cmrr_against_temperature** - CMRR at 50 Hz against temperature, -40 to 100 C in steps of 10 C, output held. No limit (report). Verdict: **reported in part** Held at 75 points (5 corners x 15 temperatures).
 
-Status: pre: 136.9 dB met; post: not measured in this run (no layout yet).
+Status: pre: 136.9 dB reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
@@ -794,7 +794,7 @@ Worst case (the lowest: lower is worse): pre 136.9 dB.
 
 **twin_cmrr_against_temperature** - the twin's CMRR at 50 Hz against temperature, -40 to 100 C in steps of 10 C. No limit (report). Verdict: **reported in part** Held at 75 points (5 corners x 15 temperatures).
 
-Status: pre: 96.78 dB met; post: not measured in this run (no layout yet).
+Status: pre: 96.78 dB reported; post: not measured in this run (no layout yet).
 
 | corner | temp (C) | pre (dB) | post (dB) | RC style |
 |---|---|---|---|---|
