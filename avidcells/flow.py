@@ -490,23 +490,30 @@ def simulate_task(kit: Kit, task: SimTask, cache: Cache) -> list[Figure] | Reuse
     def per_temp(step: str, temps: tuple[float, ...], inputs: Callable[[float], dict], mc_runs: int) -> bool:
         """Figures at each of `temps`, from the cache or from one call of the cell for the
         missing ones (each kept under its own temperature); whether anything ran."""
+        # figures go out in the order of `temps`, whether they came from the cache or
+        # from the call, so an unchanged design gives the same results file and pages
+        by_temp: dict[float, list[Figure]] = {}
         missing: list[float] = []
         for t in temps:
             hit = cache.lookup(step, inputs(t), restore_to=workdir)
             if hit is None:
                 missing.append(t)
             else:
-                figures.extend(Figure.from_dict(d) for d in hit.result)
-        if not missing:
-            return False
-        figs = v.cell.simulate(kit, v.params, v.spec.conditions, dut, task.view, task.corner, tuple(missing),
-                               task.rc, workdir, mc_runs, **extra)
-        for t in missing:
-            at = [f for f in figs if math.isclose(f.temp, t)]
-            if at:      # a point the call gave nothing at is asked for again next time
-                cache.store(step, inputs(t), as_dicts(at), files_from=workdir)
-        figures.extend(figs)
-        return True
+                by_temp[t] = [Figure.from_dict(d) for d in hit.result]
+        figs: list[Figure] = []
+        if missing:
+            figs = v.cell.simulate(kit, v.params, v.spec.conditions, dut, task.view, task.corner,
+                                   tuple(missing), task.rc, workdir, mc_runs, **extra)
+            for t in missing:
+                at = [f for f in figs if math.isclose(f.temp, t)]
+                by_temp[t] = at
+                if at:      # a point the call gave nothing at is asked for again next time
+                    cache.store(step, inputs(t), as_dicts(at), files_from=workdir)
+        for t in temps:
+            figures.extend(by_temp.get(t, []))
+        # a figure at none of the asked temperatures is kept (and judged) all the same
+        figures.extend(f for f in figs if not any(math.isclose(f.temp, t) for t in missing))
+        return bool(missing)
 
     ran = per_temp("sim", task.temps, lambda t: base | {"temp": t}, 0)
     if task.temps:

@@ -391,13 +391,20 @@ def mc_words(figures: list[Figure]) -> str:
     return words.replace("at 50 Hz,", f"at 50 Hz at {corner} {temp:g} C ({view}-layout samples),", 1)
 
 
+def _point_order(point: tuple[str, str, float]) -> tuple:
+    """(view, corner, temp) in the table's order: view, the kit's corners as the spec lists
+    them, temperature."""
+    view, corner, temp = point
+    corners = ("tt", "ss", "ff", "sf", "fs")
+    return (view, corners.index(corner) if corner in corners else len(corners), corner, temp)
+
+
 def datasheet_lines(p: OtaParams, figures: list[Figure], plots: list[str] = ()) -> list[str]:
     """Both OTAs at every corner and temperature, each figure beside its independent
     check; the stretch rows beside theirs; the Monte Carlo of both; the plots."""
     nominal = {(f.figure, f.view, f.corner, f.temp): f.value for f in figures if f.seed is None}
     points = sorted({(f.view, f.corner, f.temp) for f in figures if f.seed is None and f.figure == "idd"},
-                    key=lambda k: (k[0], ("tt", "ss", "ff", "sf", "fs").index(k[1]) if k[1] in
-                                   ("tt", "ss", "ff", "sf", "fs") else 9, k[2]))
+                    key=_point_order)
     out = ["### Both OTAs, each figure beside its independent check", "",
            f"{p.name} (compensated) and {p.twin} (twin: the same primitives, C and D on the inputs, no "
            "extractor); output held at mid-supply for Gm, CMRR and PSRR; buffer connection with the load for the "
@@ -405,7 +412,10 @@ def datasheet_lines(p: OtaParams, figures: list[Figure], plots: list[str] = ()) 
            "output voltages and a supply ramp; more than one fails the block).", ""]
     head = ["view", "corner", "temp (C)", "OTA"]
     out += _check_table(head, CHECK_COLUMNS, nominal, points, p)
-    margins = [(f.view, f.corner, f.temp, f.value) for f in figures if f.figure == "cmrr_50hz_margin"]
+    # in corner and temperature order, whatever order the parallel runs finished in, so an
+    # unchanged design writes an unchanged page
+    margins = sorted(((f.view, f.corner, f.temp, f.value) for f in figures if f.figure == "cmrr_50hz_margin"),
+                     key=lambda m: _point_order(m[:3]))
     if margins:
         out += ["", "CMRR at 50 Hz of the compensated OTA above its twin (dB), nominal devices: " +
                 ", ".join(f"{c} {t:g} C {v:.1f}" for _, c, t, v in margins) + "."]

@@ -2,8 +2,8 @@
 
 Written by avidcells from a run's results; the specification is spec/ota_sym.yaml (the customer requirements' OTA table (Customer requirements for avid-cells, the OTA's binding and stretch rows); the milestone report spec/ota_sym.md).
 
-- Made: 2026-12-17T14:05:18Z
-- Commit: 691b427
+- Made: 2026-12-17T14:12:19Z
+- Commit: f999106
 - Command: `python -m avidcells run --mode full --out build/full --jobs 8 --datasheets datasheets --figures figures`
 - Tools: magic 8.3.629, netgen 1.5.321, ngspice 45, klayout 0.30.8, xschem 3.4.7, klayout.db (python) 0.30.12
 - Kit: sky130A at /opt/pdk/sky130A (Magic tech 1.0.493, sky130_fd_pr afc63d29f811b65b9888b2133fd3348eefc92046)
@@ -919,7 +919,7 @@ ota_sym (compensated) and ota_twin (twin: the same primitives, C and D on the in
 | pre | fs | 100 | ota_sym | 1.681 | 1.681 | 2.428 | 2.428 | 59.5 | 59.5 | 155.4 | 155.4 | 59.8 | 38.0 | 38.6 | 80.3 | 1 | 14.2 |
 | pre | fs | 100 | ota_twin | 1.188 | 1.188 | 4.855 | 4.855 | 65.5 | 65.5 | 115.6 | 115.6 | 65.8 | 73.9 | 77.3 | 71.2 | 1 | 14.2 |
 
-CMRR at 50 Hz of the compensated OTA above its twin (dB), nominal devices: tt 27 C 40.2, tt -40 C 40.2, tt 100 C 40.0, ss -40 C 38.8, ss 27 C 39.0, ss 100 C 39.2, ff 100 C 40.5, ff -40 C 40.8, ff 27 C 40.7, sf -40 C 40.4, sf 27 C 40.3, sf 100 C 40.2, fs -40 C 40.1, fs 27 C 40.0, fs 100 C 39.9.
+CMRR at 50 Hz of the compensated OTA above its twin (dB), nominal devices: tt -40 C 40.2, tt 27 C 40.2, tt 100 C 40.0, ss -40 C 38.8, ss 27 C 39.0, ss 100 C 39.2, ff -40 C 40.8, ff 27 C 40.7, ff 100 C 40.5, sf -40 C 40.4, sf 27 C 40.3, sf 100 C 40.2, fs -40 C 40.1, fs 27 C 40.0, fs 100 C 39.9.
 
 ### Stretch rows, each beside its independent check
 
