@@ -76,6 +76,11 @@ class Progress:
         self.lock = threading.Lock()
         self.start = time.monotonic()
 
+    def note(self, text: str) -> None:
+        """A line of its own between the progress lines (not a step)."""
+        with self.lock:
+            self.out(text)
+
     def done(self, cell: str, step: str, seconds: float, status: str = "done") -> None:
         with self.lock:
             self.count += 1
@@ -629,19 +634,33 @@ def write_results(kit: Kit, runs: dict[str, CellRun], mode: str, build: Path, da
         (results_dir / f"{name}.json").write_text(json.dumps(d, indent=1) + "\n")
         out[name] = d
     t0 = time.monotonic()
+    write_pages(runs, out, datasheet_dir, progress, prov, figures_dir)
+    progress.done("all", f"datasheets ({len({r.variant.cell.name for r in runs.values()})})", time.monotonic() - t0)
+    return out
+
+
+def write_pages(runs: dict[str, CellRun], out: dict[str, dict], datasheet_dir: Path, progress: Progress,
+                prov: dict, figures_dir: Path | None = None) -> None:
+    """One datasheet per cell type and, with `figures_dir`, each variant's committed row
+    figures; a committed page is kept as it was when a step of its cell could not run."""
     by_type: dict[str, list[str]] = {}
     for name, run in runs.items():
         by_type.setdefault(run.variant.cell.name, []).append(name)
     for cell_name, names in by_type.items():
         spec = runs[names[0]].variant.spec
         designer = all(runs[n].variant.designer for n in names)
+        broken = [n for n in names if runs[n].errors]
+        if figures_dir is not None and broken:
+            # the committed page and figures are the product's record: a run in which a
+            # step could not run leaves them as they were (its verdicts say why)
+            progress.note(f"{cell_name}: datasheet and committed figures kept as they were: "
+                          f"{', '.join(broken)} had a step that could not run")
+            continue
         write_datasheet(spec, {n: out[n] for n in names}, datasheet_dir / f"{cell_name}.md", only_given=designer)
         if figures_dir is not None:
             for n in names:
                 write_evidence(figures_dir, n, cell_name, out[n]["design_digest"], prov,
                                row_figures(spec, runs[n].figures))
-    progress.done("all", f"datasheets ({len(by_type)})", time.monotonic() - t0)
-    return out
 
 
 # --- the whole run -----------------------------------------------------------------

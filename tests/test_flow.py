@@ -339,3 +339,34 @@ def test_a_monte_carlo_task_one_point_short_leaves_the_median_row_not_met(kit, t
                if not (f.figure == "cmrr_50hz_mc" and (f.corner, f.temp, f.seed) == ("ff", 27.0, 2017))]
     v = evaluate_row(row, "ota_sym", dropped, ("pre",))
     assert v.status == "NOT MET" and "ff 27 C: 39 of 40 Monte Carlo samples" in v.why(), v.why()
+
+
+def test_a_run_that_could_not_run_a_step_keeps_the_committed_page_and_figures(tmp_path, monkeypatch):
+    """A full run of the default cells in which one variant's step could not run writes
+    neither that cell's datasheet nor any of its committed figures; a cell whose every
+    step ran is written as usual."""
+    from types import SimpleNamespace
+
+    import avidcells.flow as flow
+
+    written, kept = [], []
+    monkeypatch.setattr(flow, "write_datasheet", lambda spec, res, path, only_given=False: written.append(path.name))
+    monkeypatch.setattr(flow, "write_evidence", lambda d, n, *a: written.append(n))
+    monkeypatch.setattr(flow, "row_figures", lambda spec, figs: [])
+
+    def run(name, cell, errors):
+        variant = SimpleNamespace(name=name, cell=SimpleNamespace(name=cell), spec=None, designer=False)
+        return SimpleNamespace(variant=variant, errors=errors, figures=[])
+
+    runs = {"mirror_nmos": run("mirror_nmos", "mirror", []),
+            "mirror_pmos": run("mirror_pmos", "mirror", ["COULD NOT RUN: sim pre sf"]),
+            "quad_cc_pmos": run("quad_cc_pmos", "quad", [])}
+    out = {n: {"design_digest": "d"} for n in runs}
+    progress = flow.Progress(1, out=kept.append)
+    flow.write_pages(runs, out, tmp_path, progress, {}, figures_dir=tmp_path / "figures")
+    assert written == ["quad.md", "quad_cc_pmos"]
+    assert len(kept) == 1 and "mirror: datasheet and committed figures kept" in kept[0] and "mirror_pmos" in kept[0]
+    # a designer's run (no committed figures) still gets its page, errors and all
+    written.clear()
+    flow.write_pages(runs, out, tmp_path, progress, {}, figures_dir=None)
+    assert written == ["mirror.md", "quad.md"]
