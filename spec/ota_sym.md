@@ -5,10 +5,17 @@ requirements. The table is fixed: every limit is held against the requirements' 
 spec/origins.yaml (`tests/test_spec.py`; a limit that differs fails the table's load), and
 the layout must meet the same table after extraction.
 
-Figures below are ngspice's on the xschem netlists of the committed schematics
-(datasheets/ota_sym.md has every corner and temperature, each beside its independent
-check); hand figures are `avidcells/hand/ota_sym.py`'s, from the kit constants that
-`make characterize` fits.
+Figures below are ngspice's on the xschem netlists of the committed schematics; hand
+figures are `avidcells/hand/ota_sym.py`'s, from the kit constants that `make
+characterize` fits. Which run made them:
+
+- the table's "worst pre-layout" column: the full run `make` of f999106 (2026-12-17),
+  whose every corner and temperature datasheets/ota_sym.md shows (Gm, gain, UGF, supply
+  current and CMRR each beside an independent check; the phase margin, the PSRR and the
+  count of stable states have none);
+- the other sections: the milestone's runs of 3f574e3 and the stretch rows' full run of
+  5180628 (both 2026-12-17), not run again since except where a test named beside a
+  figure holds it (those tests run in every `make test`).
 
 ## The requirements' table against the hand analysis and the simulation
 
@@ -22,7 +29,7 @@ below, so the layout inherits room for the extraction's parasitics.
 | DC differential gain | >= 50 dB | 50 dB | 59.5 dB (fs 100 C) | 9.5 dB | bleeders run the loads at a quarter of the node current: gain = (gm/Id)(I_node/I_load)/(lambda_n + lambda_p): 59.5 .. 61.5 dB over every corner and temperature |
 | Gm | 1.3 .. 5 uS | 1.3 .. 5 uS | 2.32 (ss 100 C) .. 3.19 uS (ff -40 C) | 1.8x under 1.3 uS, 1.6x over 5 uS | B = 3 centres Gm in the window; mobility over -40..100 C moves it -13/+20 % |
 | CMRR at 50 Hz above the twin, typical | >= twin + 20 dB | 20 dB | 40.2 dB (38.8 .. 40.8 dB at every corner and temperature) | 20 dB | set by the extractor's gain error: like devices at equal overdrive, Eext ~0.01 |
-| median CMRR, 40 mismatch runs | >= 70 dB | 70 dB | 87.3 dB (minimum 75.5, 10th percentile 78.8) | 17 dB | set by the mismatch of the two tails' output conductances, not by the input devices' gm mismatch (split tails, below) |
+| median CMRR, 40 mismatch runs, at every corner and temperature | >= 70 dB | 70 dB | 77.5 dB (sf -40 C; that point's minimum 65.3, 10th percentile 68.6); 87.3 at tt 27 C | 7.5 dB | the mechanism the milestone gave (the mismatch of the two tails' output conductances, below) was not checked device group by device group, and a run with mismatch on one group at a time puts most of it on the input devices: it is being measured again with the OTA's revision |
 | UGF, buffer, 10 pF | >= 10 kHz | 10 kHz | 36.4 kHz (ss 100 C) | 3.6x | Gm/(2 pi CL) with Gm >= 2.3 uS |
 | phase margin, buffer, 10 pF | >= 60 deg | 60 deg | 78.2 deg (sf -40 C) | 18 deg | the load-mirror pole (~0.34 MHz by hand at tt 27 C: the load's gm over ~0.48 pF of gate) and the output mirror's doublet (~1.1 MHz) lie 8x and more above the UGF |
 
@@ -33,9 +40,10 @@ state). Result: one state at every corner and temperature for both OTAs (five st
 
 "At typical", for the margin row: the tt corner at 27 C with nominal devices (no
 mismatch), both OTAs at 3.3 V with the output held at mid-supply, CMRR at 50 Hz by the
-two-source method. The Monte Carlo medians of both OTAs (same 40 seeds) are reported
-beside it (`cmrr_margin_mc`), because the margin under mismatch is set by another
-mechanism (below).
+two-source method. The Monte Carlo medians of both OTAs (the same 40 seeds at each of the
+15 corner-temperature points) are reported beside it (the row `cmrr_margin_mc`), because
+the margin under mismatch is set by another mechanism (below): the margin of the medians
+is 9.2 dB (ss -40 C) to 38.9 dB (sf 100 C) in the full run of f999106.
 
 ## The circuits, as read from the dissertation
 
@@ -68,9 +76,10 @@ and the equations.
    over the 40 seeds against the 70 dB row (`test_one_shared_tail_cannot_meet_the_monte_carlo_row`):
    that topology cannot meet the table. Here the quad's sources are split (SAB, SCD): A-B on
    TAIL_AB, C-D on TAIL_CD, each from its own 1:6 tail. Each tail node now follows its
-   own gates' common mode (TAIL_AB with +vcm, TAIL_CD with -vcm), no device sees a
-   common-mode Vgs swing, and the two tails' output-conductance currents, equal and
-   opposite, cancel at X and Y. The Table 1 form holds with the effective error
+   own gates' common mode (TAIL_AB with +vcm, TAIL_CD with -vcm), though only by about
+   gm/(gm + gmb) ~0.77 with the input wells on VDD (Table 1 against ngspice, below), so
+   each device still sees part of the common mode on its Vgs; the two tails'
+   output-conductance currents, equal and opposite, cancel at X and Y. The Table 1 form holds with the effective error
    Eext' = |1 - A_ext gob_cd/gob_ab|.
 2. An all-PMOS extractor. NMOS T13/T14 into a PMOS T15 give a gain of
    sqrt(2 mu_n (W/L)13 / mu_p (W/L)15) and a DC level that depends on both thresholds:
@@ -120,7 +129,10 @@ ideal mirror would: mirror errors reach the load current multiplied by 4, the pr
   asymmetry of the two output paths; the compensated OTA's by the same, times Eext'.
   Twin 112.2 dB, compensated 152.2 dB: margin 40.2 dB (38.8 .. 40.8 dB at every corner and
   temperature); the extractor's gain error, 0.98 %, is the whole of it: 20 log(1/0.0098) = 40.2.
-- Under mismatch (40 seeds): the twin's CMRR is set by the random asymmetry of the load
+- Under mismatch (40 seeds, tt 27 C; the mechanism stated in this item is the milestone's
+  reading, not checked device group by device group; a run with mismatch on one group at
+  a time attributes most of the common-mode gain to the input devices, and the item is to
+  be replaced by that measurement with the OTA's revision): the twin's CMRR is set by the random asymmetry of the load
   and output mirrors times the same tail current (median 73.8 dB, minimum 65.3); the
   compensated OTA's by that times the mismatch of the two tails' conductances, which takes
   the place of the extractor's error (median 87.3 dB, minimum 75.5). The margin of the
