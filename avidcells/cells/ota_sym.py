@@ -391,14 +391,6 @@ def mc_words(figures: list[Figure]) -> str:
     return words.replace("at 50 Hz,", f"at 50 Hz at {corner} {temp:g} C ({view}-layout samples),", 1)
 
 
-def _point_order(point: tuple[str, str, float]) -> tuple:
-    """(view, corner, temp) in the table's order: view, the kit's corners as the spec lists
-    them, temperature."""
-    view, corner, temp = point
-    corners = ("tt", "ss", "ff", "sf", "fs")
-    return (view, corners.index(corner) if corner in corners else len(corners), corner, temp)
-
-
 def datasheet_lines(p: OtaParams, figures: list[Figure], plots: list[str] = ()) -> list[str]:
     """Both OTAs at every corner and temperature, each figure beside its independent
     check; the stretch rows beside theirs; the Monte Carlo of both; the plots."""

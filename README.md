@@ -20,7 +20,8 @@ packages of `requirements.txt`) and runs:
 ```sh
 make         # build and sign off the default cells, simulate every corner and
              # temperature pre- and post-layout, write datasheets/, print the verdicts
-make test    # the tests, CI's short form inside them; then the not-yet-met list
+make test    # the tests, CI's short form inside them; then the not-yet-met list and
+             # the listed misses (test cases kept that fail today, each with its reason)
 ```
 
 `.ci/run` checks the tools and the kit, installs what is missing, and runs `make test`.
@@ -34,21 +35,22 @@ built, a changed input runs again what depends on it, and a damaged entry is reb
 never used (`avidcells/cache.py`; `AVID_CACHE=off` turns it off, `AVID_CACHE=DIR` moves
 it; `make clean` removes it).
 
-Measured on this machine (8 cores; Magic 8.3.629, ngspice 45, KLayout 0.30.8), each on
-a fresh clone in the order a designer runs them (the 2-core runs shared the machine with
-another 2-core run). The rows marked * were measured before the OTA joined the default
-cells and were not measured again since; the OTA adds, per corner, ~2.5-3 CPU-minutes of
-benches for both OTAs (12 ngspice processes), its Monte Carlo 15-19 CPU-s (40 seeds at each of the
-corner's three temperatures, one process per OTA) and its plots ~3 s:
+Run times on this machine (8 cores; Magic 8.3.629, ngspice 45, KLayout 0.30.8), each row
+naming the run that made it (all on 2026-12-17; the 2-core runs pinned with `taskset`
+and `JOBS=2`, sharing the machine with other work):
 
-| command | 2 cores (`taskset`, `JOBS=2`) | 8 cores |
+| command | where, commit | time |
 |---|---|---|
-| `make` (venv set-up included; the mirrors and quads at 5 corners x 3 temperatures, pre + post, with their Monte Carlo; the rings and straps; the OTA and its twin at 5 corners x 3 temperatures with their Monte Carlo and plots; empty cache) | 6.6 min * | 3.0 min *; 6.6 min with the sign-off steps cached and every simulation run again |
-| `make` again, nothing changed (every step from the cache) | 12 s * | 14 s * |
-| `make test` right after `make` (the short run comes from the cache, the tests' own tool runs do not) | 16.1 min * | 15.9 min (1008 tests, `JOBS=6`) |
-| `make sweep` right after `make test` (4 cells x 50 points; CI's 8 of each already cached; the OTA has no sweep) | 8.9 min * | 3.2 min * |
-| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone (venv, the short run, every test) | 31.1 min (1008 tests, before the review's mends) | 22.7 min (1009 tests) |
-| a designer's mirror, `--mode short` (the example below) | 0.6 min * | 0.3 min * |
+| `make JOBS=8`, sign-off steps from the cache, every simulation run again (the mirrors and quads at 5 corners x 3 temperatures pre and post with their Monte Carlo; the OTA and its twin at 5 corners x 3 temperatures with the Monte Carlo at each point, the stretch rows and plots) | /work checkout, 691b427 | 6.9 min (33 CPU-min) |
+| `make JOBS=8` again, nothing changed (every step from the cache; the tree stays clean) | /work checkout, f999106 | 26 s |
+| `make test JOBS=8` (1100 tests; the short run mostly from the cache) | /work checkout, the tests of 512836d before it was committed | 28.8 min of pytest |
+| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, 2 cores (venv, the short run, every test) | fresh clone of fa6ed4f | 32.0 min (1101 tests, 0 failed) |
+| a designer's mirror, `--mode short` (the example below), `AVID_CACHE=off`, 2 cores | fresh clone, 9cbdd75 | 56 s |
+
+Not timed since the OTA joined the default cells: `make` from an empty cache and `make
+sweep`. In the 8-core run above, each of the OTA's five corner steps (both OTAs' benches
+and the Monte Carlo at the corner's three temperatures) took 3.3 to 4.8 minutes; the
+whole run, 33 CPU-minutes.
 
 ## A designer's own cell
 
@@ -80,20 +82,34 @@ Any registered cell, at sizes and conditions of your choosing, without editing a
 
 A run prints one line per finished step (`[k/N] cell step status seconds`), then the
 sign-off lines, and ends with one verdict line per cell that holds every sign-off step
-and every binding row, met or missed, with its value and limit. For the example above:
+and every binding row, met or missed, with its value and limit. For the example above
+(fresh clone of 9cbdd75, 2026-12-17, the command above with `--jobs 2`; exit 1):
 
 ```
-VERDICT mirror_n_w3_l8_nf2_x6: FAIL | sign-off: drc_klayout PASS, drc_magic PASS, lvs PASS, geometry PASS, pex PASS | binding rows: ratio_error_typ met pre 1.000, post 1.001 % (limit |x| <= 2 %); ratio_error_corners met pre 1.146, post 1.149 % (limit |x| <= 5 %); mismatch_sigma MISSED pre 2.005, post 1.859 % (limit <= 2 %); compliance met pre 0.2848, post 0.2848 V (limit <= 0.5 V)
+VERDICT mirror_n_w3_l8_nf2_x6: FAIL | sign-off: drc_klayout PASS, drc_magic PASS, lvs PASS, geometry PASS, matching PASS, pex PASS | binding rows: ratio_error_typ met pre 1.000, post 1.001 % (limit |x| <= 2 %); ratio_error_corners pre: 1.146 % met at 3 of 15 points; 12 not measured in this run; post: 1.149 % met at 3 of 15 points; 12 not measured in this run (limit |x| <= 5 %); mismatch_sigma pre: 2.005 % MISSED at 1 of 1 points; post: 1.859 % met (limit <= 2 %); compliance pre: 0.2848 V met at 3 of 15 points; 12 not measured in this run; post: 0.2848 V met at 3 of 15 points; 12 not measured in this run (limit <= 0.5 V)
 ```
 
 (W x L = 48 um2 at 250 nA: the hand analysis, printed in the datasheet, predicts a
-2.6 % mismatch sigma against the 2 % limit.)
+2.6 % mismatch sigma against the 2 % limit; the 40 samples of each view give 2.0 and
+1.9 %, either side of it. A short run measures 3 of the 15 corner-temperature points, so
+even a cell that met every row would be INCOMPLETE; `--mode full` measures all 15.)
 
-Exit codes: 0 when every step and binding row is met; 1 when a sign-off step fails, a
-step could not run, or a binding row of a cell you asked for is missed; 2 for bad input
-(a spec or variants file that does not parse, lacks a key or names an unknown corner; an
-impossible size; an unknown cell, kit or tool), with one line naming the file, the key
-and what is wrong, and nothing written. `python -m avidcells report --results
+Each verdict is one of PASS (every sign-off step passed and every binding row met at
+every point of its set, before and after extraction), FAIL (a step failed or could not
+run, or a row missed at some point), INCOMPLETE (nothing failed, but some point of a
+row's set was not measured in this run: a short run says "met at 3 of 15 points; 12 not
+measured in this run") and SCHEMATIC ONLY (a block with no layout yet: its pre-layout
+figures are judged, and it is never PASS). A missing point, a NaN or a figure the bench
+could not parse is a miss with its cause named, never a pass.
+
+Exit codes: 0 when every cell you asked for is PASS; 1 when a verdict is FAIL,
+INCOMPLETE or SCHEMATIC ONLY; 2 for bad input (a spec or variants file that does not
+parse, lacks a key or names an unknown corner; an impossible size; a condition the
+benches cannot run with, such as `--vout 5` on a 3.3 V supply; an unknown cell, kit or
+tool), refused before anything is built, one line per error naming the file or option,
+the key and what is wrong (every error of a variant at once), and nothing written. The
+default cells' run (`make`) ends in 0 while the OTA is SCHEMATIC ONLY: its rows stand
+in the not-yet-met list instead. `python -m avidcells report --results
 DIR/results` prints the verdicts of a finished run again.
 
 Where things land (never in the committed `datasheets/`):
@@ -160,10 +176,11 @@ What exists today: four primitives on one cell interface, each signed off (KLayo
 Magic `drc(full)`, netgen LVS, geometry, matching read from the GDS) and clean over a
 50-point sweep of the sizes it accepts; the mirror and the quad are simulated pre- and
 post-layout. The OTA and its uncompensated twin exist at schematic level, drawn from the
-primitives' symbols, and meet every binding row before layout; the hand-analysis
-milestone ([spec/ota_sym.md](spec/ota_sym.md)) confirmed the brief's table, which is now
-fixed. Its rows stay in the not-yet-met list until they are met after extraction (the
-layout issue).
+primitives' symbols, and meet every binding row before layout at every corner and
+temperature; the hand-analysis milestone ([spec/ota_sym.md](spec/ota_sym.md)) set the
+requirements' table against the hand analysis and kept every limit. The table is fixed:
+a limit that differs from its origin's figure fails the table's load. The OTA's rows stay
+in the not-yet-met list until they are met after extraction, which needs its layout.
 
 | cell | spec | default variants | sign-off | sweep | figures |
 |---|---|---|---|---|---|
@@ -171,7 +188,7 @@ layout issue).
 | `quad` (four matched devices, a row A B C D D C B A or two cross-coupled rows) | [spec/quad.yaml](spec/quad.yaml) | both arrangements, PMOS and NMOS, at the OTA's expected input size ([xschem](xschem/quad_cc_pmos.sch)) | clean | [50/50](sweeps/quad.md) | offset sigma per pair over corners, beside Pelgrom, [datasheet](datasheets/quad.md) |
 | `guard_ring` (p-tap, or n-tap in an n-well with hvi) | [spec/guard_ring.yaml](spec/guard_ring.yaml) | rings alone | clean | [50/50](sweeps/guard_ring.md) | [datasheet](datasheets/guard_ring.md) |
 | `strap` (li1/met1/met2, width from its current) | [spec/strap.yaml](spec/strap.yaml) | one per layer | clean | [50/50](sweeps/strap.md) | [datasheet](datasheets/strap.md) |
-| `ota_sym` (symmetric OTA, gate-gate common-mode compensation, split tails; and its twin `ota_twin`) | [spec/ota_sym.yaml](spec/ota_sym.yaml), [milestone](spec/ota_sym.md) | the default OTA and its twin, from 8 mirrors, a quad and a 3-device extractor ([xschem](xschem/ota_sym.sch), [twin](xschem/ota_twin.sch)) | schematic level: no layout yet | - | every binding row met pre-layout at 5 corners x 3 temperatures and over 40 mismatch runs, each figure beside its independent check, [datasheet](datasheets/ota_sym.md) |
+| `ota_sym` (symmetric OTA, gate-gate common-mode compensation, split tails; and its twin `ota_twin`) | [spec/ota_sym.yaml](spec/ota_sym.yaml), [milestone](spec/ota_sym.md) | the default OTA and its twin, from 8 mirrors, a quad and a 3-device extractor ([xschem](xschem/ota_sym.sch), [twin](xschem/ota_twin.sch)) | schematic level: no layout yet (SCHEMATIC ONLY) | - | every binding row met pre-layout at 5 corners x 3 temperatures, the median CMRR over 40 mismatch runs at each of them; Gm, gain, UGF, supply current and the CMRR beside an independent check (the phase margin, the PSRR and the count of stable states have none), [datasheet](datasheets/ota_sym.md) |
 
 The quad: `python -m avidcells run quad --kind pfet --w 2 --l 4 --units 2 --arrangement cc`
 (or `row`); each device has its own gate and drain (`--ga ... --dd`, default GA..GD,
@@ -189,12 +206,13 @@ the same parameters (`python -m avidcells run ota_sym --help`; every size defaul
 table's, so `--out-ratio 2` alone re-sizes one thing). Its benches (`benches/ota_sym/`,
 each a deck to run by hand) run on both OTAs: supply current (against the sum of the
 branch currents), open-loop DC gain (against Gm x Rout), Gm by a DC sweep (against AC at
-50 Hz), CMRR and PSRR at 50 Hz with the output held (two-source method against separate
-Ad and Acm runs), loop gain in buffer connection with 10 pF by Middlebrook's double
-injection (UGF against Gm/(2 pi CL)), a 40-run fixed-seed mismatch Monte Carlo of the
+50 Hz), CMRR at 50 Hz with the output held (two-source method against separate Ad and
+Acm runs), PSRR at 50 Hz (no independent check), loop gain in buffer connection with
+10 pF by Middlebrook's double injection (UGF against Gm/(2 pi CL); the phase margin has
+no independent check), a 40-run fixed-seed mismatch Monte Carlo of the
 CMRR at every corner and temperature (the same seeds at each point, each point's median,
 minimum and 10th percentile of its own samples), and a search for a second stable state (transients from five output voltages and a
-supply ramp). The stretch rows' benches run on both OTAs too: input noise by `.noise`
+supply ramp; the count of states is the bench's own, with no independent check). The stretch rows' benches run on both OTAs too: input noise by `.noise`
 over 0.5-500 Hz (against the output noise divided by the gain, and a hand estimate from
 the kit's thermal and flicker parameters), THD of a buffered 50 Hz sine at 0.1, 0.5 and
 1 Vpp by the project's FFT (against ngspice's `fourier` on the same period and the static
@@ -206,13 +224,39 @@ against the differential input, the noise density and the FFT spectrum. The hand
 Table 1 as code; fed by ngspice's operating point it agrees with the measured pair gains
 within a factor of 2 (`tests/test_ota_sym.py`).
 
-Planned, in this order (the project's issues): the OTA's layout, a class-AB output
-buffer, a rail-to-rail variant and a 5 V option.
+Planned, in this order: the OTA's revision and layout, a class-AB output buffer, a
+rail-to-rail variant and a 5 V option.
 
-The one list of binding rows not yet met is printed at the end of `make test` and
-`make`; stretch rows are printed with their values and gate nothing. No release is cut
-(`make release`) while that list holds a row; `release.yaml` records a release, and from
-then on a miss fails CI.
+### The not-yet-met list
+
+One list holds everything the customer's requirements ask for (and what the project
+added) that is not met or not built; `make` and `make test` print it, with each row's
+best figure so far. It holds:
+
+- every binding row not met at every point of its set, before and after extraction
+  (a block with no layout stands there with its pre-layout figure);
+- every stretch row never measured (today the OTA's area), and every limit of
+  `spec/origins.yaml` whose cell has no table yet (the class-AB buffer's two rows);
+- every item of `spec/register.yaml` not built: cells (the class-AB buffer, the
+  rail-to-rail variant, the 5 V option), views (the OTA's and twin's layouts, their
+  extraction), benches (the OTA's after extraction), checks and planted faults (an OTA
+  input gate shorted to its drain, the extractor's output opened in the layout). A
+  built item names its evidence (a registered cell, a layout, a deck, a test function),
+  checked each time the list is made.
+
+A short run measures three of the fifteen corner-temperature points; its other points
+are taken from `figures/<variant>.json`, the row figures of the last full run (`make`,
+committed), only while the digest of the design inputs those figures were made from
+(cells, benches, decks, hand analysis, sign-off code, kit files, tool versions) matches
+the run's own; otherwise the row stays incomplete and the report says why. The
+listed misses (`tests/listed_misses.yaml`: test cases that fail today, kept with their
+reason and figure) are printed after the list and do not fail CI.
+
+No release while the list holds an item: `make release` runs `release-check`, which
+accepts only the results of a full run made from HEAD with a clean tree (recorded in the
+results) whose list is empty, and says which run it found. `release.yaml` must exist
+and say `released: true` or `false`; a missing or unreadable file is an error, never
+"not released". From the release on, any item fails CI.
 
 ## Layout of the repository
 
@@ -230,7 +274,10 @@ sign-off -> figures -> spec verdicts.
 | `avidcells/signoff/` | `drc.py`, `lvs.py`, `extract.py` (reduced and full R+C), `rcnet.py` (connectivity and coupling checks of extracted netlists), `geometry.py` (units, sizes, ring contacts and latch-up distance read from a GDS), `matching.py` (the matching report) |
 | `avidcells/sim/` | ngspice runner, the mirror's, the quad's and the OTA's bench drivers (`ota_sym.py` the binding rows, `ota_noise.py`, `ota_thd.py`, `ota_sweeps.py` the stretch rows and the sweep, `curves.py` the curves a bench leaves for the plots), kit characterization |
 | `avidcells/plots.py` | the OTA's plots, drawn from its benches' curves with matplotlib |
-| `avidcells/spec.py` | spec tables (every key checked), gates, the not-yet-met list |
+| `avidcells/spec.py` | spec tables (every key checked, every limit held against its origin), each row judged at every point of its set |
+| `avidcells/status.py` | the one not-yet-met list: rows not met, stretch rows never measured, limits of cells without a table, register items not built |
+| `avidcells/evidence.py` | the digest of a design's inputs, and the committed figures of a full run (`figures/`) a short run may lean on |
+| `avidcells/release.py` | the release state (`release.yaml`) and whether results are of a full run of a clean HEAD |
 | `avidcells/variants.py` | what a run builds: the default cells, a command-line variant, a variants file |
 | `avidcells/flow.py`, `avidcells/cache.py` | the flow for any registered cell, with progress lines; finished steps kept by the digest of their inputs |
 | `avidcells/sweep.py` | the fixed-seed parameter sweep of any registered cell |
@@ -238,13 +285,15 @@ sign-off -> figures -> spec verdicts.
 | `avidcells/__main__.py` | the command line: `python -m avidcells --help` |
 | `benches/<cell>/*.spice` | ngspice decks a designer can run by hand (see `benches/mirror/README.md`) |
 | `spec/<cell>.yaml` | one table per cell: rows, conditions, corners, corner-RC pairs, default sizes and why |
-| `spec/origins.yaml` | where each limit was set (the brief, or the issue), held against every table |
-| `spec/ota_sym.md` | the OTA's hand-analysis milestone: each binding row confirmed with its reason, how each circuit was read from the dissertation, what changed for 3.3 V and why |
+| `spec/origins.yaml` | where each limit comes from: the customer's requirements (cited by title and the row's words) or a named design decision with its reason; every table is held against it |
+| `spec/register.yaml` | every cell, view, bench, check and planted fault the requirements ask for (and the project added), each with its state and evidence |
+| `spec/ota_sym.md` | the OTA's hand-analysis milestone: each binding row with its reason and margin, how each circuit was read from the dissertation, what changed for 3.3 V and why |
+| `figures/<variant>.json` | the row figures of the last full run of the default cells with the digest of their design inputs (written by `make`) |
 | `sweeps/<cell>.md` | the sweep's report, one row per point (written by `make sweep`) |
 | `benchmarks/` | `make bench`: CPU cost of the benches pre-layout and on the full and reduced networks |
 | `xschem/<cell>.sch, .sym` | schematic and symbol of each default cell (written by the generator; a test holds them equal) |
 | `datasheets/<cell>.md` | written by `make` from a full run, with a picture of each layout |
-| `tests/` | pytest; `tests/cases/` holds inputs the project writes (files taken from elsewhere would go in `tests/fixtures/`; none yet) |
+| `tests/` | pytest; `tests/cases/` holds inputs the project writes (files taken from elsewhere would go in `tests/fixtures/`; none yet); `tests/listed_misses.yaml` the cases kept that fail today (none today) |
 
 GDS, extraction output and waveforms are built under `build/` and never committed.
 
