@@ -386,13 +386,15 @@ class _Context:
     rc: str
     workdir: Path
     bench_dir: Path
+    # where mc.spice and cmrr.spice hold the output (V); None: mid-supply, the spec's
+    vhold: float | None = None
 
 
 def _run(ctx: _Context, dut: _Dut, deck: str, corner: str, temps: Sequence[float], mismatch: bool = False,
          mc_runs: int = 0, lists: Mapping[str, Sequence[float]] | None = None) -> DeckRun:
     lib, section = ctx.kit.spice_lib(corner, mismatch=mismatch)
-    params = {"vdd": ctx.supply, "vcm": ctx.vcm, "iref": ctx.iref, "cl": ctx.load, "fcm": ctx.fcm, "mc_runs": mc_runs,
-              "seed_base": ctx.seed_base}
+    params = {"vdd": ctx.supply, "vcm": ctx.vcm, "vhold": ctx.supply / 2 if ctx.vhold is None else ctx.vhold,
+              "iref": ctx.iref, "cl": ctx.load, "fcm": ctx.fcm, "mc_runs": mc_runs, "seed_base": ctx.seed_base}
     setup = Setup(lib=lib, section=section, includes=(dut.netlist,), subckts=(dut.wrapper, _lists(dut, lists)),
                   params=params, temps=tuple(temps),
                   comment=f"ota_sym bench {deck} ({dut.key}), cell {dut.cell} from {dut.netlist}")
@@ -563,11 +565,13 @@ def _monte_carlo(ctx: _Context, dut: _Dut, corner: str, temps: Sequence[float], 
 
 def bench_context(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: Mapping, view: str, rc: str,
                   workdir: Path, *, decks: Sequence[str] = (), ground_pins: Sequence[str] = ("VSUBS",),
-                  bench_dir: Path = BENCH_DIR, vcm: float | None = None) -> tuple[_Context, list[_Dut]]:
+                  bench_dir: Path = BENCH_DIR, vcm: float | None = None,
+                  vhold: float | None = None) -> tuple[_Context, list[_Dut]]:
     """The checked conditions and DUTs that a deck's runner takes (run_ota_benches, and
     the sweeps of ota_sweeps.py): arguments as run_ota_benches names them; `decks` must be
-    found in `bench_dir`.  Raises ParameterError on bad input and writes nothing until all
-    is checked; then creates `workdir`."""
+    found in `bench_dir`; `vhold` (V, default mid-supply) is where mc.spice and cmrr.spice
+    hold the output (the other decks hold it at vdd/2).  Raises ParameterError on bad input
+    and writes nothing until all is checked; then creates `workdir`."""
     if not isinstance(duts, Mapping) or not duts:
         raise ParameterError(f"duts must map 'comp' and/or 'twin' to (netlist, subckt), got {duts!r}")
     if not isinstance(conditions, Mapping):
@@ -601,9 +605,12 @@ def bench_context(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: Ma
     vcm = supply / 2 if vcm is None else positive("vcm", vcm)
     if vcm >= supply:
         raise ParameterError(f"vcm={vcm} V must lie inside the supply (0 .. {supply} V)")
+    vhold = supply / 2 if vhold is None else positive("vhold", vhold)
+    if vhold >= supply:
+        raise ParameterError(f"vhold={vhold} V must lie inside the supply (0 .. {supply} V)")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    return _Context(kit, supply, vcm, iref, load, fcm, seed_base, view, rc, workdir, bench_dir), checked
+    return _Context(kit, supply, vcm, iref, load, fcm, seed_base, view, rc, workdir, bench_dir, vhold), checked
 
 
 def run_ota_benches(kit: Kit, duts: Mapping[str, tuple[Path, str]], conditions: Mapping, corner: str,

@@ -1,8 +1,9 @@
 * Symmetric OTA: CMRR and PSRR at fcm, and the internal nodes per unit differential and
 * common-mode input.
 *
-* The output is held at vdd/2 by a source that senses the output current; every response
-* is a transconductance (A/V) at fcm (Hz), from a single-frequency AC analysis.
+* The output is held at vhold (the setup's; vdd/2 unless a caller asks for another value) by a
+* source that senses the output current; every response is a transconductance (A/V) at fcm
+* (Hz), from a single-frequency AC analysis.
 * Two methods for the CMRR, which must agree:
 *   (a) two sources: INP excited alone (1 V), then INN alone: G+ and G-, and
 *       Ad = (G+ - G-)/2, Acm = G+ + G- (complex, formed here in double precision: at
@@ -30,7 +31,8 @@
 * a new analysis makes a new plot, and the earlier vectors are reached only by the plot's
 * name (`{$plot}.vector`).
 *
-* Parameters from setup.spice (see setup_example.spice): vdd vcm (the inputs' DC) iref fcm, `set temps`, `set probes`.
+* Parameters from setup.spice (see setup_example.spice): vdd vcm (the inputs' DC) vhold (the output's) iref fcm,
+* `set temps`, `set probes`.
 * By hand: cp setup_example.spice setup.spice; cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit;
 *          ngspice -b cmrr.spice
 .include "setup.spice"
@@ -39,7 +41,7 @@ VDD vdd 0 DC {vdd} AC 0
 IREF ibias 0 DC {iref}
 VINP inp 0 DC {vcm} AC 0
 VINN inn 0 DC {vcm} AC 0
-VOUT out 0 DC {vdd/2}
+VOUT out 0 DC {vhold}
 XDUT inp inn out ibias vdd 0 bench_dut
 
 .control

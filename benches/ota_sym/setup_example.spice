@@ -20,6 +20,8 @@
 *      sit inside the wrapper's X1 inside the decks' XDUT: m.xdut.x1.<path>.m<kit device>.
 *   4. the parameters, as .param (for the netlist) and .csparam (for the .control blocks):
 *        vdd      supply (V)                    iref      reference current sunk from IBIAS (A)
+*        vcm      the inputs' DC (V)            vhold     where mc and cmrr hold OUT (V; vdd/2
+*                                                         unless a run asks for another value)
 *        cl       load on OUT (F): gain, loop, startup
 *        fcm      frequency of the CMRR, PSRR and Gm ac figures (Hz)
 *        mc_runs  mismatch samples (mc.spice)   seed_base  seed of sample 0 (sample k: seed_base + k)
@@ -41,8 +43,8 @@ set devices = ( $devices m.xdut.x1.xp11.msky130_fd_pr__pfet_g5v0d10v5 m.xdut.x1.
 set probes = ( x tail_ab tail_cd vc )
 .endc
 
-.param vdd=3.3 vcm=1.65 iref=150n cl=10p fcm=50 mc_runs=0 seed_base=2000
-.csparam vdd={vdd} vcm={vcm} iref={iref} cl={cl} fcm={fcm} mc_runs={mc_runs} seed_base={seed_base}
+.param vdd=3.3 vcm=1.65 vhold=1.65 iref=150n cl=10p fcm=50 mc_runs=0 seed_base=2000
+.csparam vdd={vdd} vcm={vcm} vhold={vhold} iref={iref} cl={cl} fcm={fcm} mc_runs={mc_runs} seed_base={seed_base}
 
 .control
 set temps = ( -40 27 100 )
