@@ -14,7 +14,7 @@ BUILD  ?= build
 PYTEST ?= -q
 
 .PHONY: all venv check gds drc lvs geometry pex sim sim-short datasheet test report \
-        release release-check characterize bench clean sweep sweep-ci
+        release release-check characterize bench clean sweep sweep-ci attribution
 
 all: datasheet
 
@@ -81,6 +81,12 @@ sweep: check
 # CI's fixed subset (the first 8 points of each sweep); make test runs it too (tests/test_sweep.py)
 sweep-ci: check
 	$(PY) -m avidcells sweep --subset ci --jobs $(JOBS) --out $(BUILD)/sweep-ci
+
+# Which device groups set the OTA's CMRR under mismatch: the Monte Carlo with mismatch on
+# in one group at a time, both OTAs, at the table's attribution points (tt 27 C, sf -40 C)
+attribution: check
+	$(PY) -m avidcells.sim.ota_cm attribution --corner tt --temps 27 --out $(BUILD)/attribution/tt --jobs $(JOBS)
+	$(PY) -m avidcells.sim.ota_cm attribution --corner sf --temps -40 --out $(BUILD)/attribution/sf --jobs $(JOBS)
 
 characterize: check
 	$(PY) -m avidcells.sim.characterize --workdir $(BUILD)/characterize

@@ -120,8 +120,12 @@ def cell_section(spec: Spec, variant: str, result: dict) -> list[str]:
         extra = {k: x for k, x in r.conditions.items() if k not in ("corners", "temps")}
         if extra:
             lines[-1] += " Conditions: " + ", ".join(f"{k} {x}" for k, x in extra.items()) + "."
-        lines[-1] += f" Held at {len(r.points())} points ({len(r.conditions['corners'])} corners x " \
-                     f"{len(r.conditions['temps'])} temperatures{', ' + str(r.conditions['runs']) + ' seeds each' if r.samples else ''})."
+        n, nc, nt = len(r.points()), len(r.conditions['corners']), len(r.conditions['temps'])
+        if n == 1:
+            lines[-1] += f" Held at one point ({r.conditions['corners'][0]} {r.conditions['temps'][0]:g} C)."
+        else:
+            lines[-1] += f" Held at {n} points ({nc} corner{'s' if nc > 1 else ''} x {nt} temperature" \
+                         f"{'s' if nt > 1 else ''}{', ' + str(r.conditions['runs']) + ' seeds each' if r.samples else ''})."
         if v.status not in ("met", "reported"):
             lines.append("")
             lines.append(f"Status: {v.why('in this run')}" + (" (no layout yet)" if not has_layout and "post" in r.views else "") + ".")
@@ -321,7 +325,7 @@ def read_tables(text: str) -> dict[str, dict[str, dict[tuple[str, float], dict[s
 
 
 HEADER = re.compile(r"^\*\*(?P<id>[^*]+)\*\* - (?P<title>.*?)\. (?:Limit (?P<limit>.+?)|No limit) "
-                    r"\((?P<kind>binding|stretch|report)(?P<source>.*?)\)\. Verdict: \*\*(?P<verdict>[^*]+)\*\*")
+                    r"\((?P<kind>binding|stretch|report|target)(?P<source>.*?)\)\. Verdict: \*\*(?P<verdict>[^*]+)\*\*")
 WORST = re.compile(r"^(?P<what>Worst case|Range)(?: \((?P<note>[^)]*)\))?: (?P<values>.*) (?P<unit>\S+)\.$")
 
 

@@ -32,7 +32,7 @@ EVIDENCE_DIR = ROOT / "figures"
 # benches and the flow that pairs them.  The verdict code (spec, report, datasheet) is
 # not: it judges the figures, it does not make them.
 DESIGN_CODE = ("cells/", "sim/", "hand/", "signoff/", "devices.py", "magic.py", "layout.py", "kit.py",
-               "netlist.py", "schematic.py", "flow.py")
+               "netlist.py", "schematic.py", "flow.py", "estimate.py")
 DESIGN_TOOLS = ("ngspice", "magic", "netgen", "xschem", "klayout")
 
 

@@ -471,7 +471,8 @@ def _sim_inputs(kit: Kit, task: SimTask, dut: Path, others: dict[str, Path] | No
             "dut": netlist_digest(dut), "decks": decks,
             "others": {t: netlist_digest(p) for t, p in sorted((others or {}).items())}, "kit": kit_identity(kit),
             "models": kit_file_digest(kit, "spice_lib"), "spinit": kit_file_digest(kit, "spinit"),
-            "tools": tools("ngspice"), "code": code_digest("sim/", "cells/", "spec.py", "netlist.py", "tools.py")}
+            "tools": tools("ngspice"), "code": code_digest("sim/", "cells/", "spec.py", "netlist.py", "tools.py",
+                                                      "estimate.py", "layout.py", "devices.py", "magic.py")}
 
 
 def simulate_task(kit: Kit, task: SimTask, cache: Cache) -> list[Figure] | Reused:

@@ -33,7 +33,11 @@ import yaml
 
 from .errors import ParameterError
 
-KINDS = ("binding", "stretch", "report")
+# binding: the requirements' rows (and the library's gates), judged in every verdict;
+# stretch: measured and printed, gating nothing; report: a figure without a limit;
+# target: a design target the library set itself (origin: a named decision), judged at
+# every point of its set and standing in the not-yet-met list until met, gating no verdict
+KINDS = ("binding", "stretch", "report", "target")
 # Factor from the SI value a bench reports to the unit a row is written in.
 UNITS = {
     "%": 100.0, "V": 1.0, "mV": 1e3, "A": 1.0, "uA": 1e6, "nA": 1e9, "ohm": 1.0,
@@ -331,8 +335,10 @@ def load_register(path: Path = ORIGINS) -> Register:
         kind = raw.get("kind")
         if kind not in KINDS:
             raise rd.fail(f"{where}.kind", f"must be one of {', '.join(KINDS)}, got {kind!r}")
-        if lo is None and hi is None and kind == "binding":
-            raise rd.fail(where, "a binding entry needs the min or the max its origin set")
+        if lo is None and hi is None and kind in ("binding", "target"):
+            raise rd.fail(where, f"a {kind} entry needs the min or the max its origin set")
+        if kind == "target" and not m:
+            raise rd.fail(f"{where}.origin", "a target is the library's own: its origin is 'decision <name>'")
         use_abs = raw.get("abs", False)
         if not isinstance(use_abs, bool):
             raise rd.fail(f"{where}.abs", f"must be true or false, got {use_abs!r}")
@@ -516,8 +522,8 @@ def load_spec(path: Path, kit=None, origins: Path = ORIGINS) -> Spec:
         if not isinstance(unit, str) or unit not in UNITS:
             raise rd.fail(f"{where}.unit", f"unknown unit {unit!r} (known: {', '.join(UNITS)})")
         lo, hi = rd.number(raw.get("min"), f"{where}.min"), rd.number(raw.get("max"), f"{where}.max")
-        if kind == "binding" and lo is None and hi is None:
-            raise rd.fail(where, "a binding row needs a min or a max")
+        if kind in ("binding", "target") and lo is None and hi is None:
+            raise rd.fail(where, f"a {kind} row needs a min or a max")
         if lo is not None and hi is not None and lo > hi:
             raise rd.fail(where, f"min {lo:g} > max {hi:g}")
         set_name = raw.get("where", "typical")
@@ -834,6 +840,9 @@ def not_yet_met(specs: list[Spec], results: dict[str, tuple[list[Figure], bool]]
                     if figures and not has_layout and "post" in v.row.views:
                         reason += " (no layout yet)"
                     items.append(NotMet("row", name, v.row.limit_text(), reason, v.row.origin or ""))
+                elif v.row.kind == "target" and not v.met:
+                    reason = v.why(run) if figures else f"not measured {run}"
+                    items.append(NotMet("target", name, v.row.limit_text(), reason, v.row.origin or ""))
                 elif v.row.kind == "stretch" and not any(x.measured for x in v.views):
                     why = " (no layout yet)" if figures and not has_layout and "post" in v.row.views else ""
                     items.append(NotMet("row", name, v.row.limit_text(), f"stretch row not built: never measured{why}",

@@ -70,8 +70,11 @@ def run_spec(kit: Kit, cell: Cell, spec: Spec, given: dict, where: str) -> Spec:
     unparsed = {k for k, v in given.items() if k in known and v is not None and k not in overrides}
     # cell_spec parsed each of the table's conditions already: no error here.  The table's
     # value stands in for one given that did not parse, whose own line is above.
-    values = {p.name: overrides[p.name] if p.name in overrides else p.parse(spec.conditions[p.name], table)
-              for p in cell.conditions}
+    # the table's structural conditions (sets, Monte Carlo, a cell's own sweeps) ride along
+    # for the cell's check; its Params' values are the run's
+    values = dict(spec.conditions) | {
+        p.name: overrides[p.name] if p.name in overrides else p.parse(spec.conditions[p.name], table)
+        for p in cell.conditions}
     for k, what in cell.check_conditions(kit, values).items():
         if k not in unparsed:
             problems.add(f"{where if k in overrides else table}: {what}")

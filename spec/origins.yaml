@@ -40,6 +40,18 @@ decisions:
     "at typical", and a figure with no process or temperature dependence (the area),
     is judged at the tt corner, 27 C, nominal devices (no mismatch)
 
+  ota_revision_targets: >-
+    the library's design targets for the revised OTA, set before its layout, beyond
+    the requirements' rows, because the front end must survive mains pickup on real
+    electrodes that do not sit at mid-supply, and an ECG input wants a few uVrms: a
+    Monte Carlo median CMRR at 50 Hz of at least 100 dB with a 10th percentile of at
+    least 95 dB at every corner and temperature; a median of at least the
+    requirements' 70 dB with the input common mode anywhere within 0.2 V of
+    mid-supply (the output held there); input noise at most 12 uVrms over 0.5 Hz to
+    500 Hz; an input offset sigma of at most 2.5 mV; an area estimated from the
+    primitives' measured layouts of at most 0.018 mm2.  Targets gate no verdict; each
+    stands in the not-yet-met list until met
+
 limits:
   # --- the mirror primitive: the library's own limits
   mirror.ratio_error_typ:
@@ -204,3 +216,53 @@ limits:
     kind: stretch
     conditions: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100]}
     decided: {corners: pvt_set, temps: pvt_set}
+
+  # --- the OTA: the library's design targets for its revision, before layout
+  ota_sym.cmrr_median_target:
+    origin: decision ota_revision_targets
+    figure: cmrr_50hz_median
+    min: 100
+    unit: dB
+    kind: target
+    conditions: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100], frequency: 50, runs: 40}
+    decided: {corners: pvt_set, temps: pvt_set}
+  ota_sym.cmrr_p10_target:
+    origin: decision ota_revision_targets
+    figure: cmrr_50hz_p10
+    min: 95
+    unit: dB
+    kind: target
+    conditions: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100], frequency: 50, runs: 40}
+    decided: {corners: pvt_set, temps: pvt_set}
+  ota_sym.cmrr_cm_range_target:
+    origin: decision ota_revision_targets
+    figure: cmrr_50hz_median_cm02
+    min: 70
+    unit: dB
+    kind: target
+    conditions: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100], frequency: 50, runs: 40}
+    decided: {corners: pvt_set, temps: pvt_set}
+  ota_sym.noise_target:
+    origin: decision ota_revision_targets
+    figure: vn_in_rms
+    max: 12
+    unit: uVrms
+    kind: target
+    conditions: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100]}
+    decided: {corners: pvt_set, temps: pvt_set}
+  ota_sym.offset_target:
+    origin: decision ota_revision_targets
+    figure: offset_sigma
+    max: 2.5
+    unit: mV
+    kind: target
+    conditions: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100], frequency: 50, runs: 40}
+    decided: {corners: pvt_set, temps: pvt_set}
+  ota_sym.area_target:
+    origin: decision ota_revision_targets
+    figure: area_estimate
+    max: 0.018
+    unit: mm2
+    kind: target
+    conditions: {corners: [tt], temps: [27]}
+    decided: {corners: typical_point, temps: typical_point}

@@ -26,6 +26,15 @@ conditions:
   # 40 fixed seeds at every corner and temperature (the kit's *_mm sections), the same
   # seeds at each point
   monte_carlo: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100], runs: 40, seed_base: 2000}
+  # the CMRR (nominal and the Monte Carlo median, the same seeds) against the input common
+  # mode, the output held at it, at every Monte Carlo point: offsets in V from mid-supply;
+  # `range` is the reach of the design target cmrr_cm_range_target (decision
+  # ota_revision_targets)
+  cm_sweep: {offsets: [-0.3, -0.2, -0.1, 0, 0.1, 0.2, 0.3], range: 0.2}
+  # the Monte Carlo with mismatch on one device group at a time (avidcells/sim/ota_cm.py):
+  # at the typical point and the point where the median CMRR is lowest (sf -40 C in the
+  # full run of f999106)
+  attribution: {points: [[tt, 27], [sf, -40]]}
   sets:
     typical: {corners: [tt], temps: [27]}
     corners: {corners: [tt, ss, ff, sf, fs], temps: [-40, 27, 100]}
@@ -301,6 +310,106 @@ rows:
     kind: report
     where: temperature_sweep
     worse: low
+  - id: offset_sigma_mc
+    title: input offset sigma over the 40 mismatch runs, buffer connection (sample standard deviation, divisor runs - 1)
+    figure: offset_sigma
+    unit: mV
+    kind: report
+    worse: high
+    where: monte_carlo
+    views: [pre]
+  - id: twin_offset_sigma_mc
+    title: the twin's input offset sigma over the same 40 seeds
+    figure: twin_offset_sigma
+    unit: mV
+    kind: report
+    worse: high
+    where: monte_carlo
+    views: [pre]
+  - id: cmrr_median_cm02
+    title: lowest median CMRR at 50 Hz (40 seeds) with the input common mode within 0.2 V of mid-supply, the output held at it
+    figure: cmrr_50hz_median_cm02
+    unit: dB
+    kind: report
+    worse: low
+    where: monte_carlo
+    views: [pre]
+  - id: twin_cmrr_median_cm02
+    title: the twin's lowest median CMRR at 50 Hz with the input common mode within 0.2 V of mid-supply
+    figure: twin_cmrr_50hz_median_cm02
+    unit: dB
+    kind: report
+    worse: low
+    where: monte_carlo
+    views: [pre]
+  - id: area_estimate
+    title: area estimated from the primitives' measured layouts (avidcells/estimate.py), before the block's own layout
+    figure: area_estimate
+    unit: mm2
+    kind: report
+    worse: high
+    where: typical
+    views: [pre]
+
+  # The library's design targets for the revision (spec/origins.yaml, decision
+  # ota_revision_targets): judged before layout at every point of their sets, printed
+  # beside the rows, gating no verdict; each stands in the not-yet-met list until met.
+  - id: cmrr_median_target
+    title: design target, median CMRR at 50 Hz over 40 mismatch runs, at every corner and temperature
+    figure: cmrr_50hz_median
+    samples: cmrr_50hz_mc
+    min: 100
+    unit: dB
+    kind: target
+    where: monte_carlo
+    views: [pre]
+    origin: decision ota_revision_targets
+  - id: cmrr_p10_target
+    title: design target, 10th percentile of the CMRR at 50 Hz over 40 mismatch runs
+    figure: cmrr_50hz_p10
+    samples: cmrr_50hz_mc
+    min: 95
+    unit: dB
+    kind: target
+    where: monte_carlo
+    views: [pre]
+    origin: decision ota_revision_targets
+  - id: cmrr_cm_range_target
+    title: design target, median CMRR at 50 Hz within 0.2 V of mid-supply (the lowest over the swept common modes)
+    figure: cmrr_50hz_median_cm02
+    min: 70
+    unit: dB
+    kind: target
+    where: monte_carlo
+    views: [pre]
+    origin: decision ota_revision_targets
+  - id: noise_target
+    title: design target, input-referred noise 0.5 Hz to 500 Hz
+    figure: vn_in_rms
+    max: 12
+    unit: uVrms
+    kind: target
+    where: corners
+    views: [pre]
+    origin: decision ota_revision_targets
+  - id: offset_target
+    title: design target, input offset sigma over 40 mismatch runs
+    figure: offset_sigma
+    max: 2.5
+    unit: mV
+    kind: target
+    where: monte_carlo
+    views: [pre]
+    origin: decision ota_revision_targets
+  - id: area_target
+    title: design target, area estimated from the primitives' measured layouts
+    figure: area_estimate
+    max: 0.018
+    unit: mm2
+    kind: target
+    where: typical
+    views: [pre]
+    origin: decision ota_revision_targets
   - id: area
     title: layout area
     figure: area

@@ -143,6 +143,36 @@ items:
     cite: "median CMRR over 40 fixed-seed mismatch runs, over corners and temperature"
     state: built
     evidence: {cell: ota_sym, deck: benches/ota_sym/mc.spice}
+  - name: attribution, the Monte Carlo with mismatch on one device group at a time (make attribution)
+    what: bench
+    origin: decision ota_revision_targets
+    cite: "what sets the CMRR under mismatch, before the revision"
+    state: built
+    evidence: {cell: ota_sym, deck: benches/ota_sym/mc_draws.spice, test: "tests/test_ota_cm.py::test_the_groups_mean_squares_add_up_to_the_all_on_one"}
+  - name: CMRR, nominal and Monte Carlo median, against the input common mode, pre-layout
+    what: bench
+    origin: decision ota_revision_targets
+    cite: "a median CMRR of at least 70 dB within 0.2 V of mid-supply"
+    state: built
+    evidence: {cell: ota_sym, deck: benches/ota_sym/mc.spice, test: "tests/test_ota_cm.py::test_the_cm_sweep_from_the_command_line"}
+  - name: input offset under mismatch, buffer connection, pre-layout
+    what: bench
+    origin: decision ota_revision_targets
+    cite: "an input offset sigma of at most 2.5 mV"
+    state: built
+    evidence: {cell: ota_sym, deck: benches/ota_sym/offset.spice, test: "tests/test_ota_offset.py::test_the_two_estimates_agree_per_sample"}
+  - name: area estimated from the primitives' measured layouts
+    what: check
+    origin: decision ota_revision_targets
+    cite: "an area estimated from the primitives' measured layouts of at most 0.018 mm2"
+    state: built
+    evidence: {test: "tests/test_estimate.py::test_default_ota_estimate"}
+  - name: the revised OTA and its twin, reaching the library's design targets before layout
+    what: cell
+    origin: decision ota_revision_targets
+    cite: "the library's design targets for the revised OTA"
+    state: not built
+    why: the committed OTA misses every target (the target rows in this list); the revision is explored in raw SPICE (spec/ota_sym.md, the revision) and not yet drawn from the primitives
   - name: every OTA bench after extraction (both OTAs, each corner with its RC pair)
     what: bench
     origin: requirements

@@ -8,6 +8,7 @@ tests/test_ota_benches.py; the Table 1 code alone in tests/test_ota_hand.py.
 
 from __future__ import annotations
 
+import dataclasses
 import math
 import re
 import statistics
@@ -171,17 +172,32 @@ def test_the_benches_ran_at_the_spec_conditions(short_run, spec):
             assert temps == [float(t) for t in c["sets"]["temperature_sweep"]["temps"]], s
             assert corner in [k for k, _ in c["short"]], s
             continue
-        if params.get("mc_runs", 0) > 0:
+        rel = s.relative_to(folder).parts          # corner, [bench,] ..., run folder, setup.spice
+        if "cm" == rel[1]:
+            # the common-mode sweep: the input at mid-supply + one of the table's offsets,
+            # the output held at the same voltage
+            offsets = [float(o) for o in c["cm_sweep"]["offsets"]]
+            assert any(math.isclose(params["vcm"], c["supply"] / 2 + o, abs_tol=1e-9) for o in offsets), s
+            assert params["vhold"] == params["vcm"], s
+        else:
+            assert params["vcm"] == c["supply"] / 2 and params.get("vhold", params["vcm"]) == params["vcm"], s
+        if rel[1] == "attribution":
+            # only at the table's attribution points
+            pts = {(k, float(t)) for k, t in c["attribution"]["points"]}
+            assert all((rel[0], t) in pts for t in temps), (s, temps)
+        if corner.endswith("_mm"):
             # the Monte Carlo at each short point (the OTA's set is every corner and
-            # temperature): that corner's *_mm section, one process per OTA, the spec's runs and
-            # seeds; a setup the cache put back from a full run lists that run's temperatures
+            # temperature), and the offset, the sweep and the attribution beside it: that
+            # corner's *_mm section, the spec's runs and seeds; a setup the cache put back from
+            # a full run lists that run's temperatures
             mc = c["monte_carlo"]
             k = corner.removesuffix("_mm")
-            assert corner == f"{k}_mm" and k in mc["corners"] and s.parent.name == f"mc_{k}_mm", s
+            assert k in mc["corners"] and s.parent.name in (f"mc_{k}_mm", f"offset_{k}_mm"), s
             short = {kk: float(t) for kk, t in c["short"]}
             assert short[k] in temps and set(temps) <= {float(t) for t in mc["temps"]}, (s, temps)
             assert params["mc_runs"] == mc["runs"] and params["seed_base"] == mc["seed_base"], s
-            mc_seen.add((s.parts[-3], k))
+            if len(rel) == 4:                       # the OTA's own Monte Carlo: <corner>/<dut>/mc_k_mm
+                mc_seen.add((s.parts[-3], k))
         else:
             # a setup the cache put back from a full run (make, then make test) lists that
             # run's temperatures: the short run's own is among them
@@ -216,7 +232,11 @@ def test_every_binding_row_is_measured_and_met_before_layout_at_the_short_runs_p
 def test_the_not_yet_met_list_keeps_each_row_until_it_is_met_after_extraction(short_run, spec):
     from avidcells.spec import not_yet_met
     figs = [Figure.from_dict(d) for d in short_run["results"]["ota_sym"]["figures"]]
-    items = [i for i in not_yet_met([spec], {"ota_sym": (figs, False)}) if i.name != "ota_sym.area"]
+    listed = not_yet_met([spec], {"ota_sym": (figs, False)})
+    # the library's design targets stand there too, beside (not among) the binding rows
+    assert {i.name for i in listed if i.what == "target"} == {f"ota_sym.{r.id}" for r in spec.rows
+                                                            if r.kind == "target"}
+    items = [i for i in listed if i.name != "ota_sym.area" and i.what != "target"]
     assert {i.name for i in items} == {f"ota_sym.{r.id}" for r in spec.rows if r.kind == "binding"} and items
     for i in items:
         assert re.search(r"pre: \S+ \S+ met( at \d+ of 15 points; \d+ not measured in this run)?; "
@@ -515,3 +535,148 @@ def test_the_page_shows_every_plot(short_run, variant):
     for name in result["plots"]:
         assert (folder / name).is_file() and f"]({name})" in page, name
         assert (folder / name).stat().st_size < 150_000, name
+
+
+# ------------------------------------------------------------------ under mismatch: the common-mode reach
+
+def _cm(prefix: str, medians: dict[float, float], corner: str = "sf", temp: float = -40) -> list[Figure]:
+    from avidcells.sim.ota_cm import vcm_tag
+    return [Figure(f"{prefix}cmrr_50hz_median_vcm_{vcm_tag(o)}", v, "pre", corner, temp) for o, v in medians.items()]
+
+
+def test_the_common_mode_reach_is_the_lowest_median_within_it_in_either_order():
+    from avidcells.cells.ota_sym import cm_range_figures
+    medians = {-0.3: 20.0, -0.2: 60.0, -0.1: 80.0, 0.0: 90.0, 0.1: 75.0, 0.2: 71.0, 0.3: 10.0}
+    for figs in (_cm("", medians), list(reversed(_cm("", medians)))):
+        got = {f.figure: f.value for f in cm_range_figures(figs, 0.2)}
+        # the lowest within +-0.2 V (60 at -0.2), never a point beyond the reach (20, 10)
+        assert got == {"cmrr_50hz_median_cm02": 60.0}
+    # the other side lowest: the same answer from the other end
+    flipped = {-o: v for o, v in medians.items()}
+    assert [f.value for f in cm_range_figures(_cm("", flipped), 0.2)] == [60.0]
+    # each OTA and each point on its own
+    figs = _cm("", medians) + _cm("twin_", {o: v - 5 for o, v in medians.items()}) + \
+        _cm("", {o: v + 30 for o, v in medians.items()}, "tt", 27)
+    got = {(f.figure, f.corner): f.value for f in cm_range_figures(figs, 0.2)}
+    assert got == {("cmrr_50hz_median_cm02", "sf"): 60.0, ("twin_cmrr_50hz_median_cm02", "sf"): 55.0,
+                   ("cmrr_50hz_median_cm02", "tt"): 90.0}
+
+
+def test_a_point_short_of_an_offset_in_reach_is_no_number_never_the_lowest_of_the_rest():
+    from avidcells.cells.ota_sym import cm_range_figures
+    medians = {-0.2: 60.0, -0.1: 80.0, 0.0: 90.0, 0.1: 75.0, 0.2: 71.0}
+    full = _cm("", medians) + _cm("", {o: v + 1 for o, v in medians.items()}, "tt", 27)
+    short = [f for f in full if not (f.corner == "sf" and f.figure.endswith("m200mv"))]
+    out = {f.corner: f for f in cm_range_figures(short, 0.2)}
+    assert math.isnan(out["sf"].value) and "-0.2 V" in out["sf"].note
+    assert out["tt"].value == 61.0
+    nan = [f if not f.figure.endswith("p100mv") or f.corner != "sf" else Figure(f.figure, math.nan, "pre", "sf", -40)
+           for f in full]
+    assert math.isnan({f.corner: f for f in cm_range_figures(nan, 0.2)}["sf"].value)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda c: c.__setitem__("cm_sweep", {"offsets": [-0.2, 0, 0.1], "range": 0.2}), "offsets must hold"),
+    (lambda c: c.__setitem__("cm_sweep", {"offsets": [-0.2, 0.2], "range": 0.2}), "offsets must hold"),
+    (lambda c: c.__setitem__("cm_sweep", {"offsets": [-2.0, 0, 0.2], "range": 0.2}), "inside the 3.3 V supply"),
+    (lambda c: c.__setitem__("cm_sweep", {}), "cm_sweep.offsets"),
+    (lambda c: c.__setitem__("attribution", {"points": [["tt", 25]]}), "attribution.points"),
+    (lambda c: c.__setitem__("attribution", {"points": [["xx", 27]]}), "attribution.points"),
+    (lambda c: c.pop("attribution"), "attribution.points"),
+])
+def test_the_under_mismatch_conditions_are_checked_at_the_edge(kit, spec, change, says):
+    good = dict(spec.conditions)
+    assert CELL.check_conditions(kit, good) == {}
+    c = {k: (dict(v) if isinstance(v, dict) else v) for k, v in good.items()}
+    change(c)
+    problems = CELL.check_conditions(kit, c)
+    assert len(problems) == 1 and says in next(iter(problems.values())), problems
+
+
+# ------------------------------------------------------------------ under mismatch: the hand analysis
+
+FACTOR_OF_TWO_DB = 20 * math.log10(2)
+SHORT_MC_POINTS = (("tt", 27.0), ("ss", -40.0), ("ff", 100.0))
+
+
+def _short_figures(short_run) -> dict:
+    return {(f["figure"], f["corner"], f["temp"]): f["value"]
+            for f in short_run["results"]["ota_sym"]["figures"] if "seed" not in f}
+
+
+def _hand_op(kit, short_run, corner: str, temp: float, dut: str) -> dict:
+    work = short_run["build"] / "ota_sym" / "sim" / "pre" / corner
+    return hand.op_roles(read_operating_points(work, dut, temp), ROLE_PATHS)
+
+
+def _hand_cmrr(kit, short_run, corner: str, temp: float, dut: str, compensated: bool, tmp_path) -> dict:
+    """mismatch_cmrr fed by ngspice's operating point and each pair's exponents, measured
+    on its device at that point (A's gate on INN at mid-supply, C's on VC = VDD - vcm)."""
+    from avidcells.sim.exponents import pair_exponents
+    op = _hand_op(kit, short_run, corner, temp, dut)
+    supply = 3.3
+    ex = pair_exponents(kit, op, corner, temp, supply, {"ab": ("in_a", supply / 2), "cd": ("in_c", supply / 2)},
+                        tmp_path / f"exp_{dut}_{corner}")
+    return hand.mismatch_cmrr(kit, op, compensated, ex)
+
+
+@pytest.mark.parametrize("corner, temp", SHORT_MC_POINTS, ids=[f"{c}{t:g}" for c, t in SHORT_MC_POINTS])
+@pytest.mark.parametrize("dut, prefix, compensated", [("comp", "", True), ("twin", "twin_", False)],
+                         ids=["comp", "twin"])
+def test_hand_median_cmrr_under_mismatch_within_a_factor_of_two(kit, short_run, corner, temp, dut, prefix,
+                                                               compensated, tmp_path):
+    """The three first-order terms of the input devices' threshold mismatch (the tail's
+    common-mode current split by the unequal gm, against the body effect and the devices'
+    own output conductance; the twin's load mirrors on its uncancelled common-mode
+    current), fed by ngspice's operating point, against the Monte Carlo's median at each
+    point of the short run."""
+    h = _hand_cmrr(kit, short_run, corner, temp, dut, compensated, tmp_path)
+    got = _short_figures(short_run)[(prefix + "cmrr_50hz_median", corner, temp)]
+    assert abs(h["median_cmrr_db"] - got) <= FACTOR_OF_TWO_DB, (h["median_cmrr_db"], got)
+
+
+def test_hand_groups_against_the_attribution_within_a_factor_of_two(kit, short_run, tmp_path):
+    """Each group the hand analysis names against the same group's Monte Carlo with only its
+    mismatch on (tt 27 C, the attribution's typical point), both OTAs."""
+    figs = _short_figures(short_run)
+    checked = 0
+    for dut, prefix, compensated, groups in (("comp", "", True, ("inputs_ab", "pair_cd")),
+                                              ("twin", "twin_", False, ("inputs_ab", "pair_cd", "loads"))):
+        h = _hand_cmrr(kit, short_run, "tt", 27.0, dut, compensated, tmp_path)
+        for g in groups:
+            got = figs[(f"{prefix}cmrr_50hz_median_mm_{g}", "tt", 27.0)]
+            assert abs(h["group_median_db"][g] - got) <= FACTOR_OF_TWO_DB, (dut, g, h["group_median_db"][g], got)
+            checked += 1
+    assert checked == 5
+
+
+@pytest.mark.parametrize("term, corner, temp", [("tail", "ss", -40.0), ("body", "ff", 100.0)])
+def test_a_hand_analysis_without_one_of_its_terms_fails_the_factor_of_two(kit, short_run, monkeypatch, tmp_path,
+                                                                         term, corner, temp):
+    """The check can fail: a deliberately wrong hand analysis, one term left out where it
+    matters (the tail's in the cold, where it dominates; the body effect's at 100 C, where
+    it cancels the tail's), lands far from the Monte Carlo."""
+    real = hand.pair_conversion
+
+    def without(*a, **k):
+        c = real(*a, **k)
+        return dataclasses.replace(c, **{term: 0.0})
+    monkeypatch.setattr(hand, "pair_conversion", without)
+    h = _hand_cmrr(kit, short_run, corner, temp, "comp", True, tmp_path)
+    got = _short_figures(short_run)[("cmrr_50hz_median", corner, temp)]
+    assert abs(h["median_cmrr_db"] - got) > FACTOR_OF_TWO_DB, (h["median_cmrr_db"], got)
+
+
+@pytest.mark.parametrize("corner, temp", SHORT_MC_POINTS, ids=[f"{c}{t:g}" for c, t in SHORT_MC_POINTS])
+def test_hand_offset_sigma_within_a_factor_of_two_and_the_compensation_doubles_it(kit, short_run, corner, temp):
+    figs = _short_figures(short_run)
+    for dut, prefix, compensated in (("comp", "", True), ("twin", "twin_", False)):
+        h = hand.offset_sigma(kit, _hand_op(kit, short_run, corner, temp, dut), compensated)
+        got = figs[(prefix + "offset_sigma", corner, temp)]
+        assert got / 2 <= h["sigma"] <= got * 2, (dut, h["sigma"], got)
+        if compensated:
+            # C and D carry current but no signal: their share is about the inputs' own
+            s = h["shares"]
+            assert 0.5 <= (s["in_c"] + s["in_d"]) / (s["in_a"] + s["in_b"]) <= 2, s
+    ratio = figs[("offset_sigma", corner, temp)] / figs[("twin_offset_sigma", corner, temp)]
+    assert 1.8 <= ratio <= 2.2, ratio

@@ -252,6 +252,37 @@ def test_the_requirements_ota_table_is_whole():
         assert (r.origin is not None and r.cite) or (r.kind == "report" and r.origin is None), r.id
 
 
+def test_the_design_targets_are_the_librarys_own_and_gate_no_verdict():
+    """The revision's targets (decision ota_revision_targets): each with its limit, judged
+    before layout at every point of its set, in the not-yet-met list until met, never in a
+    verdict's binding rows."""
+    targets = {r.id: (r.figure, r.min, r.max, r.unit, r.where) for r in OTA.rows if r.kind == "target"}
+    assert targets == {
+        "cmrr_median_target": ("cmrr_50hz_median", 100, None, "dB", "monte_carlo"),
+        "cmrr_p10_target": ("cmrr_50hz_p10", 95, None, "dB", "monte_carlo"),
+        "cmrr_cm_range_target": ("cmrr_50hz_median_cm02", 70, None, "dB", "monte_carlo"),
+        "noise_target": ("vn_in_rms", None, 12, "uVrms", "corners"),
+        "offset_target": ("offset_sigma", None, 2.5, "mV", "monte_carlo"),
+        "area_target": ("area_estimate", None, 0.018, "mm2", "typical")}
+    for rid in targets:
+        r = OTA.row(rid)
+        assert r.origin == "decision ota_revision_targets" and r.views == ("pre",) and "ota_revision_targets" in r.cite
+    # the common-mode reach the target names is the table's sweep's
+    assert OTA.conditions["cm_sweep"]["range"] == 0.2
+    assert {-0.2, 0, 0.2} <= set(OTA.conditions["cm_sweep"]["offsets"])
+    # a target just past its limit at one point of fifteen stands in the list; met, it leaves
+    row = OTA.row("noise_target")
+    good = [Figure("vn_in_rms", 11e-6, "pre", c, t) for c in EVERY_CORNER for t in EVERY_TEMP]
+    bad = [f if (f.corner, f.temp) != ("sf", -40) else Figure("vn_in_rms", 12.01e-6, "pre", "sf", -40) for f in good]
+    for figs, listed in ((good, False), (bad, True), (list(reversed(bad)), True)):
+        items = [i for i in not_yet_met([OTA], {"ota_sym": (figs, False)}) if i.name == "ota_sym.noise_target"]
+        assert bool(items) == listed and all(i.what == "target" for i in items)
+        if listed:
+            assert "MISSED at 1 of 15 points" in items[0].reason, items[0].reason
+    v = evaluate_row(row, "ota_sym", bad, ("pre",))
+    assert v.status == "NOT MET"
+
+
 def test_the_cites_name_the_requirements_by_title():
     reg = load_register()
     assert reg.title == "Customer requirements for avid-cells"
@@ -362,7 +393,9 @@ def test_the_register_holds_the_mirror_limits_as_the_library_set_them():
     assert reg["mirror.compliance"].conditions == {"corners": EVERY_CORNER, "temps": EVERY_TEMP}
     assert reg["mirror.mismatch_sigma"].conditions == {"corners": ["tt"], "temps": [27], "runs": 40}
     assert {o.origin for k, o in reg.items() if k.startswith("ota_sym.")} == \
-        {"requirements", "decision single_operating_point"}
+        {"requirements", "decision single_operating_point", "decision ota_revision_targets"}
+    # the library's targets are targets, never binding rows of the requirements
+    assert {o.kind for k, o in reg.items() if o.origin == "decision ota_revision_targets"} == {"target"}
 
 
 def test_every_row_with_an_origin_is_in_the_register():
@@ -512,6 +545,10 @@ def test_a_row_without_a_limit_names_its_worse_side(tmp_path, mirror_spec):
     (lambda d: d["limits"].__setitem__("compliance", d["limits"].pop("mirror.compliance")),
      "limits.compliance: must be named <cell>.<row id>"),
     (lambda d: d.pop("decisions"), "decisions: missing"),
+    (lambda d: d["limits"]["ota_sym.noise_target"].update(origin="requirements", cite="stretch rows: input noise"),
+     "limits.ota_sym.noise_target.origin: a target is the library's own"),
+    (lambda d: d["limits"]["ota_sym.offset_target"].pop("max"),
+     "limits.ota_sym.offset_target: a target entry needs the min or the max its origin set"),
 ])
 def test_a_broken_register_is_one_line_naming_it(tmp_path, mirror_spec, change, says):
     data = yaml.safe_load(ORIGINS.read_text())

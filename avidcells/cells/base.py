@@ -191,9 +191,10 @@ class Cell:
 
     def check_conditions(self, kit: Kit, conditions: dict) -> dict[str, str]:
         """The run's conditions (every one of `conditions`, parsed: each Param's type and
-        sign hold) against the limits the cell's benches enforce, so that a run they would
-        refuse stops before anything is built: condition -> what is wrong (see `outside`).
-        None by default."""
+        sign hold; beside them the table's other conditions, as the table gives them)
+        against the limits the cell's benches enforce, so that a run they would refuse
+        stops before anything is built: condition -> what is wrong (see `outside`).  None
+        by default."""
         return {}
 
     def default_name(self, values: dict) -> str:

@@ -26,7 +26,8 @@ primitives, currents and load operating points, twice the Gm.
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as kdb
@@ -37,6 +38,9 @@ from ..errors import ParameterError
 from ..hand import ota_sym as hand
 from ..kit import Kit
 from ..plots import mc_histogram_point, ota_plots
+from ..estimate import ota_area_estimate
+from ..sim.ota_cm import attribution_table, cm_table, run_attribution, run_cm_sweep, vcm_offset
+from ..sim.ota_offset import offset_table, run_offset
 from ..sim.ota_stretch import run_ota_stretch
 from ..sim.ota_sweeps import run_ota_sweeps
 from ..sim.ota_sym import run_ota_benches
@@ -151,7 +155,24 @@ def ota_condition_problems(kit: Kit, c: dict) -> dict[str, str]:
         return {"supply": outside("supply", supply, "V", f"{lowest:g} <= supply <= {kit.supply_max:g} V",
                                   f"the THD bench's {lowest:g} Vpp sine about mid-supply stays between the rails, "
                                   f"and the {kit.name} devices' maximum")}
-    return {}
+    problems = {}
+    sweep = c.get("cm_sweep") or {}
+    offsets = sweep.get("offsets") or []
+    if not offsets or any(not isinstance(o, (int, float)) or not 0 < supply / 2 + o < supply for o in offsets):
+        problems["cm_sweep"] = (f"cm_sweep.offsets {offsets!r}: the input common mode offsets (V from "
+                                f"mid-supply) must be numbers that keep it inside the {supply:g} V supply")
+    elif 0 not in offsets or not isinstance(sweep.get("range"), (int, float)) or \
+            not all(any(math.isclose(o, s * sweep["range"]) for o in offsets) for s in (-1, 1)):
+        problems["cm_sweep"] = (f"cm_sweep: the offsets must hold mid-supply (0) and +-range "
+                                f"(range {sweep.get('range')!r})")
+    mc = c.get("monte_carlo") or {}
+    for pt in (c.get("attribution") or {}).get("points") or [None]:
+        if not (isinstance(pt, list) and len(pt) == 2 and pt[0] in mc.get("corners", ())
+                and any(math.isclose(float(pt[1]), t) for t in mc.get("temps", ()))):
+            problems["attribution"] = (f"attribution.points: {pt!r} is not a [corner, temperature] of the "
+                                       f"Monte Carlo's set")
+            break
+    return problems
 
 
 # --- schematic side -----------------------------------------------------------------
@@ -381,6 +402,35 @@ def read_mc_table(text: str, p: OtaParams) -> dict[tuple[str, str, float], dict[
     return out
 
 
+def cm_range_figures(figures: list[Figure], reach: float) -> list[Figure]:
+    """The lowest Monte Carlo median CMRR over the swept input common modes within
+    `reach` (V) of mid-supply, per OTA and point: cmrr_50hz_median_cm02 (twin_ for the
+    twin).  A point short of a swept offset inside the reach gets NaN with the missing
+    offsets named, never the lowest of what is there."""
+    wanted: dict[tuple[str, str, str, float], dict[float, float]] = {}
+    swept = set()
+    for f in figures:
+        got = vcm_offset(f.figure)
+        if got is None:
+            continue
+        name, offset = got
+        prefix = "twin_" if name.startswith("twin_") else ""
+        if name != f"{prefix}cmrr_50hz_median" or abs(offset) > reach + 1e-9:
+            continue
+        swept.add(round(offset, 4))
+        wanted.setdefault((prefix, f.view, f.corner, f.temp, f.rc), {})[round(offset, 4)] = f.value
+    out = []
+    for (prefix, view, corner, temp, rc), by in sorted(wanted.items(), key=lambda kv: (kv[0][0], kv[0][2], kv[0][3])):
+        missing = sorted(swept - set(by))
+        name = f"{prefix}cmrr_50hz_median_cm{round(reach * 10):02d}"
+        if missing or any(math.isnan(v) for v in by.values()):
+            out.append(Figure(name, math.nan, view, corner, temp, rc,
+                              note=f"no median at offset(s) {', '.join(f'{o:+g} V' for o in missing) or 'NaN'}"))
+        else:
+            out.append(Figure(name, min(by.values()), view, corner, temp, rc))
+    return out
+
+
 def mc_words(figures: list[Figure]) -> str:
     """The histogram's caption, naming the point it is drawn at."""
     point = mc_histogram_point(figures)
@@ -389,6 +439,47 @@ def mc_words(figures: list[Figure]) -> str:
         return words
     view, corner, temp = point
     return words.replace("at 50 Hz,", f"at 50 Hz at {corner} {temp:g} C ({view}-layout samples),", 1)
+
+
+def under_mismatch_lines(p: OtaParams, figures: list[Figure]) -> list[str]:
+    """The attribution, the CMRR against the input common mode with the range over which
+    each CMRR row holds, the offset, and the area estimate: each section only where the
+    run measured it."""
+    names = {"comp": p.name, "twin": p.twin}
+    out = []
+    if any(f.figure.endswith("gcm_ms_mm_all") for f in figures):
+        out += ["", "### Which devices set the CMRR under mismatch", "",
+                "The Monte Carlo of the CMRR (the same 40 seeds) with the mismatch on in one device group at a "
+                "time, every other device at its nominal threshold (avidcells/sim/ota_cm.py: the kit's threshold "
+                "mismatch, its only mismatch term in these models, scales as 1/sqrt(l w mult); a copy of the "
+                "netlist with a group's mult raised 1e12-fold, m unchanged, switches that group off and leaves "
+                "every other draw as it was). Share: the group's part of the mean-square common-mode "
+                "transconductance above the nominal one; the sum check holds the groups' sum against the "
+                "whole. `make attribution` prints the same table.", "", "```"]
+        out += attribution_table(figures, names) + ["```"]
+    if any(vcm_offset(f.figure) for f in figures):
+        limit = 70.0
+        out += ["", "### CMRR against the input common mode", "",
+                "Nominal CMRR (two-source method) and the Monte Carlo median, min over the same seeds, with the "
+                "input common mode moved from mid-supply and the output held at the same voltage. The range "
+                f"lines say over which swept common modes the median holds the {limit:g} dB row "
+                "(cmrr_median_mc, whose limit is judged at mid-supply); the design target cmrr_cm_range_target "
+                "asks it within 0.2 V of mid-supply.", "", "```"]
+        out += cm_table(figures, names, None, limit) + ["```"]
+    if any(f.figure == "offset_sigma" for f in figures):
+        out += ["", "### Input offset under mismatch", "",
+                "The same seeds, buffer connection (OUT on INN, INP at mid-supply): the offset V(out) - V(inp) of "
+                "each sample; its check is the output current with the output held, over the sample's own Gm "
+                "(avidcells/sim/ota_offset.py, benches/ota_sym/offset.spice).", "", "```"]
+        out += offset_table(figures, names) + ["```"]
+    area = [f for f in figures if f.figure == "area_estimate"]
+    if area:
+        out += ["", "### Area estimate", "",
+                f"{area[0].value:.4f} mm2: the primitives' own layouts (the OTA's mirrors, its input quad, the "
+                "extractor's devices priced at the quad's area per um2 of gate) measured box by box, times 1.3 for "
+                "assembly and routing (avidcells/estimate.py gives the reason); not the block's layout, which "
+                "does not exist yet (the area row waits for it)."]
+    return out
 
 
 def datasheet_lines(p: OtaParams, figures: list[Figure], plots: list[str] = ()) -> list[str]:
@@ -423,6 +514,7 @@ def datasheet_lines(p: OtaParams, figures: list[Figure], plots: list[str] = ()) 
                 "against the load starving or the square law, whichever comes first.", ""]
         out += _check_table(head, STRETCH_COLUMNS, nominal, points, p)
     out += mc_lines(p, figures)
+    out += under_mismatch_lines(p, figures)
     if plots:
         out += ["", "### Plots", "", "Each plot states its conditions (corner, temperature, load, supply)."]
         for name in plots:
@@ -571,13 +663,37 @@ class OtaSym(Cell):
             raise ParameterError(f"{p.name}: no netlist of the twin {p.twin} to simulate")
         duts = {"comp": (Path(dut), p.name), "twin": (Path(others[p.twin]), p.twin)}
         if mc_runs:
-            # the Monte Carlo alone, both OTAs, at `corner` and each of `temps`: one process
-            # per OTA (mc.spice loops the temperatures inside each sample)
-            return run_ota_benches(kit, duts, conditions, corner, tuple(temps), view, rc, Path(workdir), mc_runs,
-                                   nominal=False)
+            return self._monte_carlo(kit, p, duts, conditions, view, corner, tuple(temps), rc, Path(workdir), mc_runs)
         figures = run_ota_benches(kit, duts, conditions, corner, tuple(temps), view, rc, Path(workdir), 0)
         figures += run_ota_stretch(kit, duts, conditions, corner, tuple(temps), view, rc, Path(workdir),
                                    sizes=p.sizes)
+        typical = conditions["sets"]["typical"]
+        for t in temps:
+            if corner in typical["corners"] and any(math.isclose(t, x) for x in typical["temps"]):
+                # the area from the primitives' own measured layouts: a figure of the design,
+                # not of the corner, kept at the typical point (the area rows' set)
+                area, _ = ota_area_estimate(kit, p, Path(workdir) / "area")
+                figures.append(Figure("area_estimate", area * 1e-6, view, corner, t, rc))
+        return figures
+
+    def _monte_carlo(self, kit: Kit, p: OtaParams, duts: dict, conditions: dict, view: str, corner: str,
+                     temps: tuple[float, ...], rc: str, workdir: Path, mc_runs: int) -> list[Figure]:
+        """Everything under mismatch, both OTAs, at `corner` and each of `temps` (the same
+        seeds everywhere): the CMRR's Monte Carlo (one process per OTA: mc.spice loops the
+        temperatures inside each sample), the offset in buffer connection, the CMRR
+        against the input common mode, and, at the attribution's points, the Monte Carlo
+        with mismatch on one device group at a time."""
+        figures = run_ota_benches(kit, duts, conditions, corner, temps, view, rc, workdir, mc_runs, nominal=False)
+        figures += run_offset(kit, duts, conditions, corner, temps, view, rc, workdir / "offset", runs=mc_runs)
+        sweep = conditions["cm_sweep"]
+        cm = run_cm_sweep(kit, duts, conditions, corner, temps, view, rc, workdir / "cm", runs=mc_runs,
+                          offsets=tuple(float(o) for o in sweep["offsets"]))
+        figures += cm + cm_range_figures(cm, float(sweep["range"]))
+        points = [(c, float(t)) for c, t in conditions["attribution"]["points"] if c == corner]
+        at = tuple(t for t in temps if any(math.isclose(t, x) for _, x in points))
+        if at:
+            figures += run_attribution(kit, duts, conditions, corner, at, view, rc, workdir / "attribution",
+                                       runs=mc_runs)
         return figures
 
     def simulate_corner(self, kit: Kit, p: OtaParams, conditions: dict, dut: Path, view: str, corner: str,

@@ -839,3 +839,161 @@ def input_noise(kit: Kit, h: OtaHand) -> NoiseHand:
             flicker[r] = (a / g ** 2, ef)
     return NoiseHand(compensated=h.compensated, temp=h.temp, gm_in=gm_in, gm_ota=gm_ota, thermal=thermal,
                      flicker=flicker)
+
+
+# ---------------------------------------------------------------------------------------
+# Under mismatch: what converts the common mode, and the offset
+#
+# The kit's mismatch is a threshold shift per device, sigma a_vt / sqrt(W L m) (its only
+# term in the models the benches load).  In a pair on a tail of output conductance g_t,
+# with a common mode v_c on both gates, the source node moves by v_s = G v_c / S, where
+# G = gm_1 + gm_2, S = G + Gmb + Gds + g_t (the wells on VDD: the body sees v_s).  Each
+# device's current moves by gm_k (v_s - v_c) + (gmb_k + gds_k) v_s (its drain sits on a
+# diode load), so the pair's differential current per volt of common mode is
+#     i_d / v_c = [-(gm_1 - gm_2)(Gmb + Gds + g_t) + (gmb_1 - gmb_2 + gds_1 - gds_2) G] / S.
+# A threshold difference dV between the two splits the tail current at the shared source:
+# dI = gm dV, and each conductance follows the current with its own exponent at a fixed
+# source and bulk (a = d ln gm / d ln I, a_b for gmb, a_d for gds; sim/exponents.py
+# measures them on the kit's models: a_b exceeds a by 0 .. 0.02 and a_d by 0.01 .. 0.09
+# over -40 .. 100 C for the input devices).  With G = 2 gm, Gmb = 2 gmb, Gds = 2 gds:
+#     i_d / v_c = (gm^2 dV / I) [2 (a_b - a) gmb + 2 (a_d - a) gds - a g_t] / S
+# three first-order terms of one threshold mismatch: the tail's common-mode current
+# (g_t v_s) divided by the unequal gm, against the body effect and the devices' own
+# output conductance, which the source's swing drives and which follow the current a
+# little more steeply than gm.  gmb is ten times g_t, so a difference of a few hundredths
+# in its exponent is as large as the tail term: the two cancel where they are equal
+# (near 100 C in this design).
+
+def vt_sigma(kit: Kit, dev: Mapping[str, float]) -> float:
+    """A device's threshold sigma (V) from the kit's Pelgrom constant, for an operating
+    point that gives its kind, w and l of one unit (um or m) and m."""
+    kind = dev.get("kind") if isinstance(dev, Mapping) else None
+    if kind not in kit.devices:
+        raise ParameterError(f"device kind must be one of {', '.join(kit.devices)}, got {kind!r}")
+    w, l, m = (_number(k, dev.get(k)) for k in ("w", "l", "m"))
+    scale = 1e6 if w < 1e-3 else 1.0       # ngspice reports metres
+    return kit.devices[kind].a_vt * 1e-3 / math.sqrt(w * scale * l * scale * m)
+
+
+@dataclass(frozen=True)
+class PairConversion:
+    """One pair's common-mode conversion under its own threshold mismatch, per volt of
+    threshold difference (A/V per V): the tail term, the body term, the output-conductance
+    term; the gm exponent and the sigma of the threshold difference (V)."""
+
+    tail: float
+    body: float
+    gds: float
+    alpha: float
+    sigma_dv: float
+
+    @property
+    def per_volt(self) -> float:
+        return self.tail + self.body + self.gds
+
+    @property
+    def rms(self) -> float:
+        """The rms differential current per volt of common mode (A/V)."""
+        return abs(self.per_volt) * self.sigma_dv
+
+
+def pair_conversion(kit: Kit, a: Mapping[str, float], b: Mapping[str, float], g_tail: float,
+                    exponents) -> PairConversion:
+    """The formula above for the pair of devices `a`, `b` (ngspice operating points: id, gm,
+    gds, gmbs, kind, w, l, m) on a tail of output conductance `g_tail` (S), with the
+    device's exponents (`gm`, `gmb`, `gds` attributes: sim/exponents.py's Exponents)."""
+    for name, d in (("a", a), ("b", b)):
+        if not isinstance(d, Mapping):
+            raise ParameterError(f"pair_conversion: device {name} must be an operating point, got {d!r}")
+    try:
+        al, al_b, al_d = (_number(f"exponent {k}", getattr(exponents, k)) for k in ("gm", "gmb", "gds"))
+    except AttributeError:
+        raise ParameterError(f"pair_conversion: exponents must give gm, gmb and gds, got {exponents!r}") from None
+    gm = (_op_value({"a": a}, "a", "gm", True) + _op_value({"b": b}, "b", "gm", True)) / 2
+    gds = (_op_value({"a": a}, "a", "gds", False) + _op_value({"b": b}, "b", "gds", False)) / 2
+    gmb = (abs(_number("a gmbs", a.get("gmbs"))) + abs(_number("b gmbs", b.get("gmbs")))) / 2
+    i = (abs(_number("a id", a.get("id"))) + abs(_number("b id", b.get("id")))) / 2
+    g_t = _conductance("g_tail", g_tail)
+    s = 2 * gm + 2 * gmb + 2 * gds + g_t
+    k = gm * gm / i / s
+    sigma = math.hypot(vt_sigma(kit, a), vt_sigma(kit, b))
+    return PairConversion(tail=-k * al * g_t, body=k * 2 * (al_b - al) * gmb, gds=k * 2 * (al_d - al) * gds,
+                          alpha=al, sigma_dv=sigma)
+
+
+# The median of |x| for x normal with mean 0: 0.674 sigma (a common-mode transconductance
+# under mismatch is such a sum of independent draws, at 50 Hz practically real).
+MEDIAN_OF_ABS_NORMAL = 0.6745
+
+
+def mismatch_cmrr(kit: Kit, op: Mapping[str, Mapping[str, float]], compensated: bool,
+                  exponents: Mapping[str, object]) -> dict:
+    """The median CMRR under threshold mismatch predicted from one operating point (roles as
+    table1_from_op's, with 'tail_ab', 'tail_cd' and 'in_a'..'in_d'): each pair's rms
+    conversion, the loads' for the twin (its input pairs' common-mode current, which the
+    compensated OTA cancels at X and Y, meets the mismatch of the load mirrors: sigma of
+    the copy error gm_load dV / I_load on each side), and the CMRR of the rms sum over the
+    input Gm; the median is MEDIAN_OF_ABS_NORMAL of the rms.  `exponents` maps 'ab' and
+    'cd' to each pair's device exponents (sim/exponents.py)."""
+    if not isinstance(compensated, bool):
+        raise ParameterError(f"compensated must be True or False, got {compensated!r}")
+    g_ab = _op_value(op, "tail_ab", "gds", True)
+    g_cd = _op_value(op, "tail_cd", "gds", True)
+    if not isinstance(exponents, Mapping) or not {"ab", "cd"} <= set(exponents):
+        raise ParameterError(f"mismatch_cmrr: exponents must map 'ab' and 'cd', got {exponents!r}")
+    ab = pair_conversion(kit, op["in_a"], op["in_b"], g_ab, exponents["ab"])
+    cd = pair_conversion(kit, op["in_c"], op["in_d"], g_cd, exponents["cd"])
+    gm_a = _op_value(op, "in_a", "gm", True)
+    gm_c = _op_value(op, "in_c", "gm", True)
+    groups = {"inputs_ab": ab.rms, "pair_cd": cd.rms}
+    if compensated:
+        gm_in = gm_a
+        loads = 0.0
+    else:
+        gm_in = gm_a + gm_c
+        # the nominal common-mode current into each load node: half of each tail's
+        # common-mode current, the source following by about G/S (the same in both pairs)
+        gm2, gmb2, gds2 = 2 * gm_a, 2 * abs(op["in_a"]["gmbs"]), 2 * _op_value(op, "in_a", "gds", False)
+        follow = gm2 / (gm2 + gmb2 + gds2 + g_ab)
+        i_node = (g_ab + g_cd) / 2 * follow
+        rel = []
+        for role in ("load_x", "load_y", "out_n9", "out_n"):
+            d = op[role]
+            rel.append(_op_value(op, role, "gm", True) / abs(_number(f"{role} id", d.get("id"))) * vt_sigma(kit, d))
+        # a copy ratio's error is the difference of the diode's and the output device's
+        loads = i_node * math.sqrt(sum(r * r for r in rel))
+    groups["loads"] = loads
+    rms = math.sqrt(sum(g * g for g in groups.values()))
+    median = gm_in / (MEDIAN_OF_ABS_NORMAL * rms)
+    return {"groups": groups, "rms": rms, "gm_in": gm_in, "median_cmrr_db": 20 * math.log10(median),
+            "alpha_ab": ab.alpha, "tail_term_ab": ab.tail, "body_term_ab": ab.body, "gds_term_ab": ab.gds,
+            "alpha_cd": cd.alpha, "tail_term_cd": cd.tail, "body_term_cd": cd.body, "gds_term_cd": cd.gds,
+            "group_median_db": {g: 20 * math.log10(gm_in / (MEDIAN_OF_ABS_NORMAL * v)) if v > 0 else math.inf
+                                for g, v in groups.items()}}
+
+
+def offset_sigma(kit: Kit, op: Mapping[str, Mapping[str, float]], compensated: bool) -> dict:
+    """The input offset sigma from one operating point: every device's threshold sigma
+    turned into a current error at X or Y (gm dV) and referred to the input by the input
+    Gm at that node (A's gm; A's plus C's in the twin); the output mirror's at the output,
+    by the OTA's Gm.  The compensation devices C and D carry current but no signal: their
+    errors count in full while the Gm that divides them is half the twin's.  Returns the
+    sigma (V) and each role's share of its square."""
+    gm_a = _op_value(op, "in_a", "gm", True)
+    gm_in = gm_a if compensated else gm_a + _op_value(op, "in_c", "gm", True)
+    node = ("in_a", "in_b", "in_c", "in_d", "load_x", "load_y", "bleed_x", "bleed_y")
+    out_side = ("out_n9", "out_n", "mirror_p", "out_p")
+    var = {}
+    for role in node:
+        if role in op:
+            var[role] = (_op_value(op, role, "gm", True) * vt_sigma(kit, op[role]) / gm_in) ** 2
+    # the output devices copy X and Y: an error of theirs is a fraction of the node's
+    # current, gm dV / I of it, referred as that fraction of the node's signal current
+    for role in out_side:
+        if role in op:
+            d = op[role]
+            frac = _op_value(op, role, "gm", True) / abs(_number(f"{role} id", d.get("id"))) * vt_sigma(kit, d)
+            i_node = abs(_number("load_x id", op["load_x"].get("id")))
+            var[role] = (frac * i_node / gm_in) ** 2
+    total = sum(var.values())
+    return {"sigma": math.sqrt(total), "shares": {r: v / total for r, v in var.items()}}

@@ -839,13 +839,15 @@ def attribution_table(figures: Sequence[Figure], names: Mapping[str, str]) -> li
     return lines
 
 
-def cm_table(figures: Sequence[Figure], names: Mapping[str, str], supply: float, limit: float) -> list[str]:
+def cm_table(figures: Sequence[Figure], names: Mapping[str, str], supply: float | None, limit: float) -> list[str]:
     """One line per OTA, temperature and offset: nominal CMRR and the Monte Carlo median;
-    then the range where the median holds `limit`, per point and per corner."""
+    then the range where the median holds `limit`, per point and per corner.  Without
+    `supply` the common mode is given as its offset from mid-supply."""
     val = {(f.figure, f.corner, f.temp): f.value for f in figures if f.seed is None}
     rows = sorted({(f.corner, f.temp, vcm_offset(f.figure)[1]) for f in figures
                    if vcm_offset(f.figure) and vcm_offset(f.figure)[0] == "cmrr_50hz"})
-    lines = [f"{'OTA':<12} {'point':<10} {'vcm (V)':>8} {'CMRR nominal (dB)':>18} {'MC median (dB)':>15} "
+    vhead = "vcm (V)" if supply is not None else "vcm - mid (V)"
+    lines = [f"{'OTA':<12} {'point':<10} {vhead:>13} {'CMRR nominal (dB)':>18} {'MC median (dB)':>15} "
              f"{'MC min (dB)':>12}"]
     for key, prefix in DUTS.items():
         if key not in names:
@@ -855,7 +857,8 @@ def cm_table(figures: Sequence[Figure], names: Mapping[str, str], supply: float,
             nom = val.get((f"{prefix}cmrr_50hz_vcm_{tag}", corner, t), math.nan)
             med = val.get((f"{prefix}cmrr_50hz_median_vcm_{tag}", corner, t), math.nan)
             mn = val.get((f"{prefix}cmrr_50hz_min_vcm_{tag}", corner, t), math.nan)
-            lines.append(f"{names[key]:<12} {corner + ' ' + format(t, 'g') + ' C':<10} {supply / 2 + o:>8.3f} "
+            vcm = f"{supply / 2 + o:.3f}" if supply is not None else f"{o:+.3f}"
+            lines.append(f"{names[key]:<12} {corner + ' ' + format(t, 'g') + ' C':<10} {vcm:>13} "
                          f"{nom:>18.1f} {med:>15.1f} {mn:>12.1f}")
     for key, prefix in DUTS.items():
         if key not in names:

@@ -211,7 +211,11 @@ Acm runs), PSRR at 50 Hz (no independent check), loop gain in buffer connection 
 10 pF by Middlebrook's double injection (UGF against Gm/(2 pi CL); the phase margin has
 no independent check), a 40-run fixed-seed mismatch Monte Carlo of the
 CMRR at every corner and temperature (the same seeds at each point, each point's median,
-minimum and 10th percentile of its own samples), and a search for a second stable state (transients from five output voltages and a
+minimum and 10th percentile of its own samples; at the same points the input offset in
+buffer connection, against the held-output estimate, and the CMRR, nominal and the Monte
+Carlo median, against the input common mode, mid-supply +-0.3 V, the output held at it;
+at tt 27 C and sf -40 C the Monte Carlo with the mismatch on in one device group at a
+time, `make attribution`, whose groups must add up to the whole), and a search for a second stable state (transients from five output voltages and a
 supply ramp; the count of states is the bench's own, with no independent check). The stretch rows' benches run on both OTAs too: input noise by `.noise`
 over 0.5-500 Hz (against the output noise divided by the gain, and a hand estimate from
 the kit's thermal and flicker parameters), THD of a buffered 50 Hz sine at 0.1, 0.5 and
@@ -222,7 +226,12 @@ at each corner. `make` writes plots beside the datasheet: loop gain, CMRR and PS
 against frequency, CMRR against temperature per corner, the Monte Carlo histogram, Gm
 against the differential input, the noise density and the FFT spectrum. The hand analysis (`avidcells/hand/ota_sym.py`) holds the dissertation's
 Table 1 as code; fed by ngspice's operating point it agrees with the measured pair gains
-within a factor of 2 (`tests/test_ota_sym.py`).
+within a factor of 2 (`tests/test_ota_sym.py`). Under mismatch it holds the three terms
+that convert the common mode (the tail's conductance, the body effect, the input devices'
+output conductance; each pair's exponents measured by `avidcells/sim/exponents.py`) and
+the offset's sources: both within a factor of 2 of the Monte Carlo at the short run's
+points, and the terms within a factor of 2 of the attribution's groups. What they show,
+and what the compensation buys a designer, is in [spec/ota_sym.md](spec/ota_sym.md).
 
 Planned, in this order: the OTA's revision and layout, a class-AB output buffer, a
 rail-to-rail variant and a 5 V option.
@@ -235,6 +244,9 @@ best figure so far. It holds:
 
 - every binding row not met at every point of its set, before and after extraction
   (a block with no layout stands there with its pre-layout figure);
+- every design target the library set itself (spec/origins.yaml, decision
+  ota_revision_targets: the OTA's Monte Carlo CMRR, its common-mode reach, noise, offset
+  and estimated area) not met at every point of its set; targets gate no verdict;
 - every stretch row never measured (today the OTA's area), and every limit of
   `spec/origins.yaml` whose cell has no table yet (the class-AB buffer's two rows);
 - every item of `spec/register.yaml` not built: cells (the class-AB buffer, the
@@ -302,7 +314,8 @@ GDS, extraction output and waveforms are built under `build/` and never committe
 `gds`, `drc`, `lvs`, `geometry`, `pex` build the default cells and run one sign-off
 step each, failing on a miss. `sim` (= `datasheet`) is the full run, `sim-short` CI's
 short form (tt 27 C, ss -40 C, ff 100 C plus the Monte Carlo). `sweep`, `sweep-ci` and
-`bench` are described above. `characterize` fits the
+`bench` are described above. `attribution` prints which device groups set the OTA's CMRR
+under mismatch (tt 27 C and sf -40 C, both OTAs). `characterize` fits the
 kit constants the hand analysis uses and compares them with `kit.py`. `report` prints
 the verdicts of the last short run.
 
