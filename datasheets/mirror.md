@@ -2,9 +2,9 @@
 
 Written by avidcells from a run's results; the specification is spec/mirror.yaml (the library's own limits (design decision mirror_accuracy); the requirements give no figures for primitives).
 
-- Made: 2026-12-17T13:52:21Z
-- Commit: 0aeff20
-- Command: `python -m avidcells run --mode full --out build/full --jobs 8 --datasheets datasheets --figures figures`
+- Made: 2026-12-17T15:45:54Z
+- Commit: a43b0a2
+- Command: `python -m avidcells run --mode full --out build/full --jobs 6 --datasheets datasheets --figures figures`
 - Tools: magic 8.3.629, netgen 1.5.321, ngspice 45, klayout 0.30.8, xschem 3.4.7, klayout.db (python) 0.30.12
 - Kit: sky130A at /opt/pdk/sky130A (Magic tech 1.0.493, sky130_fd_pr afc63d29f811b65b9888b2133fd3348eefc92046)
 
@@ -45,7 +45,7 @@ Group mirror (centroid: common): common centroid (62.9400, -0.1550) um, centroid
 
 Conditions: supply 3.3 V, iref 250 nA, vout 1.65 V, compliance_drop 0.02, sweep_step 10 mV; run: full.
 
-**ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding; origin: design decision mirror_accuracy). Verdict: **met** Held at 1 points (1 corners x 1 temperatures).
+**ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding; origin: design decision mirror_accuracy). Verdict: **met** Held at one point (tt 27 C).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ Worst case (largest magnitude): pre 0.3588, post 0.3587 %.
 
 Worst case (largest magnitude): pre 0.4413, post 0.4412 %.
 
-**mismatch_sigma** - mismatch sigma of the ratio: sample standard deviation (divisor runs - 1) of Iout/Iref over 40 fixed-seed runs, divided by N. Limit <= 2 % (binding; origin: design decision mirror_accuracy). Verdict: **met** Conditions: runs 40. Held at 1 points (1 corners x 1 temperatures, 40 seeds each).
+**mismatch_sigma** - mismatch sigma of the ratio: sample standard deviation (divisor runs - 1) of Iout/Iref over 40 fixed-seed runs, divided by N. Limit <= 2 % (binding; origin: design decision mirror_accuracy). Verdict: **met** Conditions: runs 40. Held at one point (tt 27 C).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -186,7 +186,7 @@ Group mirror (centroid: common): common centroid (62.9400, -0.1800) um, centroid
 
 Conditions: supply 3.3 V, iref 250 nA, vout 1.65 V, compliance_drop 0.02, sweep_step 10 mV; run: full.
 
-**ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding; origin: design decision mirror_accuracy). Verdict: **met** Held at 1 points (1 corners x 1 temperatures).
+**ratio_error_typ** - systematic ratio error, tt 27 C. Limit |x| <= 2 % (binding; origin: design decision mirror_accuracy). Verdict: **met** Held at one point (tt 27 C).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|
@@ -216,7 +216,7 @@ Worst case (largest magnitude): pre 0.952, post 0.9523 %.
 
 Worst case (largest magnitude): pre 1.196, post 1.197 %.
 
-**mismatch_sigma** - mismatch sigma of the ratio: sample standard deviation (divisor runs - 1) of Iout/Iref over 40 fixed-seed runs, divided by N. Limit <= 2 % (binding; origin: design decision mirror_accuracy). Verdict: **met** Conditions: runs 40. Held at 1 points (1 corners x 1 temperatures, 40 seeds each).
+**mismatch_sigma** - mismatch sigma of the ratio: sample standard deviation (divisor runs - 1) of Iout/Iref over 40 fixed-seed runs, divided by N. Limit <= 2 % (binding; origin: design decision mirror_accuracy). Verdict: **met** Conditions: runs 40. Held at one point (tt 27 C).
 
 | corner | temp (C) | pre (%) | post (%) | RC style |
 |---|---|---|---|---|

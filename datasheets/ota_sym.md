@@ -2,9 +2,9 @@
 
 Written by avidcells from a run's results; the specification is spec/ota_sym.yaml (the customer requirements' OTA table (Customer requirements for avid-cells, the OTA's binding and stretch rows); the milestone report spec/ota_sym.md).
 
-- Made: 2026-12-17T14:12:19Z
-- Commit: f999106
-- Command: `python -m avidcells run --mode full --out build/full --jobs 8 --datasheets datasheets --figures figures`
+- Made: 2026-12-17T15:45:54Z
+- Commit: a43b0a2
+- Command: `python -m avidcells run --mode full --out build/full --jobs 6 --datasheets datasheets --figures figures`
 - Tools: magic 8.3.629, netgen 1.5.321, ngspice 45, klayout 0.30.8, xschem 3.4.7, klayout.db (python) 0.30.12
 - Kit: sky130A at /opt/pdk/sky130A (Magic tech 1.0.493, sky130_fd_pr afc63d29f811b65b9888b2133fd3348eefc92046)
 
@@ -98,7 +98,7 @@ Status: pre: 2.324 uS met; post: not measured in this run (no layout yet).
 
 Worst case: pre 2.324 uS.
 
-**cmrr_50hz_margin** - CMRR at 50 Hz above the uncompensated twin, tt. Limit >= 20 dB (binding; origin: Customer requirements for avid-cells, the OTA's binding rows: CMRR at 50 Hz at least 20 dB above the twin at typical). Verdict: **INCOMPLETE** Conditions: frequency 50. Held at 1 points (1 corners x 1 temperatures).
+**cmrr_50hz_margin** - CMRR at 50 Hz above the uncompensated twin, tt. Limit >= 20 dB (binding; origin: Customer requirements for avid-cells, the OTA's binding rows: CMRR at 50 Hz at least 20 dB above the twin at typical). Verdict: **INCOMPLETE** Conditions: frequency 50. Held at one point (tt 27 C).
 
 Status: pre: 40.16 dB met; post: not measured in this run (no layout yet).
 
@@ -876,7 +876,233 @@ Status: pre: 96.78 dB reported; post: not measured in this run (no layout yet).
 
 Worst case (the lowest: lower is worse): pre 96.78 dB.
 
-**area** - layout area. Limit <= 0.036 mm2 (stretch; origin: Customer requirements for avid-cells, stretch rows: area at most 0.036 mm2). Verdict: **not measured** Held at 1 points (1 corners x 1 temperatures).
+**offset_sigma_mc** - input offset sigma over the 40 mismatch runs, buffer connection (sample standard deviation, divisor runs - 1). No limit (report). Verdict: **reported** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures).
+
+| corner | temp (C) | pre (mV) | post (mV) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 4.715 | - | ngspice() |
+| tt | 27 | 4.618 | - | ngspice() |
+| tt | 100 | 4.533 | - | ngspice() |
+| ss | -40 | 4.754 | - | ngspice(hrhc) |
+| ss | 27 | 4.654 | - | ngspice(hrhc) |
+| ss | 100 | 4.566 | - | ngspice(hrhc) |
+| ff | -40 | 4.679 | - | ngspice(lrlc) |
+| ff | 27 | 4.584 | - | ngspice(lrlc) |
+| ff | 100 | 4.503 | - | ngspice(lrlc) |
+| sf | -40 | 4.731 | - | ngspice() |
+| sf | 27 | 4.627 | - | ngspice() |
+| sf | 100 | 4.538 | - | ngspice() |
+| fs | -40 | 4.7 | - | ngspice() |
+| fs | 27 | 4.609 | - | ngspice() |
+| fs | 100 | 4.528 | - | ngspice() |
+
+Worst case (the highest: higher is worse): pre 4.754 mV.
+
+**twin_offset_sigma_mc** - the twin's input offset sigma over the same 40 seeds. No limit (report). Verdict: **reported** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures).
+
+| corner | temp (C) | pre (mV) | post (mV) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 2.358 | - | ngspice() |
+| tt | 27 | 2.309 | - | ngspice() |
+| tt | 100 | 2.267 | - | ngspice() |
+| ss | -40 | 2.377 | - | ngspice(hrhc) |
+| ss | 27 | 2.328 | - | ngspice(hrhc) |
+| ss | 100 | 2.284 | - | ngspice(hrhc) |
+| ff | -40 | 2.339 | - | ngspice(lrlc) |
+| ff | 27 | 2.292 | - | ngspice(lrlc) |
+| ff | 100 | 2.252 | - | ngspice(lrlc) |
+| sf | -40 | 2.366 | - | ngspice() |
+| sf | 27 | 2.314 | - | ngspice() |
+| sf | 100 | 2.269 | - | ngspice() |
+| fs | -40 | 2.35 | - | ngspice() |
+| fs | 27 | 2.305 | - | ngspice() |
+| fs | 100 | 2.265 | - | ngspice() |
+
+Worst case (the highest: higher is worse): pre 2.377 mV.
+
+**cmrr_median_cm02** - lowest median CMRR at 50 Hz (40 seeds) with the input common mode within 0.2 V of mid-supply, the output held at it. No limit (report). Verdict: **reported** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures).
+
+| corner | temp (C) | pre (dB) | post (dB) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 60.02 | - | ngspice() |
+| tt | 27 | 71.2 | - | ngspice() |
+| tt | 100 | 80.75 | - | ngspice() |
+| ss | -40 | 50.3 | - | ngspice(hrhc) |
+| ss | 27 | 64.1 | - | ngspice(hrhc) |
+| ss | 100 | 75.55 | - | ngspice(hrhc) |
+| ff | -40 | 66.72 | - | ngspice(lrlc) |
+| ff | 27 | 76.36 | - | ngspice(lrlc) |
+| ff | 100 | 86.12 | - | ngspice(lrlc) |
+| sf | -40 | 41.48 | - | ngspice() |
+| sf | 27 | 57.58 | - | ngspice() |
+| sf | 100 | 70.73 | - | ngspice() |
+| fs | -40 | 72.17 | - | ngspice() |
+| fs | 27 | 80.58 | - | ngspice() |
+| fs | 100 | 89.77 | - | ngspice() |
+
+Worst case (the lowest: lower is worse): pre 41.48 dB.
+
+**twin_cmrr_median_cm02** - the twin's lowest median CMRR at 50 Hz with the input common mode within 0.2 V of mid-supply. No limit (report). Verdict: **reported** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures).
+
+| corner | temp (C) | pre (dB) | post (dB) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 56.93 | - | ngspice() |
+| tt | 27 | 66.51 | - | ngspice() |
+| tt | 100 | 73.39 | - | ngspice() |
+| ss | -40 | 48.1 | - | ngspice(hrhc) |
+| ss | 27 | 61.19 | - | ngspice(hrhc) |
+| ss | 100 | 70.45 | - | ngspice(hrhc) |
+| ff | -40 | 62.71 | - | ngspice(lrlc) |
+| ff | 27 | 69.66 | - | ngspice(lrlc) |
+| ff | 100 | 75.06 | - | ngspice(lrlc) |
+| sf | -40 | 36.15 | - | ngspice() |
+| sf | 27 | 55.3 | - | ngspice() |
+| sf | 100 | 67.15 | - | ngspice() |
+| fs | -40 | 65.98 | - | ngspice() |
+| fs | 27 | 71.48 | - | ngspice() |
+| fs | 100 | 76.02 | - | ngspice() |
+
+Worst case (the lowest: lower is worse): pre 36.15 dB.
+
+**area_estimate** - area estimated from the primitives' measured layouts (avidcells/estimate.py), before the block's own layout. No limit (report). Verdict: **reported** Held at one point (tt 27 C).
+
+| corner | temp (C) | pre (mm2) | post (mm2) | RC style |
+|---|---|---|---|---|
+| tt | 27 | 0.02521 | - | ngspice() |
+
+Worst case (the highest: higher is worse): pre 0.02521 mm2.
+
+**cmrr_median_target** - design target, median CMRR at 50 Hz over 40 mismatch runs, at every corner and temperature. Limit >= 100 dB (target; origin: design decision ota_revision_targets). Verdict: **NOT MET** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures, 40 seeds each).
+
+Status: pre: 77.47 dB MISSED at 10 of 15 points.
+
+| corner | temp (C) | pre (dB) | post (dB) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 79.29 | - | ngspice() |
+| tt | 27 | 87.33 | - | ngspice() |
+| tt | 100 | 105 | - | ngspice() |
+| ss | -40 | 78.47 | - | ngspice(hrhc) |
+| ss | 27 | 86.13 | - | ngspice(hrhc) |
+| ss | 100 | 108.8 | - | ngspice(hrhc) |
+| ff | -40 | 79.87 | - | ngspice(lrlc) |
+| ff | 27 | 88.21 | - | ngspice(lrlc) |
+| ff | 100 | 102.8 | - | ngspice(lrlc) |
+| sf | -40 | 77.47 | - | ngspice() |
+| sf | 27 | 85.45 | - | ngspice() |
+| sf | 100 | 115.4 | - | ngspice() |
+| fs | -40 | 80.28 | - | ngspice() |
+| fs | 27 | 88.33 | - | ngspice() |
+| fs | 100 | 102.8 | - | ngspice() |
+
+Worst case: pre 77.47 dB.
+
+**cmrr_p10_target** - design target, 10th percentile of the CMRR at 50 Hz over 40 mismatch runs. Limit >= 95 dB (target; origin: design decision ota_revision_targets). Verdict: **NOT MET** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures, 40 seeds each).
+
+Status: pre: 68.63 dB MISSED at 11 of 15 points.
+
+| corner | temp (C) | pre (dB) | post (dB) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 70.73 | - | ngspice() |
+| tt | 27 | 78.79 | - | ngspice() |
+| tt | 100 | 97.91 | - | ngspice() |
+| ss | -40 | 69.81 | - | ngspice(hrhc) |
+| ss | 27 | 77.54 | - | ngspice(hrhc) |
+| ss | 100 | 102.4 | - | ngspice(hrhc) |
+| ff | -40 | 71.35 | - | ngspice(lrlc) |
+| ff | 27 | 79.71 | - | ngspice(lrlc) |
+| ff | 100 | 95.11 | - | ngspice(lrlc) |
+| sf | -40 | 68.63 | - | ngspice() |
+| sf | 27 | 76.66 | - | ngspice() |
+| sf | 100 | 107 | - | ngspice() |
+| fs | -40 | 71.76 | - | ngspice() |
+| fs | 27 | 79.87 | - | ngspice() |
+| fs | 100 | 94.9 | - | ngspice() |
+
+Worst case: pre 68.63 dB.
+
+**cmrr_cm_range_target** - design target, median CMRR at 50 Hz within 0.2 V of mid-supply (the lowest over the swept common modes). Limit >= 70 dB (target; origin: design decision ota_revision_targets). Verdict: **NOT MET** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 41.48 dB MISSED at 6 of 15 points.
+
+| corner | temp (C) | pre (dB) | post (dB) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 60.02 | - | ngspice() |
+| tt | 27 | 71.2 | - | ngspice() |
+| tt | 100 | 80.75 | - | ngspice() |
+| ss | -40 | 50.3 | - | ngspice(hrhc) |
+| ss | 27 | 64.1 | - | ngspice(hrhc) |
+| ss | 100 | 75.55 | - | ngspice(hrhc) |
+| ff | -40 | 66.72 | - | ngspice(lrlc) |
+| ff | 27 | 76.36 | - | ngspice(lrlc) |
+| ff | 100 | 86.12 | - | ngspice(lrlc) |
+| sf | -40 | 41.48 | - | ngspice() |
+| sf | 27 | 57.58 | - | ngspice() |
+| sf | 100 | 70.73 | - | ngspice() |
+| fs | -40 | 72.17 | - | ngspice() |
+| fs | 27 | 80.58 | - | ngspice() |
+| fs | 100 | 89.77 | - | ngspice() |
+
+Worst case: pre 41.48 dB.
+
+**noise_target** - design target, input-referred noise 0.5 Hz to 500 Hz. Limit <= 12 uVrms (target; origin: design decision ota_revision_targets). Verdict: **NOT MET** Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 30.99 uVrms MISSED at 15 of 15 points.
+
+| corner | temp (C) | pre (uVrms) | post (uVrms) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 25.86 | - | ngspice() |
+| tt | 27 | 28.15 | - | ngspice() |
+| tt | 100 | 30.03 | - | ngspice() |
+| ss | -40 | 26.64 | - | ngspice(hrhc) |
+| ss | 27 | 29.02 | - | ngspice(hrhc) |
+| ss | 100 | 30.99 | - | ngspice(hrhc) |
+| ff | -40 | 25.13 | - | ngspice(lrlc) |
+| ff | 27 | 27.33 | - | ngspice(lrlc) |
+| ff | 100 | 29.14 | - | ngspice(lrlc) |
+| sf | -40 | 26 | - | ngspice() |
+| sf | 27 | 28.27 | - | ngspice() |
+| sf | 100 | 30.14 | - | ngspice() |
+| fs | -40 | 25.71 | - | ngspice() |
+| fs | 27 | 28.01 | - | ngspice() |
+| fs | 100 | 29.91 | - | ngspice() |
+
+Worst case: pre 30.99 uVrms.
+
+**offset_target** - design target, input offset sigma over 40 mismatch runs. Limit <= 2.5 mV (target; origin: design decision ota_revision_targets). Verdict: **NOT MET** Conditions: frequency 50, runs 40. Held at 15 points (5 corners x 3 temperatures).
+
+Status: pre: 4.754 mV MISSED at 15 of 15 points.
+
+| corner | temp (C) | pre (mV) | post (mV) | RC style |
+|---|---|---|---|---|
+| tt | -40 | 4.715 | - | ngspice() |
+| tt | 27 | 4.618 | - | ngspice() |
+| tt | 100 | 4.533 | - | ngspice() |
+| ss | -40 | 4.754 | - | ngspice(hrhc) |
+| ss | 27 | 4.654 | - | ngspice(hrhc) |
+| ss | 100 | 4.566 | - | ngspice(hrhc) |
+| ff | -40 | 4.679 | - | ngspice(lrlc) |
+| ff | 27 | 4.584 | - | ngspice(lrlc) |
+| ff | 100 | 4.503 | - | ngspice(lrlc) |
+| sf | -40 | 4.731 | - | ngspice() |
+| sf | 27 | 4.627 | - | ngspice() |
+| sf | 100 | 4.538 | - | ngspice() |
+| fs | -40 | 4.7 | - | ngspice() |
+| fs | 27 | 4.609 | - | ngspice() |
+| fs | 100 | 4.528 | - | ngspice() |
+
+Worst case: pre 4.754 mV.
+
+**area_target** - design target, area estimated from the primitives' measured layouts. Limit <= 0.018 mm2 (target; origin: design decision ota_revision_targets). Verdict: **NOT MET** Held at one point (tt 27 C).
+
+Status: pre: 0.02521 mm2 MISSED at 1 of 1 points.
+
+| corner | temp (C) | pre (mm2) | post (mm2) | RC style |
+|---|---|---|---|---|
+| tt | 27 | 0.02521 | - | ngspice() |
+
+Worst case: pre 0.02521 mm2.
+
+**area** - layout area. Limit <= 0.036 mm2 (stretch; origin: Customer requirements for avid-cells, stretch rows: area at most 0.036 mm2). Verdict: **not measured** Held at one point (tt 27 C).
 
 Status: post: not measured in this run (no layout yet).
 
@@ -982,6 +1208,350 @@ Fixed-seed mismatch runs of both OTAs at each point (the kit's *_mm sections; se
 
 Lowest over the 15 point(s): median of ota_sym 77.5 dB (pre sf -40 C); median of ota_twin 68.1 dB (pre sf -40 C); margin of the medians 9.2 dB (pre ss -40 C).
 
+### Which devices set the CMRR under mismatch
+
+The Monte Carlo of the CMRR (the same 40 seeds) with the mismatch on in one device group at a time, every other device at its nominal threshold (avidcells/sim/ota_cm.py: the kit's threshold mismatch, its only mismatch term in these models, scales as 1/sqrt(l w mult); a copy of the netlist with a group's mult raised 1e12-fold, m unchanged, switches that group off and leaves every other draw as it was). Share: the group's part of the mean-square common-mode transconductance above the nominal one; the sum check holds the groups' sum against the whole. `make attribution` prints the same table.
+
+```
+OTA          point      mismatch on in  median CMRR (dB)  gcm rms (pS)  share (%)
+ota_sym      sf -40 C   all                       77.5       638.898           
+ota_sym      sf -40 C   none                     146.8         0.140           
+ota_sym      sf -40 C   inputs_ab                 81.4       373.211       34.1
+ota_sym      sf -40 C   pair_cd                   79.0       467.824       53.6
+ota_sym      sf -40 C   tails                    147.1         0.208        0.0
+ota_sym      sf -40 C   loads                    109.3        14.229        0.0
+ota_sym      sf -40 C   bleeders                 137.5         0.696        0.0
+ota_sym      sf -40 C   extractor                142.5         0.306        0.0
+ota_sym      tt 27 C    all                       87.3       173.979           
+ota_sym      tt 27 C    none                     152.2         0.066           
+ota_sym      tt 27 C    inputs_ab                 91.7       101.659       34.1
+ota_sym      tt 27 C    pair_cd                   89.3       127.388       53.6
+ota_sym      tt 27 C    tails                    153.2         0.079        0.0
+ota_sym      tt 27 C    loads                    114.5         6.929        0.2
+ota_sym      tt 27 C    bleeders                 144.7         0.224        0.0
+ota_sym      tt 27 C    extractor                151.2         0.078        0.0
+ota_twin     sf -40 C   all                       68.1      3045.980           
+ota_twin     sf -40 C   none                     106.4        29.144           
+ota_twin     sf -40 C   inputs_ab                 86.3       431.924        2.0
+ota_twin     sf -40 C   pair_cd                   83.7       546.659        3.2
+ota_twin     sf -40 C   tails                    106.7        31.025        0.0
+ota_twin     sf -40 C   loads                     69.0      2967.158       94.9
+ota_twin     sf -40 C   bleeders                  97.2       145.198        0.2
+ota_twin     tt 27 C    all                       73.8      1425.631           
+ota_twin     tt 27 C    none                     112.1        13.366           
+ota_twin     tt 27 C    inputs_ab                 96.1       121.284        0.7
+ota_twin     tt 27 C    pair_cd                   94.1       153.184        1.1
+ota_twin     tt 27 C    tails                    112.3        14.194        0.0
+ota_twin     tt 27 C    loads                     74.3      1411.601       98.0
+ota_twin     tt 27 C    bleeders                 104.5        45.569        0.1
+sum check ota_sym sf -40 C: groups' mean squares / all-on = 0.8779 (expected 1 +- 0.1362, less 0.0032 of interactions); cross terms +11.70 %, residual +0.51 %; per seed the groups miss the all-on phasor by 5.7 % of its rms
+sum check ota_sym tt 27 C: groups' mean squares / all-on = 0.8791 (expected 1 +- 0.1362, less 0.0014 of interactions); cross terms +11.74 %, residual +0.35 %; per seed the groups miss the all-on phasor by 3.8 % of its rms
+sum check ota_twin sf -40 C: groups' mean squares / all-on = 1.0032 (expected 1 +- 0.0822, less 0.0071 of interactions); cross terms -1.76 %, residual +1.43 %; per seed the groups miss the all-on phasor by 8.4 % of its rms
+sum check ota_twin tt 27 C: groups' mean squares / all-on = 1.0000 (expected 1 +- 0.0511, less 0.0031 of interactions); cross terms -1.00 %, residual +1.00 %; per seed the groups miss the all-on phasor by 5.6 % of its rms
+```
+
+### CMRR against the input common mode
+
+Nominal CMRR (two-source method) and the Monte Carlo median, min over the same seeds, with the input common mode moved from mid-supply and the output held at the same voltage. The range lines say over which swept common modes the median holds the 70 dB row (cmrr_median_mc, whose limit is judged at mid-supply); the design target cmrr_cm_range_target asks it within 0.2 V of mid-supply.
+
+```
+OTA          point      vcm - mid (V)  CMRR nominal (dB)  MC median (dB)  MC min (dB)
+ota_sym      ff -40 C          -0.300               58.9            47.0         38.6
+ota_sym      ff -40 C          -0.200               83.7            67.7         59.0
+ota_sym      ff -40 C          -0.100              102.7            76.8         67.0
+ota_sym      ff -40 C          +0.000              138.5            79.9         68.0
+ota_sym      ff -40 C          +0.100              120.5            77.2         67.4
+ota_sym      ff -40 C          +0.200               91.1            66.7         59.4
+ota_sym      ff -40 C          +0.300               66.7            46.1         37.9
+ota_sym      ff 27 C           -0.300               75.3            62.6         53.3
+ota_sym      ff 27 C           -0.200               94.8            77.2         68.6
+ota_sym      ff 27 C           -0.100              112.4            84.9         75.3
+ota_sym      ff 27 C           +0.000              148.9            88.2         76.4
+ota_sym      ff 27 C           +0.100              117.0            84.5         75.5
+ota_sym      ff 27 C           +0.200               97.4            76.4         69.0
+ota_sym      ff 27 C           +0.300               77.6            62.0         53.0
+ota_sym      ff 100 C          -0.300               87.9            74.8         66.1
+ota_sym      ff 100 C          -0.200              103.8            86.7         79.0
+ota_sym      ff 100 C          -0.100              120.7            96.1         89.8
+ota_sym      ff 100 C          +0.000              161.9           102.8         91.3
+ota_sym      ff 100 C          +0.100              120.3            95.5         86.4
+ota_sym      ff 100 C          +0.200              104.0            86.1         77.3
+ota_sym      ff 100 C          +0.300               88.3            74.2         65.3
+ota_sym      fs -40 C          -0.300               68.0            56.0         47.2
+ota_sym      fs -40 C          -0.200               89.2            72.2         63.8
+ota_sym      fs -40 C          -0.100              106.5            78.9         67.8
+ota_sym      fs -40 C          +0.000              136.9            80.3         68.4
+ota_sym      fs -40 C          +0.100              131.8            79.3         68.3
+ota_sym      fs -40 C          +0.200               97.6            72.8         63.4
+ota_sym      fs -40 C          +0.300               74.3            55.2         46.6
+ota_sym      fs 27 C           -0.300               81.7            69.0         59.6
+ota_sym      fs 27 C           -0.200               98.8            80.6         72.2
+ota_sym      fs 27 C           -0.100              115.4            86.3         75.9
+ota_sym      fs 27 C           +0.000              145.8            88.3         76.6
+ota_sym      fs 27 C           +0.100              121.6            87.3         76.4
+ota_sym      fs 27 C           +0.200              102.1            80.6         71.8
+ota_sym      fs 27 C           +0.300               84.1            68.7         59.6
+ota_sym      fs 100 C          -0.300               92.4            79.3         71.1
+ota_sym      fs 100 C          -0.200              106.9            90.2         82.7
+ota_sym      fs 100 C          -0.100              123.3            98.4         90.8
+ota_sym      fs 100 C          +0.000              155.4           102.8         91.0
+ota_sym      fs 100 C          +0.100              123.6            97.3         88.5
+ota_sym      fs 100 C          +0.200              107.5            89.8         80.3
+ota_sym      fs 100 C          +0.300               93.0            78.4         69.8
+ota_sym      sf -40 C          -0.300               23.6            16.7          5.1
+ota_sym      sf -40 C          -0.200               58.3            42.4         34.4
+ota_sym      sf -40 C          -0.100               90.8            63.9         55.6
+ota_sym      sf -40 C          +0.000              146.8            77.5         65.3
+ota_sym      sf -40 C          +0.100               88.0            64.1         56.6
+ota_sym      sf -40 C          +0.200               64.6            41.5         33.7
+ota_sym      sf -40 C          +0.300               25.8            14.5          2.7
+ota_sym      sf 27 C           -0.300               49.7            38.5         30.5
+ota_sym      sf 27 C           -0.200               78.5            57.8         48.9
+ota_sym      sf 27 C           -0.100              111.8            74.0         66.1
+ota_sym      sf 27 C           +0.000              138.9            85.4         73.4
+ota_sym      sf 27 C           +0.100               94.6            73.9         67.0
+ota_sym      sf 27 C           +0.200               73.3            57.6         48.8
+ota_sym      sf 27 C           +0.300               59.5            38.0         29.0
+ota_sym      sf 100 C          -0.300               68.1            52.3         43.7
+ota_sym      sf 100 C          -0.200               94.4            71.5         62.3
+ota_sym      sf 100 C          -0.100              129.9            85.8         76.5
+ota_sym      sf 100 C          +0.000              138.4           115.4         99.4
+ota_sym      sf 100 C          +0.100              101.7            83.9         75.9
+ota_sym      sf 100 C          +0.200               84.5            70.7         62.0
+ota_sym      sf 100 C          +0.300               64.3            51.6         42.8
+ota_sym      ss -40 C          -0.300               21.1             7.2         -3.3
+ota_sym      ss -40 C          -0.200               68.7            51.3         42.6
+ota_sym      ss -40 C          -0.100               96.7            70.0         61.6
+ota_sym      ss -40 C          +0.000              151.7            78.5         66.5
+ota_sym      ss -40 C          +0.100               94.9            70.4         61.6
+ota_sym      ss -40 C          +0.200               70.3            50.3         42.1
+ota_sym      ss -40 C          +0.300               24.1             0.9         -4.7
+ota_sym      ss 27 C           -0.300               58.0            44.8         36.2
+ota_sym      ss 27 C           -0.200               85.6            64.1         55.8
+ota_sym      ss 27 C           -0.100              114.2            79.0         70.6
+ota_sym      ss 27 C           +0.000              139.3            86.1         74.3
+ota_sym      ss 27 C           +0.100               99.6            78.7         70.2
+ota_sym      ss 27 C           +0.200               80.1            64.7         55.8
+ota_sym      ss 27 C           +0.300               59.6            43.8         35.1
+ota_sym      ss 100 C          -0.300               75.5            59.6         50.7
+ota_sym      ss 100 C          -0.200               99.0            76.8         67.4
+ota_sym      ss 100 C          -0.100              139.1            88.9         80.6
+ota_sym      ss 100 C          +0.000              138.2           108.8         99.3
+ota_sym      ss 100 C          +0.100              105.3            88.0         79.2
+ota_sym      ss 100 C          +0.200               89.5            75.5         66.8
+ota_sym      ss 100 C          +0.300               70.5            58.3         49.7
+ota_sym      tt -40 C          -0.300               48.8            37.8         30.0
+ota_sym      tt -40 C          -0.200               77.1            60.0         51.6
+ota_sym      tt -40 C          -0.100               99.6            74.3         65.7
+ota_sym      tt -40 C          +0.000              144.7            79.3         67.4
+ota_sym      tt -40 C          +0.100              105.5            73.1         65.1
+ota_sym      tt -40 C          +0.200               80.8            60.2         51.7
+ota_sym      tt -40 C          +0.300               62.9            37.3         28.8
+ota_sym      tt 27 C           -0.300               67.0            53.2         44.5
+ota_sym      tt 27 C           -0.200               90.6            71.2         63.0
+ota_sym      tt 27 C           -0.100              111.7            82.5         73.8
+ota_sym      tt 27 C           +0.000              152.2            87.3         75.5
+ota_sym      tt 27 C           +0.100              107.8            80.9         73.3
+ota_sym      tt 27 C           +0.200               89.1            71.6         63.3
+ota_sym      tt 27 C           +0.300               67.6            52.7         43.8
+ota_sym      tt 100 C          -0.300               82.4            67.9         59.0
+ota_sym      tt 100 C          -0.200              101.2            82.1         73.5
+ota_sym      tt 100 C          -0.100              122.4            93.1         85.9
+ota_sym      tt 100 C          +0.000              146.3           105.0         93.4
+ota_sym      tt 100 C          +0.100              112.5            92.6         83.2
+ota_sym      tt 100 C          +0.200               96.9            80.8         72.5
+ota_sym      tt 100 C          +0.300               79.9            67.0         58.2
+ota_twin     ff -40 C          -0.300               86.5            72.8         64.1
+ota_twin     ff -40 C          -0.200               88.9            72.1         64.0
+ota_twin     ff -40 C          -0.100               92.2            71.4         63.7
+ota_twin     ff -40 C          +0.000               97.7            70.6         62.7
+ota_twin     ff -40 C          +0.100              124.2            68.8         60.7
+ota_twin     ff -40 C          +0.200               90.5            62.7         54.2
+ota_twin     ff -40 C          +0.300               84.4            43.3         34.0
+ota_twin     ff 27 C           -0.300               89.7            75.6         66.8
+ota_twin     ff 27 C           -0.200               92.7            74.9         66.8
+ota_twin     ff 27 C           -0.100               97.3            74.4         66.5
+ota_twin     ff 27 C           +0.000              108.2            74.3         65.8
+ota_twin     ff 27 C           +0.100              102.7            73.2         64.5
+ota_twin     ff 27 C           +0.200               91.4            69.7         61.0
+ota_twin     ff 27 C           +0.300               77.9            59.0         50.1
+ota_twin     ff 100 C          -0.300               91.9            78.4         68.9
+ota_twin     ff 100 C          -0.200               95.3            78.1         68.9
+ota_twin     ff 100 C          -0.100              100.8            77.6         68.9
+ota_twin     ff 100 C          +0.000              121.4            77.5         68.5
+ota_twin     ff 100 C          +0.100              101.6            77.2         67.6
+ota_twin     ff 100 C          +0.200               93.6            75.1         65.6
+ota_twin     ff 100 C          +0.300               85.0            69.4         60.1
+ota_twin     fs -40 C          -0.300               86.3            73.1         64.2
+ota_twin     fs -40 C          -0.200               88.6            72.3         64.1
+ota_twin     fs -40 C          -0.100               91.7            71.6         63.9
+ota_twin     fs -40 C          +0.000               96.8            71.0         63.1
+ota_twin     fs -40 C          +0.100              114.6            69.7         61.7
+ota_twin     fs -40 C          +0.200               94.4            66.0         57.5
+ota_twin     fs -40 C          +0.300               77.5            52.2         43.9
+ota_twin     fs 27 C           -0.300               89.4            75.8         66.9
+ota_twin     fs 27 C           -0.200               92.3            75.1         66.9
+ota_twin     fs 27 C           -0.100               96.6            74.5         66.7
+ota_twin     fs 27 C           +0.000              105.8            74.5         66.1
+ota_twin     fs 27 C           +0.100              105.1            73.7         65.1
+ota_twin     fs 27 C           +0.200               93.6            71.5         62.6
+ota_twin     fs 27 C           +0.300               82.6            64.1         55.2
+ota_twin     fs 100 C          -0.300               91.5            78.5         68.9
+ota_twin     fs 100 C          -0.200               94.8            78.3         68.9
+ota_twin     fs 100 C          -0.100              100.1            77.7         68.9
+ota_twin     fs 100 C          +0.000              115.6            77.6         68.6
+ota_twin     fs 100 C          +0.100              102.8            77.5         67.9
+ota_twin     fs 100 C          +0.200               94.7            76.0         66.4
+ota_twin     fs 100 C          +0.300               87.5            72.1         62.6
+ota_twin     sf -40 C          -0.300               89.4            71.7         63.8
+ota_twin     sf -40 C          -0.200               93.1            71.1         63.4
+ota_twin     sf -40 C          -0.100              100.0            70.2         62.3
+ota_twin     sf -40 C          +0.000              106.4            68.1         59.9
+ota_twin     sf -40 C          +0.100               86.7            60.6         51.9
+ota_twin     sf -40 C          +0.200               62.9            36.2          3.3
+ota_twin     sf -40 C          +0.300               25.7            22.7         11.4
+ota_twin     sf 27 C           -0.300               93.6            74.5         66.7
+ota_twin     sf 27 C           -0.200               99.2            74.3         66.2
+ota_twin     sf 27 C           -0.100              122.3            73.9         65.5
+ota_twin     sf 27 C           +0.000               98.6            72.6         63.9
+ota_twin     sf 27 C           +0.100               88.6            68.4         59.5
+ota_twin     sf 27 C           +0.200               73.9            55.3         46.5
+ota_twin     sf 27 C           +0.300               28.0             5.9          0.6
+ota_twin     sf 100 C          -0.300               96.6            77.7         68.8
+ota_twin     sf 100 C          -0.200              104.0            77.4         68.8
+ota_twin     sf 100 C          -0.100              112.1            77.4         68.2
+ota_twin     sf 100 C          +0.000               98.2            76.5         67.1
+ota_twin     sf 100 C          +0.100               91.2            74.4         64.7
+ota_twin     sf 100 C          +0.200               81.9            67.2         57.8
+ota_twin     sf 100 C          +0.300               66.3            49.7         41.3
+ota_twin     ss -40 C          -0.300               89.1            71.9         64.0
+ota_twin     ss -40 C          -0.200               92.6            71.3         63.6
+ota_twin     ss -40 C          -0.100               98.8            70.6         62.8
+ota_twin     ss -40 C          +0.000              112.9            69.2         61.1
+ota_twin     ss -40 C          +0.100               90.8            64.5         55.9
+ota_twin     ss -40 C          +0.200               74.7            48.1         40.0
+ota_twin     ss -40 C          +0.300               27.0            22.3          9.9
+ota_twin     ss 27 C           -0.300               93.2            74.7         66.8
+ota_twin     ss 27 C           -0.200               98.4            74.4         66.4
+ota_twin     ss 27 C           -0.100              114.5            74.2         65.7
+ota_twin     ss 27 C           +0.000              100.3            73.2         64.6
+ota_twin     ss 27 C           +0.100               90.9            70.6         61.6
+ota_twin     ss 27 C           +0.200               79.1            61.2         52.4
+ota_twin     ss 27 C           +0.300               73.6            40.4         32.2
+ota_twin     ss 100 C          -0.300               96.1            77.8         68.9
+ota_twin     ss 100 C          -0.200              103.0            77.5         68.8
+ota_twin     ss 100 C          -0.100              115.2            77.5         68.3
+ota_twin     ss 100 C          +0.000               99.0            76.9         67.5
+ota_twin     ss 100 C          +0.100               92.4            75.4         65.7
+ota_twin     ss 100 C          +0.200               84.9            70.4         60.9
+ota_twin     ss 100 C          +0.300               71.0            56.5         47.7
+ota_twin     tt -40 C          -0.300               87.7            72.4         64.1
+ota_twin     tt -40 C          -0.200               90.5            71.6         63.9
+ota_twin     tt -40 C          -0.100               94.8            71.1         63.3
+ota_twin     tt -40 C          +0.000              104.5            69.9         62.0
+ota_twin     tt -40 C          +0.100               99.2            67.2         58.9
+ota_twin     tt -40 C          +0.200               82.1            56.9         48.4
+ota_twin     tt -40 C          +0.300               30.0             7.3          0.1
+ota_twin     tt 27 C           -0.300               91.2            75.1         66.8
+ota_twin     tt 27 C           -0.200               95.0            74.5         66.7
+ota_twin     tt 27 C           -0.100              102.0            74.4         66.2
+ota_twin     tt 27 C           +0.000              112.1            73.8         65.3
+ota_twin     tt 27 C           +0.100               95.9            72.1         63.3
+ota_twin     tt 27 C           +0.200               85.8            66.5         57.6
+ota_twin     tt 27 C           +0.300               69.9            50.4         41.8
+ota_twin     tt 100 C          -0.300               93.7            78.2         68.9
+ota_twin     tt 100 C          -0.200               98.2            77.7         68.9
+ota_twin     tt 100 C          -0.100              108.1            77.4         68.7
+ota_twin     tt 100 C          +0.000              106.2            77.5         68.0
+ota_twin     tt 100 C          +0.100               96.4            76.3         66.8
+ota_twin     tt 100 C          +0.200               89.5            73.4         63.8
+ota_twin     tt 100 C          +0.300               78.8            64.2         55.0
+MC median >= 70 dB, ota_sym, tt -40 C: -0.1 V .. +0.1 V; below: -0.2 V: 60.02 dB < 70 dB; above: +0.2 V: 60.15 dB < 70 dB
+MC median >= 70 dB, ota_sym, tt 27 C: -0.2 V .. +0.2 V; below: -0.3 V: 53.19 dB < 70 dB; above: +0.3 V: 52.75 dB < 70 dB
+MC median >= 70 dB, ota_sym, tt 100 C: -0.2 V .. +0.2 V; below: -0.3 V: 67.86 dB < 70 dB; above: +0.3 V: 66.96 dB < 70 dB
+MC median >= 70 dB, ota_sym, ss -40 C: +0 V .. +0.1 V; below: -0.1 V: 69.97 dB < 70 dB; above: +0.2 V: 50.30 dB < 70 dB
+MC median >= 70 dB, ota_sym, ss 27 C: -0.1 V .. +0.1 V; below: -0.2 V: 64.10 dB < 70 dB; above: +0.2 V: 64.67 dB < 70 dB
+MC median >= 70 dB, ota_sym, ss 100 C: -0.2 V .. +0.2 V; below: -0.3 V: 59.63 dB < 70 dB; above: +0.3 V: 58.35 dB < 70 dB
+MC median >= 70 dB, ota_sym, ff -40 C: -0.1 V .. +0.1 V; below: -0.2 V: 67.69 dB < 70 dB; above: +0.2 V: 66.72 dB < 70 dB
+MC median >= 70 dB, ota_sym, ff 27 C: -0.2 V .. +0.2 V; below: -0.3 V: 62.58 dB < 70 dB; above: +0.3 V: 62.04 dB < 70 dB
+MC median >= 70 dB, ota_sym, ff 100 C: -0.3 V or lower .. +0.3 V or higher; below: the sweep ends; above: the sweep ends
+MC median >= 70 dB, ota_sym, sf -40 C: only at mid-supply of the swept points; below: -0.1 V: 63.94 dB < 70 dB; above: +0.1 V: 64.07 dB < 70 dB
+MC median >= 70 dB, ota_sym, sf 27 C: -0.1 V .. +0.1 V; below: -0.2 V: 57.83 dB < 70 dB; above: +0.2 V: 57.58 dB < 70 dB
+MC median >= 70 dB, ota_sym, sf 100 C: -0.2 V .. +0.2 V; below: -0.3 V: 52.35 dB < 70 dB; above: +0.3 V: 51.62 dB < 70 dB
+MC median >= 70 dB, ota_sym, fs -40 C: -0.2 V .. +0.2 V; below: -0.3 V: 56.03 dB < 70 dB; above: +0.3 V: 55.16 dB < 70 dB
+MC median >= 70 dB, ota_sym, fs 27 C: -0.2 V .. +0.2 V; below: -0.3 V: 68.95 dB < 70 dB; above: +0.3 V: 68.67 dB < 70 dB
+MC median >= 70 dB, ota_sym, fs 100 C: -0.3 V or lower .. +0.3 V or higher; below: the sweep ends; above: the sweep ends
+MC median >= 70 dB, ota_sym, ff: -0.1 V .. +0.1 V; below: -0.2 V: 67.69 dB < 70 dB; above: +0.2 V: 66.72 dB < 70 dB
+MC median >= 70 dB, ota_sym, fs: -0.2 V .. +0.2 V; below: -0.3 V: 56.03 dB < 70 dB; above: +0.3 V: 55.16 dB < 70 dB
+MC median >= 70 dB, ota_sym, sf: only at mid-supply of the swept points; below: -0.1 V: 63.94 dB < 70 dB; above: +0.1 V: 64.07 dB < 70 dB
+MC median >= 70 dB, ota_sym, ss: +0 V .. +0.1 V; below: -0.1 V: 69.97 dB < 70 dB; above: +0.2 V: 50.30 dB < 70 dB
+MC median >= 70 dB, ota_sym, tt: -0.1 V .. +0.1 V; below: -0.2 V: 60.02 dB < 70 dB; above: +0.2 V: 60.15 dB < 70 dB
+MC median >= 70 dB, ota_twin, tt -40 C: not even at mid-supply (+0 V: 69.92 dB < 70 dB)
+MC median >= 70 dB, ota_twin, tt 27 C: -0.3 V or lower .. +0.1 V; below: the sweep ends; above: +0.2 V: 66.51 dB < 70 dB
+MC median >= 70 dB, ota_twin, tt 100 C: -0.3 V or lower .. +0.2 V; below: the sweep ends; above: +0.3 V: 64.16 dB < 70 dB
+MC median >= 70 dB, ota_twin, ss -40 C: not even at mid-supply (+0 V: 69.24 dB < 70 dB)
+MC median >= 70 dB, ota_twin, ss 27 C: -0.3 V or lower .. +0.1 V; below: the sweep ends; above: +0.2 V: 61.19 dB < 70 dB
+MC median >= 70 dB, ota_twin, ss 100 C: -0.3 V or lower .. +0.2 V; below: the sweep ends; above: +0.3 V: 56.49 dB < 70 dB
+MC median >= 70 dB, ota_twin, ff -40 C: -0.3 V or lower .. +0 V; below: the sweep ends; above: +0.1 V: 68.78 dB < 70 dB
+MC median >= 70 dB, ota_twin, ff 27 C: -0.3 V or lower .. +0.1 V; below: the sweep ends; above: +0.2 V: 69.66 dB < 70 dB
+MC median >= 70 dB, ota_twin, ff 100 C: -0.3 V or lower .. +0.2 V; below: the sweep ends; above: +0.3 V: 69.40 dB < 70 dB
+MC median >= 70 dB, ota_twin, sf -40 C: not even at mid-supply (+0 V: 68.14 dB < 70 dB)
+MC median >= 70 dB, ota_twin, sf 27 C: -0.3 V or lower .. +0 V; below: the sweep ends; above: +0.1 V: 68.36 dB < 70 dB
+MC median >= 70 dB, ota_twin, sf 100 C: -0.3 V or lower .. +0.1 V; below: the sweep ends; above: +0.2 V: 67.15 dB < 70 dB
+MC median >= 70 dB, ota_twin, fs -40 C: -0.3 V or lower .. +0 V; below: the sweep ends; above: +0.1 V: 69.68 dB < 70 dB
+MC median >= 70 dB, ota_twin, fs 27 C: -0.3 V or lower .. +0.2 V; below: the sweep ends; above: +0.3 V: 64.13 dB < 70 dB
+MC median >= 70 dB, ota_twin, fs 100 C: -0.3 V or lower .. +0.3 V or higher; below: the sweep ends; above: the sweep ends
+MC median >= 70 dB, ota_twin, ff: -0.3 V or lower .. +0 V; below: the sweep ends; above: +0.1 V: 68.78 dB < 70 dB
+MC median >= 70 dB, ota_twin, fs: -0.3 V or lower .. +0 V; below: the sweep ends; above: +0.1 V: 69.68 dB < 70 dB
+MC median >= 70 dB, ota_twin, sf: not even at mid-supply (+0 V: 68.14 dB < 70 dB)
+MC median >= 70 dB, ota_twin, ss: not even at mid-supply (+0 V: 69.24 dB < 70 dB)
+MC median >= 70 dB, ota_twin, tt: not even at mid-supply (+0 V: 69.92 dB < 70 dB)
+```
+
+### Input offset under mismatch
+
+The same seeds, buffer connection (OUT on INN, INP at mid-supply): the offset V(out) - V(inp) of each sample; its check is the output current with the output held, over the sample's own Gm (avidcells/sim/ota_offset.py, benches/ota_sym/offset.spice).
+
+```
+OTA          point          runs      mean (mV) nominal (mV) sigma (mV) check sigma (mV) worst |check-vos| (uV) worst |linear-vos| (uV)
+ota_sym      pre tt -40 C     40 -0.237 +- 0.746       +0.257      4.715            4.721                  22.89                  12.947
+ota_sym      pre tt 27 C      40 -0.140 +- 0.730       +0.310      4.618            4.623                  17.42                   6.283
+ota_sym      pre tt 100 C     40 -0.050 +- 0.717       +0.370      4.533            4.538                  15.46                   3.099
+ota_sym      pre ss -40 C     40 -0.275 +- 0.752       +0.225      4.754            4.760                  23.32                  13.177
+ota_sym      pre ss 27 C      40 -0.183 +- 0.736       +0.272      4.654            4.660                  17.77                   6.353
+ota_sym      pre ss 100 C     40 -0.097 +- 0.722       +0.328      4.566            4.572                  15.52                   3.072
+ota_sym      pre ff -40 C     40 -0.200 +- 0.740       +0.289      4.679            4.684                  22.52                  12.732
+ota_sym      pre ff 27 C      40 -0.098 +- 0.725       +0.347      4.584            4.589                  17.12                   6.200
+ota_sym      pre ff 100 C     40 -0.005 +- 0.712       +0.411      4.503            4.508                  15.50                   3.281
+ota_sym      pre sf -40 C     40 -0.318 +- 0.748       +0.193      4.731            4.737                  24.49                  14.834
+ota_sym      pre sf 27 C      40 -0.223 +- 0.732       +0.240      4.627            4.632                  17.97                   7.038
+ota_sym      pre sf 100 C     40 -0.136 +- 0.718       +0.294      4.538            4.543                  15.08                   3.336
+ota_sym      pre fs -40 C     40 -0.154 +- 0.743       +0.324      4.700            4.705                  21.99                  11.712
+ota_sym      pre fs 27 C      40 -0.055 +- 0.729       +0.384      4.609            4.614                  17.15                   5.786
+ota_sym      pre fs 100 C     40 +0.037 +- 0.716       +0.449      4.528            4.533                  15.82                   3.086
+ota_twin     pre tt -40 C     40 -0.119 +- 0.373       +0.128      2.358            2.359                  10.93                   6.218
+ota_twin     pre tt 27 C      40 -0.070 +- 0.365       +0.155      2.309            2.311                   8.18                   3.141
+ota_twin     pre tt 100 C     40 -0.026 +- 0.358       +0.185      2.267            2.268                   6.77                   2.300
+ota_twin     pre ss -40 C     40 -0.138 +- 0.376       +0.112      2.377            2.379                  11.06                   6.294
+ota_twin     pre ss 27 C      40 -0.092 +- 0.368       +0.136      2.328            2.329                   8.18                   3.139
+ota_twin     pre ss 100 C     40 -0.049 +- 0.361       +0.164      2.284            2.285                   6.77                   2.194
+ota_twin     pre ff -40 C     40 -0.100 +- 0.370       +0.144      2.339            2.341                  10.99                   6.192
+ota_twin     pre ff 27 C      40 -0.049 +- 0.362       +0.174      2.292            2.294                   8.21                   3.285
+ota_twin     pre ff 100 C     40 -0.003 +- 0.356       +0.206      2.252            2.253                   6.81                   2.878
+ota_twin     pre sf -40 C     40 -0.159 +- 0.374       +0.097      2.366            2.368                  11.71                   7.078
+ota_twin     pre sf 27 C      40 -0.112 +- 0.366       +0.120      2.314            2.315                   8.37                   3.445
+ota_twin     pre sf 100 C     40 -0.068 +- 0.359       +0.147      2.269            2.271                   6.78                   2.286
+ota_twin     pre fs -40 C     40 -0.078 +- 0.372       +0.162      2.350            2.352                  10.71                   5.650
+ota_twin     pre fs 27 C      40 -0.028 +- 0.364       +0.192      2.305            2.306                   8.14                   3.113
+ota_twin     pre fs 100 C     40 +0.018 +- 0.358       +0.225      2.265            2.266                   6.82                   2.309
+largest offset sigma of ota_sym: 4.754 mV (pre ss -40 C, of 15 point(s))
+largest offset sigma of ota_twin: 2.377 mV (pre ss -40 C, of 15 point(s))
+```
+
+### Area estimate
+
+0.0252 mm2: the primitives' own layouts (the OTA's mirrors, its input quad, the extractor's devices priced at the quad's area per um2 of gate) measured box by box, times 1.3 for assembly and routing (avidcells/estimate.py gives the reason); not the block's layout, which does not exist yet (the area row waits for it).
+
 ### Plots
 
 Each plot states its conditions (corner, temperature, load, supply).
@@ -1012,4 +1582,5 @@ Each plot states its conditions (corner, temperature, load, supply).
 
 Limits set by the library, not by the customer's requirements (spec/origins.yaml):
 
+- ota_revision_targets: the library's design targets for the revised OTA, set before its layout, beyond the requirements' rows, because the front end must survive mains pickup on real electrodes that do not sit at mid-supply, and an ECG input wants a few uVrms: a Monte Carlo median CMRR at 50 Hz of at least 100 dB with a 10th percentile of at least 95 dB at every corner and temperature; a median of at least the requirements' 70 dB with the input common mode anywhere within 0.2 V of mid-supply (the output held there); input noise at most 12 uVrms over 0.5 Hz to 500 Hz; an input offset sigma of at most 2.5 mV; an area estimated from the primitives' measured layouts of at most 0.018 mm2.  Targets gate no verdict; each stands in the not-yet-met list until met
 - single_operating_point: a block in buffer connection must come up in one state: the figures the requirements ask for in buffer connection hold only in the intended state, so a second stable state fails the block whatever its other rows say
