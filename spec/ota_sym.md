@@ -113,7 +113,7 @@ the inputs' Vsg), 0.44 V at fs 100 C. The 24 um tails run in weak inversion (Vds
 they stay in saturation there; at 4 um (moderate inversion) they did too, but their output
 conductance then varied with Vds so much that the two tails parted as soon as the input
 common mode left mid-supply (TAIL_AB and TAIL_CD move apart by twice the shift): the
-compensated OTA's CMRR fell under 100 dB 0.2 V off mid-supply. With 24 um tails it is 113.6
+compensated OTA's CMRR fell under 100 dB 0.2 V off mid-supply. With 24 um tails, the output held at mid-supply, it is 113.6
 and 113.3 dB at vcm 1.45 and 1.85 V (124.8 and 124.0 dB at 1.55 and 1.75 V; the twin 104.7,
 107.5, 125.1, 101.9 dB); `test_the_compensation_holds_off_mid_supply` holds both sides. Gm follows the
 mobility (2.32 uS at 100 C to 3.19 at -40 C), the gain stays within 59.5 .. 61.5 dB, the input
@@ -129,17 +129,108 @@ ideal mirror would: mirror errors reach the load current multiplied by 4, the pr
   asymmetry of the two output paths; the compensated OTA's by the same, times Eext'.
   Twin 112.2 dB, compensated 152.2 dB: margin 40.2 dB (38.8 .. 40.8 dB at every corner and
   temperature); the extractor's gain error, 0.98 %, is the whole of it: 20 log(1/0.0098) = 40.2.
-- Under mismatch (40 seeds, tt 27 C; the mechanism stated in this item is the milestone's
-  reading, not checked device group by device group; a run with mismatch on one group at
-  a time attributes most of the common-mode gain to the input devices, and the item is to
-  be replaced by that measurement with the OTA's revision): the twin's CMRR is set by the random asymmetry of the load
-  and output mirrors times the same tail current (median 73.8 dB, minimum 65.3); the
-  compensated OTA's by that times the mismatch of the two tails' conductances, which takes
-  the place of the extractor's error (median 87.3 dB, minimum 75.5). The margin of the
-  medians is 13.5 dB: less than at typical, because the tails' mismatch (a few per cent of
-  gob), not the extractor (1 %), then sets the residual. In the shared-tail reading of
-  Fig. 14 the compensated OTA's median is 40.3 dB, far under the twin's: mismatch then
-  converts the common mode through the input devices' gm.
+- Under mismatch: the milestone gave the mismatch of the two tails' output conductances
+  as the mechanism. It is not: measured device group by group (next section), the input
+  devices' threshold mismatch sets the compensated OTA's median, and the load and output
+  mirrors set the twin's. In the shared-tail reading of Fig. 14 the compensated OTA's
+  median is 40.3 dB (`test_one_shared_tail_cannot_meet_the_monte_carlo_row`).
+
+## What sets the CMRR under mismatch (measured; replaces the milestone's reading)
+
+Figures of this section: the full run `make` of a43b0a2 (2026-12-17), datasheets/ota_sym.md
+("Which devices set the CMRR under mismatch", "CMRR against the input common mode", "Input
+offset under mismatch"); `make attribution` prints the attribution alone. The kit's models
+carry one mismatch term, a threshold shift of sigma a_vt/sqrt(W L m) per device (no
+current-factor mismatch: the Monte Carlo may be optimistic).
+
+Attribution (the same 40 seeds, the mismatch on in one device group at a time; a group is
+switched off by raising its instances' `mult`, which only the mismatch term reads, with
+`m` unchanged, so every other device draws what it drew: checked draw by draw in
+`avidcells/sim/ota_cm.py`):
+
+| OTA, point | every device | input pair A-B alone | compensation pair C-D alone | loads and output mirrors alone | tails, bleeders, extractor alone |
+|---|---|---|---|---|---|
+| compensated, tt 27 C | 87.3 dB | 91.7 dB (34 % of the mean square) | 89.3 dB (54 %) | 114.5 dB (0.2 %) | 153, 145, 151 dB (0 %) |
+| compensated, sf -40 C | 77.5 dB | 81.4 dB (34 %) | 79.0 dB (54 %) | 109.3 dB (0 %) | 147, 138, 143 dB (0 %) |
+| twin, tt 27 C | 73.8 dB | 96.1 dB (0.7 %) | 94.1 dB (1.1 %) | 74.3 dB (98 %) | 112, 105 dB (0 %) |
+| twin, sf -40 C | 68.1 dB | 86.3 dB (2.0 %) | 83.7 dB (3.2 %) | 69.0 dB (95 %) | 107, 97 dB (0 %) |
+
+The groups' mean squares add up to the whole within the statistical spread of 40 seeds
+(0.879 and 0.878 of it for the compensated OTA, whose two input groups share it, against
+an expected 1 +- 0.14; 1.000 and 1.003 for the twin).
+
+The mechanism (`avidcells/hand/ota_sym.py`, `mismatch_cmrr`). A threshold difference dV
+between a pair's two devices splits its tail current at their shared source, dI = gm dV,
+and each conductance follows the current with its own exponent at a fixed source and bulk
+(a for gm, a_b for gmb, a_d for gds; `avidcells/sim/exponents.py` measures them on the
+kit's models at the device's operating point: a = 0.45 .. 0.56, a_b above it by 0 at
+-40 C to 0.02 at 100 C, a_d by 0.01 to 0.09). With a common mode v_c on both gates the
+source follows by G/S (G the pair's gm, S = G + Gmb + Gds + g_t: about 0.77 with the
+wells on VDD), and three first-order terms of that one mismatch turn it into a
+differential current:
+
+    i_d / v_c = (gm^2 dV / I) [2 (a_b - a) gmb + 2 (a_d - a) gds - a g_t] / S
+
+1. the tail's output conductance g_t carries a common-mode current g_t v_s, which the now
+   unequal gm of the two devices divide unevenly;
+2. the body effect: the part of the common mode the source does not follow reaches each
+   device as a source-bulk swing, and gmb, ten times g_t, follows the current a little more
+   steeply than gm, so the two devices' gmb differ more than their gm: opposite in sign to
+   the first;
+3. each device's own output conductance, driven by the source's swing while its drain
+   sits on a diode load: the same sign as the second, a twentieth of it.
+
+In the cold the tail's term dominates (sf -40 C: -51 nS against +2.6 nS, per unit of the
+bracket); at 27 C the body's takes half of it back; near 100 C the two cancel (tt 100 C:
+-19.2 against +20.8 nS), which is why the median runs from 77 dB in the cold to 103 .. 115
+dB at 100 C. The tails matter through their conductance, not through their own mismatch.
+The compensation pair C-D converts its own threshold mismatch the same way on its own
+tail, driven by VC = -v_c, independently of A-B's: the two add in power, which is why the
+compensated OTA's median sits only 9 .. 39 dB above the twin's (whose loads convert its
+uncancelled common-mode current) rather than the 40 dB of the nominal margin.
+
+Hand against the Monte Carlo (ngspice's operating point and the measured exponents fed to
+`mismatch_cmrr`, the full run's operating points; tests in `tests/test_ota_sym.py` hold a
+factor of 2, 6 dB, at the short run's three points, and fail a hand analysis without the
+tail's term in the cold or without the body's at 100 C): compensated 88.8 / 87.3 dB at
+tt 27 C, 78.4 / 77.5 at sf -40 C, 80.7 / 79.3 at tt -40 C, 106.0 / 105.0 at tt 100 C,
+79.8 / 78.5 at ss -40 C, 106.4 / 102.8 at ff 100 C; twin 73.6 / 73.8 and 68.5 / 68.1; the
+groups at tt 27 C: A-B 91.8 / 91.7, C-D 91.8 / 89.3, the twin's loads 73.6 / 74.3. Outside
+the factor of 2: sf 100 C, 130.5 by hand against 115.4 dB, where the three terms cancel
+almost exactly and what is left is of second order, which the hand analysis leaves out.
+
+The same lens on the offset (`offset_sigma`): 4.62 mV simulated (5.41 by hand) at tt 27 C
+against the twin's 2.31 (2.71). Each of the four input devices gives 12 % of the variance
+and the two bleeders 42 %; the compensation devices carry current but no signal, so their
+errors count in full against half the twin's Gm: the twin's offset is half, seed by seed
+(1.97 .. 2.08 times).
+
+## The input common mode
+
+With the output held at the input's common mode (as a buffer holds it), the compensated
+OTA keeps the 70 dB median only near mid-supply (full run of a43b0a2, every corner and
+temperature in datasheets/ota_sym.md): at every temperature of a corner, within +-0.2 V at
+fs, +-0.1 V at tt and ff, 0 .. +0.1 V at ss and at mid-supply alone at sf (sf -40 C: 64 dB
+0.1 V either side); the lowest median within 0.2 V of mid-supply, the design target
+cmrr_cm_range_target, is 41.5 dB. Off mid-supply VC = VDD - vcm moves the compensation pair's
+tail the other way, its headroom shrinks (0.21 V at sf -40 C at mid-supply) and the two
+tails' conductances part: the nominal CMRR falls from 152 dB to 90 dB at 0.2 V off (tt 27
+C). The milestone's "above 110 dB 0.2 V off mid-supply" held the output at mid-supply; with
+the output at the input's common mode it is 90.6 dB at tt 27 C.
+
+## What the compensation gains, for a designer choosing between the two OTAs
+
+Both medians at every corner and temperature, and their margin, are in the datasheet's
+Monte Carlo table (full run of a43b0a2): the compensated OTA's median is 77.5 .. 115 dB,
+the twin's 68.1 .. 77.6 dB, the margin of the medians 9.2 dB (ss -40 C) .. 38.9 dB (sf 100 C),
+against the nominal margin of 38.8 .. 40.8 dB. At mid-supply the compensation is worth
+having: only it meets the 70 dB median row at every point (the twin misses it at tt, ss
+and sf -40 C). Off mid-supply it is not: 0.2 V below mid-supply at ss -40 C the
+compensated median is 51 dB against the twin's 71 dB (0.2 V above, both fall to about
+50 dB). A designer whose electrodes' common mode is held at
+mid-supply within 0.1 V takes the compensated OTA; one whose common mode wanders further
+takes the twin, or waits for the revision below. The compensated OTA also has twice the
+twin's offset and input noise (its compensation devices carry no signal).
 
 ## Table 1 against ngspice
 
