@@ -172,7 +172,7 @@ items:
     origin: decision ota_revision_targets
     cite: "the library's design targets for the revised OTA"
     state: not built
-    why: the committed OTA misses every target (the target rows in this list); the revision is explored in raw SPICE (spec/ota_sym.md, the revision) and not yet drawn from the primitives
+    why: the committed OTA misses every target (the target rows in this list); of the revisions explored in raw SPICE (spec/ota_revision/), E3f reaches every row and target but the common-mode reach at sf and ss -40 C, and changes the compensation's form, which the customer must accept before it is drawn; it needs a pair in a well of its own, a cascoded PMOS mirror and stacked devices in the primitives
   - name: every OTA bench after extraction (both OTAs, each corner with its RC pair)
     what: bench
     origin: requirements

@@ -282,3 +282,46 @@ temperatures, datasheets/ota_sym.md, each figure beside its independent check):
   another extractor or the rail-to-rail variant the requirements plan.
 - CMRR at 50 Hz against temperature: the compensated OTA stays about 40 dB above the twin
   from -40 to 100 C at every corner (137 .. 166 dB, nominal devices).
+
+## The revision: the library's targets, and the attempts so far
+
+The library's design targets for the revised OTA (spec/origins.yaml, decision
+ota_revision_targets; target rows of spec/ota_sym.yaml, printed beside the rows, in the
+not-yet-met list until met): a Monte Carlo median CMRR at 50 Hz of at least 100 dB with
+a 10th percentile of at least 95 dB at every corner and temperature; at least 70 dB within
+0.2 V of mid-supply; input noise at most 12 uVrms over 0.5 .. 500 Hz; an offset sigma of at
+most 2.5 mV; an estimated area of at most 0.018 mm2. The committed OTA misses every one
+(full run of a43b0a2): 77.5 dB, 68.6 dB, 41.5 dB, 31.0 uVrms, 4.75 mV, 0.0252 mm2.
+
+The revision was explored in raw SPICE, outside the library (spec/ota_revision/: every
+netlist, deck and the attempt log, ATTEMPTS.md; 40 seeds 2000 .. 2039, the kit's *_mm
+sections, the output held at the input's common mode). Each attempt, the mechanism it
+went after and why it was dropped:
+
+| attempt | change | what it removes | result (worst point) | dropped because |
+|---|---|---|---|---|
+| A | each pair in an n-well of its own tied to its source; quiet bleeders; stacked inputs | the body effect; bleeder noise | median 80 dB, noise 16 uVrms, offset 3.0 mV | the tail term, no longer offset by the body's, is exposed; stacked input devices convert the common mode themselves (97 .. 101 dB even with ideal tails) |
+| B | cascoded weak-inversion tails (23 .. 28 nS down to 0.3 .. 1.3 nS) | the tail term | median 101.8, P10 92.4 dB (sf -40 C), offset 4.9 mV, noise 20 uVrms | P10, offset, noise; the cascode needs 0.25 .. 0.3 V at -40 C |
+| C | B with inputs at 2 Iref, quiet loads and bleeders | offset and noise of the loads | median >= 114 dB, noise 9 .. 11 uVrms | offset 3.8 mV: C and D carry current but no signal, doubling the quad's offset power |
+| D | C with the compensation pair at 0.3 of the input current on a full tail | the compensation pair's offset and noise | offset 2.34 mV, noise 7 .. 8.5 uVrms, median 101.8 dB | P10 93.4 dB at sf -40 C: the small C-D still split the full tail's common-mode current |
+| E, E2 | tail-current compensation: C-D's common-mode current, mirrored, holds the input pair's tail current still | the input pair's split of the tail's common-mode current; C-D leave X and Y | median 115 .. 118 dB, P10 >= 108 dB | a second stable state (OUT at 0 latches the tail off; a zero-current cascode bias) |
+| E3f (kept) | E2 with an always-on main tail, the chain carrying only a correction, a start branch for the cascode bias | the latch and the zero-current state | every row and target but one at all 15 points: median >= 115.5, P10 >= 108.1 dB, noise <= 7.7 uVrms, offset 1.5 .. 1.9 mV, gate area 4,400 um2, one state | not drawn yet; the common-mode target misses at sf and ss -40 C (53.8 and 64.5 dB 0.2 V off mid-supply) |
+
+The common-mode target at sf and ss -40 C is out of reach for a PMOS input in strong
+inversion at 3.3 V (analysis and the attempts above): at 1.85 V input common mode the
+input tail has 3.3 - 1.85 - 1.39 = 0.06 V left at sf -40 C, where a current source needs
+0.15 .. 0.2 V (0.25 V cascoded); raising W/L to the strong-inversion limit buys about 10 mV.
+Only the planned rail-to-rail complementary input or the 5 V option moves it. E3f holds
++-0.1 V everywhere (>= 76.7 dB) and +-0.2 V at 13 of the 15 points.
+
+E3f changes the compensation's form: C and D no longer sit in parallel with the input
+pair at X and Y (the dissertation's T1b/T2b) but correct the input pair's tail current.
+The gate-gate principle stays (C and D take the extracted common mode on their gates and
+cancel its current), Table 1 no longer describes it and a hand relation of its own is
+needed for the margin row. Of the attempts that keep the dissertation's form, C misses the
+offset target and D the P10 target at sf -40 C. Which form the OTA takes is the
+customer's to accept before it is drawn; until then the committed OTA stands, its targets
+and "the revised OTA" stay in the not-yet-met list, and E3f needs from the library: a pair
+in an n-well of its own tied to its source, a cascoded (wide-swing) PMOS mirror with its
+bias and start branch, series-stacked devices (never for the input pair) and unit-count
+ratios such as 5:6.
