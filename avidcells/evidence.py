@@ -48,11 +48,11 @@ def design_digest(kit, variant) -> str:
 
 
 def row_figures(spec: Spec, figures: list[Figure]) -> list[Figure]:
-    """The figures the verdicts of a table read: each binding and stretch row's figure
-    and its samples."""
+    """The figures the verdicts and the not-yet-met list read: each binding, target and
+    stretch row's figure and its samples."""
     names = set()
     for r in spec.rows:
-        if r.kind in ("binding", "stretch"):
+        if r.kind in ("binding", "target", "stretch"):
             names.add(r.figure)
             if r.samples:
                 names.add(r.samples)

@@ -328,3 +328,17 @@ def test_report_on_a_folder_without_results_says_so_and_fails(tmp_path: Path, ca
     assert main(["report", "--results", str(folder)]) == 2
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and str(folder) in err[0]
+
+
+def test_the_committed_figures_hold_every_row_the_list_reads():
+    """Binding, target and stretch rows' figures and samples go into figures/; a report
+    row's alone does not: what a short run leans on is what the list judges."""
+    from avidcells.spec import SPEC_DIR, load_spec
+    ota = load_spec(SPEC_DIR / "ota_sym.yaml")
+    names = {r.figure for r in ota.rows if r.kind in ("binding", "target", "stretch")}
+    names |= {r.samples for r in ota.rows if r.kind in ("binding", "target", "stretch") and r.samples}
+    figs = [Figure(n, 1.0, "pre", "tt", 27.0) for n in sorted(names | {"twin_idd", "psrr_50hz"})]
+    kept = {f.figure for f in row_figures(ota, figs)}
+    assert kept == names and {"cmrr_50hz_p10", "offset_sigma", "cmrr_50hz_median_cm02", "area_estimate"} <= kept
+    assert "twin_idd" not in kept and "psrr_50hz" not in kept
+

@@ -44,7 +44,7 @@ and `JOBS=2`, sharing the machine with other work):
 | `make JOBS=8`, sign-off steps from the cache, every simulation run again (the mirrors and quads at 5 corners x 3 temperatures pre and post with their Monte Carlo; the OTA and its twin at 5 corners x 3 temperatures with the Monte Carlo at each point, the stretch rows and plots) | /work checkout, 691b427 | 6.9 min (33 CPU-min) |
 | `make JOBS=8` again, nothing changed (every step from the cache; the tree stays clean) | /work checkout, f999106 | 26 s |
 | `make test JOBS=8` (1100 tests; the short run mostly from the cache) | /work checkout, the tests of 512836d before it was committed | 28.8 min of pytest |
-| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, 2 cores (venv, the short run, every test) | fresh clone of fa6ed4f | 32.0 min (1101 tests, 0 failed) |
+| `HOME=$(mktemp -d) CI=true bash .ci/run` on a fresh clone, 2 cores (venv, the short run, every test) | fresh clone of 070eb89 (the short run now adds the OTA's offset, its CMRR against the input common mode and, at tt 27 C, the attribution) | 53.9 min (1215 tests, 0 failed); 32.0 min at fa6ed4f (1101 tests) |
 | a designer's mirror, `--mode short` (the example below), `AVID_CACHE=off`, 2 cores | fresh clone, 9cbdd75 | 56 s |
 
 Not timed since the OTA joined the default cells: `make` from an empty cache and `make
